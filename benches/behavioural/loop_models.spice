@@ -1,0 +1,147 @@
+* Behavioural stand-ins for the loop leaves, with the leaves' own ports. A bench renames an
+* instance from CELL to CELL_model to run that block behaviourally. The thresholds and swings
+* follow the parameter vdd of the corner header.
+
+* BIAS
+.subckt bias_model vdd vss en iref0 iref1 iref2 iref3 iref4 iref5 icp_ref
+iref0 iref0 vss dc 25u
+iref1 iref1 vss dc 25u
+iref2 iref2 vss dc 25u
+iref3 iref3 vss dc 25u
+iref4 iref4 vss dc 25u
+iref5 iref5 vss dc 25u
+icp icp_ref vss dc 31u
+.ends
+
+* OSCILLATOR
+* Phase is integrated in cycles on cphase. The band code is ignored, so the stand-in sits at
+* 4.8 GHz at the preset voltage whatever band is applied. The integrator is held at zero in
+* the operating point because a current into a capacitor has no DC solution.
+.subckt vco_core_model vdd vss en vctrl band0 band1 band2 iref outp outn
+.param f_centre=4.8g kvco=220meg v_centre=0.85 swing=0.6
+rload vdd iref 30k
+bphase vss phase i = (time > 0) ? -1p*(f_centre + kvco*(v(vctrl) - v_centre)) : 0
+cphase phase vss 1p
+rphase phase vss 1g
+bp tp vss v = v(vdd)/2 + swing*sin(2*pi*v(phase))
+bn tn vss v = v(vdd)/2 - swing*sin(2*pi*v(phase))
+rp tp outp 5
+rn tn outn 5
+.ends
+
+.subckt vco_buf_model vdd vss inp inn iref inj
+.param inj_bias=0.6 gain=0.5
+rload vdd iref 30k
+binj tinj vss v = inj_bias + gain*(v(inp) - v(inn))
+rout tinj inj 100
+.ends
+
+* DIVIDERS
+* The injection is AC coupled and squared, then toggled. One squaring per stage keeps the
+* adc_bridge's time-step jitter to one step for each divider.
+.subckt ilfd_core_model vdd vss inj trim0 trim1 trim2 trim3 outp outn lsh
+.param swing=0.4
+cin inj inac 1p
+rin inac vss 10k
+rlsh lsh vss 1meg
+ain [inac] [clk] ilfd_adc
+ahigh high ilfd_high
+aflop high clk zero zero q qb ilfd_flop
+azero zero ilfd_low
+aout [q qb] [qa qba] ilfd_dac
+bp tp vss v = v(vdd) + swing*(v(qa) - 0.5)
+bn tn vss v = v(vdd) + swing*(v(qba) - 0.5)
+rp tp outp 20
+rn tn outn 20
+.model ilfd_adc adc_bridge(in_low=0 in_high=0 rise_delay=1f fall_delay=1f)
+.model ilfd_high d_pullup
+.model ilfd_low d_pulldown
+.model ilfd_flop d_tff(clk_delay=1f set_delay=1f reset_delay=1f rise_delay=1f fall_delay=1f ic=0)
+.model ilfd_dac dac_bridge(out_low=0 out_high=1 t_rise=60p t_fall=60p)
+.ends
+
+.subckt ilfd_buf_model vdd vss inp inn out
+bout tout vss v = v(vdd)*(0.5 + 0.5*tanh(20*(v(inp) - v(inn))))
+rout tout out 100
+.ends
+
+.subckt tspc_div2_model vdd vss clk q qb
+ain [clk] [clock] tspc_adc
+ahigh high tspc_high
+azero zero tspc_low
+aflop high clock zero zero d db tspc_flop
+aout [d db] [q qb] tspc_dac
+.model tspc_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1f fall_delay=1f)
+.model tspc_high d_pullup
+.model tspc_low d_pulldown
+.model tspc_flop d_tff(clk_delay=40p set_delay=1f reset_delay=1f rise_delay=1f fall_delay=1f ic=0)
+.model tspc_dac dac_bridge(out_low=0 out_high={vdd} t_rise=30p t_fall=30p)
+.ends
+
+* PHASE DETECTOR AND PUMP
+.subckt pfd_model vdd vss ref_in div up upb dn dnb slip
+ain [ref_in div] [ref_clock div_clock] pfd_adc
+ahigh high pfd_high
+azero zero pfd_low
+aup high ref_clock zero reset up_state upb_state pfd_flop
+adn high div_clock zero reset dn_state dnb_state pfd_flop
+areset [up_state dn_state] reset pfd_and
+aout [up_state upb_state dn_state dnb_state] [up upb dn dnb] pfd_dac
+rslip slip vss 1k
+.model pfd_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1f fall_delay=1f)
+.model pfd_high d_pullup
+.model pfd_low d_pulldown
+.model pfd_flop d_dff(clk_delay=40p set_delay=1f reset_delay=40p rise_delay=1f fall_delay=1f ic=0)
+.model pfd_and d_and(rise_delay=100p fall_delay=1f)
+.model pfd_dac dac_bridge(out_low=0 out_high={vdd} t_rise=30p t_fall=30p)
+.ends
+
+.subckt cp_model vdd vss en icp_ref up upb dn dnb vctrl
+.param icp=310u
+rload vdd icp_ref 25k
+bpump vss vctrl i = icp/(1 + exp(-40*(v(en) - v(vdd)/2)))
++ * (1/(1 + exp(-40*(v(up) - v(vdd)/2))) - 1/(1 + exp(-40*(v(dn) - v(vdd)/2))))
+.ends
+
+* LOOP FILTER
+* The preset switch is ideal. C2 holds the whole 1.33 pF because the stand-in oscillator and
+* pump add no load to vctrl.
+.subckt lpf_model vdd vss preset vctrl
+r1 vctrl zero 9.3k
+c1 zero vss 25.7p
+c2 vctrl vss 1.33p
+bpreset target vss v = 0.85
+spreset vctrl target preset vss lpf_switch
+.model lpf_switch sw(vt={vdd/2} vh=0.1 ron=200 roff=1e12)
+.ends
+
+* COILS
+.subckt coil_vco_model a b
+.param inductance=1n
+lseries a mid {inductance}
+rseries mid b {30.159e9*inductance/coil_q}
+.ends
+
+.subckt coil_ilfd_model a b ct
+.param half=1.5n
+la a mida {half}
+ra mida ct {15.080e9*half/coil_q}
+lb b midb {half}
+rb midb ct {15.080e9*half/coil_q}
+.ends
+
+.subckt coil_shunt_model a b
+.param inductance=3n
+lseries a mid {inductance}
+rseries mid b {30.159e9*inductance/coil_q}
+.ends
+
+* OUTPUT
+.subckt cml_buf_model vdd vss inp inn iref outp outn
+.param swing=0.2
+rload vdd iref 30k
+bp tp vss v = v(vdd) - swing - swing*tanh(5*(v(inp) - v(inn)))
+bn tn vss v = v(vdd) - swing + swing*tanh(5*(v(inp) - v(inn)))
+rp tp outp 200
+rn tn outn 200
+.ends

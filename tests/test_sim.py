@@ -1,0 +1,54 @@
+import numpy
+import pytest
+
+import sim
+
+
+def table(tmp_path, text):
+    path = tmp_path / "table.txt"
+    path.write_text(text)
+    return path
+
+
+# READABLE TABLES
+
+def test_read_table_names_columns_by_vector(tmp_path):
+    path = table(tmp_path, " time v(div) V(Ref_In)\n"
+                           " 0.00000000e+00  1.80000000e+00  0.00000000e+00\n"
+                           " 1.00000000e-12  1.70000000e+00  5.00000000e-02\n"
+                           " 2.00000000e-12  1.60000000e+00  1.00000000e-01\n")
+    columns = sim.read_table(path)
+    assert sorted(columns) == ["time", "v(div)", "v(ref_in)"]
+    numpy.testing.assert_allclose(columns["time"], [0.0, 1e-12, 2e-12], rtol=0, atol=1e-18)
+    numpy.testing.assert_allclose(columns["v(div)"], [1.8, 1.7, 1.6], rtol=0, atol=1e-12)
+    numpy.testing.assert_allclose(columns["v(ref_in)"], [0.0, 0.05, 0.1], rtol=0, atol=1e-12)
+
+
+def test_read_table_with_one_row(tmp_path):
+    columns = sim.read_table(table(tmp_path, "time v(vctrl)\n1e-09 0.85\n"))
+    numpy.testing.assert_allclose(columns["v(vctrl)"], [0.85], rtol=0, atol=1e-12)
+
+
+# MISSING AND GARBLED TABLES
+
+GARBLED = {
+    "empty": "",
+    "header only": "time v(out)\n",
+    "more names than columns": "time v(outp) v(outn)\n0 1.2\n1e-12 1.3\n",
+    "fewer names than columns": "time\n0 1.2\n1e-12 1.3\n",
+    "numbers for a header": "0 1.2\n1e-12 1.3\n2e-12 1.4\n",
+    "non-numeric text": "time v(out)\n0 1.2\n1e-12 high\n",
+    "ragged rows": "time v(out)\n0 1.2\n1e-12\n",
+}
+
+
+def test_read_table_of_a_missing_file(tmp_path):
+    with pytest.raises(sim.SimulationError):
+        sim.read_table(tmp_path / "never_written.txt")
+
+
+@pytest.mark.filterwarnings("ignore:loadtxt")
+@pytest.mark.parametrize("case", GARBLED)
+def test_read_table_rejects_a_garbled_file(tmp_path, case):
+    with pytest.raises(sim.SimulationError):
+        sim.read_table(table(tmp_path, GARBLED[case]))
