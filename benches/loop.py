@@ -12,19 +12,20 @@ REFERENCE_HZ = 150e6
 PERIOD = 1 / REFERENCE_HZ
 VCO_HZ = 4.8e9
 MAX_STEP = 1 / VCO_HZ / 50
-PHASE_ERROR = 1e-9
+EDGE_TIME = 30e-12
+FIRST_EDGE = 2e-9
 PRESET_TIME = 120e-9
+PHASE_ERROR = 1e-9
 SETTLED_RUN = 2.5e-6
 LAST_CYCLES = 32
 SETTLE_BAND = 100e-12
-EDGE_TIME = 30e-12
 
 LEAVES = ("bias", "vco_core", "coil_vco", "vco_buf", "ilfd_core", "coil_ilfd", "coil_shunt", "ilfd_buf",
           "tspc_div2", "pfd", "cp", "lpf", "cml_buf")
 TOPS = ("divider.spice", "pll.spice")
 MODELS = sim.ROOT / "benches" / "behavioural" / "loop_models.spice"
 
-# Typical codes until the band and trim searches below run on the leaves
+# Typical codes, not searched
 BAND = 4
 TRIM = 8
 
@@ -36,9 +37,9 @@ def hierarchy(models):
         for line in (sim.ROOT / "analog" / "top" / top).read_text().splitlines():
             words = line.split()
             if words and words[0][0] in "xX":
-                cells = [word for word in words[1:] if "=" not in word]
-                if cells[-1] in models:
-                    line = re.sub(rf"(?<=\s){cells[-1]}(?=\s|$)", f"{cells[-1]}_model", line)
+                cell = [word for word in words[1:] if "=" not in word][-1]
+                if cell in models:
+                    line = re.sub(rf"(?<=\s){cell}(?=\s|$)", f"{cell}_model", line)
             lines.append(line)
     return "\n".join([f'.include "{MODELS}"', *lines])
 
@@ -47,22 +48,27 @@ def bits(code, width):
     return [(code >> bit) & 1 for bit in range(width)]
 
 
-def reference_wave(phase, stop):
-    """PWL points of a 150 MHz square wave with its rising edges at phase + k * PERIOD."""
+def reference_edges(stop, step_at=None, step_to=None):
+    """Rising edges every PERIOD from FIRST_EDGE. From step_at on, the edges fall at step_to + k * PERIOD."""
+    edges = FIRST_EDGE + PERIOD * numpy.arange(int((stop - FIRST_EDGE) / PERIOD) + 1)
+    if step_at is not None:
+        edges = numpy.concatenate([edges[edges < step_at], numpy.arange(step_to, stop, PERIOD)])
+    return edges
+
+
+def reference_wave(edges):
+    """PWL points of a square wave with those rising edges. Each pulse lasts half a period, or half the gap
+    to the next edge where the phase step shortens it."""
     vdd = sim.vdd()
-    points = [(0.0, 0.0)]
-    start = phase - PERIOD * numpy.ceil(phase / PERIOD)
-    edge = start
-    while edge < stop:
-        for time, level in ((edge, 0.0), (edge + EDGE_TIME, vdd), (edge + PERIOD / 2, vdd),
-                            (edge + PERIOD / 2 + EDGE_TIME, 0.0)):
-            if time > points[-1][0]:
-                points.append((time, level))
-        edge += PERIOD
-    return " ".join(f"{time:.6e} {level:g}" for time, level in points)
+    widths = numpy.minimum(PERIOD / 2, numpy.diff(edges, append=numpy.inf) / 2)
+    points = ["0 0"]
+    for edge, width in zip(edges, widths):
+        points += [f"{edge:.6e} 0", f"{edge + EDGE_TIME:.6e} {vdd:g}", f"{edge + width:.6e} {vdd:g}",
+                   f"{edge + width + EDGE_TIME:.6e} 0"]
+    return " ".join(points)
 
 
-def deck(phase, release, stop, band, trim):
+def deck(name, edges, release, start, stop, band, trim, probe=None):
     vdd = sim.vdd()
     codes = [f"vband{bit} band{bit} 0 {level * vdd:g}" for bit, level in enumerate(bits(band, 3))]
     codes += [f"vtrim{bit} trim{bit} 0 {level * vdd:g}" for bit, level in enumerate(bits(trim, 4))]
@@ -76,7 +82,7 @@ rpreset preset_source preset 1k
 {chr(10).join(codes)}
 
 * REFERENCE
-vref ref_source 0 pwl({reference_wave(phase, stop)})
+vref ref_source 0 pwl({reference_wave(edges)})
 rref ref_source ref_in 50
 
 * LOOP
@@ -85,59 +91,77 @@ coutp outp 0 100f
 coutn outn 0 100f
 
 * START-UP KICKS
-* A noiseless run holds a symmetric oscillator at its balance point, so 50 fC is put across
+* A noiseless run holds a symmetric oscillator at its balance point, so 30 fC is put across
 * each tank just after the operating point. Both pulses are over long before release.
-ikick_vco xpll.tankp xpll.tankn pulse(0 1m 100p 20p 20p 30p 1)
-ikick_ilfd xpll.ilfdp xpll.ilfdn pulse(0 1m 100p 20p 20p 30p 1)
+ikick_vco xpll.tankp xpll.tankn pulse(0 1m 100p 20p 20p 10p 1)
+ikick_ilfd xpll.ilfdp xpll.ilfdn pulse(0 1m 100p 20p 20p 10p 1)
 
-.option method=trap klu
-.save v(ref_in) v(div) v(vctrl) i(vsupply)
+.option method=trap
+.save v(ref_in) v(div) v(vctrl) i(vsupply){" v(xpll.up) v(xpll.dn)" if probe else ""}
 .tran 1n {stop:.6e} 0 {MAX_STEP:.6e}
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-{edge_script("ref_in", "ref", vdd)}
-{edge_script("div", "div", vdd)}
+{probe_script(probe)}
+{edge_script("ref_in", "ref", vdd, start)}
+{edge_script("div", "div", vdd, start)}
 linearize v(vctrl) i(vsupply)
-wrdata wave.txt v(vctrl) i(vsupply)
+wrdata {name}_wave.txt v(vctrl) i(vsupply)
 setplot new
 let index = vector(tran1.ref_count)
 let ref_edge = tran1.ref_edges
-wrdata ref_edges.txt ref_edge
+wrdata {name}_ref_edges.txt ref_edge
 setplot new
 let index = vector(tran1.div_count)
 let div_edge = tran1.div_edges
-wrdata div_edges.txt div_edge
+wrdata {name}_div_edges.txt div_edge
 .endc
 """
 
 
-def edge_script(node, name, vdd):
-    """Control lines that measure every rising crossing of node at vdd/2 into the vector NAME_edges."""
-    return f"""let length_{name} = length(v({node}))
-let high_{name} = v({node}) gt {vdd / 2:g}
-let {name}_count = floor(mean(high_{name}[1, length_{name} - 1] gt high_{name}[0, length_{name} - 2]) * (length_{name} - 1) + 0.5)
+def probe_script(probe):
+    """Control lines that print the pump commands at one instant, from which the PFD's state follows."""
+    if probe is None:
+        return ""
+    return f"""meas tran up_level find v(xpll.up) at={probe:.6e}
+meas tran dn_level find v(xpll.dn) at={probe:.6e}"""
+
+
+def edge_script(node, name, vdd, start):
+    """Control lines that measure each rising crossing of node at vdd/2 after start into the vector NAME_edges.
+    The count uses the same rule as meas (from below the level to at or above it), so no meas runs past the end."""
+    return f"""let points = length(time)
+let later = time ge {start:.6e}
+let high = v({node}) ge {vdd / 2:g}
+let {name}_count = floor(mean((high[1, points - 1] gt high[0, points - 2]) * later[1, points - 1]) * (points - 1) + 0.5)
 let {name}_edges = vector({name}_count)
 let k = 0
 while k < {name}_count
   let rise = k + 1
-  meas tran edge when v({node})={vdd / 2:g} rise=$&rise
+  meas tran edge when v({node})={vdd / 2:g} rise=$&rise from={start:.6e}
   let {name}_edges[k] = edge
   let k = k + 1
 end"""
 
 
-def simulate(name, models, phase, release, stop, band, trim):
-    text = deck(phase, release, stop, band, trim)
+def simulate(name, models, edges, release, start, stop, band, trim, probe=None):
+    text = deck(name, edges, release, start, stop, band, trim, probe)
     if models:
-        sim.run(name, f"Howvane loop, {name}", hierarchy(models) + text)
+        log = sim.run(name, f"Howvane loop, {name}", hierarchy(models) + text)
     else:
-        sim.run(name, f"Howvane loop, {name}", text, tops=TOPS)
+        log = sim.run(name, f"Howvane loop, {name}", text, tops=TOPS)
     folder = sim.work_folder()
-    return (sim.read_table(folder / "ref_edges.txt")["ref_edge"], sim.read_table(folder / "div_edges.txt")["div_edge"],
-            sim.read_table(folder / "wave.txt"))
+    reference = sim.read_table(folder / f"{name}_ref_edges.txt")["ref_edge"]
+    divider = sim.read_table(folder / f"{name}_div_edges.txt")["div_edge"]
+    wave = sim.read_table(folder / f"{name}_wave.txt")
+    if probe is None:
+        return reference, divider, wave
+    levels = {key: float(value) for key, value in re.findall(r"(?m)^(up_level|dn_level)\s*=\s*(\S+)", log)}
+    if len(levels) != 2:
+        raise sim.SimulationError(f"{name}: the pump commands were not read at {probe:g} s")
+    return reference, divider, wave, levels
 
 
 def offsets(reference, divider):
@@ -147,19 +171,41 @@ def offsets(reference, divider):
     return numpy.where(numpy.abs(after) < numpy.abs(before), after, before)
 
 
-def place_reference(models, band, trim):
-    """Reference phase whose first edge after release leads the divider by PHASE_ERROR."""
-    phase = 0.0
-    for attempt in range(3):
-        reference, divider, _ = simulate("loop_preset", models, phase, 1.0, PRESET_TIME + 2 * PERIOD, band, trim)
-        if divider.size < 4:
-            raise sim.SimulationError("the divider gives no edges while the loop is preset")
-        lead = offsets(reference, divider)[reference > PRESET_TIME][0]
-        print(f"preset run {attempt + 1}: reference leads the divider by {lead * 1e12:.0f} ps at release")
-        if attempt and abs(lead - PHASE_ERROR) < 20e-12:
-            break
-        phase = (divider[divider > PRESET_TIME + PHASE_ERROR][0] - PHASE_ERROR) % PERIOD
-    return phase
+def neutral_times(state, start, reference, divider):
+    """Times after start at which the tri-state PFD returns to neutral, from its state at start and the edges."""
+    events = sorted([(edge, "ref") for edge in reference[reference > start]] +
+                    [(edge, "div") for edge in divider[divider > start]])
+    times = []
+    for time, source in events:
+        if state == "neutral":
+            state = "up" if source == "ref" else "down"
+        elif (state, source) in (("up", "div"), ("down", "ref")):
+            state = "neutral"
+            times.append(time)
+    return numpy.array(times)
+
+
+def phase_step(models, band, trim):
+    """The time up to which the preset reference is kept, the stepped edge, and the release time.
+
+    The preset run holds preset throughout with the reference running from FIRST_EDGE, so it matches the
+    settling run up to the step. The pump commands read once in that run give the PFD's state, and its edges
+    the times at which the PFD is neutral. After the first such time past PRESET_TIME, the next reference edge
+    is moved to PHASE_ERROR before the next divider edge, so the PFD starts that cycle neutral, and preset is
+    released half-way between, with the pump idle."""
+    stop = PRESET_TIME + 3 * PERIOD
+    probe = reference_edges(PRESET_TIME - 2 * PERIOD)[-1] - 50e-12
+    reference, divider, _, levels = simulate("loop_preset", models, reference_edges(stop), 1.0, probe, stop,
+                                             band, trim, probe)
+    high = {key: value > sim.vdd() / 2 for key, value in levels.items()}
+    state = "up" if high["up_level"] and not high["dn_level"] else "down" if high["dn_level"] and not high["up_level"] else "neutral"
+    for neutral in neutral_times(state, probe, reference, divider):
+        following = divider[divider > neutral]
+        if neutral > PRESET_TIME and following.size and following[0] - PHASE_ERROR > neutral + 0.5e-9:
+            stepped = following[0] - PHASE_ERROR
+            print(f"preset: PFD {state} at {probe * 1e9:.2f} ns, neutral at {neutral * 1e9:.2f} ns")
+            return neutral, stepped, (neutral + stepped) / 2
+    raise sim.SimulationError("no divider edge while the loop is preset leaves room for the phase step")
 
 
 def main():
@@ -170,14 +216,19 @@ def main():
     if models - set(LEAVES):
         raise SystemExit(f"no such cell: {', '.join(sorted(models - set(LEAVES)))}")
 
+    # PRESET AND PHASE STEP
     band, trim = BAND, TRIM
-    phase = place_reference(models, band, trim)
-    release, stop = PRESET_TIME, PRESET_TIME + SETTLED_RUN
-    reference, divider, wave = simulate("loop", models, phase, release, stop, band, trim)
+    kept, stepped, release = phase_step(models, band, trim)
+    stop = release + SETTLED_RUN
+    edges = reference_edges(stop, kept + 1e-12, stepped)
 
+    # SETTLING RUN
+    reference, divider, wave = simulate("loop", models, edges, release, release - PERIOD, stop, band, trim)
     reference = reference[reference > release]
     error = offsets(reference, divider)
     print(f"reference leads the divider by {error[0] * 1e12:.0f} ps at release")
+
+    # FIGURES
     last = reference[-LAST_CYCLES:]
     counted = numpy.count_nonzero((divider > last[0] - PERIOD / 2) & (divider <= last[-1] + PERIOD / 2))
     lock_error = numpy.max(numpy.abs(error[-LAST_CYCLES:]))

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Writes the sizing tables in sizing/ from ngspice runs on the SKY130 combined models."""
-
 import csv
 import math
 import os
@@ -21,9 +19,38 @@ CORNERS = {  # name: (model section, temperature, supply)
 }
 LENGTHS = (0.15, 0.3, 0.6)
 DEVICE_WIDTH = 5.0
+DRAIN_VOLTAGE = 0.9
 OVERDRIVES = numpy.round(numpy.arange(-0.2, 0.6001, 0.05), 3)
-INVERTER_WIDTHS = (0.5, 1.0, 2.0, 4.0)  # NMOS width; PMOS is twice as wide
-TSPC_WIDTHS = (0.5, 1.0, 2.0, 4.0)
+INVERTER_WIDTHS = (0.5, 1.0, 2.0, 4.0)  # NMOS width, PMOS twice as wide
+DIVIDER_WIDTHS = (0.5, 1.0, 2.0, 4.0)  # as above
+
+
+class SweepError(RuntimeError):
+    pass
+
+
+# NETLIST PIECES
+
+def models(corner):
+    # Only the section's parameters and continuous models are loaded. The legacy discrete models
+    # that it also pulls in (RF, vpp, SONOS) are not used here and cost about 9 s a run.
+    section = CORNERS[corner][0]
+    if not os.environ.get("PDK_ROOT"):
+        raise SweepError("PDK_ROOT is not set")
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    text = re.search(rf"^\.lib {section}\s*$(.*?)^\.endl", library.read_text(), re.M | re.S)[1]
+    lines = []
+    for line in text.split("\n"):
+        if line.startswith(".param"):
+            lines.append(line)
+        elif line.startswith(".include continuous/"):
+            lines.append(f".include {library.parent / line.split()[1]}")
+    return lines
+
+
+def header(corner):
+    temperature, supply = CORNERS[corner][1:]
+    return [f"* sizing sweep at {corner}", *models(corner), f".temp {temperature}", f"vsupply vdd 0 {supply}"]
 
 
 def fet(name, drain, gate, source, body, kind, width, length=0.15, fingers=1):
@@ -36,190 +63,185 @@ def fet(name, drain, gate, source, body, kind, width, length=0.15, fingers=1):
             f"ad={drain_area:.4g} as={source_area:.4g} pd={drain_perimeter:.4g} ps={source_perimeter:.4g}")
 
 
-def inverter(name, input, output, width, fingers=1):
-    return [fet(f"{name}n", output, input, "0", "0", "nfet", width, fingers=fingers),
-            fet(f"{name}p", output, input, "vdd", "vdd", "pfet", 2 * width, fingers=fingers)]
+def inverter(name, gate, output, width, fingers=1):
+    return [fet(f"{name}n", output, gate, "0", "0", "nfet", width, fingers=fingers),
+            fet(f"{name}p", output, gate, "vdd", "vdd", "pfet", 2 * width, fingers=fingers)]
 
 
-def header(corner):
-    section, temperature, supply = CORNERS[corner]
-    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    return [f"* sizing sweep at {corner}", f".lib {library} {section}", f".temp {temperature}",
-            f"vsupply vdd 0 {supply}"]
+def divider(name, clock, q, width):
+    # Nine-transistor positive-edge TSPC flip-flop with qb fed back to d, and an inverter for q
+    def device(number, drain, gate, source, kind):
+        body = "vdd" if kind == "pfet" else "0"
+        return fet(f"{name}_{number}", drain, gate, source, body, kind, 2 * width if kind == "pfet" else width)
+    qb, x, y = f"{name}_qb", f"{name}_x", f"{name}_y"
+    return [device(1, f"{name}_n1", qb, "vdd", "pfet"), device(2, x, clock, f"{name}_n1", "pfet"),
+            device(3, x, qb, "0", "nfet"),
+            device(4, y, clock, "vdd", "pfet"), device(5, y, x, f"{name}_n2", "nfet"),
+            device(6, f"{name}_n2", clock, "0", "nfet"),
+            device(7, qb, y, "vdd", "pfet"), device(8, qb, clock, f"{name}_n3", "nfet"),
+            device(9, f"{name}_n3", y, "0", "nfet"),
+            device(10, q, qb, "vdd", "pfet"), device(11, q, qb, "0", "nfet")]
 
 
-# DEVICE SWEEP
+# RUNS
+
+def simulate(name, lines):
+    WORK.mkdir(parents=True, exist_ok=True)
+    (WORK / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    (WORK / f"{name}.sp").write_text("\n".join(lines + [".end", ""]))
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=WORK, capture_output=True, text=True, timeout=600)
+    text = done.stdout + done.stderr
+    (WORK / f"{name}.log").write_text(text)
+    if done.returncode != 0 or re.search(r"^\s*error\b|simulation\(s\) aborted|no such vector|timestep too small",
+                                         text, re.I | re.M):
+        raise SweepError(f"{name}.sp failed; see {WORK / name}.log")
+    return text
+
+
+def read_table(name):
+    with (WORK / name).open() as handle:
+        names = handle.readline().split()
+        data = numpy.loadtxt(handle, ndmin=2)
+    return {vector.lower(): data[:, column] for column, vector in enumerate(names)}
+
+
+def write_csv(name, columns, rows):
+    with (HERE / name).open("w", newline="") as handle:
+        handle.write(STAMP + "\n")
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(columns)
+        for row in rows:
+            writer.writerow([value if isinstance(value, str) else f"{value or 0.0:.4g}" for value in row])
+
+
+# DEVICES
 
 def device_name(kind, length):
     return f"{kind[0]}{round(length * 100):03d}"
 
 
-def device_deck():
+def sweep_devices():
+    # PMOS gate and drain are mirrored below ground, so one sweep sets every VGS
     lines = header("tt_27C_1v80")
-    lines += ["vgate g 0 0", "egate gp 0 0 g 1", "vdrain d 0 0.9", "vdrainp dp 0 -0.9"]
-    vectors = []
+    lines += ["vgate g 0 0", "egate gp 0 0 g 1", f"vdrain d 0 {DRAIN_VOLTAGE}", f"vdrainp dp 0 {-DRAIN_VOLTAGE}"]
+    vectors = {}
     for length in LENGTHS:
         for kind, drain, gate in (("nfet", "d", "g"), ("pfet", "dp", "gp")):
             name = device_name(kind, length)
             lines.append(fet(name, drain, gate, "0", "0", kind, DEVICE_WIDTH, length))
-            inner = f"@m.x{name}.msky130_fd_pr__{kind}_01v8"
-            vectors += [(f"{name}_{quantity}", f"{inner}[{quantity}]")
-                        for quantity in ("id", "gm", "gds", "vth", "cgg", "cgso", "cgdo")]
-    lines += [".control", "save " + " ".join(inner for _, inner in vectors), "dc vgate 0 1.8 0.005"]
-    lines += [f"let {name} = {inner}" for name, inner in vectors]
-    lines += ["set wr_singlescale", "set wr_vecnames", f"wrdata devices.txt {' '.join(name for name, _ in vectors)}",
-              ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+            for quantity in ("id", "gm", "gds", "vth", "cgg", "cgso", "cgdo"):
+                vectors[f"{name}_{quantity}"] = f"@m.x{name}.msky130_fd_pr__{kind}_01v8[{quantity}]"
+    lines += [".control", "save " + " ".join(vectors.values()), "dc vgate 0 1.8 0.005"]
+    lines += [f"let {name} = {inner}" for name, inner in vectors.items()]
+    lines += ["set wr_singlescale", "set wr_vecnames", f"wrdata devices.txt {' '.join(vectors)}", ".endc"]
+    simulate("devices", lines)
+    return read_table("devices.txt")
 
 
 def device_rows(table, kind):
     rows = []
     for length in LENGTHS:
         name = device_name(kind, length)
-        current = numpy.abs(table[f"{name}_id"])
-        gm = numpy.abs(table[f"{name}_gm"])
-        gds = numpy.abs(table[f"{name}_gds"])
-        threshold = numpy.abs(table[f"{name}_vth"])
-        gate_capacitance = numpy.abs(table[f"{name}_cgg"]) + numpy.abs(table[f"{name}_cgso"]) + numpy.abs(table[f"{name}_cgdo"])
+        current, gm, gds, threshold = (numpy.abs(table[f"{name}_{quantity}"]) for quantity in ("id", "gm", "gds", "vth"))
+        # The model's cgg is intrinsic only, so both overlaps are added
+        capacitance = sum(numpy.abs(table[f"{name}_{quantity}"]) for quantity in ("cgg", "cgso", "cgdo"))
         gate = table["v-sweep"]
         overdrive = gate - threshold
         for target in OVERDRIVES:
             def at(values):
                 return float(numpy.interp(target, overdrive, values))
             rows.append([length, target, at(gate), at(threshold), at(current) / DEVICE_WIDTH * 1e6,
-                         at(gm) / at(current), at(gm) / at(gds), at(gm) / (2 * math.pi * at(gate_capacitance)) / 1e9])
+                         at(gm) / at(current), at(gm) / at(gds), at(gm) / (2 * math.pi * at(capacitance)) / 1e9])
     return rows
 
 
-# DELAY DECK
+# FAN-OUT-OF-FOUR DELAY
 
-def delay_deck(corner):
+def inverter_delays(corner):
     supply = CORNERS[corner][2]
     half = supply / 2
-    lines = header(corner)
-    control = []
-
-    # fan-out-of-four chains
-    lines.append(f"vpulse pulse 0 pulse(0 {supply} 0.2n 30p 30p 0.97n 2n)")
+    lines = header(corner) + [f"vpulse pulse 0 pulse(0 {supply} 0.2n 30p 30p 0.97n 2n)"]
+    control = [".control", "tran 1p 5n"]
     for index, width in enumerate(INVERTER_WIDTHS):
         lines.append(f"rpulse{index} pulse in{index} 50")
         lines += inverter(f"shape{index}", f"in{index}", f"a{index}", width)
-        lines += inverter(f"side{index}", f"a{index}", f"as{index}", 3 * width, 3)
+        lines += inverter(f"side{index}", f"a{index}", f"b{index}", 3 * width, 3)
         lines += inverter(f"dut{index}", f"a{index}", f"y{index}", width)
         lines += inverter(f"load{index}", f"y{index}", f"z{index}", 4 * width, 4)
         lines += inverter(f"next{index}", f"z{index}", f"w{index}", 16 * width, 16)
         control += [f"meas tran fall{index} trig v(a{index}) val={half} rise=2 targ v(y{index}) val={half} fall=2",
                     f"meas tran rise{index} trig v(a{index}) val={half} fall=2 targ v(y{index}) val={half} rise=2",
                     f'echo "fo4 {width} $&rise{index} $&fall{index}"']
-    control = ["tran 1p 5n"] + control
-
-    # TSPC dividers, each clocking a second divider as its load
-    lines += [".subckt divider clk q qb vdd w=1", *tspc_lines(), ".ends"]
-    for index, width in enumerate(TSPC_WIDTHS):
-        lines += [f"vclk{index} sine{index} 0 sin({half} {half} 1e9)", f"rclk{index} sine{index} s{index} 50"]
-        lines += inverter(f"clkbuffer{index}a", f"s{index}", f"c{index}", 2 * width, 2)
-        lines += inverter(f"clkbuffer{index}b", f"c{index}", f"clk{index}", 4 * width, 4)
-        lines += [f"xdivider{index} clk{index} q{index} qb{index} vdd divider w={width}",
-                  f"xload{index} q{index} ql{index} qbl{index} vdd divider w={width}"]
-        control += toggle_search(index, width, supply)
-    lines += [".control", *control, ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    text = simulate(f"fo4_{corner}", lines + control + [".endc"])
+    rows = []
+    for width, rise, fall in re.findall(r"^fo4 (\S+) (\S+) (\S+)$", text, re.M):
+        rise, fall = float(rise) * 1e12, float(fall) * 1e12
+        rows.append([corner, float(width), 2 * float(width), rise, fall, (rise + fall) / 2])
+    if len(rows) != len(INVERTER_WIDTHS) or min(min(row[3:5]) for row in rows) <= 0:
+        raise SweepError(f"a fan-out-of-four measure failed at {corner}")
+    return rows
 
 
-def tspc_lines():
-    # Positive-edge nine-transistor flip-flop with qb fed back to d, and an output inverter for q.
-    def device(name, drain, gate, source, kind):
-        body = "vdd" if kind == "pfet" else "0"
-        scale = "2*w" if kind == "pfet" else "w"
-        finger = f"({scale})"
-        return (f"x{name} {drain} {gate} {source} {body} sky130_fd_pr__{kind}_01v8 l=0.15 w={{{scale}}} nf=1 "
-                f"ad={{{finger}*0.29}} as={{{finger}*0.29}} pd={{2*({finger}+0.29)}} ps={{2*({finger}+0.29)}}")
-    return [device("1", "n1", "qb", "vdd", "pfet"), device("2", "x", "clk", "n1", "pfet"),
-            device("3", "x", "qb", "0", "nfet"),
-            device("4", "y", "clk", "vdd", "pfet"), device("5", "y", "x", "n2", "nfet"),
-            device("6", "n2", "clk", "0", "nfet"),
-            device("7", "qb", "y", "vdd", "pfet"), device("8", "qb", "clk", "n3", "nfet"),
-            device("9", "n3", "y", "0", "nfet"),
-            device("10", "q", "qb", "vdd", "pfet"), device("11", "q", "qb", "0", "nfet")]
+# TSPC TOGGLE LIMIT
+
+def divides(corner, width, frequency):
+    """True when q runs at exactly half the input over four periods with a full swing."""
+    supply = CORNERS[corner][2]
+    half, period = supply / 2, 1 / frequency
+    lines = header(corner) + [f"vclock sine 0 sin({half} {half} {frequency:.6g})", "rclock sine s 50"]
+    lines += inverter("buffera", "s", "c", 2 * width, 2)
+    lines += inverter("bufferb", "c", "clk", 4 * width, 4)
+    lines += divider("dut", "clk", "q", width)
+    lines += divider("next", "q", "qnext", width)  # the next stage as load
+    lines += [".control", f"tran {period / 100:.4g} {20 * period:.4g} 0 {period / 50:.4g}",
+              "set wr_singlescale", "set wr_vecnames", "wrdata divider.txt v(q)", ".endc"]
+    simulate("divider", lines)
+    table = read_table("divider.txt")
+    time, q = table["time"], table["v(q)"]
+    above = q >= half
+    rising = numpy.flatnonzero(~above[:-1] & above[1:])
+    share = (half - q[rising]) / (q[rising + 1] - q[rising])
+    edges = time[rising] + share * (time[rising + 1] - time[rising])
+    edges = edges[edges > 8 * period][:5]
+    if edges.size < 5 or numpy.max(numpy.abs(numpy.diff(edges) - 2 * period)) > 0.01 * 2 * period:
+        return False
+    window = q[(time >= edges[0]) & (time <= edges[-1])]
+    return window.max() > 0.9 * supply and window.min() < 0.1 * supply
 
 
-def toggle_search(index, width, supply):
-    # Step up by 25 % from 1 GHz to the first failure, then bisect six times. A pass is a q period
-    # of two input periods within 1 % over six q cycles, with q swinging within 10 % of each rail.
-    half, high, low = supply / 2, 0.9 * supply, 0.1 * supply
-    trial = [f"alter @vclk{index}[sin] = [ {half} {half} $fnow ]",
-             "let tstep = 0.01/$fnow", "let tmax = 0.02/$fnow", "let tstop = 30/$fnow",
-             "tran $&tstep $&tstop 0 $&tmax",
-             "let tdelay = 12/$fnow", "let first = -1", "let last = -1", "let top = 0", "let bottom = 1e3",
-             f"meas tran first when v(q{index})={half} rise=1 td=$&tdelay",
-             f"meas tran last when v(q{index})={half} rise=7 td=$&tdelay",
-             "if last gt 0",
-             f"meas tran top max v(q{index}) from=$&first to=$&last",
-             f"meas tran bottom min v(q{index}) from=$&first to=$&last",
-             "end",
-             f"let pass = (last gt 0) and (abs((last - first)/6 - 2/$fnow) lt 0.02/$fnow) and (top gt {high}) "
-             f"and (bottom lt {low})"]
-    return (["set fnow = 1e9", "set good = 0", "set bad = 0", "repeat 20"] + trial +
-            ["if pass", "set good = $fnow", "let f = $fnow*1.25", 'set fnow = "$&f"', "else",
-             "set bad = $fnow", "break", "end", "end",
-             "repeat 6", "if $good = 0", "break", "end",
-             "let f = sqrt($good*$bad)", 'set fnow = "$&f"'] + trial +
-            ["if pass", "set good = $fnow", "else", "set bad = $fnow", "end", "end",
-             f'echo "tspc {width} $good $bad"'])
-
-
-# RUN AND WRITE
-
-def simulate(name, deck):
-    WORK.mkdir(parents=True, exist_ok=True)
-    (WORK / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    (WORK / f"{name}.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=WORK, capture_output=True, text=True, timeout=1800)
-    text = done.stdout + done.stderr
-    (WORK / f"{name}.log").write_text(text)
-    if done.returncode != 0 or re.search(r"^\s*error\b|simulation\(s\) aborted|no such vector", text, re.I | re.M):
-        sys.exit(f"sweep.py: {name}.sp failed; see {WORK / name}.log")
-    return text
-
-
-def read_table(path):
-    with path.open() as handle:
-        names = handle.readline().split()
-        data = numpy.loadtxt(handle, ndmin=2)
-    return {name.lower(): data[:, column] for column, name in enumerate(names)}
-
-
-def write(name, columns, rows, digits):
-    with (HERE / name).open("w", newline="") as handle:
-        handle.write(STAMP + "\n")
-        writer = csv.writer(handle, lineterminator="\n")
-        writer.writerow(columns)
-        for row in rows:
-            writer.writerow([value if isinstance(value, str) else f"{value:.{digits}g}" for value in row])
+def toggle_limit(corner, width):
+    # Step up by 25 % from 1 GHz to the first failure, then bisect six times (0.7 %)
+    good, bad = 0.0, 1e9
+    for _ in range(20):
+        if not divides(corner, width, bad):
+            break
+        good, bad = bad, bad * 1.25
+    if not good:
+        raise SweepError(f"the divider at w = {width} um fails at 1 GHz at {corner}")
+    for _ in range(6):
+        trial = math.sqrt(good * bad)
+        if divides(corner, width, trial):
+            good = trial
+        else:
+            bad = trial
+    return [corner, width, 2 * width, good / 1e9, bad / 1e9]
 
 
 def main():
-    simulate("devices", device_deck())
-    table = read_table(WORK / "devices.txt")
+    table = sweep_devices()
     columns = ["l_um", "vov_v", "vgs_v", "vt_v", "id_w_ua_um", "gm_id_per_v", "gm_gds", "ft_ghz"]
     for kind in ("nfet", "pfet"):
-        write(f"gmid_{kind}_01v8.csv", columns, device_rows(table, kind), 4)
+        write_csv(f"gmid_{kind}_01v8.csv", columns, device_rows(table, kind))
 
-    inverters, dividers = [], []
-    for corner in CORNERS:
-        text = simulate(f"delay_{corner}", delay_deck(corner))
-        for width, rise, fall in re.findall(r"^fo4 (\S+) (\S+) (\S+)$", text, re.M):
-            rise, fall = float(rise) * 1e12, float(fall) * 1e12
-            if rise <= 0 or fall <= 0:
-                sys.exit(f"sweep.py: the fan-out-of-four measure failed at {corner}")
-            inverters.append([corner, float(width), 2 * float(width), rise, fall, (rise + fall) / 2])
-        for width, good, bad in re.findall(r"^tspc (\S+) (\S+) (\S+)$", text, re.M):
-            if float(good) <= 0:
-                sys.exit(f"sweep.py: the divider at w = {width} um failed at 1 GHz at {corner}")
-            dividers.append([corner, float(width), 2 * float(width), float(good) / 1e9, float(bad) / 1e9])
-    write("inverter_fo4.csv", ["corner", "wn_um", "wp_um", "rise_ps", "fall_ps", "average_ps"], inverters, 4)
-    write("tspc_toggle.csv", ["corner", "wn_um", "wp_um", "fmax_ghz", "first_fail_ghz"], dividers, 4)
+    delays = [row for corner in CORNERS for row in inverter_delays(corner)]
+    write_csv("inverter_fo4.csv", ["corner", "wn_um", "wp_um", "rise_ps", "fall_ps", "average_ps"], delays)
+
+    limits = [toggle_limit(corner, width) for corner in CORNERS for width in DIVIDER_WIDTHS]
+    write_csv("tspc_toggle.csv", ["corner", "wn_um", "wp_um", "fmax_ghz", "first_fail_ghz"], limits)
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except SweepError as error:
+        sys.exit(f"sweep.py: {error}")

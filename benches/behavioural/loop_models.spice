@@ -1,6 +1,5 @@
-* Behavioural stand-ins for the loop leaves, with the leaves' own ports. A bench renames an
-* instance from CELL to CELL_model to run that block behaviourally. The thresholds and swings
-* follow the parameter vdd of the corner header.
+* Stand-ins keep the ports of their leaves. A bench runs a block behaviourally by renaming its
+* instance from CELL to CELL_model. Levels follow the corner's parameter vdd.
 
 * BIAS
 .subckt bias_model vdd vss en iref0 iref1 iref2 iref3 iref4 iref5 icp_ref
@@ -20,13 +19,13 @@ icp icp_ref vss dc 31u
 .subckt vco_core_model vdd vss en vctrl band0 band1 band2 iref outp outn
 .param f_centre=4.8g kvco=220meg v_centre=0.85 swing=0.6
 rload vdd iref 30k
-bphase vss phase i = (time > 0) ? -1p*(f_centre + kvco*(v(vctrl) - v_centre)) : 0
+bphase vss phase i = (time > 0) ? 1p*(f_centre + kvco*(v(vctrl) - v_centre)) : 0
 cphase phase vss 1p
-rphase phase vss 1g
+rphase phase vss 1e15
 bp tp vss v = v(vdd)/2 + swing*sin(2*pi*v(phase))
 bn tn vss v = v(vdd)/2 - swing*sin(2*pi*v(phase))
-rp tp outp 5
-rn tn outn 5
+rp tp outp 1
+rn tn outn 1
 .ends
 
 .subckt vco_buf_model vdd vss inp inn iref inj
@@ -37,27 +36,38 @@ rout tinj inj 100
 .ends
 
 * DIVIDERS
-* The injection is AC coupled and squared, then toggled. One squaring per stage keeps the
-* adc_bridge's time-step jitter to one step for each divider.
+* Flip-flops are master-slave pairs of B-source latches with 5 ps time constants, so the
+* stand-ins need no event-driven code beside transistor leaves. The 1 G leaks give a held
+* state a DC path.
+.subckt latch_model vdd vss clock data state
+.param open=1 tau=5p
+bstate vss state i = 10f/tau*(v(vdd)/(1 + exp(-20*(v(data) - v(vdd)/2))) - v(state))
++ / (1 + exp(-40*open*(v(clock) - v(vdd)/2)))
+cstate state vss 10f
+rstate state vss 1g
+.ends
+
+.subckt toggle_model vdd vss clock q qb
+xmaster vdd vss clock qb master latch_model open=-1
+xslave vdd vss clock master q latch_model open=1
+bqb qb vss v = v(vdd) - v(q)
+.ends
+
+* The injection is AC coupled and squared before it clocks the toggle, and the output is
+* rounded by 40 ps to keep the coil's current from the stiff source low.
 .subckt ilfd_core_model vdd vss inj trim0 trim1 trim2 trim3 outp outn lsh
 .param swing=0.4
 cin inj inac 1p
 rin inac vss 10k
 rlsh lsh vss 1meg
-ain [inac] [clk] ilfd_adc
-ahigh high ilfd_high
-aflop high clk zero zero q qb ilfd_flop
-azero zero ilfd_low
-aout [q qb] [qa qba] ilfd_dac
-bp tp vss v = v(vdd) + swing*(v(qa) - 0.5)
-bn tn vss v = v(vdd) + swing*(v(qba) - 0.5)
-rp tp outp 20
-rn tn outn 20
-.model ilfd_adc adc_bridge(in_low=0 in_high=0 rise_delay=1f fall_delay=1f)
-.model ilfd_high d_pullup
-.model ilfd_low d_pulldown
-.model ilfd_flop d_tff(clk_delay=1f set_delay=1f reset_delay=1f rise_delay=1f fall_delay=1f ic=0)
-.model ilfd_dac dac_bridge(out_low=0 out_high=1 t_rise=60p t_fall=60p)
+bclock clock vss v = v(vdd)/(1 + exp(-40*v(inac)))
+xtoggle vdd vss clock q qb toggle_model
+rround q round 4k
+cround round vss 10f
+bp tp vss v = v(vdd) + swing*(v(round)/vdd - 0.5)
+bn tn vss v = v(vdd) - swing*(v(round)/vdd - 0.5)
+rp tp outp 2
+rn tn outn 2
 .ends
 
 .subckt ilfd_buf_model vdd vss inp inn out
@@ -66,19 +76,16 @@ rout tout out 100
 .ends
 
 .subckt tspc_div2_model vdd vss clk q qb
-ain [clk] [clock] tspc_adc
-ahigh high tspc_high
-azero zero tspc_low
-aflop high clock zero zero d db tspc_flop
-aout [d db] [q qb] tspc_dac
-.model tspc_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1f fall_delay=1f)
-.model tspc_high d_pullup
-.model tspc_low d_pulldown
-.model tspc_flop d_tff(clk_delay=40p set_delay=1f reset_delay=1f rise_delay=1f fall_delay=1f ic=0)
-.model tspc_dac dac_bridge(out_low=0 out_high={vdd} t_rise=30p t_fall=30p)
+xtoggle vdd vss clk state stateb toggle_model
+bq tq vss v = v(state)
+bqb tqb vss v = v(stateb)
+rq tq q 200
+rqb tqb qb 200
 .ends
 
 * PHASE DETECTOR AND PUMP
+* The flip-flops are XSPICE digital models, because a continuous reset loop of B-source latches
+* can settle at a mid-rail balance instead of pulsing. Each delay is set, as the defaults are 1 ns.
 .subckt pfd_model vdd vss ref_in div up upb dn dnb slip
 ain [ref_in div] [ref_clock div_clock] pfd_adc
 ahigh high pfd_high

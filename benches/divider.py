@@ -1,0 +1,126 @@
+import sys
+
+import numpy
+
+import measure
+import sim
+
+INPUT_GHZ = 2.4
+EDGE_PS = 30
+SOURCE_OHMS = 100  # ilfd_buf output resistance
+SLOWEST_GHZ = 0.075  # a quarter of the lowest clock the fourth stage sees
+SEARCH_GHZ = (2.4, 16.0)
+SEARCH_STEPS = 7
+
+
+def clock_source(ghz, vdd):
+    period = 1e3 / ghz
+    return (f"vclock source vss pulse(0 {vdd} 0 {EDGE_PS}p {EDGE_PS}p {period / 2 - EDGE_PS:.3f}p {period:.3f}p)\n"
+            f"rsource source clk {SOURCE_OHMS}")
+
+
+def transient(ghz, cycles, vectors, table):
+    step = 1e3 / ghz / 50
+    return f"""
+.option method=trap
+.control
+set num_threads=1
+tran {step:.4g}p {cycles * 1e3 / ghz:.4g}p 0 {step:.4g}p
+set wr_singlescale
+set wr_vecnames
+wrdata {table} {' '.join(vectors)}
+.endc"""
+
+
+def periods(time, value, level, start):
+    edges = measure.crossings(time, value, level, "rise")
+    return numpy.diff(edges[edges >= start])
+
+
+def divides(time, clock, output, ratio, vdd, start):
+    """True when output has full swing and every period after start is ratio clock cycles."""
+    late = time >= start
+    if output[late].min() > 0.1 * vdd or output[late].max() < 0.9 * vdd:
+        return False
+    clock_period = numpy.median(periods(time, clock, vdd / 2, start))
+    output_periods = periods(time, output, vdd / 2, start)
+    if output_periods.size < 2:
+        return False
+    return bool(numpy.all(numpy.abs(output_periods / clock_period - ratio) < 0.1))
+
+
+def single_stage(ghz, vdd, name):
+    """One stage clocked at ghz, its q loaded by the next stage as in the chain."""
+    body = f"""
+vsupply vdd vss {vdd}
+vground vss 0 0
+{clock_source(ghz, vdd)}
+xstage vdd vss clk q qb tspc_div2
+xnext vdd vss q next nextb tspc_div2
+{transient(ghz, 40, ["v(clk)", "v(q)", "v(next)"], name + ".txt")}"""
+    sim.run(name, f"* tspc_div2 alone at {ghz:.4g} GHz", body)
+    table = sim.read_table(sim.work_folder() / (name + ".txt"))
+    time = table["time"]
+    start = time[-1] * 0.4
+    return (divides(time, table["v(clk)"], table["v(q)"], 2, vdd, start)
+            and divides(time, table["v(clk)"], table["v(next)"], 4, vdd, start))
+
+
+def main():
+    vdd = sim.vdd()
+    figures = {}
+
+    # CHAIN AT 2.4 GHZ
+    body = f"""
+vchain vdd vss {vdd}
+vground vss 0 0
+{clock_source(INPUT_GHZ, vdd)}
+xdivider vdd vss clk div div8 divider
+* pfd div input and the logic's div8 pin, with their routes
+cw_div div vss 10f
+cw_div8 div8 vss 20f
+.measure tran chain_amps avg i(vchain) from={32 / INPUT_GHZ:.4g}n to={160 / INPUT_GHZ:.4g}n
+{transient(INPUT_GHZ, 160, ["v(clk)", "v(div8)", "v(div)"], "chain.txt")}"""
+    log = sim.run("chain", "* divider chain at 2.4 GHz", body, tops=["divider.spice"])
+    table = sim.read_table(sim.work_folder() / "chain.txt")
+    time = table["time"]
+    start = 32 / INPUT_GHZ * 1e-9
+    clock = measure.frequency(time, table["v(clk)"], vdd / 2, start)
+    tap = measure.frequency(time, table["v(div8)"], vdd / 2, start)
+    output = measure.frequency(time, table["v(div)"], vdd / 2, start)
+    if not (divides(time, table["v(clk)"], table["v(div8)"], 8, vdd, start)
+            and divides(time, table["v(clk)"], table["v(div)"], 16, vdd, start)):
+        raise sim.SimulationError(f"chain does not divide cleanly (div8 {clock / tap:.3f}, div {clock / output:.3f})")
+    figures["div_ratio"] = clock / output
+    amps = [line.split("=")[1].split()[0] for line in log.splitlines() if line.strip().startswith("chain_amps")]
+    if not amps:
+        raise sim.SimulationError("chain_amps was not measured")
+    figures["chain_ua"] = -float(amps[0]) * 1e6
+
+    # LOWEST CLOCK
+    if not single_stage(SLOWEST_GHZ, vdd, "slowest"):
+        raise sim.SimulationError(f"a stage fails to divide {SLOWEST_GHZ * 1e3:.0f} MHz")
+
+    # TOGGLE LIMIT BY BISECTION
+    low, high = SEARCH_GHZ
+    if not single_stage(low, vdd, "toggle_low"):
+        raise sim.SimulationError(f"a stage fails to divide {low} GHz")
+    if single_stage(high, vdd, "toggle_high"):
+        raise sim.SimulationError(f"a stage still divides {high} GHz; widen the search")
+    for step in range(SEARCH_STEPS):
+        middle = (low * high) ** 0.5
+        if single_stage(middle, vdd, f"toggle_{step}"):
+            low = middle
+        else:
+            high = middle
+    figures["toggle_max_ghz"] = low
+
+    sim.write_figures(figures)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sim.SimulationError, measure.MeasurementError) as error:
+        print(f"divider: {error}", file=sys.stderr)
+        sys.exit(1)

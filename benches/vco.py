@@ -1,0 +1,151 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy
+
+import measure
+import sim
+
+BANDS = 8
+WINDOW = (0.40, 0.85, 1.30)
+PRESET = 0.85
+GAIN_POINTS = (0.75, 0.95)
+TARGET_HZ = 4.8e9
+
+STOP = 6e-9
+SETTLED = 3e-9
+MAX_STEP = 4e-12  # 1/50 of a cycle at 5 GHz
+KICK = 0.01  # volts either side of vdd/2 on the tank
+
+FILTER_R1 = "sky130_fd_pr__res_high_po_0p35 l=8.5"  # 9.3 k
+FILTER_C2 = "sky130_fd_pr__cap_mim_m3_1 w=22 l=22"  # 1 pF, C2 less the varactor and pump load
+OUTPUT_LOAD = "sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9"  # 100 fF
+VCO_BUF_LOAD = "sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7"  # 30 fF
+INJECTION_LOAD = "sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7"  # 30 fF, the ILFD tail gate
+PUMP_UNIT = "sky130_fd_pr__pfet_01v8 l=0.6 w=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74"
+
+
+def has_cell(name):
+    return f".subckt {name} " in Path(sim.environment("SIGNOFF_NETLIST")).read_text().lower()
+
+
+def bits(code):
+    return [(code >> bit) & 1 for bit in range(3)]
+
+
+def deck(points, tag, vdd):
+    """The VCO with its loads; one transient for each (band, vctrl) point, each written to TAG_N.txt."""
+    lines = [f"vsupply vdd 0 {vdd:g}", "vcore vdd vdd_core 0", f"ven en 0 {vdd:g}"]
+    lines += [f"vband{bit} band{bit} 0 0" for bit in range(3)]
+
+    # BIAS
+    lines.append("xbias vdd 0 en iref_vco iref_vco_buf iref_cml iref_spare3 iref_spare4 iref_spare5 icp_ref bias")
+    lines.append(f"xpump_load icp_ref icp_ref vdd vdd {PUMP_UNIT}")
+
+    # LOOP FILTER
+    # The pump's output is a current, so the filter is the source impedance that vctrl sees.
+    lines += [f"vtune tune 0 {PRESET:g}", f"xr1 tune vctrl 0 {FILTER_R1}", f"xc2 vctrl 0 {FILTER_C2}"]
+
+    # OSCILLATOR
+    lines.append("xvco vdd_core 0 en vctrl band0 band1 band2 iref_vco tankp tankn vco_core")
+    lines.append("xcoil tankp tankn coil_vco")
+
+    # VCO BUFFER
+    if has_cell("vco_buf"):
+        lines += ["xvco_buf vdd 0 tankp tankn iref_vco_buf inj vco_buf", f"xinj_load inj 0 {INJECTION_LOAD}"]
+    else:
+        # Until vco_buf exists, its input load on each tank side stands in for it.
+        lines += [f"xvco_buf_p tankp 0 {VCO_BUF_LOAD}", f"xvco_buf_n tankn 0 {VCO_BUF_LOAD}"]
+
+    # OUTPUT BUFFER
+    lines.append("xcml vdd 0 tankp tankn iref_cml outp outn cml_buf")
+    lines += [f"xload_p outp 0 {OUTPUT_LOAD}", f"xload_n outn 0 {OUTPUT_LOAD}"]
+
+    # RUNS
+    # A small differential kick starts each run. A larger one leaves charge across the varactor coupling
+    # capacitors that takes tens of nanoseconds to bleed away, and kicks of 0.2 V stopped some runs in the
+    # kit's varactor model with a time step too small.
+    lines.append(f".ic v(tankp)={vdd / 2 + KICK:g} v(tankn)={vdd / 2 - KICK:g}")
+    lines += [".option method=trap reltol=1e-4", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for index, (code, vctrl) in enumerate(points):
+        lines += [f"alter vband{bit} dc={vdd * level:g}" for bit, level in enumerate(bits(code))]
+        lines += [f"alter vtune dc={vctrl:g}", f"tran {MAX_STEP:g} {STOP:g} 0 {MAX_STEP:g}",
+                  f"wrdata {tag}_{index}.txt v(tankp) v(tankn) i(vcore)", "destroy all"]
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+def measured(points, tag, title, vdd):
+    """Frequency (Hz), differential peak (V) and core current (A) of each point, after the tank has settled."""
+    sim.run(tag, title, deck(points, tag, vdd))
+    results = []
+    for index in range(len(points)):
+        table = sim.read_table(sim.work_folder() / f"{tag}_{index}.txt")
+        time = table["time"]
+        tank = table["v(tankp)"] - table["v(tankn)"]
+        edges = measure.crossings(time, tank, 0.0, "rise")
+        edges = edges[edges >= SETTLED]
+        whole = (time >= edges[0]) & (time <= edges[-1])
+        results.append((measure.frequency(time, tank, 0.0, SETTLED),
+                        (tank[whole].max() - tank[whole].min()) / 2,
+                        numpy.trapezoid(table["i(vcore)"][whole], time[whole]) / (time[whole][-1] - time[whole][0])))
+    return results
+
+
+def main():
+    vdd = sim.vdd()
+    grid = [(code, vctrl) for code in range(BANDS) for vctrl in WINDOW]
+    results = measured(grid, "vco_bands", "* vco every band at the window ends and the preset", vdd)
+    frequency = numpy.array([result[0] for result in results]).reshape(BANDS, len(WINDOW))
+    swing = numpy.array([result[1] for result in results])
+    current = numpy.array([result[2] for result in results]).reshape(BANDS, len(WINDOW))
+
+    at_preset = frequency[:, WINDOW.index(PRESET)]
+    low, high = frequency.min(axis=1), frequency.max(axis=1)
+    preset_band = int(numpy.argmin(numpy.abs(at_preset - TARGET_HZ)))
+
+    gain = measured([(preset_band, vctrl) for vctrl in GAIN_POINTS], "vco_gain", "* vco gain at the preset", vdd)
+    kvco = (gain[1][0] - gain[0][0]) / (GAIN_POINTS[1] - GAIN_POINTS[0])
+
+    sim.write_figures({
+        "f_low_ghz": frequency.min() / 1e9,
+        "f_high_ghz": frequency.max() / 1e9,
+        "overlap_min_pct": 100 * measure.smallest_overlap(numpy.column_stack([low, high])),
+        "swing_min_v": swing.min(),
+        "reach_below_min_mhz": numpy.min(at_preset - low) / 1e6,
+        "reach_above_min_mhz": numpy.min(high - at_preset) / 1e6,
+        "kvco_mhz_per_v": kvco / 1e6,
+        "band_preset": preset_band,
+        "core_ma": current[preset_band, WINDOW.index(PRESET)] * 1e3,
+    })
+
+    if os.environ.get("PLOT_DIR"):
+        plot(os.environ["PLOT_DIR"], frequency)
+
+
+def plot(folder, frequency):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    figure, axes = pyplot.subplots(figsize=(5, 3.8), dpi=100)
+    for code in range(BANDS):
+        axes.plot(WINDOW, frequency[code] / 1e9, "o-", markersize=3, label=f"band {code}")
+    axes.axhline(TARGET_HZ / 1e9, color="0.6", linewidth=0.8)
+    axes.set_xlabel("vctrl (V)")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_title(f"VCO tuning, {corner}", fontsize=10)
+    axes.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    name = "tuning_curves.png" if corner.startswith("tt") else f"tuning_curves_{corner}.png"
+    figure.savefig(os.path.join(folder, name))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sim.SimulationError, measure.MeasurementError) as error:
+        print(error, file=sys.stderr)
+        sys.exit(1)
