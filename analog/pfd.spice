@@ -2,8 +2,9 @@
 
 * INPUT BUFFERS
 * Both inputs get the same two stages and the same load, so ref_in and div are aligned at the
-* pins when the flip-flops fire together.
-XMref_first_p ref_mid ref_in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small input load; threshold near vdd/2, so the delay hardly moves with the input edge
+* pins when the flip-flops fire together. The delay still grows with the input edge time, by
+* about 30 ps from 50 to 200 ps edges, so ref_in must arrive with edges as fast as div's.
+XMref_first_p ref_mid ref_in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small input load, about 2 fF
 XMref_first_n ref_mid ref_in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMref_first_p
 XMref_second_p ref_clk ref_mid vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the flip-flop's two clock gates
 XMref_second_n ref_clk ref_mid vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMref_second_p
@@ -13,13 +14,14 @@ XMdiv_second_p div_clk div_mid vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 a
 XMdiv_second_n div_clk div_mid vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMref_second_n
 
 * UP FLIP-FLOP
-* arm is charged while the clock is low and cleared by reset; hold falls on the rising clock edge
-* when arm is high and stays low until reset. The keeper holds both states when a clock stops.
+* The node arm is charged while the clock is low and cleared by reset. hold falls on the rising
+* clock edge when arm is high, and stays low until reset. The keeper holds both states when a
+* clock stops.
 XMup_arm_top stack_up reset vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ arm has the whole low half-period to charge
 XMup_arm_clock arm_up ref_clk stack_up vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMup_arm_top, light load on ref_clk
 XMup_arm_clear arm_up reset vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clears arm within one gate delay of reset
 XMup_hold_pull hold_up arm_up vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ restores hold against the keeper, part of the reset loop
-XMup_hold_clock hold_up ref_clk eval_up vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ stack discharges hold in about 20 ps at tt
+XMup_hold_clock hold_up ref_clk eval_up vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ stack discharges hold in about 25 ps at tt
 XMup_hold_arm eval_up arm_up vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ as XMup_hold_clock
 XMup_keep_p hold_up set_up vdd vdd sky130_fd_pr__pfet_01v8 L=1.0 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and narrow, so the stack and XMup_hold_pull each win by far
 XMup_keep_n hold_up set_up vss vss sky130_fd_pr__nfet_01v8 L=1.0 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMup_keep_p
@@ -28,7 +30,7 @@ XMup_set_n set_up hold_up vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 nf=1 ad=0
 
 * UP OUTPUTS
 * Two inverters drive up and a transmission gate with one inverter drives upb, so the pair crosses
-* together. Each driver's P/N ratio is set in the pfd bench so that its pulse into the pump's
+* together. Each driver's P/N ratio was set with the pfd bench so that its pulse into the pump's
 * switch gate keeps the width of set_up.
 XMup_mid_p mid_up set_up vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.8 nf=2 ad=0.551 as=1.102 pd=4.38 ps=8.76 $ taper toward the output driver
 XMup_mid_n mid_up set_up vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XMup_mid_p
@@ -70,24 +72,26 @@ XMdn_tie_p dn dnb vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 nf=1 ad=0.2436 as
 XMdn_tie_n dn dnb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMupb_tie_p
 
 * RESET
-XMboth_up_p both_b set_up vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ the NAND and reset driver set the overlap of up and dn
-XMboth_dn_p both_b set_dn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ as XMboth_up_p
-XMboth_up_n both_b set_up both_stack vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ as XMboth_up_p
-XMboth_dn_n both_stack set_dn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ as XMboth_up_p
+* There is no delay line. The loop through this NAND, the reset driver and the flip-flops already
+* holds up and dn together for 146 to 246 ps over the corners.
+XMboth_up_p both_b set_up vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ the NAND and reset driver set the overlap of up and dn
+XMboth_dn_p both_b set_dn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XMboth_up_p
+XMboth_up_n both_b set_up both_stack vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XMboth_up_p
+XMboth_dn_n both_stack set_dn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XMboth_up_p
 XMreset_p reset both_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ drives four arm gates
 XMreset_n reset both_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ as XMreset_p
 
 * UP SLIP DETECTOR
-* set_up delayed by four stages and ANDed with itself: long_upb falls when up lasts longer than
-* the delay.
+* set_up is delayed by four stages and ANDed with itself, so long_upb falls when up lasts longer
+* than 0.58 ns at tt (0.43 ns at ff_n40C_1v89, 0.77 ns at ss_125C_1v71).
 XMup_delay1_p delay1_up set_up vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum load on set_up
 XMup_delay1_n delay1_up set_up vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMup_delay1_p
-XMup_delay2_p delay2_up delay1_up vdd vdd sky130_fd_pr__pfet_01v8 L=0.55 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the delay
-XMup_delay2_n delay2_up delay1_up vss vss sky130_fd_pr__nfet_01v8 L=0.55 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMup_delay2_p
-XMup_delay3_p delay3_up delay2_up vdd vdd sky130_fd_pr__pfet_01v8 L=0.55 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMup_delay2_p
-XMup_delay3_n delay3_up delay2_up vss vss sky130_fd_pr__nfet_01v8 L=0.55 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMup_delay2_p
-XMup_delay4_p late_up delay3_up vdd vdd sky130_fd_pr__pfet_01v8 L=0.55 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMup_delay2_p
-XMup_delay4_n late_up delay3_up vss vss sky130_fd_pr__nfet_01v8 L=0.55 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMup_delay2_p
+XMup_delay2_p delay2_up delay1_up vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the delay
+XMup_delay2_n delay2_up delay1_up vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMup_delay2_p
+XMup_delay3_p delay3_up delay2_up vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMup_delay2_p
+XMup_delay3_n delay3_up delay2_up vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMup_delay2_p
+XMup_delay4_p late_up delay3_up vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMup_delay2_p
+XMup_delay4_n late_up delay3_up vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMup_delay2_p
 XMup_long_set_p long_upb set_up vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small NAND, drives only XMslip
 XMup_long_late_p long_upb late_up vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMup_long_set_p
 XMup_long_set_n long_upb set_up long_up_stack vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMup_long_set_p
@@ -96,12 +100,12 @@ XMup_long_late_n long_up_stack late_up vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=
 * DOWN SLIP DETECTOR
 XMdn_delay1_p delay1_dn set_dn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMup_delay1_p
 XMdn_delay1_n delay1_dn set_dn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMup_delay1_p
-XMdn_delay2_p delay2_dn delay1_dn vdd vdd sky130_fd_pr__pfet_01v8 L=0.55 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMup_delay2_p
-XMdn_delay2_n delay2_dn delay1_dn vss vss sky130_fd_pr__nfet_01v8 L=0.55 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMup_delay2_p
-XMdn_delay3_p delay3_dn delay2_dn vdd vdd sky130_fd_pr__pfet_01v8 L=0.55 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMup_delay2_p
-XMdn_delay3_n delay3_dn delay2_dn vss vss sky130_fd_pr__nfet_01v8 L=0.55 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMup_delay2_p
-XMdn_delay4_p late_dn delay3_dn vdd vdd sky130_fd_pr__pfet_01v8 L=0.55 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMup_delay2_p
-XMdn_delay4_n late_dn delay3_dn vss vss sky130_fd_pr__nfet_01v8 L=0.55 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMup_delay2_p
+XMdn_delay2_p delay2_dn delay1_dn vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMup_delay2_p
+XMdn_delay2_n delay2_dn delay1_dn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMup_delay2_p
+XMdn_delay3_p delay3_dn delay2_dn vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMup_delay2_p
+XMdn_delay3_n delay3_dn delay2_dn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMup_delay2_p
+XMdn_delay4_p late_dn delay3_dn vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMup_delay2_p
+XMdn_delay4_n late_dn delay3_dn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMup_delay2_p
 XMdn_long_set_p long_dnb set_dn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMup_long_set_p
 XMdn_long_late_p long_dnb late_dn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMup_long_set_p
 XMdn_long_set_n long_dnb set_dn long_dn_stack vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMup_long_set_p

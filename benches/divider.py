@@ -32,6 +32,13 @@ wrdata {table} {' '.join(vectors)}
 .endc"""
 
 
+def read(name):
+    """The wrdata table, without the repeated time points that breakpoints a few attoseconds apart leave."""
+    table = sim.read_table(sim.work_folder() / name)
+    later = numpy.concatenate([[True], numpy.diff(table["time"]) > 0])
+    return {vector: values[later] for vector, values in table.items()}
+
+
 def periods(time, value, level, start):
     edges = measure.crossings(time, value, level, "rise")
     return numpy.diff(edges[edges >= start])
@@ -42,11 +49,11 @@ def divides(time, clock, output, ratio, vdd, start):
     late = time >= start
     if output[late].min() > 0.1 * vdd or output[late].max() < 0.9 * vdd:
         return False
-    clock_period = numpy.median(periods(time, clock, vdd / 2, start))
+    clock_periods = periods(time, clock, vdd / 2, start)
     output_periods = periods(time, output, vdd / 2, start)
-    if output_periods.size < 2:
+    if clock_periods.size < 2 or output_periods.size < 2:
         return False
-    return bool(numpy.all(numpy.abs(output_periods / clock_period - ratio) < 0.1))
+    return bool(numpy.all(numpy.abs(output_periods / numpy.median(clock_periods) - ratio) < 0.1))
 
 
 def single_stage(ghz, vdd, name):
@@ -59,7 +66,7 @@ xstage vdd vss clk q qb tspc_div2
 xnext vdd vss q next nextb tspc_div2
 {transient(ghz, 40, ["v(clk)", "v(q)", "v(next)"], name + ".txt")}"""
     sim.run(name, f"* tspc_div2 alone at {ghz:.4g} GHz", body)
-    table = sim.read_table(sim.work_folder() / (name + ".txt"))
+    table = read(name + ".txt")
     time = table["time"]
     start = time[-1] * 0.4
     return (divides(time, table["v(clk)"], table["v(q)"], 2, vdd, start)
@@ -82,7 +89,7 @@ cw_div8 div8 vss 20f
 .measure tran chain_amps avg i(vchain) from={32 / INPUT_GHZ:.4g}n to={160 / INPUT_GHZ:.4g}n
 {transient(INPUT_GHZ, 160, ["v(clk)", "v(div8)", "v(div)"], "chain.txt")}"""
     log = sim.run("chain", "* divider chain at 2.4 GHz", body, tops=["divider.spice"])
-    table = sim.read_table(sim.work_folder() / "chain.txt")
+    table = read("chain.txt")
     time = table["time"]
     start = 32 / INPUT_GHZ * 1e-9
     clock = measure.frequency(time, table["v(clk)"], vdd / 2, start)

@@ -13,10 +13,12 @@ PERIOD = 1 / REFERENCE_HZ
 VCO_HZ = 4.8e9
 MAX_STEP = 1 / VCO_HZ / 50
 EDGE_TIME = 30e-12
-FIRST_EDGE = 2e-9
+KICK_TIME = 5e-9
+FIRST_EDGE = 10e-9
 PRESET_TIME = 120e-9
 PHASE_ERROR = 1e-9
-SETTLED_RUN = 2.5e-6
+PRESET_VOLTS = 0.85
+SETTLED_RUN = 1.5e-6
 LAST_CYCLES = 32
 SETTLE_BAND = 100e-12
 
@@ -70,13 +72,15 @@ def reference_wave(edges):
 
 def deck(name, edges, release, start, stop, band, trim, probe=None):
     vdd = sim.vdd()
-    codes = [f"vband{bit} band{bit} 0 {level * vdd:g}" for bit, level in enumerate(bits(band, 3))]
-    codes += [f"vtrim{bit} trim{bit} 0 {level * vdd:g}" for bit, level in enumerate(bits(trim, 4))]
+    codes = [f"rband{bit} band{bit} {'vdd' if level else 0} 1k" for bit, level in enumerate(bits(band, 3))]
+    codes += [f"rtrim{bit} trim{bit} {'vdd' if level else 0} 1k" for bit, level in enumerate(bits(trim, 4))]
     return f"""
 * SUPPLY AND CONTROLS
+* The run starts from zero (uic) at full supply, because the operating point needs gmin stepping,
+* during which the varactor model reports range errors. Both filter capacitors start at the preset
+* voltage, which the preset divider alone would take most of a microsecond to set.
 vsupply vdd 0 {vdd:g}
-ven en_source 0 {vdd:g}
-ren en_source en 1k
+ren en vdd 1k
 vpreset preset_source 0 pwl(0 {vdd:g} {release:.6e} {vdd:g} {release + 100e-12:.6e} 0)
 rpreset preset_source preset 1k
 {chr(10).join(codes)}
@@ -90,15 +94,17 @@ xpll vdd 0 en preset ref_in band0 band1 band2 trim0 trim1 trim2 trim3 outp outn 
 coutp outp 0 100f
 coutn outn 0 100f
 
+.ic v(vctrl)={PRESET_VOLTS:g} v(xpll.xlpf.zero)={PRESET_VOLTS:g}
+
 * START-UP KICKS
 * A noiseless run holds a symmetric oscillator at its balance point, so 30 fC is put across
-* each tank just after the operating point. Both pulses are over long before release.
-ikick_vco xpll.tankp xpll.tankn pulse(0 1m 100p 20p 20p 10p 1)
-ikick_ilfd xpll.ilfdp xpll.ilfdn pulse(0 1m 100p 20p 20p 10p 1)
+* each tank once the supply is up. Both pulses are over long before release.
+ikick_vco xpll.tankp xpll.tankn pulse(0 1m {KICK_TIME:.6e} 20p 20p 10p 1)
+ikick_ilfd xpll.ilfdp xpll.ilfdn pulse(0 1m {KICK_TIME:.6e} 20p 20p 10p 1)
 
 .option method=trap
 .save v(ref_in) v(div) v(vctrl) i(vsupply){" v(xpll.up) v(xpll.dn)" if probe else ""}
-.tran 1n {stop:.6e} 0 {MAX_STEP:.6e}
+.tran 1n {stop:.6e} 0 {MAX_STEP:.6e} uic
 
 .control
 set wr_singlescale

@@ -9,7 +9,7 @@ PERIOD = 1 / 150e6
 FIRST_EDGE = 1e-9
 CYCLES = 5
 MEASURED = 3
-MAX_STEP = 20e-12
+MAX_STEP = 20e-12  # pulse widths need finer steps than 1/50 of a cycle
 EDGE = 50e-12
 SLOW_EDGE = 200e-12
 SOURCE_OHMS = 100
@@ -82,6 +82,11 @@ def per_cycle(pairs, centres, name):
     return numpy.array(chosen)
 
 
+def in_cycles(pairs, centres):
+    """The pulses that start within half a period of any of the reference edges."""
+    return pairs[[bool(numpy.any(numpy.abs(start - centres) < PERIOD / 2)) for start in pairs[:, 0]]]
+
+
 def count_per_cycle(pairs, centres):
     return numpy.array([numpy.sum(numpy.abs(pairs[:, 0] - centre) < PERIOD / 2) for centre in centres])
 
@@ -89,7 +94,7 @@ def count_per_cycle(pairs, centres):
 def simulate(name, cases, vdd, cycles):
     log = sim.run(name, f"* pfd bench: {len(cases)} copies", deck(cases, vdd, cycles))
     table = sim.read_table(sim.work_folder() / "pfd.txt")
-    # wrdata prints too few digits to separate breakpoints that fall a few attoseconds apart
+    # wrdata prints too few digits to separate breakpoints a few attoseconds apart
     later = numpy.concatenate([[True], numpy.diff(table["time"]) > 0])
     table = {vector: values[later] for vector, values in table.items()}
     supply = {}
@@ -116,7 +121,8 @@ def analyse(table, case, vdd, cycles):
         result[net] = per_cycle(pulses(time, wave[net], level, high), centres, f"{case} {net}")
     slips = pulses(time, wave["slip"], level)
     result["slip_count"] = count_per_cycle(slips, centres)
-    result["slip_width"] = slips[:, 1] - slips[:, 0] if len(slips) else numpy.array([])
+    measured = in_cycles(slips, centres)
+    result["slip_width"] = measured[:, 1] - measured[:, 0]
     return result
 
 

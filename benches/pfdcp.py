@@ -15,8 +15,8 @@ MORE_OFFSETS = 3
 EDGE_TIME = 50e-12
 SOURCE_OHMS = 100
 FIRST_EDGE = 2e-9
-WARM_CYCLES = 6
-CHARGE_CYCLES = 8
+WARM_CYCLES = 3
+CHARGE_CYCLES = 4
 RIPPLE_CYCLES = 8
 SAMPLES_PER_CYCLE = 256
 MAX_STEP = PERIOD / 50
@@ -44,7 +44,7 @@ def clock(name, node, delay, vdd):
 
 
 def pump_copy(tag, point, offset, vdd):
-    """PFD and pump into the loop filter, with the VCO core held off as the rest of the vctrl load."""
+    """PFD and pump into the loop filter."""
     lines = [f"* {point:.2f} V, div {offset * 1e12:+.1f} ps"]
     lines += clock(f"ref_{tag}", f"ref_{tag}", FIRST_EDGE, vdd)
     lines += clock(f"div_{tag}", f"div_{tag}", FIRST_EDGE + offset, vdd)
@@ -55,47 +55,34 @@ def pump_copy(tag, point, offset, vdd):
         f"xcp_{tag} vdd 0 vdd icp_{tag} up_{tag} upb_{tag} dn_{tag} dnb_{tag} pump_{tag} cp",
         f"vprobe_{tag} pump_{tag} vctrl_{tag} 0",
         f"xlpf_{tag} vdd 0 0 vctrl_{tag} lpf",
-        f"xvco_{tag} vdd 0 0 vctrl_{tag} {band_nodes(BAND)} iref_{tag} tankp_{tag} tankn_{tag} vco_core",
-        f"xcoil_{tag} tankp_{tag} tankn_{tag} coil_vco",
     ]
     return lines
 
 
 # STATIC PHASE ERROR
 
-def charge_deck(cases, vdd):
-    """One deck holding a pump copy for each (point, offset); each copy's net charge per cycle is measured."""
-    lines = [f"vsupply vdd 0 {vdd:g}"]
-    for tag, (point, offset) in enumerate(cases):
-        lines += pump_copy(tag, point, offset, vdd)
-    lines.append(".ic " + " ".join(f"v(vctrl_{tag})={point:g}" for tag, (point, _) in enumerate(cases)))
+def net_charge(point, offset, vdd):
+    """Net charge per reference cycle that the pump puts into vctrl, from the current at its pin."""
     start = FIRST_EDGE + (WARM_CYCLES - 0.5) * PERIOD
     stop = start + CHARGE_CYCLES * PERIOD
-    lines.append(".save " + " ".join(f"i(vprobe_{tag})" for tag in range(len(cases))))
-    lines += [".option method=trap", f".tran {MAX_STEP / 4:.6e} {stop:.6e} 0 {MAX_STEP:.6e}", ".control", "run"]
-    lines += [f"meas tran charge_{tag} integ i(vprobe_{tag}) from={start:.6e} to={stop:.6e}" for tag in range(len(cases))]
-    lines += [".endc"]
-    return "\n".join(lines)
-
-
-def charges(name, cases, vdd):
-    log = sim.run(name, f"* pfdcp bench: net pump charge at {len(cases)} points", charge_deck(cases, vdd))
-    found = {}
-    for tag in range(len(cases)):
-        value = [line.split("=")[1].split()[0] for line in log.splitlines() if line.startswith(f"charge_{tag} ")]
-        if len(value) != 1:
-            raise sim.SimulationError(f"{name}: the charge of case {tag} was not measured")
-        found[cases[tag]] = float(value[0]) / CHARGE_CYCLES
-    return found
+    lines = [f"vsupply vdd 0 {vdd:g}", *pump_copy(0, point, offset, vdd), f".ic v(vctrl_0)={point:g}", ".save i(vprobe_0)",
+             ".option method=trap reltol=1e-4", f".tran {MAX_STEP / 4:.6e} {stop:.6e} 0 {MAX_STEP:.6e}", ".control", "run",
+             f"meas tran charge integ i(vprobe_0) from={start:.6e} to={stop:.6e}", ".endc"]
+    name = f"charge_{point:.2f}_{offset * 1e12:+.1f}ps".replace(".", "v")
+    log = sim.run(name, f"* pfdcp bench: pump charge at {point:.2f} V, div {offset * 1e12:+.1f} ps", "\n".join(lines))
+    found = [line.split("=")[1].split()[0] for line in log.splitlines() if line.startswith("charge ")]
+    if len(found) != 1:
+        raise sim.SimulationError(f"{name}: the charge was not measured")
+    return float(found[0]) / CHARGE_CYCLES
 
 
 def static_phase_errors(vdd):
     """The ref-to-div offset at zero net charge for each point, and the pump current from the charge slope."""
     measured = {point: {} for point in POINTS}
     cases = [(point, offset) for point in POINTS for offset in FIRST_OFFSETS]
-    for round_number in range(1 + MORE_OFFSETS):
-        for (point, offset), charge in charges(f"charge{round_number}", cases, vdd).items():
-            measured[point][offset] = charge
+    for _ in range(1 + MORE_OFFSETS):
+        for point, offset in cases:
+            measured[point][offset] = net_charge(point, offset, vdd)
         cases = []
         for point, by_offset in measured.items():
             offsets = numpy.array(sorted(by_offset))

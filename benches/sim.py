@@ -85,7 +85,12 @@ def read_table(path):
             raise SimulationError(f"{path} holds a row that is not numbers in its columns") from error
     if not names or data.size == 0 or data.shape[1] != len(names) or any(map(_number, names)):
         raise SimulationError(f"{path} has no readable table")
-    return {name.lower(): data[:, column] for column, name in enumerate(names)}
+    columns = {name.lower(): data[:, column] for column, name in enumerate(names)}
+    if "time" in columns:
+        # ngspice writes a breakpoint's time twice; keep the later sample of each repeat
+        kept = numpy.append(numpy.diff(columns["time"]) != 0, True)
+        columns = {name: values[kept] for name, values in columns.items()}
+    return columns
 
 
 def write_figures(figures):

@@ -1,6 +1,5 @@
 import os
 import sys
-from pathlib import Path
 
 import numpy
 
@@ -21,13 +20,8 @@ KICK = 0.01  # volts either side of vdd/2 on the tank
 FILTER_R1 = "sky130_fd_pr__res_high_po_0p35 l=8.5"  # 9.3 k
 FILTER_C2 = "sky130_fd_pr__cap_mim_m3_1 w=22 l=22"  # 1 pF, C2 less the varactor and pump load
 OUTPUT_LOAD = "sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9"  # 100 fF
-VCO_BUF_LOAD = "sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7"  # 30 fF
 INJECTION_LOAD = "sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7"  # 30 fF, the ILFD tail gate
 PUMP_UNIT = "sky130_fd_pr__pfet_01v8 l=0.6 w=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74"
-
-
-def has_cell(name):
-    return f".subckt {name} " in Path(sim.environment("SIGNOFF_NETLIST")).read_text().lower()
 
 
 def bits(code):
@@ -52,11 +46,7 @@ def deck(points, tag, vdd):
     lines.append("xcoil tankp tankn coil_vco")
 
     # VCO BUFFER
-    if has_cell("vco_buf"):
-        lines += ["xvco_buf vdd 0 tankp tankn iref_vco_buf inj vco_buf", f"xinj_load inj 0 {INJECTION_LOAD}"]
-    else:
-        # Until vco_buf exists, its input load on each tank side stands in for it.
-        lines += [f"xvco_buf_p tankp 0 {VCO_BUF_LOAD}", f"xvco_buf_n tankn 0 {VCO_BUF_LOAD}"]
+    lines += ["xvco_buf vdd 0 tankp tankn iref_vco_buf inj vco_buf", f"xinj_load inj 0 {INJECTION_LOAD}"]
 
     # OUTPUT BUFFER
     lines.append("xcml vdd 0 tankp tankn iref_cml outp outn cml_buf")

@@ -24,6 +24,13 @@ def test_read_table_names_columns_by_vector(tmp_path):
     numpy.testing.assert_allclose(columns["v(ref_in)"], [0.0, 0.05, 0.1], rtol=0, atol=1e-12)
 
 
+def test_read_table_keeps_the_later_sample_of_a_repeated_time(tmp_path):
+    path = table(tmp_path, "time v(div)\n0 0.0\n1e-12 0.2\n1e-12 0.9\n2e-12 1.8\n")
+    columns = sim.read_table(path)
+    numpy.testing.assert_allclose(columns["time"], [0.0, 1e-12, 2e-12], rtol=0, atol=1e-18)
+    numpy.testing.assert_allclose(columns["v(div)"], [0.0, 0.9, 1.8], rtol=0, atol=1e-12)
+
+
 def test_read_table_with_one_row(tmp_path):
     columns = sim.read_table(table(tmp_path, "time v(vctrl)\n1e-09 0.85\n"))
     numpy.testing.assert_allclose(columns["v(vctrl)"], [0.85], rtol=0, atol=1e-12)
