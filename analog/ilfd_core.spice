@@ -5,12 +5,12 @@ xpair_p outp outn tail vss sky130_fd_pr__nfet_01v8 l=0.15 w=288 nf=144 ad=41.76 
 xpair_n outn outp tail vss sky130_fd_pr__nfet_01v8 l=0.15 w=288 nf=144 ad=41.76 as=42.34 pd=329.8 ps=334.3 $ as xpair_p
 
 * TAIL
-* The tail idles at 1.3 mA, enough for a free-running swing at every trim code at ss, and the 0.3 V injection
+* The tail idles at 1.3 mA, enough for a free-running swing at every trim code at ss, and the 0.23 V injection
 * on its gate raises that to about 2.3 mA in lock.
 xtail tail inj vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=60 nf=48 ad=8.7 as=9.062 pd=73.92 ps=77 $ 48 fingers of the replica in vco_buf
 
 * TANK CAPACITANCE
-xfixed_p outp outn sky130_fd_pr__cap_mim_m3_1 w=14.9 l=14.9 $ 0.45 pF, sets 2.4 GHz at trim code 7 with the device and coil capacitance
+xfixed_p outp outn sky130_fd_pr__cap_mim_m3_1 w=14.9 l=14.9 $ 0.45 pF, puts 2.4 GHz near trim code 6 at tt and inside the bank at ss and ff
 xfixed_n outn outp sky130_fd_pr__cap_mim_m3_1 w=14.9 l=14.9 $ as xfixed_p, turned round so both sides see the same plate
 
 * DAMPING
@@ -25,8 +25,8 @@ xtrimb0_n trimb0 trim0 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1
 xtrimb0_p trimb0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
 xtrim0_p outp trimp0 sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41 $ 62 fF, a 1 % step near 2.4 GHz
 xtrim0_n outn trimn0 sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41 $ as xtrim0_p
-xswitch0 trimp0 trim0 trimn0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 0.13 um per fF of xtrim0_p, Q above 20 at ss
-xpull0_p trimp0 trimb0 vss sky130_fd_pr__res_xhigh_po_0p35 l=7 $ 51 k, under 2 % of the tank loss for the four bits
+xswitch0 trimp0 trim0 trimn0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 0.13 um per fF of xtrim0_p, bank Q near 22 at tt and 13 at ss
+xpull0_p trimp0 trimb0 vss sky130_fd_pr__res_xhigh_po_0p35 l=7 $ 51 k, holds the open switch nodes at vdd
 xpull0_n trimn0 trimb0 vss sky130_fd_pr__res_xhigh_po_0p35 l=7 $ as xpull0_p
 
 xtrimb1_n trimb1 trim1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter

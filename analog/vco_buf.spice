@@ -4,15 +4,15 @@
 xdiode iref iref vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ the bias cell's consumer unit, holds iref near 0.65 V
 xcopy_follower follower_bias iref vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ as xdiode, 25 uA
 xcopy_sink sink_bias iref vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ as xdiode, 25 uA
-xcopy_tail tail_bias iref vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ as xdiode, 25 uA
+xcopy_tail tail_bias iref vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ four units, 100 uA
 
 * REPLICAS
 * The follower replica stands on a resistor rather than a sink replica, so the followers' sources sit near 0.5 V
 * and keep their sinks saturated through the downswing.
 xfollower_replica follower_bias follower_bias replica_source vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one finger of xfollower_p
-xreplica_load replica_source vss vss sky130_fd_pr__res_high_po_0p35 l=20 $ 21 k, 0.52 V at 25 uA
+xreplica_load replica_source vss vss sky130_fd_pr__res_high_po_0p35 l=20 $ 21 k, 0.48 V at tt
 xsink_replica sink_bias sink_bias vss vss sky130_fd_pr__nfet_01v8 l=0.3 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one finger of xsink_p
-xtail_replica tail_bias tail_bias vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ one finger of the ILFD tail, which has 48
+xtail_replica tail_bias tail_bias vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=4 ad=0.725 as=1.087 pd=6.16 ps=9.24 $ four fingers of the ILFD tail, which has 48; with one finger the ILFD current had a 10 % sigma under mismatch
 xsink_decap sink_bias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF against coupling from the sink drains
 xtail_decap tail_bias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, takes what the feed resistors leave of the injection
 
@@ -30,11 +30,11 @@ xsink_p source_p sink_bias vss vss sky130_fd_pr__nfet_01v8 l=0.3 w=56 nf=28 ad=8
 xsink_n source_n sink_bias vss vss sky130_fd_pr__nfet_01v8 l=0.3 w=56 nf=28 ad=8.12 as=8.7 pd=64.12 ps=68.7 $ as xsink_p
 
 * INJECTION
-xcouple_p source_p inj sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ 0.17 pF, about 0.3 V of 4.8 GHz on the tail gate
-xfeed_p inj tail_bias vss sky130_fd_pr__res_high_po_0p35 l=8 $ 9 k, 2 ns with the coupling and gate capacitance, 60 times the reactance of xcouple_p at 4.8 GHz
+xcouple_p source_p inj sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ 0.17 pF, 0.23 V of 4.8 GHz on the tail gate
+xfeed_p inj tail_bias vss sky130_fd_pr__res_high_po_0p35 l=8 $ 9 k, 2 ns with the coupling and gate capacitance, 45 times the reactance of xcouple_p at 4.8 GHz
 xcouple_n source_n dummy sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ as xcouple_p
 xfeed_n dummy tail_bias vss sky130_fd_pr__res_high_po_0p35 l=8 $ as xfeed_p
-xdummy dummy vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF, the ILFD tail gate, so both tank sides carry the same load
+xdummy dummy vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF, near the ILFD tail gate, so both tank sides carry the same load
 
 * WIRE LOADS
 cw_inj inj vss 5f

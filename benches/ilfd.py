@@ -1,3 +1,4 @@
+import os
 import sys
 
 import numpy
@@ -10,14 +11,14 @@ LOGIC_HZ = 75e6
 WINDOW_CYCLES = 16
 TARGET_COUNT = 128
 COUNT_HZ = 8 * LOGIC_HZ / (2 * WINDOW_CYCLES)  # ILFD output per count: both edges of div8 over the window
-OFFSET_COUNTS = 0  # the locked centre sits within 0.3 % of twice the free-running frequency, under one count
+OFFSET_COUNTS = 0  # the locked centre sits within 0.2 % of twice the free-running frequency, under one count
 TRIM_BITS = 4
 
 # LOCK SEARCH
 CENTRE_GHZ = 4.8
 EDGES_GHZ = (4.62, 4.98)
 BISECTIONS = 4
-SETTLE_NS = 20
+SETTLE_NS = 12
 LOCK_CYCLES = 42  # output cycles in the window that must hold a steady phase
 PHASE_DRIFT = 0.02  # output cycles over that window; a beat moves the phase by half a cycle or more
 FREE_SETTLE_NS = 8
@@ -26,8 +27,11 @@ FREE_WINDOW_NS = 8
 # DRIVE
 SWING = 1.2  # differential peak of the VCO tank, V
 TANK_OHMS = 150  # each side of the VCO tank at resonance: Q 11, 0.93 nH, 4.8 GHz
-KICK = 0.05  # volts either side of vdd on the ILFD tank
+KICK = "pulse(0 1m 50p 20p 20p 50p 1)"  # 70 fC across the ILFD tank, about 50 mV, to start it
 PUMP_UNIT = "sky130_fd_pr__pfet_01v8 l=0.6 w=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74"
+PLOT_OUTSIDE_GHZ = 4.4  # an injection outside the range, plotted beside the locked runs
+
+phases = {}  # injection GHz: output edge times and their phase against the injection, for the plot
 
 
 def deck(code, inject_ghz, stop_ns, vdd, table):
@@ -57,11 +61,12 @@ def deck(code, inject_ghz, stop_ns, vdd, table):
     # TSPC LOAD
     # The first stage is loaded by the second as in the chain. The later stages do not load the ILFD buffer.
     lines += ["xstage1 vdd 0 clk2g4 half1 half1b tspc_div2", "xstage2 vdd 0 half1 half2 half2b tspc_div2"]
+
+    # TRIM CODE
     lines += [f"vtrim{bit} trim{bit} 0 {vdd * ((code >> bit) & 1):g}" for bit in range(TRIM_BITS)]
 
     # RUN
-    lines += [f".ic v(ilfdp)={vdd + KICK:g} v(ilfdn)={vdd - KICK:g}",
-              ".option method=trap", ".control", "set num_threads=1",
+    lines += [f"ikick ilfdp ilfdn {KICK}", ".option method=trap", ".control", "set num_threads=1",
               f"tran {step_ps:.4g}p {stop_ns:.4g}n 0 {step_ps:.4g}p",
               "set wr_singlescale", "set wr_vecnames",
               f"wrdata {table} v(clk2g4) v(half1) i(vcore) i(vbuffer)", ".endc"]
@@ -101,42 +106,57 @@ def calibrate(vdd):
         if count(code | 1 << bit) >= target:
             code |= 1 << bit
 
+    # A count of n stands for n to n + 1 counts of output frequency, so codes are compared by their middles.
     found = count(code)
     neighbour = code + 1 if found >= target else code - 1
-    if 0 <= neighbour < 1 << TRIM_BITS and abs(count(neighbour) - target) < abs(found - target):
+    if 0 <= neighbour < 1 << TRIM_BITS and abs(count(neighbour) + 0.5 - target) < abs(found + 0.5 - target):
         code = neighbour
     return code, frequencies[code]
 
 
+def cycles(edges, output_ghz):
+    """Phase of each edge against a clock at output_ghz that starts with the injection, unwrapped, in cycles."""
+    return numpy.unwrap(2 * numpy.pi * ((edges * output_ghz * 1e9) % 1)) / (2 * numpy.pi)
+
+
 def locked(code, inject_ghz, vdd):
-    """Whether the output runs at exactly half the injection with a steady phase; also its current and duty cycle."""
+    """Whether the output runs at exactly half the injection with a steady phase, and the run's table."""
     output_ghz = inject_ghz / 2
     stop_ns = SETTLE_NS + (LOCK_CYCLES + 1) / output_ghz
     table = simulate(f"lock_{inject_ghz * 1e3:.0f}", f"* ilfd at trim code {code} injected at {inject_ghz:.4g} GHz",
                      code, inject_ghz, stop_ns, vdd)
-    time, output = table["time"], table["v(clk2g4)"]
-    edges = measure.crossings(time, output, vdd / 2, "rise")
-    edges = edges[edges >= SETTLE_NS * 1e-9]
-    if edges.size < LOCK_CYCLES:
-        raise measure.MeasurementError(f"{edges.size} output cycles at {inject_ghz:.4g} GHz; {LOCK_CYCLES} are needed")
-    phase = numpy.unwrap(2 * numpy.pi * ((edges * output_ghz * 1e9) % 1)) / (2 * numpy.pi)
+    every = measure.crossings(table["time"], table["v(clk2g4)"], vdd / 2, "rise")
+    phases[inject_ghz] = (every, cycles(every, output_ghz))
+    edges = every[every >= SETTLE_NS * 1e-9]
+    if edges.size < 2:
+        print(f"lock check: {inject_ghz:.4f} GHz, no output", file=sys.stderr)
+        return False, table
+    phase = cycles(edges, output_ghz)
     ratio = (edges.size - 1) / (edges[-1] - edges[0]) / (output_ghz * 1e9)
-    steady = bool(numpy.ptp(phase) < PHASE_DRIFT and abs(ratio - 1) < PHASE_DRIFT / LOCK_CYCLES)
-    print(f"lock check: {inject_ghz:.4f} GHz, output/half {ratio:.6f}, phase drift {numpy.ptp(phase):.4f} cycles, "
+    drift = numpy.ptp(phase)
+    steady = bool(edges.size >= LOCK_CYCLES and drift < PHASE_DRIFT and abs(ratio - 1) < PHASE_DRIFT / LOCK_CYCLES)
+    print(f"lock check: {inject_ghz:.4f} GHz, output/half {ratio:.6f}, phase drift {drift:.4f} cycles, "
           f"{'locked' if steady else 'not locked'}", file=sys.stderr)
+    return steady, table
+
+
+def operating_point(table, vdd):
+    """ILFD core and buffer supply current (A) and output duty cycle over the settled part of a locked run."""
+    time, output = table["time"], table["v(clk2g4)"]
+    late = time >= SETTLE_NS * 1e-9
 
     # The first TSPC stage must divide the buffer's clock, or the chain would see no usable edge.
-    late = time >= edges[0]
-    stage = measure.frequency(time[late], table["v(half1)"][late], vdd / 2)
     clock = measure.frequency(time[late], output[late], vdd / 2)
-    if steady and abs(stage / clock - 0.5) > 1e-3:
-        raise measure.MeasurementError(f"the first TSPC stage runs at {stage / clock:.4f} of the ILFD buffer output")
+    ratio = measure.frequency(time[late], table["v(half1)"][late], vdd / 2) / clock
+    if abs(ratio - 0.5) > 1e-3:
+        raise measure.MeasurementError(f"the first TSPC stage runs at {ratio:.4f} of the ILFD buffer output")
 
+    edges = measure.crossings(time, output, vdd / 2, "rise")
+    edges = edges[edges >= SETTLE_NS * 1e-9]
     whole = (time >= edges[0]) & (time <= edges[-1])
     span = time[whole][-1] - time[whole][0]
     supply = numpy.trapezoid(table["i(vcore)"][whole] + table["i(vbuffer)"][whole], time[whole]) / span
-    duty = measure.duty_cycle(time, output, vdd / 2, edges[0])
-    return steady, supply, duty
+    return supply, measure.duty_cycle(time, output, vdd / 2, edges[0])
 
 
 def edge(code, outer_ghz, vdd):
@@ -157,9 +177,10 @@ def main():
     vdd = sim.vdd()
     code, free_hz = calibrate(vdd)
 
-    centre, supply, duty = locked(code, CENTRE_GHZ, vdd)
+    centre, table = locked(code, CENTRE_GHZ, vdd)
     if not centre:
         raise measure.MeasurementError(f"the divider does not lock at {CENTRE_GHZ} GHz at trim code {code}")
+    supply, duty = operating_point(table, vdd)
     print(f"buffer duty cycle in lock at {CENTRE_GHZ} GHz: {100 * duty:.1f} %", file=sys.stderr)
 
     sim.write_figures({
@@ -169,6 +190,33 @@ def main():
         "f_free_ghz": free_hz / 1e9,
         "current_ma": supply * 1e3,
     })
+
+    if os.environ.get("PLOT_DIR"):
+        locked(code, PLOT_OUTSIDE_GHZ, vdd)
+        plot(os.environ["PLOT_DIR"], code)
+
+
+def plot(folder, code):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    figure, axes = pyplot.subplots(figsize=(5, 3.4), dpi=100)
+    for ghz, (edges, phase) in sorted(phases.items()):
+        if edges.size == 0:
+            continue
+        start = numpy.searchsorted(edges, SETTLE_NS * 1e-9)
+        axes.plot(edges * 1e9, phase - phase[min(start, edges.size - 1)], linewidth=1, label=f"{ghz:.4g} GHz")
+    axes.axvline(SETTLE_NS, color="0.6", linewidth=0.8)
+    axes.set_ylim(-2, 2)
+    axes.set_xlabel("time (ns)")
+    axes.set_ylabel("output phase against injection (cycles)")
+    axes.set_title(f"ILFD lock at trim code {code}, {corner}", fontsize=10)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    name = "ilfd_lock.png" if corner.startswith("tt") else f"ilfd_lock_{corner}.png"
+    figure.savefig(os.path.join(folder, name))
 
 
 if __name__ == "__main__":

@@ -1,17 +1,18 @@
 import argparse
 import os
 import re
-import resource
 import sys
 
 import numpy
 
+import measure
 import sim
 
 REFERENCE_HZ = 150e6
 PERIOD = 1 / REFERENCE_HZ
 VCO_HZ = 4.8e9
 MAX_STEP = 1 / VCO_HZ / 50
+PHASE_DOMAIN_STEP = 20e-12
 EDGE_TIME = 30e-12
 KICK_TIME = 5e-9
 FIRST_EDGE = 10e-9
@@ -19,29 +20,42 @@ PRESET_TIME = 120e-9
 PHASE_ERROR = 1e-9
 PRESET_VOLTS = 0.85
 SETTLED_RUN = 1.5e-6
+TRANSISTOR_CYCLES = 10
 LAST_CYCLES = 32
+RUN_MINUTES = 30
 SETTLE_BAND = 100e-12
 
 LEAVES = ("bias", "vco_core", "coil_vco", "vco_buf", "ilfd_core", "coil_ilfd", "coil_shunt", "ilfd_buf",
           "tspc_div2", "pfd", "cp", "lpf", "cml_buf")
+OSCILLATOR = ("vco_core", "coil_vco", "vco_buf", "ilfd_core", "coil_ilfd", "coil_shunt", "ilfd_buf", "tspc_div2",
+              "cml_buf")
 TOPS = ("divider.spice", "pll.spice")
 MODELS = sim.ROOT / "benches" / "behavioural" / "loop_models.spice"
+FIT_POINTS = (0.75, 0.95)
+FIT_WINDOW = (5e-9, 15e-9)
 
-# Typical codes, not searched
+# Codes that the vco and ilfd benches' searches choose at tt; this bench does not search
 BAND = 4
-TRIM = 8
+TRIM = 6
 
 
-def hierarchy(models):
-    """The hierarchy files with each instance of a cell in models renamed to that cell's stand-in."""
+def hierarchy(models, oscillator=None):
+    """The hierarchy files with each instance of a cell in models renamed to that cell's stand-in. With the
+    fitted oscillator parameters, the oscillator, its buffers and the dividers give way to one phase-domain
+    stand-in that drives div and div8."""
     lines = []
-    for top in TOPS:
+    for top in TOPS if oscillator is None else ("pll.spice",):
         for line in (sim.ROOT / "analog" / "top" / top).read_text().splitlines():
             words = line.split()
             if words and words[0][0] in "xX":
                 cell = [word for word in words[1:] if "=" not in word][-1]
+                if oscillator is not None and cell in (*OSCILLATOR, "divider"):
+                    continue
                 if cell in models:
                     line = re.sub(rf"(?<=\s){cell}(?=\s|$)", f"{cell}_model", line)
+            if oscillator is not None and top == "pll.spice" and words[:1] == [".ends"]:
+                settings = " ".join(f"{key}={value:.6g}" for key, value in oscillator.items())
+                lines.append(f"xoscillator vdd vss en vctrl band0 band1 band2 div div8 oscillator_model {settings}")
             lines.append(line)
     return "\n".join([f'.include "{MODELS}"', *lines])
 
@@ -70,10 +84,31 @@ def reference_wave(edges):
     return " ".join(points)
 
 
-def deck(name, edges, release, start, stop, band, trim, probe=None):
+class Setup:
+    """What runs behaviourally: stand-in cells by name, or the fitted phase-domain oscillator and dividers."""
+
+    def __init__(self, models=(), oscillator=None, band=BAND, trim=TRIM):
+        self.models, self.oscillator, self.band, self.trim = frozenset(models), oscillator, band, trim
+        self.tank = oscillator is None
+        self.max_step = MAX_STEP if self.tank else PHASE_DOMAIN_STEP
+
+
+def deck(name, setup, edges, release, start, stop, probe=None, count_tank=False):
     vdd = sim.vdd()
-    codes = [f"rband{bit} band{bit} {'vdd' if level else 0} 1k" for bit, level in enumerate(bits(band, 3))]
-    codes += [f"rtrim{bit} trim{bit} {'vdd' if level else 0} 1k" for bit, level in enumerate(bits(trim, 4))]
+    codes = [f"rband{bit} band{bit} {'vdd' if level else 0} 1k" for bit, level in enumerate(bits(setup.band, 3))]
+    codes += [f"rtrim{bit} trim{bit} {'vdd' if level else 0} 1k" for bit, level in enumerate(bits(setup.trim, 4))]
+    saves = ["v(ref_in)", "v(div)", "v(vctrl)", "i(vsupply)"]
+    saves += ["v(xpll.up)", "v(xpll.dn)"] if probe is not None else []
+    saves += ["v(xpll.tankp)", "v(xpll.tankn)"] if count_tank else []
+    kicks = ""
+    if setup.tank:
+        kicks = f"""
+* START-UP KICKS
+* A noiseless run holds a symmetric oscillator at its balance point, so 30 fC is put across
+* each tank once the supply is up. Both pulses are over long before release.
+ikick_vco xpll.tankp xpll.tankn pulse(0 1m {KICK_TIME:.6e} 20p 20p 10p 1)
+ikick_ilfd xpll.ilfdp xpll.ilfdn pulse(0 1m {KICK_TIME:.6e} 20p 20p 10p 1)
+"""
     return f"""
 * SUPPLY AND CONTROLS
 * The run starts from zero (uic) at full supply, because the operating point needs gmin stepping,
@@ -93,18 +128,11 @@ rref ref_source ref_in 50
 xpll vdd 0 en preset ref_in band0 band1 band2 trim0 trim1 trim2 trim3 outp outn div div8 slip vctrl pll_core
 coutp outp 0 100f
 coutn outn 0 100f
-
 .ic v(vctrl)={PRESET_VOLTS:g} v(xpll.xlpf.zero)={PRESET_VOLTS:g}
-
-* START-UP KICKS
-* A noiseless run holds a symmetric oscillator at its balance point, so 30 fC is put across
-* each tank once the supply is up. Both pulses are over long before release.
-ikick_vco xpll.tankp xpll.tankn pulse(0 1m {KICK_TIME:.6e} 20p 20p 10p 1)
-ikick_ilfd xpll.ilfdp xpll.ilfdn pulse(0 1m {KICK_TIME:.6e} 20p 20p 10p 1)
-
+{kicks}
 .option method=trap
-.save v(ref_in) v(div) v(vctrl) i(vsupply){" v(xpll.up) v(xpll.dn)" if probe else ""}
-.tran 1n {stop:.6e} 0 {MAX_STEP:.6e} uic
+.save {" ".join(saves)}
+.tran 1n {stop:.6e} 0 {setup.max_step:.6e} uic
 
 .control
 set wr_singlescale
@@ -113,6 +141,7 @@ run
 {probe_script(probe)}
 {edge_script("ref_in", "ref", vdd, start)}
 {edge_script("div", "div", vdd, start)}
+{tank_script(name) if count_tank else ""}
 linearize v(vctrl) i(vsupply)
 wrdata {name}_wave.txt v(vctrl) i(vsupply)
 setplot new
@@ -123,6 +152,7 @@ setplot new
 let index = vector(tran1.div_count)
 let div_edge = tran1.div_edges
 wrdata {name}_div_edges.txt div_edge
+{cycles_script(name) if count_tank else ""}
 .endc
 """
 
@@ -152,22 +182,45 @@ while k < {name}_count
 end"""
 
 
-def simulate(name, models, edges, release, start, stop, band, trim, probe=None):
-    text = deck(name, edges, release, start, stop, band, trim, probe)
-    if models:
-        log = sim.run(name, f"Howvane loop, {name}", hierarchy(models) + text)
+def tank_script(name):
+    """Control lines that count the tank's rising zero crossings in each divider cycle into NAME_cycles.txt."""
+    return f"""let tank_high = (v(xpll.tankp) - v(xpll.tankn)) ge 0
+let tank_rise = tank_high[1, points - 1] gt tank_high[0, points - 2]
+let cycles = vector(div_count - 1)
+let k = 0
+while k < div_count - 1
+  let inside = (time[1, points - 1] gt div_edges[k]) * (time[1, points - 1] le div_edges[k + 1])
+  let cycles[k] = floor(mean(tank_rise * inside) * (points - 1) + 0.5)
+  let k = k + 1
+end"""
+
+
+def cycles_script(name):
+    return f"""setplot new
+let index = vector(tran1.div_count - 1)
+let cycles = tran1.cycles
+wrdata {name}_cycles.txt cycles"""
+
+
+def simulate(name, setup, edges, release, start, stop, probe=None, count_tank=False):
+    text = deck(name, setup, edges, release, start, stop, probe, count_tank)
+    if setup.models or setup.oscillator is not None:
+        log = sim.run(name, f"Howvane loop, {name}", hierarchy(setup.models, setup.oscillator) + text,
+                      minutes=RUN_MINUTES)
     else:
-        log = sim.run(name, f"Howvane loop, {name}", text, tops=TOPS)
+        log = sim.run(name, f"Howvane loop, {name}", text, tops=TOPS, minutes=RUN_MINUTES)
     folder = sim.work_folder()
-    reference = sim.read_table(folder / f"{name}_ref_edges.txt")["ref_edge"]
-    divider = sim.read_table(folder / f"{name}_div_edges.txt")["div_edge"]
-    wave = sim.read_table(folder / f"{name}_wave.txt")
-    if probe is None:
-        return reference, divider, wave
-    levels = {key: float(value) for key, value in re.findall(r"(?m)^(up_level|dn_level)\s*=\s*(\S+)", log)}
-    if len(levels) != 2:
-        raise sim.SimulationError(f"{name}: the pump commands were not read at {probe:g} s")
-    return reference, divider, wave, levels
+    result = {"reference": sim.read_table(folder / f"{name}_ref_edges.txt")["ref_edge"],
+              "divider": sim.read_table(folder / f"{name}_div_edges.txt")["div_edge"],
+              "wave": sim.read_table(folder / f"{name}_wave.txt")}
+    if count_tank:
+        result["cycles"] = sim.read_table(folder / f"{name}_cycles.txt")["cycles"]
+    if probe is not None:
+        levels = dict(re.findall(r"(?m)^(up_level|dn_level)\s*=\s*(\S+)", log))
+        if len(levels) != 2:
+            raise sim.SimulationError(f"{name}: the pump commands were not read at {probe:g} s")
+        result["levels"] = {key: float(value) > sim.vdd() / 2 for key, value in levels.items()}
+    return result
 
 
 def offsets(reference, divider):
@@ -191,50 +244,43 @@ def neutral_times(state, start, reference, divider):
     return numpy.array(times)
 
 
-def phase_step(models, band, trim):
+def phase_step(name, setup):
     """The time up to which the preset reference is kept, the stepped edge, and the release time.
 
     The preset run holds preset throughout with the reference running from FIRST_EDGE, so it matches the
-    settling run up to the step. The pump commands read once in that run give the PFD's state, and its edges
+    later run up to the step. The pump commands read once in that run give the PFD's state, and its edges
     the times at which the PFD is neutral. After the first such time past PRESET_TIME, the next reference edge
     is moved to PHASE_ERROR before the next divider edge, so the PFD starts that cycle neutral, and preset is
     released half-way between, with the pump idle."""
     stop = PRESET_TIME + 3 * PERIOD
     probe = reference_edges(PRESET_TIME - 2 * PERIOD)[-1] - 50e-12
-    reference, divider, _, levels = simulate("loop_preset", models, reference_edges(stop), 1.0, probe, stop,
-                                             band, trim, probe)
-    high = {key: value > sim.vdd() / 2 for key, value in levels.items()}
-    state = "up" if high["up_level"] and not high["dn_level"] else "down" if high["dn_level"] and not high["up_level"] else "neutral"
-    for neutral in neutral_times(state, probe, reference, divider):
-        following = divider[divider > neutral]
+    run = simulate(f"{name}_preset", setup, reference_edges(stop), 1.0, probe, stop, probe)
+    levels = run["levels"]
+    state = {(True, False): "up", (False, True): "down"}.get((levels["up_level"], levels["dn_level"]), "neutral")
+    for neutral in neutral_times(state, probe, run["reference"], run["divider"]):
+        following = run["divider"][run["divider"] > neutral]
         if neutral > PRESET_TIME and following.size and following[0] - PHASE_ERROR > neutral + 0.5e-9:
             stepped = following[0] - PHASE_ERROR
-            print(f"preset: PFD {state} at {probe * 1e9:.2f} ns, neutral at {neutral * 1e9:.2f} ns")
             return neutral, stepped, (neutral + stepped) / 2
-    raise sim.SimulationError("no divider edge while the loop is preset leaves room for the phase step")
+    raise sim.SimulationError(f"{name}: no divider edge while the loop is preset leaves room for the phase step")
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--models", default="", help="comma-separated cells to run as stand-ins, or all")
-    arguments = parser.parse_args()
-    models = set(LEAVES) if arguments.models == "all" else {cell for cell in arguments.models.split(",") if cell}
-    if models - set(LEAVES):
-        raise SystemExit(f"no such cell: {', '.join(sorted(models - set(LEAVES)))}")
+def stepped_run(name, setup, length, count_tank=False):
+    """Preset, a PHASE_ERROR step at release, then length seconds of the loop. Edges and offsets after release."""
+    kept, stepped, release = phase_step(name, setup)
+    stop = release + length
+    run = simulate(name, setup, reference_edges(stop, kept + 1e-12, stepped), release, release - PERIOD, stop,
+                   count_tank=count_tank)
+    run["release"], run["stop"] = release, stop
+    run["reference"] = run["reference"][run["reference"] > release]
+    run["error"] = offsets(run["reference"], run["divider"])
+    print(f"{name}: reference leads the divider by {run['error'][0] * 1e12:.0f} ps at release")
+    return run
 
-    # PRESET AND PHASE STEP
-    band, trim = BAND, TRIM
-    kept, stepped, release = phase_step(models, band, trim)
-    stop = release + SETTLED_RUN
-    edges = reference_edges(stop, kept + 1e-12, stepped)
 
-    # SETTLING RUN
-    reference, divider, wave = simulate("loop", models, edges, release, release - PERIOD, stop, band, trim)
-    reference = reference[reference > release]
-    error = offsets(reference, divider)
-    print(f"reference leads the divider by {error[0] * 1e12:.0f} ps at release")
-
-    # FIGURES
+def settling_figures(run):
+    """lock_error_ps over the last LAST_CYCLES reference cycles, settle_us and the final vctrl."""
+    reference, divider, error, release = run["reference"], run["divider"], run["error"], run["release"]
     last = reference[-LAST_CYCLES:]
     counted = numpy.count_nonzero((divider > last[0] - PERIOD / 2) & (divider <= last[-1] + PERIOD / 2))
     lock_error = numpy.max(numpy.abs(error[-LAST_CYCLES:]))
@@ -247,36 +293,117 @@ def main():
     elif outside[-1] + 1 < reference.size:
         settled = reference[outside[-1] + 1]
     else:
-        settled = stop
-
-    time = wave["time"]
-    window = (time >= last[0]) & (time <= last[-1])
+        settled = run["stop"]
+    time, vctrl = run["wave"]["time"], run["wave"]["v(vctrl)"]
     final = (time >= last[-1] - PERIOD) & (time <= last[-1])
-    figures = {"lock_error_ps": lock_error * 1e12, "settle_us": (settled - release) * 1e6,
-               "vctrl_final_v": numpy.mean(wave["v(vctrl)"][final])}
-    if not models:
-        figures["power_mw"] = -sim.vdd() * numpy.mean(wave["i(vsupply)"][window]) * 1e3
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
+    return {"lock_error_ps": lock_error * 1e12, "settle_us": (settled - release) * 1e6,
+            "vctrl_final_v": numpy.mean(vctrl[final])}
+
+
+def power(run, cycles):
+    """Supply power over the last cycles reference cycles of a run."""
+    time, current = run["wave"]["time"], run["wave"]["i(vsupply)"]
+    window = (time >= run["reference"][-cycles - 1]) & (time <= run["reference"][-1])
+    return -sim.vdd() * numpy.mean(current[window]) * 1e3
+
+
+def fit_oscillator(band):
+    """Frequency at PRESET_VOLTS and gain of the transistor VCO in band, with its buffers and the ILFD's gate
+    load, from one run of two copies held at FIT_POINTS."""
+    vdd = sim.vdd()
+    lines = [f"vsupply vdd 0 {vdd:g}", "ren en vdd 1k"]
+    lines += [f"rband{bit} band{bit} {'vdd' if level else 0} 1k" for bit, level in enumerate(bits(band, 3))]
+    for copy, volts in enumerate(FIT_POINTS):
+        lines += [
+            f"xbias{copy} vdd 0 en iref_vco{copy} iref_buf{copy} iref_cml{copy} spare3_{copy} spare4_{copy} "
+            f"spare5_{copy} icp_ref{copy} bias",
+            f"xpump_load{copy} icp_ref{copy} icp_ref{copy} vdd vdd sky130_fd_pr__pfet_01v8 l=0.6 w=24 nf=4 "
+            "ad=3.48 as=5.22 pd=25.16 ps=37.74",
+            f"vtune{copy} tune{copy} 0 {volts:g}",
+            f"rtune{copy} tune{copy} vctrl{copy} 9.3k",
+            f"xvco{copy} vdd 0 en vctrl{copy} band0 band1 band2 iref_vco{copy} tankp{copy} tankn{copy} vco_core",
+            f"xcoil{copy} tankp{copy} tankn{copy} coil_vco",
+            f"xbuf{copy} vdd 0 tankp{copy} tankn{copy} iref_buf{copy} inj{copy} vco_buf",
+            f"xgate{copy} inj{copy} 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5",
+            f"xcml{copy} vdd 0 tankp{copy} tankn{copy} iref_cml{copy} outp{copy} outn{copy} cml_buf",
+            f"coutp{copy} outp{copy} 0 100f",
+            f"coutn{copy} outn{copy} 0 100f",
+            f".ic v(tankp{copy})={vdd / 2 + 0.01:g} v(tankn{copy})={vdd / 2 - 0.01:g}"]
+    tanks = " ".join(f"v(tankp{copy})-v(tankn{copy})" for copy in range(len(FIT_POINTS)))
+    lines += [".option method=trap", f".tran 1n {FIT_WINDOW[1]:.6e} 0 {MAX_STEP:.6e}", ".control",
+              "set wr_singlescale", "set wr_vecnames", "run", f"wrdata fit_tanks.txt {tanks}", ".endc"]
+    sim.run("loop_fit", "Howvane loop, oscillator fit", "\n".join(lines), minutes=RUN_MINUTES)
+    table = sim.read_table(sim.work_folder() / "fit_tanks.txt")
+    frequencies = []
+    for copy in range(len(FIT_POINTS)):
+        tank = table[f"v(tankp{copy})-v(tankn{copy})"]
+        frequencies.append(measure.frequency(table["time"], tank, 0.0, start=FIT_WINDOW[0]))
+    kvco = (frequencies[1] - frequencies[0]) / (FIT_POINTS[1] - FIT_POINTS[0])
+    centre = frequencies[0] + kvco * (PRESET_VOLTS - FIT_POINTS[0])
+    print(f"oscillator fit: {centre / 1e9:.4f} GHz at {PRESET_VOLTS:g} V, {kvco / 1e6:.1f} MHz/V in band {band}")
+    return {"f_centre": centre, "kvco": kvco, "v_centre": PRESET_VOLTS}
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--models", help="comma-separated cells to run as stand-ins, all, or none for the whole "
+                                         "transistor loop in one settling run")
+    arguments = parser.parse_args()
+    figures = {}
+
+    if arguments.models is not None:
+        # ONE SETTLING RUN
+        models = set(LEAVES) if arguments.models == "all" else set(arguments.models.split(",")) - {"", "none"}
+        if models - set(LEAVES):
+            raise SystemExit(f"no such cell: {', '.join(sorted(models - set(LEAVES)))}")
+        settling = stepped_run("loop", Setup(models), SETTLED_RUN)
+        figures |= settling_figures(settling)
+        if not models:
+            figures["power_mw"] = power(settling, LAST_CYCLES)
+        transistor = None
+    else:
+        # SETTLING RUN
+        # The whole transistor loop at 1/50 of the VCO cycle would need about 45 minutes to settle, over
+        # the 30 a corner allows. A phase-domain oscillator and dividers, fitted to the transistor VCO at
+        # this corner, take its place, with bias, PFD, pump and filter on transistors.
+        settling = stepped_run("loop_settling", Setup(oscillator=fit_oscillator(BAND)), SETTLED_RUN)
+        figures |= settling_figures(settling)
+
+        # TRANSISTOR RUN
+        # Ten reference cycles of the whole loop on transistors after the same phase step: the tank must
+        # give 32 cycles in every divider cycle, and the offset must shrink.
+        transistor = stepped_run("loop_transistor", Setup(), (TRANSISTOR_CYCLES + 0.5) * PERIOD, count_tank=True)
+        error = transistor["error"][:TRANSISTOR_CYCLES]
+        figures["power_mw"] = power(transistor, TRANSISTOR_CYCLES - 2)
+        figures["cycles_min"] = numpy.min(transistor["cycles"])
+        figures["cycles_max"] = numpy.max(transistor["cycles"])
+        figures["correction_ps"] = (error[0] - error[-1]) * 1e12
+
     sim.write_figures(figures)
 
     if os.environ.get("PLOT_DIR"):
-        plot(os.environ["PLOT_DIR"], release, reference, error, time, wave["v(vctrl)"])
+        plot(os.environ["PLOT_DIR"], settling, transistor)
 
 
-def plot(folder, release, reference, error, time, vctrl):
+def plot(folder, settling, transistor):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
     figure, (top, bottom) = pyplot.subplots(2, 1, sharex=True, figsize=(6, 4.5), dpi=100)
-    top.plot((time - release) * 1e6, vctrl)
-    top.set_ylabel("vctrl (V)")
-    bottom.plot((reference - release) * 1e6, error * 1e12, ".", markersize=2)
+    for run, label in ((settling, "settling run"), (transistor, "transistor run")):
+        if run is None:
+            continue
+        time = run["wave"]["time"] - run["release"]
+        top.plot(time * 1e6, run["wave"]["v(vctrl)"], label=label)
+        bottom.plot((run["reference"] - run["release"]) * 1e6, run["error"] * 1e12, ".", markersize=2)
     bottom.axhspan(-SETTLE_BAND * 1e12, SETTLE_BAND * 1e12, color="0.9")
+    top.set_ylabel("vctrl (V)")
     bottom.set_ylabel("div - ref_in (ps)")
     bottom.set_xlabel("time after preset release (us)")
     top.set_xlim(0, None)
+    if transistor is not None:
+        top.legend(loc="upper right")
     figure.tight_layout()
     figure.savefig(os.path.join(folder, "lock_transient.png"))
 
@@ -284,6 +411,6 @@ def plot(folder, release, reference, error, time, vctrl):
 if __name__ == "__main__":
     try:
         main()
-    except sim.SimulationError as error:
+    except (sim.SimulationError, measure.MeasurementError) as error:
         print(error, file=sys.stderr)
         sys.exit(1)

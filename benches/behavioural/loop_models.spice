@@ -28,6 +28,21 @@ rp tp outp 1
 rn tn outn 1
 .ends
 
+* Phase-domain oscillator and dividers in one, for runs that fit it to the transistor VCO. The
+* divider outputs are taken from the phase itself, so no 4.8 GHz waveform limits the time step.
+* c_vctrl stands in for the varactor wells on vctrl.
+.subckt oscillator_model vdd vss en vctrl band0 band1 band2 div div8
+.param f_centre=4.8g kvco=220meg v_centre=0.85 c_vctrl=0.25p
+bphase vss phase i = (time > 0) ? 1p*(f_centre + kvco*(v(vctrl) - v_centre)) : 0
+cphase phase vss 1p
+rphase phase vss 1e15
+cvctrl vctrl vss {c_vctrl}
+bdiv tdiv vss v = v(vdd)/(1 + exp(-100*sin(2*pi*v(phase)/32)))
+bdiv8 tdiv8 vss v = v(vdd)/(1 + exp(-100*sin(2*pi*v(phase)/8)))
+rdiv tdiv div 100
+rdiv8 tdiv8 div8 100
+.ends
+
 .subckt vco_buf_model vdd vss inp inn iref inj
 .param inj_bias=0.6 gain=0.5
 rload vdd iref 30k
