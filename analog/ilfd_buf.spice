@@ -23,7 +23,7 @@ xfirst_p first middle vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as
 * OUTPUT STAGES
 xsecond_n second first vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ wider than xfirst_n to square the duty cycle that the resistor-loaded stage skews
 xsecond_p second first vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xfirst_p, completes the swing at ss and -40 C
-xout_n out second vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the first TSPC clock
+xout_n out second vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 to 80 % edges of 15 to 32 ps into the first TSPC clock over the corners
 xout_p out second vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice xout_n
 
 * WIRE LOADS

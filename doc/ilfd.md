@@ -43,7 +43,7 @@ carries a capacitor equal to the preamplifier's load on outp.
   the coil alone the tank Q was 10 to 12 and the range about 3 % either side of centre. The 1 k
   damping resistor brings the Q near 7, which costs free-running swing: 0.2 to 0.29 V differential
   peak over the codes at tt, and down to 0.1 V at code 15 at ss and -40 C. In lock the swing is
-  0.53 to 0.69 V. The ILFD buffer switches rail to rail on either.
+  0.55 to 0.74 V. The ILFD buffer switches rail to rail on either.
 - The ILFD buffer opens with an NMOS stage because an inverter biased at its threshold needs
   Vtn + |Vtp|, about 2 V with ss models at -40 C. The preamplifier's gain of about 4 at 2.4 GHz
   lets the self-biased inverter work on its input there. The preamplifier's resistor load slows
@@ -51,11 +51,12 @@ carries a capacitor equal to the preamplifier's load on outp.
   over the corners.
 - In lock the tail gate carries 0.23 V of 4.8 GHz on 0.84 V of bias. The tail current rises from
   its 1.3 mA idle to about 2.3 mA, and its 4.8 GHz component is about 3 mA.
-- The tail node holds 0.39 pF at 4.8 GHz at tt (0.45 pF at ss, 0.33 pF at ff), most of it the
-  pairs' gate capacitance, beside 31 mS of pair conductance. An AC run of the tail node with the
-  coil in place shows the susceptance crossing zero at 4.75 GHz at tt, 4.45 GHz at ss and 5.15 GHz
+- The tail node holds 0.39 pF at 4.8 GHz at tt (0.45 pF at ss, 0.31 pF at ff), most of it the
+  pairs' gate capacitance, beside 31 mS of pair conductance. The 3.2 pF block and the 3.0 nH coil
+  resonate 0.41 pF at 4.8 GHz. An AC run of the tail node at the calibrated code, with the coil in
+  place, shows the susceptance crossing zero at 4.76 GHz at tt, 4.43 GHz at ss and about 5.3 GHz
   at ff. Because the pair conductance dominates, the gain is modest: the locking range at tt is
-  12.0 % of centre with the coil and 10.6 % with lsh left open.
+  12.0 % of centre with the coil (578 MHz) and 10.3 % with lsh left open (500 MHz).
 - The common-mode inductance of coil_ilfd sets how much of the pairs' gate capacitance the tail
   node sees. The model couples its halves by 0.7, as in a symmetric spiral. With a coupling of 0.5
   the tail node held only 30 fF with 96 um pairs, and no coil of 2 to 4 nH could resonate it.
@@ -71,8 +72,8 @@ carries a capacitor equal to the preamplifier's load on outp.
 - The VCO buffer is AC coupled at both its inputs and its output, so it works at any tank common
   mode. Its follower gates sit near 1.4 V and their sources near 0.58 V in operation, and the
   sinks are L = 0.3 um so that their copy holds at that drain voltage.
-- The feed resistors (9 k on the tail gate, 13 k on the follower gates, 22 k on the buffer inputs)
-  are small enough that the bias points settle within 12 ns of the VCO starting.
+- The feed resistors (9 k on the tail gate, 13 k on the follower gates, 22 k on the buffer's
+  inverter) are small enough that the bias points settle within 12 ns of the VCO starting.
 - The tail gate presents about 60 fF to inj (48 fF of gate capacitance at the operating point,
   and its drain capacitance to a node that moves). Benches that stand in for the ILFD should load
   inj with that much.
@@ -81,41 +82,61 @@ carries a capacitor equal to the preamplifier's load on outp.
 
 The ilfd bench drives vco_buf from a differential sine source at vdd/2 with 1.2 V differential peak
 through 150 ohm per side, with the bias cell supplying iref, and loads ilfd_buf with two TSPC
-stages as in the chain. It first emulates the trim search: free-running windows with the VCO off
-(8 ns to settle, 8 ns measured), counted as floor(f / 18.75 MHz) against 128, a 4-bit successive
-approximation and one more window on the neighbouring code. At the chosen code it runs the
-injection at 4.8 GHz, then at 4.62 and 4.98 GHz, and bisects toward 4.8 GHz in four steps where an
-edge does not lock. A run counts as locked when, after 12 ns, 42 output cycles all sit within
-0.02 cycles of one phase against the injection.
+stages as in the chain. A 70 fC current pulse across the ILFD tank starts each run, and the time
+step is 1/50 of the fastest cycle. The bench first emulates the trim search with the VCO off:
+free-running windows (8 ns to settle, 8 ns measured) counted as floor(f / 18.75 MHz) against 128,
+a 4-bit successive approximation and one more window on the neighbouring code. At the chosen
+code it runs the injection at 4.8 GHz, then at 4.62 and 4.98 GHz, and bisects toward 4.8 GHz in
+four steps where an edge does not lock. A run counts as locked when, after 12 ns, 42 output cycles
+all sit within 0.02 cycles of one phase against the injection.
 
 | figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | row |
 |---|---|---|---|---|
 | lock_low_ghz | 4.62 | 4.62 | 4.62 | at most 4.62 |
 | lock_high_ghz | 4.98 | 4.98 | 4.98 | at least 4.98 |
 | trim_code | 6 | 2 | 11 | |
-| f_free_ghz | 2.4124 | 2.3999 | 2.4179 | |
-| current_ma | 2.48 | 2.20 | 2.94 | |
-| CPU time (s) | 91 | 104 | 112 | |
+| f_free_ghz | 2.4056 | 2.3919 | 2.4138 | |
+| current_ma | 2.66 | 2.34 | 3.14 | |
+| CPU time (s) | 92 | 82 | 92 | |
 
-current_ma is the ILFD core and buffer supply in lock at 4.8 GHz. The VCO buffer draws a further
-1.47, 1.61 and 1.36 mA.
+current_ma is the ILFD core and buffer supply in lock at 4.8 GHz. The budget of 2.7 mA holds at tt
+only, and the fast corner draws 3.14 mA. The VCO buffer draws a further 1.47, 1.61 and 1.36 mA.
+The buffer output has 20 to 80 % edges of 15 to 32 ps and a duty cycle of 50.4, 52.7 and 49.2 %.
 
 Under the 10 fixed-seed mismatch samples at tt, every sample chose trim code 6 and locked at 4.62
-and 4.98 GHz, with current_ma from 1.99 to 2.53 mA and 86 to 92 s of CPU time each. The same
-draws at ss and ff also all locked at both edges.
+and 4.98 GHz, with current_ma from 2.17 to 2.72 mA and 76 to 94 s of CPU time each. The same
+draws at ss (codes 1 and 2) and ff (code 11) also all locked at both edges.
 
 Outside the bench, at the same calibrated codes, we bisected the edges in five steps from 4.3 and
 5.3 GHz, and ran the divider free at the ends of the trim bank:
 
 | corner | code | twice f_free (GHz) | lowest locked (GHz) | highest locked (GHz) | f_free at codes 0 and 15 (GHz) |
 |---|---|---|---|---|---|
-| tt_27C_1v80 | 6 | 4.825 | 4.534 | 5.113 | 2.582, 2.212 |
-| ss_125C_1v71 | 2 | 4.798 | 4.550 | 5.034 | 2.458, 2.099 |
-| ff_n40C_1v89 | 12 | 4.793 | 4.456 | 5.113 | 2.713, 2.334 |
+| tt_27C_1v80 | 6 | 4.811 | 4.519 | 5.097 | 2.574, 2.206 |
+| ss_125C_1v71 | 2 | 4.784 | 4.534 | 5.019 | 2.451, 2.095 |
+| ff_n40C_1v89 | 11 | 4.828 | 4.503 | 5.144 | 2.705, 2.329 |
 
-At tt the range is 4.534 to 5.113 GHz against the 4.50 to 5.10 GHz that we planned for, so the
-lower edge is 34 MHz short of that target while the specification's 4.62 GHz holds with 86 MHz to
-spare. The smallest margin to the specification is at ss, 70 MHz below and 54 MHz above. The trim
-bank reaches 2.4 GHz with 2.4 % to spare at ss (code 0) and 2.7 % at ff (code 15).
+At tt the range is 4.519 to 5.097 GHz against the 4.50 to 5.10 GHz that we planned for, so both
+edges fall short of that target, by 19 MHz below and by less than the 16 MHz step above. The
+specification's 4.62 to 4.98 GHz holds with 101 and 117 MHz to spare. The smallest margin is at ss,
+86 MHz below and 39 MHz above. The trim bank reaches 2.4 GHz with 2.1 % to spare at ss (code 0)
+and 3.0 % at ff (code 15).
+
+## Crossings
+
+Once, outside CI, we ran the bench's own script with corner headers built the way signoff builds
+them, at the crossings of the operating window. The first ILFD buffer stopped switching at the
+first of these (doc/failures/ilfd-buf-cold.md). The table is for the present buffer.
+
+| transistors | R and C | temperature | vdd | coil_q | trim_code | lock_low_ghz | lock_high_ghz | current_ma | duty |
+|---|---|---|---|---|---|---|---|---|---|
+| ss | high | -40 C | 1.71 V | 12 | 2 | 4.62 | 4.98 | 1.91 | 49.4 % |
+| ff | low | 125 C | 1.71 V | 10 | 11 | 4.62 | 4.98 | 3.32 | 51.7 % |
+| ss | low | 125 C | 1.71 V | 10 | 11 | 4.62 | 4.98 | 3.00 | 52.2 % |
+| ff | high | -40 C | 1.89 V | 12 | 2 | 4.62 | 4.98 | 2.33 | 49.4 % |
+
+At ss and -40 C the bias cell gives the VCO buffer 1.01 mA at rest against 1.46 mA at tt, so iref1
+is about 30 % low there, and the ILFD tail idles at 0.83 mA. The divider still starts at every code
+that the search visits.
 
 ![Output phase against the injection at tt_27C_1v80](plots/ilfd_lock.png)

@@ -47,23 +47,24 @@ through coupling capacitors and drives the 100 fF serializer load in two stages.
 
 ## Results
 
-The vco bench runs every band at 0.40, 0.85 and 1.30 V with the bias cell, the coil, the CML
-buffer into 100 fF per side, a 9.3 k source resistance and 1 pF on vctrl, and 30 fF per tank side
-in place of the VCO buffer until that cell exists. Each run is started by a 10 mV kick and measured
-from 3 to 6 ns. The gain is taken from 0.75 and 0.95 V in the band nearest 4.8 GHz at 0.85 V.
+The vco bench runs every band at 0.40, 0.85 and 1.30 V with the bias cell, the coil, the VCO
+buffer (its inj output loaded by 30 fF for the ILFD tail gate), the CML buffer into 100 fF per side,
+a 9.3 k source resistance and 1 pF on vctrl. Each run is started by a 10 mV kick and measured from
+3 to 6 ns. The gain is taken from 0.75 and 0.95 V in the band nearest 4.8 GHz at 0.85 V. The
+figures below are from `signoff sim signoff/howvane.toml vco --corner CORNER`, on the schematics.
 
 | figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | row |
 |---|---|---|---|---|
-| f_low_ghz | 4.419 | 4.405 | 4.407 | at most 4.68 |
-| f_high_ghz | 5.119 | 5.154 | 5.021 | at least 4.92 |
-| overlap_min_pct | 60.4 | 49.9 | 65.5 | at least 25 |
-| swing_min_v | 1.557 | 1.330 | 1.726 | at least 1.2 |
-| reach_below_min_mhz | 72.4 | 73.5 | 65.8 | |
-| reach_above_min_mhz | 84.2 | 67.2 | 88.8 | |
-| kvco_mhz_per_v | 220 | 213 | 209 | |
+| f_low_ghz | 4.428 | 4.417 | 4.413 | at most 4.68 |
+| f_high_ghz | 5.131 | 5.171 | 5.029 | at least 4.92 |
+| overlap_min_pct | 60.4 | 49.8 | 65.5 | at least 25 |
+| swing_min_v | 1.560 | 1.335 | 1.727 | at least 1.2 (project row vco_swing) |
+| reach_below_min_mhz | 72.7 | 73.9 | 66.0 | at least 60 (project row vco_reach_below) |
+| reach_above_min_mhz | 84.6 | 67.5 | 89.0 | at least 60 (project row vco_reach_above) |
+| kvco_mhz_per_v | 221 | 214 | 210 | |
 | band_preset | 4 | 4 | 5 | |
-| core_ma | 5.78 | 5.43 | 6.12 | |
-| CPU time (s) | 139 | 108 | 148 | |
+| core_ma | 5.77 | 5.42 | 6.11 | |
+| CPU time (s) | 163 | 135 | 188 | |
 
 A 30 ns run at tt (band 4, 0.85 V) drifts by a further 2 to 3 MHz after the measuring window, as
 the varactor bias nodes settle.
