@@ -379,6 +379,12 @@ def main():
         figures["cycles_max"] = numpy.max(transistor["cycles"])
         figures["correction_ps"] = (error[0] - error[-1]) * 1e12
 
+        # The settling run stands for lock only where the transistor run shows the right count and a
+        # shrinking offset; otherwise lock_error_ps reads a whole reference period, as for a lost edge.
+        if figures["cycles_min"] != 32 or figures["cycles_max"] != 32 or abs(error[-1]) >= abs(error[0]):
+            print("the transistor run shows no lock: wrong tank count or a growing offset")
+            figures["lock_error_ps"] = PERIOD * 1e12
+
     sim.write_figures(figures)
 
     if os.environ.get("PLOT_DIR"):
