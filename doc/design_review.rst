@@ -24,7 +24,8 @@ the milestone that will bring it where the part is not built yet.
      - The pump reference forces vdd/2 across a resistor of R1's type, so Icp x R1 is a resistor
        ratio times vdd. Kvco at the lock point is held to +-12 %. Constant-gm stays for the RF
        blocks.
-     - bias bench (icp_r1_v at every corner); model bench fc_mhz and pm_deg at every corner
+     - bias bench icp_r1_v at every corner, held by the project's row icp_r1; the pump's own
+       mirror error is listed in signoff/pending; model bench fc_mhz and pm_deg at every corner
        (milestone 2)
    * - DR2
      - At ss with coil Q of 10 and a lossy varactor, a 4 mA core swings only 0.9 to 1.1 V
@@ -41,7 +42,8 @@ the milestone that will bring it where the part is not built yet.
      - major
      - Bands of about 200 MHz with about 65 % overlap at tt, finer counting (DR4), and a retry that
        first steps the band toward the target.
-     - vco bench reach_below_min_mhz and reach_above_min_mhz at every corner; model lock_time_us and
+     - vco bench reach_below_min_mhz and reach_above_min_mhz at every corner, held to 60 MHz by the
+       project's rows vco_reach_below and vco_reach_above; model lock_time_us and
        the logic bench retry case (milestone 2)
    * - DR4
      - Two counters on both edges of div behind one synchroniser count the same whole periods, so
@@ -62,7 +64,8 @@ the milestone that will bring it where the part is not built yet.
      - blocker
      - The PFD pulses slip when up or dn lasts over 0.5 ns, lock needs two windows with no slip,
        and the band search needs counts that move with the band code.
-     - pfd bench slip case (this milestone); logic bench cal-fail case (milestone 2)
+     - pfd bench slip_1ns and slip_200ps at every corner (slip is high for a 1 ns offset and low
+       for 0.2 ns); logic bench cal-fail case (milestone 2)
    * - DR7
      - At 1.71 V a single-pair follower can't track vctrl over 0.40 to 1.30 V, so the dummy node
        sits 0.25 to 0.35 V off and the static phase error reaches 31 to 88 ps.
@@ -82,7 +85,9 @@ the milestone that will bring it where the part is not built yet.
      - major
      - CI capped at 160 core-minutes, one transistor loop run a corner for lock and the model
        comparison, short calibration runs in the ILFD bench, faults on short benches.
-     - CPU time of each bench in the CI log, recorded in the README
+     - cpu_s of every bench run in the CI log, recorded in the README; the whole transistor loop
+       would need about 45 minutes a corner, so the loop bench makes the two runs that the
+       specification allows
    * - DR10
      - 60 deg held only at tt with an ideal C2. The sampling delay, the varactor and pump load on
        vctrl and the R and MIM corners took the margin to 49 to 54 deg at ss.
@@ -96,7 +101,8 @@ the milestone that will bring it where the part is not built yet.
      - major
      - Identical buffers with equal loads on both inputs, and the static phase error measured from
        the ref_in pin to the div pin.
-     - pfdcp bench spe_max_ps at every corner
+     - pfdcp bench spe_max_ps at every corner (at most 12.3 ps); pfd bench mismatch_ps and
+       switch_mismatch_ps
    * - DR12
      - At ff a VCO that sits 4.5 % high starts the band search outside the divider's locking range.
        The unlocked divider is pulled toward its free-running frequency, the count does not move by

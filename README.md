@@ -31,11 +31,55 @@ tail node at 4.8 GHz. A 4-bit MIM bank trims the divider's free-running frequenc
 | the whole loop | pll_core | analog/top/pll.spice |
 
 Every block is a hand-written SPICE subcircuit on the kit's devices, sized from the gm/ID and
-delay tables in sizing/ (`make sizing` sweeps them again in ngspice).
+delay tables in sizing/ (`make sizing` sweeps them again in ngspice). The block notes in doc/
+(vco.md, ilfd.md, cp.md, pfd.md, divider.md, loop.md) give each block's ports, design notes and
+bench results, doc/failures/ keeps each design failure with its cause and fix, and
+doc/design_review.rst keeps the review of the plan.
+
+The reference must reach ref_in with edges of about 50 ps or faster. The PFD's input buffers read
+a slower edge late, and with 200 ps edges the loop settles 23 to 34 ps off (doc/pfd.md).
 
 ## Results
 
-RESULTS_TABLE
+Figures are from `signoff run signoff/howvane.toml` in a CI run of this release (`.ci/run` on a
+clean clone), on the schematics with estimated wire loads. Nothing is extracted yet, and no figure
+comes from the model, which is not built yet.
+
+| row | limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | bench and run |
+|---|---|---|---|---|---|
+| vco_covers_low (GHz) | at most 4.68 | 4.428 | 4.417 | 4.413 | vco |
+| vco_covers_high (GHz) | at least 4.92 | 5.131 | 5.171 | 5.029 | vco |
+| vco_band_overlap (%) | at least 25 | 60.4 | 49.8 | 65.5 | vco |
+| ilfd_lock_low (GHz) | at most 4.62 | 4.62 | 4.62 | 4.62 | ilfd, also 10 mismatch samples at tt |
+| ilfd_lock_high (GHz) | at least 4.98 | 4.98 | 4.98 | 4.98 | ilfd, also 10 mismatch samples at tt |
+| static_phase_error (ps) | at most 50 | 9.3 | 12.3 | 9.1 | pfdcp |
+| ref_spur (dBc) | at most -42 at ss | -80.2 | -76.2 | -84.7 | pfdcp |
+| power (mW) | at most 36 at tt | 25.2 | 22.4 | 27.6 | loop, transistor run |
+| loop_lock_typical (ps) | at most 100 at tt | 1 | | | loop, settling run, with the transistor run's check |
+| loop_lock (ps) | at most 100 | 1 | not shown (pending) | 1 | loop, settling run, with the transistor run's check |
+| jitter, bandwidth, phase_margin, lock_time, model_agrees | | pending | pending | pending | model, milestone 2 |
+| logic and flow rows | | pending | | | milestone 2 |
+
+The ILFD bench checks lock at the row's edges and prints them when the divider holds, so 4.62 and
+4.98 GHz mean "locked there". Its own bisection reached 4.519 to 5.097 GHz at tt (doc/ilfd.md).
+The loop bench makes two runs, because the whole transistor loop needs about 45 minutes a corner to
+settle: a settling run with the oscillator and dividers as a phase-domain model fitted to the
+transistor VCO at the corner, and ten reference cycles of the whole transistor loop after the same
+1 ns phase step, which must show 32 tank cycles in every divider cycle and a shrinking offset. At
+ss the transistor run keeps the typical trim code, the ILFD does not lock there, and the row stays
+pending (doc/loop.md).
+
+Rows of the project's own, for cases of the design review (doc/design_review.rst):
+
+| row | limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | bench |
+|---|---|---|---|---|---|
+| vco_swing (V, differential peak) | at least 1.2 | 1.560 | 1.335 | 1.728 | vco |
+| vco_reach_below (MHz) | at least 60 | 72.7 | 73.9 | 66.0 | vco |
+| vco_reach_above (MHz) | at least 60 | 84.6 | 67.5 | 89.0 | vco |
+| icp_r1 (V) | 2.739 to 3.027 | 2.881 | 2.741 | 3.023 | bias |
+
+The pump's static phase error fault (tests/faults/cp_dummy_unfollowed.patch) must fail the
+static_phase_error row, and signoff plants it in every CI run.
 
 ## Set-up
 
@@ -63,4 +107,18 @@ This release holds the whole loop on first-cut transistors, locking at the typic
 row of the specification that is not met yet, and every part not built yet, stands in
 signoff/pending with its reason and its best figure. CI prints that list on every run.
 
-CPU_TABLE
+## CPU time
+
+CPU seconds of each bench run in the CI run of this release (cpu_s in each run's log, the bench
+script with its ngspice runs). signoff runs the corners side by side.
+
+| bench | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | mismatch samples |
+|---|---|---|---|---|
+| bias | 8 | 7 | 10 | |
+| vco | 239 | 201 | 266 | |
+| ilfd | 127 | 124 | 141 | 1147 for ten at tt |
+| pfdcp | 212 | 233 | 244 | |
+| loop (both runs) | 895 | 835 | 931 | |
+
+The pump fault reruns pfdcp at the three corners. In all the run takes about 100 core-minutes,
+inside the 160 that CI allows, and about 35 minutes on 8 cores.

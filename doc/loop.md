@@ -125,6 +125,13 @@ about 45 minutes a corner to settle, which is why the bench makes two runs.
 
 ## Open items
 
-- ss_125C_1v71 and ff_n40C_1v89 have not been checked. The bench keeps the tt codes there.
+- The bench keeps the tt codes (band 4, trim 6) at every corner. In the CI run of this release ff
+  locks in both runs (lock_error_ps 1, 32 tank cycles in every div cycle). At ss_125C_1v71, where
+  the ilfd bench's calibration picks trim 2, the transistor run gives 33 to 34 tank cycles per div
+  cycle and a growing offset, so lock_error_ps reads one reference period (6667 ps) and loop_lock
+  is pending there. The bench is to take each corner's calibrated codes.
+- Where the transistor run misses the count or the offset grows, lock_error_ps reads one
+  reference period, so the settling run stands for lock only where the transistors divide and
+  correct.
 - The pump runs during preset, so the release state is not the preset voltage.
 - step_error_pct, the comparison with the model, is not printed yet.
