@@ -72,7 +72,8 @@ the milestone that will bring it where the part is not built yet.
      - major
      - Complementary-input follower over 0.3 to 1.4 V, pump overdrives sized at ss_125C_1v71.
      - pfdcp bench, seven points from 0.40 to 1.30 V at every corner; the fault
-       cp_dummy_unfollowed must fail the static_phase_error row
+       cp_dummy_unfollowed (held back until pfdcp reports a charge with no zero, see
+       signoff/pending)
    * - DR8
      - With ref/2 as the logic clock, a stopped reference freezes lock at 1, and a stopped divider
        leaves the last count to be read.

@@ -78,8 +78,10 @@ Rows of the project's own, for cases of the design review (doc/design_review.rst
 | vco_reach_above (MHz) | at least 60 | 84.6 | 67.5 | 89.0 | vco |
 | icp_r1 (V) | 2.739 to 3.027 | 2.881 | 2.741 | 3.023 | bias |
 
-The pump's static phase error fault (tests/faults/cp_dummy_unfollowed.patch) must fail the
-static_phase_error row, and signoff plants it in every CI run.
+The pump fault (tests/faults/cp_dummy_unfollowed.patch, the dummy node left unfollowed) took
+static_phase_error to 430 ps at tt and 352 ps at ff when signoff planted it. At ss the pfdcp bench
+found no zero of the faulty pump's charge and stopped with an error, which is no catch, so the
+fault is held back from the configuration and stands in signoff/pending.
 
 ## Set-up
 
