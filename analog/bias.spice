@@ -10,10 +10,15 @@ xoff_nb nb enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0
 xoff_cb cb enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, no current
 xoff_g g enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, no current
 
+* Starting values for the operating point. Without them gmin stepping in the VCO benches overflowed the varactor model.
+.nodeset v(pg)=0.6 v(ng)=0.78 v(nb)=0.73 v(cb)=1.05 v(g)=0.72 v(gz)=0.72 v(ob)=0.73 v(x)=0.9 v(div)=0.9 v(tail)=0.17 v(rs)=0.08 v(s)=0.03 v(ni)=0.25 v(xs)=0.25 v(os)=0.25
+
 * CONSTANT-GM CORE
 xcore_n1 ng ng vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 25 uA at 6 uA/um, gm/ID 11 (sizing/gmid_nfet_01v8.csv)
 xcore_n2 pg ng rs vss sky130_fd_pr__nfet_01v8 l=0.6 w=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ four xcore_n1 units, so the gm of xcore_n1 follows 1/Rs
-xcore_rs rs vss vss sky130_fd_pr__res_high_po_0p69 l=5.85 $ Rs, 3.3 k for 25 uA at tt
+* Rs is n-diffusion, whose resistance rises 0.14 %/K. Against the falling mobility it holds the core current
+* within 17 % of tt from ss at -40 C to ff at 125 C, where a poly Rs let it move from -31 % to +44 %.
+xcore_rs rs vss vss sky130_fd_pr__res_generic_nd w=1 l=27.5 $ Rs, 3.3 k for 25 uA at tt
 xcore_p1 ng pg vdd vdd sky130_fd_pr__pfet_01v8 l=0.6 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ PMOS unit, 25 uA at 3 uA/um (sizing/gmid_pfet_01v8.csv)
 xcore_p2 pg pg vdd vdd sky130_fd_pr__pfet_01v8 l=0.6 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ PMOS unit
 
@@ -49,7 +54,7 @@ xsink5_n m5 nb vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=8 nf=2 ad=1.16 as=2.32 pd
 
 * PUMP REFERENCE DIVIDER
 xdiv_switch dsw enb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ wide, its 0.1 k raises the forced voltage by 0.04 %
-xdiv_top dsw div vss sky130_fd_pr__res_high_po_0p35 l=120 $ 120 k, 7.5 uA
+xdiv_top dsw div vss sky130_fd_pr__res_high_po_0p35 l=120 $ 120 k at tt (103 to 141 k over the corners), 7.5 uA
 xdiv_bottom div vss vss sky130_fd_pr__res_high_po_0p35 l=120 $ as xdiv_top
 
 * RREF

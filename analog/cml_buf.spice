@@ -14,7 +14,7 @@ xbias_bottom cm vss vss sky130_fd_pr__res_high_po_0p35 l=40 $ as xbias_top
 xcm_cap cm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, AC ground for xrbias_p and xrbias_n
 xcouple_p inp gp sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 130 fF, in series with the pair gate about 20 fF on each tank side
 xcouple_n inn gn sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ as xcouple_p
-xrbias_p gp cm vss sky130_fd_pr__res_high_po_0p35 l=20 $ 22 k, a 50 MHz corner with xcouple_p
+xrbias_p gp cm vss sky130_fd_pr__res_high_po_0p35 l=20 $ 20.9 k, a 60 MHz corner with xcouple_p
 xrbias_n gn cm vss sky130_fd_pr__res_high_po_0p35 l=20 $ as xrbias_p
 
 * FIRST STAGE

@@ -10,7 +10,7 @@ xcopy_tail tail_bias iref vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=32 nf=8 ad=4.6
 * The follower replica stands on a resistor rather than a sink replica, so the followers' sources sit near 0.5 V
 * and keep their sinks saturated through the downswing.
 xfollower_replica follower_bias follower_bias replica_source vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one finger of xfollower_p
-xreplica_load replica_source vss vss sky130_fd_pr__res_high_po_0p35 l=20 $ 21 k, 0.48 V at tt
+xreplica_load replica_source vss vss sky130_fd_pr__res_high_po_0p35 l=20 $ 20.9 k at tt (17.9 to 24.3 k over the corners), 0.48 V at tt
 xsink_replica sink_bias sink_bias vss vss sky130_fd_pr__nfet_01v8 l=0.3 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one finger of xsink_p
 xtail_replica tail_bias tail_bias vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=4 ad=0.725 as=1.087 pd=6.16 ps=9.24 $ four fingers of the ILFD tail, which has 48; with one finger the ILFD current had a 10 % sigma under mismatch
 xsink_decap sink_bias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF against coupling from the sink drains
@@ -20,7 +20,7 @@ xtail_decap tail_bias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, takes w
 * Both tank sides are AC coupled, so the buffer works at any tank common mode.
 xinput_p inp gate_p sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 0.15 pF, 90 % of the tank swing reaches the follower gate
 xinput_n inn gate_n sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ as xinput_p
-xgate_p gate_p follower_bias vss sky130_fd_pr__res_high_po_0p35 l=12 $ 13 k, a 2.5 ns time constant with xinput_p, so the gate settles when the VCO starts
+xgate_p gate_p follower_bias vss sky130_fd_pr__res_high_po_0p35 l=12 $ 12.9 k, a 2.5 ns time constant with xinput_p, so the gate settles when the VCO starts
 xgate_n gate_n follower_bias vss sky130_fd_pr__res_high_po_0p35 l=12 $ as xgate_p
 
 * FOLLOWERS
@@ -31,10 +31,10 @@ xsink_n source_n sink_bias vss vss sky130_fd_pr__nfet_01v8 l=0.3 w=56 nf=28 ad=8
 
 * INJECTION
 xcouple_p source_p inj sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ 0.17 pF, 0.23 V of 4.8 GHz on the tail gate
-xfeed_p inj tail_bias vss sky130_fd_pr__res_high_po_0p35 l=8 $ 9 k, 2 ns with the coupling and gate capacitance, 45 times the reactance of xcouple_p at 4.8 GHz
+xfeed_p inj tail_bias vss sky130_fd_pr__res_high_po_0p35 l=8 $ 8.9 k, 2 ns with the coupling and gate capacitance, 45 times the reactance of xcouple_p at 4.8 GHz
 xcouple_n source_n dummy sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ as xcouple_p
 xfeed_n dummy tail_bias vss sky130_fd_pr__res_high_po_0p35 l=8 $ as xfeed_p
-xdummy dummy vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF, near the ILFD tail gate, so both tank sides carry the same load
+xdummy dummy vss sky130_fd_pr__cap_mim_m3_1 w=5.7 l=5.7 $ 69 fF, the ILFD tail gate and its inj route, so both tank sides carry the same load
 
 * WIRE LOADS
 cw_inj inj vss 5f

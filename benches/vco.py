@@ -16,16 +16,24 @@ STOP = 6e-9
 SETTLED = 3e-9
 MAX_STEP = 4e-12  # 1/50 of a cycle at 5 GHz
 KICK = 0.01  # volts either side of vdd/2 on the tank
+SWING_FLOOR = 0.3  # volts differential peak, below which the tank is taken as dead
+SWING_DRIFT = 0.05  # largest change of the swing across the window, as a share
+PUSH_STEP = 0.03  # volts either side of vdd
 
 FILTER_R1 = "sky130_fd_pr__res_high_po_0p35 l=8.5"  # 9.3 k
 FILTER_C2 = "sky130_fd_pr__cap_mim_m3_1 w=22 l=22"  # 1 pF, C2 less the varactor and pump load
 OUTPUT_LOAD = "sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9"  # 100 fF
-INJECTION_LOAD = "sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7"  # 30 fF, the ILFD tail gate
+ILFD_TAIL = "sky130_fd_pr__nfet_01v8 l=0.15 w=60 nf=48 ad=8.7 as=9.062 pd=73.92 ps=77"  # as xtail in ilfd_core
 PUMP_UNIT = "sky130_fd_pr__pfet_01v8 l=0.6 w=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74"
 
 
 def bits(code):
     return [(code >> bit) & 1 for bit in range(3)]
+
+
+def switch_nodes(code):
+    """Drain, gate and source of one band switch; its body is vss."""
+    return [f"v(xvco.bankp{code})", f"v(xvco.bandb{code})", f"v(xvco.bankn{code})"]
 
 
 def deck(points, tag, vdd):
@@ -46,7 +54,10 @@ def deck(points, tag, vdd):
     lines.append("xcoil tankp tankn coil_vco")
 
     # VCO BUFFER
-    lines += ["xvco_buf vdd 0 tankp tankn iref_vco_buf inj vco_buf", f"xinj_load inj 0 {INJECTION_LOAD}"]
+    # The ILFD tail's drain sits near vdd less a pair VGS and stays saturated, so a copy with its drain on vdd
+    # gives the same gate load.
+    lines += ["xvco_buf vdd 0 tankp tankn iref_vco_buf inj vco_buf", f"xinj_load vdd inj 0 0 {ILFD_TAIL}",
+              "cw_inj inj 0 10f"]
 
     # OUTPUT BUFFER
     lines.append("xcml vdd 0 tankp tankn iref_cml outp outn cml_buf")
@@ -58,29 +69,89 @@ def deck(points, tag, vdd):
     # kit's varactor model with a time step too small.
     lines.append(f".ic v(tankp)={vdd / 2 + KICK:g} v(tankn)={vdd / 2 - KICK:g}")
     lines += [".option method=trap reltol=1e-4", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    switches = " ".join(node for code in range(3) for node in switch_nodes(code))
     for index, (code, vctrl) in enumerate(points):
         lines += [f"alter vband{bit} dc={vdd * level:g}" for bit, level in enumerate(bits(code))]
         lines += [f"alter vtune dc={vctrl:g}", f"tran {MAX_STEP:g} {STOP:g} 0 {MAX_STEP:g}",
-                  f"wrdata {tag}_{index}.txt v(tankp) v(tankn) i(vcore)", "destroy all"]
+                  f"wrdata {tag}_{index}.txt v(tankp) v(tankn) i(vcore) {switches}", "destroy all"]
     lines.append(".endc")
     return "\n".join(lines)
 
 
+def cycle_swings(time, value, start):
+    """Rising zero crossings after start, and half the peak-to-peak of each whole cycle between them."""
+    time, value = numpy.asarray(time, dtype=float), numpy.asarray(value, dtype=float)
+    edges = measure.crossings(time, value, 0.0, "rise")
+    edges = edges[edges >= start]
+    if edges.size < 2:
+        raise measure.MeasurementError(f"only {edges.size} rising crossings after {start:g} s; a cycle needs two")
+    swings = []
+    for first, last in zip(edges[:-1], edges[1:]):
+        inside = value[(time >= first) & (time <= last)]
+        if inside.size < 4:
+            raise measure.MeasurementError("fewer than four samples in a cycle")
+        swings.append((inside.max() - inside.min()) / 2)
+    return edges, numpy.array(swings)
+
+
+def steady_tone(time, value, start, floor=SWING_FLOOR, drift=SWING_DRIFT, least_cycles=8):
+    """Frequency (Hz) and differential peak (V) of a tank that holds its swing after start.
+
+    The mean swing over the first and over the last quarter of the cycles must each reach floor and differ by no
+    more than drift of the larger, so a decaying kick or a tank still starting is never read as a frequency.
+    """
+    time, value = numpy.asarray(time, dtype=float), numpy.asarray(value, dtype=float)
+    edges, swings = cycle_swings(time, value, start)
+    if swings.size < least_cycles:
+        raise measure.MeasurementError(f"only {swings.size} whole cycles after {start:g} s; {least_cycles} are needed")
+    quarter = swings.size // 4
+    first, last = swings[:quarter].mean(), swings[-quarter:].mean()
+    if min(first, last) < floor:
+        raise measure.MeasurementError(f"the tank swings {first:.4g} then {last:.4g} V, below the {floor:g} V floor")
+    if abs(last - first) > drift * max(first, last):
+        raise measure.MeasurementError(f"the swing moves from {first:.4g} to {last:.4g} V across the window")
+    whole = value[(time >= edges[0]) & (time <= edges[-1])]
+    return (edges.size - 1) / (edges[-1] - edges[0]), float((whole.max() - whole.min()) / 2)
+
+
+def largest_difference(nodes):
+    """Largest voltage between any two of the nodes at any sample; one row a node."""
+    nodes = numpy.asarray(nodes, dtype=float)
+    if nodes.ndim != 2 or nodes.shape[0] < 2 or nodes.shape[1] == 0:
+        raise measure.MeasurementError("nodes must be two or more rows of samples")
+    if not numpy.all(numpy.isfinite(nodes)):
+        raise measure.MeasurementError("a node holds a value that is not finite")
+    return float(numpy.max(nodes.max(axis=0) - nodes.min(axis=0)))
+
+
 def measured(points, tag, title, vdd):
-    """Frequency (Hz), differential peak (V) and core current (A) of each point, after the tank has settled."""
+    """Frequency (Hz), differential peak (V), core current (A) and largest band switch voltage (V) of each point,
+    after the tank has settled."""
     sim.run(tag, title, deck(points, tag, vdd))
     results = []
     for index in range(len(points)):
         table = sim.read_table(sim.work_folder() / f"{tag}_{index}.txt")
         time = table["time"]
         tank = table["v(tankp)"] - table["v(tankn)"]
-        edges = measure.crossings(time, tank, 0.0, "rise")
-        edges = edges[edges >= SETTLED]
-        whole = (time >= edges[0]) & (time <= edges[-1])
-        results.append((measure.frequency(time, tank, 0.0, SETTLED),
-                        (tank[whole].max() - tank[whole].min()) / 2,
-                        numpy.trapezoid(table["i(vcore)"][whole], time[whole]) / (time[whole][-1] - time[whole][0])))
+        try:
+            frequency, swing = steady_tone(time, tank, SETTLED)
+        except measure.MeasurementError as error:
+            code, vctrl = points[index]
+            raise measure.MeasurementError(f"band {code} at {vctrl:g} V: {error}") from error
+        window = time >= SETTLED
+        current = numpy.trapezoid(table["i(vcore)"][window], time[window]) / (time[window][-1] - time[window][0])
+        stress = max(largest_difference([table[node][window] for node in switch_nodes(code)]
+                                        + [numpy.zeros(window.sum())]) for code in range(3))
+        results.append((frequency, swing, current, stress))
     return results
+
+
+def pushing(frequency_low, frequency_high, step):
+    """Supply pushing (Hz/V) from the frequencies at vdd - step and vdd + step."""
+    step = float(step)
+    if not step > 0:
+        raise measure.MeasurementError(f"step must be positive, not {step!r}")
+    return (frequency_high - frequency_low) / (2 * step)
 
 
 def main():
@@ -90,6 +161,7 @@ def main():
     frequency = numpy.array([result[0] for result in results]).reshape(BANDS, len(WINDOW))
     swing = numpy.array([result[1] for result in results])
     current = numpy.array([result[2] for result in results]).reshape(BANDS, len(WINDOW))
+    stress = numpy.array([result[3] for result in results])
 
     at_preset = frequency[:, WINDOW.index(PRESET)]
     low, high = frequency.min(axis=1), frequency.max(axis=1)
@@ -97,6 +169,11 @@ def main():
 
     gain = measured([(preset_band, vctrl) for vctrl in GAIN_POINTS], "vco_gain", "* vco gain at the preset", vdd)
     kvco = (gain[1][0] - gain[0][0]) / (GAIN_POINTS[1] - GAIN_POINTS[0])
+
+    # SUPPLY PUSHING
+    # Every supply of the bench moves together, bias and buffers included, as supply ripple would.
+    supplied = [measured([(preset_band, PRESET)], f"vco_push_{name}", f"* vco at vdd {sign}{PUSH_STEP:g} V",
+                         vdd + sign * PUSH_STEP)[0][0] for name, sign in (("low", -1), ("high", 1))]
 
     sim.write_figures({
         "f_low_ghz": frequency.min() / 1e9,
@@ -108,6 +185,8 @@ def main():
         "kvco_mhz_per_v": kvco / 1e6,
         "band_preset": preset_band,
         "core_ma": current[preset_band, WINDOW.index(PRESET)] * 1e3,
+        "switch_stress_v": stress.max(),
+        "pushing_mhz_per_v": pushing(*supplied, PUSH_STEP) / 1e6,
     })
 
     if os.environ.get("PLOT_DIR"):

@@ -19,7 +19,7 @@ add no coupling to neighbours, since most of these routes are shielded or run al
 | net | route | layer and width | length (um) | fF/um | load (fF) | where it is placed |
 |---|---|---|---|---|---|---|
 | tankp, tankn (each) | VCO core to the coil, with taps to the VCO and CML buffers | met4 4 um, met3 1 um taps | 120 + 2 x 80 | 0.107, 0.094 | 30 | vco_core |
-| varactor gates (each side) | slices to the tank bus | met2 1 um | 40 | 0.093 | 4 | vco_core |
+| varactor gates (each side) | slices to the tank bus | met2 1 um | 40 | 0.093 | 4 | vco_core, 1 fF on each of the four slice gates |
 | inj | VCO buffer to the ILFD tail gate | met3 1 um | 100 | 0.094 | 10 | pll_core, benches that load vco_buf |
 | ILFD tail node | tail drain to the pair's sources | met2 1 um | 30 | 0.093 | 3 | ilfd_core |
 | clk2g4 | ILFD buffer to the first TSPC stage | met2 0.5 um | 60 | 0.084 | 5 | pll_core, benches that load ilfd_buf |
@@ -31,3 +31,6 @@ add no coupling to neighbours, since most of these routes are shielded or run al
 Two loads belong to devices, not routes, and are worked out by the cell that holds them: the
 bottom plate of the ILFD's DC-block MIM on lsh (the plate's area and perimeter at the met3
 figures above), and the varactor's n-well on vctrl (120 aF/um2 of well area to substrate).
+The VCO's varactor has 374 fingers of 2 x 0.18 um over both sides. At a finger pitch of about
+0.68 um in a well about 2.4 um wide, with the array edges, the wells cover about 670 um2, which puts
+80 fF on vctrl.
