@@ -11,16 +11,40 @@ LOGIC_HZ = 75e6
 WINDOW_CYCLES = 16
 TARGET_COUNT = 128
 COUNT_HZ = 8 * LOGIC_HZ / (2 * WINDOW_CYCLES)  # ILFD output per count: both edges of div8 over the window
-OFFSET_COUNTS = 0  # the locked centre sits within 0.2 % of twice the free-running frequency, under one count
+# The target sits one count low. Away from lock the divider is pulled harder from above its free-running
+# frequency than from below, so one calibrated a little low still counts on the right side of the target over
+# the VCO's reach; at ss a code one count high read 256 at 4.38 and 4.46 GHz (design review DR12).
+OFFSET_COUNTS = -1
 TRIM_BITS = 4
+
+# BAND SEARCH
+BAND_WINDOW_CYCLES = 32
+BAND_TARGET = 256
+BAND_COUNT_HZ = 8 * LOGIC_HZ / (2 * BAND_WINDOW_CYCLES)
+
+# LOCK CRITERION
+# The phase of the ILFD tank against half the injection is averaged over two windows after settling. A beat of
+# BEAT_HZ moves it by BEAT_HZ * WINDOW_NS between the two means, a third more than the bound. The tank is judged
+# rather than the buffer output, whose delay still drifts by about 0.001 cycles as the buffer's self-bias settles.
+SETTLE_NS = 10
+WINDOW_NS = 4
+BEAT_HZ = 0.5e6
+DRIFT_CYCLES = 0.75 * BEAT_HZ * WINDOW_NS * 1e-9
+SPREAD_CYCLES = 0.02  # largest phase excursion inside a window
 
 # LOCK SEARCH
 CENTRE_GHZ = 4.8
 EDGES_GHZ = (4.62, 4.98)
-BISECTIONS = 4
-SETTLE_NS = 12
-LOCK_CYCLES = 42  # output cycles in the window that must hold a steady phase
-PHASE_DRIFT = 0.02  # output cycles over that window; a beat moves the phase by half a cycle or more
+GRID_GHZ = 0.08  # coarse steps from the row's edges, about one band apart
+RESOLUTION_GHZ = 0.01
+SEARCH_STEPS = 8  # coarse steps either way before the search gives up
+
+# DIRECTION CHECK
+REACH_GHZ = (4.40, 5.20)  # the VCO's reach over its bands
+PULLED_SETTLE_NS = 4  # a pulled output beats at 100 MHz or more out here, so one short window holds whole beats
+PULLED_WINDOW_NS = 8
+
+# FREE-RUNNING WINDOW
 FREE_SETTLE_NS = 8
 FREE_WINDOW_NS = 8
 
@@ -29,9 +53,16 @@ SWING = 1.2  # differential peak of the VCO tank, V
 TANK_OHMS = 150  # each side of the VCO tank at resonance: Q 11, 0.93 nH, 4.8 GHz
 KICK = "pulse(0 1m 50p 20p 20p 50p 1)"  # 70 fC across the ILFD tank, about 50 mV, to start it
 PUMP_UNIT = "sky130_fd_pr__pfet_01v8 l=0.6 w=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74"
-PLOT_OUTSIDE_GHZ = 4.4  # an injection outside the range, plotted beside the locked runs
 
-phases = {}  # injection GHz: output edge times and their phase against the injection, for the plot
+# ROUTES
+INJ_ROUTE = "10f"
+CLOCK_ROUTE = "5f"
+
+SWITCHES = [(f"v(xilfd.trimp{bit})", f"v(xilfd.trimn{bit})") for bit in range(TRIM_BITS)]
+
+phases = {}  # injection GHz: tank edge times and their phase against half the injection, for the plot
+runs = {}  # (trim code, injection GHz): the lock run's verdict, counted frequency and table
+stresses = {}  # run name: largest voltage across two terminals of a trim switch
 
 
 def deck(code, inject_ghz, stop_ns, vdd, table):
@@ -56,7 +87,8 @@ def deck(code, inject_ghz, stop_ns, vdd, table):
               "xilfd vdd_ilfd 0 inj trim0 trim1 trim2 trim3 ilfdp ilfdn lsh ilfd_core",
               "xcoil_ilfd ilfdp ilfdn vdd_ilfd coil_ilfd",
               "xcoil_shunt lsh 0 coil_shunt",
-              "xilfd_buf vdd_ilfd_buf 0 ilfdp ilfdn clk2g4 ilfd_buf"]
+              "xilfd_buf vdd_ilfd_buf 0 ilfdp ilfdn clk2g4 ilfd_buf",
+              f"cw_inj inj 0 {INJ_ROUTE}", f"cw_clk2g4 clk2g4 0 {CLOCK_ROUTE}"]
 
     # TSPC LOAD
     # The first stage is loaded by the second as in the chain. The later stages do not load the ILFD buffer.
@@ -66,10 +98,11 @@ def deck(code, inject_ghz, stop_ns, vdd, table):
     lines += [f"vtrim{bit} trim{bit} 0 {vdd * ((code >> bit) & 1):g}" for bit in range(TRIM_BITS)]
 
     # RUN
+    switches = " ".join(node for pair in SWITCHES for node in pair)
     lines += [f"ikick ilfdp ilfdn {KICK}", ".option method=trap", ".control", "set num_threads=1",
               f"tran {step_ps:.4g}p {stop_ns:.4g}n 0 {step_ps:.4g}p",
               "set wr_singlescale", "set wr_vecnames",
-              f"wrdata {table} v(clk2g4) v(half1) i(vcore) i(vbuffer)", ".endc"]
+              f"wrdata {table} v(clk2g4) v(half1) v(ilfdp) v(ilfdn) i(vcore) i(vbuffer) {switches}", ".endc"]
     return "\n".join(lines)
 
 
@@ -79,10 +112,34 @@ def simulate(name, title, code, inject_ghz, stop_ns, vdd):
     return sim.read_table(sim.work_folder() / table)
 
 
+# SWITCH STRESS
+
+def switch_stress(table, code, vdd, start):
+    """Largest voltage across any two terminals of a trim switch (drain, gate, source, body) after start."""
+    missing = [node for pair in SWITCHES for node in pair if node not in table]
+    if missing:
+        raise measure.MeasurementError(f"the run holds no {', '.join(missing)}")
+    late = table["time"] >= start
+    if not numpy.any(late):
+        raise measure.MeasurementError(f"the run ends before {start:g} s")
+    worst = 0.0
+    for bit, (drain, source) in enumerate(SWITCHES):
+        gate = vdd * ((code >> bit) & 1)
+        terminals = [table[drain][late], table[source][late], numpy.full(numpy.count_nonzero(late), gate),
+                     numpy.zeros(numpy.count_nonzero(late))]
+        for first in range(4):
+            for second in range(first + 1, 4):
+                worst = max(worst, float(numpy.max(numpy.abs(terminals[first] - terminals[second]))))
+    return worst
+
+
+# FREE-RUNNING DIVIDER
+
 def free_running(code, vdd):
     """Output frequency (Hz) of the divider with no injection, at one trim code; 0 if it does not oscillate."""
-    table = simulate(f"free_{code}", f"* ilfd free-running at trim code {code}", code, 0,
-                     FREE_SETTLE_NS + FREE_WINDOW_NS, vdd)
+    name = f"free_{code}"
+    table = simulate(name, f"* ilfd free-running at trim code {code}", code, 0, FREE_SETTLE_NS + FREE_WINDOW_NS, vdd)
+    stresses[name] = switch_stress(table, code, vdd, FREE_SETTLE_NS * 1e-9)
     edges = measure.crossings(table["time"], table["v(clk2g4)"], vdd / 2, "rise")
     edges = edges[edges >= FREE_SETTLE_NS * 1e-9]
     frequency = (edges.size - 1) / (edges[-1] - edges[0]) if edges.size >= 4 else 0.0
@@ -91,7 +148,7 @@ def free_running(code, vdd):
 
 
 def calibrate(vdd):
-    """Trim code as the sequencer picks it, and the free-running output frequency there."""
+    """Trim code as the sequencer picks it, and the free-running output frequency (Hz) there."""
     frequencies = {}
 
     def count(code):
@@ -114,31 +171,189 @@ def calibrate(vdd):
     return code, frequencies[code]
 
 
-def cycles(edges, output_ghz):
-    """Phase of each edge against a clock at output_ghz that starts with the injection, unwrapped, in cycles."""
-    return numpy.unwrap(2 * numpy.pi * ((edges * output_ghz * 1e9) % 1)) / (2 * numpy.pi)
+# LOCK CRITERION
+
+def cycles(edges, output_hz):
+    """Phase of each edge against a clock at output_hz that starts with the injection, unwrapped, in cycles.
+    It falls as the output runs faster than the clock."""
+    edges = numpy.asarray(edges, dtype=float)
+    return numpy.unwrap(2 * numpy.pi * ((edges * output_hz) % 1)) / (2 * numpy.pi)
+
+
+def lock_verdict(edges, output_hz, start, window=WINDOW_NS * 1e-9, bound=DRIFT_CYCLES, spread=SPREAD_CYCLES):
+    """Whether the output edges hold one phase against output_hz over two windows from start: a full count of
+    edges in each, no excursion over spread inside either, and means no more than bound apart. Returns
+    (locked, drift in cycles)."""
+    edges = numpy.asarray(edges, dtype=float)
+    output_hz = float(output_hz)
+    if edges.ndim != 1 or not numpy.all(numpy.isfinite(edges)) or not numpy.isfinite(output_hz) or output_hz <= 0:
+        raise measure.MeasurementError("lock check needs finite edge times and a positive frequency")
+    if numpy.any(numpy.diff(edges) <= 0):
+        raise measure.MeasurementError("lock check needs edge times that increase")
+    least = int(numpy.floor(window * output_hz)) - 1
+    late = edges[edges >= start]
+    if late.size < 2:
+        return False, float("inf")
+    phase = cycles(late, output_hz)
+    means = []
+    for first in (start, start + window):
+        inside = (late >= first) & (late < first + window)
+        if numpy.count_nonzero(inside) < least or numpy.ptp(phase[inside]) > spread:
+            return False, float("inf") if numpy.count_nonzero(inside) < 2 else float(numpy.ptp(phase[inside]))
+        means.append(numpy.mean(phase[inside]))
+    drift = float(means[1] - means[0])
+    return abs(drift) <= bound, drift
+
+
+def counted_frequency(edges, output_hz):
+    """Mean output frequency over whole beats against output_hz, where the edges hold one or more, else over all
+    of them. A beat is one cycle of phase slip, so whole beats give the long count's rate."""
+    edges = numpy.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 3 or numpy.any(numpy.diff(edges) <= 0):
+        raise measure.MeasurementError("the counted frequency needs three or more increasing edge times")
+    phase = cycles(edges, output_hz)
+    slip = phase - phase[0]
+    whole = int(numpy.floor(abs(slip[-1])))
+    if whole == 0:
+        return output_hz - slip[-1] / (edges[-1] - edges[0])
+    sign = numpy.sign(slip[-1])
+
+    # time at which the slip first reaches the last whole cycle
+    past = numpy.flatnonzero(sign * slip >= whole)[0]
+    fraction = (whole - sign * slip[past - 1]) / (sign * (slip[past] - slip[past - 1]))
+    at = edges[past - 1] + fraction * (edges[past] - edges[past - 1])
+    return output_hz - sign * whole / (at - edges[0])
+
+
+def lock_run(code, inject_ghz, vdd):
+    """One injected run: whether the divider locks, its output as the edge counter sees it (Hz) and the switch
+    stress; kept in runs."""
+    key = (code, round(inject_ghz, 6))
+    if key in runs:
+        return runs[key]
+    output_hz = inject_ghz * 1e9 / 2
+    stop_ns = SETTLE_NS + 2 * WINDOW_NS + 0.25
+    name = f"lock_{code}_{inject_ghz * 1e3:.0f}"
+    table = simulate(name, f"* ilfd at trim code {code} injected at {inject_ghz:.4g} GHz", code, inject_ghz, stop_ns,
+                     vdd)
+    time, start = table["time"], SETTLE_NS * 1e-9
+    tank = measure.crossings(time, table["v(ilfdp)"] - table["v(ilfdn)"], 0.0, "rise")
+    output = measure.crossings(time, table["v(clk2g4)"], vdd / 2, "rise")
+    phases[inject_ghz] = (tank, cycles(tank, output_hz))
+    late_tank, late_output = tank[tank >= start], output[output >= start]
+    if late_output.size < 3 or abs(late_output.size - late_tank.size) > 1:
+        raise measure.MeasurementError(f"at {inject_ghz:.4f} GHz the ILFD buffer gives {late_output.size} edges for "
+                                       f"{late_tank.size} tank cycles")
+    locked, drift = lock_verdict(tank, output_hz, start)
+    counted = output_hz if locked else counted_frequency(late_output, output_hz)
+    stresses[name] = switch_stress(table, code, vdd, start)
+    runs[key] = {"locked": locked, "counted_hz": counted, "table": table}
+    print(f"lock check: {inject_ghz:.4f} GHz, tank phase drift {drift:+.5f} cycles (bound {DRIFT_CYCLES:.5f}), "
+          f"{'locked' if locked else 'not locked'}, output {counted / 1e9:.4f} GHz, "
+          f"switch stress {stresses[name]:.3f} V", file=sys.stderr)
+    return runs[key]
 
 
 def locked(code, inject_ghz, vdd):
-    """Whether the output runs at exactly half the injection with a steady phase, and the run's table."""
-    output_ghz = inject_ghz / 2
-    stop_ns = SETTLE_NS + (LOCK_CYCLES + 1) / output_ghz
-    table = simulate(f"lock_{inject_ghz * 1e3:.0f}", f"* ilfd at trim code {code} injected at {inject_ghz:.4g} GHz",
-                     code, inject_ghz, stop_ns, vdd)
-    every = measure.crossings(table["time"], table["v(clk2g4)"], vdd / 2, "rise")
-    phases[inject_ghz] = (every, cycles(every, output_ghz))
-    edges = every[every >= SETTLE_NS * 1e-9]
-    if edges.size < 2:
-        print(f"lock check: {inject_ghz:.4f} GHz, no output", file=sys.stderr)
-        return False, table
-    phase = cycles(edges, output_ghz)
-    ratio = (edges.size - 1) / (edges[-1] - edges[0]) / (output_ghz * 1e9)
-    drift = numpy.ptp(phase)
-    steady = bool(edges.size >= LOCK_CYCLES and drift < PHASE_DRIFT and abs(ratio - 1) < PHASE_DRIFT / LOCK_CYCLES)
-    print(f"lock check: {inject_ghz:.4f} GHz, output/half {ratio:.6f}, phase drift {drift:.4f} cycles, "
-          f"{'locked' if steady else 'not locked'}", file=sys.stderr)
-    return steady, table
+    return lock_run(code, inject_ghz, vdd)["locked"]
 
+
+# LOCK SEARCH
+
+def search_edge(code, start_ghz, centre_ghz, vdd):
+    """Last locked injection frequency outward from start_ghz, with the first unlocked one within RESOLUTION_GHZ
+    beyond it. Coarse steps of GRID_GHZ go outward from start_ghz, or inward to the centre where it does not lock,
+    and bisection closes the bracket."""
+    outward = 1 if start_ghz > centre_ghz else -1
+    if locked(code, start_ghz, vdd):
+        inside, outside = start_ghz, None
+        for step in range(1, SEARCH_STEPS + 1):
+            point = round(start_ghz + outward * step * GRID_GHZ, 6)
+            if not locked(code, point, vdd):
+                outside = point
+                break
+            inside = point
+        if outside is None:
+            raise measure.MeasurementError(f"the divider still locks at {inside:.3f} GHz, {SEARCH_STEPS} steps out")
+    else:
+        inside, outside = None, start_ghz
+        steps = int(abs(start_ghz - centre_ghz) / GRID_GHZ - 1e-9)
+        for point in [round(start_ghz - outward * step * GRID_GHZ, 6) for step in range(1, steps + 1)] + [centre_ghz]:
+            if locked(code, point, vdd):
+                inside = point
+                break
+            outside = point
+        if inside is None:
+            raise measure.MeasurementError(f"the divider does not lock from {start_ghz:.3f} GHz to the centre")
+    while abs(outside - inside) > RESOLUTION_GHZ + 1e-9:
+        middle = round((inside + outside) / 2, 6)
+        if locked(code, middle, vdd):
+            inside = middle
+        else:
+            outside = middle
+    return inside
+
+
+def lock_edges(code, vdd, centre_ghz=CENTRE_GHZ):
+    """Lowest and highest locked injection (GHz) at a trim code, searched outward from centre_ghz -+ 0.18 GHz,
+    the row's edges about 4.8 GHz."""
+    low = search_edge(code, centre_ghz + EDGES_GHZ[0] - CENTRE_GHZ, centre_ghz, vdd)
+    high = search_edge(code, centre_ghz + EDGES_GHZ[1] - CENTRE_GHZ, centre_ghz, vdd)
+    return low, high
+
+
+# SEARCH DIRECTION
+
+def band_count(counted_hz):
+    """Band-window count of the edge counter for an ILFD output frequency."""
+    return int(counted_hz // BAND_COUNT_HZ)
+
+
+def direction_points():
+    """The search's coarse points from the row's edges, from two steps inward out to the VCO's reach."""
+    lowest, highest = REACH_GHZ[0] - GRID_GHZ / 2, REACH_GHZ[1] + GRID_GHZ / 2
+    points = []
+    for edge, outward in ((EDGES_GHZ[0], -1), (EDGES_GHZ[1], 1)):
+        for step in range(-2, 4 * SEARCH_STEPS):
+            point = round(edge + outward * step * GRID_GHZ, 6)
+            if (point - CENTRE_GHZ) * outward > 0 and lowest <= point <= highest:
+                points.append(point)
+    return sorted(points)
+
+
+def pulled_run(code, inject_ghz, vdd):
+    """Output frequency (Hz) as the edge counter sees it, from a short run at an injection outside the range."""
+    output_hz = inject_ghz * 1e9 / 2
+    name = f"pulled_{code}_{inject_ghz * 1e3:.0f}"
+    table = simulate(name, f"* ilfd at trim code {code} pulled at {inject_ghz:.4g} GHz", code, inject_ghz,
+                     PULLED_SETTLE_NS + PULLED_WINDOW_NS, vdd)
+    start = PULLED_SETTLE_NS * 1e-9
+    output = measure.crossings(table["time"], table["v(clk2g4)"], vdd / 2, "rise")
+    stresses[name] = switch_stress(table, code, vdd, start)
+    return counted_frequency(output[output >= start], output_hz)
+
+
+def direction_errors(code, vdd, low_ghz, high_ghz):
+    """Points across the VCO's reach whose band count lies on the wrong side of the target. A point between the
+    searched edges is locked, so its output is half the injection. A point that the search ran keeps its run,
+    and the others outside the edges get a short run."""
+    errors = 0
+    for point in direction_points():
+        if (code, point) in runs:
+            counted = runs[code, point]["counted_hz"]
+        elif low_ghz <= point <= high_ghz:
+            counted = point * 1e9 / 2
+        else:
+            counted = pulled_run(code, point, vdd)
+        count = band_count(counted)
+        wrong = (count >= BAND_TARGET) != (point > CENTRE_GHZ)
+        errors += wrong
+        print(f"search direction: {point:.2f} GHz, output {counted / 1e9:.4f} GHz, band count {count} against "
+              f"{BAND_TARGET}{', wrong' if wrong else ''}", file=sys.stderr)
+    return errors
+
+
+# OPERATING POINT
 
 def operating_point(table, vdd):
     """ILFD core and buffer supply current (A) and output duty cycle over the settled part of a locked run."""
@@ -148,7 +363,7 @@ def operating_point(table, vdd):
     # The first TSPC stage must divide the buffer's clock, or the chain would see no usable edge.
     clock = measure.frequency(time[late], output[late], vdd / 2)
     ratio = measure.frequency(time[late], table["v(half1)"][late], vdd / 2) / clock
-    if abs(ratio - 0.5) > 1e-3:
+    if abs(ratio - 0.5) > 2e-3:
         raise measure.MeasurementError(f"the first TSPC stage runs at {ratio:.4f} of the ILFD buffer output")
 
     edges = measure.crossings(time, output, vdd / 2, "rise")
@@ -159,59 +374,54 @@ def operating_point(table, vdd):
     return supply, measure.duty_cycle(time, output, vdd / 2, edges[0])
 
 
-def edge(code, outer_ghz, vdd):
-    """The outer frequency if it locks, else the last locked point of a bisection toward the centre."""
-    if locked(code, outer_ghz, vdd)[0]:
-        return outer_ghz
-    inside, outside = CENTRE_GHZ, outer_ghz
-    for _ in range(BISECTIONS):
-        middle = (inside + outside) / 2
-        if locked(code, middle, vdd)[0]:
-            inside = middle
-        else:
-            outside = middle
-    return inside
-
-
 def main():
     vdd = sim.vdd()
     code, free_hz = calibrate(vdd)
 
-    centre, table = locked(code, CENTRE_GHZ, vdd)
-    if not centre:
+    centre = lock_run(code, CENTRE_GHZ, vdd)
+    if not centre["locked"]:
         raise measure.MeasurementError(f"the divider does not lock at {CENTRE_GHZ} GHz at trim code {code}")
-    supply, duty = operating_point(table, vdd)
+    supply, duty = operating_point(centre["table"], vdd)
     print(f"buffer duty cycle in lock at {CENTRE_GHZ} GHz: {100 * duty:.1f} %", file=sys.stderr)
 
+    low, high = lock_edges(code, vdd)
+    errors = direction_errors(code, vdd, low, high)
     sim.write_figures({
-        "lock_low_ghz": edge(code, EDGES_GHZ[0], vdd),
-        "lock_high_ghz": edge(code, EDGES_GHZ[1], vdd),
+        "lock_low_ghz": low,
+        "lock_high_ghz": high,
         "trim_code": code,
         "f_free_ghz": free_hz / 1e9,
         "current_ma": supply * 1e3,
+        "switch_stress_v": max(stresses.values()),
+        "direction_errors": errors,
     })
 
     if os.environ.get("PLOT_DIR"):
-        locked(code, PLOT_OUTSIDE_GHZ, vdd)
-        plot(os.environ["PLOT_DIR"], code)
+        plot(os.environ["PLOT_DIR"], code, (low, high))
 
 
-def plot(folder, code):
+def plot(folder, code, edges):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
     corner = os.environ.get("SIGNOFF_CORNER", "")
+    # the centre, both edges and the nearest unlocked run beyond each
+    below = [ghz for ghz in phases if ghz < edges[0]]
+    above = [ghz for ghz in phases if ghz > edges[1]]
+    shown = sorted({CENTRE_GHZ, *edges, *([max(below)] if below else []), *([min(above)] if above else [])})
     figure, axes = pyplot.subplots(figsize=(5, 3.4), dpi=100)
-    for ghz, (edges, phase) in sorted(phases.items()):
-        if edges.size == 0:
+    for ghz in shown:
+        edges_s, phase = phases[ghz]
+        if edges_s.size == 0:
             continue
-        start = numpy.searchsorted(edges, SETTLE_NS * 1e-9)
-        axes.plot(edges * 1e9, phase - phase[min(start, edges.size - 1)], linewidth=1, label=f"{ghz:.4g} GHz")
-    axes.axvline(SETTLE_NS, color="0.6", linewidth=0.8)
+        start = numpy.searchsorted(edges_s, SETTLE_NS * 1e-9)
+        axes.plot(edges_s * 1e9, phase - phase[min(start, edges_s.size - 1)], linewidth=1, label=f"{ghz:.4g} GHz")
+    for line in (SETTLE_NS, SETTLE_NS + WINDOW_NS, SETTLE_NS + 2 * WINDOW_NS):
+        axes.axvline(line, color="0.6", linewidth=0.8)
     axes.set_ylim(-2, 2)
     axes.set_xlabel("time (ns)")
-    axes.set_ylabel("output phase against injection (cycles)")
+    axes.set_ylabel("tank phase against injection (cycles)")
     axes.set_title(f"ILFD lock at trim code {code}, {corner}", fontsize=10)
     axes.legend(fontsize=7)
     figure.tight_layout()

@@ -1,0 +1,221 @@
+import math
+
+import numpy
+import pytest
+
+import ilfd
+from measure import MeasurementError
+
+NS = 1e-9
+OUTPUT_HZ = 2.4e9
+START = ilfd.SETTLE_NS * NS
+STOP = START + 2 * ilfd.WINDOW_NS * NS + 1 * NS
+
+
+def uniform_edges(frequency, phase=0.13, stop=STOP):
+    """Rising edges of a clock at frequency, offset by phase cycles."""
+    count = int(stop * frequency)
+    return (numpy.arange(count) + phase) / frequency
+
+
+def adler_edges(offset_hz, lock_hz, stop=60 * NS, step=1e-12):
+    """Edges of an oscillator pulled by half the injection: the phase against OUTPUT_HZ follows Adler's equation
+    with a free-running offset of offset_hz and a locking range of lock_hz."""
+    steps = int(stop / step)
+    slip = numpy.empty(steps)
+    slip[0] = 0.0
+    for index in range(1, steps):
+        slip[index] = slip[index - 1] + step * (offset_hz - lock_hz * math.sin(2 * math.pi * slip[index - 1]))
+    time = numpy.arange(steps) * step
+    total = OUTPUT_HZ * time + slip
+    marks = numpy.arange(math.ceil(total[0]), math.floor(total[-1]) + 1)
+    return numpy.interp(marks, total, time)
+
+
+# LOCK CRITERION
+
+def test_steady_phase_is_locked():
+    locked, drift = ilfd.lock_verdict(uniform_edges(OUTPUT_HZ), OUTPUT_HZ, START)
+    assert locked
+    assert abs(drift) < 1e-9
+
+
+@pytest.mark.parametrize("beat_hz", [2e6, -2e6, 0.5e6, -0.5e6])
+def test_beat_is_not_locked(beat_hz):
+    locked, drift = ilfd.lock_verdict(uniform_edges(OUTPUT_HZ + beat_hz), OUTPUT_HZ, START)
+    assert not locked
+    expected = -beat_hz * ilfd.WINDOW_NS * NS
+    assert drift == pytest.approx(expected, rel=0.05)
+
+
+def test_bound_sits_under_the_slowest_beat():
+    assert ilfd.DRIFT_CYCLES < ilfd.BEAT_HZ * ilfd.WINDOW_NS * NS
+    locked, _ = ilfd.lock_verdict(uniform_edges(OUTPUT_HZ + 0.2e6), OUTPUT_HZ, START)
+    assert locked
+
+
+def test_settling_phase_is_locked():
+    edges = uniform_edges(OUTPUT_HZ)
+    edges = edges + 0.05 / OUTPUT_HZ * numpy.exp(-edges / (1.5 * NS))
+    assert ilfd.lock_verdict(edges, OUTPUT_HZ, START)[0]
+
+
+def test_half_rate_output_is_not_locked():
+    assert not ilfd.lock_verdict(uniform_edges(OUTPUT_HZ / 2), OUTPUT_HZ, START)[0]
+    assert not ilfd.lock_verdict(uniform_edges(OUTPUT_HZ), OUTPUT_HZ / 2, START)[0]
+
+
+def test_slip_inside_a_window_is_not_locked():
+    edges = uniform_edges(OUTPUT_HZ)
+    later = edges > START + 7 * NS
+    edges[later] += 0.3 / OUTPUT_HZ
+    assert not ilfd.lock_verdict(edges, OUTPUT_HZ, START)[0]
+
+
+def test_missing_edges_are_not_locked():
+    edges = uniform_edges(OUTPUT_HZ)
+    assert not ilfd.lock_verdict(edges[edges < START + 6 * NS], OUTPUT_HZ, START)[0]
+    assert not ilfd.lock_verdict(numpy.array([]), OUTPUT_HZ, START)[0]
+
+
+@pytest.mark.parametrize("edges, frequency", [
+    (numpy.array([1e-9, numpy.nan, 3e-9]), OUTPUT_HZ),
+    (numpy.array([3e-9, 2e-9, 1e-9]), OUTPUT_HZ),
+    (uniform_edges(OUTPUT_HZ), -OUTPUT_HZ),
+    (uniform_edges(OUTPUT_HZ), float("nan")),
+])
+def test_garbled_lock_input_fails(edges, frequency):
+    with pytest.raises(MeasurementError):
+        ilfd.lock_verdict(edges, frequency, START)
+
+
+# COUNTED FREQUENCY
+
+@pytest.mark.parametrize("offset_hz", [30e6, -30e6])
+def test_counted_frequency_of_a_uniform_beat(offset_hz):
+    edges = uniform_edges(OUTPUT_HZ + offset_hz)
+    assert ilfd.counted_frequency(edges, OUTPUT_HZ) == pytest.approx(OUTPUT_HZ + offset_hz, abs=0.1e6)
+
+
+@pytest.mark.parametrize("offset_hz", [160e6, -160e6])
+def test_counted_frequency_of_a_pulled_output(offset_hz):
+    lock_hz = 120e6
+    edges = adler_edges(offset_hz, lock_hz)
+    beat = math.copysign(math.sqrt(offset_hz ** 2 - lock_hz ** 2), offset_hz)
+    counted = ilfd.counted_frequency(edges[edges > 5 * NS], OUTPUT_HZ)
+    assert counted == pytest.approx(OUTPUT_HZ + beat, abs=3e6)
+    assert (counted > OUTPUT_HZ) == (offset_hz > 0)
+
+
+def test_counted_frequency_needs_edges():
+    with pytest.raises(MeasurementError):
+        ilfd.counted_frequency(numpy.array([1e-9, 2e-9]), OUTPUT_HZ)
+    with pytest.raises(MeasurementError):
+        ilfd.counted_frequency(numpy.array([3e-9, 2e-9, 1e-9, 4e-9]), OUTPUT_HZ)
+
+
+def test_band_count_against_the_target():
+    assert ilfd.band_count(OUTPUT_HZ) == ilfd.BAND_TARGET
+    assert ilfd.band_count(OUTPUT_HZ - 1e6) == ilfd.BAND_TARGET - 1
+    assert ilfd.band_count(2 * OUTPUT_HZ) == 2 * ilfd.BAND_TARGET
+
+
+def test_direction_points_span_the_reach():
+    points = ilfd.direction_points()
+    assert len(points) >= 8
+    assert min(points) <= ilfd.REACH_GHZ[0] and max(points) >= ilfd.REACH_GHZ[1]
+    assert numpy.max(numpy.diff(points)) <= ilfd.GRID_GHZ + 1e-9
+    assert ilfd.CENTRE_GHZ not in points and set(ilfd.EDGES_GHZ) <= set(points)
+
+
+# SWITCH STRESS
+
+def stress_table(closed_drain, closed_source, open_peak):
+    """Code 2: bit 1 closed (gate at 1.8 V) with its nodes swinging down to the given levels, the other bits open
+    (gates at 0) with their nodes swinging about 0.9 V in antiphase up to open_peak."""
+    time = numpy.linspace(0, 20 * NS, 2001)
+    wave = numpy.sin(2 * numpy.pi * OUTPUT_HZ * time)
+    table = {"time": time}
+    for bit, (drain, source) in enumerate(ilfd.SWITCHES):
+        if bit == 1:
+            table[drain] = closed_drain * (1 - wave) / 2
+            table[source] = closed_source * (1 + wave) / 2
+        else:
+            table[drain] = 0.9 + (open_peak - 0.9) * wave
+            table[source] = 0.9 - (open_peak - 0.9) * wave
+    return table
+
+
+@pytest.mark.parametrize("closed_drain, closed_source, open_peak, expected", [
+    (-0.05, 0.0, 1.3, 1.85),  # closed gate to drain
+    (0.0, -0.07, 1.3, 1.87),  # closed gate to source
+    (-0.01, 0.0, 1.85, 1.9),  # open drain to source, 2 x 0.95
+])
+def test_switch_stress_picks_the_worst_pair(closed_drain, closed_source, open_peak, expected):
+    worst = ilfd.switch_stress(stress_table(closed_drain, closed_source, open_peak), 2, 1.8, 0.0)
+    assert worst == pytest.approx(expected, abs=2e-3)
+
+
+def test_switch_stress_needs_its_nodes():
+    table = stress_table(-0.05, 0.0, 1.3)
+    del table[ilfd.SWITCHES[3][0]]
+    with pytest.raises(MeasurementError):
+        ilfd.switch_stress(table, 2, 1.8, 0.0)
+    with pytest.raises(MeasurementError):
+        ilfd.switch_stress(stress_table(-0.05, 0.0, 1.3), 2, 1.8, 30 * NS)
+
+
+# LOCK SEARCH
+
+def fake_divider(monkeypatch, low, high):
+    """A divider that locks from low to high GHz; returns the list of injections that were run."""
+    tried = []
+
+    def locked(code, inject_ghz, vdd):
+        tried.append(inject_ghz)
+        return low <= inject_ghz <= high
+
+    monkeypatch.setattr(ilfd, "locked", locked)
+    return tried
+
+
+@pytest.mark.parametrize("low, high", [(4.531, 5.087), (4.449, 5.013), (4.618, 4.983)])
+def test_search_finds_the_edges_outward(monkeypatch, low, high):
+    tried = fake_divider(monkeypatch, low, high)
+    found_low, found_high = ilfd.lock_edges(3, 1.8)
+    assert low <= found_low < low + ilfd.RESOLUTION_GHZ + 1e-9
+    assert high - ilfd.RESOLUTION_GHZ - 1e-9 < found_high <= high
+    assert len(tried) <= 14
+
+
+def test_search_shows_an_edge_that_misses(monkeypatch):
+    fake_divider(monkeypatch, 4.655, 4.941)
+    found_low, found_high = ilfd.lock_edges(3, 1.8)
+    assert 4.655 <= found_low < 4.665
+    assert 4.931 < found_high <= 4.941
+
+
+def test_search_fails_where_nothing_locks(monkeypatch):
+    fake_divider(monkeypatch, 5.3, 5.4)
+    with pytest.raises(MeasurementError):
+        ilfd.lock_edges(3, 1.8)
+
+
+def test_search_fails_where_the_range_has_no_end(monkeypatch):
+    fake_divider(monkeypatch, 3.0, 6.0)
+    with pytest.raises(MeasurementError):
+        ilfd.lock_edges(3, 1.8)
+
+
+# TRIM SEARCH
+
+@pytest.mark.parametrize("ghz, expected", [
+    ({8: 2.3563, 4: 2.4572, 6: 2.4057, 7: 2.3812}, 7),  # tt_27C_1v80
+    ({8: 2.2395, 4: 2.3364, 2: 2.3902, 3: 2.3624, 1: 2.4187}, 2),  # ss_125C_1v71, where codes 1 and 2 tie at 128
+    ({8: 2.4840, 12: 2.3927, 14: 2.3510, 13: 2.3718}, 12),  # ff_n40C_1v89
+])
+def test_calibration_lands_one_count_low(monkeypatch, ghz, expected):
+    monkeypatch.setattr(ilfd, "free_running", lambda code, vdd: ghz[code] * 1e9)
+    code, frequency = ilfd.calibrate(1.8)
+    assert code == expected
+    assert frequency == pytest.approx(ghz[expected] * 1e9)

@@ -6,8 +6,9 @@ Locking-Range Enhancement", ISSCC 2001. The core (`analog/ilfd_core.spice`) is a
 cross-coupled pair, 288 um per side at L = 0.15 um, on a 60 um tail whose gate is the injection
 input. The tank is a 3.0 nH centre-tapped coil (`analog/coil_ilfd.spice`) with its tap at vdd,
 0.9 pF of fixed MIM, a 4-bit binary MIM trim bank with NMOS switches and a 1 k differential
-damping resistor. A 3.2 pF MIM block runs from the tail node to lsh, and a 3.0 nH coil
-(`analog/coil_shunt.spice`) runs from lsh to vss. Together they cancel the tail node's capacitance
+damping resistor. The switch nodes are held at vdd/2 while open and at 0.15 V while closed. A
+3.2 pF MIM block runs from the tail node to lsh, and a 3.0 nH coil (`analog/coil_shunt.spice`)
+runs from lsh to vss. Together they cancel the tail node's capacitance
 at 4.8 GHz, so more of the injected current reaches the pair.
 
 The VCO buffer (`analog/vco_buf.spice`) takes both tank sides through 0.15 pF into matched NMOS
@@ -35,7 +36,7 @@ carries a capacitor equal to the preamplifier's load on outp.
 | coil_shunt | a, b | | a to lsh, b to vss; its substrate is the global node 0 |
 | ilfd_buf | vdd, vss | supply | 1.8 V supply and ground |
 | ilfd_buf | inp, inn | in | from the ILFD tank; inp is AC coupled into the buffer, inn only carries a balancing 20 fF |
-| ilfd_buf | out | out | CMOS 2.4 GHz into the first tspc_div2 clk |
+| ilfd_buf | out | out | CMOS 2.4 GHz into the first tspc_div2 clk; its 5 fF route is placed by pll_core and the benches |
 
 ## Design notes
 
@@ -56,19 +57,30 @@ carries a capacitor equal to the preamplifier's load on outp.
   resonate 0.41 pF at 4.8 GHz. An AC run of the tail node at the calibrated code, with the coil in
   place, shows the susceptance crossing zero at 4.76 GHz at tt, 4.43 GHz at ss and about 5.3 GHz
   at ff. Because the pair conductance dominates, the gain is modest: the locking range at tt is
-  12.0 % of centre with the coil (578 MHz) and 10.3 % with lsh left open (500 MHz).
+  12.0 % of centre with the coil (578 MHz) and 10.3 % with lsh left open (500 MHz). These AC
+  figures predate the 27 fF bottom plate of the DC block on lsh, which lowers the series branch's
+  resonance by about 4 %. With the plate in place, a 2.6 or 2.2 nH coil did not make 4.60 GHz lock
+  at ss (code 1), nor 5.08 GHz, so the coil stays at 3.0 nH.
 - The common-mode inductance of coil_ilfd sets how much of the pairs' gate capacitance the tail
   node sees. The model couples its halves by 0.7, as in a symmetric spiral. With a coupling of 0.5
   the tail node held only 30 fF with 96 um pairs, and no coil of 2 to 4 nH could resonate it.
-- A high trim bit closes its switch. Open switch nodes are pulled to vdd through 51 k from an
-  inverted copy of the bit, so the tank swing cannot forward-bias the switch junctions or turn an
-  open switch on.
-- The trim search reads the free-running frequency. At every corner twice that frequency lies
-  within 0.2 % of the middle of the locking range, inside the 16 MHz resolution of our edge
-  bisections and well under one count, so the count target carries no offset.
-- A count of n means an output frequency of n to n + 1 counts (18.75 MHz each). When the last
-  trim window and the search's code are equally far from 128 in whole counts, the one with the
-  lower count is nearer in frequency. The bench compares codes by the middle of their counts.
+- A high trim bit closes its switch. Each switch node is pulled through 51 k to a level for its
+  bit, which a small inverter sets to vmid (vdd/2) while the bit is low and to vlow (0.15 V) while
+  it is high. vmid and vlow come from a 0.62 M ladder off vdd with 0.2 pF on each. In lock an open
+  switch's nodes swing from about 0.6 to 1.2 V and a closed switch's from 0.12 to 0.17 V, so the
+  largest voltage across two terminals of a trim switch is a closed gate to its body, vdd.
+- ilfd_core carries its own wire loads: 5 fF on each tank side, 3 fF of route on the tail node and
+  3 fF on lsh, and 27 fF for the DC block's bottom plate on lsh (a 40.3 um square of met3 at
+  12.4 aF/um2 and 41.0 aF/um of edge, from the floorplan's layer table). The inj and clk2g4 routes
+  (10 and 5 fF) are placed by pll_core and by the benches, not by the cells.
+- The trim search reads the free-running frequency, and twice that frequency lies within 0.2 % of
+  the middle of the locking range at every corner. Away from lock the divider is pulled harder
+  from above its free-running frequency than from below. At ss, with code 1 one count above the
+  target, injections at 4.38 and 4.46 GHz left the output at 2.407 and 2.401 GHz, which count 256,
+  so the band search would have stepped the wrong way there. The trim target therefore carries an offset of
+  -1 count (127), and the calibrated frequency lands a little below 2.4 GHz.
+- A count of n means an output frequency of n to n + 1 counts (18.75 MHz each). The search
+  compares codes by the middle of their counts and keeps its own code on a tie.
 - The VCO buffer is AC coupled at both its inputs and its output, so it works at any tank common
   mode. Its follower gates sit near 1.4 V and their sources near 0.58 V in operation, and the
   sinks are L = 0.3 um so that their copy holds at that drain voltage.
@@ -81,62 +93,104 @@ carries a capacitor equal to the preamplifier's load on outp.
 ## Results
 
 The ilfd bench drives vco_buf from a differential sine source at vdd/2 with 1.2 V differential peak
-through 150 ohm per side, with the bias cell supplying iref, and loads ilfd_buf with two TSPC
-stages as in the chain. A 70 fC current pulse across the ILFD tank starts each run, and the time
-step is 1/50 of the fastest cycle. The bench first emulates the trim search with the VCO off:
-free-running windows (8 ns to settle, 8 ns measured) counted as floor(f / 18.75 MHz) against 128,
-a 4-bit successive approximation and one more window on the neighbouring code. At the chosen
-code it runs the injection at 4.8 GHz, then at 4.62 and 4.98 GHz, and bisects toward 4.8 GHz in
-four steps where an edge does not lock. A run counts as locked when, after 12 ns, 42 output cycles
-all sit within 0.02 cycles of one phase against the injection.
+through 150 ohm per side, with the bias cell supplying iref. inj carries its 10 fF route, and
+ilfd_buf drives its 5 fF route and two TSPC stages as in the chain. A 70 fC current pulse across
+the ILFD tank starts each run, and the time step is 1/50 of the fastest cycle.
+
+The bench first emulates the trim search with the VCO off: free-running windows (8 ns to settle,
+8 ns measured) counted as floor(f / 18.75 MHz) against 127, a 4-bit successive approximation and
+one more window on the neighbouring code. At the chosen code it runs the injection at 4.8 GHz and
+then at each row edge. From an edge that locks it steps outward by 80 MHz to the first injection
+that does not lock and bisects to 10 MHz. From an edge that does not lock it steps inward toward
+4.8 GHz, so the figure shows the miss. lock_low_ghz and lock_high_ghz are the last locked
+injections.
+
+A run counts as locked when, after 10 ns, the tank's phase against half the injection holds a full
+count of cycles in each of two 4 ns windows, stays within 0.02 cycles inside each, and the two
+window means differ by at most 0.0015 cycles. A beat of 0.5 MHz moves them by 0.002 cycles, so it
+reads as unlocked. Near an edge a locked run settles slowly, and it can be judged unlocked, so a
+printed edge can sit up to one 10 MHz step inside the true one but never outside it. Locked runs
+away from the edges drift by 0.0001 to 0.0006 cycles between the windows.
+
+For the band search's direction (design review DR12), the bench takes points 80 MHz apart from
+4.38 to 5.22 GHz: the search's coarse points outward from the row edges and two steps inward from
+each. The output is counted as a 32-cycle band window counts it, floor(f / 9.375 MHz) against 256.
+Points between the searched edges are locked, and the points that the search ran keep their runs.
+Each remaining point gets a 12 ns run whose output is averaged over whole beats after 4 ns (the
+beats there are faster than 100 MHz). direction_errors counts the points whose count lies on the
+wrong side of 256. switch_stress_v is the largest voltage between two terminals (drain, gate,
+source, body) of any trim switch after settling, over every run at the calibrated code, which
+includes the search's outermost injections, and every free-running window of the trim search.
+
+The figures below come from the schematics, with `signoff sim signoff/howvane.toml ilfd --corner
+CORNER`: at tt the nominal run of the mismatch command below, at ss and ff with `--samples 0`. All
+three ran after the bias cell's Rs became n-diffusion. CPU times were measured with the machine
+loaded by six to eight other simulations.
 
 | figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | row |
 |---|---|---|---|---|
-| lock_low_ghz | 4.62 | 4.62 | 4.62 | at most 4.62 |
-| lock_high_ghz | 4.98 | 4.98 | 4.98 | at least 4.98 |
-| trim_code | 6 | 2 | 11 | |
-| f_free_ghz | 2.4056 | 2.3919 | 2.4138 | |
-| current_ma | 2.66 | 2.34 | 3.14 | |
-| CPU time (s) | 92 | 82 | 92 | |
+| lock_low_ghz | 4.49 | 4.56 | 4.48 | at most 4.62 |
+| margin below (MHz) | 130 | 60 | 140 | |
+| lock_high_ghz | 5.04 | 5.01 | 5.09 | at least 4.98 |
+| margin above (MHz) | 60 | 30 | 110 | |
+| switch_stress_v | 1.80 | 1.71 | 1.89 | at most 1.89 (project row) |
+| direction_errors | 0 | 0 | 0 | at most 0 (project row) |
+| trim_code | 7 | 2 | 12 | |
+| f_free_ghz | 2.3814 | 2.3900 | 2.3927 | |
+| current_ma | 2.60 | 2.25 | 3.02 | |
+| CPU time (s) | 424 | 335 | 432 | |
+
+The first injection that did not lock lay 10 MHz beyond each printed edge (4.48 and 5.05 GHz at
+tt, 4.55 and 5.02 GHz at ss, 4.47 and 5.10 GHz at ff). At the ends of the reach the counts
+stayed on their own side of 256, and came nearest to it there: 251 at 4.38 GHz and 258 at
+5.22 GHz at tt, 253 and 258 at ss, and 251 and 260 at ff. Timed alone on a lightly loaded machine, a 30 ns injected run took 17 s and a
+free-running window 5.5 s, which puts this bench's 15 injected runs of 12 to 18.25 ns and four or
+five windows near 190 s a corner. The figures above come from the shared machine, where the same
+decks ran about twice as slowly.
 
 current_ma is the ILFD core and buffer supply in lock at 4.8 GHz. The budget of 2.7 mA holds at tt
-only, and the fast corner draws 3.14 mA. The VCO buffer draws a further 1.47, 1.61 and 1.36 mA.
-The buffer output has 20 to 80 % edges of 15 to 32 ps and a duty cycle of 50.4, 52.7 and 49.2 %.
+and ss, and the fast corner draws 3.02 mA. The buffer output has a duty cycle of 50.2, 52.5 and
+49.1 % in lock at 4.8 GHz.
 
-Under the 10 fixed-seed mismatch samples at tt, every sample chose trim code 6 and locked at 4.62
-and 4.98 GHz, with current_ma from 2.17 to 2.72 mA and 76 to 94 s of CPU time each. The same
-draws at ss (codes 1 and 2) and ff (code 11) also all locked at both edges.
+Under the 10 fixed-seed mismatch samples at tt (`signoff sim signoff/howvane.toml ilfd --corner
+tt_27C_1v80 --samples 10`), every sample chose trim code 7. lock_low_ghz ran from 4.48 to
+4.52 GHz (100 MHz or more below 4.62) and lock_high_ghz from 5.01 to 5.05 GHz (30 MHz or more
+above 4.98), with the tightest pair in sample 2 (4.52 and 5.01 GHz). Every sample had
+direction_errors 0 and switch_stress_v 1.80 V, and current_ma ran from 2.09 to 2.85 mA. The
+nominal run of the same command gave 4.49 and 5.04 GHz at code 7, as a run before the bias cell's
+change did. Each sample took 336 to 424 s of CPU time on the loaded machine.
 
-Outside the bench, at the same calibrated codes, we bisected the edges in five steps from 4.3 and
-5.3 GHz, and ran the divider free at the ends of the trim bank:
+![Tank phase against the injection at tt_27C_1v80, trim code 7](plots/ilfd_lock.png)
 
-| corner | code | twice f_free (GHz) | lowest locked (GHz) | highest locked (GHz) | f_free at codes 0 and 15 (GHz) |
-|---|---|---|---|---|---|
-| tt_27C_1v80 | 6 | 4.811 | 4.519 | 5.097 | 2.574, 2.206 |
-| ss_125C_1v71 | 2 | 4.784 | 4.534 | 5.019 | 2.451, 2.095 |
-| ff_n40C_1v89 | 11 | 4.828 | 4.503 | 5.144 | 2.705, 2.329 |
-
-At tt the range is 4.519 to 5.097 GHz against the 4.50 to 5.10 GHz that we planned for, so both
-edges fall short of that target, by 19 MHz below and by less than the 16 MHz step above. The
-specification's 4.62 to 4.98 GHz holds with 101 and 117 MHz to spare. The smallest margin is at ss,
-86 MHz below and 39 MHz above. The trim bank reaches 2.4 GHz with 2.1 % to spare at ss (code 0)
-and 3.0 % at ff (code 15).
+The plot is from the nominal run of that command. Between 4.49 and 5.04 GHz the phase settles within
+a few ns. One step outside, the phase holds almost still for several ns before it slips, the slow
+beat that a single window can mistake for lock.
 
 ## Crossings
 
-Once, outside CI, we ran the bench's own script with corner headers built the way signoff builds
-them, at the crossings of the operating window. The first ILFD buffer stopped switching at the
-first of these (doc/failures/ilfd-buf-cold.md). The table is for the present buffer.
+Once, outside CI, we ran the bench at the two crossings of the operating window that signoff
+reaches, on the schematics and after the bias cell's Rs became n-diffusion: slow and cold
+(`signoff sim signoff/howvane.toml ilfd --corner ss_125C_1v71 --at temp=-40 --samples 0`) and
+fast and hot at low supply (`--corner ff_n40C_1v89 --at temp=125 --at vdd=1.71`). The first ILFD
+buffer stopped switching at the first of these (see the failure note on the buffer in the cold).
 
-| transistors | R and C | temperature | vdd | coil_q | trim_code | lock_low_ghz | lock_high_ghz | current_ma | duty |
-|---|---|---|---|---|---|---|---|---|---|
-| ss | high | -40 C | 1.71 V | 12 | 2 | 4.62 | 4.98 | 1.91 | 49.4 % |
-| ff | low | 125 C | 1.71 V | 10 | 11 | 4.62 | 4.98 | 3.32 | 51.7 % |
-| ss | low | 125 C | 1.71 V | 10 | 11 | 4.62 | 4.98 | 3.00 | 52.2 % |
-| ff | high | -40 C | 1.89 V | 12 | 2 | 4.62 | 4.98 | 2.33 | 49.4 % |
+| figure | ss, -40 C, 1.71 V | ff, 125 C, 1.71 V |
+|---|---|---|
+| trim_code | 2 | 12 |
+| f_free_ghz | 2.3881 | 2.3884 |
+| lock_low_ghz | 4.51 | 4.52 |
+| lock_high_ghz | 5.06 | 5.04 |
+| switch_stress_v | 1.71 | 1.71 |
+| direction_errors | 0 | 0 |
+| current_ma | 2.18 | 2.76 |
+| buffer duty cycle | 49.3 % | 51.6 % |
 
-At ss and -40 C the bias cell gives the VCO buffer 1.01 mA at rest against 1.46 mA at tt, so iref1
-is about 30 % low there, and the ILFD tail idles at 0.83 mA. The divider still starts at every code
-that the search visits.
+At slow and cold the ILFD core idles at 1.01 mA with the VCO off (1.31 mA at ss_125C_1v71 and
+1.34 mA at tt), where an earlier run before the bias cell's change put it at 0.83 mA. The free-running tank
+swings 0.14 to 0.18 V peak over the codes that the search visits, and the buffer switches on it.
+At fast and hot with 1.71 V the range is 4.52 to 5.04 GHz, 100 MHz and 60 MHz beyond the row's
+edges, and every point from 4.38 to 5.22 GHz counts on its own side of 256 (252 and 258 nearest).
 
-![Output phase against the injection at tt_27C_1v80](plots/ilfd_lock.png)
+The two other crossings of the earlier table (ss transistors with low R and C at 125 C, ff with high
+R and C at -40 C and 1.89 V) need corner headers that signoff does not build, and were not rerun
+with the present trim bank.
