@@ -17,8 +17,8 @@ XMdiv_second_n div_clk div_mid vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=
 * The node arm is charged while the clock is low and cleared by reset. hold falls on the rising
 * clock edge when arm is high, and stays low until reset. The keeper holds both states when a
 * clock stops.
-XMup_arm_top stack_up reset vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ arm has the whole low half-period to charge
-XMup_arm_clock arm_up ref_clk stack_up vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMup_arm_top, light load on ref_clk
+XMup_arm_top stack_up reset vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ recharges arm soon after reset falls, so that an edge close behind a reset is still seen
+XMup_arm_clock arm_up ref_clk stack_up vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMup_arm_top, light load on ref_clk
 XMup_arm_clear arm_up reset vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clears arm within one gate delay of reset
 XMup_hold_pull hold_up arm_up vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ restores hold against the keeper, part of the reset loop
 XMup_hold_clock hold_up ref_clk eval_up vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ stack discharges hold in about 25 ps at tt
@@ -30,15 +30,15 @@ XMup_set_n set_up hold_up vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 nf=1 ad=0
 
 * UP OUTPUTS
 * Two inverters drive up and a transmission gate with one inverter drives upb, so the pair crosses
-* together. Each driver's P/N ratio was set with the pfd bench so that its pulse into the pump's
-* switch gate keeps the width of set_up.
+* together. Each driver's P/N ratio was set with the pfd bench, when the PFD drove the pump's switch
+* gates, so that its pulse keeps the width of set_up.
 XMup_mid_p mid_up set_up vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.8 nf=2 ad=0.551 as=1.102 pd=4.38 ps=8.76 $ taper toward the output driver
 XMup_mid_n mid_up set_up vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XMup_mid_p
-XMup_drive_p up mid_up vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=11.5 nf=4 ad=1.667 as=2.501 pd=12.66 ps=18.99 $ up drives the dump switch gate (32 fF), strong P to keep the high time
+XMup_drive_p up mid_up vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=11.5 nf=4 ad=1.667 as=2.501 pd=12.66 ps=18.99 $ up drives the pump's first inverter for its dump switch, about 8 fF with the wire. Sized for the switch gate itself, which still matches better than a taper scaled down to this load (pfd bench)
 XMup_drive_n up mid_up vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ as XMup_drive_p
 XMup_pass_n pass_up vdd set_up vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ always on, its delay stands in for XMup_mid
 XMup_pass_p pass_up vss set_up vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.4 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ as XMup_pass_n
-XMupb_drive_p upb pass_up vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ upb drives the up switch gate (32 fF), P/N 2 to keep the low time
+XMupb_drive_p upb pass_up vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ upb drives the pump's first inverter for its up switch, P/N 2, kept as XMup_drive_p
 XMupb_drive_n upb pass_up vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ as XMupb_drive_p
 XMupb_tie_p upb up vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ weak cross-coupled pair pulls the crossings together
 XMupb_tie_n upb up vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMupb_tie_p
@@ -46,8 +46,8 @@ XMup_tie_p up upb vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 nf=1 ad=0.2436 as
 XMup_tie_n up upb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMupb_tie_p
 
 * DOWN FLIP-FLOP
-XMdn_arm_top stack_dn reset vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMup_arm_top
-XMdn_arm_clock arm_dn div_clk stack_dn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMup_arm_clock, light load on div_clk
+XMdn_arm_top stack_dn reset vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMup_arm_top
+XMdn_arm_clock arm_dn div_clk stack_dn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMup_arm_clock, light load on div_clk
 XMdn_arm_clear arm_dn reset vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMup_arm_clear
 XMdn_hold_pull hold_dn arm_dn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ as XMup_hold_pull
 XMdn_hold_clock hold_dn div_clk eval_dn vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ as XMup_hold_clock
@@ -60,11 +60,11 @@ XMdn_set_n set_dn hold_dn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 nf=1 ad=0
 * DOWN OUTPUTS
 XMdn_mid_p mid_dn set_dn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.8 nf=2 ad=0.551 as=1.102 pd=4.38 ps=8.76 $ as XMup_mid_p
 XMdn_mid_n mid_dn set_dn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XMup_mid_p
-XMdn_drive_p dn mid_dn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=7.5 nf=4 ad=1.087 as=1.631 pd=8.66 ps=12.99 $ dn drives the sink switch gate (17 fF), P/N 2.5
+XMdn_drive_p dn mid_dn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=7.5 nf=4 ad=1.087 as=1.631 pd=8.66 ps=12.99 $ dn drives the pump's first inverter for its down switch, P/N 2.5, kept as XMup_drive_p
 XMdn_drive_n dn mid_dn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ as XMup_drive_n
 XMdn_pass_n pass_dn vdd set_dn vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ as XMup_pass_n
 XMdn_pass_p pass_dn vss set_dn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.4 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ as XMup_pass_n
-XMdnb_drive_p dnb pass_dn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4.1 nf=2 ad=0.5945 as=1.189 pd=4.68 ps=9.36 $ dnb drives the dump switch gate (17 fF), weak P to keep the low time
+XMdnb_drive_p dnb pass_dn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4.1 nf=2 ad=0.5945 as=1.189 pd=4.68 ps=9.36 $ dnb drives the pump's first inverter for its dump switch, weak P, kept as XMup_drive_p
 XMdnb_drive_n dnb pass_dn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ as XMupb_drive_n
 XMdnb_tie_p dnb dn vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMupb_tie_p
 XMdnb_tie_n dnb dn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMupb_tie_p
@@ -73,11 +73,12 @@ XMdn_tie_n dn dnb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.84 nf=1 ad=0.2436 as
 
 * RESET
 * There is no delay line. The loop through this NAND, the reset driver and the flip-flops already
-* holds up and dn together for 146 to 246 ps over the corners.
-XMboth_up_p both_b set_up vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ the NAND and reset driver set the overlap of up and dn
-XMboth_dn_p both_b set_dn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XMboth_up_p
-XMboth_up_n both_b set_up both_stack vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XMboth_up_p
-XMboth_dn_n both_stack set_dn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XMboth_up_p
+* holds up and dn together for 140 to 230 ps over the corners. An edge that comes while reset is high is
+* lost, so the NAND is wide to keep the loop short.
+XMboth_up_p both_b set_up vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ the NAND and reset driver set the overlap of up and dn, and the blind zone after it
+XMboth_dn_p both_b set_dn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ as XMboth_up_p
+XMboth_up_n both_b set_up both_stack vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ as XMboth_up_p
+XMboth_dn_n both_stack set_dn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ as XMboth_up_p
 XMreset_p reset both_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ drives four arm gates
 XMreset_n reset both_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ as XMreset_p
 

@@ -12,6 +12,14 @@ SLOWEST_GHZ = 0.075  # a quarter of the lowest clock the fourth stage sees
 SEARCH_GHZ = (2.4, 16.0)
 SEARCH_STEPS = 7
 
+# Next stages: a copy of the PFD's first div inverter, and a kit inverter for the logic's clock pin (about 2 fF)
+PFD_INPUT = ("sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+             "sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42")
+LOGIC_INPUT = ("sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
+               "sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42")
+DIV_ROUTE = "13f"
+DIV8_ROUTE = "25f"
+
 
 def clock_source(ghz, vdd):
     period = 1e3 / ghz
@@ -56,6 +64,26 @@ def divides(time, clock, output, ratio, vdd, start):
     return bool(numpy.all(numpy.abs(output_periods / numpy.median(clock_periods) - ratio) < 0.1))
 
 
+def edge_time(time, value, vdd, start):
+    """The slower of the mean 10-90 % rise and fall times after start."""
+    low, high = 0.1 * vdd, 0.9 * vdd
+    slowest = 0.0
+    for first, last, edge in ((low, high, "rise"), (high, low, "fall")):
+        begins = measure.crossings(time, value, first, edge)
+        ends = measure.crossings(time, value, last, edge)
+        begins = begins[begins >= start]
+        if begins.size < 2:
+            raise measure.MeasurementError(f"only {begins.size} {edge} edges after {start:g} s")
+        after = numpy.searchsorted(ends, begins)
+        if numpy.any(after >= ends.size):
+            raise measure.MeasurementError(f"a {edge} edge does not finish inside the record")
+        widths = ends[after] - begins
+        if numpy.any(widths > 0.5 * numpy.min(numpy.diff(begins))):
+            raise measure.MeasurementError(f"a {edge} edge takes longer than half a period")
+        slowest = max(slowest, float(numpy.mean(widths)))
+    return slowest
+
+
 def single_stage(ghz, vdd, name):
     """One stage clocked at ghz, its q loaded by the next stage as in the chain."""
     body = f"""
@@ -84,8 +112,12 @@ vground vss 0 0
 {clock_source(INPUT_GHZ, vdd)}
 xdivider vdd vss clk div div8 divider
 * pfd div input and the logic's div8 pin, with their routes
-cw_div div vss 10f
-cw_div8 div8 vss 20f
+xpfd_input_p pfd_mid div vdd vdd {PFD_INPUT[0]}
+xpfd_input_n pfd_mid div vss vss {PFD_INPUT[1]}
+xlogic_input_p logic_mid div8 vdd vdd {LOGIC_INPUT[0]}
+xlogic_input_n logic_mid div8 vss vss {LOGIC_INPUT[1]}
+cw_div div vss {DIV_ROUTE}
+cw_div8 div8 vss {DIV8_ROUTE}
 .measure tran chain_amps avg i(vchain) from={32 / INPUT_GHZ:.4g}n to={160 / INPUT_GHZ:.4g}n
 {transient(INPUT_GHZ, 160, ["v(clk)", "v(div8)", "v(div)"], "chain.txt")}"""
     log = sim.run("chain", "* divider chain at 2.4 GHz", body, tops=["divider.spice"])
@@ -99,6 +131,8 @@ cw_div8 div8 vss 20f
             and divides(time, table["v(clk)"], table["v(div)"], 16, vdd, start)):
         raise sim.SimulationError(f"chain does not divide cleanly (div8 {clock / tap:.3f}, div {clock / output:.3f})")
     figures["div_ratio"] = clock / output
+    figures["div_edge_ps"] = edge_time(time, table["v(div)"], vdd, start) * 1e12
+    figures["div8_edge_ps"] = edge_time(time, table["v(div8)"], vdd, start) * 1e12
     amps = [line.split("=")[1].split()[0] for line in log.splitlines() if line.strip().startswith("chain_amps")]
     if not amps:
         raise sim.SimulationError("chain_amps was not measured")

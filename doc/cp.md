@@ -26,6 +26,11 @@ inverters.
 - All overdrives were sized at ss_125C_1v71. There every device of both stacks is saturated at
   vctrl = 0.40 V and at 1.30 V, and with the switches held the source and sink match within
   1.3 % over the window at all three corners (doc/failures/cp-headroom-ss.md).
+- At the slow and cold crossing (ss models, -40 C, 1.71 V) a DC sweep with the switches held gave
+  265 uA from the source and the sink, within 1 % of each other from 0.30 to 1.40 V, with the dummy
+  node within 10 mV of vctrl. The 194.5 ps that the pfdcp bench once printed there came from the
+  bench, which measured the pump near 0.1 V (doc/failures/pfdcp-cold-operating-point.md), so the
+  sources and the mirror were left as they were for that case.
 - The follower's PMOS pair is L = 0.15 um in its own well, so the two pairs overlap at 1.71 V.
   With the current difference of the two stacks as its load it holds the dummy node within 2 mV
   of vctrl at 0.40 V and 11 mV at 1.30 V at ss_125C_1v71. With the 0.8 pF dummy capacitor its
@@ -33,53 +38,91 @@ inverters.
 - Driven straight from the PFD, the PMOS switch carried its full current only while upb was below
   about 0.45 V, and the static phase error reached 41 ps. The local drivers brought it under
   13 ps (doc/failures/cp-switch-drive.md).
+- The gain that the loop sees is the charge per second of offset, and it depends on the offset. At
+  tt the pfdcp bench gives 356 uA between -20 and +20 ps (lock_gain_ua) and 315 uA between -100
+  and +100 ps (icp_ua), against 310 uA in DC. Short pulses carry the charge of the steering nodes
+  as well. icp_r1_v is taken at +-100 ps, where the ten-unit mirror holds 2.883 V within 5 % at
+  every corner (doc/failures/cp-gain-ratio.md).
+- The reference is vdd/2 across a resistor of R1's type, so Icp x R1 follows the supply, whose
+  +-5 % is as wide as the row's window. The pump's own spread over the corners is what keeps the
+  figures inside it, and a change of the reference or of the PFD's timing moves them.
 - With an ideal 31 uA reference the cell draws 0.72 mA from vdd when enabled and 0.41 mA when en
   is low, at every corner. icp_ref then sits at 0.68 V (tt), 0.72 V (ss) and 0.68 V (ff). With en
   low the leakage into vctrl is below 3 nA at ss_125C_1v71.
 
 ## pfdcp bench
 
-The bench (`benches/pfdcp.py`) drives ref_in and div of the PFD from 150 MHz sources with 50 ps
-edges behind 100 ohm. The pump works into the loop filter cell, with vctrl preset by an initial
-condition, and its net charge is integrated at its output pin over four reference cycles after
-three. The static phase error at each point is the ref_in-to-div offset of zero net charge,
-interpolated between offsets of -20 ps and +20 ps, or between further offsets until the charge
-changes sign. It is positive when div lags.
+The bench (`benches/pfdcp.py`) drives ref_in from a 150 MHz source with 50 ps edges behind 100 ohm,
+with the 20 fF route of the floorplan. div is the divider's own edge: a 300 MHz source of the same
+kind clocks a TSPC stage (tspc_div2), whose q reaches the PFD through the divider's output buffer
+(div_buf) and the 13 fF route. The stage's clock-to-q delay is learnt from run to run, and every
+run measures the ref_in-to-div offset at the pins from its own edges, so the offsets below are
+those at the pins.
 
-The spur run takes the lock point (0.85 V) with the offset of zero charge and finds the 150 MHz
-component of vctrl over eight cycles after eight, with a straight-line fit removed first. vctrl is
-also loaded by the VCO core, which is held off so that the run keeps the PFD's time step. At tt
-the ripple was 5 dB lower in a run with the core running, so this is the pessimistic case. Kvco
-comes from the loaded core at 0.80 and 0.90 V in the band nearest 4.8 GHz, and the spur is the
-narrowband-FM sideband 20 log10(Kvco A1 / (2 x 150 MHz)).
+The pump works into the loop filter cell. A kit transmission gate holds vctrl at the point through
+the operating point and opens 0.8 ns into the run, and the PFD starts reset. The run fails when
+vctrl is more than 1 mV off its point at the start (doc/failures/pfdcp-cold-operating-point.md),
+when the two pin offsets of the window differ by more than 5 ps, or when div lands more than an
+eighth of a period from the offset asked. The net charge is integrated at the pump's pin over
+three reference cycles after two.
 
-icp_ua is the mean of the source and sink currents, from the charge with div 100 ps late and
-100 ps early. lock_gain_ua is the charge slope between -20 ps and +20 ps at the lock point, the
-gain that the loop sees in lock.
+The static phase error at each point is the offset of zero net charge, interpolated between
+-20 ps and +20 ps, or between further offsets that step past the secant estimate, at most four
+more, out to a quarter period either way. Where the charge keeps its sign after those and at the
+quarter period itself, the bench prints that bound (1666.7 ps, with the sign of the side where the
+zero lies) as the point's static phase error and says so in its log. It is positive when div lags.
 
-| figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | row |
-|---|---|---|---|---|
-| spe_0v40_ps | 9.26 | 11.08 | 9.08 | |
-| spe_0v55_ps | 9.26 | 12.33 | 8.34 | |
-| spe_0v70_ps | 6.66 | 10.69 | 7.35 | |
-| spe_0v85_ps | 5.52 | 8.19 | 5.97 | |
-| spe_1v00_ps | 4.83 | 6.08 | 4.91 | |
-| spe_1v15_ps | 2.55 | 4.05 | 4.45 | |
-| spe_1v30_ps | 0.13 | 3.71 | 1.38 | |
-| spe_max_ps | 9.26 | 12.33 | 9.08 | at most 50 |
-| icp_ua | 303.8 | 241.9 | 367.1 | |
-| lock_gain_ua | 322.5 | 249.6 | 399.0 | |
-| kvco_mhz_per_v | 211.7 | 212.1 | 207.6 | |
-| band_lock | 4 | 4 | 6 | |
-| ripple_150m_mv | 0.139 | 0.219 | 0.084 | |
-| spur_dbc | -80.2 | -76.2 | -84.7 | at most -42 at ss |
-| CPU time (s) | 237 | 238 | 236 | |
+icp_ua is the mean of the source and sink currents, the charge slope between div about 100 ps late
+and 100 ps early at the lock point. R1 is measured in those same two runs: a second filter cell
+carries 10 uA through its R1, with its C1 node grounded. icp_r1_v is their product.
+lock_gain_ua is the charge slope between -20 ps and +20 ps at the lock point.
 
-icp_ua follows the bias cell's vdd/2 across high-po, so it moves against R1 over the corners.
+The spur run takes the lock point with the offset of zero charge and finds the 150 MHz component
+of vctrl over eight cycles after eight, with a straight-line fit removed first. vctrl carries the
+filter alone. With the VCO core held off on vctrl, as the bench had it, the kit varactor's model
+overflowed (cosh out of range) at the operating point at tt, at ss_125C_1v71 and at the slow
+and cold crossing (doc/failures/pfdcp-ripple-varactor.md). The filter's C2 already stands in for
+the varactor load, so the ripple here is the larger one. Kvco comes from the loaded
+core at 0.80 and 0.90 V in the band nearest 4.8 GHz, and the spur is the narrowband-FM sideband
+20 log10(Kvco A1 / (2 x 150 MHz)). In those runs the VCO buffer's inj drives a copy of the ILFD's
+tail device, read from analog/ilfd_core.spice, and the 10 fF route.
+
+Figures from the schematic, each from `signoff sim signoff/howvane.toml pfdcp --corner CORNER`, the
+last two columns with `--corner ss_125C_1v71 --at temp=-40` and `--corner ff_n40C_1v89 --at temp=125
+--at vdd=1.71`.
+
+| figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | ss, -40 C, 1.71 V | ff, 125 C, 1.71 V |
+|---|---|---|---|---|---|
+| spe_0v40_ps | 8.3 | 4.9 | 9.9 | 1.1 | 6.3 |
+| spe_0v55_ps | 7.6 | 5.9 | 9.2 | -0.8 | 8.3 |
+| spe_0v70_ps | 6.1 | 4.3 | 8.6 | -3.4 | 6.9 |
+| spe_0v85_ps | 4.5 | 1.7 | 7.1 | -3.8 | 2.6 |
+| spe_1v00_ps | 3.7 | -0.7 | 5.9 | -2.8 | -0.5 |
+| spe_1v15_ps | 1.6 | -3.1 | 5.3 | -1.8 | -3.5 |
+| spe_1v30_ps | -0.7 | -3.0 | 2.6 | -1.6 | -7.4 |
+| spe_max_ps | 8.3 | 5.9 | 9.9 | 3.8 | 8.3 |
+| icp_ua | 315.0 | 252.8 | 381.4 | 287.0 | 315.1 |
+| r1_kohm | 9.302 | 11.136 | 7.775 | 10.265 | 8.774 |
+| icp_r1_v | 2.930 | 2.815 | 2.965 | 2.946 | 2.765 |
+| lock_gain_ua | 356.4 | 276.7 | 438.6 | 314.7 | 351.8 |
+| stage_delay_ps | 213 | 275 | 173 | 269 | 204 |
+| kvco_mhz_per_v | 245.8 | 215.1 | 233.1 | 205.3 | 257.0 |
+| band_lock | 4 | 3 | 4 | 2 | 6 |
+| ripple_150m_mv | 0.178 | 0.276 | 0.134 | 0.160 | 0.353 |
+| spur_dbc | -76.7 | -74.1 | -79.7 | -79.2 | -70.4 |
+| CPU time (s) | 363 | 306 | 358 | 370 | 281 |
+
+icp_r1_v holds 2.883 V within 5 % (2.739 to 3.027 V) at the three corners, with 2.0 % of margin at
+ff_n40C_1v89 and 2.8 % at ss_125C_1v71. At the fast and hot crossing, where the supply is 1.71 V,
+it reads 2.765 V. The spur figures are pessimistic by the varactor load that the ripple run leaves
+out.
 
 ## Fault
 
 `tests/faults/cp_dummy_unfollowed.patch` wires the two dump switches to a net of their own, so the
-follower holds nothing on the switches' side. In a patched copy the bench gave spe_max_ps of
-430 ps at tt and 352 ps at ff. At ss the charge at 0.55 V did not change sign within a quarter
-period either side, so the bench stopped with an error and the row was not measured there.
+follower holds nothing on the switches' side. In a copy of the project with the patch applied
+(`cp -a`, then `patch -p1`), `signoff sim signoff/howvane.toml pfdcp --corner CORNER` gave
+spe_max_ps of 476.9 ps at tt_27C_1v80, 586.1 ps at ss_125C_1v71 and 341.5 ps at ff_n40C_1v89, on
+the schematic. In these runs the faulty pump's charge changed sign inside the search at every point.
+Where it does not, the bench prints the bound of the search instead of stopping, and the figure
+still reads far above 50 ps.

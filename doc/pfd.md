@@ -3,7 +3,7 @@
 The PFD (`analog/pfd.spice`) is a tri-state detector built from two dynamic resettable
 flip-flops. ref_in sets the up flip-flop and div sets the down flip-flop on their rising edges.
 When both are set, a NAND of their set nodes drives the reset, and both clear. The reset loop
-itself holds up and dn high together for 146 to 246 ps, which removes the dead zone without a
+itself holds up and dn high together for about 140 to 230 ps, which removes the dead zone without a
 delay line.
 
 Each flip-flop has two nodes. arm is charged while the clock is low and cleared by reset. hold
@@ -25,19 +25,23 @@ with its own delayed copy, and the two results are ORed.
 | vdd, vss | supply | 1.8 V supply and ground |
 | ref_in | in | 150 MHz CMOS reference from outside the IP, about 2 fF |
 | div | in | 150 MHz CMOS divider output, about 2 fF |
-| up | out | high while ref_in leads, to the gate of the pump's up dump switch (PMOS) |
-| upb | out | complement of up, to the gate of the pump's up switch (PMOS), which sources current into vctrl while upb is low |
-| dn | out | high while div leads, to the gate of the pump's down switch (NMOS) |
-| dnb | out | complement of dn, to the gate of the pump's down dump switch (NMOS) |
+| up | out | high while ref_in leads, to the pump's driver of its up dump switch (PMOS) |
+| upb | out | complement of up, to the pump's driver of its up switch (PMOS), which sources current into vctrl while upb is low |
+| dn | out | high while div leads, to the pump's driver of its down switch (NMOS) |
+| dnb | out | complement of dn, to the pump's driver of its down dump switch (NMOS) |
 | slip | out | high while up or dn lasts longer than the slip delay, and held high when a clock stops |
 
 ## Design notes
 
-- The output drivers are sized for the pump's switch gates, 32 fF on up and upb (PMOS, 40 um)
-  and 17 fF on dn and dnb (NMOS, 16 um). Each driver's P/N ratio keeps its pulse width equal to
-  that of the set node. The up side is slower than the down side by 13 to 22 ps on both edges, so
-  the overlap of up and dn is that much shorter than each pulse. The widths, which set the pump's
-  charge, match within 8 ps.
+- The output drivers were sized for the pump's switch gates (32 fF on up and upb, 17 fF on dn
+  and dnb). The pump now drives each switch through two inverters of its own, so each output sees
+  the pump's first inverter (1 and 2 um) and its 5 fF wire. We kept the drivers. A taper scaled
+  down to the new load, with the same P/N ratios, doubled the width mismatch at tt (6.5 to 15.7 ps)
+  and the pair skew (15 to 34 ps). What sets the pump's charge is the pulse at the switch gates,
+  whose upb and dn widths match within 7 ps at every corner.
+- An edge that arrives while reset is high is lost, because arm is cleared and cannot charge once
+  the clock has risen. The bench measures this blind zone on both inputs. A 3 um NAND and 2 um arm
+  PMOS took it from 0.64 ns to 0.53 ns at ss_125C_1v71 (doc/failures/pfd-blind-zone.md).
 - The buffer delay grows with the input edge time. With 200 ps edges on ref_in and 50 ps on div,
   the PFD sees ref_in late by 23 to 34 ps (slow_ref_ps), and the loop would settle with that
   static phase error. ref_in must therefore arrive with edges as fast as div's, about 50 ps.
@@ -53,28 +57,58 @@ with its own delayed copy, and the two results are ORed.
 ## Results
 
 The pfd bench runs six PFD copies in one transient. Each has its own supply, 150 MHz clocks with
-50 ps edges behind 100 ohm on both pins, copies of the pump's four switch devices as load, and
-5 fF for the logic's slip pin. The pins are aligned (lock), or ref_in leads by 1 ns and 0.2 ns, or
-div leads by the same. The sixth copy is aligned but has 200 ps edges on ref_in. Three reference
-cycles are measured after two to settle.
+50 ps edges behind 100 ohm on both pins, and 5 fF for the logic's slip pin. Each output drives a
+copy of the pump's own driver for that switch (two inverters) and the switch itself, with the
+switch channels held at the lock point. The copies are read from analog/cp.spice, so they follow
+the pump. The pins are aligned (lock), or ref_in leads by 1 ns and 0.2 ns, or div leads by the
+same. The sixth copy is aligned but has 200 ps edges on ref_in. Three reference cycles are measured
+after two to settle. mismatch_ps is taken at the PFD's outputs and switch_mismatch_ps at the pump's
+switch gates.
 
-| figure | meaning | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
-|---|---|---|---|---|
-| reset_ps | time up and dn are both high, in lock | 185.9 | 245.5 | 145.9 |
-| mismatch_ps | up width less dn width, in lock | 1.7 | 3.2 | 0.3 |
-| switch_mismatch_ps | upb low time less dn width, in lock | 2.8 | -0.2 | 7.2 |
-| pair_skew_ps | largest crossing skew of up and upb, or dn and dnb | 5.6 | 4.0 | 6.1 |
-| ref_lead_ps | up width less dn width, ref_in 1 ns ahead | 1010.0 | 1010.2 | 1010.0 |
-| div_lead_ps | up width less dn width, div 1 ns ahead | -999.4 | -1000.4 | -999.9 |
-| slip_1ns | share of cycles with one slip pulse, 1 ns either way | 1 | 1 | 1 |
-| slip_200ps | share of cycles with any slip pulse, 0.2 ns either way | 0 | 0 | 0 |
-| slip_ps | narrowest slip pulse at 1 ns | 609 | 476 | 718 |
-| slow_ref_ps | up width less dn width with slow ref_in edges, in lock | -31.8 | -34.0 | -23.4 |
-| pfd_ua | supply current in lock | 101.8 | 98.9 | 106.2 |
-| CPU time (s) | | 30 | 32 | 34 |
+The blind zone is searched in three more transients of eight copies each, whose outputs drive only
+the pump's first inverters. In each copy one output (up or dn) was set a cycle before. The other
+input's edge resets it, and the next edge on its own input follows a given delay later. That edge
+is seen when the output is high halfway to the following reset. The first transient spreads the
+delays over 0 to 1.6 ns, and each later one spreads four copies inside the bracket that the one
+before left, which resolves the zone to about 20 ps. blind_zone_ns is the larger of the two sides.
 
-Once outside CI we also ran the bench at the crossings. With ss models at -40 C, reset_ps is 226
-and pair_skew_ps 12.2. With ff models at 125 C and 1.71 V, reset_ps is 187. Both still slip at
-1 ns and not at 0.2 ns. In separate runs the PFD gave up for div at 120 and 140 MHz and dn for div
-at 160 and 190 MHz, and held dn and slip high for 300 ns after ref_in stopped, at ss_125C_1v71
-and ff_n40C_1v89.
+Figures from the schematic, each from `signoff sim signoff/howvane.toml pfd --corner CORNER`, the last
+two columns with `--corner ss_125C_1v71 --at temp=-40` and `--corner ff_n40C_1v89 --at temp=125 --at
+vdd=1.71`.
+
+| figure | meaning |
+|---|---|
+| reset_ps | time up and dn are both high, in lock |
+| mismatch_ps | up width less dn width at the PFD's outputs, in lock |
+| switch_mismatch_ps | low time of the pump's up switch gate less the high time of its down switch gate, in lock |
+| pair_skew_ps | largest crossing skew of up and upb, or dn and dnb |
+| ref_lead_ps, div_lead_ps | up width less dn width, ref_in or div 1 ns ahead |
+| slip_1ns | share of cycles with one slip pulse, 1 ns either way |
+| slip_200ps | share of cycles with any slip pulse, 0.2 ns either way |
+| slip_ps | narrowest slip pulse at 1 ns |
+| slow_ref_ps | up width less dn width with 200 ps edges on ref_in, in lock |
+| pfd_ua | supply current of the PFD in lock, without the pump's drivers |
+| blind_up_ns, blind_dn_ns, blind_zone_ns | shortest delay at which a ref_in (or div) edge after a reset is seen, and the larger |
+
+| figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | ss, -40 C, 1.71 V | ff, 125 C, 1.71 V |
+|---|---|---|---|---|---|
+| reset_ps | 178.3 | 230.3 | 142.1 | 216.0 | 183.7 |
+| mismatch_ps | 6.6 | 10.5 | 4.7 | 9.0 | 9.2 |
+| switch_mismatch_ps | -6.5 | -4.3 | -5.2 | -16.2 | -7.1 |
+| pair_skew_ps | 15.4 | 19.8 | 12.7 | 17.8 | 18.8 |
+| ref_lead_ps | 1019.1 | 1022.1 | 1017.1 | 1021.6 | 1018.6 |
+| div_lead_ps | -995.7 | -995.5 | -996.8 | -997.8 | -995.0 |
+| slip_1ns | 1 | 1 | 1 | 1 | 1 |
+| slip_200ps | 0 | 0 | 0 | 0 | 0 |
+| slip_ps | 596 | 456 | 708 | 436 | 630 |
+| slow_ref_ps | -26.9 | -27.9 | -20.3 | -32.7 | -21.5 |
+| pfd_ua | 85.1 | 83.6 | 88.3 | 77.3 | 90.3 |
+| blind_up_ns | 0.427 | 0.533 | 0.341 | 0.533 | 0.405 |
+| blind_dn_ns | 0.427 | 0.533 | 0.341 | 0.533 | 0.405 |
+| blind_zone_ns | 0.427 | 0.533 | 0.341 | 0.533 | 0.405 |
+| CPU time (s) | 142 | 140 | 192 | 89 | 86 |
+
+pfd_ua no longer holds the charging of the switch gates, which the pump's drivers now do from their
+own supply. At the slow and cold crossing the switch gates' widths differ by 16.2 ps, more than at the
+corners, while the pump's static phase error there stays at 3.8 ps (doc/cp.md). The blind zone is
+resolved to about 20 ps, so 0.533 ns means a zone between 0.512 and 0.533 ns.
