@@ -1,0 +1,194 @@
+# Phase-domain model
+
+The model in `model/` is NumPy and SciPy. It holds the linear loop that gives the bandwidth and
+phase-margin rows, a plant stepped one reference period at a time that the logic's bench and the
+lock-time run close around the RTL, the response to a reference phase step that is compared with
+the transistor loop, and the noise transfers behind the jitter estimate. The model bench
+(`benches/model.py`) fits it at each corner from block runs that it makes there.
+
+| module | contents |
+|---|---|
+| model/loop.py | open-loop gain, fc, phase margin, closed-loop bandwidth, zero and pole |
+| model/plant.py | the plant: VCO bands, ILFD lock and free-running, divider chain, PFD with slip, pump and filter |
+| model/response.py | the response to a reference phase step, and step_error_pct |
+| model/noise.py | the noise transfer of each source, the VCO's phase noise from its ISF, the reference's profile, rms jitter |
+| model/parameters.py | the parameter set: its keys, and load and validate, which fail on a missing or garbled key |
+
+## Loop
+
+The open-loop gain is
+
+    G(s) = Icp Kvco Z(s) exp(-s T/2) / (2 pi N s)
+
+with Kvco in rad/s/V (2 pi times the Hz/V that the benches measure), T the reference period and
+Z(s) the filter seen by the pump, R1 in series with C1, shunted by C2:
+
+    Z(s) = (R1 + 1/(s C1)) || 1/(s C2)
+
+C2 holds the filter's plate and the load on vctrl (varactor, pump output and route). fc is where
+|G| falls through one. The phase margin is 180 deg plus the angle of G at fc, so the PFD's
+half-period sampling delay, 3.6 deg at 3 MHz, is inside it. The closed-loop -3 dB bandwidth is
+where |N G/(1 + G)| falls to N/sqrt(2), and is printed beside fc. With the plan's figures (N 32,
+Icp 310 uA, Kvco 220 MHz/V, R1 9.3 k, C1 25.7 pF, C2 1.33 pF) the model gives fc 3.00 MHz,
+61.4 deg and a bandwidth of 4.82 MHz, which the tests hold.
+
+## Fitting at a corner
+
+The bench measures every block at its corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` and
+writes the parameter set to `model_parameters.json` in its run folder. `tests/cases/corner_tt.json`
+and `corner_ss.json` are those files from the runs named in their `run` key; ff has no set yet.
+
+| parameter | block run | reading |
+|---|---|---|
+| band, trim | `calibration.codes()` on pll_core at the corner | as the sequencer picks them |
+| Kvco at lock, lock point | calibration's VCO fit in the lock band (0.6, 0.85 and 1.1 V), moved to pll_core | slope of the quadratic where it reaches 4.8 GHz |
+| vco_hz, kvco_hz_per_v | VCO with its bias, buffers and loads at 0.85 V in bands 0, 7 and the lock band | 1/f^2 linear in the band code, moved with the lock band onto calibration's fit; gains scaled as f^3 |
+| icp_a | `pfdcp.pump_current()`: net charge with div 100 ps late and 100 ps early | charge over offset |
+| r1_ohm, c1_f, C2 plate | AC admittance of lpf at vctrl, preset low, 10 kHz to 300 MHz | least squares on log\|Y\| and its angle |
+| load on vctrl | AC at the lock point: vco_core with its coil, buffers and loads, and cp with up and dn idle | mean capacitance over 0.3 to 30 MHz, plus the route of pll_core |
+| ilfd_free_hz | `ilfd.free_running()` at trims 0, 7 and 15 | 1/f^2 linear in the trim code (a binary MIM bank) |
+| ilfd_lock_low, ilfd_lock_high | `ilfd.lock_edges()` at the calibrated trim | edges over twice the free-running frequency there |
+
+A VCO frequency is read only from a tank that holds its swing (at least 0.3 V peak, changing by
+under 10 % across the window), so a dying oscillator fails the bench. The bands at 0.85 V must lie
+on the 1/f^2 line within 0.5 %, the lock band must reach 4.8 GHz inside its fit, and the filter fit
+must describe the admittance within 5 %; otherwise the bench fails. Where the divider hierarchy needs
+a leaf that is not in the bench's cell list (div_buf), its schematic is included from analog/ and
+the log says so.
+
+## Plant
+
+`Plant(parameters, seed)` advances one reference period a call. The seed sets the starting phase of
+the divider chain. Inside the period the filter is solved exactly for a constant pump current
+(the charge on C1 and C2 and the drop across R1), in 32 steps, and split at every event: the
+reference edge, each divider edge, and the time at which a pump pulse reaches 0.5 ns.
+
+- The VCO runs at vco_hz[band] + kvco_hz_per_v[band] (vctrl - v_preset) plus the offset that a
+  test may set, with vctrl held to the range that the fit covers. vctrl itself cannot leave the
+  supply.
+- The ILFD divides the VCO by two while f_vco / (2 ilfd_free_hz[trim]) lies inside the locking
+  range, and free-runs at ilfd_free_hz[trim] otherwise or with vco_en low.
+- div8 toggles every four ILFD cycles and div rises on every fourth toggle, as the TSPC chain does.
+  A stopped divider holds both.
+- The PFD is the three-state machine: a reference edge raises up (or ends dn), a divider edge raises
+  dn (or ends up). The pump drives ±Icp only with bias_en and cp_en high and preset low. A pulse
+  that lasts past 0.5 ns starts one 1 ns slip pulse.
+- preset holds both filter nodes at v_preset. With bias_en low nothing runs.
+
+## Phase step
+
+`response.step_response()` starts the plant closed at the transistor run's vctrl, codes and first
+offset, and steps it one reference period at a time, with any later step of the reference (the
+transistor run's step back) applied at its reference edge. Offsets are the nearest divider edge
+minus each reference edge, as the loop bench measures them. `step_error_pct` is the largest
+difference of the two records at the transistor's reference edges, with the model interpolated
+there, as a share of the transistor record's peak. `python3 benches/model.py --loop` runs the
+model bench, then the loop bench's `loop_runs()`, prints its figures, each response's error by name,
+and the worst as step_error_pct.
+
+## Random jitter (estimate)
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter is
+an estimate. Each source is taken to the output phase through its own transfer, and the sum is
+integrated from 10 kHz to 75 MHz.
+
+| source | noise | transfer to the output phase |
+|---|---|---|
+| reference | the stated profile: -140 dBc/Hz at 10 kHz falling as 1/f onto a -155 dBc/Hz floor | N G/(1 + G) |
+| pump and bias | .noise of cp and bias into vctrl held at the lock point, with up and dn both on and both off; white noise weighted by the duty of the reset overlap, slow noise by its square | Z(s) 2 pi Kvco / s / (1 + G) |
+| PFD | .noise on up and dn at the PFD's operating point, over the slope of their edges in lock | 2 pi f0 G/(1 + G), sampled once a reference period |
+| loop filter | .noise on vctrl from lpf with the load on vctrl, the pump open (R1 and the switches) | 2 pi Kvco / s / (1 + G) |
+| ILFD buffer, TSPC chain and VCO buffer | .noise at inj, clk2g4, the TSPC outputs, div8 and div, each over its edge slope | as the PFD |
+| VCO | ISF from 20 kicks of 20 fC in one transient at the lock point; the tank's differential noise current from .noise with the tank held at 8 points of the cycle, at 4.8 GHz with the coil for white noise and without it for the slow excess | 1/(1 + G) |
+
+The kicks are about six VCO cycles apart, each moving the tank's charge by about 1 %, and they step
+through the cycle by the golden ratio so that they spread over it whatever the tank's exact period.
+vctrl is held stiffly in this run, so that a kick cannot move it through R1 and the frequency with
+it. All the zero crossings of the run are fitted at once by a slow polynomial in the crossing
+count, for the frequency's drift while the swing settles, plus one step at each kick, which gives
+h, the phase shift per coulomb at that point of the cycle. The VCO's free-running phase noise is the mean over
+the cycle of h^2 S_white plus the square of the mean of h sqrt(S_slow), over (2 pi f)^2. The
+ILFD's own tank noise is left out, because injection locking suppresses it well inside its locking
+bandwidth of several hundred MHz. The plot below is the model fitted at tt.
+
+![Phase noise by source, estimate](plots/phase_noise.png)
+
+The estimate sits well inside the plan's budget (the architecture, Budgets). The pump dominates,
+through its flicker below 100 kHz and its in-band white noise, and the VCO follows above fc. The
+divider path comes far under its share.
+
+| jitter at tt, 10 kHz to 75 MHz (ps^2) | plan | estimate |
+|---|---|---|
+| reference | 0.05 | 0.0059 |
+| PFD and pump, flicker included | 0.6 | 0.182 |
+| ILFD, buffers and TSPC chain | 0.25 | 0.0007 |
+| loop filter resistor | 0.1 | 0.0042 |
+| VCO | 0.3 | 0.101 |
+| total | 1.3 (1.14 ps) | 0.294 (0.542 ps) |
+
+## Results
+
+Every figure below comes from the model fitted to schematic block runs of the model bench,
+`signoff sim signoff/howvane.toml model --corner CORNER --out build/model/CORNER`. rj_ps is an
+estimate. lock_time_us runs the RTL in Icarus (`tb/lock_time.py`) around the plant fitted at the
+corner, the worst of eight starting phases and window alignments.
+
+| figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | row |
+|---|---|---|---|---|
+| fc_mhz | 2.66 | 2.72 | not run to the end | 2.25 to 3.75 |
+| pm_deg | 55.8 | 54.6 | not run to the end | at least 55 |
+| bandwidth_mhz | 4.49 | 4.66 | | |
+| zero, pole (MHz) | 0.67, 8.71 | 0.50, 6.79 | | |
+| rj_ps (estimate) | 0.542 | 0.586 | | at most 1.5 at tt, stretch 1.2 |
+| lock_time_us | 6.08 | 19.2 | | at most 8 |
+| band, trim | 2, 7 | 3, 2 | | |
+| lock point (V) | 0.951 | 0.665 | | |
+| Kvco at lock (MHz/V) | 206.3 | 233.1 | | |
+| Icp (uA) | 306.0 | 240.7 | | |
+| R1 (k), C1 (pF) | 9.30, 25.74 | 11.12, 28.84 | | |
+| C2 with the load (pF) | 2.13 | 2.27 | | |
+| load on vctrl (fF) | 1084 | 1098 | | |
+| ILFD lock edges at the trim (GHz) | 4.49 to 5.04 | 4.56 to 5.01 | | |
+| CPU time (s) | 601 | 543 | 127, calibration stopped | |
+
+The tt column is `--out build/model/tt4` and the ss column `--out build/model/ss4`, the last runs
+of the bench on the blocks as they stand. At ff the
+calibration emulation stopped inside its band search (only 2 divider edges after 5 ns in a band
+window, `--out build/model/ff`), so the bench printed nothing there.
+
+At ss, lock from reset takes 19.2 us in the worst of the eight runs. An earlier ss run, before the
+last pump change (`--out build/model/ss`), had one run that did not lock within the cycle limit and
+one that locked at 33.4 us after a retry to trim 1. The bench leaves lock_time_us unprinted when a
+run does not lock, and prints the other figures.
+
+Roughly a third of the CPU time is the calibration emulation (trim and band windows on pll_core
+and its VCO fit), a quarter the ILFD's outward lock-edge search (about twelve runs), and the rest
+the model bench's own decks (VCO bands, filter and load, pump current, ILFD trims, the ISF
+transient and the .noise sweeps) and the eight RTL runs of the lock time.
+
+## Filter fault
+
+`tests/faults/lpf_r1_decade.patch` draws each R1 unit ten times too long, so R1 rises to about
+82 k at tt and 99 k at ss. We applied it to a copy of the project and ran the model bench there at
+each corner (`--out build/model/fault_CORNER` in the copy, on the blocks as they stood before the last
+VCO change). Both model rows move out of their limits.
+
+| figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| fc_mhz | 4.74 | 4.31 | not run to the end |
+| pm_deg | 4.9 | 3.9 | not run to the end |
+
+At ff the faulty copy stopped in the calibration emulation too (a band window on pll_core whose
+transient failed), so the fault is shown at tt and ss only.
+
+## Open items
+
+- The phase margin misses the specification's 55 deg at ss by 0.4 deg (54.6 deg) and holds only
+  0.8 deg of margin at tt. The load on vctrl is 1.1 pF where the plan left 0.3 pF inside C2, so C2
+  is 2.1 to 2.3 pF and the pole sits at 6.8 to 8.7 MHz (doc/failures/model-vctrl-load.md). The C2
+  plate of the filter is to carry the measured load.
+- At ss lock from reset takes 19.2 us in the worst run, over the 8 us row.
+- ff has no model figures and no parameter set yet: the calibration emulation stopped in its band
+  search there, in the tree and in the faulty copy.
+- The comparison with the transistor loop (`--loop`, step_error_pct) has its code and tests but
+  has not been run at any corner.
