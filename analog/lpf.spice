@@ -19,8 +19,9 @@ xc1_6 zero vss sky130_fd_pr__cap_mim_m3_1 w=39.93 l=39.93 $ C1 plate
 xc1_7 zero vss sky130_fd_pr__cap_mim_m3_1 w=39.93 l=39.93 $ C1 plate
 
 * C2
-* The varactor and the pump add about 0.3 pF on vctrl, so the plate is 1.03 pF of the 1.33 pF.
-xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=22.54 l=22.54 $ 1.03 pF
+* The varactor wells, the pump output and the routes put about 1.1 pF on vctrl (model bench, measured
+* by AC at the lock point), so the plate is what is left of the 1.33 pF.
+xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ 0.23 pF
 
 * PRESET
 * The divider draws current only while preset is high. Both filter nodes are preset, so

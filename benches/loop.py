@@ -5,76 +5,75 @@ import sys
 
 import numpy
 
+import calibration
 import measure
 import sim
 
 REFERENCE_HZ = 150e6
 PERIOD = 1 / REFERENCE_HZ
-VCO_HZ = 4.8e9
-MAX_STEP = 1 / VCO_HZ / 50
-PHASE_DOMAIN_STEP = 20e-12
-EDGE_TIME = 30e-12
-KICK_TIME = 5e-9
-FIRST_EDGE = 10e-9
-PRESET_TIME = 120e-9
+TANK_CYCLES = 32
+EDGE_TIME = 50e-12
 PHASE_ERROR = 1e-9
 PRESET_VOLTS = 0.85
-SETTLED_RUN = 1.5e-6
-TRANSISTOR_CYCLES = 10
-LAST_CYCLES = 32
+RECOVERY = 1e-9
+LEAD = 2e-9  # reference ahead of the divider while the pump is off
 RUN_MINUTES = 30
 SETTLE_BAND = 100e-12
+LAST_CYCLES = 32
+
+# SETTLING RUN
+PHASE_DOMAIN_STEP = 40e-12
+PRESET_TIME = 40e-9
+SETTLED_RUN = 0.8e-6
+
+# TRANSISTOR RUN
+ALIGN_AFTER = 10e-9  # the ILFD has locked and the dividers run
+STRETCH = 4  # reference cycles with no step, and after the step
+STEP = 1e-9
+
+# BEHAVIOURAL LOOP
+MODEL_PRESET_TIME = 120e-9
+KICK_TIME = 5e-9
 
 LEAVES = ("bias", "vco_core", "coil_vco", "vco_buf", "ilfd_core", "coil_ilfd", "coil_shunt", "ilfd_buf",
-          "tspc_div2", "pfd", "cp", "lpf", "cml_buf")
+          "tspc_div2", "div_buf", "pfd", "cp", "lpf", "cml_buf")
 OSCILLATOR = ("vco_core", "coil_vco", "vco_buf", "ilfd_core", "coil_ilfd", "coil_shunt", "ilfd_buf", "tspc_div2",
-              "cml_buf")
-TOPS = ("divider.spice", "pll.spice")
+              "cml_buf", "divider")
+OSCILLATOR_NETS = ("inj", "clk2g4")
 MODELS = sim.ROOT / "benches" / "behavioural" / "loop_models.spice"
-FIT_POINTS = (0.75, 0.95)
-FIT_WINDOW = (5e-9, 15e-9)
 
-# Codes that the vco and ilfd benches' searches choose at tt; this bench does not search
-BAND = 4
-TRIM = 6
 
+# HIERARCHY
 
 def hierarchy(models, oscillator=None):
     """The hierarchy files with each instance of a cell in models renamed to that cell's stand-in. With the
     fitted oscillator parameters, the oscillator, its buffers and the dividers give way to one phase-domain
-    stand-in that drives div and div8."""
+    stand-in that drives div and div8, and the wire loads of the nets inside it go too."""
     lines = []
-    for top in TOPS if oscillator is None else ("pll.spice",):
+    for top in calibration.TOPS if oscillator is None else ("pll.spice",):
         for line in (sim.ROOT / "analog" / "top" / top).read_text().splitlines():
             words = line.split()
+            if oscillator is not None and words and words[0][0] in "cC" and set(words[1:3]) & set(OSCILLATOR_NETS):
+                continue
             if words and words[0][0] in "xX":
                 cell = [word for word in words[1:] if "=" not in word][-1]
-                if oscillator is not None and cell in (*OSCILLATOR, "divider"):
+                if oscillator is not None and cell in OSCILLATOR:
                     continue
                 if cell in models:
                     line = re.sub(rf"(?<=\s){cell}(?=\s|$)", f"{cell}_model", line)
             if oscillator is not None and top == "pll.spice" and words[:1] == [".ends"]:
                 settings = " ".join(f"{key}={value:.6g}" for key, value in oscillator.items())
-                lines.append(f"xoscillator vdd vss en vctrl band0 band1 band2 div div8 oscillator_model {settings}")
+                lines += [f"xoscillator vdd vss vco_en vctrl band0 band1 band2 div div8 oscillator_model {settings}",
+                          "rhold_outp outp vss 1g", "rhold_outn outn vss 1g"]
             lines.append(line)
     return "\n".join([f'.include "{MODELS}"', *lines])
 
 
-def bits(code, width):
-    return [(code >> bit) & 1 for bit in range(width)]
-
-
-def reference_edges(stop, step_at=None, step_to=None):
-    """Rising edges every PERIOD from FIRST_EDGE. From step_at on, the edges fall at step_to + k * PERIOD."""
-    edges = FIRST_EDGE + PERIOD * numpy.arange(int((stop - FIRST_EDGE) / PERIOD) + 1)
-    if step_at is not None:
-        edges = numpy.concatenate([edges[edges < step_at], numpy.arange(step_to, stop, PERIOD)])
-    return edges
-
+# REFERENCE
 
 def reference_wave(edges):
     """PWL points of a square wave with those rising edges. Each pulse lasts half a period, or half the gap
-    to the next edge where the phase step shortens it."""
+    to the next edge where a phase step shortens it."""
     vdd = sim.vdd()
     widths = numpy.minimum(PERIOD / 2, numpy.diff(edges, append=numpy.inf) / 2)
     points = ["0 0"]
@@ -84,332 +83,371 @@ def reference_wave(edges):
     return " ".join(points)
 
 
-class Setup:
-    """What runs behaviourally: stand-in cells by name, or the fitted phase-domain oscillator and dividers."""
-
-    def __init__(self, models=(), oscillator=None, band=BAND, trim=TRIM):
-        self.models, self.oscillator, self.band, self.trim = frozenset(models), oscillator, band, trim
-        self.tank = oscillator is None
-        self.max_step = MAX_STEP if self.tank else PHASE_DOMAIN_STEP
-
-
-def deck(name, setup, edges, release, start, stop, probe=None, count_tank=False):
+def switching(at, rising):
+    """PWL points of a control that switches once, at the given time."""
     vdd = sim.vdd()
-    codes = [f"rband{bit} band{bit} {'vdd' if level else 0} 1k" for bit, level in enumerate(bits(setup.band, 3))]
-    codes += [f"rtrim{bit} trim{bit} {'vdd' if level else 0} 1k" for bit, level in enumerate(bits(setup.trim, 4))]
-    saves = ["v(ref_in)", "v(div)", "v(vctrl)", "i(vsupply)"]
-    saves += ["v(xpll.up)", "v(xpll.dn)"] if probe is not None else []
-    saves += ["v(xpll.tankp)", "v(xpll.tankn)"] if count_tank else []
-    kicks = ""
-    if setup.tank:
-        kicks = f"""
-* START-UP KICKS
-* A noiseless run holds a symmetric oscillator at its balance point, so 30 fC is put across
-* each tank once the supply is up. Both pulses are over long before release.
-ikick_vco xpll.tankp xpll.tankn pulse(0 1m {KICK_TIME:.6e} 20p 20p 10p 1)
-ikick_ilfd xpll.ilfdp xpll.ilfdn pulse(0 1m {KICK_TIME:.6e} 20p 20p 10p 1)
-"""
-    return f"""
-* SUPPLY AND CONTROLS
-* The run starts from zero (uic) at full supply, because the operating point needs gmin stepping,
-* during which the varactor model reports range errors. Both filter capacitors start at the preset
-* voltage, which the preset divider alone would take most of a microsecond to set.
-vsupply vdd 0 {vdd:g}
-ren en vdd 1k
-vpreset preset_source 0 pwl(0 {vdd:g} {release:.6e} {vdd:g} {release + 100e-12:.6e} 0)
-rpreset preset_source preset 1k
-{chr(10).join(codes)}
-
-* REFERENCE
-vref ref_source 0 pwl({reference_wave(edges)})
-rref ref_source ref_in 50
-
-* LOOP
-xpll vdd 0 en preset ref_in band0 band1 band2 trim0 trim1 trim2 trim3 outp outn div div8 slip vctrl pll_core
-coutp outp 0 100f
-coutn outn 0 100f
-.ic v(vctrl)={PRESET_VOLTS:g} v(xpll.xlpf.zero)={PRESET_VOLTS:g}
-{kicks}
-.option method=trap
-.save {" ".join(saves)}
-.tran 1n {stop:.6e} 0 {setup.max_step:.6e} uic
-
-.control
-set wr_singlescale
-set wr_vecnames
-run
-{probe_script(probe)}
-{edge_script("ref_in", "ref", vdd, start)}
-{edge_script("div", "div", vdd, start)}
-{tank_script(name) if count_tank else ""}
-linearize v(vctrl) i(vsupply)
-wrdata {name}_wave.txt v(vctrl) i(vsupply)
-setplot new
-let index = vector(tran1.ref_count)
-let ref_edge = tran1.ref_edges
-wrdata {name}_ref_edges.txt ref_edge
-setplot new
-let index = vector(tran1.div_count)
-let div_edge = tran1.div_edges
-wrdata {name}_div_edges.txt div_edge
-{cycles_script(name) if count_tank else ""}
-.endc
-"""
+    before, after = (0, vdd) if rising else (vdd, 0)
+    return f"0 {before:g} {at:.6e} {before:g} {at + EDGE_TIME:.6e} {after:g}"
 
 
-def probe_script(probe):
-    """Control lines that print the pump commands at one instant, from which the PFD's state follows."""
-    if probe is None:
-        return ""
-    return f"""meas tran up_level find v(xpll.up) at={probe:.6e}
-meas tran dn_level find v(xpll.dn) at={probe:.6e}"""
+# RUNS
 
-
-def edge_script(node, name, vdd, start):
-    """Control lines that measure each rising crossing of node at vdd/2 after start into the vector NAME_edges.
-    The count uses the same rule as meas (from below the level to at or above it), so no meas runs past the end."""
-    return f"""let points = length(time)
-let later = time ge {start:.6e}
-let high = v({node}) ge {vdd / 2:g}
-let {name}_count = floor(mean((high[1, points - 1] gt high[0, points - 2]) * later[1, points - 1]) * (points - 1) + 0.5)
-let {name}_edges = vector({name}_count)
-let k = 0
-while k < {name}_count
-  let rise = k + 1
-  meas tran edge when v({node})={vdd / 2:g} rise=$&rise from={start:.6e}
-  let {name}_edges[k] = edge
-  let k = k + 1
-end"""
-
-
-def tank_script(name):
-    """Control lines that count the tank's rising zero crossings in each divider cycle into NAME_cycles.txt."""
-    return f"""let tank_high = (v(xpll.tankp) - v(xpll.tankn)) ge 0
-let tank_rise = tank_high[1, points - 1] gt tank_high[0, points - 2]
-let cycles = vector(div_count - 1)
-let k = 0
-while k < div_count - 1
-  let inside = (time[1, points - 1] gt div_edges[k]) * (time[1, points - 1] le div_edges[k + 1])
-  let cycles[k] = floor(mean(tank_rise * inside) * (points - 1) + 0.5)
-  let k = k + 1
-end"""
-
-
-def cycles_script(name):
-    return f"""setplot new
-let index = vector(tran1.div_count - 1)
-let cycles = tran1.cycles
-wrdata {name}_cycles.txt cycles"""
-
-
-def simulate(name, setup, edges, release, start, stop, probe=None, count_tank=False):
-    text = deck(name, setup, edges, release, start, stop, probe, count_tank)
-    if setup.models or setup.oscillator is not None:
-        log = sim.run(name, f"Howvane loop, {name}", hierarchy(setup.models, setup.oscillator) + text,
-                      minutes=RUN_MINUTES)
+def simulate(name, lines, stop, step, vectors, models=(), oscillator=None, uic=False):
+    """Run a pll_core deck and return its waveforms."""
+    lines = lines + [".option method=trap", f".save {' '.join(vectors)}",
+                     f".tran 1n {stop:.6e} 0 {step:.6e}{' uic' if uic else ''}", ".control", "set wr_singlescale",
+                     "set wr_vecnames", "run", f"wrdata {name}.txt {' '.join(vectors)}", ".endc"]
+    body = "\n".join(lines)
+    if models or oscillator is not None:
+        sim.run(name, f"Howvane loop, {name}", hierarchy(models, oscillator) + "\n" + body, minutes=RUN_MINUTES)
     else:
-        log = sim.run(name, f"Howvane loop, {name}", text, tops=TOPS, minutes=RUN_MINUTES)
-    folder = sim.work_folder()
-    result = {"reference": sim.read_table(folder / f"{name}_ref_edges.txt")["ref_edge"],
-              "divider": sim.read_table(folder / f"{name}_div_edges.txt")["div_edge"],
-              "wave": sim.read_table(folder / f"{name}_wave.txt")}
-    if count_tank:
-        result["cycles"] = sim.read_table(folder / f"{name}_cycles.txt")["cycles"]
-    if probe is not None:
-        levels = dict(re.findall(r"(?m)^(up_level|dn_level)\s*=\s*(\S+)", log))
-        if len(levels) != 2:
-            raise sim.SimulationError(f"{name}: the pump commands were not read at {probe:g} s")
-        result["levels"] = {key: float(value) > sim.vdd() / 2 for key, value in levels.items()}
-    return result
+        sim.run(name, f"Howvane loop, {name}", body, tops=calibration.TOPS, minutes=RUN_MINUTES)
+    return sim.read_table(sim.work_folder() / f"{name}.txt")
 
 
-def offsets(reference, divider):
-    """For each reference edge, the nearest divider edge's offset from it (positive when the reference leads)."""
-    places = numpy.clip(numpy.searchsorted(divider, reference), 1, divider.size - 1)
-    after, before = divider[places] - reference, divider[places - 1] - reference
-    return numpy.where(numpy.abs(after) < numpy.abs(before), after, before)
+def divider_edges(wave):
+    return measure.crossings(wave["time"], wave["v(div)"], sim.vdd() / 2, "rise")
 
 
-def neutral_times(state, start, reference, divider):
-    """Times after start at which the tri-state PFD returns to neutral, from its state at start and the edges."""
-    events = sorted([(edge, "ref") for edge in reference[reference > start]] +
-                    [(edge, "div") for edge in divider[divider > start]])
-    times = []
-    for time, source in events:
-        if state == "neutral":
-            state = "up" if source == "ref" else "down"
-        elif (state, source) in (("up", "div"), ("down", "ref")):
-            state = "neutral"
-            times.append(time)
-    return numpy.array(times)
+def placed_reference(divider, after, offset, count):
+    """Reference edges for a run whose pump is off until the reference is placed, and the time at which the pump
+    is enabled. divider holds the divider's edges in the same run with no reference, which the pump being off
+    leaves unchanged. From the first divider edge past after, count edges follow every PERIOD, the first offset
+    before it. Each earlier divider edge from the first that leaves room gets an edge LEAD before it, and one
+    more comes LEAD before the first of them, so the PFD is leading whatever state the operating point left
+    it in, and it resets on every divider edge up to the placed one. The pump is enabled half-way between the
+    last such divider edge and the placed edge."""
+    divider = numpy.asarray(divider, dtype=float)
+    before = numpy.concatenate([[-numpy.inf], divider[:-1]])
+    room = numpy.flatnonzero(divider - 2 * LEAD >= numpy.maximum(before, 0) + RECOVERY)
+    if room.size == 0:
+        raise sim.SimulationError("no divider cycle is long enough to lead it twice")
+    first = room[0]
+    later = numpy.flatnonzero((divider >= after) & (numpy.arange(divider.size) > first))
+    if later.size == 0:
+        raise sim.SimulationError(f"{divider.size} divider edges, too few to place the reference after {after:g} s")
+    last = later[0]
+    placed = divider[last] - offset
+    if placed - divider[last - 1] < 2 * RECOVERY:
+        raise sim.SimulationError("the placed reference edge falls too near the divider edge before it")
+    leading = divider[first:last] - LEAD
+    edges = numpy.concatenate([[leading[0] - LEAD], leading, placed + PERIOD * numpy.arange(count)])
+    return edges, (divider[last - 1] + placed) / 2
 
 
-def phase_step(name, setup):
-    """The time up to which the preset reference is kept, the stepped edge, and the release time.
-
-    The preset run holds preset throughout with the reference running from FIRST_EDGE, so it matches the
-    later run up to the step. The pump commands read once in that run give the PFD's state, and its edges
-    the times at which the PFD is neutral. After the first such time past PRESET_TIME, the next reference edge
-    is moved to PHASE_ERROR before the next divider edge, so the PFD starts that cycle neutral, and preset is
-    released half-way between, with the pump idle."""
-    stop = PRESET_TIME + 3 * PERIOD
-    probe = reference_edges(PRESET_TIME - 2 * PERIOD)[-1] - 50e-12
-    run = simulate(f"{name}_preset", setup, reference_edges(stop), 1.0, probe, stop, probe)
-    levels = run["levels"]
-    state = {(True, False): "up", (False, True): "down"}.get((levels["up_level"], levels["dn_level"]), "neutral")
-    for neutral in neutral_times(state, probe, run["reference"], run["divider"]):
-        following = run["divider"][run["divider"] > neutral]
-        if neutral > PRESET_TIME and following.size and following[0] - PHASE_ERROR > neutral + 0.5e-9:
-            stepped = following[0] - PHASE_ERROR
-            return neutral, stepped, (neutral + stepped) / 2
-    raise sim.SimulationError(f"{name}: no divider edge while the loop is preset leaves room for the phase step")
+def check_neutral(wave, at):
+    """Fail unless both pump commands are low when the pump is enabled."""
+    vdd = sim.vdd()
+    levels = {name: float(value_at(wave, f"v(xpll.{name})", at)) for name in ("up", "dn")}
+    if any(level > vdd / 2 for level in levels.values()):
+        raise sim.SimulationError(f"the PFD is not neutral when the pump is enabled at {at:g} s: {levels}")
 
 
-def stepped_run(name, setup, length, count_tank=False):
-    """Preset, a PHASE_ERROR step at release, then length seconds of the loop. Edges and offsets after release."""
-    kept, stepped, release = phase_step(name, setup)
-    stop = release + length
-    run = simulate(name, setup, reference_edges(stop, kept + 1e-12, stepped), release, release - PERIOD, stop,
-                   count_tank=count_tank)
-    run["release"], run["stop"] = release, stop
-    run["reference"] = run["reference"][run["reference"] > release]
-    run["error"] = offsets(run["reference"], run["divider"])
-    print(f"{name}: reference leads the divider by {run['error'][0] * 1e12:.0f} ps at release")
-    return run
+def value_at(wave, name, times):
+    return numpy.interp(times, wave["time"], wave[name])
 
 
-def settling_figures(run):
-    """lock_error_ps over the last LAST_CYCLES reference cycles, settle_us and the final vctrl."""
-    reference, divider, error, release = run["reference"], run["divider"], run["error"], run["release"]
-    last = reference[-LAST_CYCLES:]
-    counted = numpy.count_nonzero((divider > last[0] - PERIOD / 2) & (divider <= last[-1] + PERIOD / 2))
-    lock_error = numpy.max(numpy.abs(error[-LAST_CYCLES:]))
-    if counted != LAST_CYCLES:
-        print(f"the divider gave {counted} edges in the last {LAST_CYCLES} reference cycles")
-        lock_error = PERIOD
-    outside = numpy.flatnonzero(numpy.abs(error) > SETTLE_BAND)
+def response(wave, start, step, codes, run, release_v):
+    """The response to a phase step at start, from the step on: the offset at each reference edge and the mean
+    of vctrl over the cycle that ends there."""
+    vdd = sim.vdd()
+    edges, offset = measure.edge_offsets(wave["time"], wave["v(ref_in)"], wave["v(div)"], vdd / 2)
+    later = edges >= start - EDGE_TIME
+    return {"time_s": edges[later] - edges[later][0], "offset_s": offset[later],
+            "vctrl_v": cycle_means(wave["time"], wave["v(vctrl)"], edges[later]), "step_s": step, "vctrl_release_v": release_v,
+            "band": codes["band"], "trim": codes["trim"], "run": run}
+
+
+# SETTLING RUN
+
+def settling_lines(codes, edges, release, oscillator):
+    vdd = sim.vdd()
+    lines = calibration.pll_lines(codes["band"], codes["trim"], vdd, vdd, switching(release, True),
+                                  switching(release, False), None if edges is None else reference_wave(edges),
+                                  tanks=False)
+    return lines + (calibration.filter_ic(calibration.preset_volts()) if oscillator is not None else model_kicks())
+
+
+def settling_run(codes, oscillator, models=()):
+    """From the preset voltage and the corner's codes, released with a PHASE_ERROR step, until settled. A first
+    run with no reference gives the divider's edges during preset."""
+    uic = oscillator is None
+    preset_time = MODEL_PRESET_TIME if uic else PRESET_TIME
+    step = PHASE_DOMAIN_STEP if oscillator is not None else calibration.MAX_STEP
+    stop = preset_time + 2 * PERIOD
+    wave = simulate("settling_preset", settling_lines(codes, None, stop, oscillator), stop, step, ["v(div)"],
+                    models, oscillator, uic)
+    count = int(SETTLED_RUN / PERIOD) + 2
+    edges, release = placed_reference(divider_edges(wave), preset_time, PHASE_ERROR, count)
+
+    stop = release + SETTLED_RUN
+    vectors = ["v(ref_in)", "v(div)", "v(vctrl)", "i(vsupply)", "v(xpll.up)", "v(xpll.dn)"]
+    wave = simulate("settling", settling_lines(codes, edges, release, oscillator), stop, step, vectors, models,
+                    oscillator, uic)
+    check_neutral(wave, release)
+    wave["release"], wave["stepped"] = release, edges[-count]
+    return wave
+
+
+def model_kicks():
+    """A noiseless run from zero holds a symmetric oscillator at its balance point, so 30 fC goes across
+    each stand-in tank once the supply is up, long before release."""
+    return [".ic v(vctrl)=0.85 v(xpll.xlpf.zero)=0.85",
+            f"ikick_vco xpll.tankp xpll.tankn pulse(0 1m {KICK_TIME:.6e} 20p 20p 10p 1)",
+            f"ikick_ilfd xpll.ilfdp xpll.ilfdn pulse(0 1m {KICK_TIME:.6e} 20p 20p 10p 1)"]
+
+
+def settling_figures(wave):
+    """lock_error_ps over the last LAST_CYCLES reference cycles, settle_us, vctrl at release and at the end."""
+    vdd = sim.vdd()
+    time, release = wave["time"], wave["release"]
+    lock_error = measure.lock_error(time, wave["v(ref_in)"], wave["v(div)"], vdd / 2, LAST_CYCLES)
+    edges, offset = measure.edge_offsets(time, wave["v(ref_in)"], wave["v(div)"], vdd / 2)
+    offset, edges = offset[edges > release], edges[edges > release]
+    release_v = value_at(wave, "v(vctrl)", release)
+    final = (time >= edges[-1] - PERIOD) & (time <= edges[-1])
+    return {"lock_error_ps": lock_error * 1e12, "settle_us": (settled(edges, offset, time[-1]) - release) * 1e6,
+            "vctrl_final_v": float(numpy.mean(wave["v(vctrl)"][final])), "vctrl_release_v": float(release_v),
+            "release_error_mv": abs(release_v - PRESET_VOLTS) * 1e3}
+
+
+def preset_figures(figures):
+    """The preset divider's own voltage at the corner, and how far vctrl stood from it at release."""
+    divider = calibration.preset_volts()
+    return {"preset_v": divider, "preset_hold_mv": abs(figures["vctrl_release_v"] - divider) * 1e3}
+
+
+def settled(edges, offset, stop):
+    """The reference edge after which every offset stays inside SETTLE_BAND; stop if the last one is outside."""
+    outside = numpy.flatnonzero(numpy.abs(offset) > SETTLE_BAND)
     if outside.size == 0:
-        settled = release
-    elif outside[-1] + 1 < reference.size:
-        settled = reference[outside[-1] + 1]
-    else:
-        settled = run["stop"]
-    time, vctrl = run["wave"]["time"], run["wave"]["v(vctrl)"]
-    final = (time >= last[-1] - PERIOD) & (time <= last[-1])
-    return {"lock_error_ps": lock_error * 1e12, "settle_us": (settled - release) * 1e6,
-            "vctrl_final_v": numpy.mean(vctrl[final])}
+        return edges[0]
+    return edges[outside[-1] + 1] if outside[-1] + 1 < edges.size else stop
 
 
-def power(run, cycles):
-    """Supply power over the last cycles reference cycles of a run."""
-    time, current = run["wave"]["time"], run["wave"]["i(vsupply)"]
-    window = (time >= run["reference"][-cycles - 1]) & (time <= run["reference"][-1])
-    return -sim.vdd() * numpy.mean(current[window]) * 1e3
+# TRANSISTOR RUN
 
-
-def fit_oscillator(band):
-    """Frequency at PRESET_VOLTS and gain of the transistor VCO in band, with its buffers and the ILFD's gate
-    load, from one run of two copies held at FIT_POINTS."""
+def transistor_lines(codes, vctrl, edges, enable):
     vdd = sim.vdd()
-    lines = [f"vsupply vdd 0 {vdd:g}", "ren en vdd 1k"]
-    lines += [f"rband{bit} band{bit} {'vdd' if level else 0} 1k" for bit, level in enumerate(bits(band, 3))]
-    for copy, volts in enumerate(FIT_POINTS):
-        lines += [
-            f"xbias{copy} vdd 0 en iref_vco{copy} iref_buf{copy} iref_cml{copy} spare3_{copy} spare4_{copy} "
-            f"spare5_{copy} icp_ref{copy} bias",
-            f"xpump_load{copy} icp_ref{copy} icp_ref{copy} vdd vdd sky130_fd_pr__pfet_01v8 l=0.6 w=24 nf=4 "
-            "ad=3.48 as=5.22 pd=25.16 ps=37.74",
-            f"vtune{copy} tune{copy} 0 {volts:g}",
-            f"rtune{copy} tune{copy} vctrl{copy} 9.3k",
-            f"xvco{copy} vdd 0 en vctrl{copy} band0 band1 band2 iref_vco{copy} tankp{copy} tankn{copy} vco_core",
-            f"xcoil{copy} tankp{copy} tankn{copy} coil_vco",
-            f"xbuf{copy} vdd 0 tankp{copy} tankn{copy} iref_buf{copy} inj{copy} vco_buf",
-            f"xgate{copy} inj{copy} 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5",
-            f"xcml{copy} vdd 0 tankp{copy} tankn{copy} iref_cml{copy} outp{copy} outn{copy} cml_buf",
-            f"coutp{copy} outp{copy} 0 100f",
-            f"coutn{copy} outn{copy} 0 100f",
-            f".ic v(tankp{copy})={vdd / 2 + 0.01:g} v(tankn{copy})={vdd / 2 - 0.01:g}"]
-    tanks = " ".join(f"v(tankp{copy})-v(tankn{copy})" for copy in range(len(FIT_POINTS)))
-    lines += [".option method=trap", f".tran 1n {FIT_WINDOW[1]:.6e} 0 {MAX_STEP:.6e}", ".control",
-              "set wr_singlescale", "set wr_vecnames", "run", f"wrdata fit_tanks.txt {tanks}", ".endc"]
-    sim.run("loop_fit", "Howvane loop, oscillator fit", "\n".join(lines), minutes=RUN_MINUTES)
-    table = sim.read_table(sim.work_folder() / "fit_tanks.txt")
-    frequencies = []
-    for copy in range(len(FIT_POINTS)):
-        tank = table[f"v(tankp{copy})-v(tankn{copy})"]
-        frequencies.append(measure.frequency(table["time"], tank, 0.0, start=FIT_WINDOW[0]))
-    kvco = (frequencies[1] - frequencies[0]) / (FIT_POINTS[1] - FIT_POINTS[0])
-    centre = frequencies[0] + kvco * (PRESET_VOLTS - FIT_POINTS[0])
-    print(f"oscillator fit: {centre / 1e9:.4f} GHz at {PRESET_VOLTS:g} V, {kvco / 1e6:.1f} MHz/V in band {band}")
-    return {"f_centre": centre, "kvco": kvco, "v_centre": PRESET_VOLTS}
+    lines = calibration.pll_lines(codes["band"], codes["trim"], vdd, vdd, switching(enable, True), 0,
+                                  None if edges is None else reference_wave(edges))
+    return lines + calibration.filter_ic(vctrl) + calibration.kicks()
+
+
+def transistor_run(codes, vctrl):
+    """The whole loop on transistors, started in lock at vctrl with the corner's codes, with the pump off until
+    the tanks run and the reference is placed on the divider. STRETCH cycles follow with no step, then STRETCH
+    after the reference steps STEP early (run up) or late (run down). A first run with no reference and the
+    pump off gives the divider's edges, and the two stepped runs are equal up to their step."""
+    step = calibration.MAX_STEP
+    stop = ALIGN_AFTER + PERIOD + 3e-9
+    wave = simulate("transistor_align", transistor_lines(codes, vctrl, None, stop), stop, step, ["v(div)"])
+    edges, enable = placed_reference(divider_edges(wave), ALIGN_AFTER, 0.0, 2 * STRETCH + 1)
+
+    waves = {}
+    for name, jump in (("up", STEP), ("down", -STEP)):
+        stepped = edges.copy()
+        stepped[-(STRETCH + 1):] -= jump
+        placed = stepped[-(2 * STRETCH + 1):]
+        stop = placed[-1] + 0.6 * PERIOD
+        vectors = ["v(ref_in)", "v(div)", "v(vctrl)", "i(vsupply)", "v(xpll.tankp)", "v(xpll.tankn)",
+                   "v(xpll.up)", "v(xpll.dn)"]
+        waves[name] = simulate(f"transistor_{name}", transistor_lines(codes, vctrl, stepped, enable), stop, step,
+                               vectors)
+        check_neutral(waves[name], enable)
+        waves[name] |= {"enable": enable, "placed": placed, "jump": jump}
+    return waves
+
+
+def tank_counts(time, tank, divider):
+    """Rising zero crossings of the tank in each divider cycle, between successive rising divider edges."""
+    divider = numpy.asarray(divider, dtype=float)
+    if divider.size < 2:
+        raise measure.MeasurementError(f"{divider.size} divider edges; a divider cycle needs two")
+    return numpy.histogram(measure.crossings(time, tank, 0.0, "rise"), bins=divider)[0]
+
+
+def stretch_changes(offset, vctrl, length, stretches=2):
+    """For each stretch of length reference cycles: the offset change from its first edge to its last, and the
+    change of vctrl from the cycle before the stretch to its last cycle. offset is one an edge; vctrl is the
+    mean over the cycle that ends at each edge."""
+    offset, vctrl = numpy.asarray(offset, dtype=float), numpy.asarray(vctrl, dtype=float)
+    if offset.size < stretches * length or vctrl.size < stretches * length + 1 or length < 2:
+        raise measure.MeasurementError(f"{offset.size} offsets and {vctrl.size} vctrl values are too few for "
+                                       f"{stretches} stretches of {length} cycles")
+    starts = length * numpy.arange(stretches)
+    return offset[starts + length - 1] - offset[starts], vctrl[starts + length] - vctrl[starts]
+
+
+def correction(offset_change, vctrl_change, jump):
+    """Judge a stepped stretch against the unstepped one before it. A step that makes the divider lag by jump
+    must take back more offset than the unstepped stretch drifted, beyond that drift, and raise vctrl against
+    the unstepped stretch; a step the other way, the opposite. Returns the offset taken back and whether its
+    sign and size and the sign of vctrl's move are right."""
+    drift, stepped = offset_change
+    sign = numpy.sign(jump)
+    taken_back = -(stepped - drift) * sign
+    return taken_back, bool(taken_back > abs(drift) and (vctrl_change[1] - vctrl_change[0]) * sign > 0)
+
+
+def mean_between(time, value, start, stop):
+    """Mean of value from start to stop, by its integral over the simulator's points."""
+    time, value = measure._checked(time, value, ("time", "value"))
+    if not time[0] <= start < stop <= time[-1]:
+        raise measure.MeasurementError(f"{start:g} to {stop:g} s lies outside the record")
+    inside = (time > start) & (time < stop)
+    grid = numpy.concatenate([[start], time[inside], [stop]])
+    return float(numpy.trapezoid(numpy.interp(grid, time, value), grid)) / (stop - start)
+
+
+def power_mw(time, current, start, stop):
+    """vdd times the supply current averaged over start to stop."""
+    return -sim.vdd() * mean_between(time, current, start, stop) * 1e3
+
+
+def cycle_means(time, value, edges):
+    """Mean of value over the reference cycle that ends at each edge, the first taken as one PERIOD long."""
+    edges = numpy.asarray(edges, dtype=float)
+    starts = numpy.concatenate([[edges[0] - PERIOD], edges[:-1]])
+    return numpy.array([mean_between(time, value, start, stop) for start, stop in zip(starts, edges)])
+
+
+def transistor_figures(waves):
+    """Tank cycles in every divider cycle, the corrections and vctrl moves of both stepped runs, and power over
+    the unstepped cycles of the first."""
+    vdd = sim.vdd()
+    figures, locked, found = {}, True, {}
+    for name, wave in waves.items():
+        time, placed = wave["time"], wave["placed"]
+        edges, offset = measure.edge_offsets(time, wave["v(ref_in)"], wave["v(div)"], vdd / 2)
+        edges, offset = placed_offsets(edges, offset, placed)
+        vctrl = cycle_means(time, wave["v(vctrl)"], edges)
+        offset_change, vctrl_change = stretch_changes(offset, vctrl, STRETCH)
+        taken_back, right = correction(offset_change, vctrl_change, wave["jump"])
+
+        divider = divider_edges(wave)
+        divider = divider[(divider > placed[0] - PERIOD / 2) & (divider < placed[-1] + PERIOD / 2)]
+        cycles = tank_counts(time, wave["v(xpll.tankp)"] - wave["v(xpll.tankn)"], divider)
+        locked &= bool(numpy.all(cycles == TANK_CYCLES) and right)
+        figures |= {f"cycles_min_{name}": int(cycles.min()), f"cycles_max_{name}": int(cycles.max()),
+                    f"drift_{name}_ps": offset_change[0] * 1e12, f"correction_{name}_ps": taken_back * 1e12,
+                    f"vctrl_move_{name}_mv": (vctrl_change[1] - vctrl_change[0]) * 1e3}
+        found[name] = (edges, offset, vctrl)
+        print(f"transistor run {name}: offsets {numpy.round(offset * 1e12).astype(int).tolist()} ps at the placed "
+              f"edges, vctrl {numpy.round(vctrl, 4).tolist()} V over the cycles before them, tank cycles "
+              f"{cycles.tolist()}", file=sys.stderr)
+    edges = found["up"][0]
+    figures["power_mw"] = power_mw(waves["up"]["time"], waves["up"]["i(vsupply)"], edges[0], edges[STRETCH])
+    return figures, locked
+
+
+def placed_offsets(edges, offset, placed):
+    """The offsets at the placed reference edges, each matched to the measured edge within EDGE_TIME."""
+    index = numpy.clip(numpy.searchsorted(edges, placed), 1, edges.size - 1)
+    nearer = numpy.where(numpy.abs(edges[index] - placed) < numpy.abs(edges[index - 1] - placed), index, index - 1)
+    if numpy.any(numpy.abs(edges[nearer] - placed) > EDGE_TIME):
+        raise measure.MeasurementError("a placed reference edge was not found at ref_in")
+    return edges[nearer], offset[nearer]
+
+
+# BENCH
+
+def loop_runs(codes=None):
+    """Calibration at this corner, the settling run and the transistor run: the loop figures and the responses
+    of both runs to their phase steps."""
+    vdd = sim.vdd()
+    if codes is None:
+        codes = calibration.codes(vdd)
+    oscillator = {"f_centre": codes["f_centre"], "kvco": codes["kvco"], "kvco2": codes["kvco2"],
+                  "v_centre": codes["v_centre"]}
+
+    # SETTLING RUN
+    # The whole transistor loop would need over 30 minutes a corner to settle (doc/loop.md), so a
+    # phase-domain oscillator and dividers fitted to the transistor VCO at this corner take its place,
+    # with bias, PFD, pump and filter on transistors.
+    settling = settling_run(codes, oscillator)
+    figures = settling_figures(settling)
+    figures |= preset_figures(figures) | {"band": codes["band"], "trim": codes["trim"],
+                                          "trim_count_loop": codes["trim_count_loop"],
+                                          "kvco_mhz_per_v": codes["kvco"] / 1e6}
+    if codes["trim"] in codes["trim_counts"]:
+        figures["trim_count"] = codes["trim_counts"][codes["trim"]]
+    if not codes["v_low"] <= figures["vctrl_final_v"] <= codes["v_high"]:
+        raise sim.SimulationError(f"the settling run locks at {figures['vctrl_final_v']:.3f} V, outside the "
+                                  f"{codes['v_low']:g} to {codes['v_high']:g} V that the oscillator fit covers")
+
+    # TRANSISTOR RUN
+    transistor = transistor_run(codes, figures["vctrl_final_v"])
+    found, locked = transistor_figures(transistor)
+    figures |= found
+    if not locked:
+        print("the transistor run shows no lock: a divider cycle without 32 tank cycles, or a correction of the "
+              "wrong sign or no larger than the drift", file=sys.stderr)
+        figures["lock_error_ps"] = PERIOD * 1e12
+    print("lock_error_ps, settle_us, vctrl_final_v, vctrl_release_v and release_error_mv come from the settling "
+          "run, the rest from the transistor run", file=sys.stderr)
+
+    settling_text = "settling run: bias, PFD, pump and filter on transistors; VCO, ILFD and dividers a fitted " \
+                    "phase-domain stand-in"
+    transistor_text = "transistor run: every block on transistors, started in lock"
+    responses = {"settling": response(settling, settling["stepped"], PHASE_ERROR, codes, settling_text,
+                                      figures["vctrl_release_v"])}
+    for name, wave in transistor.items():
+        responses[f"transistor_{name}"] = response(wave, wave["placed"][STRETCH], wave["jump"], codes,
+                                                   transistor_text, figures["vctrl_final_v"])
+    return figures, responses
+
+
+def behavioural(models):
+    """One settling run with the named leaves as stand-ins and the rest as transistors, at the typical codes of
+    the stand-ins (not a product figure)."""
+    codes = {"band": 4, "trim": 6}
+    wave = settling_run(codes, None, models)
+    figures = settling_figures(wave)
+    if not models:
+        figures["power_mw"] = power_mw(wave["time"], wave["i(vsupply)"], wave["time"][-1] - LAST_CYCLES * PERIOD,
+                                       wave["time"][-1])
+    return figures, wave
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--models", help="comma-separated cells to run as stand-ins, all, or none for the whole "
-                                         "transistor loop in one settling run")
+    parser.add_argument("--models", help="comma-separated cells to run as stand-ins, all, or none, in one "
+                                         "settling run from preset")
     arguments = parser.parse_args()
-    figures = {}
 
     if arguments.models is not None:
-        # ONE SETTLING RUN
         models = set(LEAVES) if arguments.models == "all" else set(arguments.models.split(",")) - {"", "none"}
         if models - set(LEAVES):
             raise SystemExit(f"no such cell: {', '.join(sorted(models - set(LEAVES)))}")
-        settling = stepped_run("loop", Setup(models), SETTLED_RUN)
-        figures |= settling_figures(settling)
-        if not models:
-            figures["power_mw"] = power(settling, LAST_CYCLES)
-        transistor = None
-    else:
-        # SETTLING RUN
-        # The whole transistor loop at 1/50 of the VCO cycle would need about 45 minutes to settle, over
-        # the 30 a corner allows. A phase-domain oscillator and dividers, fitted to the transistor VCO at
-        # this corner, take its place, with bias, PFD, pump and filter on transistors.
-        settling = stepped_run("loop_settling", Setup(oscillator=fit_oscillator(BAND)), SETTLED_RUN)
-        figures |= settling_figures(settling)
+        figures, settling = behavioural(models)
+        sim.write_figures(figures)
+        return
 
-        # TRANSISTOR RUN
-        # Ten reference cycles of the whole loop on transistors after the same phase step: the tank must
-        # give 32 cycles in every divider cycle, and the offset must shrink.
-        transistor = stepped_run("loop_transistor", Setup(), (TRANSISTOR_CYCLES + 0.5) * PERIOD, count_tank=True)
-        error = transistor["error"][:TRANSISTOR_CYCLES]
-        figures["power_mw"] = power(transistor, TRANSISTOR_CYCLES - 2)
-        figures["cycles_min"] = numpy.min(transistor["cycles"])
-        figures["cycles_max"] = numpy.max(transistor["cycles"])
-        figures["correction_ps"] = (error[0] - error[-1]) * 1e12
-
-        # The settling run stands for lock only where the transistor run shows the right count and a
-        # shrinking offset; otherwise lock_error_ps reads a whole reference period, as for a lost edge.
-        if figures["cycles_min"] != 32 or figures["cycles_max"] != 32 or abs(error[-1]) >= abs(error[0]):
-            print("the transistor run shows no lock: wrong tank count or a growing offset")
-            figures["lock_error_ps"] = PERIOD * 1e12
-
+    figures, responses = loop_runs()
     sim.write_figures(figures)
-
     if os.environ.get("PLOT_DIR"):
-        plot(os.environ["PLOT_DIR"], settling, transistor)
+        plot(os.environ["PLOT_DIR"], responses)
 
 
-def plot(folder, settling, transistor):
+def plot(folder, responses):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
+    corner = os.environ.get("SIGNOFF_CORNER", "")
     figure, (top, bottom) = pyplot.subplots(2, 1, sharex=True, figsize=(6, 4.5), dpi=100)
-    for run, label in ((settling, "settling run"), (transistor, "transistor run")):
-        if run is None:
-            continue
-        time = run["wave"]["time"] - run["release"]
-        top.plot(time * 1e6, run["wave"]["v(vctrl)"], label=label)
-        bottom.plot((run["reference"] - run["release"]) * 1e6, run["error"] * 1e12, ".", markersize=2)
+    for name, label in (("settling", "settling run"), ("transistor_up", "transistor run, step up"),
+                        ("transistor_down", "transistor run, step down")):
+        run = responses[name]
+        top.plot(run["time_s"] * 1e6, run["vctrl_v"], ".-", markersize=2, linewidth=0.8, label=label)
+        bottom.plot(run["time_s"] * 1e6, run["offset_s"] * 1e12, ".", markersize=3)
     bottom.axhspan(-SETTLE_BAND * 1e12, SETTLE_BAND * 1e12, color="0.9")
     top.set_ylabel("vctrl (V)")
     bottom.set_ylabel("div - ref_in (ps)")
-    bottom.set_xlabel("time after preset release (us)")
-    top.set_xlim(0, None)
-    if transistor is not None:
-        top.legend(loc="upper right")
+    bottom.set_xlabel("time after the phase step (us)")
+    top.set_title(f"lock after a 1 ns phase step, {corner}", fontsize=10)
+    top.legend(loc="upper right", fontsize=8)
     figure.tight_layout()
     figure.savefig(os.path.join(folder, "lock_transient.png"))
 

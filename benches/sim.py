@@ -10,8 +10,11 @@ from pathlib import Path
 import numpy
 
 ROOT = Path(__file__).resolve().parent.parent
+# A line that says failed is an error, except the notes of gmin and source stepping and of a KLU
+# refactor, after which ngspice goes on and prints an error of its own if it gives up.
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
-                   r"no such vector|unable to open input file|too (few|many) parameters for subcircuit",
+                   r"no such vector|unable to open input file|too (few|many) parameters for subcircuit|"
+                   r"^\s*doanalyses:|iteration limit reached|^(?!.*(stepping|gmin step|refactor)).*\bfailed\b",
                    re.IGNORECASE | re.MULTILINE)
 
 

@@ -29,11 +29,12 @@ rn tn outn 1
 .ends
 
 * Phase-domain oscillator and dividers in one, for runs that fit it to the transistor VCO. The
-* divider outputs are taken from the phase itself, so no 4.8 GHz waveform limits the time step.
-* c_vctrl stands in for the varactor wells on vctrl.
-.subckt oscillator_model vdd vss en vctrl band0 band1 band2 div div8
-.param f_centre=4.8g kvco=220meg v_centre=0.85 c_vctrl=0.25p
-bphase vss phase i = (time > 0) ? 1p*(f_centre + kvco*(v(vctrl) - v_centre)) : 0
+* frequency is a quadratic in vctrl about v_centre. The divider outputs are taken from the phase
+* itself, so no 4.8 GHz waveform limits the time step. c_vctrl stands in for the varactor wells on
+* vctrl.
+.subckt oscillator_model vdd vss vco_en vctrl band0 band1 band2 div div8
+.param f_centre=4.8g kvco=220meg kvco2=0 v_centre=0.85 c_vctrl=0.25p
+bphase vss phase i = (time > 0) ? 1p*(f_centre + kvco*(v(vctrl) - v_centre) + kvco2*(v(vctrl) - v_centre)*(v(vctrl) - v_centre)) : 0
 cphase phase vss 1p
 rphase phase vss 1e15
 cvctrl vctrl vss {c_vctrl}
@@ -96,6 +97,11 @@ bq tq vss v = v(state)
 bqb tqb vss v = v(stateb)
 rq tq q 200
 rqb tqb qb 200
+.ends
+
+.subckt div_buf_model vdd vss in out
+bout tout vss v = v(vdd)/(1 + exp(-40*(v(in) - v(vdd)/2)))
+rout tout out 100
 .ends
 
 * PHASE DETECTOR AND PUMP

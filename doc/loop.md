@@ -1,20 +1,28 @@
 # Loop
 
 The loop is `pll_core` in `analog/top/pll.spice`. It connects the leaves and holds no devices of
-its own. The VCO tank (tankp, tankn) carries coil_vco and feeds vco_buf and cml_buf. vco_buf drives
-the ILFD tail gate (inj), coil_ilfd hangs across the ILFD outputs with its centre tap on vdd, and
-coil_shunt runs from lsh to vss. ilfd_buf squares the 2.4 GHz outputs for the TSPC chain
+its own beyond the estimated wire loads of the routes between blocks. The VCO tank (tankp, tankn)
+carries coil_vco and feeds vco_buf and cml_buf. vco_buf drives the ILFD tail gate (inj),
+coil_ilfd hangs across the ILFD outputs with its centre tap on vdd, and coil_shunt runs from lsh
+to vss. ilfd_buf squares the 2.4 GHz outputs (clk2g4) for the TSPC chain
 (`analog/top/divider.spice`), whose div output closes the loop through pfd, cp and lpf. The bias
 cell sinks iref0 from vco_core, iref1 from vco_buf, iref2 from cml_buf and icp_ref from cp. iref3
 to iref5 each end on a node of their own.
+
+The logic's three enables are kept apart. bias_en starts the bias, which alone biases vco_buf and
+through it the ILFD tail, so the ILFD free-runs with vco_en low and the trim search counts it in
+the loop. vco_en starts the VCO core, and cp_en the pump, which the logic holds off while preset
+holds vctrl.
 
 ## Ports
 
 | port | direction | function |
 |---|---|---|
 | vdd, vss | supply | 1.8 V supply and ground |
-| en | in | enables bias, vco_core and cp together |
-| preset | in | high holds vctrl at the preset divider's 0.85 V |
+| bias_en | in | enables the bias, and with it vco_buf, the ILFD tail and the pump reference |
+| vco_en | in | enables vco_core |
+| cp_en | in | enables cp; low while preset is high |
+| preset | in | high holds vctrl and the C1 node at the preset divider's voltage |
 | ref_in | in | 150 MHz CMOS reference |
 | band0, band1, band2 | in | VCO band code, LSB first |
 | trim0 to trim3 | in | ILFD trim code, LSB first |
@@ -24,114 +32,232 @@ to iref5 each end on a node of their own.
 | slip | out | PFD slip pulses |
 | vctrl | out | control voltage, brought out for the benches |
 
+## Wire loads
+
+The routes between blocks carry the loads of the floorplan estimate (doc/floorplan.md) as
+capacitors to vss in pll_core, as the leaves carry theirs.
+
+| net | load (fF) |
+|---|---|
+| inj | 10 |
+| clk2g4 | 5 |
+| vctrl | 20 |
+| div | 13 |
+| ref_in | 20 |
+| div8 | 25 |
+
+## Calibration
+
+`benches/calibration.py` picks the trim and band codes at the corner by the sequencer's rules
+(the architecture, Calibration and lock), on short transistor runs.
+
+- Trim search. The count is the free-running ILFD of the ilfd bench (bias on, no injection)
+  counted as the edge counter would over 16 logic cycles, both edges of div8, target 128. A 4-bit
+  successive approximation keeps a bit while the count is at or above the target, and the
+  neighbouring code toward the target is then counted. The nearer code by the middle of each count
+  (n + 0.5) is kept, and a tie keeps the first.
+- In-loop check. pll_core itself runs at the chosen trim with bias_en high, vco_en and cp_en low
+  and preset high. Every div8 cycle must hold eight ILFD cycles, and the count is printed beside
+  the ilfd bench's.
+- Band search. pll_core runs with the VCO on, the pump off and preset high, at the chosen trim.
+  div8 is counted over 32 logic cycles, target 256. A 3-bit successive approximation keeps a bit
+  while the count is below the target, and the neighbouring band toward the target is counted. If
+  the counts of the final band and its neighbour differ by fewer than two edges, the ILFD is taken
+  as unlocked and the search repeats at the trim candidates +1, -1, +2 and -2. Where no candidate
+  moves the count, calibration fails and so does the bench.
+- Fit. Three copies of the VCO with its coil, vco_buf, cml_buf and the ILFD gate load run at 0.6,
+  0.85 and 1.1 V in the chosen band. A quadratic through the three points gives the frequency,
+  gain and curvature, and the frequency is moved to what pll_core gave at the preset voltage in
+  the band search. The fit covers 0.6 to 1.1 V, and the bench fails where the settling run locks
+  outside it.
+
+Each band trial is 15.5 ns of pll_core from its operating point, with the tanks kicked near their
+swing at 50 ps and div8 counted from 5 ns. The emulated count is the floor of the divider's mean
+frequency times the window, where the counter in silicon reads n or n + 1 with the window's phase.
+
+The RTL (rtl/sequencer.sv) follows the same rules by a shorter route. Its successive approximation
+always ends on an odd code and folds the decision on bit 0 into the neighbour window, while the
+emulation decides bit 0 in a window of its own and reuses the counts it has taken. Where the count
+moves monotonically with the code, both compare the same pair of codes and keep the same one, and
+the emulation takes one window more only where every trial clears its bit (it then counts code 0).
+Where a band trial falls outside the ILFD's locking range the count is pulled toward the
+free-running ILFD and need not be monotonic, and there the two can visit different codes.
+
 ## Loop bench
 
-The loop bench (`benches/loop.py`) starts the loop from preset codes and the preset voltage and
-releases preset with a 1 ns phase error.
+The loop bench (`benches/loop.py`, `loop_runs()`) calibrates at its corner and then makes two
+runs, because the whole transistor loop from preset needs more than 30 minutes a corner to settle
+(see CPU time below).
 
-- The codes are fixed at band 4 and trim 6, the codes that the vco and ilfd benches' searches
-  pick at tt. The bench does not search, so at ss and ff these codes are only a first guess.
-- ref_in comes from a PWL source with 30 ps edges behind 50 ohm. outp and outn carry 100 fF each.
-- The run starts from zero (uic) at full supply with vctrl and the C1 node at 0.85 V. An
-  operating point at full supply needs gmin stepping, during which the kit's varactor model prints
-  range errors that fail the run. A 30 fC pulse across each tank at 5 ns starts the oscillators.
-- A preset run holds preset with the reference running and reads up and dn once. From that state
-  and the edges the bench finds when the PFD is next neutral. The following reference edge is
-  moved to 1 ns before the next div edge, and preset falls half-way between, with the pump idle.
-  Both runs are equal up to that point, so the step lands within a few ps of 1 ns.
-- Edges are measured in ngspice at vdd/2 and written as edge lists. vctrl and the supply current
-  are written at 1 ns steps.
+- Settling run. vco_core, coil_vco, vco_buf, cml_buf, the ILFD with its coils and buffer and the
+  TSPC chain give way to one phase-domain stand-in (`oscillator_model` in
+  `benches/behavioural/loop_models.spice`) with the corner's fit. bias, pfd, cp and lpf stay on
+  transistors. The run starts at the operating point with preset high and cp_en low, the band and
+  trim from calibration, and runs 0.8 us after release at a step of 40 ps at most.
+- Transistor run. Every block is on transistors at the corner's codes, at 1/50 of the VCO cycle.
+  The run starts at the operating point with vctrl and the C1 node at the settling run's final
+  vctrl, the pump off and both tanks kicked near their swing. Four cycles follow with no step and
+  four after the reference steps 1 ns early. A second run, equal up to the step, steps it 1 ns
+  late.
+- Reference placement. A run with no reference and the pump off gives the divider's edges, which
+  the pump being off leaves unchanged. The reference then leads each divider edge by 2 ns, with
+  one more edge 2 ns before the first, so the PFD ends every cycle reset whatever state its
+  operating point left it in. The settling run's first edge after preset comes 1 ns before a div
+  edge (a 1 ns phase error), and the transistor run's on a div edge. preset falls and cp_en rises
+  half-way between that edge and the div edge before it, and the bench fails unless up and dn are
+  both low at that instant.
+- ref_in comes from a PWL source with 50 ps edges behind 50 ohm, and outp and outn carry 100 fF
+  each. Edges are read at vdd/2 from the simulator's own points.
 
-The whole transistor loop does not fit in 30 minutes a corner (see CPU time below), so the bench
-makes two runs, and each figure belongs to one of them.
+The operating point needs three helps. Without them the kit's varactor model reports range errors
+during gmin stepping, which fail the run (doc/failures/loop-operating-point.md). vctrl and the C1
+node are held by initial condition (at the preset divider's voltage, from an operating point of
+the filter alone, or at the settling run's final vctrl), the PFD's hold nodes start at vdd, so it
+starts reset, and the tank and ILFD nodes get node sets.
 
 | figure | run | meaning |
 |---|---|---|
-| lock_error_ps | settling | largest ref_in to div offset over the last 32 reference cycles |
+| lock_error_ps | settling, counted only where the transistor run shows lock | largest ref_in to div offset over the last 32 reference cycles (measure.lock_error) |
 | settle_us | settling | time after release at which the offset last entered +-100 ps |
+| vctrl_release_v, release_error_mv | settling | vctrl when preset falls, and its distance from 0.85 V |
+| preset_v, preset_hold_mv | settling | the preset divider's own voltage at the corner, and vctrl's distance from it at release |
 | vctrl_final_v | settling | vctrl over the last reference cycle |
-| power_mw | transistor | vdd times the mean supply current over the last eight of the ten cycles |
-| cycles_min, cycles_max | transistor | fewest and most tank cycles in one div cycle |
-| correction_ps | transistor | offset at release less the offset ten cycles later |
-| cpu_s | both | CPU time of the bench and its ngspice runs |
+| band, trim, trim_count, trim_count_loop, kvco_mhz_per_v | calibration | the codes both runs use, the trim count in the ilfd bench and in pll_core, and the fitted gain |
+| cycles_min_up, cycles_max_up (and _down) | transistor | fewest and most tank cycles in one div cycle |
+| drift_up_ps, drift_down_ps | transistor | offset change over the four cycles with no step |
+| correction_up_ps, correction_down_ps | transistor | offset taken back over the four cycles after the step, beyond the drift |
+| vctrl_move_up_mv, vctrl_move_down_mv | transistor | change of vctrl (mean over a cycle) after the step, less its change with no step |
+| power_mw | transistor | vdd times the supply current integrated over the four cycles with no step |
+| cpu_s | all | CPU time of the bench and its ngspice runs |
 
-The settling run replaces vco_core, coil_vco, vco_buf, cml_buf, the ILFD and its buffer and the
-TSPC chain with one phase-domain model (`oscillator_model` in
-`benches/behavioural/loop_models.spice`). Its frequency at 0.85 V and its gain are fitted at the
-corner from a short transistor run of vco_core with its coil, vco_buf, cml_buf and the ILFD gate
-load, at 0.75 and 0.95 V in the chosen band. bias, pfd, cp and lpf stay on transistors. With no
-4.8 GHz waveform the step is limited to 20 ps, and the run lasts 1.5 us after release.
+lock_error_ps stands only where every div cycle of both transistor runs holds exactly 32 tank
+cycles, each step moves vctrl with its sign, and each takes back more offset than the unstepped
+cycles drifted. Otherwise it reads one reference period (6667 ps). The responses of both runs to
+their steps (offset and vctrl for each reference cycle) are what `loop_runs()` returns for the
+comparison with the model.
 
-The transistor run is the whole loop on transistors for ten reference cycles after the same kind
-of phase step, at a step of 1/50 of the VCO cycle. Every div cycle must hold exactly 32 tank
-cycles, and the offset must shrink.
+## Results
 
-## Results at tt_27C_1v80
+From `signoff sim signoff/howvane.toml loop --corner CORNER`, on the schematics with estimated wire
+loads. lock_error_ps and settle_us come from the settling run (its VCO, ILFD and dividers are the
+fitted stand-in), and the other figures from the transistor run or from calibration, as the table
+above says. The leaves moved under these runs, so each column names when it ran against them.
 
-From `signoff sim signoff/howvane.toml loop --corner tt_27C_1v80`, on the schematics:
+| figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| run, against the leaves of | 23:34 UTC | 00:12 UTC | 00:20 UTC |
+| trim (counts seen) | 7 (8: 125, 4: 131, 6: 128, 7: 127) | 2 (8: 119, 4: 124, 2: 127, 3: 125) | 12 (8: 132, 12: 127, 14: 125, 13: 126) |
+| trim count in pll_core, VCO off | 127 | 127 | 127 |
+| band (counts seen) | 2 (4: 262, 2: 254, 3: 258) | 3 (4: 261, 2: 253, 3: 257) | 2 (4: 262, 2: 255, 3: 259) |
+| fit at 0.85 V, gain | 4.778 GHz, 220.8 MHz/V | 4.839 GHz, 191.1 MHz/V | 4.783 GHz, 252.2 MHz/V |
+| lock_error_ps (limit 100) | 5.6 | 84.5 | 5.6 |
+| settle_us | 0.156 | 0.556 | 0.210 |
+| vctrl_final_v | 0.950 | 0.661 | 0.916 |
+| vctrl_release_v | 0.8506 | 0.8095 | 0.8920 |
+| release_error_mv (limit 20) | 0.6 | 40.5 | 42.0 |
+| preset_hold_mv | 0.5 | 1.1 | 0.1 |
+| tank cycles a div cycle, both runs | 32 to 32 | 32 to 32 | 32 to 32 |
+| drift_up_ps | 0.3 | 14.8 | -19.6 |
+| correction_up_ps, correction_down_ps | 135.6, 126.5 | 95.7, 99.0 | 172.8, 154.5 |
+| vctrl_move_up_mv, vctrl_move_down_mv | 350, -225 | 329, -148 | 325, -286 |
+| power_mw (limit 36 at tt) | 25.64 | 23.28 | 27.76 |
+| cpu_s | 1352 | 1127 | 1204 |
 
-| figure | value | run |
+At every corner the search's trim and band put the ILFD in lock in pll_core (16 tank cycles in every
+div8 cycle of the band windows, 32 in every div cycle of the transistor runs), and both steps moved
+vctrl with their sign and took back several times the drift of the unstepped cycles. The tt run
+was made before the PFD's hold nodes got their initial condition and with band windows of 14 ns;
+the ss run before the initial condition; the ff run with the bench as it stands. The lock
+transient at tt is `doc/plots/lock_transient.png`. In the settling run at tt the offset first grows
+to about 1.03 ns, because vctrl starts at the preset voltage below its lock value of 0.95 V, and
+then settles without undershoot.
+
+At ss the lock point (0.66 V) lies 0.15 V below the preset voltage, and the settling run entered
++-100 ps only 0.556 us after release, so the last 32 cycles of its 0.8 us still hold the tail of the
+approach and lock_error_ps (84.5) is that tail, not a static error. release_error_mv is 40.5 mV at
+ss and 42.0 mV at ff, because the preset divider's tap is a fixed share of vdd (0.808 V at 1.71 V
+and 0.892 V at 1.89 V), while vctrl stays within about 1 mV of that tap (preset_hold_mv), so the
+pump holds off as it should.
+
+At the slow and cold crossing (`--corner ss_125C_1v71 --at temp=-40`, run at 00:35 UTC with the
+bench as it stands) calibration picked trim 2 and band 1, both transistor runs held 32 tank cycles
+in every div cycle, and the settling run entered +-100 ps 0.563 us after release at a lock point of
+0.628 V. The transistor run started about 30 MHz fast, so the unstepped cycles drifted 122.6 ps.
+The step up took back 217.4 ps beyond that drift and moved vctrl up by 225 mV, but after the step
+down the offset went on growing with the drift (correction_down_ps -33.4) while vctrl fell by
+255 mV, so the bench printed lock_error_ps 6667 there (release_error_mv 42.1, power_mw 20.64,
+cpu_s 1020). See doc/failures/loop-cold-fit.md. The fast and hot crossing at low supply
+(`--corner ff_n40C_1v89 --at temp=125 --at vdd=1.71`, run at 00:50 UTC) picked trim 12 and band 5
+and settled 0.330 us after release at 0.772 V (settling lock_error 10.9 ps), and both steps were
+corrected beyond the drift (121.7 and 140.6 ps against 50.8 ps). One div cycle of the step-up run
+held 33 tank cycles, as vctrl rose by about 0.3 V, so the ILFD slipped once and the bench printed
+lock_error_ps 6667 there (release_error_mv 40.4, power_mw 26.47, cpu_s 841).
+
+## CPU time
+
+The whole loop on transistors was timed from its operating point, with both tanks kicked near
+their swing, the filter nodes held at a lock value and the dividers running from their DC state
+(tt_27C_1v80, 20 ns, a machine with no other load). The operating point takes about 10 s.
+
+| maximum step | CPU per ns of loop time | VCO frequency |
 |---|---|---|
-| lock_error_ps | 1 | settling |
-| settle_us | 0.415 | settling |
-| vctrl_final_v | 0.924 | settling |
-| power_mw | 24.55 | transistor |
-| cycles_min, cycles_max | 32, 32 | transistor |
-| correction_ps | 855 | transistor |
-| cpu_s | 1153 | both |
+| 1/50 of the VCO cycle (4.17 ps) | 3.3 s | 4.7588 GHz |
+| 1/25 of the VCO cycle (8.33 ps) | 2.1 s | 4.7423 GHz |
 
-The oscillator fit gave 4.783 GHz at 0.85 V and 230 MHz/V in band 4, so lock needs 0.924 V. In
-both runs div started 984 ps behind ref_in. In the settling run the offset first grew to 1.07 ns,
-because vctrl was near 0.6 V at release (see `doc/failures/loop-preset-pump.md`), and then
-settled without undershoot. In the transistor run vctrl was 1.07 V at release and peaked at
-1.34 V, and the offset fell to 128 ps in ten cycles with 32 tank cycles in every div cycle. The
-lock transient is `doc/plots/lock_transient.png`.
+The coarser step moves the VCO 16.5 MHz (0.35 %), about 70 mV of vctrl, so the runs keep 1/50 of
+the cycle. From the operating point the ILFD locks within 5 ns and div runs from about 7 ns, so
+release can come at about 15 ns instead of 140 ns. Release to settled (0.16 to 0.56 us in the
+settling runs above) plus the 32 cycles that lock_error_ps reads is 0.39 to 0.79 us, or 21 to 43
+minutes a corner on an idle machine and up to about 70 minutes with the machine loaded as in CI
+(4 to 5.5 CPU seconds a ns were seen in the transistor runs of the bench runs above). At ss that
+is over the 30 minutes that allow two runs, and at every corner over the bench's share of CI, so
+the bench keeps the settling and transistor runs.
+
+For the settling run a step limit of 40 ps against 20 ps took the CPU time from 498 s to 341 s
+(1.5 us, tt) and moved lock_error_ps from 5.1 to 7.1 ps, settle_us from 0.350 to 0.356 and the
+final vctrl by 0.6 mV, so it runs at 40 ps.
+
+The bench took 1352, 1127 and 1204 CPU seconds at tt, ss and ff (runs above), on a machine shared
+with other runs, against the 20 minutes (1200 s) a corner that CI allows it. By the times of its
+ngspice runs the parts at ss were:
+
+| part | s |
+|---|---|
+| trim search, four free-running ILFD runs | 52 |
+| band search, three pll_core runs | 205 |
+| oscillator fit | 51 |
+| trim count in pll_core | 43 |
+| settling run, both passes | 177 |
+| transistor runs: placement, step up, step down | 86, 294, 229 |
 
 ## Behavioural loop
 
 `benches/behavioural/loop_models.spice` holds a stand-in with the ports of each leaf. The bench
 runs any set of them in place of the leaves (`--models`, or LOOP_MODELS for the loop_behavioural
-bench), and the rest as transistors. With all of them the loop has its intended values: Kvco 2 pi x
+bench) in one settling run from preset at band 4 and trim 6, the rest as transistors. This is not
+a product figure. With every leaf a stand-in the loop has its intended values: Kvco 2 pi x
 220 MHz/V at 4.8 GHz and 0.85 V, Icp 310 uA, R1 9.3 k, C1 25.7 pF and C2 1.33 pF, at 1/50 of the
 VCO cycle. The flip-flops of the dividers are B-source latches, and those of the PFD are XSPICE
-digital models.
-
-A linear model of the same loop, with the PFD's half-period delay, gives fc 3.0 MHz and 61.4 deg
-of phase margin. For a 0.98 ns step it predicts an undershoot of -149 ps at 0.19 us and entry into
-+-100 ps at 0.30 us. The behavioural loop undershot to -131 ps at 0.19 us and settled at 0.28 us,
-with lock_error_ps of 2.
-
-Each leaf was swapped in for its stand-in as it arrived, with the rest behavioural.
-
-| on transistors | result | lock_error_ps | settle_us |
-|---|---|---|---|
-| none | locks | 2 | 0.28 |
-| tspc_div2 | locks | 1 | 0.33 |
-| all but vco_buf, ilfd_core, coil_ilfd, coil_shunt, ilfd_buf | not finished, stopped at 30 min | | |
-| all, ten cycles (transistor run) | 32 tank cycles in each div cycle, offset 984 to 128 ps | | |
-
-## CPU time
-
-| run | corner | CPU |
-|---|---|---|
-| behavioural loop, all stand-ins, 2.5 us | tt | 274 s |
-| tspc_div2 on transistors, 2.5 us | tt | 689 s |
-| all leaves but the ILFD path, 1.5 us after release | tt | stopped at 30 min in the settling run |
-| loop bench, both runs | tt | 1153 s |
-
-With every leaf but the ILFD path on transistors, a preset run simulated 140 ns in about 240 s,
-1.7 CPU seconds a nanosecond at 1/50 of the VCO cycle. By that rate the whole loop would need
-about 45 minutes a corner to settle, which is why the bench makes two runs.
+digital models. With every leaf a stand-in (`signoff sim signoff/howvane.toml loop_behavioural
+--corner tt_27C_1v80`) the loop settled 0.30 us after release, with lock_error_ps of 17.6.
 
 ## Open items
 
-- The bench keeps the tt codes (band 4, trim 6) at every corner. In the CI run of this release ff
-  locks in both runs (lock_error_ps 1, 32 tank cycles in every div cycle). At ss_125C_1v71, where
-  the ilfd bench's calibration picks trim 2, the transistor run gives 33 to 34 tank cycles per div
-  cycle and a growing offset, so lock_error_ps reads one reference period (6667 ps) and loop_lock
-  is pending there. The bench is to take each corner's calibrated codes.
-- Where the transistor run misses the count or the offset grows, lock_error_ps reads one
-  reference period, so the settling run stands for lock only where the transistors divide and
-  correct.
-- The pump runs during preset, so the release state is not the preset voltage.
-- step_error_pct, the comparison with the model, is not printed yet.
+- The settling run lasts 0.8 us after release. At ss_125C_1v71, where the lock point lies 0.15 V
+  from the preset voltage, it entered +-100 ps only 0.556 us after release, so lock_error_ps there
+  reads the end of the approach. A run of 1 us would leave the 32 cycles clear of it at about 50 s
+  more.
+- release_error_mv misses 20 mV at ss_125C_1v71 (40.5 mV) and ff_n40C_1v89 (42.0 mV), because the
+  preset divider follows vdd. Holding 0.85 V there needs a reference that does not
+  follow the supply.
+- The emulated band count comes from two or three div8 cycles of a 15.5 ns run, where the edge
+  counter sees 32 logic cycles. Where the ILFD is pulled rather than locked, the count of so short
+  a run is rougher than the counter's.
+- At the slow and cold crossing the transistor run starts 30 MHz from lock, and the step down is
+  not told from the drift (doc/failures/loop-cold-fit.md).
+- At the fast and hot crossing at low supply the ILFD slipped one cycle while the 1 ns step raised
+  vctrl by about 0.3 V. Whether the ILFD's range there or the size of the step is at fault is not
+  known yet.
+- Every run above had C2's plate at 1.03 pF. The plate in analog/lpf.spice is now 0.23 pF, sized
+  from the vctrl load that the model bench measures, and the loop bench has not run with it.
+- step_error_pct, the comparison with the model, is made by the model bench from `loop_runs()`.
