@@ -50,6 +50,8 @@ SAMPLES_PER_CYCLE = 256
 
 OUTPUT_LOAD = "sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9"  # 100 fF, the serializer's clock load
 SLIP_LOAD = "sky130_fd_pr__cap_mim_m3_1 w=1 l=1"  # 2 fF, the logic's input
+VARACTOR_LOAD = "sky130_fd_pr__cap_mim_m3_1 w=23 l=23"  # 1.07 pF, the VCO's load on vctrl as the model bench measures it
+VCTRL_ROUTE = "20f"
 HOLD_SWITCH = ("sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16",
                "sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16")
 HOLD_RELEASE = 0.8e-9
@@ -126,6 +128,8 @@ def pump_deck(offset, vdd, stage_delay, point, resistor=False):
             "xcp vdd 0 vdd icp_ref up upb dn dnb pump_out cp",
             "vprobe pump_out vctrl 0",
             "xlpf vdd 0 0 vctrl lpf",
+            f"xvaractor_load vctrl 0 {VARACTOR_LOAD}",
+            f"cw_vctrl vctrl 0 {VCTRL_ROUTE}",
             *hold(point, vdd),
             *([f"ir1_test 0 r1_probe {R1_TEST_CURRENT:g}", "xr1_probe vdd 0 0 r1_probe lpf", "vr1_zero xr1_probe.zero 0 0"]
               if resistor else []),
@@ -321,9 +325,8 @@ def vco_gain(vdd):
 def ripple(offset, pump):
     """Amplitude of the 150 MHz component of vctrl at the lock point, with the offset of zero net charge.
 
-    vctrl carries the filter alone. Held off, the VCO core made the kit varactor's model overflow at the
-    operating point, and the filter's C2 already takes the place of the varactor load, so the ripple here is
-    somewhat larger than with the core's load.
+    vctrl carries the filter and a kit capacitor in place of the VCO core, because the core held off made the
+    kit varactor's model overflow at the operating point.
     """
     start = FIRST_EDGE + (RIPPLE_WARM_CYCLES - 0.5) * PERIOD
     stop = start + RIPPLE_CYCLES * PERIOD

@@ -93,29 +93,29 @@ last two columns with `--corner ss_125C_1v71 --at temp=-40` and `--corner ff_n40
 
 | figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | ss, -40 C, 1.71 V | ff, 125 C, 1.71 V |
 |---|---|---|---|---|---|
-| spe_0v40_ps | 8.3 | 4.9 | 9.9 | 1.1 | 6.3 |
-| spe_0v55_ps | 7.6 | 5.9 | 9.2 | -0.8 | 8.3 |
-| spe_0v70_ps | 6.1 | 4.3 | 8.6 | -3.4 | 6.9 |
-| spe_0v85_ps | 4.5 | 1.7 | 7.1 | -3.8 | 2.6 |
-| spe_1v00_ps | 3.7 | -0.7 | 5.9 | -2.8 | -0.5 |
-| spe_1v15_ps | 1.6 | -3.1 | 5.3 | -1.8 | -3.5 |
-| spe_1v30_ps | -0.7 | -3.0 | 2.6 | -1.6 | -7.4 |
-| spe_max_ps | 8.3 | 5.9 | 9.9 | 3.8 | 8.3 |
-| icp_ua | 315.0 | 252.8 | 381.4 | 287.0 | 315.1 |
+| spe_0v40_ps | 8.0 | 4.9 | 9.9 | 0.8 | 6.0 |
+| spe_0v55_ps | 7.5 | 6.0 | 9.2 | -0.7 | 8.3 |
+| spe_0v70_ps | 6.1 | 4.6 | 8.3 | -3.1 | 7.1 |
+| spe_0v85_ps | 4.7 | 2.2 | 7.1 | -3.7 | 3.3 |
+| spe_1v00_ps | 3.9 | 0.1 | 6.1 | -2.7 | 0.5 |
+| spe_1v15_ps | 2.1 | -1.9 | 5.5 | -1.3 | -2.2 |
+| spe_1v30_ps | 0.2 | -1.1 | 3.3 | -0.6 | -5.2 |
+| spe_max_ps | 8.0 | 6.0 | 9.9 | 3.7 | 8.3 |
+| icp_ua | 318.6 | 255.6 | 387.7 | 288.4 | 320.7 |
 | r1_kohm | 9.302 | 11.136 | 7.775 | 10.265 | 8.774 |
-| icp_r1_v | 2.930 | 2.815 | 2.965 | 2.946 | 2.765 |
-| lock_gain_ua | 356.4 | 276.7 | 438.6 | 314.7 | 351.8 |
+| icp_r1_v | 2.963 | 2.846 | 3.014 | 2.961 | 2.814 |
+| lock_gain_ua | 358.7 | 281.2 | 445.2 | 317.1 | 360.7 |
 | stage_delay_ps | 213 | 275 | 173 | 269 | 204 |
 | kvco_mhz_per_v | 245.8 | 215.1 | 233.1 | 205.3 | 257.0 |
 | band_lock | 4 | 3 | 4 | 2 | 6 |
-| ripple_150m_mv | 0.178 | 0.276 | 0.134 | 0.160 | 0.353 |
-| spur_dbc | -76.7 | -74.1 | -79.7 | -79.2 | -70.4 |
-| CPU time (s) | 363 | 306 | 358 | 370 | 281 |
+| ripple_150m_mv | 0.143 | 0.219 | 0.107 | 0.132 | 0.281 |
+| spur_dbc | -78.6 | -76.1 | -81.6 | -80.9 | -72.4 |
+| CPU time (s) | 289 | 276 | 308 | 305 | 285 |
 
-icp_r1_v holds 2.883 V within 5 % (2.739 to 3.027 V) at the three corners, with 2.0 % of margin at
-ff_n40C_1v89 and 2.8 % at ss_125C_1v71. At the fast and hot crossing, where the supply is 1.71 V,
-it reads 2.765 V. The spur figures are pessimistic by the varactor load that the ripple run leaves
-out.
+The pump deck loads vctrl with the filter, a kit capacitor of the VCO's measured load (1.07 pF) and
+the 20 fF route (doc/failures/pfdcp-vctrl-load.md). icp_r1_v holds 2.883 V within 5 % (2.739 to
+3.027 V) at the three corners, with 0.4 % of margin at ff_n40C_1v89, where it follows the 1.89 V
+supply. At the fast and hot crossing, where the supply is 1.71 V, it reads 2.814 V.
 
 ## Fault
 
