@@ -35,8 +35,8 @@ Icp 310 uA, Kvco 220 MHz/V, R1 9.3 k, C1 25.7 pF, C2 1.33 pF) the model gives fc
 ## Fitting at a corner
 
 The bench measures every block at its corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` and
-writes the parameter set to `model_parameters.json` in its run folder. `tests/cases/corner_tt.json`
-and `corner_ss.json` are those files from the runs named in their `run` key; ff has no set yet.
+writes the parameter set to `model_parameters.json` in its run folder. `tests/cases/corner_tt.json`,
+`corner_ss.json` and `corner_ff.json` are those files from the runs named in their `run` key.
 
 | parameter | block run | reading |
 |---|---|---|
@@ -64,10 +64,14 @@ the divider chain. Inside the period the filter is solved exactly for a constant
 reference edge, each divider edge, and the time at which a pump pulse reaches 0.5 ns.
 
 - The VCO runs at vco_hz[band] + kvco_hz_per_v[band] (vctrl - v_preset) plus the offset that a
-  test may set, with vctrl held to the range that the fit covers. vctrl itself cannot leave the
+  test may set. The fit's line is carried across the control window (0.40 to 1.30 V), which the
+  vco bench shows every band tuning over, and held flat beyond it. vctrl itself cannot leave the
   supply.
 - The ILFD divides the VCO by two while f_vco / (2 ilfd_free_hz[trim]) lies inside the locking
-  range, and free-runs at ilfd_free_hz[trim] otherwise or with vco_en low.
+  range, and free-runs at ilfd_free_hz[trim] with vco_en low. Outside the range it is pulled, by
+  Adler's relation: its mean output is half the injection less the beat sqrt(d^2 - w^2), with d
+  the distance of half the injection from the centre of the locking range and w the half-width,
+  so the count lies on the side of the injection (doc/failures/model-plant-pulling.md).
 - div8 toggles every four ILFD cycles and div rises on every fourth toggle, as the TSPC chain does.
   A stopped divider holds both.
 - The PFD is the three-state machine: a reference edge raises up (or ends dn), a divider edge raises
