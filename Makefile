@@ -5,7 +5,7 @@ PYTHON ?= python3
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all lock-typical test unit signoff pending sizing plots behavioural-loop crossings clean
+.PHONY: all lock-typical test unit signoff pending sizing plots behavioural-loop logic model crossings clean
 
 all: lock-typical
 
@@ -38,6 +38,23 @@ plots:
 
 behavioural-loop:
 	signoff sim $(CONFIG) loop_behavioural --corner $(CORNER) --out $(OUT)/behavioural-loop
+
+# LOGIC AND MODEL
+logic:
+	signoff sim $(CONFIG) logic --corner $(CORNER) --out $(OUT)/logic
+
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER) --out $(OUT)/model
+
+# CORNER CROSSINGS
+# Slow models cold, and fast models hot at the low supply, each block's bench once.
+CROSSING_BENCHES := bias vco ilfd pfdcp pfd divider loop
+
+crossings:
+	for bench in $(CROSSING_BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner ss_125C_1v71 --at temp=-40 --out $(OUT)/crossings/$$bench-slow-cold; \
+	  signoff sim $(CONFIG) $$bench --corner ff_n40C_1v89 --at temp=125 --at vdd=1.71 --out $(OUT)/crossings/$$bench-fast-hot; \
+	done
 
 clean:
 	rm -rf build
