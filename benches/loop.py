@@ -24,7 +24,7 @@ LAST_CYCLES = 32
 # SETTLING RUN
 PHASE_DOMAIN_STEP = 40e-12
 PRESET_TIME = 40e-9
-SETTLED_RUN = 0.8e-6
+SETTLED_RUN = 1.0e-6  # ss settles into +-100 ps 0.6 us after release, and the last 32 cycles must follow
 
 # TRANSISTOR RUN
 ALIGN_AFTER = 10e-9  # the ILFD has locked and the dividers run

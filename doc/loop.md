@@ -93,7 +93,7 @@ runs, because the whole transistor loop from preset needs more than 30 minutes a
   TSPC chain give way to one phase-domain stand-in (`oscillator_model` in
   `benches/behavioural/loop_models.spice`) with the corner's fit. bias, pfd, cp and lpf stay on
   transistors. The run starts at the operating point with preset high and cp_en low, the band and
-  trim from calibration, and runs 0.8 us after release at a step of 40 ps at most.
+  trim from calibration, and runs 1.0 us after release at a step of 40 ps at most.
 - Transistor run. Every block is on transistors at the corner's codes, at 1/50 of the VCO cycle.
   The run starts at the operating point with vctrl and the C1 node at the settling run's final
   vctrl, the pump off and both tanks kicked near their swing. Four cycles follow with no step and
@@ -243,10 +243,10 @@ digital models. With every leaf a stand-in (`signoff sim signoff/howvane.toml lo
 
 ## Open items
 
-- The settling run lasts 0.8 us after release. At ss_125C_1v71, where the lock point lies 0.15 V
-  from the preset voltage, it entered +-100 ps only 0.556 us after release, so lock_error_ps there
-  reads the end of the approach. A run of 1 us would leave the 32 cycles clear of it at about 50 s
-  more.
+- With C2's plate cut to 0.23 pF and the settling run at 0.8 us, ss_125C_1v71 entered +-100 ps
+  0.596 us after release and lock_error_ps read 101.0 ps, the tail of the approach
+  (`signoff sim signoff/howvane.toml loop --corner ss_125C_1v71`). The run now lasts 1.0 us, so
+  the last 32 cycles start about 0.2 us after the offset has settled.
 - release_error_mv misses 20 mV at ss_125C_1v71 (40.5 mV) and ff_n40C_1v89 (42.0 mV), because the
   preset divider follows vdd. Holding 0.85 V there needs a reference that does not
   follow the supply.
