@@ -24,17 +24,22 @@ tail node at 4.8 GHz. A 4-bit MIM bank trims the divider's free-running frequenc
 | shunt-peaking ILFD with 4-bit trim | ilfd_core, coil_ilfd, coil_shunt | analog/ilfd_core.spice, analog/coil_ilfd.spice, analog/coil_shunt.spice |
 | ILFD buffer, sine to CMOS | ilfd_buf | analog/ilfd_buf.spice |
 | TSPC divide-by-two, four in series | tspc_div2 | analog/tspc_div2.spice, analog/top/divider.spice |
+| divider output buffer, on div and the div8 tap | div_buf | analog/div_buf.spice |
 | tri-state PFD with slip output | pfd | analog/pfd.spice |
 | current-steering pump with dummy branch | cp | analog/cp.spice |
 | passive second-order filter with preset | lpf | analog/lpf.spice |
 | CML output buffer | cml_buf | analog/cml_buf.spice |
 | the whole loop | pll_core | analog/top/pll.spice |
+| logic at 75 MHz: sequencer, trim and band search, edge counter, lock and loss of lock, watchdog, registers | howvane_logic | rtl/ |
+| phase-domain model and plant | | model/ |
 
 Every block is a hand-written SPICE subcircuit on the kit's devices, sized from the gm/ID and
 delay tables in sizing/ (`make sizing` sweeps them again in ngspice). The block notes in doc/
-(vco.md, ilfd.md, cp.md, pfd.md, divider.md, loop.md) give each block's ports, design notes and
-bench results, doc/failures/ keeps each design failure with its cause and fix, and
-doc/design_review.rst keeps the review of the plan.
+(vco.md, ilfd.md, cp.md, pfd.md, divider.md, loop.md, logic.md, model.md) give each block's
+ports, design notes and bench results, doc/floorplan.md gives the wire-load estimate, doc/failures/
+keeps each design failure with its cause and fix, and doc/design_review.rst keeps the review of the
+plan and of the first release. The logic's self-checking bench (tb/) runs the RTL in Icarus under
+cocotb, closed around the model's plant.
 
 The reference must reach ref_in with edges of about 50 ps or faster. The PFD's input buffers read
 a slower edge late, and with 200 ps edges the loop settles 23 to 34 ps off (doc/pfd.md).
