@@ -95,7 +95,9 @@ The project needs these tools, which the chip machine provides:
 - `signoff`, the sign-off command. Only a run whose last line is SIGNOFF PASS is signed off.
   SIGNOFF OPEN means that everything that failed is on the pending list.
 - ngspice 45 and the sky130A PDK under `$PDK_ROOT`.
-- Python 3 with numpy, scipy, matplotlib and pytest (`.ci/run` installs them in build/venv).
+- Icarus Verilog for the logic's bench (`.ci/run` installs Debian's package where it is missing).
+- Python 3 with numpy, scipy, matplotlib, pytest and cocotb (`.ci/run` installs them in
+  build/venv).
 
 Two commands cover normal use:
 
@@ -105,14 +107,18 @@ Two commands cover normal use:
 | `make test` | the CI check: the measurement tests, the pending list, and `signoff run signoff/howvane.toml` whole |
 
 Other targets: `make sizing` (gm/ID and delay tables), `make plots` (tuning curves and lock
-transient into doc/plots), `make behavioural-loop` (the loop on behavioural stand-ins, not a
-product figure).
+transient into doc/plots), `make logic` and `make model` (the logic's bench and the model bench at
+tt), `make crossings` (each block's bench at slow models and -40 C, and at fast models, 125 C and
+1.71 V), `make behavioural-loop` (the loop on behavioural stand-ins, not a product figure).
 
 ## Status
 
-This release holds the whole loop on first-cut transistors, locking at the typical corner. Every
-row of the specification that is not met yet, and every part not built yet, stands in
-signoff/pending with its reason and its best figure. CI prints that list on every run.
+This release calibrates and locks the loop at every corner: the logic in SystemVerilog with its
+self-checking bench around the phase-domain model, the model fitted at each corner, and the whole
+loop on transistors at the codes that calibration picks. The ILFD is not drawn yet, so its rows
+are met on the schematic only. The output path, the logic's OpenROAD flow and the datasheet come
+later. Every row of the specification that is not met yet, and every part not built yet, stands
+in signoff/pending with its reason and its best figure. CI prints that list on every run.
 
 ## CPU time
 

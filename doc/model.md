@@ -130,40 +130,38 @@ divider path comes far under its share.
 | VCO | 0.3 | 0.101 |
 | total | 1.3 (1.14 ps) | 0.294 (0.542 ps) |
 
+The split above and the plot come from the tt fit made before C2's plate was cut to 0.23 pF
+(`--out build/model/tt4`). The final tt fit gives 0.485 ps in all (table below).
+
 ## Results
 
-Every figure below comes from the model fitted to schematic block runs of the model bench,
-`signoff sim signoff/howvane.toml model --corner CORNER --out build/model/CORNER`. rj_ps is an
-estimate. lock_time_us runs the RTL in Icarus (`tb/lock_time.py`) around the plant fitted at the
-corner, the worst of eight starting phases and window alignments.
+Every figure below comes from the model fitted to schematic block runs, in the model part of the
+loop bench, `signoff sim signoff/howvane.toml loop --corner CORNER` on this release's blocks
+(the model bench makes the same fit). rj_ps is an estimate. lock_time_us runs the RTL in Icarus
+(`tb/lock_time.py`) around the plant fitted at the corner, the worst of eight starting phases and
+window alignments. step_error_pct is the worst of the three responses that the loop bench returns.
 
 | figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | row |
 |---|---|---|---|---|
-| fc_mhz | 2.66 | 2.72 | not run to the end | 2.25 to 3.75 |
-| pm_deg | 55.8 | 54.6 | not run to the end | at least 55 |
-| bandwidth_mhz | 4.49 | 4.66 | | |
-| zero, pole (MHz) | 0.67, 8.71 | 0.50, 6.79 | | |
-| rj_ps (estimate) | 0.542 | 0.586 | | at most 1.5 at tt, stretch 1.2 |
-| lock_time_us | 6.08 | 19.2 | | at most 8 |
-| band, trim | 2, 7 | 3, 2 | | |
-| lock point (V) | 0.951 | 0.665 | | |
-| Kvco at lock (MHz/V) | 206.3 | 233.1 | | |
-| Icp (uA) | 306.0 | 240.7 | | |
-| R1 (k), C1 (pF) | 9.30, 25.74 | 11.12, 28.84 | | |
-| C2 with the load (pF) | 2.13 | 2.27 | | |
-| load on vctrl (fF) | 1084 | 1098 | | |
-| ILFD lock edges at the trim (GHz) | 4.49 to 5.04 | 4.56 to 5.01 | | |
-| CPU time (s) | 601 | 543 | 127, calibration stopped | |
+| fc_mhz | 2.85 | 2.95 | 3.53 | 2.25 to 3.75 |
+| pm_deg | 61.5 | 61.7 | 57.8 | at least 55 |
+| bandwidth_mhz | 4.54 | 4.82 | 5.89 | |
+| zero, pole (MHz) | 0.67, 13.5 | 0.50, 10.9 | 0.90, 14.5 | |
+| rj_ps (estimate) | 0.485 | 0.575 | 0.422 | at most 1.5 at tt, stretch 1.2 |
+| lock_time_us | 5.59 | 5.59 | 5.59 | at most 8 |
+| band, trim | 2, 7 | 3, 2 | 2, 12 | |
+| lock point (V) | 0.935 | 0.655 | 0.903 | |
+| Kvco at lock (MHz/V) | 208.6 | 235.3 | 253.3 | |
+| Icp (uA) | 309.6 | 243.0 | 383.0 | |
+| R1 (k), C1 (pF) | 9.30, 25.74 | 11.12, 28.84 | 7.77, 22.80 | |
+| C2 with the load (pF) | 1.34 | 1.38 | 1.51 | |
+| load on vctrl (fF) | 1096 | 1102 | 1296 | |
+| step_error_pct | 15.2 | 25.5 | 17.0 | at most 20 |
 
-The tt column is `--out build/model/tt4` and the ss column `--out build/model/ss4`, the last runs
-of the bench on the blocks as they stand. At ff the
-calibration emulation stopped inside its band search (only 2 divider edges after 5 ns in a band
-window, `--out build/model/ff`), so the bench printed nothing there.
-
-At ss, lock from reset takes 19.2 us in the worst of the eight runs. An earlier ss run, before the
-last pump change (`--out build/model/ss`), had one run that did not lock within the cycle limit and
-one that locked at 33.4 us after a retry to trim 1. The bench leaves lock_time_us unprinted when a
-run does not lock, and prints the other figures.
+At ss the settling run, whose lock point lies 0.15 V below the preset voltage, differs from the
+model by 25.5 % of its peak, while both transistor runs differ by 9.3 and 10.9 %. The stand-in
+oscillator of the settling run follows its quadratic fit over that large pull-in and the model
+a line, which is the first place to look.
 
 Roughly a third of the CPU time is the calibration emulation (trim and band windows on pll_core
 and its VCO fit), a quarter the ILFD's outward lock-edge search (about twelve runs), and the rest
@@ -187,12 +185,6 @@ transient failed), so the fault is shown at tt and ss only.
 
 ## Open items
 
-- The phase margin misses the specification's 55 deg at ss by 0.4 deg (54.6 deg) and holds only
-  0.8 deg of margin at tt. The load on vctrl is 1.1 pF where the plan left 0.3 pF inside C2, so C2
-  is 2.1 to 2.3 pF and the pole sits at 6.8 to 8.7 MHz (doc/failures/model-vctrl-load.md). The C2
-  plate of the filter is to carry the measured load.
-- At ss lock from reset takes 19.2 us in the worst run, over the 8 us row.
-- ff has no model figures and no parameter set yet: the calibration emulation stopped in its band
-  search there, in the tree and in the faulty copy.
-- The comparison with the transistor loop (`--loop`, step_error_pct) has its code and tests but
-  has not been run at any corner.
+- step_error_pct misses 20 % at ss_125C_1v71 (25.5 %, against the settling run).
+- The block measurements take about ten CPU-minutes a corner, and the loop bench repeats them, so
+  CI runs over its 160 core-minutes.
