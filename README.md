@@ -46,47 +46,71 @@ a slower edge late, and with 200 ps edges the loop settles 23 to 34 ps off (doc/
 
 ## Results
 
-Figures are from `signoff run signoff/howvane.toml` in a CI run of this release (`.ci/run` on a
-clean clone), on the schematics with estimated wire loads. Nothing is extracted yet, and no figure
-comes from the model, which is not built yet.
+Figures come from `signoff sim signoff/howvane.toml BENCH --corner CORNER` runs of this release's
+tree, on the schematics with estimated wire loads; nothing is extracted yet. The vco, bias, ilfd,
+pfd and divider figures are from the runs after the last change to their blocks, and the pfdcp,
+model and loop figures from the runs after C2's plate was cut to 0.23 pF. The model rows (jitter,
+bandwidth, phase_margin, lock_time) come from the model fitted at each corner to schematic block
+runs, in the model part of the loop bench (the same script and fit as the model bench), and the
+jitter is an estimate from .noise and the impulse sensitivity function. lock_time runs the RTL in
+Icarus around the plant fitted at the corner.
 
 | row | limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | bench and run |
 |---|---|---|---|---|---|
-| vco_covers_low (GHz) | at most 4.68 | 4.428 | 4.417 | 4.413 | vco |
-| vco_covers_high (GHz) | at least 4.92 | 5.131 | 5.171 | 5.029 | vco |
-| vco_band_overlap (%) | at least 25 | 60.4 | 49.8 | 65.5 | vco |
-| ilfd_lock_low (GHz) | at most 4.62 | 4.62 | 4.62 | 4.62 | ilfd, also 10 mismatch samples at tt |
-| ilfd_lock_high (GHz) | at least 4.98 | 4.98 | 4.98 | 4.98 | ilfd, also 10 mismatch samples at tt |
-| static_phase_error (ps) | at most 50 | 9.3 | 12.3 | 9.1 | pfdcp |
-| ref_spur (dBc) | at most -42 at ss | -80.2 | -76.2 | -84.7 | pfdcp |
-| power (mW) | at most 36 at tt | 25.2 | 22.4 | 27.6 | loop, transistor run |
-| loop_lock_typical (ps) | at most 100 at tt | 1 | | | loop, settling run, with the transistor run's check |
-| loop_lock (ps) | at most 100 | 1 | not shown (pending) | 1 | loop, settling run, with the transistor run's check |
-| jitter, bandwidth, phase_margin, lock_time, model_agrees | | pending | pending | pending | model, milestone 2 |
-| logic and flow rows | | pending | | | milestone 2 |
+| vco_covers_low (GHz) | at most 4.68 | 4.491 | 4.483 | 4.491 | vco |
+| vco_covers_high (GHz) | at least 4.92 | 5.191 | 5.248 | 5.120 | vco |
+| vco_band_overlap (%) | at least 25 | 58.4 | 47.7 | 66.3 | vco |
+| ilfd_lock_low (GHz) | at most 4.62 | 4.49 | 4.56 | 4.48 | ilfd; 4.48 to 4.52 in 10 mismatch samples at tt |
+| ilfd_lock_high (GHz) | at least 4.98 | 5.04 | 5.01 | 5.09 | ilfd; 5.01 to 5.05 in 10 mismatch samples at tt |
+| jitter (ps, estimate) | at most 1.5 at tt | 0.485 | 0.575 | 0.422 | model |
+| ref_spur (dBc) | at most -42 at ss | -78.6 | -76.1 | -81.6 | pfdcp |
+| static_phase_error (ps) | at most 50 | 8.0 | 6.0 | 9.9 | pfdcp |
+| bandwidth (MHz) | 2.25 to 3.75 | 2.85 | 2.95 | 3.53 | model |
+| phase_margin (deg) | at least 55 | 61.5 | 61.7 | 57.8 | model |
+| lock_time (us) | at most 8 | 5.59 | 5.59 | 5.59 | model, RTL in Icarus, worst of eight alignments |
+| power (mW) | at most 36 at tt | 25.64 | 23.29 | 27.77 | loop, transistor run |
+| loop_lock_typical, loop_lock (ps) | at most 100 | 11.1 | 101.0 | 5.2 | loop, settling run with the transistor runs' check; ss with a 0.8 us settling run, see below |
+| model_agrees (%) | at most 20 | 15.2 | 25.5 (pending) | 17.0 | loop, model against the settling and transistor runs |
+| logic_bench, logic_reset | 0 | 0, 0 | | | logic, 15 cases in Icarus around the plant |
+| flow_setup, flow_hold, flow_routed | | pending | | | the flow is not built yet |
 
-The ILFD bench checks lock at the row's edges and prints them when the divider holds, so 4.62 and
-4.98 GHz mean "locked there". Its own bisection reached 4.519 to 5.097 GHz at tt (doc/ilfd.md).
-The loop bench makes two runs, because the whole transistor loop needs about 45 minutes a corner to
-settle: a settling run with the oscillator and dividers as a phase-domain model fitted to the
-transistor VCO at the corner, and ten reference cycles of the whole transistor loop after the same
-1 ns phase step, which must show 32 tank cycles in every divider cycle and a shrinking offset. At
-ss the transistor run keeps the typical trim code, the ILFD does not lock there, and the row stays
-pending (doc/loop.md).
+At ss the settling run of 0.8 us entered +-100 ps only 0.6 us after release, so lock_error_ps
+(101.0 ps) read the tail of the approach. The bench now runs 1.0 us; that run is the one CI makes.
+The loop bench makes two runs, because the whole transistor loop needs 21 to 43 minutes a corner to
+settle (doc/loop.md): a settling run with the oscillator and dividers as stand-ins fitted to the
+transistor VCO at the corner, and two runs of the whole loop on transistors, started in lock and
+stepped 1 ns each way, which must show 32 tank cycles in every divider cycle, a vctrl that moves
+with each step, and more offset taken back than the unstepped cycles drift. The codes come from
+the emulated searches at each corner (trim 7, 2 and 12; band 2, 3 and 2).
 
-Rows of the project's own, for cases of the design review (doc/design_review.rst):
+Rows of the project's own, for cases of the design reviews (doc/design_review.rst):
 
 | row | limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | bench |
 |---|---|---|---|---|---|
-| vco_swing (V, differential peak) | at least 1.2 | 1.560 | 1.335 | 1.728 | vco |
-| vco_reach_below (MHz) | at least 60 | 72.7 | 73.9 | 66.0 | vco |
-| vco_reach_above (MHz) | at least 60 | 84.6 | 67.5 | 89.0 | vco |
-| icp_r1 (V) | 2.739 to 3.027 | 2.881 | 2.741 | 3.023 | bias |
+| vco_swing (V, differential peak) | at least 1.2 | 1.534 | 1.321 | 1.620 | vco |
+| vco_reach_below, vco_reach_above (MHz) | at least 60 | 76.3, 76.4 | 75.6, 64.2 | 72.2, 90.4 | vco |
+| vco_switch_stress (V) | at most 1.89 | 1.690 | 1.606 | 1.781 | vco |
+| vco pushing (MHz/V, reported) | | -241 | -372 | -135 | vco |
+| ilfd_switch_stress (V) | at most 1.89 | 1.80 | 1.71 | 1.89 | ilfd |
+| ilfd_direction (points) | at most 0 | 0 | 0 | 0 | ilfd |
+| icp_r1 (V) | 2.739 to 3.027 | 2.963 | 2.846 | 3.014 | pfdcp |
+| pfd_blind_zone (ns) | at most 0.6 | 0.427 | 0.533 | 0.341 | pfd |
+| pfd_mismatch, pfd_switch_mismatch (ps) | -20 to 20 | 6.6, -6.5 | 10.5, -4.3 | 4.7, -5.2 | pfd |
+| pfd_slip_1ns, pfd_slip_200ps | 1, 0 | 1, 0 | 1, 0 | 1, 0 | pfd |
+| divider_edge, divider_tap_edge (ps) | at most 80, 100 | 45.7, 57.8 | 60.0, 74.5 | 37.6, 48.0 | divider |
+| loop_preset_hold (mV) | at most 20 | 0.27 | 1.02 | 0.21 | loop, settling run |
+| loop_release (mV) | at most 20 | 0.42 | 40.5 (pending) | 41.7 (pending) | loop, settling run |
 
-The pump fault (tests/faults/cp_dummy_unfollowed.patch, the dummy node left unfollowed) took
-static_phase_error to 430 ps at tt and 352 ps at ff when signoff planted it. At ss the pfdcp bench
-found no zero of the faulty pump's charge and stopped with an error, which is no catch, so the
-fault is held back from the configuration and stands in signoff/pending.
+At the crossings (slow models at -40 C; fast models at 125 C and 1.71 V) the rows that CI keeps
+read: vco swing 1.475 and 1.438 V with coverage 4.632 to 5.477 and 4.398 to 5.006 GHz, bias
+irefs 21.1 and 28.7 uA, static phase error 3.7 and 8.3 ps. The loop shows no lock at either
+crossing, which stands in signoff/pending.
+
+Three faults are planted by signoff in copies of the project. In `signoff sim` runs of patched
+copies, the pump fault (tests/faults/cp_dummy_unfollowed.patch) took static_phase_error to 494,
+598 and 481 ps at tt, ss and ff, the logic fault (tests/faults/sar_keeps_bit.patch) gave 44 failed
+checks, and the filter fault (tests/faults/lpf_r1_decade.patch) took fc to 4.74 and 4.31 MHz at tt
+and ss on the blocks before the VCO's last change.
 
 ## Set-up
 
@@ -122,16 +146,20 @@ in signoff/pending with its reason and its best figure. CI prints that list on e
 
 ## CPU time
 
-CPU seconds of each bench run in the CI run of this release (cpu_s in each run's log, the bench
-script with its ngspice runs). signoff runs the corners side by side.
+CPU seconds of each bench run (cpu_s in each run's log, the bench script with its ngspice and
+Icarus runs), from the clean-clone run of `.ci/run` for this release where it had finished them,
+with eight benches side by side:
 
-| bench | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | mismatch samples |
+| bench | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | other runs |
 |---|---|---|---|---|
-| bias | 8 | 7 | 10 | |
-| vco | 239 | 201 | 266 | |
-| ilfd | 127 | 124 | 141 | 1147 for ten at tt |
-| pfdcp | 212 | 233 | 244 | |
-| loop (both runs) | 895 | 835 | 931 | |
+| vco | 333 | 276 | 383 | two crossings |
+| ilfd | 402 | 381 | 497 | 393 to 434 for each of ten mismatch samples at tt |
+| pfdcp | 407 | 376 | 427 | two crossings; the pump fault reruns it at three corners |
+| logic | 81 | | | the logic fault reruns it |
+| model | about 700 | about 500 | about 700 | from `signoff sim` runs; the filter fault reruns it at three corners |
+| loop (model part and both loop runs) | 1245 | | | from a `signoff sim` run |
 
-The pump fault reruns pfdcp at the three corners. In all the run takes about 100 core-minutes,
-inside the 160 that CI allows, and about 35 minutes on 8 cores.
+In all that is well over the 160 core-minutes that the plan allows, about twice as much, so a run
+on a 2-core machine would not finish inside CI's 120 minutes. The model's block measurements run in
+both the model and the loop bench, and the ilfd bench's outward edge search costs about 400 s a
+sample. This stands in signoff/pending (ci-time).
