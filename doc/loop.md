@@ -163,6 +163,14 @@ above says. The leaves moved under these runs, so each column names when it ran 
 | power_mw (limit 36 at tt) | 25.64 | 23.28 | 27.76 |
 | cpu_s | 1352 | 1127 | 1204 |
 
+After C2's plate was cut to 0.23 pF (doc/failures/model-vctrl-load.md) the bench ran again at
+the three corners with the same codes, with the model part in front
+(`signoff sim signoff/howvane.toml loop --corner CORNER`, bench command `python3 benches/model.py
+--loop`): lock_error_ps 11.1, 101.0 and 5.2 ps, power 25.64, 23.29 and 27.77 mW, step_error_pct
+15.2, 25.5 and 17.0 %, release_error_mv 0.4, 40.5 and 41.7 mV and preset_hold_mv 0.27, 1.02 and
+0.21 mV at tt, ss and ff. The ss figure came from a settling run of 0.8 us, which then became
+1.0 us (Open items). The loop bench took 1245 CPU-s at tt.
+
 At every corner the search's trim and band put the ILFD in lock in pll_core (16 tank cycles in every
 div8 cycle of the band windows, 32 in every div cycle of the transistor runs), and both steps moved
 vctrl with their sign and took back several times the drift of the unstepped cycles. The tt run
