@@ -69,16 +69,15 @@ Icarus around the plant fitted at the corner.
 | phase_margin (deg) | at least 55 | 61.5 | 61.7 | 57.8 | model |
 | lock_time (us) | at most 8 | 5.59 | 5.59 | 5.59 | model, RTL in Icarus, worst of eight alignments |
 | power (mW) | at most 36 at tt | 25.64 | 23.29 | 27.77 | loop, transistor run |
-| loop_lock_typical, loop_lock (ps) | at most 100 | 11.1 | 40.2 | 5.2 | loop, settling run with the transistor runs' check; ss from the clean-clone CI run's settling run, see below |
+| loop_lock_typical, loop_lock (ps) | at most 100 | 4.0 | 40.2 | 5.2 | loop, settling run with the transistor runs' check; tt and ss from the clean-clone CI run, ff from a 0.8 us settling run |
 | model_agrees (%) | at most 20 | 15.2 | 25.5 (pending) | 17.0 | loop, model against the settling and transistor runs |
 | logic_bench, logic_reset | 0 | 0, 0 | | | logic, 15 cases in Icarus around the plant |
 | flow_setup, flow_hold, flow_routed | | pending | | | the flow is not built yet |
 
 At ss the settling run of 0.8 us entered +-100 ps only 0.6 us after release, so lock_error_ps
-(101.0 ps) read the tail of the approach. The bench now runs 1.0 us. The 40.2 ps at ss is the
-largest offset over the last 32 cycles of that longer settling run in the clean-clone run of
-`.ci/run`, read from its edge record with the bench's own lock_error before the run had finished
-its transistor runs, so the transistor runs' check at ss in that run was not yet seen.
+(101.0 ps) read the tail of the approach. The bench now runs 1.0 us. The 4.0 ps at tt and 40.2 ps at ss come
+from the clean-clone run of `.ci/run` with that longer run, in which the transistor runs passed
+their check at both corners.
 The loop bench makes two runs, because the whole transistor loop needs 21 to 43 minutes a corner to
 settle (doc/loop.md): a settling run with the oscillator and dividers as stand-ins fitted to the
 transistor VCO at the corner, and two runs of the whole loop on transistors, started in lock and
