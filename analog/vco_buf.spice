@@ -37,7 +37,7 @@ xfeed_n dummy tail_bias vss sky130_fd_pr__res_high_po_0p35 l=8 $ as xfeed_p
 xdummy dummy vss sky130_fd_pr__cap_mim_m3_1 w=5.7 l=5.7 $ 69 fF, the ILFD tail gate and its inj route, so both tank sides carry the same load
 
 * WIRE LOADS
-cw_inj inj vss 5f
+* The inj route, cell edge to the ILFD tail, is placed by pll_core from the floorplan.
 cw_dummy dummy vss 5f
 
 .ends

@@ -41,6 +41,10 @@ TUNE_OHMS = 9.3e3       # vctrl is fed through R1, so the varactor sees the filt
 AC_START, AC_STOP = 1e4, 1e9
 AC_POINTS = 20
 LOAD_BAND = (0.3e6, 30e6)  # the loop's band, over which the load on vctrl is averaged
+# R1, C1 and C2 are fitted up to ten times fc (3 MHz), past the pole (13.5 MHz), where the loop gain
+# has fallen below a few percent; higher up R1's own capacitance to the substrate, which a longer
+# resistor raises, would take over the fit without changing the loop.
+FILTER_TOP = 30e6
 
 # ILFD FIT
 TRIM_POINTS = (0, 7, 15)
@@ -204,7 +208,7 @@ def fit_filter(frequency, current):
 def filter_values(vdd, vctrl):
     frequency, current = admittance(
         "filter", ["vpreset preset 0 0", f"vdrive vctrl 0 dc {vctrl:.4f} ac 1", "xlpf vdd 0 preset vctrl lpf"], vdd)
-    keep = frequency <= 300e6  # above it the resistor's own capacitance takes over
+    keep = frequency <= FILTER_TOP
     r1, c1, c2 = fit_filter(frequency[keep], current[keep])
     print(f"filter: R1 {r1 / 1e3:.3f} k, C1 {c1 * 1e12:.3f} pF, C2 plate {c2 * 1e12:.3f} pF")
     return r1, c1, c2

@@ -67,6 +67,60 @@ def run(name, title, body, tops=(), minutes=30):
     return text
 
 
+# PLAIN DECKS
+# A bench deck in benches/decks/ is a plain ngspice file: a title line, one .param line for each value that a
+# search changes, the circuit and a .control block. signoff's header and the cells are added here, as signoff
+# adds them to its own decks, so the file names neither.
+DECKS = ROOT / "benches" / "decks"
+PARAM = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)(.*)$", re.IGNORECASE)
+OUTPUT = re.compile(r"^\s*wrdata\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+
+
+def deck_source(deck, parameters=None):
+    """Title and body of benches/decks/DECK.sp with the named .param values replaced."""
+    path = DECKS / f"{deck}.sp"
+    if not path.is_file():
+        raise SimulationError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise SimulationError(f"{path} has no title line")
+    left = {name.lower(): value for name, value in (parameters or {}).items()}
+    body = []
+    for line in lines[1:]:
+        found = PARAM.match(line)
+        if found and found.group(1).lower() in left:
+            value = left.pop(found.group(1).lower())
+            line = f".param {found.group(1)}={value:.6g}{found.group(3)}" if isinstance(value, (int, float)) \
+                else f".param {found.group(1)}={value}{found.group(3)}"
+        body.append(line)
+    if left:
+        raise SimulationError(f"{path} has no .param line for {', '.join(sorted(left))}")
+    return lines[0], "\n".join(body)
+
+
+def run_deck(name, deck, parameters=None, lines=(), tops=(), minutes=30):
+    """Simulate benches/decks/DECK.sp as NAME.sp with its .param values set and lines added to its circuit.
+
+    A deck that writes one wrdata file has it renamed to NAME.txt, so each run of the deck keeps its own.
+    """
+    title, body = deck_source(deck, parameters)
+    control = body.lower().find(".control")
+    if lines:
+        place = control if control >= 0 else len(body)
+        body = body[:place] + "\n".join(lines) + "\n" + body[place:]
+    outputs = OUTPUT.findall(body)
+    folder = work_folder()
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+    text = run(name, title, body, tops, minutes)
+    if len(outputs) == 1 and outputs[0] != f"{name}.txt":
+        written = folder / outputs[0]
+        if not written.is_file():
+            raise SimulationError(f"{name}.sp did not write {outputs[0]}")
+        written.replace(folder / f"{name}.txt")
+    return text
+
+
 def _number(text):
     try:
         float(text)

@@ -59,3 +59,48 @@ def test_read_table_of_a_missing_file(tmp_path):
 def test_read_table_rejects_a_garbled_file(tmp_path, case):
     with pytest.raises(sim.SimulationError):
         sim.read_table(table(tmp_path, GARBLED[case]))
+
+
+# PLAIN DECKS
+
+def test_deck_source_sets_the_named_parameters(tmp_path, monkeypatch):
+    (tmp_path / "ring.sp").write_text("* ring bench\n.param stages=5 $ odd\n.param vdd=1.8\nxring vdd 0 ring\n")
+    monkeypatch.setattr(sim, "DECKS", tmp_path)
+    title, body = sim.deck_source("ring", {"stages": 7})
+    assert title == "* ring bench"
+    assert ".param stages=7 $ odd" in body.splitlines()
+    assert ".param vdd=1.8" in body.splitlines()
+
+
+def test_deck_source_refuses_an_unknown_parameter(tmp_path, monkeypatch):
+    (tmp_path / "ring.sp").write_text("* ring bench\n.param stages=5\n")
+    monkeypatch.setattr(sim, "DECKS", tmp_path)
+    with pytest.raises(sim.SimulationError, match="no .param line for width"):
+        sim.deck_source("ring", {"width": 2})
+
+
+def test_deck_source_needs_the_file_and_its_title(tmp_path, monkeypatch):
+    monkeypatch.setattr(sim, "DECKS", tmp_path)
+    with pytest.raises(sim.SimulationError, match="missing"):
+        sim.deck_source("ring")
+    (tmp_path / "ring.sp").write_text(".param stages=5\n")
+    with pytest.raises(sim.SimulationError, match="title"):
+        sim.deck_source("ring")
+
+
+def test_run_deck_adds_lines_and_keeps_each_output(tmp_path, monkeypatch):
+    decks = tmp_path / "decks"
+    decks.mkdir()
+    (decks / "divider.sp").write_text(
+        "* divider bench\n.param ratio=0.5\nvin in 0 1\nrtop in out {1 - ratio}\n"
+        ".op\n.control\nset wr_vecnames\nrun\nwrdata divider.txt v(out)\n.endc\n")
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    monkeypatch.setattr(sim, "DECKS", decks)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    sim.run_deck("quarter", "divider", {"ratio": 0.25}, lines=["rbottom out 0 0.25"])
+    table = (tmp_path / "quarter.txt").read_text().split()
+    assert float(table[-1]) == pytest.approx(0.25)
+    assert not (tmp_path / "divider.txt").exists()
