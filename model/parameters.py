@@ -25,12 +25,14 @@ SCHEMA = {
     "c2_f": (float, None),           # C2 with the varactor and pump load on vctrl
 }
 
-# Optional keys, with their defaults where a set leaves them out
+# Optional keys, with their defaults where a set leaves them out; a default that names a key takes its value
 OPTIONAL = {
     "vdd": (float, None, 1.8),          # supply, the bound of vctrl
     "slip_s": (float, None, 0.5e-9),    # up or dn pulse that sets slip
     "slip_pulse_s": (float, None, 1e-9),  # width of the slip pulse
     "corner": (str, None, "unstated"),
+    "kvco2_hz_per_v2": (float, BANDS, (0.0,) * BANDS),  # VCO curvature, band 0 to 7
+    "v_gain": (float, None, "v_preset"),  # vctrl at which kvco_hz_per_v is the gain of a curved band
 }
 
 POSITIVE = ("f_ref_hz", "n", "icp_a", "r1_ohm", "c1_f", "c2_f", "vdd", "slip_s", "slip_pulse_s")
@@ -78,7 +80,10 @@ def validate(parameters):
 
     checked = {key: _entry(key, parameters[key], kind, count) for key, (kind, count) in SCHEMA.items()}
     for key, (kind, count, default) in OPTIONAL.items():
-        checked[key] = _entry(key, parameters.get(key, default), kind, count) if key in parameters else default
+        if key in parameters:
+            checked[key] = _entry(key, parameters[key], kind, count)
+        else:
+            checked[key] = checked[default] if default in SCHEMA else _entry(key, default, kind, count)
 
     for key in POSITIVE:
         if checked[key] <= 0:
@@ -87,6 +92,8 @@ def validate(parameters):
         raise ParameterError("every oscillator frequency must be positive")
     if not 0 <= checked["vctrl_min"] < checked["v_preset"] < checked["vctrl_max"] <= checked["vdd"]:
         raise ParameterError("vctrl_min < v_preset < vctrl_max must lie inside the supply")
+    if not checked["vctrl_min"] <= checked["v_gain"] <= checked["vctrl_max"]:
+        raise ParameterError("v_gain must lie inside the control range that the VCO fit covers")
     if not 0 < checked["ilfd_lock_low"] < 1 < checked["ilfd_lock_high"]:
         raise ParameterError("the ILFD's locking range must hold its free-running frequency")
     return checked

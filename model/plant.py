@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass, field
 
 import numpy
-from model.parameters import validate
+from model.parameters import BANDS, ParameterError, validate
 
 SUBSTEPS = 32            # filter steps in a reference period
 DIV8_ILFD_CYCLES = 4     # div8 toggles every four ILFD output cycles (three TSPC stages)
@@ -45,6 +45,14 @@ class Plant:
         self.period = 1 / p["f_ref_hz"]
         self.step = self.period / SUBSTEPS
 
+        # the VCO's fit is carried out to the control window, which the vco bench shows every band
+        # tuning across, and held flat beyond it
+        self.span = (min(p["vctrl_min"], WINDOW[0]), max(p["vctrl_max"], WINDOW[1]))
+        for band in range(BANDS):
+            if min(self.vco_gain(vctrl, band) for vctrl in self.span) <= 0:
+                raise ParameterError(f"the VCO in band {band} does not rise with vctrl across {self.span[0]:g} "
+                                     f"to {self.span[1]:g} V")
+
         # starting phase of the divider chain, in ILFD cycles, from the seed
         random = numpy.random.default_rng(seed)
         self.divider_phase = float(random.uniform(0, DIV8_ILFD_CYCLES))
@@ -76,11 +84,20 @@ class Plant:
 
     # OSCILLATORS
     def vco_frequency(self, vctrl, band):
+        """f = vco_hz + K (v - v_preset) + K2 ((v - v_gain)^2 - (v_preset - v_gain)^2).
+
+        K is the gain at v_gain (the lock point in the lock band), where the small-signal loop takes it,
+        and the curvature K2 bends the line about that point without moving vco_hz at the preset.
+        """
         p = self.parameters
-        # The fit's line is carried out to the control window, which the vco bench shows every band
-        # tuning across, and held flat beyond it.
-        vctrl = min(max(vctrl, min(p["vctrl_min"], WINDOW[0])), max(p["vctrl_max"], WINDOW[1]))
-        return p["vco_hz"][band] + p["kvco_hz_per_v"][band] * (vctrl - p["v_preset"]) + self.vco_offset_hz
+        vctrl = min(max(vctrl, self.span[0]), self.span[1])
+        gain, curvature, at = p["kvco_hz_per_v"][band], p["kvco2_hz_per_v2"][band], p["v_gain"]
+        bend = curvature * ((vctrl - at) ** 2 - (p["v_preset"] - at) ** 2)
+        return p["vco_hz"][band] + gain * (vctrl - p["v_preset"]) + bend + self.vco_offset_hz
+
+    def vco_gain(self, vctrl, band):
+        p = self.parameters
+        return p["kvco_hz_per_v"][band] + 2 * p["kvco2_hz_per_v2"][band] * (vctrl - p["v_gain"])
 
     def ilfd_frequency(self, vctrl, c):
         """ILFD output frequency and whether it is locked to the VCO."""

@@ -43,7 +43,8 @@ def test_missing_key_fails():
 
 
 @pytest.mark.parametrize("key, value", [("r1_ohm", "9k3"), ("vco_hz", [4.8e9] * 7), ("c1_f", -1.0),
-                                        ("n", 32.5), ("ilfd_lock_low", 1.1), ("run", "")])
+                                        ("n", 32.5), ("ilfd_lock_low", 1.1), ("run", ""),
+                                        ("kvco2_hz_per_v2", [0.0] * 7), ("v_gain", 1.5), ("v_gain", None)])
 def test_garbled_key_fails(key, value):
     broken = nominal()
     broken[key] = value
@@ -164,6 +165,74 @@ def test_bad_controls_fail():
         plant.cycle({key: value for key, value in ON.items() if key != "trim"})
     with pytest.raises(ValueError):
         plant.cycle(dict(ON, band=8))
+
+
+# CURVED VCO
+# Band 4 follows 4.8 GHz + 235 MHz/V (v - 0.655) - 113.6 MHz/V^2 (v - 0.655)^2, the lock band's fit at ss,
+# so it reaches 4.8 GHz at 0.655 V, where the line through the same preset frequency would need 0.673 V.
+CURVE = (4.8e9, 235e6, -113.6e6, 0.655)
+
+
+def curved(curvature=CURVE[2]):
+    p = nominal()
+    f_lock, gain, _, v_lock = CURVE
+    p["vco_hz"][4] = f_lock + gain * (0.85 - v_lock) + curvature * (0.85 - v_lock) ** 2
+    p["kvco_hz_per_v"][4] = gain
+    p["kvco2_hz_per_v2"] = [0.0] * 4 + [curvature] + [0.0] * 3
+    p["v_gain"] = v_lock
+    return parameters.validate(p)
+
+
+def test_curvature_defaults_to_the_line():
+    p = nominal()
+    assert p["kvco2_hz_per_v2"] == [0.0] * 8 and p["v_gain"] == 0.85
+    plant = Plant(p)
+    assert plant.vco_frequency(0.6, 4) == pytest.approx(4.8e9 - 0.25 * 220e6, abs=1)
+    assert plant.vco_frequency(1.6, 4) == pytest.approx(4.8e9 + 0.45 * 220e6, abs=1)
+
+
+def test_curved_vco_keeps_its_frequency_at_preset_and_its_gain_at_v_gain():
+    plant = Plant(curved())
+    f_lock, gain, curvature, v_lock = CURVE
+    assert plant.vco_frequency(v_lock, 4) == pytest.approx(f_lock, abs=1)
+    assert plant.vco_frequency(0.85, 4) == pytest.approx(plant.parameters["vco_hz"][4], abs=1)
+    step = 1e-3
+    slope = (plant.vco_frequency(v_lock + step, 4) - plant.vco_frequency(v_lock - step, 4)) / (2 * step)
+    assert slope == pytest.approx(gain, rel=1e-6)
+    bend = plant.vco_frequency(1.1, 4) - 2 * plant.vco_frequency(1.0, 4) + plant.vco_frequency(0.9, 4)
+    assert bend / 0.1 ** 2 == pytest.approx(2 * curvature, rel=1e-6)
+    # other bands keep their lines
+    assert plant.vco_frequency(0.6, 3) == pytest.approx(plant.parameters["vco_hz"][3] - 0.25 * 220e6, abs=1)
+
+
+def test_vco_that_turns_over_in_the_window_fails():
+    with pytest.raises(parameters.ParameterError):
+        Plant(curved(curvature=-300e6))
+    with pytest.raises(parameters.ParameterError):
+        Plant(parameters.validate(dict(nominal(), kvco_hz_per_v=[220e6] * 7 + [0.0])))
+
+
+def test_curved_loop_locks_where_the_curve_reaches_the_target():
+    bent = curved()
+    straight = dict(bent, kvco2_hz_per_v2=[0.0] * 8)
+    for p, v_lock in ((bent, CURVE[3]), (straight, 0.85 - (bent["vco_hz"][4] - 4.8e9) / 235e6)):
+        plant = Plant(p)
+        run(plant, ON, 800)
+        assert abs(plant.state()["phase_error_s"]) < 1e-12
+        assert plant.state()["vctrl"] == pytest.approx(v_lock, abs=2e-3)
+
+
+def test_curvature_moves_the_large_step_only():
+    # against the tangent at the lock point, which the linear loop takes
+    line = curved(curvature=0.0)
+    start = CURVE[3]
+    differences = []
+    for step in (10e-12, 1e-9):
+        bent = response.step_response(curved(), 4, 6, start, step, 60)
+        straight = response.step_response(line, 4, 6, start, step, 60)
+        differences.append(response.step_error_pct(straight["time_s"], straight["offset_s"], bent["time_s"], bent["offset_s"]))
+    assert differences[0] < 1
+    assert differences[1] > 5
 
 
 # LINEAR LOOP
