@@ -5,7 +5,7 @@ PYTHON ?= python3
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all lock-typical test unit signoff pending sizing plots behavioural-loop logic model crossings clean
+.PHONY: all lock-typical test unit layout signoff pending sizing plots behavioural-loop logic model crossings clean
 
 all: lock-typical
 
@@ -20,9 +20,18 @@ test: unit pending signoff
 unit:
 	$(PYTHON) -m pytest tests -q
 
-signoff:
-	mkdir -p build
+signoff: layout
+	signoff run signoff/ilfd.toml | tee build/signoff-ilfd.log
 	signoff run $(CONFIG) | tee build/signoff.log
+
+# ILFD LAYOUT
+# The GDS with the schematic that LVS reads, Magic's extraction, and that extraction with its parallel
+# fingers folded, which the benches of signoff/howvane.toml simulate.
+layout:
+	mkdir -p build
+	$(PYTHON) layout/ilfd_core.py
+	signoff extract signoff/ilfd.toml ilfd_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/ilfd_core.spice build/extracted/ilfd_core_folded.spice
 
 pending:
 	@echo "signoff/pending:"
@@ -33,6 +42,7 @@ sizing:
 	$(PYTHON) sizing/sweep.py
 
 plots:
+	$(PYTHON) layout/ilfd_core.py --png doc/plots/ilfd_layout.png
 	PLOT_DIR=$(CURDIR)/doc/plots signoff sim $(CONFIG) vco --corner $(CORNER) --out $(OUT)/plots-vco
 	PLOT_DIR=$(CURDIR)/doc/plots signoff sim $(CONFIG) loop --corner $(CORNER) --out $(OUT)/plots-loop
 
