@@ -2,4 +2,4 @@ With the model's ss parameter set, the logic bench's nominal case first kept ban
 
 The band search compared the middles of its counts, n + 0.5, as the trim search does. The gated edge counter has no truncation: its mean count is the window times the edge rate, so the middle reads half an edge high and the lower band of a near-tie wins (253 and 259 about 256 compared as 2.5 against 3.5).
 
-The band search now compares whole counts and keeps the last trial on a tie. Band 3 was then kept in seven of eight alignments at ss. In the eighth the counts were 254 and 259 (noise of one edge on a true 253.6 and 258.1), band 2 was kept, and lock came at 19.2 us after two retries. That alignment stays a failed check of the nominal ss case. The trim search keeps the middle of its counts.
+The band search now compares whole counts and keeps the last trial on a tie. Band 3 was then kept in seven of eight alignments at ss. In the eighth the counts were 254 and 259 (noise of one edge on a true 253.6 and 258.1), band 2 was kept, and lock came at 19.2 us after two retries. That alignment was a failed check of the nominal ss case with the parameter set of that time. With the ss set now in tests/cases the nominal ss case passes in every alignment (worst lock 5.64 us). The trim search keeps the middle of its counts.
