@@ -6,38 +6,9 @@ import measure
 import sim
 
 INPUT_GHZ = 2.4
-EDGE_PS = 30
-SOURCE_OHMS = 100  # ilfd_buf output resistance
 SLOWEST_GHZ = 0.075  # a quarter of the lowest clock the fourth stage sees
 SEARCH_GHZ = (2.4, 16.0)
 SEARCH_STEPS = 7
-
-# Next stages: a copy of the PFD's first div inverter, and a kit inverter for the logic's clock pin (about 2 fF)
-PFD_INPUT = ("sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-             "sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42")
-LOGIC_INPUT = ("sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
-               "sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42")
-DIV_ROUTE = "13f"
-DIV8_ROUTE = "25f"
-
-
-def clock_source(ghz, vdd):
-    period = 1e3 / ghz
-    return (f"vclock source vss pulse(0 {vdd} 0 {EDGE_PS}p {EDGE_PS}p {period / 2 - EDGE_PS:.3f}p {period:.3f}p)\n"
-            f"rsource source clk {SOURCE_OHMS}")
-
-
-def transient(ghz, cycles, vectors, table):
-    step = 1e3 / ghz / 50
-    return f"""
-.option method=trap
-.control
-set num_threads=1
-tran {step:.4g}p {cycles * 1e3 / ghz:.4g}p 0 {step:.4g}p
-set wr_singlescale
-set wr_vecnames
-wrdata {table} {' '.join(vectors)}
-.endc"""
 
 
 def read(name):
@@ -86,14 +57,7 @@ def edge_time(time, value, vdd, start):
 
 def single_stage(ghz, vdd, name):
     """One stage clocked at ghz, its q loaded by the next stage as in the chain."""
-    body = f"""
-vsupply vdd vss {vdd}
-vground vss 0 0
-{clock_source(ghz, vdd)}
-xstage vdd vss clk q qb tspc_div2
-xnext vdd vss q next nextb tspc_div2
-{transient(ghz, 40, ["v(clk)", "v(q)", "v(next)"], name + ".txt")}"""
-    sim.run(name, f"* tspc_div2 alone at {ghz:.4g} GHz", body)
+    sim.run_deck(name, "divider_stage", {"clock": ghz * 1e9})
     table = read(name + ".txt")
     time = table["time"]
     start = time[-1] * 0.4
@@ -106,21 +70,7 @@ def main():
     figures = {}
 
     # CHAIN AT 2.4 GHZ
-    body = f"""
-vchain vdd vss {vdd}
-vground vss 0 0
-{clock_source(INPUT_GHZ, vdd)}
-xdivider vdd vss clk div div8 divider
-* pfd div input and the logic's div8 pin, with their routes
-xpfd_input_p pfd_mid div vdd vdd {PFD_INPUT[0]}
-xpfd_input_n pfd_mid div vss vss {PFD_INPUT[1]}
-xlogic_input_p logic_mid div8 vdd vdd {LOGIC_INPUT[0]}
-xlogic_input_n logic_mid div8 vss vss {LOGIC_INPUT[1]}
-cw_div div vss {DIV_ROUTE}
-cw_div8 div8 vss {DIV8_ROUTE}
-.measure tran chain_amps avg i(vchain) from={32 / INPUT_GHZ:.4g}n to={160 / INPUT_GHZ:.4g}n
-{transient(INPUT_GHZ, 160, ["v(clk)", "v(div8)", "v(div)"], "chain.txt")}"""
-    log = sim.run("chain", "* divider chain at 2.4 GHz", body, tops=["divider.spice"])
+    log = sim.run_deck("chain", "divider_chain", tops=["divider.spice"])
     table = read("chain.txt")
     time = table["time"]
     start = 32 / INPUT_GHZ * 1e-9

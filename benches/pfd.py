@@ -10,11 +10,6 @@ PERIOD = 1 / 150e6
 FIRST_EDGE = 1e-9
 CYCLES = 5
 MEASURED = 3
-MAX_STEP = 20e-12  # pulse widths need finer steps than 1/50 of a cycle
-EDGE = 50e-12
-SLOW_EDGE = 200e-12
-SOURCE_OHMS = 100
-LOGIC_PIN = "5f"
 
 # BLIND ZONE
 # Time from the edge that resets the PFD to the next edge on the other input, searched on both sides at
@@ -23,84 +18,56 @@ BLIND_RANGE = (0.0, 1.6e-9)
 BLIND_COPIES = 4
 BLIND_ROUNDS = 3
 
-# Every switch gate of the pump is driven through two inverters of its own. These are copied from
-# analog/cp.spice, with the switches' channels held at the lock point.
+# The PFD's load (benches/decks/pfd_load.spice) copies these devices of the pump: every switch gate's two
+# inverters and the switches in pump_drivers, the first inverters alone in pump_inputs.
+LOAD = sim.DECKS / "pfd_load.spice"
 PUMP_DRIVERS = re.compile(r"^XM(up|upb|dn|dnb)_(first|gate)_[np]\b|^XM(up_switch|up_dump|down_switch|down_dump)\b", re.IGNORECASE)
 PUMP_INPUTS = re.compile(r"^XM(up|upb|dn|dnb)_first_[np]\b", re.IGNORECASE)
-HELD = {"up_steer": "steer_up", "down_steer": "steer_down", "vctrl": "control", "dummy": "control", "vss": "0",
-        "vdd": "vdd_load"}
 GATES = ("upb_gate", "up_gate", "dn_gate", "dnb_gate")
 
-# How far ref_in leads div at the pins. Both pins see the same source, so the PFD's own mismatch
-# is measured apart from the input buffers' edge-rate dependence, which slow_ref shows.
+# How far ref_in leads div at the pins in each copy of benches/decks/pfd_cases.sp
 CASES = {"lock": 0.0, "ref_lead": 1e-9, "div_lead": -1e-9, "ref_near": 0.2e-9, "div_near": -0.2e-9, "slow_ref": 0.0}
 
 
-def clock(name, node, delay, edge, vdd):
-    """150 MHz with real edges behind the source impedance; delay is that of the 50 % point."""
-    start = delay - edge / 2
-    return (f"v{name} {node}_source 0 pulse(0 {vdd} {start:.6e} {edge:g} {edge:g} {PERIOD / 2 - edge:.6e} {PERIOD:.6e})\n"
-            f"r{name} {node}_source {node} {SOURCE_OHMS}")
-
-
-def pump_inputs(name, whole=True):
-    """The pump's switch drivers and switches, copied from its schematic, on the outputs of copy NAME.
-
-    Without whole, only the first inverter of each driver is copied, the load that the PFD drives itself.
-    """
-    path = sim.ROOT / "analog" / "cp.spice"
-    if not path.is_file():
-        raise sim.SimulationError(f"{path} is missing, so the PFD has no load")
-    lines = []
-    for line in path.read_text().splitlines():
+def device_lines(lines, pattern):
+    """Device lines whose names match pattern, by name, without comments and with single spaces."""
+    found = {}
+    for line in lines:
         words = line.split("$")[0].split()
-        if not words or not (PUMP_DRIVERS if whole else PUMP_INPUTS).match(words[0]):
-            continue
-        nodes = [HELD.get(node.lower(), f"{node}_{name}") for node in words[1:5]]
-        lines.append(" ".join([f"{words[0]}_{name}", *nodes, *words[5:]]))
-    if len(lines) != (20 if whole else 8):
-        raise sim.SimulationError(f"{path} gave {len(lines)} switch drivers and switches; {20 if whole else 8} are expected")
-    return "\n".join(lines)
+        if words and pattern.match(words[0]):
+            found.setdefault(words[0].lower(), []).append(" ".join(words))
+    return found
 
 
-def pfd_copy(name, reference, divider, vdd, reference_edge=EDGE, whole=True):
-    """One PFD with its own sources and supply, loaded by copies of the pump's input stages."""
-    return f"""
-vsupply_{name} vdd_{name} 0 {vdd}
-{reference(name, reference_edge, vdd)}
-{divider(name, EDGE, vdd)}
-xpfd_{name} vdd_{name} 0 ref_{name} div_{name} up_{name} upb_{name} dn_{name} dnb_{name} slip_{name} pfd
-{pump_inputs(name, whole)}
-cslip_{name} slip_{name} 0 {LOGIC_PIN}
-.ic v(xpfd_{name}.hold_up)={vdd} v(xpfd_{name}.hold_dn)={vdd}"""
+def subcircuit(path, name):
+    """The lines inside one .subckt of a netlist."""
+    lines = path.read_text().splitlines()
+    starts = [index for index, line in enumerate(lines) if re.match(rf"^\.subckt\s+{name}\b", line, re.IGNORECASE)]
+    if len(starts) != 1:
+        raise sim.SimulationError(f"{path} defines {name} {len(starts)} times")
+    ends = [index for index in range(starts[0], len(lines)) if re.match(r"^\.ends\b", lines[index], re.IGNORECASE)]
+    if not ends:
+        raise sim.SimulationError(f"{name} in {path} has no .ends")
+    return lines[starts[0] + 1:ends[0]]
 
 
-def steady(lead):
-    """Sources for a copy whose ref_in leads div by lead at the pins, both from FIRST_EDGE on."""
-    return (lambda name, edge, vdd: clock("ref_" + name, "ref_" + name, FIRST_EDGE, edge, vdd),
-            lambda name, edge, vdd: clock("div_" + name, "div_" + name, FIRST_EDGE + lead, edge, vdd))
-
-
-def deck(copies, vdd, stop, nets, measured=None):
-    """The copies in one transient to stop; measured is the (start, stop) of each copy's supply current."""
-    vectors = " ".join(f"v({net}_{name})" for name in copies for net in nets)
-    body = [
-        "* pump switch channels held at the lock point, and the pump drivers' own supply",
-        f"vsteer_up steer_up 0 {vdd - 0.4:.3f}",
-        "vsteer_down steer_down 0 0.35",
-        "vcontrol control 0 0.85",
-        f"vload vdd_load 0 {vdd}",
-        "* A symmetric DC solution leaves each hold node at mid-rail, and the edge that resolves it can",
-        "* be lost, so every copy starts reset.",
-    ]
-    body += list(copies.values())
-    if measured:
-        body += [f".measure tran supply_{name} avg i(vsupply_{name}) from={measured[0]:.6e} to={measured[1]:.6e}"
-                 for name in copies]
-    body += [".option method=trap", ".control", "set num_threads=1",
-             f"tran {MAX_STEP / 4:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
-             "set wr_singlescale", "set wr_vecnames", f"wrdata pfd.txt {vectors}", ".endc"]
-    return "\n".join(body)
+def check_load(pump=None, load=None):
+    """Fail unless each subcircuit of the PFD's load holds exactly the pump's devices that it copies."""
+    pump = pump or sim.ROOT / "analog" / "cp.spice"
+    load = load or LOAD
+    for path in (pump, load):
+        if not path.is_file():
+            raise sim.SimulationError(f"{path} is missing, so the PFD has no load")
+    every = re.compile(r"^x", re.IGNORECASE)
+    for name, pattern, count in (("pump_drivers", PUMP_DRIVERS, 20), ("pump_inputs", PUMP_INPUTS, 8)):
+        wanted = device_lines(pump.read_text().splitlines(), pattern)
+        copied = device_lines(subcircuit(load, name), every)
+        if len(wanted) != count:
+            raise sim.SimulationError(f"{pump} has {len(wanted)} of the {count} devices that {name} copies")
+        for device in sorted(set(wanted) | set(copied)):
+            if copied.get(device) != wanted.get(device):
+                raise sim.SimulationError(f"{name} in {load} does not copy {device} of {pump} "
+                                          f"({copied.get(device)} against {wanted.get(device)})")
 
 
 def pulses(time, value, level, high=True):
@@ -131,24 +98,26 @@ def count_per_cycle(pairs, centres):
     return numpy.array([numpy.sum(numpy.abs(pairs[:, 0] - centre) < PERIOD / 2) for centre in centres])
 
 
-def simulate(name, copies, vdd, stop, nets, measured=None):
-    log = sim.run(name, f"* pfd bench: {len(copies)} copies", deck(copies, vdd, stop, nets, measured))
-    table = sim.read_table(sim.work_folder() / "pfd.txt")
-    # wrdata prints too few digits to separate breakpoints a few attoseconds apart
-    later = numpy.concatenate([[True], numpy.diff(table["time"]) > 0])
-    table = {vector: values[later] for vector, values in table.items()}
+def simulate(name, deck, parameters=None):
+    """Run one of the pfd decks; its table, and the supply current of each copy that it measured."""
+    check_load()
+    log = sim.run_deck(name, deck, parameters)
+    table = sim.read_table(sim.work_folder() / f"{name}.txt")
     supply = {}
-    for case in copies if measured else ():
-        found = [line.split("=")[1].split()[0] for line in log.splitlines() if line.startswith(f"supply_{case} ")]
-        if not found:
-            raise sim.SimulationError(f"{name}: the supply current of {case} was not measured")
-        supply[case] = -float(found[-1])
+    for line in log.splitlines():
+        found = re.match(r"^supply_(\w+)\s*=\s*(\S+)", line)
+        if found:
+            try:
+                supply[found.group(1)] = -float(found.group(2))
+            except ValueError as error:
+                raise sim.SimulationError(f"{name}: supply_{found.group(1)} reads {found.group(2)!r}") from error
     return table, supply
 
 
 def analyse(table, case, vdd, cycles):
     time = table["time"]
-    wave = {net: table[f"v({net}_{case})"] for net in ("ref", "div", "up", "upb", "dn", "dnb", "slip") + GATES}
+    wave = {net: table[f"v({net}_{case})"] for net in ("ref", "div", "up", "upb", "dn", "dnb", "slip")}
+    wave.update({net: table[f"v(xload_{case}.{net})"] for net in GATES})
     level = vdd / 2
     reference = measure.crossings(time, wave["ref"], level, "rise")
     centres = reference[cycles - MEASURED:cycles]
@@ -172,17 +141,6 @@ def width(pairs):
 
 
 # BLIND ZONE
-
-def blind_copy(name, side, delay):
-    """A copy whose output on side (up or dn) was set a cycle ago and is reset by the other input's edge,
-    which comes delay ahead of the next edge on its own input. The edge is seen when that output is high
-    halfway to the following reset."""
-    own, other = ("ref", "div") if side == "up" else ("div", "ref")
-    start = {own: FIRST_EDGE, other: FIRST_EDGE + PERIOD - delay}
-    sources = {net: (lambda name, edge, vdd, net=net: clock(f"{net}_{name}", f"{net}_{name}", start[net], edge, vdd))
-               for net in ("ref", "div")}
-    return sources["ref"], sources["div"]
-
 
 def seen_edges(table, copies, vdd):
     """For each copy (name, side, delay), whether the edge after the reset set its output."""
@@ -214,15 +172,13 @@ def blind_zone(vdd):
     bounds = {side: BLIND_RANGE for side in ("up", "dn")}
     zone = {}
     for round_ in range(BLIND_ROUNDS):
-        copies, texts = [], {}
+        copies, parameters = [], {}
         for side, (low, high) in bounds.items():
             delays = numpy.linspace(low, high, BLIND_COPIES) if round_ == 0 else numpy.linspace(low, high, BLIND_COPIES + 2)[1:-1]
             for index, delay in enumerate(delays):
-                name = f"blind_{side}{index}"
-                copies.append((name, side, float(delay)))
-                texts[name] = pfd_copy(name, *blind_copy(name, side, float(delay)), vdd, whole=False)
-        stop = FIRST_EDGE + 1.5 * PERIOD + MAX_STEP
-        table, _ = simulate(f"blind_{round_}", texts, vdd, stop, ("up", "dn"))
+                copies.append((f"blind_{side}{index}", side, float(delay)))
+                parameters[f"delay_{side}{index}"] = float(delay)
+        table, _ = simulate(f"blind_{round_}", "pfd_blind", parameters)
         seen = seen_edges(table, copies, vdd)
         for side in bounds:
             mine = [(delay, seen[name]) for name, copy_side, delay in copies if copy_side == side]
@@ -238,12 +194,9 @@ def blind_zone(vdd):
 def main():
     vdd = sim.vdd()
 
-    stop = FIRST_EDGE + CYCLES * PERIOD
-    start = FIRST_EDGE + (CYCLES - MEASURED - 0.5) * PERIOD
-    copies = {case: pfd_copy(case, *steady(lead), vdd, SLOW_EDGE if case == "slow_ref" else EDGE)
-              for case, lead in CASES.items()}
-    nets = ("ref", "div", "up", "upb", "dn", "dnb", "slip") + GATES
-    table, supply = simulate("cases", copies, vdd, stop, nets, (start, stop))
+    table, supply = simulate("cases", "pfd_cases")
+    if sorted(supply) != sorted(CASES):
+        raise sim.SimulationError(f"the supply current was measured for {', '.join(sorted(supply)) or 'no copy'}")
     found = {case: analyse(table, case, vdd, CYCLES) for case in CASES}
     lock = found["lock"]
     overlap = numpy.minimum(lock["up"][:, 1], lock["dn"][:, 1]) - numpy.maximum(lock["up"][:, 0], lock["dn"][:, 0])

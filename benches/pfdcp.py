@@ -17,8 +17,7 @@ FIRST_EDGE = 2e-9
 STAGE_DELAY = 150e-12  # first guess of the TSPC stage's clock-to-q delay; every run measures it again
 REFERENCE_ROUTE = "20f"
 DIVIDER_ROUTE = "13f"
-INJECTION_ROUTE = "10f"
-R1_TEST_CURRENT = 10e-6
+R1_TEST_CURRENT = 10e-6  # as ir1_test in benches/decks/pfdcp_r1.spice
 DIVIDER_CELLS = ("tspc_div2", "div_buf")
 
 # STATIC PHASE ERROR
@@ -29,7 +28,8 @@ SEARCH_BOUND = PERIOD / 4
 VCTRL_START = 1e-3  # largest distance of vctrl from its point at the start of the run
 EDGE_AGREEMENT = 5e-12  # the first and last pin offsets of the window must agree this well
 CURRENT_OFFSET = 100e-12
-CHARGE_STEP = PERIOD / 200  # at 1/50 of a cycle the PFD's dynamic flip-flops missed a reset in some runs
+# The charge decks run these cycles at CHARGE_STEP and measure ref_in and div at their edges 3 and 5.
+CHARGE_STEP = PERIOD / 200
 WARM_CYCLES = 2
 CHARGE_CYCLES = 3
 
@@ -37,24 +37,14 @@ CHARGE_CYCLES = 3
 LOCK_POINT = 0.85
 GAIN_POINTS = (0.80, 0.90)
 TARGET_HZ = 4.8e9
-VCO_STEP = 1 / TARGET_HZ / 50
-VCO_RUN = 6e-9
-VCO_SETTLED = 3e-9
+VCO_SETTLED = 3e-9  # of the 6 ns that benches/decks/pfdcp_vco.sp runs
 BANDS = 8
 FIRST_BAND = 4
 BAND_TRIES = 3
 KICK = 0.01
-RIPPLE_WARM_CYCLES = 8
-RIPPLE_CYCLES = 8
+RIPPLE_WARM_CYCLES = 8  # as benches/decks/pfdcp_ripple.sp runs them
 SAMPLES_PER_CYCLE = 256
 
-OUTPUT_LOAD = "sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9"  # 100 fF, the serializer's clock load
-SLIP_LOAD = "sky130_fd_pr__cap_mim_m3_1 w=1 l=1"  # 2 fF, the logic's input
-VARACTOR_LOAD = "sky130_fd_pr__cap_mim_m3_1 w=23 l=23"  # 1.07 pF, the VCO's load on vctrl as the model bench measures it
-VCTRL_ROUTE = "20f"
-HOLD_SWITCH = ("sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16",
-               "sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16")
-HOLD_RELEASE = 0.8e-9
 PUMP_UNIT = "sky130_fd_pr__pfet_01v8 l=0.6 w=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74"  # the pump's reference diode
 
 
@@ -81,6 +71,25 @@ def tail_device():
     raise sim.SimulationError(f"no tail device driven by inj in {path}")
 
 
+def fragment(name):
+    """The element and dot lines of benches/decks/NAME.spice, without comments."""
+    path = sim.DECKS / f"{name}.spice"
+    if not path.is_file():
+        raise sim.SimulationError(f"{path} is missing")
+    lines = [line.split("$")[0].rstrip() for line in path.read_text().splitlines()]
+    return [line for line in lines if line.strip() and not line.lstrip().startswith("*")]
+
+
+def oscillator_fragment():
+    """benches/decks/pfdcp_oscillator.spice, once its copy of the ILFD's tail is seen to match the ILFD."""
+    lines = fragment("pfdcp_oscillator")
+    copies = [line.split()[5:] for line in lines if line.split()[0].lower() == "xinjection_load"]
+    if len(copies) != 1 or " ".join(copies[0]) != tail_device():
+        raise sim.SimulationError("xinjection_load in benches/decks/pfdcp_oscillator.spice is not a copy of "
+                                  f"xtail in analog/ilfd_core.spice ({tail_device()})")
+    return lines
+
+
 @functools.cache
 def divider_cells():
     """The lines that bring in the divider's last stage and buffer, where the bench's cell list does not."""
@@ -94,58 +103,26 @@ def divider_cells():
     return tuple(lines)
 
 
-def hold(point, vdd):
-    """A kit transmission gate that holds vctrl at point through the operating point and opens before the
-    first clock edge. An .ic on vctrl made Newton fail at ss, and the transient operating point that ngspice
-    then falls back to ignores .ic."""
-    return [f"vhold hold 0 {point:g}",
-            f"vhold_n hold_n 0 pwl(0 {vdd:g} {HOLD_RELEASE:.3e} {vdd:g} {HOLD_RELEASE + EDGE_TIME:.3e} 0)",
-            f"vhold_p hold_p 0 pwl(0 0 {HOLD_RELEASE:.3e} 0 {HOLD_RELEASE + EDGE_TIME:.3e} {vdd:g})",
-            f"xhold_n hold hold_n vctrl 0 {HOLD_SWITCH[0]}",
-            f"xhold_p hold hold_p vctrl vdd {HOLD_SWITCH[1]}"]
+def pump_parameters(offset, vdd, stage_delay, point):
+    """The .param values of the decks that include benches/decks/pfdcp_pump.spice."""
+    return {"supply": vdd, "vctrl": point, "offset": offset, "stage_delay": stage_delay}
 
 
 def pump_deck(offset, vdd, stage_delay, point, resistor=False):
-    """Bias, PFD and pump into the loop filter, with div meant to lag ref_in by offset at the pins.
+    """Bias, PFD and pump into the loop filter, with div meant to lag ref_in by offset at the pins, as the lines
+    of benches/decks/pfdcp_pump.spice with their parameters set.
 
-    div comes from a TSPC stage clocked at twice the rate and the divider's output buffer, as in the chain.
-    The stage starts with q low, so its first rising clock edge is placed stage_delay ahead of the div edge.
-    The later clock is the one delayed, because the PFD misses an edge in the first 1.3 ns of the run. With
-    resistor, a second filter cell carries a test current through R1 alone, its C1 node grounded, so R1 is
-    measured in the same deck as the pump current.
+    With resistor, a second filter cell carries a test current through R1 alone (benches/decks/pfdcp_r1.spice).
     """
-    return [f"vsupply vdd 0 {vdd:g}",
-            *clock("ref_in", FIRST_EDGE + max(-offset, 0), vdd),
-            *clock("div_clock", FIRST_EDGE + max(offset, 0) - stage_delay, vdd, PERIOD / 2),
-            *divider_cells(),
-            "xdiv_stage vdd 0 div_clock div_stage div_stage_b tspc_div2",
-            "xdiv_buf vdd 0 div_stage div div_buf",
-            f"cw_ref_in ref_in 0 {REFERENCE_ROUTE}",
-            f"cw_div div 0 {DIVIDER_ROUTE}",
-            "xbias vdd 0 vdd iref_vco iref_vco_buf iref_cml spare3 spare4 spare5 icp_ref bias",
-            "xpfd vdd 0 ref_in div up upb dn dnb slip pfd",
-            f"xslip_load slip 0 {SLIP_LOAD}",
-            "xcp vdd 0 vdd icp_ref up upb dn dnb pump_out cp",
-            "vprobe pump_out vctrl 0",
-            "xlpf vdd 0 0 vctrl lpf",
-            f"xvaractor_load vctrl 0 {VARACTOR_LOAD}",
-            f"cw_vctrl vctrl 0 {VCTRL_ROUTE}",
-            *hold(point, vdd),
-            *([f"ir1_test 0 r1_probe {R1_TEST_CURRENT:g}", "xr1_probe vdd 0 0 r1_probe lpf", "vr1_zero xr1_probe.zero 0 0"]
-              if resistor else []),
-            f".ic v(xpfd.hold_up)={vdd:g} v(xpfd.hold_dn)={vdd:g} v(xdiv_stage.state)={vdd:g}"]
+    values = pump_parameters(offset, vdd, stage_delay, point)
+    return [*(f".param {name}={value:.6g}" for name, value in values.items()), *divider_cells(),
+            *fragment("pfdcp_pump"), *(fragment("pfdcp_r1") if resistor else [])]
 
 
 def oscillator(band, en):
     """The VCO core with its coil and loads, on the bias cell of pump_deck()."""
-    return [f"xvco vdd 0 {en} vctrl {band_nodes(band)} iref_vco tankp tankn vco_core",
-            "xcoil tankp tankn coil_vco",
-            "xvco_buf vdd 0 tankp tankn iref_vco_buf inj vco_buf",
-            f"xinjection_load 0 inj 0 0 {tail_device()}",
-            f"cw_inj inj 0 {INJECTION_ROUTE}",
-            "xcml vdd 0 tankp tankn iref_cml outp outn cml_buf",
-            f"xoutput_load_p outp 0 {OUTPUT_LOAD}",
-            f"xoutput_load_n outn 0 {OUTPUT_LOAD}"]
+    nodes = {"en": en, **{f"band{bit}": node for bit, node in enumerate(band_nodes(band).split())}}
+    return [" ".join(nodes.get(word, word) for word in line.split()) for line in oscillator_fragment()]
 
 
 # STATIC PHASE ERROR
@@ -174,23 +151,10 @@ class Pump:
 
         With resistor, R1 is measured in the same run and kept in self.r1.
         """
-        start = FIRST_EDGE + (WARM_CYCLES - 0.5) * PERIOD
-        stop = start + CHARGE_CYCLES * PERIOD
-        level = self.vdd / 2
         first, last = WARM_CYCLES + 1, WARM_CYCLES + CHARGE_CYCLES
-        lines = pump_deck(offset, self.vdd, self.stage_delay, point, resistor) + [
-            ".save i(vprobe) v(vctrl) v(ref_in) v(div)" + (" v(r1_probe)" if resistor else ""),
-            ".option method=trap reltol=1e-4",
-            f".tran {CHARGE_STEP:.6e} {stop:.6e} 0 {CHARGE_STEP:.6e}",
-            ".control", "run",
-            f"meas tran charge integ i(vprobe) from={start:.6e} to={stop:.6e}",
-            "meas tran vctrl_start find v(vctrl) at=0",
-            *([f"meas tran r1_volts find v(r1_probe) at={start:.6e}"] if resistor else []),
-            *[f"meas tran {net}_edge_{edge} when v({net})={level:g} rise={edge}"
-              for net in ("ref_in", "div") for edge in (first, last)],
-            ".endc"]
         name = f"charge_{point:.2f}_{offset * 1e12:+.1f}ps".replace(".", "v")
-        log = sim.run(name, f"* pfdcp bench: pump charge at {point:.2f} V, div {offset * 1e12:+.1f} ps", "\n".join(lines))
+        log = sim.run_deck(name, "pfdcp_current" if resistor else "pfdcp_charge",
+                           pump_parameters(offset, self.vdd, self.stage_delay, point), lines=divider_cells())
 
         begins = logged(log, "vctrl_start")
         if abs(begins - point) > VCTRL_START:
@@ -288,29 +252,20 @@ def pump_current(pump):
 
 # VCO GAIN
 
-def frequency(band, vctrl, vdd):
+def frequency(band, vctrl):
     """Oscillation frequency of the loaded core, started by a small kick across the tank."""
-    lines = [f"vsupply vdd 0 {vdd:g}",
-             "xbias vdd 0 vdd iref_vco iref_vco_buf iref_cml spare3 spare4 spare5 icp_ref bias",
-             f"xpump_load icp_ref icp_ref vdd vdd {PUMP_UNIT}",
-             f"vvctrl vctrl 0 {vctrl:g}",
-             *oscillator(band, "vdd"),
-             f".ic v(tankp)={vdd / 2 + KICK:g} v(tankn)={vdd / 2 - KICK:g}",
-             ".save v(tankp) v(tankn)",
-             ".option method=trap reltol=1e-4",
-             f".tran {VCO_STEP:.6e} {VCO_RUN:.6e} 0 {VCO_STEP:.6e}",
-             ".control", "set wr_singlescale", "set wr_vecnames", "run", "wrdata tank.txt v(tankp) v(tankn)", ".endc"]
+    oscillator_fragment()
     name = f"vco_band{band}_{vctrl:.2f}".replace(".", "v")
-    sim.run(name, f"* pfdcp bench: VCO in band {band} at {vctrl:.2f} V", "\n".join(lines))
-    table = sim.read_table(sim.work_folder() / "tank.txt")
+    sim.run_deck(name, "pfdcp_vco", {**{f"band{bit}": (band >> bit) & 1 for bit in range(3)}, "vctrl": vctrl})
+    table = sim.read_table(sim.work_folder() / f"{name}.txt")
     return measure.frequency(table["time"], table["v(tankp)"] - table["v(tankn)"], 0.0, start=VCO_SETTLED, least_edges=10)
 
 
-def vco_gain(vdd):
+def vco_gain():
     """Gain between GAIN_POINTS in the band nearest TARGET_HZ at the lock point, and that band."""
     band, found = FIRST_BAND, {}
     for _ in range(BAND_TRIES):
-        found[band] = [frequency(band, vctrl, vdd) for vctrl in GAIN_POINTS]
+        found[band] = [frequency(band, vctrl) for vctrl in GAIN_POINTS]
         step = 1 if numpy.mean(found[band]) < TARGET_HZ else -1
         if not 0 <= band + step < BANDS or band + step in found:
             break
@@ -323,20 +278,11 @@ def vco_gain(vdd):
 # SPUR
 
 def ripple(offset, pump):
-    """Amplitude of the 150 MHz component of vctrl at the lock point, with the offset of zero net charge.
-
-    vctrl carries the filter and a kit capacitor in place of the VCO core, because the core held off made the
-    kit varactor's model overflow at the operating point.
-    """
+    """Amplitude of the 150 MHz component of vctrl at the lock point, with the offset of zero net charge."""
     start = FIRST_EDGE + (RIPPLE_WARM_CYCLES - 0.5) * PERIOD
-    stop = start + RIPPLE_CYCLES * PERIOD
     step = PERIOD / SAMPLES_PER_CYCLE
-    lines = pump_deck(offset, pump.vdd, pump.stage_delay, LOCK_POINT) + [
-        ".save v(vctrl)",
-        ".option method=trap reltol=1e-4",
-        f".tran {CHARGE_STEP:.6e} {stop:.6e} 0 {CHARGE_STEP:.6e}",
-        ".control", "set wr_singlescale", "set wr_vecnames", "run", "wrdata ripple.txt v(vctrl)", ".endc"]
-    sim.run("ripple", "* pfdcp bench: vctrl ripple at the lock point", "\n".join(lines))
+    sim.run_deck("ripple", "pfdcp_ripple", pump_parameters(offset, pump.vdd, pump.stage_delay, LOCK_POINT),
+                 lines=divider_cells())
     table = sim.read_table(sim.work_folder() / "ripple.txt")
     time, value = table["time"], table["v(vctrl)"]
     inside = time >= start
@@ -355,7 +301,7 @@ def main():
     early, late = (min(lock, key=lambda offset: abs(offset - first)) for first in FIRST_OFFSETS)
     gain = (lock[late] - lock[early]) / (late - early)
     current, r1 = pump_current(pump)
-    kvco, band = vco_gain(vdd)
+    kvco, band = vco_gain()
     amplitude = ripple(errors[LOCK_POINT], pump)
 
     figures = {f"spe_{point:.2f}".replace(".", "v") + "_ps": errors[point] * 1e12 for point in POINTS}

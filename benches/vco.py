@@ -12,19 +12,10 @@ PRESET = 0.85
 GAIN_POINTS = (0.75, 0.95)
 TARGET_HZ = 4.8e9
 
-STOP = 6e-9
-SETTLED = 3e-9
-MAX_STEP = 4e-12  # 1/50 of a cycle at 5 GHz
-KICK = 0.01  # volts either side of vdd/2 on the tank
+SETTLED = 3e-9  # the deck runs 6 ns
 SWING_FLOOR = 0.3  # volts differential peak, below which the tank is taken as dead
 SWING_DRIFT = 0.05  # largest change of the swing across the window, as a share
 PUSH_STEP = 0.03  # volts either side of vdd
-
-FILTER_R1 = "sky130_fd_pr__res_high_po_0p35 l=8.5"  # 9.3 k
-FILTER_C2 = "sky130_fd_pr__cap_mim_m3_1 w=22 l=22"  # 1 pF, C2 less the varactor and pump load
-OUTPUT_LOAD = "sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9"  # 100 fF
-ILFD_TAIL = "sky130_fd_pr__nfet_01v8 l=0.15 w=60 nf=48 ad=8.7 as=9.062 pd=73.92 ps=77"  # as xtail in ilfd_core
-PUMP_UNIT = "sky130_fd_pr__pfet_01v8 l=0.6 w=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74"
 
 
 def bits(code):
@@ -36,46 +27,13 @@ def switch_nodes(code):
     return [f"v(xvco.bankp{code})", f"v(xvco.bandb{code})", f"v(xvco.bankn{code})"]
 
 
-def deck(points, tag, vdd):
-    """The VCO with its loads; one transient for each (band, vctrl) point, each written to TAG_N.txt."""
-    lines = [f"vsupply vdd 0 {vdd:g}", "vcore vdd vdd_core 0", f"ven en 0 {vdd:g}"]
-    lines += [f"vband{bit} band{bit} 0 0" for bit in range(3)]
-
-    # BIAS
-    lines.append("xbias vdd 0 en iref_vco iref_vco_buf iref_cml iref_spare3 iref_spare4 iref_spare5 icp_ref bias")
-    lines.append(f"xpump_load icp_ref icp_ref vdd vdd {PUMP_UNIT}")
-
-    # LOOP FILTER
-    # The pump's output is a current, so the filter is the source impedance that vctrl sees.
-    lines += [f"vtune tune 0 {PRESET:g}", f"xr1 tune vctrl 0 {FILTER_R1}", f"xc2 vctrl 0 {FILTER_C2}"]
-
-    # OSCILLATOR
-    lines.append("xvco vdd_core 0 en vctrl band0 band1 band2 iref_vco tankp tankn vco_core")
-    lines.append("xcoil tankp tankn coil_vco")
-
-    # VCO BUFFER
-    # The ILFD tail's drain sits near vdd less a pair VGS and stays saturated, so a copy with its drain on vdd
-    # gives the same gate load.
-    lines += ["xvco_buf vdd 0 tankp tankn iref_vco_buf inj vco_buf", f"xinj_load vdd inj 0 0 {ILFD_TAIL}",
-              "cw_inj inj 0 10f"]
-
-    # OUTPUT BUFFER
-    lines.append("xcml vdd 0 tankp tankn iref_cml outp outn cml_buf")
-    lines += [f"xload_p outp 0 {OUTPUT_LOAD}", f"xload_n outn 0 {OUTPUT_LOAD}"]
-
-    # RUNS
-    # A small differential kick starts each run. A larger one leaves charge across the varactor coupling
-    # capacitors that takes tens of nanoseconds to bleed away, and kicks of 0.2 V stopped some runs in the
-    # kit's varactor model with a time step too small.
-    lines.append(f".ic v(tankp)={vdd / 2 + KICK:g} v(tankn)={vdd / 2 - KICK:g}")
-    lines += [".option method=trap reltol=1e-4", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    switches = " ".join(node for code in range(3) for node in switch_nodes(code))
-    for index, (code, vctrl) in enumerate(points):
-        lines += [f"alter vband{bit} dc={vdd * level:g}" for bit, level in enumerate(bits(code))]
-        lines += [f"alter vtune dc={vctrl:g}", f"tran {MAX_STEP:g} {STOP:g} 0 {MAX_STEP:g}",
-                  f"wrdata {tag}_{index}.txt v(tankp) v(tankn) i(vcore) {switches}", "destroy all"]
-    lines.append(".endc")
-    return "\n".join(lines)
+def point(code, vctrl, supply=None):
+    """The .param values of benches/decks/vco_band.sp for one band and control voltage."""
+    values = {f"band{bit}": level for bit, level in enumerate(bits(code))}
+    values["vctrl"] = vctrl
+    if supply is not None:
+        values["supply"] = supply
+    return values
 
 
 def cycle_swings(time, value, start):
@@ -124,24 +82,24 @@ def largest_difference(nodes):
     return float(numpy.max(nodes.max(axis=0) - nodes.min(axis=0)))
 
 
-def measured(points, tag, title, vdd):
+def measured(points, tag, supply=None):
     """Frequency (Hz), differential peak (V), core current (A) and largest band switch voltage (V) of each point,
-    after the tank has settled."""
-    sim.run(tag, title, deck(points, tag, vdd))
+    after the tank has settled; supply replaces vdd on every source of the bench."""
     results = []
-    for index in range(len(points)):
-        table = sim.read_table(sim.work_folder() / f"{tag}_{index}.txt")
+    for index, (code, vctrl) in enumerate(points):
+        name = f"{tag}_{index}"
+        sim.run_deck(name, "vco_band", point(code, vctrl, supply))
+        table = sim.read_table(sim.work_folder() / f"{name}.txt")
         time = table["time"]
         tank = table["v(tankp)"] - table["v(tankn)"]
         try:
             frequency, swing = steady_tone(time, tank, SETTLED)
         except measure.MeasurementError as error:
-            code, vctrl = points[index]
             raise measure.MeasurementError(f"band {code} at {vctrl:g} V: {error}") from error
         window = time >= SETTLED
         current = numpy.trapezoid(table["i(vcore)"][window], time[window]) / (time[window][-1] - time[window][0])
-        stress = max(largest_difference([table[node][window] for node in switch_nodes(code)]
-                                        + [numpy.zeros(window.sum())]) for code in range(3))
+        stress = max(largest_difference([table[node][window] for node in switch_nodes(switch)]
+                                        + [numpy.zeros(window.sum())]) for switch in range(3))
         results.append((frequency, swing, current, stress))
     return results
 
@@ -157,7 +115,7 @@ def pushing(frequency_low, frequency_high, step):
 def main():
     vdd = sim.vdd()
     grid = [(code, vctrl) for code in range(BANDS) for vctrl in WINDOW]
-    results = measured(grid, "vco_bands", "* vco every band at the window ends and the preset", vdd)
+    results = measured(grid, "vco_bands")
     frequency = numpy.array([result[0] for result in results]).reshape(BANDS, len(WINDOW))
     swing = numpy.array([result[1] for result in results])
     current = numpy.array([result[2] for result in results]).reshape(BANDS, len(WINDOW))
@@ -167,13 +125,13 @@ def main():
     low, high = frequency.min(axis=1), frequency.max(axis=1)
     preset_band = int(numpy.argmin(numpy.abs(at_preset - TARGET_HZ)))
 
-    gain = measured([(preset_band, vctrl) for vctrl in GAIN_POINTS], "vco_gain", "* vco gain at the preset", vdd)
+    gain = measured([(preset_band, vctrl) for vctrl in GAIN_POINTS], "vco_gain")
     kvco = (gain[1][0] - gain[0][0]) / (GAIN_POINTS[1] - GAIN_POINTS[0])
 
     # SUPPLY PUSHING
     # Every supply of the bench moves together, bias and buffers included, as supply ripple would.
-    supplied = [measured([(preset_band, PRESET)], f"vco_push_{name}", f"* vco at vdd {sign}{PUSH_STEP:g} V",
-                         vdd + sign * PUSH_STEP)[0][0] for name, sign in (("low", -1), ("high", 1))]
+    supplied = [measured([(preset_band, PRESET)], f"vco_push_{name}", vdd + sign * PUSH_STEP)[0][0]
+                for name, sign in (("low", -1), ("high", 1))]
 
     sim.write_figures({
         "f_low_ghz": frequency.min() / 1e9,

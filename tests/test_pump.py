@@ -3,6 +3,7 @@ import math
 import numpy
 import pytest
 
+import bias
 import divider
 import measure
 import pfd
@@ -115,19 +116,130 @@ def test_tail_copy_follows_the_ilfd(tmp_path, monkeypatch):
         pfdcp.tail_device()
 
 
+# PUMP AND OSCILLATOR FRAGMENTS
+
+def ilfd_with_tail(folder, tail):
+    (folder / "analog").mkdir(exist_ok=True)
+    (folder / "analog" / "ilfd_core.spice").write_text(f".subckt ilfd_core vdd vss inj\nxtail tail inj vss vss {tail}\n.ends\n")
+
+
+def test_oscillator_ties_the_band_bits_and_enable(tmp_path, monkeypatch):
+    lines = pfdcp.oscillator(5, "en_vco")
+    assert lines[0].split()[:8] == ["xvco", "vdd", "0", "en_vco", "vctrl", "vdd", "0", "vdd"]
+    assert pfdcp.oscillator(6, "vdd")[0].split()[5:8] == ["0", "vdd", "vdd"]
+    assert "xcoil tankp tankn coil_vco" in lines
+    assert not any("$" in line or "{" in line for line in lines)
+
+
+def test_oscillator_fails_on_a_stale_tail_copy(tmp_path, monkeypatch):
+    tail = pfdcp.tail_device()
+    ilfd_with_tail(tmp_path, tail.replace("w=60 nf=48", "w=30 nf=24"))
+    monkeypatch.setattr(sim, "ROOT", tmp_path)
+    with pytest.raises(sim.SimulationError, match="xinjection_load"):
+        pfdcp.oscillator(4, "vdd")
+    ilfd_with_tail(tmp_path, tail)
+    assert len(pfdcp.oscillator(4, "vdd")) == 8
+
+
+def test_pump_deck_sets_its_parameters(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt tspc_div2 vdd vss clk q qb\n.ends\n.subckt div_buf vdd vss in out\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    pfdcp.divider_cells.cache_clear()
+    lines = pfdcp.pump_deck(-20e-12, 1.71, 212.95e-12, 0.4)
+    pfdcp.divider_cells.cache_clear()
+    assert lines[:4] == [".param supply=1.71", ".param vctrl=0.4", ".param offset=-2e-11", ".param stage_delay=2.1295e-10"]
+    assert "vprobe pump_out vctrl 0" in lines
+    assert not any(line.startswith("xr1_probe") for line in lines)
+    assert "xr1_probe vdd 0 0 r1_probe lpf" in pfdcp.pump_deck(0.0, 1.8, 150e-12, 0.85, resistor=True)
+
+
+def test_fragment_fails_when_missing(tmp_path, monkeypatch):
+    monkeypatch.setattr(sim, "DECKS", tmp_path)
+    with pytest.raises(sim.SimulationError, match="missing"):
+        pfdcp.fragment("pfdcp_pump")
+
+
+# DECK PARAMETERS
+
+@pytest.mark.parametrize("deck", ["pfdcp_charge", "pfdcp_current", "pfdcp_ripple"])
+def test_pump_decks_take_the_search_parameters(deck):
+    title, body = sim.deck_source(deck, pfdcp.pump_parameters(-3.1e-12, 1.71, 212.95e-12, 0.55))
+    assert title.startswith("* ")
+    assert {".param supply=1.71", ".param vctrl=0.55", ".param offset=-3.1e-12", ".param stage_delay=2.1295e-10"} <= {
+        line.split(" $")[0] for line in body.splitlines()}
+
+
+def test_pump_deck_names_the_offset_that_it_takes():
+    with pytest.raises(sim.SimulationError, match="phase"):
+        sim.deck_source("pfdcp_charge", {"phase": 20e-12})
+
+
+def test_vco_deck_of_the_pump_bench_takes_the_band_bits():
+    _, body = sim.deck_source("pfdcp_vco", {"band0": 1, "band1": 0, "band2": 1, "vctrl": 0.8})
+    assert ".param vctrl=0.8" in body.splitlines()
+
+
+@pytest.mark.parametrize("deck", ["pfdcp_charge", "pfdcp_current", "pfdcp_ripple", "pfdcp_vco", "pfd_cases",
+                                  "pfd_blind", "divider_chain", "divider_stage", "bias", "vco_band"])
+def test_deck_runs_on_one_thread_and_writes_one_table(deck):
+    _, body = sim.deck_source(deck)
+    assert "set num_threads=1" in body.splitlines()
+    assert len(sim.OUTPUT.findall(body)) == 1
+
+
 # PFD BENCH
 
-def test_pump_inputs_copy_every_driver_and_switch():
-    text = pfd.pump_inputs("lock")
-    assert len(text.splitlines()) == 20
-    assert "XMupb_first_n_lock upb_mid_lock upb_lock 0 0" in text
-    assert len(pfd.pump_inputs("lock", whole=False).splitlines()) == 8
+def test_pfd_load_copies_the_pump():
+    pfd.check_load()
+    assert len(pfd.subcircuit(pfd.LOAD, "pump_drivers")) == 20
+    assert len(pfd.subcircuit(pfd.LOAD, "pump_inputs")) == 8
 
 
-def test_pump_inputs_fail_without_the_pump(tmp_path, monkeypatch):
-    monkeypatch.setattr(sim, "ROOT", tmp_path)
+def pump_with(tmp_path, old, new):
+    pump = tmp_path / "cp.spice"
+    text = (sim.ROOT / "analog" / "cp.spice").read_text()
+    assert old in text
+    pump.write_text(text.replace(old, new))
+    return pump
+
+
+@pytest.mark.parametrize("old, new", [
+    ("XMup_switch vctrl upb_gate up_steer vdd sky130_fd_pr__pfet_01v8 L=0.15 W=40",
+     "XMup_switch vctrl upb_gate up_steer vdd sky130_fd_pr__pfet_01v8 L=0.15 W=80"),
+    ("XMdn_gate_n dn_gate dn_mid vss", "XMdn_gate_n dnb_gate dn_mid vss"),
+    ("XMupb_first_p upb_mid upb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2",
+     "XMupb_first_p upb_mid upb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1"),
+])
+def test_pfd_load_fails_when_the_pump_changes(tmp_path, old, new):
+    with pytest.raises(sim.SimulationError, match="does not copy"):
+        pfd.check_load(pump=pump_with(tmp_path, old, new))
+
+
+def test_pfd_load_fails_on_a_missing_device(tmp_path):
+    load = tmp_path / "load.spice"
+    load.write_text("\n".join(line for line in pfd.LOAD.read_text().splitlines() if not line.startswith("XMdown_dump")))
+    with pytest.raises(sim.SimulationError, match="xmdown_dump"):
+        pfd.check_load(load=load)
+
+
+def test_pfd_load_fails_without_the_pump(tmp_path):
+    with pytest.raises(sim.SimulationError, match="missing"):
+        pfd.check_load(pump=tmp_path / "cp.spice")
+
+
+@pytest.mark.parametrize("text", [".subckt pump_inputs vdd\nXMa a b c d m\n", ".subckt pump_inputs a\n.ends\n.subckt pump_inputs b\n.ends\n"])
+def test_subcircuit_fails_on_a_garbled_netlist(tmp_path, text):
+    path = tmp_path / "load.spice"
+    path.write_text(text)
     with pytest.raises(sim.SimulationError):
-        pfd.pump_inputs("lock")
+        pfd.subcircuit(path, "pump_inputs")
+
+
+def test_blind_deck_takes_a_delay_for_every_copy():
+    delays = {f"delay_{side}{index}": 0.1e-9 * index for side in ("up", "dn") for index in range(pfd.BLIND_COPIES)}
+    _, body = sim.deck_source("pfd_blind", delays)
+    assert ".param delay_dn3=3e-10" in body.splitlines()
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -195,3 +307,29 @@ def test_edge_time_needs_edges():
     time = numpy.linspace(0, 10 * NS, 101)
     with pytest.raises(measure.MeasurementError):
         divider.edge_time(time, 0 * time + 0.9, 1.8, 0.0)
+
+
+def test_stage_deck_takes_the_clock():
+    _, body = sim.deck_source("divider_stage", {"clock": 6.19677e9})
+    assert ".param clock=6.19677e+09" in body.splitlines()
+
+
+# BIAS BENCH
+
+def test_bias_deck_prints_and_writes_what_the_bench_reads():
+    _, body = sim.deck_source("bias")
+    lines = body.splitlines()
+    for port in list(range(bias.SINKS)) + ["icp"]:
+        assert f"print {bias.load_current('on', port)}" in lines
+    written = [line for line in lines if line.startswith("wrdata")][0].split()
+    assert [bias.load_current("start", port) for port in range(bias.SINKS)] == written[2:2 + bias.SINKS]
+    assert {"print -i(vsupply_on)", "print -i(vsupply_off)", "print -i(vfilter_held)", "print v(vctrl_held)",
+            "print v(vr1)"} <= set(lines)
+
+
+def test_printed_reads_a_value_and_fails_on_a_missing_one():
+    text = "v(vr1) = 9.30108e-02\n-i(vsupply_on) = 1.37094e-04\n"
+    assert bias.printed(text, "v(vr1)") == pytest.approx(0.0930108)
+    assert bias.printed(text, "-I(vsupply_on)") == pytest.approx(1.37094e-4)
+    with pytest.raises(sim.SimulationError):
+        bias.printed(text, "v(vctrl_held)")

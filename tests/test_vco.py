@@ -1,6 +1,7 @@
 import numpy
 import pytest
 
+import sim
 import vco
 from measure import MeasurementError
 
@@ -105,3 +106,30 @@ def test_pushing_has_the_sign_of_the_change():
 def test_pushing_needs_a_positive_step(step):
     with pytest.raises(MeasurementError):
         vco.pushing(4.8e9, 4.81e9, step)
+
+
+# DECK PARAMETERS
+
+@pytest.mark.parametrize("code, bits", [(0, (0, 0, 0)), (1, (1, 0, 0)), (4, (0, 0, 1)), (6, (0, 1, 1))])
+def test_point_gives_the_band_bits_least_significant_first(code, bits):
+    values = vco.point(code, 0.85)
+    assert tuple(values[f"band{bit}"] for bit in range(3)) == bits
+    assert values["vctrl"] == 0.85
+    assert "supply" not in values
+
+
+def test_point_moves_every_supply_for_pushing():
+    assert vco.point(3, 0.85, 1.83)["supply"] == 1.83
+
+
+def test_band_deck_takes_a_point():
+    _, body = sim.deck_source("vco_band", vco.point(5, 0.4, 1.77))
+    lines = [line.split(" $")[0] for line in body.splitlines()]
+    assert {".param band0=1", ".param band1=0", ".param band2=1", ".param vctrl=0.4", ".param supply=1.77"} <= set(lines)
+
+
+def test_band_deck_writes_every_switch_node():
+    _, body = sim.deck_source("vco_band")
+    written = [line for line in body.splitlines() if line.startswith("wrdata")][0].split()
+    for code in range(3):
+        assert set(vco.switch_nodes(code)) <= set(written)

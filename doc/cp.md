@@ -52,7 +52,15 @@ inverters.
 
 ## pfdcp bench
 
-The bench (`benches/pfdcp.py`) drives ref_in from a 150 MHz source with 50 ps edges behind 100 ohm,
+The bench's circuits are plain decks in benches/decks. The pump circuit is the fragment
+`pfdcp_pump.spice`, which `pfdcp_charge.sp`, `pfdcp_current.sp` (with the R1 cell of
+`pfdcp_r1.spice`) and `pfdcp_ripple.sp` include, and the loaded VCO core of `pfdcp_vco.sp` is the
+fragment `pfdcp_oscillator.spice`. The includes name the fragments from the project's root, which
+signoff's ngspice start-up file puts on the sourcepath, so they resolve from any run folder. The
+control voltage, the offset, the learnt stage delay and the band bits are .param lines, which
+`benches/pfdcp.py` sets for each run of its searches.
+
+The bench drives ref_in from a 150 MHz source with 50 ps edges behind 100 ohm,
 with the 20 fF route of the floorplan. div is the divider's own edge: a 300 MHz source of the same
 kind clocks a TSPC stage (tspc_div2), whose q reaches the PFD through the divider's output buffer
 (div_buf) and the 13 fF route. The stage's clock-to-q delay is learnt from run to run, and every
@@ -77,6 +85,14 @@ and 100 ps early at the lock point. R1 is measured in those same two runs: a sec
 carries 10 uA through its R1, with its C1 node grounded. icp_r1_v is their product.
 lock_gain_ua is the charge slope between -20 ps and +20 ps at the lock point.
 
+The net charge is a small remainder of the source and sink charges, which ngspice integrates to a
+relative tolerance of 1e-4, so the static phase error holds to about 0.15 ps and not to all the
+digits that the bench prints. Inputs that differ by less than a femtosecond, or by one unit in the
+last place of a voltage (0.4 V reaches ngspice from a .param line as 0.39999999999999997 V), moved
+the figures of `signoff sim signoff/howvane.toml pfdcp --corner tt_27C_1v80` by up to 0.11 ps in
+spe, 0.35 % in lock_gain_ua and 0.3 % in Kvco, and spe by up to 0.15 ps at ss_125C_1v71
+(schematic).
+
 The spur run takes the lock point with the offset of zero charge and finds the 150 MHz component
 of vctrl over eight cycles after eight, with a straight-line fit removed first. vctrl carries the
 filter alone. With the VCO core held off on vctrl, as the bench had it, the kit varactor's model
@@ -85,7 +101,8 @@ and cold crossing (doc/failures/pfdcp-ripple-varactor.md). The filter's C2 alrea
 the varactor load, so the ripple here is the larger one. Kvco comes from the loaded
 core at 0.80 and 0.90 V in the band nearest 4.8 GHz, and the spur is the narrowband-FM sideband
 20 log10(Kvco A1 / (2 x 150 MHz)). In those runs the VCO buffer's inj drives a copy of the ILFD's
-tail device, read from analog/ilfd_core.spice, and the 10 fF route.
+tail device and the 10 fF route. The bench checks the copy against analog/ilfd_core.spice before
+it runs and stops when the two differ.
 
 Figures from the schematic, each from `signoff sim signoff/howvane.toml pfdcp --corner CORNER`, the
 last two columns with `--corner ss_125C_1v71 --at temp=-40` and `--corner ff_n40C_1v89 --at temp=125

@@ -45,14 +45,15 @@ devices, and their current falls with frequency.
 
 ## Results
 
-The divider bench drives the chain with a 2.4 GHz pulse with 30 ps edges behind 100 ohm (a
-stand-in for ilfd_buf) for 160 input cycles, and checks div8 and div period by period after the
-first 32 cycles. div drives a copy of the PFD's first input inverter and 13 fF, and div8 a kit
-inverter of about 2 fF (a logic clock pin) and 25 fF, the routes of the floorplan. div_edge_ps and
-div8_edge_ps are the slower of the mean 10 to 90 % rise and fall times. The bench then bisects the
-toggle limit of one stage whose q is loaded by a further stage, between 2.4 and 16 GHz in seven
-steps. A frequency passes when q swings within 10 % of both rails and every q and load-stage period
-is two and four input periods within 10 %.
+The divider bench (`benches/decks/divider_chain.sp`) drives the chain with a 2.4 GHz pulse with 30
+ps edges behind 100 ohm (a stand-in for ilfd_buf) for 160 input cycles, and checks div8 and div
+period by period after the first 32 cycles. div drives a copy of the PFD's first input inverter and
+13 fF, and div8 a kit inverter of about 2 fF (a logic clock pin) and 25 fF, the routes of the
+floorplan. div_edge_ps and div8_edge_ps are the slower of the mean 10 to 90 % rise and fall times.
+The bench then bisects the toggle limit of one stage whose q is loaded by a further stage
+(`benches/decks/divider_stage.sp`, whose clock frequency is its one .param line), between 2.4 and 16
+GHz in seven steps. A frequency passes when q swings within 10 % of both rails and every q and
+load-stage period is two and four input periods within 10 %.
 
 Figures from the schematic, each from `signoff sim signoff/howvane.toml divider --corner CORNER`, the
 last two columns with `--corner ss_125C_1v71 --at temp=-40` and `--corner ff_n40C_1v89 --at temp=125

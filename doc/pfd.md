@@ -56,17 +56,19 @@ with its own delayed copy, and the two results are ORed.
 
 ## Results
 
-The pfd bench runs six PFD copies in one transient. Each has its own supply, 150 MHz clocks with
-50 ps edges behind 100 ohm on both pins, and 5 fF for the logic's slip pin. Each output drives a
-copy of the pump's own driver for that switch (two inverters) and the switch itself, with the
-switch channels held at the lock point. The copies are read from analog/cp.spice, so they follow
-the pump. The pins are aligned (lock), or ref_in leads by 1 ns and 0.2 ns, or div leads by the
-same. The sixth copy is aligned but has 200 ps edges on ref_in. Three reference cycles are measured
-after two to settle. mismatch_ps is taken at the PFD's outputs and switch_mismatch_ps at the pump's
-switch gates.
+The pfd bench runs six PFD copies in one transient (the deck `benches/decks/pfd_cases.sp`). Each has
+its own supply, 150 MHz clocks with 50 ps edges behind 100 ohm on both pins, and 5 fF for the
+logic's slip pin. Each output drives a copy of the pump's own driver for that switch (two inverters)
+and the switch itself, with the switch channels held at the lock point. The copies are the
+subcircuits of `benches/decks/pfd_load.spice`, and the bench checks them device for device against
+analog/cp.spice before every run, so it stops when the pump changes and its copy does not. The pins
+are aligned (lock), or ref_in leads by 1 ns and 0.2 ns, or div leads by the same. The sixth copy is
+aligned but has 200 ps edges on ref_in. Three reference cycles are measured after two to settle.
+mismatch_ps is taken at the PFD's outputs and switch_mismatch_ps at the pump's switch gates.
 
-The blind zone is searched in three more transients of eight copies each, whose outputs drive only
-the pump's first inverters. In each copy one output (up or dn) was set a cycle before. The other
+The blind zone is searched in three more transients of eight copies each
+(`benches/decks/pfd_blind.sp`, one .param line for each copy's delay), whose outputs drive only the
+pump's first inverters. In each copy one output (up or dn) was set a cycle before. The other
 input's edge resets it, and the next edge on its own input follows a given delay later. That edge
 is seen when the output is high halfway to the following reset. The first transient spreads the
 delays over 0 to 1.6 ns, and each later one spreads four copies inside the bracket that the one

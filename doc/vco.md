@@ -73,16 +73,24 @@ side and an equal dummy load from the other. The constant-gm bias (`analog/bias.
 
 ## Results
 
-The vco bench runs every band at 0.40, 0.85 and 1.30 V with the bias cell, the coil, the VCO
-buffer (its inj output loaded by a copy of the ILFD tail device and 10 fF of route), the CML buffer
-into 100 fF per side, a 9.3 k source resistance and 1 pF on vctrl. Each run is started by a 10 mV
-kick and measured from 3 to 6 ns. A frequency is taken only where the tank holds its swing: the mean
-swing over the first and over the last quarter of the cycles must each reach 0.3 V differential
-peak and differ by less than 5 %, otherwise the bench stops with an error. The gain is taken from
+The vco bench runs every band at 0.40, 0.85 and 1.30 V, one band and control voltage a run of
+the deck `benches/decks/vco_band.sp`, whose band bits, vctrl and supply are .param lines. The deck
+holds the bias cell, the coil, the VCO buffer (its inj output loaded by a copy of the ILFD tail
+device and 10 fF of route), the CML buffer into 100 fF per side, a 9.3 k source resistance and
+1 pF on vctrl. Each run is started by a 10 mV kick and measured from 3 to 6 ns. A frequency is
+taken only where the tank holds its swing: the mean swing over the first and over the last quarter
+of the cycles must each reach 0.3 V differential peak and differ by less than 5 %, otherwise the
+bench stops with an error. The gain is taken from
 0.75 and 0.95 V in the band nearest 4.8 GHz at 0.85 V, and the pushing from that band at 0.85 V
 with every supply of the bench 30 mV below and above vdd. switch_stress_v is the largest voltage
 between any two terminals of a band switch (drain, gate, source, body) over the window, in every
 run.
+
+A frequency read from the crossings of the 4 ps samples holds to about 5e-6. A control voltage or
+supply one unit in the last place away (0.4 V reaches ngspice from a .param line as
+0.39999999999999997 V) changes the time steps and moves a frequency by 10 to 25 kHz, which moved
+kvco_mhz_per_v by 0.06 MHz/V and pushing_mhz_per_v by 0.4 MHz/V in `signoff sim
+signoff/howvane.toml vco --corner tt_27C_1v80` (schematic).
 
 The figures below are from the schematics, in the runs `signoff sim signoff/howvane.toml vco
 --corner CORNER`, with `--at temp=-40` for the slow and cold crossing (on ss_125C_1v71, 1.71 V)
@@ -121,7 +129,10 @@ not been measured again with this core, and no row reads them before the output 
 
 ## Bias
 
-The figures are from the schematics, in the runs `signoff sim signoff/howvane.toml bias --corner
+The bias bench (`benches/decks/bias.sp`) loads each sink of one enabled and one disabled bias cell
+with a consumer's diode and icp_ref with the pump's mirror unit, starts a third cell from 0 V with
+en rising at 10 ns, and measures a copy of R1 and the loop filter's preset from both rails. The
+figures are from the schematics, in the runs `signoff sim signoff/howvane.toml bias --corner
 CORNER`, with the same crossings.
 
 | figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | ss, -40 C | ff, 125 C, 1.71 V | row |
