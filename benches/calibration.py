@@ -1,4 +1,3 @@
-import re
 import sys
 
 import numpy
@@ -15,63 +14,25 @@ MOVE_MIN = 2  # edges between the final band and its neighbour, below which the 
 TRIM_CANDIDATES = (0, 1, -1, 2, -2)
 
 # TRANSISTOR RUNS
-VCO_HZ = 4.8e9
-MAX_STEP = 1 / VCO_HZ / 50
-ILFD_STEP = 2 / VCO_HZ / 50
-KICK_AT = 50e-12
+# A band window keeps its 15.5 ns because the fit's anchor comes from the same run, and the tank in
+# pll_core still drifts by about 0.4 MHz a ns at 15 ns.
 BAND_RUN = (5e-9, 15.5e-9)  # settling after the kick, end of the run
 TRIM_RUN = (5e-9, 15e-9)
 FIT_POINTS = (0.6, 0.85, 1.1)
 FIT_RUN = (4e-9, 10e-9)
 RUN_MINUTES = 30
 TOPS = ("divider.spice", "pll.spice")
-PUMP_UNIT = "sky130_fd_pr__pfet_01v8 l=0.6 w=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74"
 
 
-# DECKS
-
-def bits(code, width):
-    return [(code >> bit) & 1 for bit in range(width)]
-
-
-def source(name, wave):
-    """A control driven through 1 k; wave is a level in volts or a PWL point list."""
-    text = f"dc {wave:g}" if isinstance(wave, (int, float)) else f"pwl({wave})"
-    return [f"v{name} {name}_source 0 {text}", f"r{name} {name}_source {name} 1k"]
+def bits(name, code, width):
+    """The .param values of a code's bits, LSB first: band0, band1 and band2 for band 2 are 0, 1 and 0."""
+    if not 0 <= code < 1 << width:
+        raise sim.SimulationError(f"{name} code {code} does not fit in {width} bits")
+    return {f"{name}{bit}": (code >> bit) & 1 for bit in range(width)}
 
 
-def pll_lines(band, trim, bias_en, vco_en, cp_en, preset, reference, tanks=True):
-    """Supply, controls, reference and pll_core with its output load. Controls are levels or PWL point lists."""
-    vdd = sim.vdd()
-    lines = [f"vsupply vdd 0 {vdd:g}"]
-    for name, wave in (("bias_en", bias_en), ("vco_en", vco_en), ("cp_en", cp_en), ("preset", preset)):
-        lines += source(name, wave)
-    lines += [f"rband{bit} band{bit} {'vdd' if level else 0} 1k" for bit, level in enumerate(bits(band, BAND_BITS))]
-    lines += [f"rtrim{bit} trim{bit} {'vdd' if level else 0} 1k" for bit, level in enumerate(bits(trim, TRIM_BITS))]
-    lines += [f"vref ref_source 0 {'pwl(' + reference + ')' if reference else 'dc 0'}", "rref ref_source ref_in 50"]
-    lines += ["xpll vdd 0 bias_en vco_en cp_en preset ref_in band0 band1 band2 trim0 trim1 trim2 trim3 outp outn div "
-              "div8 slip vctrl pll_core", "coutp outp 0 100f", "coutn outn 0 100f"]
-
-    # OPERATING POINT
-    # Without these hints the operating point falls back on gmin stepping, where the varactor model
-    # reports range errors, and so does an operating point with vctrl free (filter_ic pins it). The tanks
-    # then start balanced, and a kick puts them near their swing. The VCO's tank sits near vdd while
-    # vco_en is low.
-    if not tanks:
-        return lines
-    tank = 0.425 * vdd if vco_en else 0.85 * vdd
-    lines.append(f".nodeset v(xpll.tankp)={tank:.4g} v(xpll.tankn)={tank:.4g} v(xpll.ilfdp)={vdd:g} "
-                 f"v(xpll.ilfdn)={vdd:g} v(xpll.inj)={0.465 * vdd:.4g}")
-    return lines
-
-
-def filter_ic(volts):
-    """Both filter nodes held at volts through the operating point, which also pins the varactors' nodes, and
-    the PFD's hold nodes at vdd, so it starts reset. Without the PFD's, the operating point fails at
-    ff_n40C_1v89."""
-    vdd = sim.vdd()
-    return [f".ic v(vctrl)={volts:.6g} v(xpll.xlpf.zero)={volts:.6g} v(xpll.xpfd.hold_up)={vdd:g} "
-            f"v(xpll.xpfd.hold_dn)={vdd:g}"]
+def codes_parameters(band, trim):
+    return bits("band", band, BAND_BITS) | bits("trim", trim, TRIM_BITS)
 
 
 preset_cache = {}
@@ -80,30 +41,17 @@ preset_cache = {}
 def preset_volts():
     """What the filter's preset divider sets on vctrl at this corner, from an operating point of the filter."""
     if "volts" not in preset_cache:
-        lines = [f"vsupply vdd 0 {sim.vdd():g}", "rpreset preset vdd 1k", "xlpf vdd 0 preset vctrl lpf",
-                 ".control", "op", "print v(vctrl)", ".endc"]
-        log = sim.run("preset", "Howvane loop, preset divider", "\n".join(lines))
-        found = re.search(r"(?m)^v\(vctrl\)\s*=\s*(\S+)", log)
-        if not found:
-            raise sim.SimulationError("the preset divider's operating point printed no vctrl")
-        preset_cache["volts"] = float(found.group(1))
+        sim.run_deck("preset", "calibration_preset")
+        table = sim.read_table(sim.work_folder() / "preset.txt")
+        if "v(vctrl)" not in table or table["v(vctrl)"].size != 1:
+            raise sim.SimulationError("the preset divider's operating point wrote no single vctrl")
+        preset_cache["volts"] = float(table["v(vctrl)"][0])
     return preset_cache["volts"]
 
 
-def kicks(vco=True):
-    """About 1.2 pC across the VCO tank and 0.9 pC across the ILFD tank, near the swing each holds."""
-    lines = [f"ikick_ilfd xpll.ilfdp xpll.ilfdn pulse(0 30m {KICK_AT:.4g} 10p 10p 10p 1)"]
-    if vco:
-        lines.append(f"ikick_vco xpll.tankp xpll.tankn pulse(0 40m {KICK_AT:.4g} 10p 10p 10p 1)")
-    return lines
-
-
-def run_pll(name, lines, stop, step, vectors):
-    """Simulate a pll_core deck from its operating point and return the written vectors."""
-    lines = lines + [".option method=trap", f".save {' '.join(vectors)}", f".tran 1n {stop:.6e} 0 {step:.6e}",
-                     ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {name}.txt {' '.join(vectors)}",
-                     ".endc"]
-    sim.run(name, f"Howvane loop, {name}", "\n".join(lines), tops=TOPS, minutes=RUN_MINUTES)
+def run_loop(name, deck, parameters):
+    """Simulate a pll_core deck of the calibration and return its table."""
+    sim.run_deck(name, deck, parameters, tops=TOPS, minutes=RUN_MINUTES)
     return sim.read_table(sim.work_folder() / f"{name}.txt")
 
 
@@ -152,14 +100,15 @@ def successive_approximation(count, width, target, rising):
 
 # TRIM SEARCH
 
-def trim_search(vdd, counts):
-    """Trim code from the free-running ILFD of the ilfd bench, counted over trim windows."""
+def trim_search(vdd, frequencies):
+    """Trim code from the free-running ILFD of the ilfd bench, counted over trim windows. frequencies keeps the
+    output of every code run, so that no code runs twice in one bench."""
     target = TRIM_TARGET + getattr(ilfd, "OFFSET_COUNTS", 0)
 
     def count(code):
-        if code not in counts:
-            counts[code] = window_count(ilfd.free_running(code, vdd) / 8, TRIM_WINDOW)
-        return counts[code]
+        if code not in frequencies:
+            frequencies[code] = ilfd.free_running(code, vdd)
+        return window_count(frequencies[code] / 8, TRIM_WINDOW)
 
     return successive_approximation(count, TRIM_BITS, target, rising=False)[0]
 
@@ -167,8 +116,8 @@ def trim_search(vdd, counts):
 def loop_trim_count(trim):
     """The free-running count in pll_core itself, with the bias on and the VCO and pump off."""
     vdd = sim.vdd()
-    lines = pll_lines(0, trim, vdd, 0, 0, vdd, None) + filter_ic(preset_volts()) + kicks(vco=False)
-    table = run_pll(f"trim_{trim}", lines, TRIM_RUN[1], ILFD_STEP, ["v(div8)", "v(xpll.clk2g4)", "v(xpll.inj)"])
+    parameters = bits("trim", trim, TRIM_BITS) | {"preset_volts": preset_volts(), "stop": TRIM_RUN[1]}
+    table = run_loop(f"trim_{trim}", "calibration_trim", parameters)
     time = table["time"]
     div8_hz, inside = divided(time, table["v(xpll.clk2g4)"], table["v(div8)"], TRIM_RUN[0], vdd / 2, vdd / 2)
     if numpy.any(inside != 8):
@@ -184,9 +133,8 @@ def loop_trim_count(trim):
 def band_trial(band, trim):
     """Count of one band window at the preset voltage, from pll_core with the pump off and preset held."""
     vdd = sim.vdd()
-    lines = pll_lines(band, trim, vdd, vdd, 0, vdd, None) + filter_ic(preset_volts()) + kicks()
-    vectors = ["v(div8)", "v(xpll.tankp)", "v(xpll.tankn)", "v(vctrl)"]
-    table = run_pll(f"band_{band}_trim_{trim}", lines, BAND_RUN[1], MAX_STEP, vectors)
+    parameters = codes_parameters(band, trim) | {"preset_volts": preset_volts(), "stop": BAND_RUN[1]}
+    table = run_loop(f"band_{band}_trim_{trim}", "calibration_band", parameters)
     time, tank = table["time"], table["v(xpll.tankp)"] - table["v(xpll.tankn)"]
     div8_hz, inside = divided(time, tank, table["v(div8)"], BAND_RUN[0], 0.0, vdd / 2)
     tank_hz = measure.frequency(time, tank, 0.0, start=BAND_RUN[0])
@@ -215,32 +163,13 @@ def band_search(trim, trials):
 def fit_oscillator(band):
     """Frequency against vctrl of the transistor VCO in band, with its buffers and the ILFD gate load, from one
     run of a copy at each of FIT_POINTS. A quadratic through the points, about the middle one."""
-    vdd = sim.vdd()
-    lines = [f"vsupply vdd 0 {vdd:g}", "ren en vdd 1k"]
-    lines += [f"rband{bit} band{bit} {'vdd' if level else 0} 1k" for bit, level in enumerate(bits(band, BAND_BITS))]
-    for copy, volts in enumerate(FIT_POINTS):
-        lines += [
-            f"xbias{copy} vdd 0 en iref_vco{copy} iref_buf{copy} iref_cml{copy} spare3_{copy} spare4_{copy} "
-            f"spare5_{copy} icp_ref{copy} bias",
-            f"xpump_load{copy} icp_ref{copy} icp_ref{copy} vdd vdd {PUMP_UNIT}",
-            f"vtune{copy} tune{copy} 0 {volts:g}",
-            f"rtune{copy} tune{copy} vctrl{copy} 9.3k",
-            f"xvco{copy} vdd 0 en vctrl{copy} band0 band1 band2 iref_vco{copy} tankp{copy} tankn{copy} vco_core",
-            f"xcoil{copy} tankp{copy} tankn{copy} coil_vco",
-            f"xbuf{copy} vdd 0 tankp{copy} tankn{copy} iref_buf{copy} inj{copy} vco_buf",
-            f"xgate{copy} inj{copy} 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5",
-            f"cw_inj{copy} inj{copy} 0 10f",
-            f"xcml{copy} vdd 0 tankp{copy} tankn{copy} iref_cml{copy} outp{copy} outn{copy} cml_buf",
-            f"coutp{copy} outp{copy} 0 100f",
-            f"coutn{copy} outn{copy} 0 100f",
-            f"ikick{copy} tankp{copy} tankn{copy} pulse(0 40m {KICK_AT:.4g} 10p 10p 10p 1)",
-            f".nodeset v(tankp{copy})={0.425 * vdd:.4g} v(tankn{copy})={0.425 * vdd:.4g}"]
-    tanks = " ".join(f"v(tankp{copy})-v(tankn{copy})" for copy in range(len(FIT_POINTS)))
-    lines += [".option method=trap", f".tran 1n {FIT_RUN[1]:.6e} 0 {MAX_STEP:.6e}", ".control",
-              "set wr_singlescale", "set wr_vecnames", "run", f"wrdata fit_tanks.txt {tanks}", ".endc"]
-    sim.run("fit", "Howvane loop, oscillator fit", "\n".join(lines), minutes=RUN_MINUTES)
-    table = sim.read_table(sim.work_folder() / "fit_tanks.txt")
-    frequencies = [measure.frequency(table["time"], table[f"v(tankp{copy})-v(tankn{copy})"], 0.0, start=FIT_RUN[0])
+    parameters = bits("band", band, BAND_BITS) | {f"volts{copy}": volts for copy, volts in enumerate(FIT_POINTS)}
+    sim.run_deck("fit", "calibration_fit", parameters | {"stop": FIT_RUN[1]}, minutes=RUN_MINUTES)
+    table = sim.read_table(sim.work_folder() / "fit.txt")
+    missing = [f"tank{copy}" for copy in range(len(FIT_POINTS)) if f"tank{copy}" not in table]
+    if missing:
+        raise sim.SimulationError(f"the oscillator fit wrote no {', '.join(missing)}")
+    frequencies = [measure.frequency(table["time"], table[f"tank{copy}"], 0.0, start=FIT_RUN[0])
                    for copy in range(len(FIT_POINTS))]
     return fit(FIT_POINTS, frequencies)
 
@@ -265,9 +194,10 @@ def frequency(oscillator, volts):
 # CALIBRATION
 
 def codes(vdd):
-    """Trim and band as the sequencer picks them at this corner, the counts seen, and the VCO fit in the band."""
-    trim_counts, trials = {}, {}
-    base = trim_search(vdd, trim_counts)
+    """Trim and band as the sequencer picks them at this corner, the counts and ILFD frequencies seen, and the VCO
+    fit in the band."""
+    trim_hz, trials = {}, {}
+    base = trim_search(vdd, trim_hz)
     for offset in TRIM_CANDIDATES:
         trim = base + offset
         if not 0 <= trim < 1 << TRIM_BITS:
@@ -286,22 +216,25 @@ def codes(vdd):
     anchor = trials[band, trim]
     shift = anchor["tank_hz"] - frequency(oscillator, anchor["preset_v"])
     oscillator["f_centre"] += shift
-    result = {"band": band, "trim": trim, "trim_search": base, "trim_counts": trim_counts,
+    trim_counts = {code: window_count(hz / 8, TRIM_WINDOW) for code, hz in trim_hz.items()}
+    result = {"band": band, "trim": trim, "trim_search": base, "trim_counts": trim_counts, "trim_hz": trim_hz,
               "band_counts": {key: value["count"] for key, value in trials.items()},
-              "trim_count_loop": loop_trim_count(trim), "preset_v": anchor["preset_v"], "fit_shift_hz": shift,
-              **oscillator}
-    print(f"calibration: trim {trim} (counts {trim_counts}, in the loop {result['trim_count_loop']}), band {band} "
-          f"(counts {result['band_counts']}); fit {oscillator['f_centre'] / 1e9:.4f} GHz at "
-          f"{oscillator['v_centre']:g} V, {oscillator['kvco'] / 1e6:.1f} MHz/V, moved {shift / 1e6:.1f} MHz to pll_core",
-          file=sys.stderr)
+              "preset_v": anchor["preset_v"], "fit_shift_hz": shift, **oscillator}
+    print(f"calibration: trim {trim} (counts {trim_counts}), band {band} (counts {result['band_counts']}); fit "
+          f"{oscillator['f_centre'] / 1e9:.4f} GHz at {oscillator['v_centre']:g} V, {oscillator['kvco'] / 1e6:.1f} "
+          f"MHz/V, moved {shift / 1e6:.1f} MHz to pll_core", file=sys.stderr)
     return result
 
 
 if __name__ == "__main__":
     try:
         found = codes(sim.vdd())
+        in_loop = loop_trim_count(found["trim"])
     except (sim.SimulationError, measure.MeasurementError) as error:
         print(error, file=sys.stderr)
         sys.exit(1)
-    sim.write_figures({"band": found["band"], "trim": found["trim"], "f_centre_ghz": found["f_centre"] / 1e9,
-                       "kvco_mhz_per_v": found["kvco"] / 1e6})
+    figures = {"band": found["band"], "trim": found["trim"], "trim_count_loop": in_loop,
+               "f_centre_ghz": found["f_centre"] / 1e9, "kvco_mhz_per_v": found["kvco"] / 1e6}
+    if found["trim"] in found["trim_counts"]:
+        figures["trim_count"] = found["trim_counts"][found["trim"]]
+    sim.write_figures(figures)

@@ -30,7 +30,6 @@ BANDS = 8
 TRIMS = 16
 
 # VCO FIT
-VCO_STEP = 1 / TARGET_HZ / 50
 VCO_RUN = 6e-9
 VCO_SETTLED = 3e-9
 SWING_FLOOR = 0.3       # differential peak, V; a tank below it is not oscillating
@@ -38,8 +37,6 @@ SWING_DRIFT = 0.1       # largest change of the peak between the halves of the w
 TUNE_OHMS = 9.3e3       # vctrl is fed through R1, so the varactor sees the filter's source impedance
 
 # FILTER AND LOAD
-AC_START, AC_STOP = 1e4, 1e9
-AC_POINTS = 20
 LOAD_BAND = (0.3e6, 30e6)  # the loop's band, over which the load on vctrl is averaged
 # R1, C1 and C2 are fitted up to ten times fc (3 MHz), past the pole (13.5 MHz), where the loop gain
 # has fallen below a few percent; higher up R1's own capacitance to the substrate, which a longer
@@ -55,24 +52,37 @@ ISF_SPACING = 6          # VCO cycles between kicks, so the swing settles and a 
 ISF_WARM = 8e-9         # the swing still grows at 5 ns at ss, and its frequency with it
 ISF_CHARGE = 20e-15      # about 1 % of the tank's charge swing
 ISF_KICK_WIDTH = 20e-12
-NOISE_PHASES = 8
+NOISE_PHASES = 8  # points of the cycle at which model_tank_white and model_tank_low hold the tank
 GOLDEN = (3 - 5 ** 0.5) / 2
-NOISE_POINTS = 10
-NOISE_STOP = 1e11
+
+
+# DECKS
+
+def band_bits(band):
+    return {f"band{bit}": (band >> bit) & 1 for bit in range(3)}
+
+
+def check_copies(deck):
+    """Fail where a deck's copy of the ILFD's tail device, or of a route of pll_core, differs from the cell or
+    the top level it was copied from."""
+    text = (sim.DECKS / f"{deck}.sp").read_text()
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if len(words) > 5 and words[0].lower() == "xinjection_load" and " ".join(words[5:]) != pfdcp.tail_device():
+            raise sim.SimulationError(f"{deck}.sp loads inj with {' '.join(words[5:])}, where ilfd_core's tail is "
+                                      f"{pfdcp.tail_device()}")
+        if len(words) == 4 and words[0].lower().startswith("cw_") and words[1] == words[0][3:]:
+            if abs(farads(words[3]) - wire_load(words[1])) > 1e-18:
+                raise sim.SimulationError(f"{deck}.sp loads {words[1]} with {words[3]}, where pll_core's route is "
+                                          f"{wire_load(words[1]) * 1e15:g}f")
+
+
+def run_model_deck(name, deck, parameters=None, lines=(), tops=()):
+    check_copies(deck)
+    return sim.run_deck(name, deck, parameters, lines, tops)
 
 
 # VCO
-
-def oscillator_deck(band, vctrl, vdd, tune_ohms=TUNE_OHMS):
-    """The VCO with its bias cell, buffers and loads as the pump bench has them, tuned through tune_ohms."""
-    return [f"vsupply vdd 0 {vdd:g}",
-            "xbias vdd 0 vdd iref_vco iref_vco_buf iref_cml spare3 spare4 spare5 icp_ref bias",
-            f"xpump_load icp_ref icp_ref vdd vdd {pfdcp.PUMP_UNIT}",
-            f"vtune tune 0 {vctrl:.4f}",
-            f"rtune tune vctrl {tune_ohms:g}",
-            *pfdcp.oscillator(band, "vdd"),
-            f".ic v(tankp)={vdd / 2 + pfdcp.KICK:g} v(tankn)={vdd / 2 - pfdcp.KICK:g}"]
-
 
 def held_frequency(time, tank, start, floor=SWING_FLOOR, drift=SWING_DRIFT):
     """Frequency of a tank that holds its swing over the window after start; a dying or weak tank raises."""
@@ -90,14 +100,11 @@ def held_frequency(time, tank, start, floor=SWING_FLOOR, drift=SWING_DRIFT):
     return measure.frequency(time, tank, 0.0, start=start, least_edges=10)
 
 
-def oscillator(band, vctrl, vdd):
+def oscillator(band, vctrl):
     """Frequency of the transistor VCO in band at vctrl."""
     name = f"vco_band{band}_{vctrl:.2f}".replace(".", "v")
-    lines = oscillator_deck(band, vctrl, vdd) + [
-        ".save v(tankp) v(tankn) v(inj)", ".option method=trap reltol=1e-4",
-        f".tran {VCO_STEP:.6e} {VCO_RUN:.6e} 0 {VCO_STEP:.6e}",
-        ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {name}.txt v(tankp) v(tankn) v(inj)", ".endc"]
-    sim.run(name, f"* model bench: VCO in band {band} at {vctrl:.2f} V", "\n".join(lines))
+    run_model_deck(name, "model_vco", band_bits(band) | {"vctrl_source": round(vctrl, 4), "tune_ohms": TUNE_OHMS,
+                                                          "stop": VCO_RUN})
     table = sim.read_table(sim.work_folder() / f"{name}.txt")
     try:
         return held_frequency(table["time"], table["v(tankp)"] - table["v(tankn)"], VCO_SETTLED)
@@ -111,7 +118,7 @@ def band_line(found):
     return numpy.polyfit(codes, [found[code] ** -2 for code in sorted(found)], 1)
 
 
-def vco_fit(vdd, codes):
+def vco_fit(codes):
     """Frequencies at the preset over the bands, gains, and the lock point in the lock band.
 
     Calibration gives the lock band and a quadratic of its frequency against vctrl on pll_core. The other
@@ -120,7 +127,7 @@ def vco_fit(vdd, codes):
     frequency, as a varactor in a tank gives.
     """
     band = codes["band"]
-    at_preset = {code: oscillator(code, PRESET, vdd) for code in sorted({0, band, BANDS - 1})}
+    at_preset = {code: oscillator(code, PRESET) for code in sorted({0, band, BANDS - 1})}
     line = band_line(at_preset)
     worst = max(abs(numpy.polyval(line, code) ** -0.5 / frequency - 1) for code, frequency in at_preset.items())
     if worst > 0.005:
@@ -157,27 +164,32 @@ def vco_fit(vdd, codes):
 
 # FILTER
 
+def farads(text):
+    """A capacitance as SPICE writes it, in fF or pF or plain."""
+    found = re.fullmatch(r"([-+0-9.e]+)([fp]?)", text.lower())
+    try:
+        return float(found.group(1)) * {"f": 1e-15, "p": 1e-12, "": 1.0}[found.group(2)]
+    except (AttributeError, ValueError) as error:
+        raise sim.SimulationError(f"{text} is not a capacitance") from error
+
+
 def wire_load(net):
     """The estimated wire load on a net of pll_core, as the top level states it."""
     text = (ROOT / "analog" / "top" / "pll.spice").read_text()
     found = re.findall(rf"^cw_{net}\s+{net}\s+vss\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)
     if len(found) != 1:
         raise sim.SimulationError(f"pll.spice gives no single wire load on {net}")
-    return float(found[0].lower().replace("f", "e-15"))
+    return farads(found[0])
 
 
-def admittance(name, lines, vdd):
-    """Frequencies and the complex current drawn from an AC source vdrive of one volt."""
-    lines = [f"vsupply vdd 0 {vdd:g}"] + lines + [
-        f".ac dec {AC_POINTS} {AC_START:g} {AC_STOP:g}",
-        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
-        "let g = real(-i(vdrive))", "let b = imag(-i(vdrive))", f"wrdata {name}.txt g b", ".endc"]
-    sim.run(name, f"* model bench: admittance, {name}", "\n".join(lines))
+def admittance(name, deck, parameters):
+    """Frequencies and the complex current drawn from the deck's AC source vdrive of one volt."""
+    run_model_deck(name, deck, parameters)
     table = sim.read_table(sim.work_folder() / f"{name}.txt")
-    frequency = table.get("frequency")
-    if frequency is None:
-        raise sim.SimulationError(f"{name}.txt has no frequency column")
-    return frequency, table["g"] + 1j * table["b"]
+    missing = [column for column in ("frequency", "g", "b") if column not in table]
+    if missing:
+        raise sim.SimulationError(f"{name}.txt has no {', '.join(missing)} column")
+    return table["frequency"], table["g"] + 1j * table["b"]
 
 
 def fit_filter(frequency, current):
@@ -205,37 +217,40 @@ def fit_filter(frequency, current):
     return r1, c1, c2
 
 
-def filter_values(vdd, vctrl):
-    frequency, current = admittance(
-        "filter", ["vpreset preset 0 0", f"vdrive vctrl 0 dc {vctrl:.4f} ac 1", "xlpf vdd 0 preset vctrl lpf"], vdd)
+def filter_values(vctrl):
+    frequency, current = admittance("filter", "model_filter", {"vctrl": round(vctrl, 4)})
     keep = frequency <= FILTER_TOP
     r1, c1, c2 = fit_filter(frequency[keep], current[keep])
     print(f"filter: R1 {r1 / 1e3:.3f} k, C1 {c1 * 1e12:.3f} pF, C2 plate {c2 * 1e12:.3f} pF")
     return r1, c1, c2
 
 
-def vctrl_load(vdd, band, vctrl):
-    """Capacitance on vctrl from the varactor, the pump's output and the route, at the lock point."""
-    lines = ["xbias vdd 0 vdd iref_vco iref_vco_buf iref_cml spare3 spare4 spare5 icp_ref bias",
-             *pfdcp.oscillator(band, "vdd"),
-             "vup up 0 0", f"vupb upb 0 {vdd:g}", "vdn dn 0 0", f"vdnb dnb 0 {vdd:g}",
-             "xcp vdd 0 vdd icp_ref up upb dn dnb vctrl cp",
-             f"vdrive vctrl 0 dc {vctrl:.4f} ac 1"]
-    frequency, current = admittance("load", lines, vdd)
+def load_capacitance(name, parameters):
+    frequency, current = admittance(name, "model_load", parameters)
     inside = (frequency >= LOAD_BAND[0]) & (frequency <= LOAD_BAND[1])
     if numpy.count_nonzero(inside) < 3:
         raise sim.SimulationError("the load sweep misses the loop's band")
-    capacitance = numpy.mean(current.imag[inside] / (2 * math.pi * frequency[inside]))
+    return numpy.mean(current.imag[inside] / (2 * math.pi * frequency[inside]))
+
+
+def vctrl_load(band, vctrl):
+    """Capacitance on vctrl from the varactor, the pump's output and the route at the lock point, and the VCO's
+    share alone, which the loop bench's stand-in oscillator carries."""
+    parameters = band_bits(band) | {"vctrl": round(vctrl, 4)}
+    capacitance = load_capacitance("load", parameters | {"pump_link": 1e-3})
+    vco = load_capacitance("load_vco", parameters | {"pump_link": 1e12})
     route = wire_load("vctrl")
-    print(f"load on vctrl at {vctrl:.3f} V: {capacitance * 1e15:.1f} fF, and {route * 1e15:.0f} fF of route")
-    return capacitance + route
+    print(f"load on vctrl at {vctrl:.3f} V: {capacitance * 1e15:.1f} fF ({vco * 1e15:.1f} fF of it the VCO's), "
+          f"and {route * 1e15:.0f} fF of route")
+    return capacitance + route, vco
 
 
 # ILFD
 
-def ilfd_fit(vdd):
-    """Free-running output against trim from a few codes, by 1/f^2 linear in code as a binary MIM bank gives."""
-    measured = {code: ilfd.free_running(code, vdd) for code in TRIM_POINTS}
+def ilfd_fit(vdd, searched):
+    """Free-running output against trim from a few codes, by 1/f^2 linear in code as a binary MIM bank gives. A
+    code that the trim search has run keeps its frequency from there."""
+    measured = {code: searched[code] if code in searched else ilfd.free_running(code, vdd) for code in TRIM_POINTS}
     if min(measured.values()) <= 0:
         raise sim.SimulationError("the ILFD does not oscillate at every fitted trim code")
     codes = numpy.array(TRIM_POINTS, dtype=float)
@@ -260,42 +275,18 @@ def ilfd_range(vdd, free, code):
 # ngspice has no periodic noise analysis and its devices are silent in transient, so each source is an
 # estimate: .noise at bias points of the cycle, and for the VCO the phase shift of charge kicks.
 
-def noise_sweep(name, lines, outputs, vdd, start=1e3, stop=NOISE_STOP, alters=((),), tops=()):
-    """Noise density (V^2/Hz) at each output node over frequency, for each set of alter lines.
-
-    .noise needs an input source with an AC value; vnoise_input drives nothing but its own resistor.
-    """
-    source = "vnoise_input"
-    lines = lines + ["vnoise_input noise_input 0 dc 0 ac 1", "rnoise_input noise_input 0 1 noisy=0"]
-    control = [".control", "set wr_singlescale", "set wr_vecnames"]
-    run = 0
-    for index, alter in enumerate(alters):
-        for output in outputs:
-            run += 1
-            control += [*alter, f"noise v({output}) {source} dec {NOISE_POINTS} {start:g} {stop:g}",
-                        f"setplot noise{2 * run - 1}", f"wrdata {name}_{index}_{output.replace('.', '_')}.txt onoise_spectrum"]
-    control.append(".endc")
-    sim.run(name, f"* model bench: noise, {name}", "\n".join([f"vsupply vdd 0 {vdd:g}"] + lines + control), tops)
-    found = {}
-    for index in range(len(alters)):
-        for output in outputs:
-            table = sim.read_table(sim.work_folder() / f"{name}_{index}_{output.replace('.', '_')}.txt")
-            if "frequency" not in table or "onoise_spectrum" not in table:
-                raise sim.SimulationError(f"{name}: the noise of {output} was not written")
-            density = table["onoise_spectrum"] ** 2
-            if not numpy.all(numpy.isfinite(density)) or numpy.any(density <= 0):
-                raise sim.SimulationError(f"{name}: the noise of {output} is not a positive number everywhere")
-            found[index, output] = (table["frequency"], density)
-    return found
+def noise_density(name):
+    """Frequency and noise density (V^2/Hz) from a table of onoise_spectrum that a noise deck wrote."""
+    table = sim.read_table(sim.work_folder() / f"{name}.txt")
+    if "frequency" not in table or "onoise_spectrum" not in table:
+        raise sim.SimulationError(f"{name}.txt holds no noise spectrum")
+    density = table["onoise_spectrum"] ** 2
+    if not numpy.all(numpy.isfinite(density)) or numpy.any(density <= 0):
+        raise sim.SimulationError(f"{name}.txt: the noise is not a positive number everywhere")
+    return table["frequency"], density
 
 
-def current_probe(node, volts):
-    """A DC source holding node at volts, and dout_NODE reading the current it delivers as 1 V/A."""
-    return [f"vhold_{node} hold_{node} 0 dc {volts:.6g}", f"vmeter_{node} hold_{node} {node} 0",
-            f"hmeter_{node} dout_{node} 0 vmeter_{node} 1", f"rmeter_{node} dout_{node} 0 1 noisy=0"]
-
-
-def isf_run(vdd, band, vctrl):
+def isf_run(band, vctrl):
     """One transient of the VCO with ISF_KICKS small charge kicks spread over the cycle."""
     period = 1 / TARGET_HZ
     # The kicks step through the cycle by the golden ratio, so they stay spread over it when the
@@ -308,12 +299,8 @@ def isf_run(vdd, band, vctrl):
         points += [f"{kick - ISF_KICK_WIDTH / 2:.6e} 0", f"{kick:.6e} {peak:.6e}", f"{kick + ISF_KICK_WIDTH / 2:.6e} 0"]
     stop = kicks[-1] + ISF_SPACING * period
     # vctrl is held stiffly, so that a kick cannot move it through R1 and the frequency with it
-    lines = oscillator_deck(band, vctrl, vdd, tune_ohms=1) + [
-        f"ikick tankn tankp pwl({' '.join(points)})",
-        ".save v(tankp) v(tankn) v(inj)", ".option method=trap reltol=1e-4",
-        f".tran {VCO_STEP:.6e} {stop:.6e} 0 {VCO_STEP:.6e}",
-        ".control", "set wr_singlescale", "set wr_vecnames", "run", "wrdata isf.txt v(tankp) v(tankn) v(inj)", ".endc"]
-    sim.run("isf", f"* model bench: {ISF_KICKS} charge kicks on the VCO tank", "\n".join(lines))
+    parameters = band_bits(band) | {"vctrl_source": round(vctrl, 4), "tune_ohms": 1, "stop": stop}
+    run_model_deck("isf", "model_vco", parameters, [f"ikick tankn tankp pwl({' '.join(points)})"])
     table = sim.read_table(sim.work_folder() / "isf.txt")
     time, tank = table["time"], table["v(tankp)"] - table["v(tankn)"]
     try:
@@ -345,25 +332,19 @@ def isf_run(vdd, band, vctrl):
             "period": period, "swing": swing, "inj_slope": node_slopes(inj, "v(inj)", level, VCO_SETTLED)}
 
 
-def vco_noise(vdd, band, vctrl, isf, grid):
+def vco_noise(band, vctrl, isf, grid):
     """The tank's differential noise current at each phase point, with the coil at the carrier and without it
     below the jitter band's top; then the free-running VCO phase noise on grid."""
-    alters = [(f"alter vhold_p dc={p:.6g}", f"alter vhold_n dc={n:.6g}") for p, n in zip(isf["tank_p"], isf["tank_n"])]
-    base = ["xbias vdd 0 vdd iref_vco iref_vco_buf iref_cml spare3 spare4 spare5 icp_ref bias",
-            f"xpump_load icp_ref icp_ref vdd vdd {pfdcp.PUMP_UNIT}",
-            f"vtune vctrl 0 {vctrl:.4f}",
-            *[line for line in pfdcp.oscillator(band, "vdd") if not line.startswith("xcoil")],
-            "vhold_p hold_p 0 dc 0.9", "vmeter_p hold_p tankp 0",
-            "vhold_n hold_n 0 dc 0.9", "vmeter_n hold_n tankn 0",
-            "hmeter dout 0 poly(2) vmeter_p vmeter_n 0 0.5 -0.5", "rmeter dout 0 1 noisy=0"]
-    with_coil = noise_sweep("tank_white", base + ["xcoil tankp tankn coil_vco"], ["dout"], vdd,
-                            start=TARGET_HZ / 2, stop=TARGET_HZ * 2, alters=alters)
-    without = noise_sweep("tank_low", base, ["dout"], vdd, stop=NOISE_STOP, alters=alters)
+    parameters = band_bits(band) | {"vctrl": round(vctrl, 4)}
+    for index, (p, n) in enumerate(zip(isf["tank_p"], isf["tank_n"])):
+        parameters |= {f"hold_p{index}": float(p), f"hold_n{index}": float(n)}
     white, low = [], []
-    for index in range(len(alters)):
-        frequency, density = with_coil[index, "dout"]
+    for deck in ("model_tank_white", "model_tank_low"):
+        run_model_deck(deck, deck, parameters)
+    for index in range(NOISE_PHASES):
+        frequency, density = noise_density(f"model_tank_white_{index}")
         white.append(float(numpy.interp(math.log(TARGET_HZ), numpy.log(frequency), density)))
-        frequency, density = without[index, "dout"]
+        frequency, density = noise_density(f"model_tank_low_{index}")
         floor = float(numpy.interp(math.log(phase_noise.JITTER_BAND[1]), numpy.log(frequency), density))
         low.append(numpy.interp(numpy.log(grid), numpy.log(frequency), density) - floor)
     return phase_noise.vco_phase_noise(grid, isf["places"], isf["sensitivity"], isf["phases"], white, numpy.array(low))
@@ -374,11 +355,7 @@ def overlap(vdd, vctrl):
     level = vdd / 2
     start = pfdcp.FIRST_EDGE + (pfdcp.WARM_CYCLES - 0.5) * pfdcp.PERIOD
     stop = start + pfdcp.PERIOD
-    lines = pfdcp.pump_deck(0.0, vdd, pfdcp.STAGE_DELAY, vctrl) + [
-        ".save v(up) v(dn)", ".option method=trap reltol=1e-4",
-        f".tran {pfdcp.CHARGE_STEP:.6e} {stop:.6e} 0 {pfdcp.CHARGE_STEP:.6e}",
-        ".control", "set wr_singlescale", "set wr_vecnames", "run", "wrdata overlap.txt v(up) v(dn)", ".endc"]
-    sim.run("overlap", "* model bench: up and dn pulses in lock", "\n".join(lines))
+    run_model_deck("overlap", "model_overlap", {"vctrl": vctrl, "stage_delay": pfdcp.STAGE_DELAY, "stop": stop})
     table = sim.read_table(sim.work_folder() / "overlap.txt")
     time = table["time"]
     widths, slopes = [], []
@@ -419,22 +396,15 @@ def timing_noise(found, slopes):
     return variances
 
 
-def chain_noise(vdd, trim):
+CHAIN_NODES = ("inj", "clk2g4", "half1", "half2", "div8", "div")
+
+
+def chain_noise(trim):
     """Noise voltage at the nodes where the divider path's edges form, at its operating point."""
-    bits = [vdd * ((trim >> bit) & 1) for bit in range(4)]
-    lines = ["xbias vdd 0 vdd iref_vco iref_vco_buf iref_cml spare3 spare4 spare5 icp_ref bias",
-             f"xpump_load icp_ref icp_ref vdd vdd {pfdcp.PUMP_UNIT}",
-             f"vtank tank 0 {vdd / 2:g}", f"rtank_p tank tankp {ilfd.TANK_OHMS}", f"rtank_n tank tankn {ilfd.TANK_OHMS}",
-             "xvco_buf vdd 0 tankp tankn iref_vco_buf inj vco_buf", f"cw_inj inj 0 {wire_load('inj') * 1e15:g}f",
-             *[f"vtrim{bit} trim{bit} 0 {level:g}" for bit, level in enumerate(bits)],
-             "xilfd vdd 0 inj trim0 trim1 trim2 trim3 ilfdp ilfdn lsh ilfd_core",
-             "xcoil_ilfd ilfdp ilfdn vdd coil_ilfd", "xcoil_shunt lsh 0 coil_shunt",
-             "xilfd_buf vdd 0 ilfdp ilfdn clk2g4 ilfd_buf", f"cw_clk2g4 clk2g4 0 {wire_load('clk2g4') * 1e15:g}f",
-             "xdivider vdd 0 clk2g4 div div8 divider", f"cw_div div 0 {wire_load('div') * 1e15:g}f",
-             f"cw_div8 div8 0 {wire_load('div8') * 1e15:g}f"]
-    nodes = ["inj", "clk2g4", "xdivider.half1", "xdivider.half2", "div8", "div"]
-    return noise_sweep("chain_noise", leaf_includes(("tspc_div2", "div_buf")) + lines, nodes, vdd,
-                       tops=("divider.spice",)), nodes
+    parameters = {f"trim{bit}": (trim >> bit) & 1 for bit in range(4)}
+    run_model_deck("chain_noise", "model_chain_noise", parameters, leaf_includes(("tspc_div2", "div_buf")),
+                   ("divider.spice",))
+    return {(0, node): noise_density(f"model_chain_noise_{node}") for node in CHAIN_NODES}, CHAIN_NODES
 
 
 def leaf_includes(cells):
@@ -451,29 +421,19 @@ def leaf_includes(cells):
     return lines
 
 
-def pump_noise(vdd, vctrl):
+def pump_noise(vctrl):
     """Noise current of the pump and its bias into vctrl held at the lock point, with up and dn both on
     (the reset overlap) and both off, and the noise voltage on up and dn at the PFD's operating point."""
-    lines = ["xbias vdd 0 vdd iref_vco iref_vco_buf iref_cml spare3 spare4 spare5 icp_ref bias",
-             "vup up 0 0", "vupb upb 0 0", "vdn dn 0 0", "vdnb dnb 0 0",
-             "xcp vdd 0 vdd icp_ref up upb dn dnb vctrl cp", *current_probe("vctrl", vctrl)]
-    alters = [(f"alter vup dc={high:g}", f"alter vupb dc={low:g}", f"alter vdn dc={high:g}", f"alter vdnb dc={low:g}")
-              for high, low in ((vdd, 0.0), (0.0, vdd))]
-    found = noise_sweep("pump_noise", lines, ["dout_vctrl"], vdd, stop=phase_noise.JITTER_BAND[1] * 4, alters=alters)
-    pfd_lines = [*pfdcp.clock("ref_in", pfdcp.FIRST_EDGE, vdd), *pfdcp.clock("div", pfdcp.FIRST_EDGE, vdd),
-                 f"cw_ref_in ref_in 0 {pfdcp.REFERENCE_ROUTE}", f"cw_div div 0 {pfdcp.DIVIDER_ROUTE}",
-                 "xpfd vdd 0 ref_in div up upb dn dnb slip pfd",
-                 "xbias vdd 0 vdd iref_vco iref_vco_buf iref_cml spare3 spare4 spare5 icp_ref bias",
-                 "xcp vdd 0 vdd icp_ref up upb dn dnb vctrl cp", f"vvctrl vctrl 0 {vctrl:.4f}"]
-    edges = noise_sweep("pfd_noise", pfd_lines, ["up", "dn"], vdd)
-    return found[0, "dout_vctrl"], found[1, "dout_vctrl"], edges
+    run_model_deck("pump_noise", "model_pump_noise", {"vctrl": vctrl})
+    run_model_deck("pfd_noise", "model_pfd_noise", {"vctrl": round(vctrl, 4)})
+    edges = {(0, edge): noise_density(f"model_pfd_noise_{edge}") for edge in ("up", "dn")}
+    return noise_density("model_pump_noise_on"), noise_density("model_pump_noise_off"), edges
 
 
-def filter_noise(vdd, vctrl, load):
+def filter_noise(vctrl, load):
     """Noise voltage on vctrl from the filter with the load on vctrl, the pump open."""
-    lines = ["vpreset preset 0 0", "xlpf vdd 0 preset vctrl lpf", f"cload vctrl 0 {load:.6e}",
-             f"vset set 0 {vctrl:.4f}", "rset set vctrl 1e12 noisy=0"]
-    return noise_sweep("filter_noise", lines, ["vctrl"], vdd)[0, "vctrl"]
+    run_model_deck("filter_noise", "model_filter_noise", {"vctrl": round(vctrl, 4), "load": load})
+    return noise_density("filter_noise")
 
 
 def white_and_low(frequency, density, grid, top):
@@ -497,7 +457,7 @@ def jitter_estimate(vdd, parameters, extra, isf):
     # PUMP, PFD AND BIAS
     width, pfd_slopes = overlap(vdd, vctrl)
     duty = width / period
-    (frequency, on), (_, off), pfd_edges = pump_noise(vdd, vctrl)
+    (frequency, on), (_, off), pfd_edges = pump_noise(vctrl)
     white_on, low_on = white_and_low(frequency, on, grid, phase_noise.JITTER_BAND[1])
     white_off, low_off = white_and_low(frequency, off, grid, phase_noise.JITTER_BAND[1])
     # gated white noise keeps the duty share of its power, slow noise the square of the duty
@@ -508,12 +468,12 @@ def jitter_estimate(vdd, parameters, extra, isf):
     sources["PFD"] = pfd_variance * sampled * numpy.abs(phase_noise.timing_transfer(grid, p, TARGET_HZ)) ** 2
 
     # R1 AND THE FILTER
-    frequency, density = filter_noise(vdd, vctrl, extra["load_f"])
+    frequency, density = filter_noise(vctrl, extra["load_f"])
     control = numpy.interp(numpy.log(grid), numpy.log(frequency), density)
     sources["loop filter"] = control * numpy.abs(phase_noise.control_transfer(grid, p)) ** 2
 
     # DIVIDER PATH
-    found, nodes = chain_noise(vdd, trim)
+    found, nodes = chain_noise(trim)
     free = sim.read_table(sim.work_folder() / f"free_{TRIM_POINTS[1]}.txt")
     clock_slope = node_slopes(free, "v(clk2g4)", vdd / 2, ilfd.FREE_SETTLE_NS * 1e-9)
     stage_slope = node_slopes(free, "v(half1)", vdd / 2, ilfd.FREE_SETTLE_NS * 1e-9)
@@ -523,7 +483,7 @@ def jitter_estimate(vdd, parameters, extra, isf):
         chain_variance * sampled * numpy.abs(phase_noise.timing_transfer(grid, p, TARGET_HZ)) ** 2)
 
     # VCO
-    free_vco = vco_noise(vdd, band, vctrl, isf, grid)
+    free_vco = vco_noise(band, vctrl, isf, grid)
     sources["VCO"] = free_vco * numpy.abs(phase_noise.vco_transfer(grid, p)) ** 2
 
     jitter = {name: phase_noise.jitter_s(grid, psd, TARGET_HZ) for name, psd in sources.items()}
@@ -535,29 +495,25 @@ def jitter_estimate(vdd, parameters, extra, isf):
     return grid, sources, total, phase_noise.jitter_s(grid, total, TARGET_HZ)
 
 
-# CODES
-
-def calibration_codes(vdd):
-    """Band, trim and the lock band's VCO fit, as the calibration emulation picks them on pll_core."""
-    return calibration.codes(vdd)
-
-
 # PARAMETER SET
 
 def fit(vdd):
+    """The parameter set from block runs at this corner, with the codes that calibration picks there."""
     corner = os.environ.get("SIGNOFF_CORNER", "unknown corner")
-    codes = calibration_codes(vdd)
-    vco = vco_fit(vdd, codes)
+    codes = calibration.codes(vdd)
+    vco = vco_fit(codes)
     band, lock_point = vco["band"], vco["lock_point"]
-    r1, c1, c2_plate = filter_values(vdd, lock_point)
-    load = vctrl_load(vdd, band, lock_point)
+    r1, c1, c2_plate = filter_values(lock_point)
+    load, vco_load = vctrl_load(band, lock_point)
     icp, r1_pump = pfdcp.pump_current(pfdcp.Pump(vdd))
     print(f"pump current {icp * 1e6:.1f} uA, with R1 {r1_pump / 1e3:.3f} k in its deck")
-    free = ilfd_fit(vdd)
+    free = ilfd_fit(vdd, codes["trim_hz"])
     low, high, trim = ilfd_range(vdd, free, codes["trim"])
 
     gains = list(vco["kvco_hz_per_v"])
     gains[band] = vco["kvco_lock"]
+    curvature = [0.0] * BANDS
+    curvature[band] = codes["kvco2"]
     parameters = {
         "run": f"signoff sim signoff/howvane.toml model --corner {corner} (schematic blocks)",
         "corner": corner, "f_ref_hz": F_REF, "n": N, "v_preset": PRESET, "vdd": vdd,
@@ -565,9 +521,10 @@ def fit(vdd):
         "vctrl_min": vco["vctrl_min"], "vctrl_max": vco["vctrl_max"],
         "ilfd_free_hz": free, "ilfd_lock_low": low, "ilfd_lock_high": high,
         "icp_a": icp, "r1_ohm": r1, "c1_f": c1, "c2_f": c2_plate + load,
+        "kvco2_hz_per_v2": curvature, "v_gain": lock_point,
     }
     extra = {"band": band, "trim": trim, "lock_point_v": lock_point, "c2_plate_f": c2_plate, "load_f": load,
-             "codes": codes}
+             "vco_load_f": vco_load, "codes": codes}
     return parameter_set.validate(parameters), extra
 
 
@@ -614,10 +571,29 @@ def main():
     parameter_set.save(parameters, folder / "model_parameters.json")
     band = extra["band"]
     loop = linear_loop.linear(parameters, band)
-    figures = linear_loop.figures(loop)
+    figures = linear_loop.figures(loop) | {
+        "band": band, "trim": extra["trim"], "lock_point_v": extra["lock_point_v"],
+        "kvco_mhz_per_v": loop["kvco_hz_per_v"] / 1e6, "icp_ua": parameters["icp_a"] * 1e6,
+        "r1_kohm": parameters["r1_ohm"] / 1e3, "c1_pf": parameters["c1_f"] * 1e12,
+        "c2_pf": parameters["c2_f"] * 1e12, "vctrl_load_ff": extra["load_f"] * 1e15}
+    print(f"model figures: the phase-domain model fitted to schematic block runs at {parameters['corner']}")
+
+    # TRANSISTOR LOOP AND COMPARISON
+    # No loop row reads the jitter estimate or the lock time, so the loop bench makes neither.
+    if arguments.loop:
+        import loop as transistor_loop
+        sim.write_figures(figures)
+        found, responses = transistor_loop.loop_runs(extra["codes"], extra["vco_load_f"])
+        print("loop figures: " + ", ".join(f"{name} from {run['run']}" for name, run in responses.items()))
+        errors = compare(parameters, responses)
+        found["step_error_pct"] = max(errors.values())
+        sim.write_figures({name: value for name, value in found.items() if name not in figures})
+        if os.environ.get("PLOT_DIR"):
+            transistor_loop.plot(os.environ["PLOT_DIR"], responses)
+        return
 
     # JITTER ESTIMATE
-    isf = isf_run(vdd, band, extra["lock_point_v"])
+    isf = isf_run(band, extra["lock_point_v"])
     grid, sources, total, jitter = jitter_estimate(vdd, parameters, extra, isf)
     (folder / "phase_noise.json").write_text(json.dumps(
         {"estimate": True, "frequency_hz": grid.tolist(),
@@ -632,23 +608,9 @@ def main():
     if lock is not None:
         figures["lock_time_us"] = lock
 
-    figures |= {"band": band, "trim": extra["trim"], "lock_point_v": extra["lock_point_v"],
-                "kvco_mhz_per_v": loop["kvco_hz_per_v"] / 1e6, "icp_ua": parameters["icp_a"] * 1e6,
-                "r1_kohm": parameters["r1_ohm"] / 1e3, "c1_pf": parameters["c1_f"] * 1e12,
-                "c2_pf": parameters["c2_f"] * 1e12, "vctrl_load_ff": extra["load_f"] * 1e15}
-    print(f"model figures: the phase-domain model fitted to schematic block runs at {parameters['corner']}")
     sim.write_figures(figures)
     if os.environ.get("PLOT_DIR"):
         plot(os.environ["PLOT_DIR"], grid, sources, total, jitter, parameters["corner"])
-
-    # TRANSISTOR LOOP AND COMPARISON
-    if arguments.loop:
-        import loop as transistor_loop
-        found, responses = transistor_loop.loop_runs(extra["codes"])[:2]
-        print("loop figures: " + ", ".join(f"{name} from {run['run']}" for name, run in responses.items()))
-        errors = compare(parameters, responses)
-        found["step_error_pct"] = max(errors.values())
-        sim.write_figures({name: value for name, value in found.items() if name not in figures})
 
 
 def plot(folder, grid, sources, total, jitter, corner):

@@ -1,3 +1,5 @@
+import re
+
 import numpy
 import pytest
 
@@ -279,3 +281,199 @@ def test_placed_reference_leads_from_the_first_cycle_that_leaves_room():
     numpy.testing.assert_allclose(edges, [7.1e-9 - 2 * loop.LEAD, 7.1e-9 - loop.LEAD, divider[1],
                                           divider[1] + PERIOD], rtol=0, atol=1e-15)
     assert release == pytest.approx((divider[0] + divider[1]) / 2, abs=1e-15)
+
+
+# CODES AS DECK PARAMETERS
+
+def test_code_bits_are_lsb_first():
+    assert calibration.bits("band", 2, 3) == {"band0": 0, "band1": 1, "band2": 0}
+    assert calibration.bits("band", 6, 3) == {"band0": 0, "band1": 1, "band2": 1}
+    assert calibration.codes_parameters(4, 7) == {"band0": 0, "band1": 0, "band2": 1,
+                                                  "trim0": 1, "trim1": 1, "trim2": 1, "trim3": 0}
+
+
+@pytest.mark.parametrize("code", [-1, 8])
+def test_code_bits_refuse_a_code_outside_the_bank(code):
+    with pytest.raises(sim.SimulationError):
+        calibration.bits("band", code, 3)
+
+
+# PLAIN DECKS
+
+BENCH_DECKS = sorted(path.stem for prefix in ("calibration", "loop", "model")
+                     for path in sim.DECKS.glob(f"{prefix}_*.sp"))
+
+
+def test_the_bench_decks_are_there():
+    assert {"calibration_preset", "calibration_band", "calibration_trim", "calibration_fit", "loop_settling",
+            "loop_transistor", "loop_behavioural"} <= set(BENCH_DECKS)
+
+
+@pytest.mark.parametrize("deck", BENCH_DECKS)
+def test_a_bench_deck_is_plain(deck):
+    title, body = sim.deck_source(deck)
+    lines = [line.strip().lower() for line in body.splitlines()]
+    assert title.startswith("* ")
+    assert "set num_threads=1" in lines
+    assert lines.index(".control") < lines.index(".endc")
+    assert not any(line.startswith((".include", ".lib", ".end ")) or line == ".end" for line in lines)
+    outputs = sim.OUTPUT.findall(body)
+    assert outputs and all(output.startswith(deck) for output in outputs)
+
+
+@pytest.mark.parametrize("deck, parameters", [
+    ("calibration_band", calibration.codes_parameters(2, 7) | {"preset_volts": 0.85, "stop": 15.5e-9}),
+    ("calibration_trim", calibration.bits("trim", 7, 4) | {"preset_volts": 0.85, "stop": 15e-9}),
+    ("calibration_fit", calibration.bits("band", 2, 3) | {"volts0": 0.6, "volts1": 0.85, "volts2": 1.1, "stop": 1e-8}),
+    ("loop_settling", calibration.codes_parameters(2, 7) | {"f_centre": 4.78e9, "kvco": 2.2e8, "kvco2": -7e7,
+                                                           "v_centre": 0.85, "c_vctrl": 1.05e-12, "preset_volts": 0.85, "release": 6.7e-8,
+                                                           "stop": 1.05e-6}),
+    ("loop_transistor", calibration.codes_parameters(2, 7) | {"vctrl_start": 0.93, "enable": 1.5e-8, "stop": 7.5e-8}),
+    ("loop_behavioural", {"release": 1.27e-7, "stop": 1.13e-6}),
+])
+def test_a_deck_takes_every_value_that_its_search_sets(deck, parameters):
+    body = sim.deck_source(deck, parameters)[1]
+    found = {match.group(1): float(match.group(2)) for match in map(sim.PARAM.match, body.splitlines())
+             if match and not match.group(2).startswith("{")}  # an expression is a constant of the deck
+    for name, value in parameters.items():
+        assert found[name] == pytest.approx(value, rel=1e-5)
+    assert set(found) == set(parameters)
+
+
+@pytest.mark.parametrize("deck", ["calibration_band", "calibration_trim", "calibration_fit", "loop_settling",
+                                  "loop_transistor"])
+def test_a_high_code_bit_draws_from_vdd(deck):
+    # a band pin draws 22 uA when high, which power_mw must see in vsupply's current
+    body = sim.deck_source(deck, {"band1": 1} if deck != "calibration_trim" else {"trim1": 1})[1]
+    sources = [line for line in body.splitlines() if line.startswith(("vband", "vtrim"))]
+    assert sources and all(re.fullmatch(r"v(\w+) vdd \1_source \{\(1 - \1\) \* vdd\}", line) for line in sources)
+
+
+# REFERENCE
+
+def test_reference_line_holds_low_without_edges():
+    assert loop.reference_line(None) == "vref ref_source 0 dc 0"
+
+
+def test_reference_wave_rises_on_each_edge_and_halves_a_short_gap(supply):
+    line = loop.reference_line(numpy.array([2e-9, 8e-9]))
+    assert line.startswith("vref ref_source 0 pwl(") and line.endswith(")")
+    points = numpy.array(line[line.index("(") + 1:-1].split(), dtype=float).reshape(-1, 2)
+    rises = points[1:][numpy.diff(points[:, 1]) > 0]
+    numpy.testing.assert_allclose(rises[:, 0], [2e-9 + loop.EDGE_TIME, 8e-9 + loop.EDGE_TIME], rtol=0, atol=1e-15)
+    falls = points[1:][numpy.diff(points[:, 1]) < 0]
+    numpy.testing.assert_allclose(falls[:, 0], [5e-9 + loop.EDGE_TIME, 8e-9 + PERIOD / 2 + loop.EDGE_TIME],
+                                  rtol=0, atol=1e-14)
+    assert points[:, 1].max() == pytest.approx(1.8)
+
+
+# STAND-IN HIERARCHY
+
+PLL = (sim.ROOT / "analog" / "top" / "pll.spice").read_text()
+MODELS = loop.MODELS.read_text()
+
+
+def test_the_fitted_stand_in_follows_pll_core():
+    assert loop.stand_in_differences(PLL, MODELS) == []
+
+
+@pytest.mark.parametrize("change, found", [
+    (("cw_div div vss 13f", "cw_div div vss 26f"), "cw_div div vss 26f"),
+    (("xlpf vdd vss preset vctrl lpf", "xlpf vdd vss preset vctrl lpf_trim"), "lpf_trim"),
+    (("cw_div8 div8 vss 25f", "cw_div8 div8 vss 25f\ncw_slip slip vss 5f"), "cw_slip"),
+])
+def test_the_fitted_stand_in_fails_where_pll_core_moves(change, found):
+    differences = loop.stand_in_differences(PLL.replace(*change), MODELS)
+    assert differences and any(found in line for line in differences)
+
+
+def test_a_change_inside_the_stand_in_oscillator_is_not_a_difference():
+    assert loop.stand_in_differences(PLL.replace("cw_inj inj vss 10f", "cw_inj inj vss 12f"), MODELS) == []
+
+
+def test_a_missing_stand_in_fails():
+    assert loop.stand_in_differences(PLL, MODELS.replace("pll_core_model", "pll_core_other")) == \
+        ["pll_core_model is missing"]
+
+
+def test_hierarchy_renames_only_the_named_cells():
+    text = loop.hierarchy({"pfd", "tspc_div2"})
+    assert text.startswith("* Generated by benches/loop.py")
+    assert "xpfd vdd vss ref_in div up upb dn dnb slip pfd_model" in text
+    assert "xcp vdd vss cp_en icp_ref up upb dn dnb vctrl cp\n" in text
+    assert text.count("tspc_div2_model") == 4 and "div_buf_model" not in text
+
+
+# LOCK POINT INSIDE THE FIT
+
+CODES = {"band": 2, "trim": 7, "trim_counts": {7: 127}, "f_centre": 4.78e9, "kvco": 2.2e8, "kvco2": -7e7,
+         "v_centre": 0.85, "v_low": 0.6, "v_high": 1.1}
+
+
+class TransistorRun(Exception):
+    pass
+
+
+def loop_up_to_the_transistor_run(monkeypatch, final_v):
+    monkeypatch.setitem(calibration.preset_cache, "volts", 0.85)
+    monkeypatch.setattr(loop, "settling_run", lambda codes, oscillator: {"oscillator": oscillator})
+    monkeypatch.setattr(loop, "settling_figures", lambda wave: {"vctrl_final_v": final_v, "vctrl_release_v": 0.85})
+
+    def transistor_run(codes, vctrl):
+        raise TransistorRun(vctrl)
+
+    monkeypatch.setattr(loop, "transistor_run", transistor_run)
+
+
+@pytest.mark.parametrize("final_v", [0.55, 1.15])
+def test_a_lock_point_outside_the_oscillator_fit_fails(monkeypatch, supply, final_v):
+    loop_up_to_the_transistor_run(monkeypatch, final_v)
+    with pytest.raises(sim.SimulationError, match="outside"):
+        loop.loop_runs(CODES)
+
+
+def test_the_transistor_run_starts_at_the_settling_run_lock_point(monkeypatch, supply):
+    loop_up_to_the_transistor_run(monkeypatch, 0.934)
+    with pytest.raises(TransistorRun) as started:
+        loop.loop_runs(CODES)
+    assert started.value.args == (0.934,)
+
+
+# TRIM SEARCH
+
+def test_trim_search_runs_each_code_once_and_keeps_its_frequency(monkeypatch):
+    runs = []
+    counts = dict(enumerate(TRIM_COUNTS))
+
+    def free_running(code, vdd):
+        runs.append(code)
+        return (counts[code] + 0.5) * calibration.LOGIC_HZ * 8 / (2 * calibration.TRIM_WINDOW)
+
+    monkeypatch.setattr(calibration.ilfd, "free_running", free_running)
+    monkeypatch.setattr(calibration.ilfd, "OFFSET_COUNTS", 0, raising=False)
+    frequencies = {}
+    assert calibration.trim_search(1.8, frequencies) == 6
+    assert runs == [8, 4, 6, 7]
+    assert sorted(frequencies) == [4, 6, 7, 8]
+    assert calibration.window_count(frequencies[7] / 8, calibration.TRIM_WINDOW) == 126
+
+
+def test_preset_volts_reads_the_operating_point(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(calibration, "preset_cache", {})
+
+    def run_deck(name, deck, parameters=None, lines=(), tops=(), minutes=30):
+        assert deck == "calibration_preset"
+        (tmp_path / f"{name}.txt").write_text(" vdd v(vctrl)\n 1.71 0.8077\n")
+
+    monkeypatch.setattr(sim, "run_deck", run_deck)
+    assert calibration.preset_volts() == pytest.approx(0.8077)
+
+
+def test_preset_volts_fails_without_vctrl(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(calibration, "preset_cache", {})
+    monkeypatch.setattr(sim, "run_deck", lambda name, deck, *arguments, **options:
+                        (tmp_path / f"{name}.txt").write_text(" vdd v(zero)\n 1.71 0.8077\n"))
+    with pytest.raises(sim.SimulationError):
+        calibration.preset_volts()

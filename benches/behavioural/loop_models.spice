@@ -173,3 +173,34 @@ bn tn vss v = v(vdd) - swing + swing*tanh(5*(v(inp) - v(inn)))
 rp tp outp 200
 rn tn outn 200
 .ends
+
+* LOOP WITH A FITTED OSCILLATOR
+* pll_core with vco_core, its coil, vco_buf, cml_buf, the ILFD with its coils and buffer and the
+* TSPC chain given way to oscillator_model, and with the wire loads of inj and clk2g4, which lie
+* inside it. Every other line is pll_core's own, and the loop bench fails where they differ. outp
+* and outn are held by 1 G.
+.subckt pll_core_model vdd vss bias_en vco_en cp_en preset ref_in band0 band1 band2 trim0 trim1 trim2 trim3 outp outn div div8 slip vctrl
+.param f_centre=4.8g kvco=220meg kvco2=0 v_centre=0.85 c_vctrl=0.25p
+
+* BIAS
+xbias vdd vss bias_en iref_vco iref_vco_buf iref_cml iref_spare3 iref_spare4 iref_spare5 icp_ref bias
+
+* OSCILLATOR AND DIVIDERS
+xoscillator vdd vss vco_en vctrl band0 band1 band2 div div8 oscillator_model f_centre={f_centre} kvco={kvco} kvco2={kvco2} v_centre={v_centre}
++ c_vctrl={c_vctrl}
+
+* PHASE DETECTOR AND PUMP
+xpfd vdd vss ref_in div up upb dn dnb slip pfd
+xcp vdd vss cp_en icp_ref up upb dn dnb vctrl cp
+xlpf vdd vss preset vctrl lpf
+
+* OUTPUT
+rhold_outp outp vss 1g
+rhold_outn outn vss 1g
+
+* WIRE LOADS
+cw_vctrl vctrl vss 20f
+cw_div div vss 13f
+cw_ref_in ref_in vss 20f
+cw_div8 div8 vss 25f
+.ends

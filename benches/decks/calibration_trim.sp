@@ -1,0 +1,64 @@
+* Calibration: the free-running ILFD in pll_core, with the bias on, the VCO and pump off and preset high
+.param trim0=1
+.param trim1=1
+.param trim2=1
+.param trim3=0
+.param preset_volts=0.85
+.param stop=15n
+
+vsupply vdd 0 {vdd}
+
+* CONTROLS
+* Each control is driven through 1 k, as from the logic.
+vbias_en bias_en_source 0 dc {vdd}
+rbias_en bias_en_source bias_en 1k
+vvco_en vco_en_source 0 dc 0
+rvco_en vco_en_source vco_en 1k
+vcp_en cp_en_source 0 dc 0
+rcp_en cp_en_source cp_en 1k
+vpreset preset_source 0 dc {vdd}
+rpreset preset_source preset 1k
+rband0 band0 0 1k
+rband1 band1 0 1k
+rband2 band2 0 1k
+* The trim bits are sources from vdd, so that what a high bit draws from its pin is supplied by
+* vsupply, as from a pin tied to vdd.
+vtrim0 vdd trim0_source {(1 - trim0) * vdd}
+rtrim0 trim0_source trim0 1k
+vtrim1 vdd trim1_source {(1 - trim1) * vdd}
+rtrim1 trim1_source trim1 1k
+vtrim2 vdd trim2_source {(1 - trim2) * vdd}
+rtrim2 trim2_source trim2 1k
+vtrim3 vdd trim3_source {(1 - trim3) * vdd}
+rtrim3 trim3_source trim3 1k
+vref ref_source 0 dc 0
+rref ref_source ref_in 50
+
+* LOOP
+xpll vdd 0 bias_en vco_en cp_en preset ref_in band0 band1 band2 trim0 trim1 trim2 trim3 outp outn div div8 slip vctrl pll_core
+coutp outp 0 100f
+coutn outn 0 100f
+
+* OPERATING POINT
+* Without the node sets the operating point falls back on gmin stepping, where the varactor model
+* reports range errors, and so it does with vctrl free. The PFD starts reset, and the VCO's tank
+* sits near vdd while vco_en is low.
+.nodeset v(xpll.tankp)={0.85 * vdd} v(xpll.tankn)={0.85 * vdd} v(xpll.ilfdp)={vdd} v(xpll.ilfdn)={vdd} v(xpll.inj)={0.465 * vdd}
+.ic v(vctrl)={preset_volts} v(xpll.xlpf.zero)={preset_volts} v(xpll.xpfd.hold_up)={vdd} v(xpll.xpfd.hold_dn)={vdd}
+
+* KICKS
+* About 0.9 pC across the ILFD tank, near the swing it holds
+ikick_ilfd xpll.ilfdp xpll.ilfdn pulse(0 30m 50p 10p 10p 10p 1)
+
+* 50 steps a cycle of the ILFD
+.option method=trap
+.save v(div8) v(xpll.clk2g4) v(xpll.inj)
+.tran 1n {stop} 0 {1 / (50 * 2.4g)}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+wrdata calibration_trim.txt v(div8) v(xpll.clk2g4) v(xpll.inj)
+.endc

@@ -1,0 +1,72 @@
+* Loop transistor run: every block on transistors, started in lock at vctrl_start with the pump off until enable
+.param band0=0
+.param band1=1
+.param band2=0
+.param trim0=1
+.param trim1=1
+.param trim2=1
+.param trim3=0
+.param vctrl_start=0.93
+.param enable=15n
+.param stop=75n
+
+* The bench drives ref_source with the reference that it places on the divider's edges.
+
+vsupply vdd 0 {vdd}
+
+* CONTROLS
+* Each control is driven through 1 k, as from the logic. cp_en rises at enable.
+vbias_en bias_en_source 0 dc {vdd}
+rbias_en bias_en_source bias_en 1k
+vvco_en vco_en_source 0 dc {vdd}
+rvco_en vco_en_source vco_en 1k
+vcp_en cp_en_source 0 pwl(0 0 {enable} 0 {enable + 50p} {vdd})
+rcp_en cp_en_source cp_en 1k
+vpreset preset_source 0 dc 0
+rpreset preset_source preset 1k
+* The code bits are sources from vdd, so that the current a high bit draws from its pin (22 uA into
+* each band pin of vco_core) is supplied by vsupply, as from a pin tied to vdd.
+vband0 vdd band0_source {(1 - band0) * vdd}
+rband0 band0_source band0 1k
+vband1 vdd band1_source {(1 - band1) * vdd}
+rband1 band1_source band1 1k
+vband2 vdd band2_source {(1 - band2) * vdd}
+rband2 band2_source band2 1k
+vtrim0 vdd trim0_source {(1 - trim0) * vdd}
+rtrim0 trim0_source trim0 1k
+vtrim1 vdd trim1_source {(1 - trim1) * vdd}
+rtrim1 trim1_source trim1 1k
+vtrim2 vdd trim2_source {(1 - trim2) * vdd}
+rtrim2 trim2_source trim2 1k
+vtrim3 vdd trim3_source {(1 - trim3) * vdd}
+rtrim3 trim3_source trim3 1k
+rref ref_source ref_in 50
+
+* LOOP
+xpll vdd 0 bias_en vco_en cp_en preset ref_in band0 band1 band2 trim0 trim1 trim2 trim3 outp outn div div8 slip vctrl pll_core
+coutp outp 0 100f
+coutn outn 0 100f
+
+* OPERATING POINT
+* Without the node sets the operating point falls back on gmin stepping, where the varactor model
+* reports range errors, and so it does with vctrl free. The PFD starts reset.
+.nodeset v(xpll.tankp)={0.425 * vdd} v(xpll.tankn)={0.425 * vdd} v(xpll.ilfdp)={vdd} v(xpll.ilfdn)={vdd} v(xpll.inj)={0.465 * vdd}
+.ic v(vctrl)={vctrl_start} v(xpll.xlpf.zero)={vctrl_start} v(xpll.xpfd.hold_up)={vdd} v(xpll.xpfd.hold_dn)={vdd}
+
+* KICKS
+* About 0.9 pC across the ILFD tank and 1.2 pC across the VCO tank, near the swing each holds
+ikick_ilfd xpll.ilfdp xpll.ilfdn pulse(0 30m 50p 10p 10p 10p 1)
+ikick_vco xpll.tankp xpll.tankn pulse(0 40m 50p 10p 10p 10p 1)
+
+* 50 steps a VCO cycle
+.option method=trap
+.save v(ref_in) v(div) v(vctrl) i(vsupply) v(xpll.tankp) v(xpll.tankn) v(xpll.up) v(xpll.dn)
+.tran 1n {stop} 0 {1 / (50 * 4.8g)}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+wrdata loop_transistor.txt v(ref_in) v(div) v(vctrl) i(vsupply) v(xpll.tankp) v(xpll.tankn) v(xpll.up) v(xpll.dn)
+.endc

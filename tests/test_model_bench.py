@@ -1,0 +1,222 @@
+import importlib.util
+import json
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+import sim
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+def bench_module():
+    spec = importlib.util.spec_from_file_location("model_bench_decks", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+bench = bench_module()
+
+
+# DECK COPIES
+
+MODEL_DECKS = sorted(path.stem for path in sim.DECKS.glob("model_*.sp"))
+
+
+@pytest.mark.parametrize("deck", MODEL_DECKS)
+def test_each_model_deck_copies_the_tail_and_routes_as_they_stand(deck):
+    bench.check_copies(deck)
+
+
+def fake_deck(tmp_path, monkeypatch, line):
+    (tmp_path / "model_fake.sp").write_text(f"* fake deck\nvsupply vdd 0 {{vdd}}\n{line}\n")
+    monkeypatch.setattr(bench.sim, "DECKS", tmp_path)
+
+
+def test_a_stale_tail_device_fails(tmp_path, monkeypatch):
+    fake_deck(tmp_path, monkeypatch, "xinjection_load 0 inj 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=24")
+    with pytest.raises(sim.SimulationError, match="tail"):
+        bench.check_copies("model_fake")
+
+
+@pytest.mark.parametrize("route", ["cw_inj inj 0 20f", "cw_clk2g4 clk2g4 0 5p", "cw_div8 div8 0 13f"])
+def test_a_stale_route_fails(tmp_path, monkeypatch, route):
+    fake_deck(tmp_path, monkeypatch, route)
+    with pytest.raises(sim.SimulationError, match="route"):
+        bench.check_copies("model_fake")
+
+
+@pytest.mark.parametrize("text, value", [("10f", 10e-15), ("1.33p", 1.33e-12), ("2e-14", 2e-14), ("25F", 25e-15)])
+def test_farads_reads_a_spice_capacitance(text, value):
+    assert bench.farads(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["10fF", "ten", "5n", ""])
+def test_farads_refuses_what_it_cannot_read(text):
+    with pytest.raises(sim.SimulationError):
+        bench.farads(text)
+
+
+def test_band_bits_are_lsb_first():
+    assert bench.band_bits(3) == {"band0": 1, "band1": 1, "band2": 0}
+    assert bench.band_bits(4) == {"band0": 0, "band1": 0, "band2": 1}
+
+
+HOLDS = {f"hold_{side}{index}": 0.9 for side in "pn" for index in range(8)}
+
+
+@pytest.mark.parametrize("deck, parameters", [
+    ("model_vco", bench.band_bits(2) | {"vctrl_source": 0.85, "tune_ohms": 9.3e3, "stop": 6e-9}),
+    ("model_filter", {"vctrl": 0.9345}),
+    ("model_load", bench.band_bits(2) | {"vctrl": 0.9345, "pump_link": 1e12}),
+    ("model_overlap", {"vctrl": 0.934466, "stage_delay": 150e-12, "stop": 18.6667e-9}),
+    ("model_pump_noise", {"vctrl": 0.934466}),
+    ("model_pfd_noise", {"vctrl": 0.9345}),
+    ("model_filter_noise", {"vctrl": 0.9345, "load": 1.096e-12}),
+    ("model_chain_noise", {"trim0": 1, "trim1": 1, "trim2": 1, "trim3": 0}),
+    ("model_tank_white", bench.band_bits(2) | {"vctrl": 0.9345} | HOLDS),
+    ("model_tank_low", bench.band_bits(2) | {"vctrl": 0.9345} | HOLDS),
+])
+def test_the_bench_sets_every_value_of_a_model_deck(deck, parameters):
+    body = sim.deck_source(deck, parameters)[1]
+    found = {match.group(1): float(match.group(2)) for match in map(sim.PARAM.match, body.splitlines())
+             if match and not match.group(2).startswith("{")}  # an expression is a constant of the deck
+    for name, value in parameters.items():
+        assert found[name] == pytest.approx(value, rel=1e-5)
+    assert set(found) == set(parameters)
+
+
+# NOISE TABLES
+
+def noise_table(tmp_path, monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "spectrum.txt").write_text(text)
+
+
+def test_noise_density_squares_the_spectrum(tmp_path, monkeypatch):
+    noise_table(tmp_path, monkeypatch, " frequency onoise_spectrum\n 1e3 2e-9\n 1e4 1e-9\n")
+    frequency, density = bench.noise_density("spectrum")
+    numpy.testing.assert_allclose(frequency, [1e3, 1e4], rtol=1e-12)
+    numpy.testing.assert_allclose(density, [4e-18, 1e-18], rtol=1e-12)
+
+
+@pytest.mark.parametrize("text", [
+    " frequency inoise_spectrum\n 1e3 2e-9\n 1e4 1e-9\n",  # the input-referred noise, not the output's
+    " frequency onoise_spectrum\n 1e3 0\n 1e4 1e-9\n",
+    " frequency onoise_spectrum\n 1e3 nan\n 1e4 1e-9\n",
+])
+def test_noise_density_refuses_a_garbled_spectrum(tmp_path, monkeypatch, text):
+    noise_table(tmp_path, monkeypatch, text)
+    with pytest.raises(sim.SimulationError):
+        bench.noise_density("spectrum")
+
+
+def test_noise_density_of_a_missing_table(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(sim.SimulationError):
+        bench.noise_density("never_written")
+
+
+# ILFD FIT
+
+def bank(code):
+    """A binary MIM bank: 1/f^2 linear in the code, 2.6 GHz at code 0 and 2.2 GHz at code 15."""
+    return (2.6e9 ** -2 + (2.2e9 ** -2 - 2.6e9 ** -2) * code / 15) ** -0.5
+
+
+def test_ilfd_fit_runs_only_the_codes_that_the_search_left(monkeypatch):
+    runs = []
+
+    def free_running(code, vdd):
+        runs.append(code)
+        return bank(code)
+
+    monkeypatch.setattr(bench.ilfd, "free_running", free_running)
+    free = bench.ilfd_fit(1.8, {7: bank(7), 8: bank(8)})
+    assert runs == [0, 15]
+    numpy.testing.assert_allclose(free, [bank(code) for code in range(16)], rtol=1e-9)
+
+
+def test_ilfd_fit_keeps_the_searched_frequency_not_a_new_run(monkeypatch):
+    monkeypatch.setattr(bench.ilfd, "free_running", lambda code, vdd: bank(code))
+    free = bench.ilfd_fit(1.8, {7: 1.005 * bank(7)})
+    assert free[7] > 1.001 * bank(7)
+
+
+@pytest.mark.parametrize("searched", [{7: 0.0}, {7: 0.9 * bank(7)}])
+def test_ilfd_fit_fails_on_a_dead_or_bent_bank(monkeypatch, searched):
+    monkeypatch.setattr(bench.ilfd, "free_running", lambda code, vdd: bank(code))
+    with pytest.raises(sim.SimulationError):
+        bench.ilfd_fit(1.8, searched)
+
+
+# WHAT EACH BENCH RUNS
+
+class Unwanted(Exception):
+    pass
+
+
+def unwanted(*arguments, **options):
+    raise Unwanted
+
+
+@pytest.fixture
+def fitted(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    parameters = bench.parameter_set.load(CASES / "corner_tt.json")
+    extra = {"band": 2, "trim": 7, "lock_point_v": 0.934, "c2_plate_f": 0.24e-12, "load_f": 1.096e-12,
+             "vco_load_f": 1.05e-12, "codes": {"band": 2, "trim": 7}}
+    monkeypatch.setattr(bench, "fit", lambda vdd: (parameters, extra))
+    return tmp_path
+
+
+def run_main(monkeypatch, capsys, *arguments):
+    monkeypatch.setattr(sys, "argv", ["model.py", *arguments])
+    bench.main()
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+
+
+def test_the_loop_bench_makes_no_jitter_estimate_or_lock_time(fitted, monkeypatch, capsys):
+    import loop
+    for name in ("isf_run", "jitter_estimate", "lock_time"):
+        monkeypatch.setattr(bench, name, unwanted)
+    monkeypatch.setattr(loop, "loop_runs", lambda codes, vco_load_f: ({"lock_error_ps": 3.7, "power_mw": 25.75, "band": 2}, {}))
+    monkeypatch.setattr(bench, "compare", lambda parameters, responses: {"settling": 15.2, "transistor_up": 5.9})
+    printed = run_main(monkeypatch, capsys, "--loop")
+    assert float(printed["step_error_pct"]) == pytest.approx(15.2)
+    assert float(printed["lock_error_ps"]) == pytest.approx(3.7)
+    assert "rj_ps" not in printed and "lock_time_us" not in printed
+    assert float(printed["fc_mhz"]) > 2
+    assert json.loads((fitted / "model_parameters.json").read_text())["icp_a"] > 0
+
+
+def test_the_loop_bench_plots_the_lock_transient_and_no_phase_noise(fitted, monkeypatch, capsys):
+    import loop
+    plotted = []
+    monkeypatch.setenv("PLOT_DIR", str(fitted))
+    for name in ("isf_run", "jitter_estimate", "lock_time", "plot"):
+        monkeypatch.setattr(bench, name, unwanted)
+    monkeypatch.setattr(loop, "loop_runs", lambda codes, vco_load_f: ({"lock_error_ps": 3.7}, {"settling": {"run": "settling run"}}))
+    monkeypatch.setattr(loop, "plot", lambda folder, responses: plotted.append((folder, responses)))
+    monkeypatch.setattr(bench, "compare", lambda parameters, responses: {"settling": 15.2})
+    run_main(monkeypatch, capsys, "--loop")
+    assert plotted == [(str(fitted), {"settling": {"run": "settling run"}})]
+
+
+def test_the_model_bench_makes_both_and_no_loop_run(fitted, monkeypatch, capsys):
+    import loop
+    monkeypatch.setattr(loop, "loop_runs", unwanted)
+    monkeypatch.setattr(bench, "isf_run", lambda band, vctrl: {"band": band})
+    grid = numpy.logspace(3, 8, 11)
+    monkeypatch.setattr(bench, "jitter_estimate", lambda vdd, parameters, extra, isf:
+                        (grid, {"VCO": numpy.full(11, 1e-14)}, numpy.full(11, 1e-14), 0.5e-12))
+    monkeypatch.setattr(bench, "lock_time", lambda parameters: 5.59)
+    printed = run_main(monkeypatch, capsys)
+    assert float(printed["rj_ps"]) == pytest.approx(0.5)
+    assert float(printed["lock_time_us"]) == pytest.approx(5.59)
+    assert "step_error_pct" not in printed

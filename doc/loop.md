@@ -58,7 +58,8 @@ capacitors to vss in pll_core, as the leaves carry theirs.
   (n + 0.5) is kept, and a tie keeps the first.
 - In-loop check. pll_core itself runs at the chosen trim with bias_en high, vco_en and cp_en low
   and preset high. Every div8 cycle must hold eight ILFD cycles, and the count is printed beside
-  the ilfd bench's.
+  the ilfd bench's. No row reads it, so only `python3 benches/calibration.py` runs it (as
+  trim_count_loop), and the model and loop benches do not.
 - Band search. pll_core runs with the VCO on, the pump off and preset high, at the chosen trim.
   div8 is counted over 32 logic cycles, target 256. A 3-bit successive approximation keeps a bit
   while the count is below the target, and the neighbouring band toward the target is counted. If
@@ -74,6 +75,21 @@ capacitors to vss in pll_core, as the leaves carry theirs.
 Each band trial is 15.5 ns of pll_core from its operating point, with the tanks kicked near their
 swing at 50 ps and div8 counted from 5 ns. The emulated count is the floor of the divider's mean
 frequency times the window, where the counter in silicon reads n or n + 1 with the window's phase.
+A free-running code that the trim search has run is not run again in the same bench.
+
+The band trials keep their length although a count needs a few div8 cycles only. The fit's
+frequency is moved to the kept band's trial, and after the kick the tank in pll_core still rises by
+about 0.4 MHz a ns at 15 ns (tt). A trial ending at 13 ns instead of 15.5 ns would move the fit by
+0.44 MHz and the lock point by 2 mV, and one from 3 to 10 ns by 1.5 MHz and 7 mV. The div8 period
+is not steady yet either. Its means over 2 to 9 ns and over 5 to 15.5 ns differ by up to 0.6 %, so
+counts from the two windows differ by up to three edges (band 3 at tt: 261 and 258). These figures
+are the band trials of `signoff sim signoff/howvane.toml model --corner tt_27C_1v80` (schematic),
+read over the shorter windows.
+
+Calibration's runs are plain decks in `benches/decks/`: `calibration_trim.sp` and
+`calibration_band.sp` (pll_core with the codes as bits, the preset divider's voltage and the stop
+time as .param values), `calibration_fit.sp` (the three VCO copies) and `calibration_preset.sp`
+(the preset divider's operating point).
 
 The RTL (rtl/sequencer.sv) follows the same rules by a shorter route. Its successive approximation
 always ends on an odd code and folds the decision on bit 0 into the neighbour window, while the
@@ -109,6 +125,15 @@ runs, because the whole transistor loop from preset needs more than 30 minutes a
 - ref_in comes from a PWL source with 50 ps edges behind 50 ohm, and outp and outn carry 100 fF
   each. Edges are read at vdd/2 from the simulator's own points.
 
+The runs are plain decks in `benches/decks/`. `loop_settling.sp` runs `pll_core_model` from
+`benches/behavioural/loop_models.spice`, which is pll_core with oscillator_model in place of the
+oscillator, the ILFD and the dividers and without the wire loads of inj and clk2g4.
+`loop_transistor.sp` runs pll_core itself, and serves the placement run and both stepped runs.
+Each takes the codes as bits, the release or enable time, the stop time and the starting vctrl as
+.param values, and the bench adds ref_in's source, a PWL wave on the edges that it places. The
+bench fails before the settling run wherever pll_core_model and pll_core differ outside the
+stand-in, so a change to pll_core cannot pass unseen into the settling run.
+
 The operating point needs three helps. Without them the kit's varactor model reports range errors
 during gmin stepping, which fail the run (doc/failures/loop-operating-point.md). vctrl and the C1
 node are held by initial condition (at the preset divider's voltage, from an operating point of
@@ -122,7 +147,7 @@ starts reset, and the tank and ILFD nodes get node sets.
 | vctrl_release_v, release_error_mv | settling | vctrl when preset falls, and its distance from 0.85 V |
 | preset_v, preset_hold_mv | settling | the preset divider's own voltage at the corner, and vctrl's distance from it at release |
 | vctrl_final_v | settling | vctrl over the last reference cycle |
-| band, trim, trim_count, trim_count_loop, kvco_mhz_per_v | calibration | the codes both runs use, the trim count in the ilfd bench and in pll_core, and the fitted gain |
+| band, trim, trim_count, kvco_mhz_per_v | calibration | the codes both runs use, the trim count in the ilfd bench, and the fitted gain |
 | cycles_min_up, cycles_max_up (and _down) | transistor | fewest and most tank cycles in one div cycle |
 | drift_up_ps, drift_down_ps | transistor | offset change over the four cycles with no step |
 | correction_up_ps, correction_down_ps | transistor | offset taken back over the four cycles after the step, beyond the drift |
@@ -201,6 +226,16 @@ corrected beyond the drift (121.7 and 140.6 ps against 50.8 ps). One div cycle o
 held 33 tank cycles, as vctrl rose by about 0.3 V, so the ILFD slipped once and the bench printed
 lock_error_ps 6667 there (release_error_mv 40.4, power_mw 26.47, cpu_s 841).
 
+The loop bench's runs became plain decks with this release. In a frozen copy of the tree at tt
+(`signoff sim signoff/howvane.toml loop --corner tt_27C_1v80`, schematic) every count, code and
+model figure stayed the same to the six digits printed, and the loop figures moved by what the
+runs' numerics allow: lock_error_ps from 3.67 to 4.79 ps, vctrl_final_v from 0.9338 to 0.9327 V,
+step_error_pct from 15.18 to 15.12 %, power_mw from 25.752 to 25.753 mW, preset_hold_mv from 0.27
+to 0.24 mV and release_error_mv from 0.42 to 0.39 mV. The old bench with its release time rounded
+to six digits (a few femtoseconds) printed 5.55 ps, 0.9331 V, 15.05 % and 25.752 mW, so the
+settling run's last offsets move by a picosecond or two and its final vctrl by a millivolt with
+the solver's path alone.
+
 ## CPU time
 
 The whole loop on transistors was timed from its operating point, with both tanks kicked near
@@ -238,6 +273,27 @@ ngspice runs the parts at ss were:
 | settling run, both passes | 177 |
 | transistor runs: placement, step up, step down | 86, 294, 229 |
 
+The bench is the model bench's script run with `--loop`. It makes the model bench's block runs and
+fit, but neither the jitter estimate (the ISF transient, the pulse overlap and the .noise sweeps)
+nor the lock time, which no loop row reads, and not the in-loop trim count. Its placement run stops
+0.5 ns after the first divider cycle from 10 ns instead of 3 ns, which leaves the placed edges as
+they were. In a frozen copy of the tree at tt (`signoff sim signoff/howvane.toml loop --corner
+tt_27C_1v80`, schematic) the bench took 1937 CPU-s before these cuts and 1527 CPU-s after them. By
+the times of its runs:
+
+| part | before (s) | after (s) |
+|---|---|---|
+| trim search, band search, oscillator fit | 58, 265, 49 | 50, 226, 44 |
+| trim count in pll_core | 55 | not run |
+| VCO in three bands; filter, load and pump current; ILFD trims 0, 7 and 15 | 46; 41; 41 | 29; 30; 17 (7 from the trim search) |
+| ILFD lock edges, eleven runs | 305 | 186 |
+| ISF transient, pulse overlap and .noise sweeps; lock time | 134; 15 | not run |
+| settling run, both passes | 253 | 238 |
+| transistor runs: placement, step up, step down | 110, 324, 298 | 87, 318, 307 |
+
+The same eleven lock-edge runs took 305 and 186 s, so the machine's load alone moves these times by
+a third. The runs that the bench no longer makes account for about 230 s.
+
 ## Behavioural loop
 
 `benches/behavioural/loop_models.spice` holds a stand-in with the ports of each leaf. The bench
@@ -246,8 +302,13 @@ bench) in one settling run from preset at band 4 and trim 6, the rest as transis
 a product figure. With every leaf a stand-in the loop has its intended values: Kvco 2 pi x
 220 MHz/V at 4.8 GHz and 0.85 V, Icp 310 uA, R1 9.3 k, C1 25.7 pF and C2 1.33 pF, at 1/50 of the
 VCO cycle. The flip-flops of the dividers are B-source latches, and those of the PFD are XSPICE
-digital models. With every leaf a stand-in (`signoff sim signoff/howvane.toml loop_behavioural
---corner tt_27C_1v80`) the loop settled 0.30 us after release, with lock_error_ps of 17.6.
+digital models. The run is `benches/decks/loop_behavioural.sp`, on a copy of pll_core and the
+divider with the named cells renamed to their stand-ins, which the bench writes into the run
+folder as `loop_hierarchy.spice`. With every leaf a stand-in (`signoff sim signoff/howvane.toml
+loop_behavioural --corner tt_27C_1v80`) the loop settled 0.30 us after release, with lock_error_ps
+of 17.6. In a frozen copy of this release's tree the same run printed lock_error_ps 5.16 ps,
+settle_us 0.303 and vctrl_final_v 0.8499 V from the plain deck, against 5.19 ps, 0.303 and
+0.8496 V from the bench before it (201 and 202 CPU-s).
 
 ## Open items
 

@@ -44,9 +44,9 @@ writes the parameter set to `model_parameters.json` in its run folder. `tests/ca
 | Kvco at lock, lock point | calibration's VCO fit in the lock band (0.6, 0.85 and 1.1 V), moved to pll_core | slope of the quadratic where it reaches 4.8 GHz |
 | vco_hz, kvco_hz_per_v | VCO with its bias, buffers and loads at 0.85 V in bands 0, 7 and the lock band | 1/f^2 linear in the band code, moved with the lock band onto calibration's fit; gains scaled as f^3 |
 | icp_a | `pfdcp.pump_current()`: net charge with div 100 ps late and 100 ps early | charge over offset |
-| r1_ohm, c1_f, C2 plate | AC admittance of lpf at vctrl, preset low, 10 kHz to 300 MHz | least squares on log\|Y\| and its angle |
+| r1_ohm, c1_f, C2 plate | AC admittance of lpf at vctrl, preset low | least squares on log\|Y\| and its angle from 10 kHz to 30 MHz |
 | load on vctrl | AC at the lock point: vco_core with its coil, buffers and loads, and cp with up and dn idle | mean capacitance over 0.3 to 30 MHz, plus the route of pll_core |
-| ilfd_free_hz | `ilfd.free_running()` at trims 0, 7 and 15 | 1/f^2 linear in the trim code (a binary MIM bank) |
+| ilfd_free_hz | `ilfd.free_running()` at trims 0, 7 and 15, where the trim search has not run them | 1/f^2 linear in the trim code (a binary MIM bank) |
 | ilfd_lock_low, ilfd_lock_high | `ilfd.lock_edges()` at the calibrated trim | edges over twice the free-running frequency there |
 
 A VCO frequency is read only from a tank that holds its swing (at least 0.3 V peak, changing by
@@ -55,6 +55,26 @@ on the 1/f^2 line within 0.5 %, the lock band must reach 4.8 GHz inside its fit,
 must describe the admittance within 5 %; otherwise the bench fails. Where the divider hierarchy needs
 a leaf that is not in the bench's cell list (div_buf), its schematic is included from analog/ and
 the log says so.
+
+The bench's own runs are plain decks in `benches/decks/`, each with a title, a .param line for each
+value that the bench sets (band or trim bits, vctrl, stop time, the tank's hold points) and a
+.control block that writes its table with wrdata. The bench adds signoff's header and the cells.
+
+| deck | run |
+|---|---|
+| model_vco.sp | the VCO with its bias, buffers and loads, tuned through 9.3 k at 0.85 V; with the tuning resistor at 1 ohm and a PWL of charge kicks added, the ISF run |
+| model_filter.sp, model_load.sp | the admittances of lpf and of vctrl's load |
+| model_overlap.sp | up and dn pulses in lock, from the pump bench's circuit |
+| model_pump_noise.sp, model_pfd_noise.sp, model_filter_noise.sp, model_chain_noise.sp | the .noise sweeps of the pump, the PFD's edges, the filter and the divider path |
+| model_tank_white.sp, model_tank_low.sp | the tank's noise current at eight points of its cycle, with and without the coil |
+
+model_vco.sp, model_load.sp and the tank decks carry a copy of the ILFD's tail device as inj's
+load, and several decks carry routes of pll_core. Before each run the bench compares these copies
+with analog/ilfd_core.spice and analog/top/pll.spice and fails on a difference.
+
+`python3 benches/model.py --loop` (the loop bench) makes the same block runs and fit, and then the
+loop bench's runs and the comparison. No loop row reads the jitter estimate or the lock time, so
+it makes neither.
 
 ## Plant
 
@@ -86,9 +106,76 @@ offset, and steps it one reference period at a time, with any later step of the 
 transistor run's step back) applied at its reference edge. Offsets are the nearest divider edge
 minus each reference edge, as the loop bench measures them. `step_error_pct` is the largest
 difference of the two records at the transistor's reference edges, with the model interpolated
-there, as a share of the transistor record's peak. `python3 benches/model.py --loop` runs the
-model bench, then the loop bench's `loop_runs()`, prints its figures, each response's error by name,
-and the worst as step_error_pct.
+there, as a share of the transistor record's peak. `python3 benches/model.py --loop` fits the
+model as the model bench does, then runs the loop bench's `loop_runs()`, prints its figures, each
+response's error by name, and the worst as step_error_pct.
+
+A phase step of 1 ns swings vctrl by a few hundred millivolts, so the response follows the VCO's
+large-signal curve and not only its gain at the lock point. In the lock band the plant therefore
+follows the quadratic that calibration fits there (0.6, 0.85 and 1.1 V on pll_core), written about
+the lock point:
+
+    f = vco_hz + K (v - v_preset) + K2 ((v - v_gain)^2 - (v_preset - v_gain)^2)
+
+K is kvco_hz_per_v, the gain at v_gain, and K2 is kvco2_hz_per_v2. The band keeps vco_hz at the
+preset, and the linear loop (fc, phase margin, noise) keeps the gain at the lock point. Both keys are
+optional, with defaults of 0 and v_preset, which give the line that the other bands and the sets in
+tests/cases follow. The plant refuses a set whose VCO does not rise with vctrl across the control
+window.
+
+### Comparison with the loop runs
+
+The responses below were rebuilt offline from the tables of
+`signoff sim signoff/howvane.toml loop --corner CORNER --out build/int/loop2_CORNER` (schematic
+blocks) with the loop bench's own functions, and compared with the model as the bench's `compare`
+does. The curvature is calibration's, recomputed from the run's oscillator fit, and v_gain is the
+run's lock point.
+
+| step_error_pct (%) | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| K2 of the lock band (MHz/V^2) | -72.0 | -113.6 | +10.8 |
+| settling run, line / curved | 15.2 / 12.3 | 25.5 / 15.5 | 7.4 / 7.7 |
+| transistor run up, line / curved | 5.9 / 3.2 | 9.3 / 7.8 | 5.3 / 5.7 |
+| transistor run down, line / curved | 9.2 / 12.0 | 10.9 / 11.6 | 17.0 / 16.5 |
+| worst, line / curved | 15.2 / 12.3 | 25.5 / 15.5 | 17.0 / 16.5 |
+
+At ss the lock point (0.655 V) lies 0.15 V below where preset leaves vctrl (0.808 V), and the band
+bends hard. Over the settling run's pull-in vctrl rises to 1.06 V in the mean of a cycle, where the
+gain has fallen to 143 MHz/V. The line keeps the 235 MHz/V of the lock point and runs 14 MHz fast
+there, so the model took the step back sooner than the loop. With the curvature fc and the phase
+margin do not move. lock_time_us from `tb/lock_time.py` around the curved sets is 6.07 us at tt
+(one of the eight runs locks one window later) and 5.59 us at ss and ff.
+
+What is left against the settling run comes from how that run starts, and not from the plant:
+
+- The pump is not awake on its first pulses. cp_en rises 2.8 ns before the stepped reference edge.
+  Read 3 ns after their reference edges, the up pulses that begin 2.9 and 9.5 ns after it move vctrl
+  by +2 and +12 mV at tt and by +4 and -80 mV at ss, and the one at 16.2 ns pumps in full (+426 and
+  +174 mV). At ff only the first, at 2.9 ns, is lost (-10 mV). The model's pump drives Icp from
+  the first edge. The transistor runs enable the pump four cycles before their step, so they do not
+  show it.
+- The settling run's stand-in oscillator loads vctrl with its own 0.25 pF (c_vctrl), where the
+  transistor VCO puts 1.0 to 1.2 pF, which the model's C2 holds. C2 in that run is 0.52 to 0.59 pF,
+  against 1.34 to 1.51 pF in the model.
+- vctrl at the first reference edge is 1 mV under vctrl at release (0.8083 against 0.8095 V at ss),
+  and the model is placed on the run's first offset (979 ps at ss), so neither matters.
+
+With the pump held off for the lost pulses, the curved model follows the settling run within 6.9 and
+7.4 % at tt and ss. With C2 set to the settling run's as well, it follows within 4.5, 6.6 and 6.1 %
+at tt, ss and ff. Both are changes to the settling run rather than to the model. The largest
+difference left against transistors is the step down at ff (16.5 %), where the transistor loop
+takes the step back more slowly than the model from the first cycle on.
+
+We have taken model_agrees at ss in two attempts:
+
+1. Analysis of the stored ss run. The settling run pulls in over a large signal, where its stand-in
+   follows calibration's quadratic and the plant a line through the preset with the gain of the lock
+   point.
+2. The lock band's curvature in the plant, as above. The worst response falls from 25.5 to 15.5 % at
+   ss, from 15.2 to 12.3 % at tt and from 17.0 to 16.5 % at ff, offline.
+
+These figures are offline. The step_error_pct row of Results stays as the runs printed it with the
+line until the model bench passes kvco2_hz_per_v2 and v_gain and the loop bench is run again.
 
 ## Random jitter (estimate)
 
@@ -140,6 +227,8 @@ loop bench, `signoff sim signoff/howvane.toml loop --corner CORNER` on this rele
 (the model bench makes the same fit). rj_ps is an estimate. lock_time_us runs the RTL in Icarus
 (`tb/lock_time.py`) around the plant fitted at the corner, the worst of eight starting phases and
 window alignments. step_error_pct is the worst of the three responses that the loop bench returns.
+These runs came before the loop bench stopped making rj_ps and lock_time_us, which no loop row
+reads. The model bench makes the same fit and both figures (the runs under CPU time below).
 
 | figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | row |
 |---|---|---|---|---|
@@ -158,15 +247,43 @@ window alignments. step_error_pct is the worst of the three responses that the l
 | load on vctrl (fF) | 1096 | 1102 | 1296 | |
 | step_error_pct | 15.2 | 25.5 | 17.0 | at most 20 |
 
-At ss the settling run, whose lock point lies 0.15 V below the preset voltage, differs from the
-model by 25.5 % of its peak, while both transistor runs differ by 9.3 and 10.9 %. The stand-in
-oscillator of the settling run follows its quadratic fit over that large pull-in and the model
-a line, which is the first place to look.
+At ss the settling run differs from the model by 25.5 % of its peak, while both transistor runs
+differ by 9.3 and 10.9 %. The plant's VCO was a line there. With the lock band's curvature the worst
+falls to 15.5 % at ss (Comparison with the loop runs).
 
-Roughly a third of the CPU time is the calibration emulation (trim and band windows on pll_core
-and its VCO fit), a quarter the ILFD's outward lock-edge search (about twelve runs), and the rest
-the model bench's own decks (VCO bands, filter and load, pump current, ILFD trims, the ISF
-transient and the .noise sweeps) and the eight RTL runs of the lock time.
+rj_ps carries a numerical spread of about 6 % at tt. Its VCO part rests on the ISF's mean, about
+1 % of its rms, and solver-level changes to the ISF transient move that mean by a factor of two.
+With the decks as plain files (band bits from sources, the step written as 1/(50 x 4.8 GHz) instead
+of 4.166667 ps) the model bench at tt printed 0.528 ps where it had printed 0.500 ps, every other
+figure to all six printed digits unchanged. The two changes alone on the old ISF deck gave 0.506
+and 0.505 ps. At ss the same change moved rj_ps from 0.5764 to 0.5770 ps.
+
+### CPU time
+
+The runs of the model bench at tt, by the times of its ngspice and Icarus runs
+(`signoff sim signoff/howvane.toml model --corner tt_27C_1v80`, schematic, cpu_s 679):
+
+| part | runs | s |
+|---|---|---|
+| trim search (ilfd bench's free-running ILFD) | 4 | 49 |
+| band search on pll_core | 3 | 225 |
+| oscillator fit | 1 | 42 |
+| VCO at 0.85 V in three bands | 3 | 34 |
+| filter, vctrl's load, pump current | 4 | 34 |
+| ILFD trims 0 and 15, lock edges at the calibrated trim | 2, 11 | 15, 181 |
+| ISF transient, pulse overlap and .noise sweeps | 9 | 85 |
+| lock time, RTL in Icarus | 8 | 14 |
+
+The bench no longer runs the in-loop trim count (about 45 s a corner) or an ILFD trim that the
+trim search has run already (about 15 s at tt, where the search runs code 7). In a frozen copy of
+the tree the bench took 945 CPU-s at tt and 736 CPU-s at ss before these cuts and 679 and 611
+CPU-s after them, but those runs were made at different loads of a shared machine. Run side by
+side at ss, the bench before and after the cuts took 845 and 833 CPU-s, and the same run of a deck
+took up to a quarter longer in one than in the other. The cuts are about 5 % of the bench.
+
+The band trials, the oscillator fit and the ISF transient keep their lengths, because each feeds a
+figure directly: the fit's anchor and the counts come from the band trials (Loop, Calibration),
+and rj_ps from the ISF. The ILFD's free-running and lock-edge runs are the ilfd bench's own.
 
 ## Filter fault
 
@@ -181,10 +298,13 @@ VCO change). Both model rows move out of their limits.
 | pm_deg | 4.9 | 3.9 | not run to the end |
 
 At ff the faulty copy stopped in the calibration emulation too (a band window on pll_core whose
-transient failed), so the fault is shown at tt and ss only.
+transient failed), so the fault is shown at tt and ss only. With the bench's runs as plain decks
+we applied the patch to a copy of this release's tree and ran the model bench at tt again
+(`signoff sim signoff/howvane.toml model --corner tt_27C_1v80`, schematic): R1 read 82.1 k, fc_mhz
+5.89 and pm_deg 6.1, so both rows still catch it.
 
 ## Open items
 
 - step_error_pct misses 20 % at ss_125C_1v71 (25.5 %, against the settling run).
-- The block measurements take about ten CPU-minutes a corner, and the loop bench repeats them, so
-  CI runs over its 160 core-minutes.
+- The block measurements take 10 to 14 CPU-minutes a corner, and the loop bench repeats all
+  of them but the jitter estimate and the lock time, so CI still runs over its 160 core-minutes.
