@@ -48,6 +48,7 @@ writes the parameter set to `model_parameters.json` in its run folder. `tests/ca
 | load on vctrl | AC at the lock point: vco_core with its coil, buffers and loads, and cp with up and dn idle | mean capacitance over 0.3 to 30 MHz, plus the route of pll_core |
 | ilfd_free_hz | `ilfd.free_running()` at trims 0, 7 and 15, where the trim search has not run them | 1/f^2 linear in the trim code (a binary MIM bank) |
 | ilfd_lock_low, ilfd_lock_high | `ilfd.lock_edges()` at the calibrated trim | edges over twice the free-running frequency there |
+| kvco2_hz_per_v2, v_gain | calibration's VCO fit in the lock band, moved to pll_core | the quadratic's curvature in the lock band (0 elsewhere), and the lock point |
 
 A VCO frequency is read only from a tank that holds its swing (at least 0.3 V peak, changing by
 under 10 % across the window), so a dying oscillator fails the bench. The bands at 0.85 V must lie
@@ -83,8 +84,8 @@ the divider chain. Inside the period the filter is solved exactly for a constant
 (the charge on C1 and C2 and the drop across R1), in 32 steps, and split at every event: the
 reference edge, each divider edge, and the time at which a pump pulse reaches 0.5 ns.
 
-- The VCO runs at vco_hz[band] + kvco_hz_per_v[band] (vctrl - v_preset) plus the offset that a
-  test may set. The fit's line is carried across the control window (0.40 to 1.30 V), which the
+- The VCO runs at vco_hz[band] + kvco_hz_per_v[band] (vctrl - v_preset), bent in the lock band by
+  its curvature about v_gain (Phase step), plus the offset that a test may set. The fit's line is carried across the control window (0.40 to 1.30 V), which the
   vco bench shows every band tuning over, and held flat beyond it. vctrl itself cannot leave the
   supply.
 - The ILFD divides the VCO by two while f_vco / (2 ilfd_free_hz[trim]) lies inside the locking
