@@ -10,7 +10,7 @@ SHELL := /bin/bash
 all: lock-typical
 
 # TYPICAL LOCK
-lock-typical:
+lock-typical: layout
 	signoff sim $(CONFIG) loop --corner $(CORNER) --out $(OUT)/lock-typical
 	@cat $(OUT)/lock-typical/spec/table.md
 
@@ -41,26 +41,27 @@ pending:
 sizing:
 	$(PYTHON) sizing/sweep.py
 
-plots:
+plots: layout
 	$(PYTHON) layout/ilfd_core.py --png doc/plots/ilfd_layout.png
 	PLOT_DIR=$(CURDIR)/doc/plots signoff sim $(CONFIG) vco --corner $(CORNER) --out $(OUT)/plots-vco
+	PLOT_DIR=$(CURDIR)/doc/plots signoff sim $(CONFIG) model --corner $(CORNER) --out $(OUT)/plots-model
 	PLOT_DIR=$(CURDIR)/doc/plots signoff sim $(CONFIG) loop --corner $(CORNER) --out $(OUT)/plots-loop
 
-behavioural-loop:
+behavioural-loop: layout
 	signoff sim $(CONFIG) loop_behavioural --corner $(CORNER) --out $(OUT)/behavioural-loop
 
 # LOGIC AND MODEL
 logic:
 	signoff sim $(CONFIG) logic --corner $(CORNER) --out $(OUT)/logic
 
-model:
+model: layout
 	signoff sim $(CONFIG) model --corner $(CORNER) --out $(OUT)/model
 
 # CORNER CROSSINGS
 # Slow models cold, and fast models hot at the low supply, each block's bench once.
 CROSSING_BENCHES := bias vco ilfd pfdcp pfd divider loop
 
-crossings:
+crossings: layout
 	for bench in $(CROSSING_BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner ss_125C_1v71 --at temp=-40 --out $(OUT)/crossings/$$bench-slow-cold; \
 	  signoff sim $(CONFIG) $$bench --corner ff_n40C_1v89 --at temp=125 --at vdd=1.71 --out $(OUT)/crossings/$$bench-fast-hot; \

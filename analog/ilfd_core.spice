@@ -10,8 +10,8 @@ xpair_n outn outp tail vss sky130_fd_pr__nfet_01v8 l=0.15 w=288 nf=144 ad=41.76 
 xtail tail inj vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=60 nf=48 ad=8.7 as=9.062 pd=73.92 ps=77 $ 48 fingers of the replica in vco_buf
 
 * TANK CAPACITANCE
-xfixed_p outp outn sky130_fd_pr__cap_mim_m3_1 w=14.9 l=14.9 $ 0.45 pF, puts 2.4 GHz near trim code 7 at tt, 2 at ss and 12 at ff
-xfixed_n outn outp sky130_fd_pr__cap_mim_m3_1 w=14.9 l=14.9 $ as xfixed_p, turned round so both sides see the same plate
+xfixed_p outp outn sky130_fd_pr__cap_mim_m3_1 w=13.8 l=13.8 $ 0.39 pF; with the drawn core's wiring, 2.4 GHz falls near trim code 7 at tt, 2 at ss and 12 at ff
+xfixed_n outn outp sky130_fd_pr__cap_mim_m3_1 w=13.8 l=13.8 $ as xfixed_p, turned round so both sides see the same plate
 
 * DAMPING
 * The resistor holds the tank Q near 7. The locking range goes as 1/Q, and at the coil's own Q of 10 to 12 it
@@ -65,12 +65,5 @@ xpull3_n trimn3 level3 vss sky130_fd_pr__res_xhigh_po_0p35 l=7 $ as xpull0_p
 * coil_shunt hangs from lsh to vss. With this block in series it cancels the tail node's 0.39 pF at 4.8 GHz, so the
 * injected current goes to the pair rather than into the node capacitance.
 xblock tail lsh sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF, -0.34 nH at 4.8 GHz, small beside the coil
-
-* WIRE LOADS
-cw_outp outp vss 5f
-cw_outn outn vss 5f
-cw_tail tail vss 3f $ tail drain to the pair's sources, 30 um of met2
-cw_lsh lsh vss 3f
-cw_plate lsh vss 27f $ bottom plate of xblock, 40.3 um square of met3 at the floorplan's area and fringe figures
 
 .ends

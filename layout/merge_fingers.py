@@ -6,6 +6,10 @@ from pathlib import Path
 # schematic, and ngspice evaluates each one. Fingers in parallel (same model, length, gate and bulk, with
 # drain and source either way round) are folded back into one device with nf fingers, their widths and
 # junction areas summed, as the schematic writes them. Every capacitor of the extraction is kept.
+#
+# A finger whose drain and source are one net (a shorted dummy) leaves Magic no area for its source, and
+# ext2spice then gives that terminal the whole net's diffusion, which the other fingers on the net already
+# carry. Its source area and perimeter are dropped, and the folded device keeps its drain's alone.
 
 MOS = re.compile(r"^(x\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet\S*)\s+(.*)$", re.IGNORECASE)
 VALUE = re.compile(r"(\w+)=(\S+)")
@@ -41,6 +45,8 @@ def merge(lines):
                            "area": {drain: 0.0, source: 0.0}, "perimeter": {drain: 0.0, source: 0.0}}
             order.append(key)
         group = groups[key]
+        if drain == source:
+            values["as"] = values["ps"] = 0.0
         fingers = values.get("nf", 1)
         group["w"] += values["w"] * (fingers if "nf" not in values else 1)
         group["nf"] += int(fingers)
@@ -54,9 +60,10 @@ def merge(lines):
         group = groups[key]
         model, gate, bulk, _, length = key
         drain, source = group["drain"], group["source"]
+        shorted = drain == source
         devices.append(f"{group['name']} {drain} {gate} {source} {bulk} {model} l={length:g} w={group['w']:.6g} "
-                       f"nf={group['nf']} ad={group['area'][drain]:.6g} as={group['area'][source]:.6g} "
-                       f"pd={group['perimeter'][drain]:.6g} ps={group['perimeter'][source]:.6g}")
+                       f"nf={group['nf']} ad={group['area'][drain]:.6g} as={0 if shorted else group['area'][source]:.6g} "
+                       f"pd={group['perimeter'][drain]:.6g} ps={0 if shorted else group['perimeter'][source]:.6g}")
     end = next((index for index, line in enumerate(kept) if line.strip().lower().startswith(".ends")), None)
     if end is None:
         raise NetlistError("the netlist has no .ends")
