@@ -41,7 +41,7 @@ module sequencer
   output logic                  cal_fail
 );
 
-  typedef enum logic [2:0] {BIAS, SETTLE, MEASURE, WAKE, ACQUIRE, LOCKED, FAILED} state_t;
+  typedef enum logic [2:0] {BIAS, SETTLE, MEASURE, ACQUIRE, LOCKED, FAILED} state_t;
   typedef enum logic [2:0] {TRIM_SAR, TRIM_NEIGHBOUR, BAND_SAR, BAND_NEIGHBOUR, BAND_STEP} step_t;
 
   state_t state;
@@ -58,10 +58,6 @@ module sequencer
   logic                  good_seen;
   logic                  previous_slip;
   logic                  preset_settling;   // preset raised again after a release
-
-  // The pump's current sources take up to 16 ns at ss to come up after cp_en rises, and preset
-  // holds the pump's switches off, so cp_en rises this many cycles (53 ns) before preset falls.
-  localparam int PUMP_LEAD = 4;
 
   // TARGETS
   logic [COUNT_BITS-1:0] trim_goal, band_goal;
@@ -114,19 +110,8 @@ module sequencer
     end
   end
 
-  // A band search starts from band 4 with the trim code and the candidate given.
-  task automatic search_band(input logic [3:0] code, input logic [2:0] number);
-    trim         <= code;
-    candidate    <= number;
-    band_stepped <= 1'b0;
-    vco_en       <= 1'b1;
-    band         <= 3'b100;
-    bit_index    <= 2'd2;
-    step         <= BAND_SAR;
-  endtask
-
   // DECISIONS ON THE LAST WINDOW
-  logic                  trim_high, band_low, moved, good_window, off_window, keep_neighbour, band_can_step;
+  logic                  trim_high, band_low, moved, good_window, off_window, keep_neighbour;
   logic [COUNT_BITS-1:0] goal;
   logic [1:0]            sar_bit;
 
@@ -135,7 +120,6 @@ module sequencer
   assign moved          = difference(window_count, first_count) >= {9'b0, move_min};
   assign good_window    = difference(window_count, band_goal) <= {9'b0, lock_tolerance} && !window_slip;
   assign off_window     = difference(window_count, band_goal) >= {9'b0, lol_tolerance};
-  assign band_can_step  = !band_stepped && (band_low ? band != 3'd7 : band != 3'd0);
   // The trim compares the middles of its counts, where t and t - 1 tie. The one that reads the
   // target is then kept, since with a code step above one edge it is the nearer one in most
   // cases. The band compares whole counts, which the gated counter gives without bias, and keeps
@@ -229,13 +213,22 @@ module sequencer
                     step <= TRIM_NEIGHBOUR;
                   end else begin
                     trim_search <= trim;
-                    search_band(trim, '0);
+                    candidate   <= '0;
+                    vco_en      <= 1'b1;
+                    band        <= 3'b100;
+                    bit_index   <= 2'd2;
+                    step        <= BAND_SAR;
                   end
                 end
 
               TRIM_NEIGHBOUR: begin
                 trim_search <= keep_neighbour ? trim : first_code;
-                search_band(keep_neighbour ? trim : first_code, '0);
+                trim        <= keep_neighbour ? trim : first_code;
+                candidate   <= '0;
+                vco_en      <= 1'b1;
+                band        <= 3'b100;
+                bit_index   <= 2'd2;
+                step        <= BAND_SAR;
               end
 
               // BAND SEARCH, frequency rises with the code
@@ -255,36 +248,39 @@ module sequencer
               // earlier trials may lie outside the divider's locking range.
               BAND_NEIGHBOUR:
                 if (!moved) begin
-                  if (next_found)
-                    search_band(next_trim, next_candidate);
-                  else
+                  if (next_found) begin
+                    candidate    <= next_candidate;
+                    trim         <= next_trim;
+                    band_stepped <= 1'b0;
+                    band         <= 3'b100;
+                    bit_index    <= 2'd2;
+                    step         <= BAND_SAR;
+                  end else
                     state <= FAILED;
                 end else begin
                   if (!keep_neighbour) band <= first_code[2:0];
-                  cp_en <= 1'b1;
-                  state <= WAKE;
+                  preset       <= 1'b0;
+                  cp_en        <= 1'b1;
+                  timer        <= '0;
+                  good_seen    <= 1'b0;
+                  window_start  <= 1'b1;
+                  window_length <= band_window;
+                  state        <= ACQUIRE;
                 end
 
               BAND_STEP: begin
-                cp_en <= 1'b1;
-                state <= WAKE;
+                preset        <= 1'b0;
+                cp_en         <= 1'b1;
+                timer         <= '0;
+                good_seen     <= 1'b0;
+                window_start  <= 1'b1;
+                window_length <= band_window;
+                state         <= ACQUIRE;
               end
 
               default: state <= FAILED;
             endcase
           end
-
-        // RELEASE
-        WAKE:
-          if ({1'b0, cycles} + 9'd1 >= 9'(PUMP_LEAD)) begin
-            preset        <= 1'b0;
-            timer         <= '0;
-            good_seen     <= 1'b0;
-            window_start  <= 1'b1;
-            window_length <= band_window;
-            state         <= ACQUIRE;
-          end else
-            cycles <= cycles + 1'b1;
 
         // LOCK DETECTION
         ACQUIRE:
@@ -305,36 +301,59 @@ module sequencer
               // is confirmed before its band is stepped.
               if (timer < timeout)
                 window_start <= 1'b1;
-              else if (band_can_step || next_found) begin
-                preset          <= 1'b1;
+              else if (!band_stepped && window_count >= band_goal && band != 3'd0) begin
+                band         <= band - 1'b1;
+                band_stepped <= 1'b1;
+                preset       <= 1'b1;
                 preset_settling <= 1'b1;
-                cp_en           <= 1'b0;
-                cycles          <= '0;
-                state           <= SETTLE;
-                if (band_can_step) begin
-                  band         <= band_low ? band + 1'b1 : band - 1'b1;
-                  band_stepped <= 1'b1;
-                  step         <= BAND_STEP;
-                end else
-                  search_band(next_trim, next_candidate);
+                cp_en        <= 1'b0;
+                cycles       <= '0;
+                step         <= BAND_STEP;
+                state        <= SETTLE;
+              end else if (!band_stepped && window_count < band_goal && band != 3'd7) begin
+                band         <= band + 1'b1;
+                band_stepped <= 1'b1;
+                preset       <= 1'b1;
+                preset_settling <= 1'b1;
+                cp_en        <= 1'b0;
+                cycles       <= '0;
+                step         <= BAND_STEP;
+                state        <= SETTLE;
+              end else if (next_found) begin
+                candidate    <= next_candidate;
+                trim         <= next_trim;
+                band_stepped <= 1'b0;
+                band         <= 3'b100;
+                bit_index    <= 2'd2;
+                preset       <= 1'b1;
+                preset_settling <= 1'b1;
+                cp_en        <= 1'b0;
+                cycles       <= '0;
+                step         <= BAND_SAR;
+                state        <= SETTLE;
               end else
                 state <= FAILED;
             end
           end
 
-        LOCKED: begin
+        LOCKED:
           if (window_valid) begin
             window_start  <= 1'b1;
             previous_slip <= window_slip;
-          end
-          if (ref_lost || (window_valid && (off_window || (window_slip && previous_slip)))) begin
+            if (off_window || (window_slip && previous_slip) || ref_lost) begin
+              lock      <= 1'b0;
+              lol       <= 1'b1;
+              timer     <= '0;
+              good_seen <= 1'b0;
+              state     <= ACQUIRE;
+            end
+          end else if (ref_lost) begin
             lock      <= 1'b0;
             lol       <= 1'b1;
             timer     <= '0;
             good_seen <= 1'b0;
             state     <= ACQUIRE;
           end
-        end
 
         // CALIBRATION FAILED, loop left open at the preset
         FAILED: begin

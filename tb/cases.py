@@ -1,5 +1,7 @@
 """Cases of the logic bench, each a cocotb test around the model's plant."""
 
+import os
+
 import cocotb
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
@@ -11,16 +13,13 @@ LOCK_LIMIT_US = 8.0            # lock from reset, the specification's limit
 CALIBRATION_PERIODS = 6000     # 40 us: every retry and every trim candidate fits
 WINDOW_PERIODS = 2 * 36        # one band window with its settle and handshake, in reference periods
 CASE_LIMIT_US = 2000           # a case still running then cannot finish: the bench stops
-PUMP_WAKE_NS = 16.0            # slowest rise of the pump's current sources after cp_en, at ss
 
 DEFAULTS = {0x4: 16, 0x5: 4, 0x6: 16, 0x7: 128, 0x8: 0xFF, 0x9: 32, 0xA: 0x00, 0xB: 0x01,
             0xC: 0x42, 0xD: 0x52, 0xE: 0x2C, 0xF: 0x01}
 
-case = cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
-
 
 # RUN CONTROL
-async def start(dut, parameters, seed=0, hold_periods=4, release_fraction=0.25):
+async def start(dut, parameters, seed=0, hold_periods=4, release_fraction=0.25, before_release=None):
     """Resets the logic, closes the plant around it and releases reset inside a reference period."""
     for name in ("ref_clk", "div8", "slip", "we", "addr", "wdata"):
         getattr(dut, name).value = 0
@@ -42,45 +41,9 @@ async def bus_ready(dut):
         await RisingEdge(dut.clk_logic)
 
 
-async def calibration_end(loop):
-    """Waits for lock or cal_fail; the status then, or None."""
-    return await loop.until(lambda s: s["lock"] or s["cal_fail"], CALIBRATION_PERIODS)
-
-
-async def from_reset(dut, name, set_name, on_period=None):
-    """A case's checks, and its loop run from reset to lock or cal_fail on a parameter set, with the status then."""
-    checks = Checks(name, dut._log)
-    loop = await start(dut, parameter_sets.load(set_name))
-    loop.on_period = on_period
-    return checks, loop, await calibration_end(loop)
-
-
-async def calibrate(dut, parameters, checks, seed=0, hold_periods=4, release_fraction=0.25, name=""):
-    """Runs from reset to lock or cal_fail; the lock time in us, or None."""
-    loop = await start(dut, parameters, seed, hold_periods, release_fraction)
-    status = await calibration_end(loop)
-    checks.check(f"{name}locks", locked(status), f"status {status}")
-    return loop, lock_time_us(loop) if locked(status) else None
-
-
-def close(loop, checks, name=""):
-    check_pump(loop, checks, name)
-    loop.stop()
-
-
-def finish(loop, checks):
-    close(loop, checks)
-    checks.save()
-
-
 def alignments():
     """Eight starting phases of the divider, reset holds of both parities and release instants."""
     return [(run, 4 + run, 0.05 + 0.11 * run) for run in range(8)]
-
-
-# HISTORY
-def locked(status):
-    return status is not None and status["lock"] == 1
 
 
 def first_time(loop, predicate, after_ps=None):
@@ -91,77 +54,34 @@ def first_time(loop, predicate, after_ps=None):
     return None
 
 
-def lock_time_us(loop):
-    """Time from the last reset release to the first lock after it, or None."""
-    when = first_time(loop, lambda s: s["lock"])
-    return (when - loop.release_ps) / US if when is not None else None
-
-
-def changes(history, name, value):
-    """Times at which a control or status changed to value."""
-    return [when for (_, before), (when, status) in zip(history, history[1:])
-            if before[name] != value and status[name] == value]
-
-
 def releases(loop, after_ps=None):
     """Times at which preset fell, after reset was released."""
     after_ps = loop.release_ps if after_ps is None else after_ps
-    return [when for when in changes(loop.history, "preset", 0) if when >= after_ps]
-
-
-def trims_tried(loop):
-    return {s["trim"] for when, s in loop.history if s["vco_en"]}
+    times, previous = [], None
+    for when, status in loop.history:
+        if previous is not None and previous["preset"] and not status["preset"] and when >= after_ps:
+            times.append(when)
+        previous = status
+    return times
 
 
 def nearest(values, goal):
     return min(range(len(values)), key=lambda k: abs(values[k] - goal))
 
 
-# PUMP WAKE
-def pump_faults(history, lead, cycle_ps):
-    """Where cp_en breaks its order with preset in a run's history.
-
-    cp_en must rise exactly lead logic cycles before every release of preset and stay high, with
-    preset high and the codes steady in between, must rise at no other time, and must fall with
-    every raise of preset. Gives each release with its lead in cycles (None when cp_en was low),
-    the stray rises of cp_en, and the raises of preset with cp_en still high.
-    """
-    released = changes(history, "preset", 0)
-    rises, falls = changes(history, "cp_en", 1), changes(history, "cp_en", 0)
-
-    leads = []
-    for release in released:
-        rise = max((when for when in rises if when <= release), default=None)
-        on = rise is not None and not any(rise < when <= release for when in falls)
-        leads.append((release, round((release - rise) / cycle_ps, 2) if on else None))
-
-    stray = []
-    for rise in rises:
-        release = next((when for when in released if abs((when - rise) / cycle_ps - lead) < 0.25), None)
-        held = [status for when, status in history if release is not None and rise <= when < release]
-        codes = {(status["band"], status["trim"]) for status in held}
-        if not held or len(codes) > 1 or any(status["preset"] != 1 or status["cp_en"] != 1 for status in held):
-            stray.append(rise)
-
-    at = dict(history)
-    raised = [when for when in changes(history, "preset", 1) if at[when]["cp_en"]]
-    return leads, stray, raised
+async def calibrate(dut, parameters, checks, seed=0, hold_periods=4, release_fraction=0.25, name=""):
+    """Runs from reset to lock or cal_fail; the lock time in us, or None."""
+    loop = await start(dut, parameters, seed, hold_periods, release_fraction)
+    status = await loop.until(lambda s: s["lock"] or s["cal_fail"], CALIBRATION_PERIODS)
+    locked = status is not None and status["lock"] == 1
+    checks.check(f"{name}locks", locked, f"status {status}")
+    lock_us = (first_time(loop, lambda s: s["lock"]) - loop.release_ps) / US if locked else None
+    return loop, lock_us
 
 
-def check_pump(loop, checks, name=""):
-    lead = int(loop.dut.control.PUMP_LEAD.value)
-    cycle_ps = 2 * loop.period_ps
-    lead_ns = lead * cycle_ps / 1e3
-    leads, stray, raised = pump_faults(loop.history, lead, cycle_ps)
-    wrong = [(round(when / US, 3), cycles) for when, cycles in leads
-             if cycles is None or abs(cycles - lead) >= 0.25 or cycles * cycle_ps / 1e3 <= PUMP_WAKE_NS]
-    checks.check(f"{name}cp_en rises {lead} cycles ({lead_ns:.1f} ns, over the pump's {PUMP_WAKE_NS:g} ns wake) "
-                 "before every release", not wrong and lead_ns > PUMP_WAKE_NS,
-                 f"release (us) and lead (cycles): {wrong}" if wrong else f"{len(leads)} releases")
-    checks.check(f"{name}cp_en rises only ahead of a release, never in a search", not stray,
-                 f"cp_en rose at {[round(when / US, 3) for when in stray]} us" if stray else "")
-    checks.check(f"{name}cp_en falls with every raise of preset", not raised,
-                 f"cp_en high as preset rose at {[round(when / US, 3) for when in raised]} us" if raised else "")
+def finish(loop, checks):
+    loop.stop()
+    checks.save()
 
 
 # NOMINAL
@@ -175,7 +95,7 @@ async def nominal(dut, set_name):
         loop, lock_us = await calibrate(dut, parameters, checks, seed, hold, fraction, name=f"run {run} ")
         if lock_us is None:
             unlocked += 1
-            close(loop, checks, f"run {run} ")
+            loop.stop()
             continue
         worst = max(worst, lock_us)
         checks.check(f"run {run} lock within {LOCK_LIMIT_US} us", lock_us <= LOCK_LIMIT_US, f"{lock_us:.3f} us")
@@ -197,29 +117,31 @@ async def nominal(dut, set_name):
         # holds lock
         lost = await loop.until(lambda s: not s["lock"] or s["lol"], 8 * WINDOW_PERIODS)
         checks.check(f"run {run} holds lock over 8 windows", lost is None, f"status {lost}")
-        close(loop, checks, f"run {run} ")
+        loop.stop()
     checks.figure("lock_time_us", round(worst, 3) if not unlocked else f"none, {unlocked} runs did not lock")
     checks.save()
 
 
-@case
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
 async def nominal_tt(dut):
     await nominal(dut, "tt")
 
 
-@case
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
 async def nominal_ss(dut):
     await nominal(dut, "ss")
 
 
-@case
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
 async def nominal_ff(dut):
     await nominal(dut, "ff")
 
 
 # ILFD UNLOCKED AT THE FIRST BAND TRIAL
-@case
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
 async def ilfd_unlocked_first_band(dut):
+    checks = Checks("ilfd_unlocked_first_band", dut._log)
+    parameters = parameter_sets.load("logic_ff_vco_high.json")
     first_trial = []
     seen = {"moved": False}
 
@@ -231,20 +153,22 @@ async def ilfd_unlocked_first_band(dut):
             else:
                 first_trial.append(loop.plant.ilfd_locked)
 
-    checks, loop, status = await from_reset(dut, "ilfd_unlocked_first_band", "logic_ff_vco_high.json", watch)
+    loop = await start(dut, parameters)
+    loop.on_period = watch
+    status = await loop.until(lambda s: s["lock"] or s["cal_fail"], CALIBRATION_PERIODS)
     checks.check("ILFD unlocked at the first band trial", first_trial and not any(first_trial[1:]),
                  f"locked in {sum(first_trial)} of {len(first_trial)} periods")
-    checks.check("locks", locked(status), f"status {status}")
-    trims = sorted(trims_tried(loop))
-    checks.check("trim kept through the band search", len(trims) == 1, f"trims tried {trims}")
-    if locked(status):
-        lock_us = lock_time_us(loop)
+    checks.check("locks", status is not None and status["lock"] == 1, f"status {status}")
+    trims = {s["trim"] for when, s in loop.history if s["vco_en"]}
+    checks.check("trim kept through the band search", len(trims) == 1, f"trims tried {sorted(trims)}")
+    if status is not None and status["lock"]:
+        lock_us = (first_time(loop, lambda s: s["lock"]) - loop.release_ps) / US
         checks.check(f"lock within {LOCK_LIMIT_US} us", lock_us <= LOCK_LIMIT_US, f"{lock_us:.3f} us")
     finish(loop, checks)
 
 
 # LOWEST FC NEAR THE TIME-OUT
-@case
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
 async def low_fc_timeout(dut):
     checks = Checks("low_fc_timeout", dut._log)
     parameters = parameter_sets.load("logic_low_fc.json")
@@ -263,7 +187,7 @@ async def low_fc_timeout(dut):
         checks.check(f"run {run} lock within {LOCK_LIMIT_US} us", lock_us <= LOCK_LIMIT_US, f"{lock_us:.3f} us")
         lock_cycles = lock_us * US / (2 * loop.period_ps)
         release_cycles = (releases(loop)[0] - loop.release_ps) / (2 * loop.period_ps) if releases(loop) else lock_cycles
-        close(loop, checks, f"run {run} ")
+        loop.stop()
 
         # second run: the time-out falls between the first good window and its confirmation
         timeout = max(int(lock_cycles - release_cycles) - 36 - 12, 1)
@@ -271,17 +195,18 @@ async def low_fc_timeout(dut):
         await bus_ready(dut)
         await bus.write(0xE, timeout & 0xFF)
         await bus.write(0xF, timeout >> 8)
-        status = await calibration_end(loop)
+        status = await loop.until(lambda s: s["lock"] or s["cal_fail"], CALIBRATION_PERIODS)
         steps = len(releases(loop))
         checks.check(f"run {run} time-out of {timeout} cycles while a good window awaits: no band step",
-                     locked(status) and steps == 1, f"status {status}, preset released {steps} times")
-        close(loop, checks, f"run {run} short time-out ")
+                     status is not None and status["lock"] == 1 and steps == 1,
+                     f"status {status}, preset released {steps} times")
+        loop.stop()
     checks.figure("lock_time_us", round(worst, 3))
     checks.save()
 
 
 # REGISTERS IN BOTH REFERENCE PHASES
-@case
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
 async def registers_both_phases(dut):
     checks = Checks("registers_both_phases", dut._log)
     parameters = parameter_sets.load("corner_tt.json")
@@ -306,8 +231,8 @@ async def registers_both_phases(dut):
         for address, value in DEFAULTS.items():
             await bus.write(address, value)
 
-        status = await calibration_end(loop)
-        checks.check(f"hold {hold} locks after the writes", locked(status), f"status {status}")
+        status = await loop.until(lambda s: s["lock"] or s["cal_fail"], CALIBRATION_PERIODS)
+        checks.check(f"hold {hold} locks after the writes", status is not None and status["lock"] == 1, f"status {status}")
         read = await bus.read(0x0)
         checks.check(f"hold {hold} status register shows lock and cal_done", read & 0x0F == 0x05, f"{read:#x}")
         read = await bus.read(0x1)
@@ -315,13 +240,13 @@ async def registers_both_phases(dut):
         checks.check(f"hold {hold} codes register", read == codes, f"{read:#x} for {codes:#x}")
         count = await bus.read(0x2) | (await bus.read(0x3) << 8)
         checks.check(f"hold {hold} count register within 2 of 256", abs(count - 256) <= 2, count)
-        close(loop, checks, f"hold {hold} ")
+        loop.stop()
     checks.check("both reference phases of the logic clock", phases == {0, 1}, sorted(phases))
     checks.save()
 
 
 # ODD COUNTS
-@case
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
 async def odd_counts(dut):
     checks = Checks("odd_counts", dut._log)
     parameters = parameter_sets.load("corner_tt.json")
@@ -341,9 +266,9 @@ async def odd_counts(dut):
     loop = await start(dut, parameters)
     loop.record_div8 = True
     watcher = cocotb.start_soon(gates(loop))
-    status = await calibration_end(loop)
+    status = await loop.until(lambda s: s["lock"] or s["cal_fail"], CALIBRATION_PERIODS)
     watcher.cancel()
-    checks.check("locks", locked(status), f"status {status}")
+    checks.check("locks", status is not None and status["lock"] == 1, f"status {status}")
 
     counts = []
     for opened, closed, count, rise, fall in windows:
@@ -361,10 +286,13 @@ async def odd_counts(dut):
 
 
 # RETRY AFTER A TIME-OUT
-@case
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
 async def retry_band_step(dut):
-    checks, loop, status = await from_reset(dut, "retry_band_step", "logic_retry_band.json")
-    checks.check("locks", locked(status), f"status {status}")
+    checks = Checks("retry_band_step", dut._log)
+    parameters = parameter_sets.load("logic_retry_band.json")
+    loop = await start(dut, parameters)
+    status = await loop.until(lambda s: s["lock"] or s["cal_fail"], CALIBRATION_PERIODS)
+    checks.check("locks", status is not None and status["lock"] == 1, f"status {status}")
     times = releases(loop)
     checks.check("one band step after the time-out", len(times) == 2, f"preset released {len(times)} times")
     if len(times) == 2:
@@ -376,13 +304,16 @@ async def retry_band_step(dut):
         held_us = (times[1] - raised) / US if raised is not None else 0.0
         checks.check("preset held for its wait and one window before the second release", held_us >= 1.07 + 0.43,
                      f"{held_us:.3f} us")
-    trims = sorted(trims_tried(loop))
-    checks.check("trim kept", len(trims) == 1, trims)
+    trims = {s["trim"] for when, s in loop.history if s["vco_en"]}
+    checks.check("trim kept", len(trims) == 1, sorted(trims))
     finish(loop, checks)
 
 
-@case
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
 async def retry_trim(dut):
+    checks = Checks("retry_trim", dut._log)
+    parameters = parameter_sets.load("logic_retry_trim.json")
+    loop = await start(dut, parameters)
     first_trim = None
 
     def watch(loop):
@@ -390,8 +321,9 @@ async def retry_trim(dut):
         if first_trim is None and loop.status["vco_en"]:
             first_trim = loop.status["trim"]
 
-    checks, loop, status = await from_reset(dut, "retry_trim", "logic_retry_trim.json", watch)
-    checks.check("locks", locked(status), f"status {status}")
+    loop.on_period = watch
+    status = await loop.until(lambda s: s["lock"] or s["cal_fail"], CALIBRATION_PERIODS)
+    checks.check("locks", status is not None and status["lock"] == 1, f"status {status}")
     if first_trim is not None:
         checks.check("trim stepped +1 after the band search found no movement", loop.status["trim"] == first_trim + 1,
                      f"trim {first_trim} then {loop.status['trim']}")
@@ -400,11 +332,14 @@ async def retry_trim(dut):
 
 
 # NO TRIM CODE LOCKS
-@case
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
 async def cal_fail(dut):
-    checks, loop, status = await from_reset(dut, "cal_fail", "logic_cal_fail.json")
+    checks = Checks("cal_fail", dut._log)
+    parameters = parameter_sets.load("logic_cal_fail.json")
+    loop = await start(dut, parameters)
+    status = await loop.until(lambda s: s["lock"] or s["cal_fail"], CALIBRATION_PERIODS)
     checks.check("cal_fail set", status is not None and status["cal_fail"] == 1, f"status {status}")
-    trims = sorted(trims_tried(loop))
+    trims = sorted({s["trim"] for when, s in loop.history if s["vco_en"]})
     checks.check("five trim candidates tried", len(trims) == 5, trims)
     await loop.periods_pass(4 * WINDOW_PERIODS)
     status = loop.status
@@ -415,12 +350,14 @@ async def cal_fail(dut):
 
 
 # LOSS OF LOCK
-@case
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
 async def lol_frequency_jump(dut):
-    checks, loop, status = await from_reset(dut, "lol_frequency_jump", "corner_tt.json")
-    if not checks.check("locks", locked(status), f"status {status}"):
-        return finish(loop, checks)
+    checks = Checks("lol_frequency_jump", dut._log)
+    parameters = parameter_sets.load("corner_tt.json")
     bus = Bus(dut)
+    loop, lock_us = await calibrate(dut, parameters, checks)
+    if lock_us is None:
+        return finish(loop, checks)
     band = loop.status["band"]
     loop.plant.vco_offset_hz = 150e6
     jump_ps = loop.now_ps()
@@ -442,10 +379,12 @@ async def lol_frequency_jump(dut):
     finish(loop, checks)
 
 
-@case
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
 async def lol_slips(dut):
-    checks, loop, status = await from_reset(dut, "lol_slips", "corner_tt.json")
-    if not checks.check("locks", locked(status), f"status {status}"):
+    checks = Checks("lol_slips", dut._log)
+    parameters = parameter_sets.load("corner_tt.json")
+    loop, lock_us = await calibrate(dut, parameters, checks)
+    if lock_us is None:
         return finish(loop, checks)
 
     # one slip: lock stays
@@ -468,10 +407,12 @@ async def lol_slips(dut):
 
 
 # STOPPED REFERENCE AND DIVIDER
-@case
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
 async def stopped_reference(dut):
-    checks, loop, status = await from_reset(dut, "stopped_reference", "corner_tt.json")
-    if not checks.check("locks", locked(status), f"status {status}"):
+    checks = Checks("stopped_reference", dut._log)
+    parameters = parameter_sets.load("corner_tt.json")
+    loop, lock_us = await calibrate(dut, parameters, checks)
+    if lock_us is None:
         return finish(loop, checks)
     loop.reference = False
     await loop.periods_pass(8)
@@ -488,10 +429,12 @@ async def stopped_reference(dut):
     finish(loop, checks)
 
 
-@case
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
 async def stopped_divider(dut):
-    checks, loop, status = await from_reset(dut, "stopped_divider", "corner_tt.json")
-    if not checks.check("locks", locked(status), f"status {status}"):
+    checks = Checks("stopped_divider", dut._log)
+    parameters = parameter_sets.load("corner_tt.json")
+    loop, lock_us = await calibrate(dut, parameters, checks)
+    if lock_us is None:
         return finish(loop, checks)
     loop.plant.divider_running = False
     status = await loop.until(lambda s: s["lol"] and not s["lock"], 2 * WINDOW_PERIODS)
@@ -507,7 +450,7 @@ async def stopped_divider(dut):
 
 
 # RESET DURING CALIBRATION
-@case
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
 async def reset_during_calibration(dut):
     checks = Checks("reset_during_calibration", dut._log)
     parameters = parameter_sets.load("corner_tt.json")
@@ -528,10 +471,9 @@ async def reset_during_calibration(dut):
     await Timer(round(0.3 * loop.period_ps), "ps")
     dut.rst_n.value = 1
     loop.release_ps = loop.now_ps()
-    status = await calibration_end(loop)
-    checks.check("locks after the second reset", locked(status), f"status {status}")
-    lock_us = lock_time_us(loop) if locked(status) else None
-    checks.check(f"lock within {LOCK_LIMIT_US} us of the second release",
-                 lock_us is not None and lock_us <= LOCK_LIMIT_US, f"{lock_us:.3f} us" if lock_us is not None else "no lock")
+    status = await loop.until(lambda s: s["lock"] or s["cal_fail"], CALIBRATION_PERIODS)
+    checks.check("locks after the second reset", status is not None and status["lock"] == 1, f"status {status}")
+    lock_us = (first_time(loop, lambda s: s["lock"]) - loop.release_ps) / US if status and status["lock"] else 99
+    checks.check(f"lock within {LOCK_LIMIT_US} us of the second release", lock_us <= LOCK_LIMIT_US, f"{lock_us:.3f} us")
     checks.check("no retry", len(releases(loop)) == 1, f"preset released {len(releases(loop))} times")
     finish(loop, checks)

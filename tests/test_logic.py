@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tb import cases, lock_time, parameter_sets, sim  # noqa: E402
+from tb import lock_time, parameter_sets, sim  # noqa: E402
 
 BASE = parameter_sets.load("corner_tt.json")
 
@@ -49,55 +49,6 @@ def test_worst_lock_time_fails_on_a_run_without_lock():
 def test_worst_lock_time_fails_on_missing_runs():
     with pytest.raises(sim.SimulationError):
         lock_time.worst([5.0, 6.0])
-
-
-# PUMP WAKE
-CYCLE_PS = 13333.3
-
-
-def history(*changes):
-    """A run's history from (cycle, changes) pairs, starting in the search with the pump off."""
-    status = {"preset": 1, "cp_en": 0, "band": 4, "trim": 8}
-    entries = [(0.0, dict(status))]
-    for cycle, change in changes:
-        status = status | change
-        entries.append((cycle * CYCLE_PS, dict(status)))
-    return entries
-
-
-def test_pump_leads_every_release():
-    run = history((100, {"band": 2}), (200, {"cp_en": 1}), (204, {"preset": 0}),
-                  (300, {"preset": 1, "cp_en": 0, "band": 3}), (400, {"cp_en": 1}), (404, {"preset": 0}))
-    leads, stray, raised = cases.pump_faults(run, 4, CYCLE_PS)
-    assert [cycles for _, cycles in leads] == [4.0, 4.0]
-    assert stray == [] and raised == []
-
-
-def test_pump_released_on_the_same_edge_fails():
-    leads, stray, _ = cases.pump_faults(history((100, {"band": 2}), (200, {"cp_en": 1, "preset": 0})), 4, CYCLE_PS)
-    assert leads == [(200 * CYCLE_PS, 0.0)]
-    assert stray == [200 * CYCLE_PS]
-
-
-def test_pump_woken_in_a_search_fails():
-    early = history((100, {"cp_en": 1}), (102, {"band": 2}), (104, {"preset": 0}))
-    assert cases.pump_faults(early, 4, CYCLE_PS)[1] == [100 * CYCLE_PS]
-    long_before = history((50, {"cp_en": 1}), (100, {"band": 2}), (204, {"preset": 0}))
-    leads, stray, _ = cases.pump_faults(long_before, 4, CYCLE_PS)
-    assert leads == [(204 * CYCLE_PS, 154.0)] and stray == [50 * CYCLE_PS]
-    never_released = history((100, {"cp_en": 1}))
-    assert cases.pump_faults(never_released, 4, CYCLE_PS)[1] == [100 * CYCLE_PS]
-
-
-def test_pump_left_on_at_a_raise_of_preset_fails():
-    run = history((200, {"cp_en": 1}), (204, {"preset": 0}), (300, {"preset": 1}))
-    assert cases.pump_faults(run, 4, CYCLE_PS)[2] == [300 * CYCLE_PS]
-
-
-def test_pump_off_at_a_release_has_no_lead():
-    run = history((200, {"cp_en": 1}), (202, {"cp_en": 0}), (204, {"preset": 0}))
-    leads, stray, _ = cases.pump_faults(run, 4, CYCLE_PS)
-    assert leads == [(204 * CYCLE_PS, None)] and stray == [200 * CYCLE_PS]
 
 
 # RESULTS FILE

@@ -326,7 +326,7 @@ def test_a_bench_deck_is_plain(deck):
     ("calibration_trim", calibration.bits("trim", 7, 4) | {"preset_volts": 0.85, "stop": 15e-9}),
     ("calibration_fit", calibration.bits("band", 2, 3) | {"volts0": 0.6, "volts1": 0.85, "volts2": 1.1, "stop": 1e-8}),
     ("loop_settling", calibration.codes_parameters(2, 7) | {"f_centre": 4.78e9, "kvco": 2.2e8, "kvco2": -7e7,
-                                                           "v_centre": 0.85, "c_vctrl": 1.05e-12, "preset_volts": 0.85, "release": 6.7e-8,
+                                                           "v_centre": 0.85, "c_vctrl": 1.05e-12, "preset_volts": 0.85, "release": 4.7e-8,
                                                            "stop": 1.05e-6}),
     ("loop_transistor", calibration.codes_parameters(2, 7) | {"vctrl_start": 0.93, "enable": 1.5e-8, "stop": 7.5e-8}),
     ("loop_behavioural", {"release": 1.27e-7, "stop": 1.13e-6}),

@@ -11,8 +11,8 @@ to iref5 each end on a node of their own.
 
 The logic's three enables are kept apart. bias_en starts the bias, which alone biases vco_buf and
 through it the ILFD tail, so the ILFD free-runs with vco_en low and the trim search counts it in
-the loop. vco_en starts the VCO core, and cp_en the pump, which the logic enables four logic cycles before
-preset falls. preset holds the pump's switches off until then, so its sources are up on the first pulse.
+the loop. vco_en starts the VCO core, and cp_en the pump, which the logic holds off while preset
+holds vctrl.
 
 ## Ports
 
@@ -21,7 +21,7 @@ preset falls. preset holds the pump's switches off until then, so its sources ar
 | vdd, vss | supply | 1.8 V supply and ground |
 | bias_en | in | enables the bias, and with it vco_buf, the ILFD tail and the pump reference |
 | vco_en | in | enables vco_core |
-| cp_en | in | enables cp; rises four logic cycles before preset falls and falls with preset |
+| cp_en | in | enables cp; low while preset is high |
 | preset | in | high holds vctrl and the C1 node at the preset divider's voltage |
 | ref_in | in | 150 MHz CMOS reference |
 | band0, band1, band2 | in | VCO band code, LSB first |
@@ -121,9 +121,8 @@ runs, because the whole transistor loop from preset needs more than 30 minutes a
   operating point left it in. The settling run's first edge after preset comes 1 ns before a div
   edge (a 1 ns phase error), and the transistor run's on a div edge. preset falls half-way between
   that edge and the div edge before it, and the bench fails unless up and dn are both low at that
-  instant. In the settling run cp_en rises 53.3 ns earlier, as the sequencer raises it, and the
-  stand-in oscillator carries the VCO's own load on vctrl, which the model bench measures by AC at
-  the lock point with the pump unlinked.
+  instant. cp_en rises with it. The stand-in oscillator carries the VCO's own load on vctrl, which
+  the model bench measures by AC at the lock point with the pump unlinked.
 - ref_in comes from a PWL source with 50 ps edges behind 50 ohm, and outp and outn carry 100 fF
   each. Edges are read at vdd/2 from the simulator's own points.
 
