@@ -1,19 +1,17 @@
-import importlib.util
 import re
 from pathlib import Path
 
 import gdstk
 import pytest
 
+import checks
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
 @pytest.fixture(scope="module")
 def layout():
-    spec = importlib.util.spec_from_file_location("ilfd_layout", ROOT / "layout" / "ilfd_core.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return checks.script("ilfd_layout", ROOT / "layout" / "ilfd_core.py")
 
 
 def boxes(cell, layer):

@@ -4,6 +4,7 @@ import numpy
 import pytest
 
 import calibration
+import checks
 import loop
 import measure
 import sim
@@ -332,12 +333,7 @@ def test_a_bench_deck_is_plain(deck):
     ("loop_behavioural", {"release": 1.27e-7, "stop": 1.13e-6}),
 ])
 def test_a_deck_takes_every_value_that_its_search_sets(deck, parameters):
-    body = sim.deck_source(deck, parameters)[1]
-    found = {match.group(1): float(match.group(2)) for match in map(sim.PARAM.match, body.splitlines())
-             if match and not match.group(2).startswith("{")}  # an expression is a constant of the deck
-    for name, value in parameters.items():
-        assert found[name] == pytest.approx(value, rel=1e-5)
-    assert set(found) == set(parameters)
+    checks.assert_deck_takes(deck, parameters)
 
 
 @pytest.mark.parametrize("deck", ["calibration_band", "calibration_trim", "calibration_fit", "loop_settling",

@@ -1,18 +1,16 @@
-import importlib.util
 import re
 from pathlib import Path
 
 import pytest
+
+import checks
 
 ROOT = Path(__file__).resolve().parent.parent
 
 
 @pytest.fixture(scope="module")
 def merge_fingers():
-    spec = importlib.util.spec_from_file_location("merge_fingers", ROOT / "layout" / "merge_fingers.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return checks.script("merge_fingers", ROOT / "layout" / "merge_fingers.py")
 
 
 def values(line):

@@ -1,4 +1,3 @@
-import importlib.util
 import json
 import sys
 from pathlib import Path
@@ -6,6 +5,7 @@ from pathlib import Path
 import numpy
 import pytest
 
+import checks
 import sim
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -13,10 +13,7 @@ CASES = ROOT / "tests" / "cases"
 
 
 def bench_module():
-    spec = importlib.util.spec_from_file_location("model_bench_decks", ROOT / "benches" / "model.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return checks.script("model_bench_decks", ROOT / "benches" / "model.py")
 
 
 bench = bench_module()
@@ -82,12 +79,7 @@ HOLDS = {f"hold_{side}{index}": 0.9 for side in "pn" for index in range(8)}
     ("model_tank_low", bench.band_bits(2) | {"vctrl": 0.9345} | HOLDS),
 ])
 def test_the_bench_sets_every_value_of_a_model_deck(deck, parameters):
-    body = sim.deck_source(deck, parameters)[1]
-    found = {match.group(1): float(match.group(2)) for match in map(sim.PARAM.match, body.splitlines())
-             if match and not match.group(2).startswith("{")}  # an expression is a constant of the deck
-    for name, value in parameters.items():
-        assert found[name] == pytest.approx(value, rel=1e-5)
-    assert set(found) == set(parameters)
+    checks.assert_deck_takes(deck, parameters)
 
 
 # NOISE TABLES

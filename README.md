@@ -39,7 +39,13 @@ delay tables in sizing/ (`make sizing` sweeps them again in ngspice). The block 
 ports, design notes and bench results, doc/floorplan.md gives the wire-load estimate, doc/failures/
 keeps each design failure with its cause and fix, and doc/design_review.rst keeps the review of the
 plan and of the first release. The logic's self-checking bench (tb/) runs the RTL in Icarus under
-cocotb, closed around the model's plant.
+cocotb, closed around the model's plant. The benches' circuits are plain ngspice decks in
+benches/decks/, apart from the ilfd bench's, which its script still writes; each Python script
+beside them sets the decks' .param values, runs the searches and measures the tables.
+
+The ILFD core is drawn by layout/ilfd_core.py (gdstk) and signed off on its own in
+signoff/ilfd.toml (DRC, LVS, extraction and its free-running row); every bench of
+signoff/howvane.toml that holds it simulates the extraction (doc/ilfd.md, Layout).
 
 The reference must reach ref_in with edges of about 50 ps or faster. The PFD's input buffers read
 a slower edge late, and with 200 ps edges the loop settles 23 to 34 ps off (doc/pfd.md).
@@ -122,17 +128,21 @@ The project needs these tools, which the chip machine provides:
   SIGNOFF OPEN means that everything that failed is on the pending list.
 - ngspice 45 and the sky130A PDK under `$PDK_ROOT`.
 - Icarus Verilog for the logic's bench (`.ci/run` installs Debian's package where it is missing).
-- Python 3 with numpy, scipy, matplotlib, pytest and cocotb (`.ci/run` installs them in
+- Python 3 with numpy, scipy, matplotlib, pytest, cocotb and gdstk (`.ci/run` installs them in
   build/venv).
+- Magic and Netgen, through `signoff extract` and `signoff run`, for the ILFD core's DRC, LVS and
+  extraction.
 
 Two commands cover normal use:
 
 | command | what it does |
 |---|---|
 | `make` | runs the whole transistor loop at tt_27C_1v80 from preset codes and prints the results table |
-| `make test` | the CI check: the measurement tests, the pending list, and `signoff run signoff/howvane.toml` whole |
+| `make test` | the CI check: the measurement tests, the pending list, the ILFD layout and its extraction, and `signoff run` whole on signoff/ilfd.toml and signoff/howvane.toml |
 
-Other targets: `make sizing` (gm/ID and delay tables), `make plots` (tuning curves and lock
+Other targets: `make layout` (the ILFD core's GDS from layout/ilfd_core.py, Magic's extraction
+through `signoff extract`, and that extraction with its parallel fingers folded by
+layout/merge_fingers.py, which every bench of signoff/howvane.toml simulates), `make sizing` (gm/ID and delay tables), `make plots` (tuning curves and lock
 transient into doc/plots), `make logic` and `make model` (the logic's bench and the model bench at
 tt), `make crossings` (each block's bench at slow models and -40 C, and at fast models, 125 C and
 1.71 V), `make behavioural-loop` (the loop on behavioural stand-ins, not a product figure).
