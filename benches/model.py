@@ -237,8 +237,8 @@ def vctrl_load(band, vctrl):
     """Capacitance on vctrl from the varactor, the pump's output and the route at the lock point, and the VCO's
     share alone, which the loop bench's stand-in oscillator carries."""
     parameters = band_bits(band) | {"vctrl": round(vctrl, 4)}
-    capacitance = load_capacitance("load", parameters | {"pump_link": 1e-3})
-    vco = load_capacitance("load_vco", parameters | {"pump_link": 1e12})
+    capacitance = load_capacitance("load", parameters | {"pump_link": 1e-3, "pump_hold": 1e12})
+    vco = load_capacitance("load_vco", parameters | {"pump_link": 1e12, "pump_hold": 1e-3})
     route = wire_load("vctrl")
     print(f"load on vctrl at {vctrl:.3f} V: {capacitance * 1e15:.1f} fF ({vco * 1e15:.1f} fF of it the VCO's), "
           f"and {route * 1e15:.0f} fF of route")

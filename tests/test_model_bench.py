@@ -69,7 +69,7 @@ HOLDS = {f"hold_{side}{index}": 0.9 for side in "pn" for index in range(8)}
 @pytest.mark.parametrize("deck, parameters", [
     ("model_vco", bench.band_bits(2) | {"vctrl_source": 0.85, "tune_ohms": 9.3e3, "stop": 6e-9}),
     ("model_filter", {"vctrl": 0.9345}),
-    ("model_load", bench.band_bits(2) | {"vctrl": 0.9345, "pump_link": 1e12}),
+    ("model_load", bench.band_bits(2) | {"vctrl": 0.9345, "pump_link": 1e12, "pump_hold": 1e-3}),
     ("model_overlap", {"vctrl": 0.934466, "stage_delay": 150e-12, "stop": 18.6667e-9}),
     ("model_pump_noise", {"vctrl": 0.934466}),
     ("model_pfd_noise", {"vctrl": 0.9345}),

@@ -4,6 +4,7 @@
 .param band2=0
 .param vctrl=0.93
 .param pump_link=1e-3
+.param pump_hold=1e12
 
 vsupply vdd 0 {vdd}
 vband0 band0 0 {band0 * vdd}
@@ -26,9 +27,12 @@ vup up 0 0
 vupb upb 0 {vdd}
 vdn dn 0 0
 vdnb dnb 0 {vdd}
-* The sweep of the VCO's share alone opens the link.
+* The sweep of the VCO's share alone opens the link and holds the pump's output at vctrl from a
+* source of its own, since an output left floating runs the pump's models out of range.
 xcp vdd 0 vdd icp_ref up upb dn dnb pump_out cp
 rpump_link pump_out vctrl {pump_link}
+rpump_hold pump_out pump_held {pump_hold}
+vpump_held pump_held 0 dc {vctrl}
 
 vdrive vctrl 0 dc {vctrl} ac 1
 .ac dec 20 10k 1g
