@@ -69,10 +69,9 @@ carries a capacitor equal to the preamplifier's load on outp.
   it is high. vmid and vlow come from a 0.62 M ladder off vdd with 0.2 pF on each. In lock an open
   switch's nodes swing from about 0.6 to 1.2 V and a closed switch's from 0.12 to 0.17 V, so the
   largest voltage across two terminals of a trim switch is a closed gate to its body, vdd.
-- ilfd_core carries its own wire loads: 5 fF on each tank side, 3 fF of route on the tail node and
-  3 fF on lsh, and 27 fF for the DC block's bottom plate on lsh (a 40.3 um square of met3 at
-  12.4 aF/um2 and 41.0 aF/um of edge, from the floorplan's layer table). The inj and clk2g4 routes
-  (10 and 5 fF) are placed by pll_core and by the benches, not by the cells.
+- ilfd_core carries no estimated wire loads, because the benches simulate its extraction (Layout,
+  below). The inj and clk2g4 routes (10 and 5 fF) are placed by pll_core and by the benches, not by
+  the cells.
 - The trim search reads the free-running frequency, and twice that frequency lies within 0.2 % of
   the middle of the locking range at every corner. Away from lock the divider is pulled harder
   from above its free-running frequency than from below. At ss, with code 1 one count above the
@@ -194,3 +193,133 @@ edges, and every point from 4.38 to 5.22 GHz counts on its own side of 256 (252 
 The two other crossings of the earlier table (ss transistors with low R and C at 125 C, ff with high
 R and C at -40 C and 1.89 V) need corner headers that signoff does not build, and were not rerun
 with the present trim bank.
+
+## Layout
+
+`layout/ilfd_core.py` draws the core with gdstk into build/gds/ilfd_core.gds and writes beside it the copy
+of the schematic, without its estimated wire loads, that LVS reads. The cell is 82.25 by 145.36 um
+(11,956 um2). The coils stay outside as pi models, and the cell brings their terminals out on met5.
+
+![ILFD core layout](plots/ilfd_layout.png)
+
+Along the axis, from the bottom:
+
+- The 40 um DC block, whose bottom plate (lsh) leaves on a met3 tab below it and is stacked to a met5 pad.
+- The tail, 48 fingers of 1.25 um. Its sources go to a met2 strap that runs to the outer guard ring on
+  both sides, and its drains to a met3 strap that the tail spine crosses.
+- The pair, four rows of 36 two-finger units. A units (xpair_p) and B units (xpair_n) alternate, rows 0
+  and 3 start with A and rows 1 and 2 with B, so both halves share one centroid in x and y. A shorted
+  dummy finger, its gate on tail, ends every row. outn runs on a met2 bus above each row and outp on one
+  below. A's gates are joined by poly above the row and land on the outn bus, B's below on the outp bus,
+  so no wire crosses between the halves. Drains stay on li over the diffusion and take met1 only beyond
+  it, and each source has one short met1 pad under the via to a met3 strap over its row. A 3 um met3
+  spine on the axis joins the four straps, the tail's drains and, through met4, the DC block's top plate.
+- The damping resistor, with outp at its left end and outn at its right, each on a met4 bar to its
+  trunk.
+- The trim bank in four bands, bit 3 nearest the pair. Each switch sits on the axis with its trimp
+  strips on a met3 comb above, which runs to the trim capacitor on the outp side, and its trimn strips on
+  a comb below, which runs to the outn side. The level inverter sits under the switch, its pfet in a well
+  of its own tied to vmid, and the two pull-up resistors run out from it to the two combs. The gates of
+  switch and inverter share one poly line.
+- The ladder and both decoupling capacitors along the top edge. vmid, vlow and trim0 to trim3 run to the
+  bands on met4 rails beside the axis.
+
+The fixed and trim capacitors of the outp side sit left of the centre column and those of the outn side
+right of it, as mirror images. A 2 um met4 trunk runs down each side of the centre column and takes the
+top plates, the pair's buses and the damping resistor, and met5 over it carries the terminal to the top
+edge. xfixed_p's bottom plate takes outn from the far ends of the outn buses, and xfixed_n's outp from
+those of the outp buses. An outer guard ring surrounds the cell, and inner rings surround the pair with
+the tail and the trim bank's centre column, with a tap strip between its bands. All of them are vss on met1.
+
+| port | layer | place |
+|---|---|---|
+| outp, outn | met5 | over the trunks, left and right, from the pair to the top edge |
+| lsh | met5 | bottom edge, below the DC block |
+| inj | met2 | left edge, at the tail's gate |
+| trim0 to trim3 | met4 | top edge, on the rails beside the axis |
+| vdd | met2 | top edge, at the top of the ladder |
+| vss | met1 | the outer guard ring |
+
+### Sign-off
+
+`signoff run signoff/ilfd.toml` checks the drawing alone: no violation in the kit's KLayout deck or in
+Magic's full rules, 40 devices and 10 ports matched, the wiring capacitance extracted (capacitance only),
+and the layout fault, in which trim switch 0 is wired to bit 1's capacitor, caught by LVS. Its row,
+ilfd_free_top, needs the top of the trim range at or above 2.4 GHz on the free bench
+(benches/decks/ilfd_core_free.sp), which runs the core alone on its coils with every trim bit low and the
+tail biased by a four-finger replica from 100 uA through 9 k. The largest extracted loads, from the first
+drawing, are:
+
+| between | extracted (fF) | estimated on the schematic (fF) |
+|---|---|---|
+| outp and outn | 75.6 | |
+| outp, outn and tail | 38.8, 36.8 | |
+| outp, outn and vss | 51.6, 54.1 | 5 each |
+| tail and vss | 26.3 | 3 |
+| lsh and tail | 139.1 | |
+| lsh and vss | 31.3 | 30 |
+
+Magic's technology puts capm on a plane of its own, so the extraction also counts met4 over met3 across
+every MIM, 84 aF/um2 and its fringe, about 4 % of each capacitor. That is 139 fF beside the 3.2 pF DC
+block and about 19 fF beside each fixed capacitor. The capm screens those plates from each other, so the
+figure is pessimistic, but it is the netlist that the benches simulate.
+
+With the schematic's 14.9 um fixed capacitors the drawn core ran 5.1 to 5.4 % slower than its schematic
+(2.4455, 2.3307 and 2.5652 GHz at code 0 at tt, ss and ff against 2.5804, 2.4566 and 2.7129 GHz), so at ss
+the whole trim range lay below the search's target. The fixed capacitors are now 13.8 um (0.39 pF), which
+the next section measures.
+
+Magic extracts every finger as a device of its own, 412 in this core. `make layout` folds the parallel
+fingers of its netlist back into one device each with layout/merge_fingers.py (widths, finger counts and
+junction areas summed, every capacitor kept), and signoff/howvane.toml names that folded netlist as the
+core's extraction. It runs about 3.5 times faster than the flat one.
+
+## Extracted against schematic
+
+The project's benches simulate the drawn core from its folded extraction. For that netlist the fixed
+capacitors are 13.8 um (0.39 pF), and the core carries no estimated wire loads, because the extraction
+holds the wiring. We ran the ilfd bench at each corner on the extraction and on the schematic that the
+layout started from (fixed capacitors of 14.9 um with their wire loads), both with `signoff sim
+signoff/howvane.toml ilfd --corner CORNER --samples 0`. For the extracted runs the configuration gives
+ilfd_core its layout and the folded extraction. The frequency at code 0 comes from the bench's trim
+search run alone with one more free-running window at code 0 (`signoff sim build/extract/trim.toml trim
+--corner CORNER --samples 0`, a private configuration). The tail node's figures come from an AC run at
+the calibrated code, with the tail biased as in the free bench and 1 A into the tail node (`signoff sim
+build/extract/tail.toml tail --corner CORNER --schematic`, on copies of both netlists with the tail node
+brought out). The resonance is where the node's susceptance crosses zero with coil_shunt in place, and
+the capacitance is read at 4.8 GHz with lsh left open.
+
+| figure | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
+|---|---|---|---|---|---|---|
+| trim_code | 7 | 7 | 2 | 2 | 12 | 12 |
+| f_free_ghz at that code | 2.3814 | 2.3775 | 2.3900 | 2.3932 | 2.3927 | 2.3785 |
+| f_free_ghz at code 0 | 2.5728 | 2.5631 | 2.4486 | 2.4509 | 2.7049 | 2.6795 |
+| lock_low_ghz | 4.49 | 4.50 | 4.55 | 4.58 | 4.47 | 4.47 |
+| lock_high_ghz | 5.04 | 5.02 | 5.01 | 4.99 | 5.10 | 5.05 |
+| switch_stress_v | 1.80 | 1.80 | 1.71 | 1.71 | 1.89 | 1.89 |
+| direction_errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| current_ma | 2.65 | 2.50 | 2.28 | 2.19 | 3.09 | 2.90 |
+| tail resonance with coil_shunt (GHz) | 4.64 | 4.14 | 4.32 | 3.89 | 5.18 | 4.52 |
+| tail node at 4.8 GHz, lsh open (pF) | 0.40 | 0.52 | 0.47 | 0.59 | 0.32 | 0.43 |
+| CPU time (s) | 411 | 442 | 382 | 429 | 517 | 542 |
+
+The trim search picks the same code on both netlists, and the calibrated frequencies agree within 0.6 %.
+The extracted locking range is up to 50 MHz narrower. At ss it runs from 4.58 to 4.99 GHz, 40 MHz below
+the row's lower edge of 4.62 GHz and 10 MHz above its upper edge of 4.98 GHz. The tail node holds about
+0.12 pF more on the extraction (75.6 fF from the two tank sides, 26 fF to vss and the dummy fingers'
+diffusion), so the shunt branch resonates it 10 to 13 % lower and passes less of the injected current to
+the pair at 4.8 GHz. The block and the shunt coil have not been retuned for the drawn tail node.
+
+`signoff run signoff/ilfd.toml` passes on the re-centred core. It found no DRC violation, matched the
+schematic, extracted 724 fF of wiring capacitance and caught the trim-bank fault, and ilfd_free_top reads
+2.5767, 2.4582 and 2.6995 GHz at tt, ss and ff on Magic's flat netlist. The folded netlist gives 2.5704,
+2.4579 and 2.6873 GHz on the same bench (`signoff sim signoff/ilfd.toml free --corner CORNER` with the
+folded netlist as the cell's extraction), mostly because Magic counts the tail diffusion twice where the
+folding counts it once (see the failure note on the extracted core running slow).
+
+The CPU times come from a machine running five or six simulations at once, where the slowest extracted
+run took 10.4 minutes. In the clean-clone run of `.ci/run` for this release the extracted core gave the
+same edges at the three corners, and 4.49 to 4.58 GHz low and 5.01 to 5.06 GHz high over the ten
+mismatch samples at tt, in 428 to 461 CPU-s each. The loop, model and calibration benches simulate the
+extraction too (README, Results). The crossings have been run on the extraction only at the fast and hot
+one, with a bench that is not in this release (signoff/pending, corner-crossings).
