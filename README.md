@@ -52,73 +52,81 @@ a slower edge late, and with 200 ps edges the loop settles 23 to 34 ps off (doc/
 
 ## Results
 
-Figures come from `signoff sim signoff/howvane.toml BENCH --corner CORNER` runs of this release's
-tree, on the schematics with estimated wire loads; nothing is extracted yet. The vco, bias, ilfd,
-pfd and divider figures are from the runs after the last change to their blocks, and the pfdcp,
-model and loop figures from the runs after C2's plate was cut to 0.23 pF. The model rows (jitter,
-bandwidth, phase_margin, lock_time) come from the model fitted at each corner to schematic block
-runs, in the model part of the loop bench (the same script and fit as the model bench), and the
-jitter is an estimate from .noise and the impulse sensitivity function. lock_time runs the RTL in
-Icarus around the plant fitted at the corner.
+Figures come from the clean-clone run of `.ci/run` for this release (`signoff run
+signoff/howvane.toml`, the same benches as `signoff sim signoff/howvane.toml BENCH --corner
+CORNER`), with the ILFD core simulated from its drawn layout's extraction (folded fingers, see
+doc/ilfd.md) and every other block from its schematic with estimated wire loads. In that run the
+model and loop benches stopped at ff_n40C_1v89 on a sweep that left the pump's output floating; the
+ff figures of the model and loop rows come from `signoff sim signoff/howvane.toml model` and
+`loop --corner ff_n40C_1v89` runs of this release's tree after the fix. The model rows (jitter,
+bandwidth, phase_margin, lock_time) come from the model fitted at each corner to block runs, and
+the jitter is an estimate from .noise and the impulse sensitivity function. lock_time runs the RTL
+in Icarus around the plant fitted at the corner.
 
-| row | limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | bench and run |
+| row | limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | bench |
 |---|---|---|---|---|---|
-| vco_covers_low (GHz) | at most 4.68 | 4.491 | 4.483 | 4.491 | vco |
+| vco_covers_low (GHz) | at most 4.68 | 4.491 | 4.484 | 4.491 | vco |
 | vco_covers_high (GHz) | at least 4.92 | 5.191 | 5.248 | 5.120 | vco |
 | vco_band_overlap (%) | at least 25 | 58.4 | 47.7 | 66.3 | vco |
-| ilfd_lock_low (GHz) | at most 4.62 | 4.49 | 4.56 | 4.48 | ilfd; 4.48 to 4.52 in 10 mismatch samples at tt |
-| ilfd_lock_high (GHz) | at least 4.98 | 5.04 | 5.01 | 5.09 | ilfd; 5.01 to 5.05 in 10 mismatch samples at tt |
-| jitter (ps, estimate) | at most 1.5 at tt | 0.485 | 0.575 | 0.422 | model |
-| ref_spur (dBc) | at most -42 at ss | -78.6 | -76.1 | -81.6 | pfdcp |
-| static_phase_error (ps) | at most 50 | 8.0 | 6.0 | 9.9 | pfdcp |
-| bandwidth (MHz) | 2.25 to 3.75 | 2.85 | 2.95 | 3.53 | model |
-| phase_margin (deg) | at least 55 | 61.5 | 61.7 | 57.8 | model |
+| ilfd_lock_low (GHz) | at most 4.62 | 4.50 | 4.58 | 4.47 | ilfd, extracted core; 4.49 to 4.58 in 10 mismatch samples at tt |
+| ilfd_lock_high (GHz) | at least 4.98 | 5.02 | 4.99 | 5.05 | ilfd, extracted core; 5.01 to 5.06 in 10 mismatch samples at tt |
+| jitter (ps, estimate) | at most 1.5 at tt | 0.555 | 0.581 | 0.424 | model |
+| ref_spur (dBc) | at most -42 at ss | -78.8 | -76.0 | -81.6 | pfdcp |
+| static_phase_error (ps) | at most 50 | 8.0 | 6.0 | 9.7 | pfdcp |
+| bandwidth (MHz) | 2.25 to 3.75 | 2.85 | 2.95 | 3.52 | model |
+| phase_margin (deg) | at least 55 | 61.5 | 61.8 | 57.8 | model |
 | lock_time (us) | at most 8 | 5.59 | 5.59 | 5.59 | model, RTL in Icarus, worst of eight alignments |
-| power (mW) | at most 36 at tt | 25.64 | 23.29 | 27.77 | loop, transistor run |
-| loop_lock_typical, loop_lock (ps) | at most 100 | 4.0 | 40.2 | 5.2 | loop, settling run with the transistor runs' check; tt and ss from the clean-clone CI run, ff from a 0.8 us settling run |
-| model_agrees (%) | at most 20 | 15.2 | 25.5 (pending) | 17.0 | loop, model against the settling and transistor runs |
+| power (mW) | at most 36 at tt | 25.44 | 23.18 | 27.49 | loop, transistor run |
+| loop_lock_typical, loop_lock (ps) | at most 100 | 7.8 | 34.4 | 5.6 | loop, settling run with the transistor runs' check |
+| model_agrees (%) | at most 20 | 15.5 | 19.3 | 16.7 | loop, model against the settling and transistor runs |
 | logic_bench, logic_reset | 0 | 0, 0 | | | logic, 15 cases in Icarus around the plant |
+| ilfd_area (um2, reported) | | 11956 | | | signoff/ilfd.toml, the drawn core's bounding box |
 | flow_setup, flow_hold, flow_routed | | pending | | | the flow is not built yet |
 
-At ss the settling run of 0.8 us entered +-100 ps only 0.6 us after release, so lock_error_ps
-(101.0 ps) read the tail of the approach. The bench now runs 1.0 us. The 4.0 ps at tt and 40.2 ps at ss come
-from the clean-clone run of `.ci/run` with that longer run, in which the transistor runs passed
-their check at both corners.
 The loop bench makes two runs, because the whole transistor loop needs 21 to 43 minutes a corner to
 settle (doc/loop.md): a settling run with the oscillator and dividers as stand-ins fitted to the
 transistor VCO at the corner, and two runs of the whole loop on transistors, started in lock and
 stepped 1 ns each way, which must show 32 tank cycles in every divider cycle, a vctrl that moves
 with each step, and more offset taken back than the unstepped cycles drift. The codes come from
-the emulated searches at each corner (trim 7, 2 and 12; band 2, 3 and 2).
+the emulated searches at each corner (trim 7, 2 and 12; band 2, 3 and 2). The stand-in carries the
+VCO's own load on vctrl (1.04, 1.03 and 1.24 pF at tt, ss and ff), and the model's VCO follows
+calibration's quadratic in the lock band (doc/model.md, Phase step).
+
+The drawn ILFD core passes its own sign-off, `signoff run signoff/ilfd.toml`: no DRC violation in
+the kit's KLayout deck or Magic's full rules, an LVS match, the capacitance extraction, its
+free-running row (2.58, 2.46 and 2.70 GHz at code 0 against at least 2.4) and the layout fault.
 
 Rows of the project's own, for cases of the design reviews (doc/design_review.rst):
 
 | row | limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | bench |
 |---|---|---|---|---|---|
 | vco_swing (V, differential peak) | at least 1.2 | 1.534 | 1.321 | 1.620 | vco |
-| vco_reach_below, vco_reach_above (MHz) | at least 60 | 76.3, 76.4 | 75.6, 64.2 | 72.2, 90.4 | vco |
+| vco_reach_below, vco_reach_above (MHz) | at least 60 | 76.4, 76.4 | 75.6, 64.2 | 72.2, 90.4 | vco |
 | vco_switch_stress (V) | at most 1.89 | 1.690 | 1.606 | 1.781 | vco |
-| vco pushing (MHz/V, reported) | | -241 | -372 | -135 | vco |
-| ilfd_switch_stress (V) | at most 1.89 | 1.80 | 1.71 | 1.89 | ilfd |
-| ilfd_direction (points) | at most 0 | 0 | 0 | 0 | ilfd |
-| icp_r1 (V) | 2.739 to 3.027 | 2.963 | 2.846 | 3.014 | pfdcp |
+| vco pushing (MHz/V, reported) | | -240 | -373 | -136 | vco |
+| ilfd_switch_stress (V) | at most 1.89 | 1.80 | 1.71 | 1.89 | ilfd, extracted core |
+| ilfd_direction (points) | at most 0 | 0 | 0 | 0 | ilfd, extracted core |
+| icp_r1 (V) | 2.739 to 3.027 | 2.967 | 2.848 | 3.009 | pfdcp |
 | pfd_blind_zone (ns) | at most 0.6 | 0.427 | 0.533 | 0.341 | pfd |
 | pfd_mismatch, pfd_switch_mismatch (ps) | -20 to 20 | 6.6, -6.5 | 10.5, -4.3 | 4.7, -5.2 | pfd |
 | pfd_slip_1ns, pfd_slip_200ps | 1, 0 | 1, 0 | 1, 0 | 1, 0 | pfd |
 | divider_edge, divider_tap_edge (ps) | at most 80, 100 | 45.7, 57.8 | 60.0, 74.5 | 37.6, 48.0 | divider |
-| loop_preset_hold (mV) | at most 20 | 0.27 | 1.02 | 0.21 | loop, settling run |
-| loop_release (mV) | at most 20 | 0.42 | 40.5 (pending) | 41.7 (pending) | loop, settling run |
+| loop_preset_hold (mV) | at most 20 | 0.69 | 1.16 | 0.22 | loop, settling run |
+| loop_release (mV) | at most 20 | 0.84 | 40.4 (pending) | 42.1 (pending) | loop, settling run |
 
 At the crossings (slow models at -40 C; fast models at 125 C and 1.71 V) the rows that CI keeps
 read: vco swing 1.475 and 1.438 V with coverage 4.632 to 5.477 and 4.398 to 5.006 GHz, bias
-irefs 21.1 and 28.7 uA, static phase error 3.7 and 8.3 ps. The loop shows no lock at either
+irefs 21.1 and 28.7 uA, static phase error 3.6 and 8.5 ps. The loop shows no lock at either
 crossing, which stands in signoff/pending.
 
-Three faults are planted by signoff in copies of the project. In `signoff sim` runs of patched
-copies, the pump fault (tests/faults/cp_dummy_unfollowed.patch) took static_phase_error to 494,
-598 and 481 ps at tt, ss and ff, the logic fault (tests/faults/sar_keeps_bit.patch) gave 44 failed
-checks, and the filter fault (tests/faults/lpf_r1_decade.patch) took fc to 4.74 and 4.31 MHz at tt
-and ss on the blocks before the VCO's last change.
+Four faults are planted by signoff in copies of the project: the pump fault
+(tests/faults/cp_dummy_unfollowed.patch) on static_phase_error, the logic fault
+(tests/faults/sar_keeps_bit.patch) on logic_bench, the filter fault (tests/faults/lpf_r1_decade.patch)
+on bandwidth, which took fc to 6.86 and 5.89 MHz at tt and ss with 4.0 and 6.1 deg of phase margin,
+and the layout fault (tests/faults/ilfd_trim_wrong_cap.patch, in signoff/ilfd.toml), which LVS
+catches.In the clean-clone run the pump and logic faults were caught; the filter fault
+could not be judged there, because bandwidth had no figure at ff_n40C_1v89 without it (the sweep
+mended since), and its figures above come from a faults run earlier in this release.
 
 ## Set-up
 
@@ -149,29 +157,34 @@ tt), `make crossings` (each block's bench at slow models and -40 C, and at fast 
 
 ## Status
 
-This release calibrates and locks the loop at every corner: the logic in SystemVerilog with its
-self-checking bench around the phase-domain model, the model fitted at each corner, and the whole
-loop on transistors at the codes that calibration picks. The ILFD is not drawn yet, so its rows
-are met on the schematic only. The output path, the logic's OpenROAD flow and the datasheet come
-later. Every row of the specification that is not met yet, and every part not built yet, stands
-in signoff/pending with its reason and its best figure. CI prints that list on every run.
+This release draws the ILFD core and puts its extraction back into every bench that holds it: the
+gdstk layout with its own sign-off (DRC, LVS, extraction, a free-running row and the layout fault),
+the core re-centred for its drawn capacitance, and the ilfd, model and loop rows run on the
+extracted core at every corner. The benches' circuits are plain ngspice decks, apart from the ilfd
+bench's. The loop calibrates itself and locks on transistors at tt, ss and ff; the model, fitted
+at each corner, agrees with the transistor loop's step response within the row's 20 %. The output
+path, the logic's OpenROAD flow and the datasheet come later. Every row of the specification that
+is not met yet, and every part not built yet, stands in signoff/pending with its reason and its
+best figure. CI prints that list on every run.
 
 ## CPU time
 
 CPU seconds of each bench run (cpu_s in each run's log, the bench script with its ngspice and
-Icarus runs), from the clean-clone run of `.ci/run` for this release where it had finished them,
-with eight benches side by side:
+Icarus runs), from the clean-clone run of `.ci/run` for this release, with eight benches side by
+side:
 
 | bench | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | other runs |
 |---|---|---|---|---|
-| vco | 333 | 276 | 383 | two crossings |
-| ilfd | 402 | 381 | 497 | 393 to 434 for each of ten mismatch samples at tt |
-| pfdcp | 407 | 376 | 427 | two crossings; the pump fault reruns it at three corners |
-| logic | 81 | | | the logic fault reruns it |
-| model | about 700 | about 500 | about 700 | from `signoff sim` runs; the filter fault reruns it at three corners |
-| loop (model part and both loop runs) | 1245 | | | from a `signoff sim` run |
+| vco | 376 | 317 | 424 | 351 and 393 at the two crossings |
+| ilfd (extracted core) | 440 | 422 | 534 | 428 to 461 for each of ten mismatch samples at tt |
+| pfdcp | 386 | 357 | 398 | 453 and 348 at the crossings; the pump fault reruns it at three corners |
+| pfd, divider, bias | 137, 34 | 130, 29 | 167, 34 | bias 12 at each crossing |
+| logic | 76 | | | the logic fault reruns it |
+| model | 958 | 871 | 1109 (the `signoff sim` run after the fix) | the filter fault reruns it at three corners |
+| loop | 1736 | 1656 | 1844 (the `signoff sim` run after the fix) | |
 
-In all that is well over the 160 core-minutes that the plan allows, about twice as much, so a run
-on a 2-core machine would not finish inside CI's 120 minutes. The model's block measurements run in
-both the model and the loop bench, and the ilfd bench's outward edge search costs about 400 s a
-sample. This stands in signoff/pending (ci-time).
+The benches of signoff/howvane.toml came to about 300 core-minutes and the faults to about 60 more,
+over twice the 160 core-minutes that the plan allows; signoff/ilfd.toml takes about one. The spec
+stage took 52 minutes of wall time on eight cores. The ten ILFD mismatch samples and the model's
+block measurements, which run in both the model and the loop bench, are the largest shares. This
+stands in signoff/pending (ci-time).
