@@ -321,5 +321,6 @@ The CPU times come from a machine running five or six simulations at once, where
 run took 10.4 minutes. In the clean-clone run of `.ci/run` for this release the extracted core gave the
 same edges at the three corners, and 4.49 to 4.58 GHz low and 5.01 to 5.06 GHz high over the ten
 mismatch samples at tt, in 428 to 461 CPU-s each. The loop, model and calibration benches simulate the
-extraction too (README, Results). The crossings have been run on the extraction only at the fast and hot
-one, with a bench that is not in this release (signoff/pending, corner-crossings).
+extraction too (README, Results). At the crossings the extraction locked from 4.55 to 5.04 GHz with ss models
+at -40 C and from 4.55 to 5.03 GHz with ff models at 125 C and 1.71 V, both from a cheaper ilfd bench
+that is not in this release (signoff/pending, corner-crossings).
