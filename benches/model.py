@@ -38,10 +38,10 @@ TUNE_OHMS = 9.3e3       # vctrl is fed through R1, so the varactor sees the filt
 
 # FILTER AND LOAD
 LOAD_BAND = (0.3e6, 30e6)  # the loop's band, over which the load on vctrl is averaged
-# R1, C1 and C2 are fitted up to ten times fc (3 MHz), past the pole (13.5 MHz), where the loop gain
-# has fallen below a few percent; higher up R1's own capacitance to the substrate, which a longer
-# resistor raises, would take over the fit without changing the loop.
-FILTER_TOP = 30e6
+# R1, C1 and C2 are fitted up to about six times fc (3 MHz), past the pole (13.5 MHz), where the loop
+# gain has fallen to a few percent. Higher up, R1's own capacitance to the substrate, spread along its
+# eight units, takes over the fit for a resistor ten times longer at ss without changing the loop.
+FILTER_TOP = 20e6
 
 # ILFD FIT
 TRIM_POINTS = (0, 7, 15)
