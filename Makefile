@@ -5,7 +5,7 @@ PYTHON ?= python3
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all lock-typical test unit layout signoff pending sizing plots behavioural-loop logic model crossings clean
+.PHONY: all lock-typical test unit layout signoff pending sizing plots behavioural-loop logic model crossings mismatch clean
 
 all: lock-typical
 
@@ -57,15 +57,14 @@ logic:
 model: layout
 	signoff sim $(CONFIG) model --corner $(CORNER) --out $(OUT)/model
 
-# CORNER CROSSINGS
-# Slow models cold, and fast models hot at the low supply, each block's bench once.
-CROSSING_BENCHES := bias vco ilfd pfdcp pfd divider loop
-
+# RECORDED SWEEPS
+# Each block's shortest bench at the two crossings, and the ILFD rows over 100 mismatch samples. Both
+# record every run in doc/sweeps/, failures too.
 crossings: layout
-	for bench in $(CROSSING_BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner ss_125C_1v71 --at temp=-40 --out $(OUT)/crossings/$$bench-slow-cold; \
-	  signoff sim $(CONFIG) $$bench --corner ff_n40C_1v89 --at temp=125 --at vdd=1.71 --out $(OUT)/crossings/$$bench-fast-hot; \
-	done
+	$(PYTHON) benches/sweep.py crossings
+
+mismatch: layout
+	$(PYTHON) benches/sweep.py mismatch
 
 clean:
 	rm -rf build

@@ -49,14 +49,9 @@ FREE_SETTLE_NS = 8
 FREE_WINDOW_NS = 8
 
 # DRIVE
+DECK = "ilfd_divider"
 SWING = 1.2  # differential peak of the VCO tank, V
-TANK_OHMS = 150  # each side of the VCO tank at resonance: Q 11, 0.93 nH, 4.8 GHz
-KICK = "pulse(0 1m 50p 20p 20p 50p 1)"  # 70 fC across the ILFD tank, about 50 mV, to start it
-PUMP_UNIT = "sky130_fd_pr__pfet_01v8 l=0.6 w=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74"
-
-# ROUTES
-INJ_ROUTE = "10f"
-CLOCK_ROUTE = "5f"
+STEPS_PER_CYCLE = 50
 
 SWITCHES = [(f"v(xilfd.trimp{bit})", f"v(xilfd.trimn{bit})") for bit in range(TRIM_BITS)]
 
@@ -65,51 +60,17 @@ runs = {}  # (trim code, injection GHz): the lock run's verdict, counted frequen
 stresses = {}  # run name: largest voltage across two terminals of a trim switch
 
 
-def deck(code, inject_ghz, stop_ns, vdd, table):
-    """The VCO buffer, ILFD and its buffer into the TSPC chain; inject_ghz of 0 leaves the tank at its common mode."""
-    amplitude = SWING / 2 if inject_ghz else 0
-    frequency = inject_ghz or CENTRE_GHZ
-    step_ps = 1e3 / (inject_ghz or CENTRE_GHZ / 2) / 50
-    lines = [f"vsupply vdd 0 {vdd:g}", f"ven en 0 {vdd:g}",
-             "vvco_buf vdd vdd_vco_buf 0", "vcore vdd vdd_ilfd 0", "vbuffer vdd vdd_ilfd_buf 0"]
-
-    # BIAS
-    lines.append("xbias vdd 0 en iref_vco iref_vco_buf iref_cml iref_spare3 iref_spare4 iref_spare5 icp_ref bias")
-    lines.append(f"xpump_load icp_ref icp_ref vdd vdd {PUMP_UNIT}")
-
-    # VCO TANK
-    lines += [f"vtank_p drive_p 0 sin({vdd / 2:g} {amplitude:g} {frequency:g}g 0 0 0)",
-              f"vtank_n drive_n 0 sin({vdd / 2:g} {amplitude:g} {frequency:g}g 0 0 180)",
-              f"rtank_p drive_p tankp {TANK_OHMS}", f"rtank_n drive_n tankn {TANK_OHMS}"]
-
-    # DIVIDER
-    lines += ["xvco_buf vdd_vco_buf 0 tankp tankn iref_vco_buf inj vco_buf",
-              "xilfd vdd_ilfd 0 inj trim0 trim1 trim2 trim3 ilfdp ilfdn lsh ilfd_core",
-              "xcoil_ilfd ilfdp ilfdn vdd_ilfd coil_ilfd",
-              "xcoil_shunt lsh 0 coil_shunt",
-              "xilfd_buf vdd_ilfd_buf 0 ilfdp ilfdn clk2g4 ilfd_buf",
-              f"cw_inj inj 0 {INJ_ROUTE}", f"cw_clk2g4 clk2g4 0 {CLOCK_ROUTE}"]
-
-    # TSPC LOAD
-    # The first stage is loaded by the second as in the chain. The later stages do not load the ILFD buffer.
-    lines += ["xstage1 vdd 0 clk2g4 half1 half1b tspc_div2", "xstage2 vdd 0 half1 half2 half2b tspc_div2"]
-
-    # TRIM CODE
-    lines += [f"vtrim{bit} trim{bit} 0 {vdd * ((code >> bit) & 1):g}" for bit in range(TRIM_BITS)]
-
-    # RUN
-    switches = " ".join(node for pair in SWITCHES for node in pair)
-    lines += [f"ikick ilfdp ilfdn {KICK}", ".option method=trap", ".control", "set num_threads=1",
-              f"tran {step_ps:.4g}p {stop_ns:.4g}n 0 {step_ps:.4g}p",
-              "set wr_singlescale", "set wr_vecnames",
-              f"wrdata {table} v(clk2g4) v(half1) v(ilfdp) v(ilfdn) i(vcore) i(vbuffer) {switches}", ".endc"]
-    return "\n".join(lines)
+def point(code, inject_ghz, stop_ns):
+    """The .param values of the divider deck for one run; inject_ghz of 0 leaves the VCO tank at its common mode
+    and steps by the free-running divider's cycle. The step is kept to four digits in ps."""
+    step_ps = float(f"{1e3 / (inject_ghz or CENTRE_GHZ / 2) / STEPS_PER_CYCLE:.4g}")
+    return {"code": code, "swing": SWING if inject_ghz else 0, "ghz": inject_ghz or CENTRE_GHZ,
+            "time_step": step_ps * 1e-12, "stop_time": stop_ns * 1e-9}
 
 
-def simulate(name, title, code, inject_ghz, stop_ns, vdd):
-    table = f"{name}.txt"
-    sim.run(name, title, deck(code, inject_ghz, stop_ns, vdd, table))
-    return sim.read_table(sim.work_folder() / table)
+def simulate(name, code, inject_ghz, stop_ns):
+    sim.run_deck(name, DECK, point(code, inject_ghz, stop_ns))
+    return sim.read_table(sim.work_folder() / f"{name}.txt")
 
 
 # SWITCH STRESS
@@ -138,7 +99,7 @@ def switch_stress(table, code, vdd, start):
 def free_running(code, vdd):
     """Output frequency (Hz) of the divider with no injection, at one trim code; 0 if it does not oscillate."""
     name = f"free_{code}"
-    table = simulate(name, f"* ilfd free-running at trim code {code}", code, 0, FREE_SETTLE_NS + FREE_WINDOW_NS, vdd)
+    table = simulate(name, code, 0, FREE_SETTLE_NS + FREE_WINDOW_NS)
     stresses[name] = switch_stress(table, code, vdd, FREE_SETTLE_NS * 1e-9)
     edges = measure.crossings(table["time"], table["v(clk2g4)"], vdd / 2, "rise")
     edges = edges[edges >= FREE_SETTLE_NS * 1e-9]
@@ -232,10 +193,8 @@ def lock_run(code, inject_ghz, vdd):
     if key in runs:
         return runs[key]
     output_hz = inject_ghz * 1e9 / 2
-    stop_ns = SETTLE_NS + 2 * WINDOW_NS + 0.25
     name = f"lock_{code}_{inject_ghz * 1e3:.0f}"
-    table = simulate(name, f"* ilfd at trim code {code} injected at {inject_ghz:.4g} GHz", code, inject_ghz, stop_ns,
-                     vdd)
+    table = simulate(name, code, inject_ghz, SETTLE_NS + 2 * WINDOW_NS + 0.25)
     time, start = table["time"], SETTLE_NS * 1e-9
     tank = measure.crossings(time, table["v(ilfdp)"] - table["v(ilfdn)"], 0.0, "rise")
     output = measure.crossings(time, table["v(clk2g4)"], vdd / 2, "rise")
@@ -325,8 +284,7 @@ def pulled_run(code, inject_ghz, vdd):
     """Output frequency (Hz) as the edge counter sees it, from a short run at an injection outside the range."""
     output_hz = inject_ghz * 1e9 / 2
     name = f"pulled_{code}_{inject_ghz * 1e3:.0f}"
-    table = simulate(name, f"* ilfd at trim code {code} pulled at {inject_ghz:.4g} GHz", code, inject_ghz,
-                     PULLED_SETTLE_NS + PULLED_WINDOW_NS, vdd)
+    table = simulate(name, code, inject_ghz, PULLED_SETTLE_NS + PULLED_WINDOW_NS)
     start = PULLED_SETTLE_NS * 1e-9
     output = measure.crossings(table["time"], table["v(clk2g4)"], vdd / 2, "rise")
     stresses[name] = switch_stress(table, code, vdd, start)

@@ -3,6 +3,7 @@ import math
 import numpy
 import pytest
 
+import checks
 import ilfd
 from measure import MeasurementError
 
@@ -18,12 +19,12 @@ def uniform_edges(frequency, phase=0.13, stop=STOP):
     return (numpy.arange(count) + phase) / frequency
 
 
-def adler_edges(offset_hz, lock_hz, stop=60 * NS, step=1e-12):
+def adler_edges(offset_hz, lock_hz, stop=60 * NS, step=1e-12, start_cycles=0.0):
     """Edges of an oscillator pulled by half the injection: the phase against OUTPUT_HZ follows Adler's equation
-    with a free-running offset of offset_hz and a locking range of lock_hz."""
+    with a free-running offset of offset_hz and a locking range of lock_hz, from start_cycles."""
     steps = int(stop / step)
     slip = numpy.empty(steps)
-    slip[0] = 0.0
+    slip[0] = start_cycles
     for index in range(1, steps):
         slip[index] = slip[index - 1] + step * (offset_hz - lock_hz * math.sin(2 * math.pi * slip[index - 1]))
     time = numpy.arange(steps) * step
@@ -52,6 +53,14 @@ def test_bound_sits_under_the_slowest_beat():
     assert ilfd.DRIFT_CYCLES < ilfd.BEAT_HZ * ilfd.WINDOW_NS * NS
     locked, _ = ilfd.lock_verdict(uniform_edges(OUTPUT_HZ + 0.2e6), OUTPUT_HZ, START)
     assert locked
+
+
+@pytest.mark.parametrize("start_cycles", [0.0, 0.25, 0.5, 0.75])
+def test_slow_beat_past_the_edge_is_not_locked(start_cycles):
+    # 5 MHz of injection past the edge (2.5 MHz at the output), where the phase lingers before each slip
+    lock_hz = 120e6
+    edges = adler_edges(lock_hz + 2.5e6, lock_hz, stop=STOP, start_cycles=start_cycles)
+    assert not ilfd.lock_verdict(edges, OUTPUT_HZ, START)[0]
 
 
 def test_settling_phase_is_locked():
@@ -219,3 +228,14 @@ def test_calibration_lands_one_count_low(monkeypatch, ghz, expected):
     code, frequency = ilfd.calibrate(1.8)
     assert code == expected
     assert frequency == pytest.approx(ghz[expected] * 1e9)
+
+
+# DECK
+
+@pytest.mark.parametrize("code, ghz, stop_ns", [(7, 0, 16), (12, 4.8, 18.25), (2, 5.22, 12)])
+def test_deck_takes_the_values_that_the_bench_sets(code, ghz, stop_ns):
+    values = ilfd.point(code, ghz, stop_ns)
+    checks.assert_deck_takes(ilfd.DECK, values)
+    assert values["swing"] == (ilfd.SWING if ghz else 0)
+    assert values["time_step"] == pytest.approx(1 / (ghz or 2.4) / 50 * 1e-9, rel=1e-3)
+    assert values["stop_time"] == pytest.approx(stop_ns * 1e-9)

@@ -40,8 +40,7 @@ ports, design notes and bench results, doc/floorplan.md gives the wire-load esti
 keeps each design failure with its cause and fix, and doc/design_review.rst keeps the review of the
 plan and of the first release. The logic's self-checking bench (tb/) runs the RTL in Icarus under
 cocotb, closed around the model's plant. The benches' circuits are plain ngspice decks in
-benches/decks/, apart from the ilfd bench's, which its script still writes; each Python script
-beside them sets the decks' .param values, runs the searches and measures the tables.
+benches/decks/; each Python script beside them sets the decks' .param values, runs the searches and measures the tables.
 
 The ILFD core is drawn by layout/ilfd_core.py (gdstk) and signed off on its own in
 signoff/ilfd.toml (DRC, LVS, extraction and its free-running row); every bench of
@@ -160,8 +159,7 @@ tt), `make crossings` (each block's bench at slow models and -40 C, and at fast 
 This release draws the ILFD core and puts its extraction back into every bench that holds it: the
 gdstk layout with its own sign-off (DRC, LVS, extraction, a free-running row and the layout fault),
 the core re-centred for its drawn capacitance, and the ilfd, model and loop rows run on the
-extracted core at every corner. The benches' circuits are plain ngspice decks, apart from the ilfd
-bench's. The loop calibrates itself and locks on transistors at tt, ss and ff; the model, fitted
+extracted core at every corner. The benches' circuits are plain ngspice decks. The loop calibrates itself and locks on transistors at tt, ss and ff; the model, fitted
 at each corner, agrees with the transistor loop's step response within the row's 20 %. The output
 path, the logic's OpenROAD flow and the datasheet come later. Every row of the specification that
 is not met yet, and every part not built yet, stands in signoff/pending with its reason and its

@@ -91,10 +91,13 @@ carries a capacitor equal to the preamplifier's load on outp.
 
 ## Results
 
-The ilfd bench drives vco_buf from a differential sine source at vdd/2 with 1.2 V differential peak
-through 150 ohm per side, with the bias cell supplying iref. inj carries its 10 fF route, and
-ilfd_buf drives its 5 fF route and two TSPC stages as in the chain. A 70 fC current pulse across
-the ILFD tank starts each run, and the time step is 1/50 of the fastest cycle.
+The ilfd bench is the plain deck benches/decks/ilfd_divider.sp, whose .param lines carry the trim
+code, the drive swing, the injection frequency, the time step and the stop time. benches/ilfd.py sets
+them for each run, runs the searches below and measures the tables. The deck drives vco_buf from a
+differential sine source at vdd/2 with 1.2 V differential peak through 150 ohm per side, with the
+bias cell supplying iref. inj carries its 10 fF route, and ilfd_buf drives its 5 fF route and two
+TSPC stages as in the chain. A 70 fC current pulse across the ILFD tank starts each run, and the
+time step is 1/50 of the fastest cycle.
 
 The bench first emulates the trim search with the VCO off: free-running windows (8 ns to settle,
 8 ns measured) counted as floor(f / 18.75 MHz) against 127, a 4-bit successive approximation and
@@ -164,6 +167,49 @@ change did. Each sample took 336 to 424 s of CPU time on the loaded machine.
 The plot is from the nominal run of that command. Between 4.49 and 5.04 GHz the phase settles within
 a few ns. One step outside, the phase holds almost still for several ns before it slips, the slow
 beat that a single window can mistake for lock.
+
+### Run time
+
+A corner costs about 20 ngspice runs: four or five free-running windows of 16 ns, 11 or 12 injected
+runs of 18.25 ns and two to four pulled runs of 12 ns, all at 50 steps a cycle, plus about 1.4 s
+of parsing and operating point for each. The injected runs take three quarters of the CPU time.
+
+We ran the bench on the extracted core before and after its move to the plain deck, with `signoff
+sim signoff/howvane.toml ilfd --corner CORNER --samples 0` at the three corners and at the two
+crossings (next section), and with `--samples 2` at tt for the first two mismatch samples. Both
+gave the same figures in every run, down to the printed digits of f_free_ghz and current_ma:
+
+| run | trim_code | lock_low_ghz | lock_high_ghz | direction_errors | switch_stress_v | CPU before (s) | CPU after (s) |
+|---|---|---|---|---|---|---|---|
+| tt_27C_1v80 | 7 | 4.50 | 5.02 | 0 | 1.80 | 160 | 272 |
+| tt, sample 1 | 6 | 4.56 | 5.05 | 0 | 1.80 | 162 | 258 |
+| tt, sample 2 | 6 | 4.58 | 5.02 | 0 | 1.80 | 141 | 276 |
+| ss_125C_1v71 | 2 | 4.58 | 4.99 | 0 | 1.71 | 152 | 247 |
+| ff_n40C_1v89 | 12 | 4.47 | 5.05 | 0 | 1.89 | 188 | 304 |
+| ss models, -40 C, 1.71 V | 2 | 4.55 | 5.05 | 0 | 1.71 | 209 | 298 |
+| ff models, 125 C, 1.71 V | 11 | 4.55 | 5.03 | 0 | 1.71 | 243 | 270 |
+
+The runs before the move came first, while the machine's load average rose from 1 to 6, and the
+runs after it ran at a load of 5 to 6. Run again side by side at ss_125C_1v71, the two versions
+took 261 and 262 s, where the first run before the move had taken 152 s. The bench does the same
+simulation work as before, so its CPU time is unchanged, and the differences in the table come
+from the load.
+
+Three cheaper schemes were tried and left out, since each changed the figures:
+
+- A shorter settle. Opening the windows earlier in the 79 injected runs above changed 2 verdicts at
+  9.5 ns, 4 at 9 ns and 13 at 8 ns. At 4.55 GHz, the last locked point at both crossings, the phase
+  still moves by 0.0014 to 0.0015 cycles between the windows at 10 ns, against the bound of 0.0015.
+- Runs started from a neighbouring run's state, from an ngspice snapshot with the injection
+  stepped and its phase kept. From a locked state the divider holds lock further out than it
+  acquires it from a start: at tt, 4.48 GHz stayed locked from the state at 4.50 GHz, while a run
+  started at 4.48 GHz beat at 65 MHz, so lock_low_ghz moved from 4.50 to 4.48 GHz. At
+  ss_125C_1v71 the resumed runs read 4.62 to 4.79 GHz as unlocked, for a cause we did not find.
+- The coarse points alone run in one deck, each injection stepping on from the one before. The
+  other steps of the search cannot be planned ahead, so it saved nothing (162 against 160 s at tt).
+
+The lock rows therefore keep measuring lock acquired from a start, the case of the band search,
+and the hold-in range beyond it is not a row.
 
 ## Crossings
 
@@ -308,7 +354,15 @@ The extracted locking range is up to 50 MHz narrower. At ss it runs from 4.58 to
 the row's lower edge of 4.62 GHz and 10 MHz above its upper edge of 4.98 GHz. The tail node holds about
 0.12 pF more on the extraction (75.6 fF from the two tank sides, 26 fF to vss and the dummy fingers'
 diffusion), so the shunt branch resonates it 10 to 13 % lower and passes less of the injected current to
-the pair at 4.8 GHz. The block and the shunt coil have not been retuned for the drawn tail node.
+the pair at 4.8 GHz.
+
+We tried retuning the shunt branch to the drawn tail node with coil_shunt at 2.4 nH instead of 3.0 nH,
+which puts the extracted tail resonance back near the schematic's (about 4.6 GHz at tt). At
+ss_125C_1v71 (`signoff sim signoff/howvane.toml ilfd --corner ss_125C_1v71 --samples 0` on a copy with
+the 2.4 nH coil) the trim search picked code 3 and the divider locked from 4.57 to 4.99 GHz, against
+4.58 to 4.99 GHz with 3.0 nH. The upper edge at ss does not follow the shunt resonance, because the pairs'
+conductance rather than the tail capacitance takes most of the injected current there, so the coil stays
+at 3.0 nH.
 
 `signoff run signoff/ilfd.toml` passes on the re-centred core. It found no DRC violation, matched the
 schematic, extracted 724 fF of wiring capacitance and caught the trim-bank fault, and ilfd_free_top reads
@@ -321,6 +375,6 @@ The CPU times come from a machine running five or six simulations at once, where
 run took 10.4 minutes. In the clean-clone run of `.ci/run` for this release the extracted core gave the
 same edges at the three corners, and 4.49 to 4.58 GHz low and 5.01 to 5.06 GHz high over the ten
 mismatch samples at tt, in 428 to 461 CPU-s each. The loop, model and calibration benches simulate the
-extraction too (README, Results). At the crossings the extraction locked from 4.55 to 5.04 GHz with ss models
-at -40 C and from 4.55 to 5.03 GHz with ff models at 125 C and 1.71 V, both from a cheaper ilfd bench
-that is not in this release (signoff/pending, corner-crossings).
+extraction too (README, Results). At the crossings the extraction locked from 4.55 to 5.05 GHz with ss models
+at -40 C (trim 2) and from 4.55 to 5.03 GHz with ff models at 125 C and 1.71 V (trim 11), on the
+bench of Results, Run time.
