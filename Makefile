@@ -5,7 +5,7 @@ PYTHON ?= python3
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all lock-typical test unit layout signoff pending sizing plots behavioural-loop logic model crossings mismatch clean
+.PHONY: all lock-typical test unit layout signoff pending sizing plots behavioural-loop logic model flow crossings mismatch clean
 
 all: lock-typical
 
@@ -56,6 +56,11 @@ logic:
 
 model: layout
 	signoff sim $(CONFIG) model --corner $(CORNER) --out $(OUT)/model
+
+# LOGIC FLOW
+# The logic through the stock OpenROAD flow on sky130hd, timed at the slow and fast corners.
+flow:
+	signoff sim $(CONFIG) flow --out $(OUT)/flow
 
 # RECORDED SWEEPS
 # Each block's shortest bench at the two crossings, and the ILFD rows over 100 mismatch samples. Both

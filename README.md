@@ -79,8 +79,10 @@ in Icarus around the plant fitted at the corner.
 | loop_lock_typical, loop_lock (ps) | at most 100 | 7.8 | 34.4 | 5.6 | loop, settling run with the transistor runs' check |
 | model_agrees (%) | at most 20 | 15.5 | 19.3 | 16.7 | loop, model against the settling and transistor runs |
 | logic_bench, logic_reset | 0 | 0, 0 | | | logic, 15 cases in Icarus around the plant |
+| duty_cycle_stretch (%, stretch) | 48 to 52 at ss, 10 samples | 49.98 | 49.40 to 50.20 in 10 samples | 50.00 | outbuf, CML buffer into 100 fF a side |
+| ripple_jitter (ps peak-to-peak, reported) | | 81.3 | 165.1 | 49.8 | outbuf, VCO pushing through the model's 1/(1+G), and the buffers' delay |
 | ilfd_area (um2, reported) | | 11956 | | | signoff/ilfd.toml, the drawn core's bounding box |
-| flow_setup, flow_hold, flow_routed | | pending | | | the flow is not built yet |
+| flow_setup, flow_hold (ns), flow_routed | at least 0, at least 0, 0 | -0.194 (pending), 0.103, 0 | | | flow, the routed logic at the slow and fast Liberty corners with a 5 % derate |
 
 The loop bench makes two runs, because the whole transistor loop needs 21 to 43 minutes a corner to
 settle (doc/loop.md): a settling run with the oscillator and dividers as stand-ins fitted to the
@@ -110,6 +112,8 @@ Rows of the project's own, for cases of the design reviews (doc/design_review.rs
 | pfd_mismatch, pfd_switch_mismatch (ps) | -20 to 20 | 6.6, -6.5 | 10.5, -4.3 | 4.7, -5.2 | pfd |
 | pfd_slip_1ns, pfd_slip_200ps | 1, 0 | 1, 0 | 1, 0 | 1, 0 | pfd |
 | divider_edge, divider_tap_edge (ps) | at most 80, 100 | 45.7, 57.8 | 60.0, 74.5 | 37.6, 48.0 | divider |
+| output_swing (mV, differential peak-to-peak) | at least 400 | 539 | 639 | 445 | outbuf |
+| output_crossing (V) | at least 1.2 | 1.695 | 1.584 | 1.802 | outbuf |
 | loop_preset_hold (mV) | at most 20 | 0.69 | 1.16 | 0.22 | loop, settling run |
 | loop_release (mV) | at most 20 | 0.84 | 40.4 (pending) | 42.1 (pending) | loop, settling run |
 
@@ -139,6 +143,9 @@ The project needs these tools, which the chip machine provides:
   build/venv).
 - Magic and Netgen, through `signoff extract` and `signoff run`, for the ILFD core's DRC, LVS and
   extraction.
+- OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys, OpenROAD and KLayout, for the logic's flow
+  (flow/run.sh), and GNU time, which the flow calls (`.ci/run` installs Debian's package where it is
+  missing).
 
 Two commands cover normal use:
 
@@ -179,6 +186,7 @@ side:
 | pfd, divider, bias | 137, 34 | 130, 29 | 167, 34 | bias 12 at each crossing |
 | logic | 76 | | | the logic fault reruns it |
 | model | 958 | 871 | 1109 (the `signoff sim` run after the fix) | the filter fault reruns it at three corners |
+| outbuf | 254 | 225 | 268 | 65 to 71 for each of ten mismatch samples at ss |
 | loop | 1736 | 1656 | 1844 (the `signoff sim` run after the fix) | |
 
 The benches of signoff/howvane.toml came to about 300 core-minutes and the faults to about 60 more,
