@@ -17,6 +17,17 @@ SWING_FLOOR = 0.3  # volts differential peak, below which the tank is taken as d
 SWING_DRIFT = 0.05  # largest change of the swing across the window, as a share
 PUSH_STEP = 0.03  # volts either side of vdd
 
+# START STATE
+# vctrl, the tail gate and the varactor gates settle over 50 to 150 ns after the tank starts, and the
+# frequency rises by 2 to 3 % meanwhile. Each settles back to its operating point, so a plain run gives
+# the jump that the start leaves on it, and every measured run starts the node at its operating point
+# less START_SCALE times that jump. At tt and at the slow and cold crossing this held the tank within
+# 4 MHz of its settled frequency from 3 ns on.
+SLOW_NODES = ("v(vctrl)", "v(xvco.gate)") + tuple(f"v(xvco.var{side}{index})" for index in range(1, 5)
+                                                  for side in "pn")
+START_POINT = (3, PRESET)
+START_SCALE = 1.45
+
 
 def bits(code):
     return [(code >> bit) & 1 for bit in range(3)]
@@ -72,6 +83,35 @@ def steady_tone(time, value, start, floor=SWING_FLOOR, drift=SWING_DRIFT, least_
     return (edges.size - 1) / (edges[-1] - edges[0]), float((whole.max() - whole.min()) / 2)
 
 
+def starting_voltages(table, vctrl):
+    """Each slow node's operating point (the first sample) less START_SCALE times its mean over the whole cycles
+    after SETTLED, taken from that operating point. vctrl's is kept as an offset from the control voltage, since
+    its operating point follows the run."""
+    time = numpy.asarray(table["time"], dtype=float)
+    edges, _ = cycle_swings(time, table["v(tankp)"] - table["v(tankn)"], SETTLED)
+    inside = (time >= edges[0]) & (time <= edges[-1])
+    start = {}
+    for node in SLOW_NODES:
+        value = numpy.asarray(table[node], dtype=float)
+        mean = numpy.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+        start[node] = float(value[0] - START_SCALE * (mean - value[0]))
+    start["v(vctrl)"] -= vctrl
+    return start
+
+
+def start_state(supply=None):
+    """Starting voltages from a plain run at START_POINT."""
+    code, vctrl = START_POINT
+    name = "vco_start" if supply is None else f"vco_start_{supply:.3f}"
+    sim.run_deck(name, "vco_band", point(code, vctrl, supply))
+    return starting_voltages(sim.read_table(sim.work_folder() / f"{name}.txt"), vctrl)
+
+
+def start_line(start, vctrl):
+    values = {node: value + vctrl if node == "v(vctrl)" else value for node, value in start.items()}
+    return ".ic " + " ".join(f"{node}={value:.5f}" for node, value in values.items())
+
+
 def largest_difference(nodes):
     """Largest voltage between any two of the nodes at any sample; one row a node."""
     nodes = numpy.asarray(nodes, dtype=float)
@@ -82,13 +122,13 @@ def largest_difference(nodes):
     return float(numpy.max(nodes.max(axis=0) - nodes.min(axis=0)))
 
 
-def measured(points, tag, supply=None):
+def measured(points, tag, start, supply=None):
     """Frequency (Hz), differential peak (V), core current (A) and largest band switch voltage (V) of each point,
-    after the tank has settled; supply replaces vdd on every source of the bench."""
+    after the tank has settled, each run begun from start; supply replaces vdd on every source of the bench."""
     results = []
     for index, (code, vctrl) in enumerate(points):
         name = f"{tag}_{index}"
-        sim.run_deck(name, "vco_band", point(code, vctrl, supply))
+        sim.run_deck(name, "vco_band", point(code, vctrl, supply), [start_line(start, vctrl)])
         table = sim.read_table(sim.work_folder() / f"{name}.txt")
         time = table["time"]
         tank = table["v(tankp)"] - table["v(tankn)"]
@@ -115,7 +155,8 @@ def pushing(frequency_low, frequency_high, step):
 def main():
     vdd = sim.vdd()
     grid = [(code, vctrl) for code in range(BANDS) for vctrl in WINDOW]
-    results = measured(grid, "vco_bands")
+    start = start_state()
+    results = measured(grid, "vco_bands", start)
     frequency = numpy.array([result[0] for result in results]).reshape(BANDS, len(WINDOW))
     swing = numpy.array([result[1] for result in results])
     current = numpy.array([result[2] for result in results]).reshape(BANDS, len(WINDOW))
@@ -125,12 +166,13 @@ def main():
     low, high = frequency.min(axis=1), frequency.max(axis=1)
     preset_band = int(numpy.argmin(numpy.abs(at_preset - TARGET_HZ)))
 
-    gain = measured([(preset_band, vctrl) for vctrl in GAIN_POINTS], "vco_gain")
+    gain = measured([(preset_band, vctrl) for vctrl in GAIN_POINTS], "vco_gain", start)
     kvco = (gain[1][0] - gain[0][0]) / (GAIN_POINTS[1] - GAIN_POINTS[0])
 
     # SUPPLY PUSHING
     # Every supply of the bench moves together, bias and buffers included, as supply ripple would.
-    supplied = [measured([(preset_band, PRESET)], f"vco_push_{name}", vdd + sign * PUSH_STEP)[0][0]
+    supplied = [measured([(preset_band, PRESET)], f"vco_push_{name}", start_state(vdd + sign * PUSH_STEP),
+                         vdd + sign * PUSH_STEP)[0][0]
                 for name, sign in (("low", -1), ("high", 1))]
 
     sim.write_figures({

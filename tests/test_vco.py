@@ -108,6 +108,39 @@ def test_pushing_needs_a_positive_step(step):
         vco.pushing(4.8e9, 4.81e9, step)
 
 
+# START STATE
+
+def start_table(jump):
+    """A 5 GHz tank swinging 0.6 V from 1 ns, each slow node at its operating point until then and jump above it
+    after."""
+    time = numpy.arange(0, 6e-9, 4e-12)
+    tank = 0.6 * numpy.sin(2 * numpy.pi * 5e9 * time) * (time >= 1e-9)
+    table = {"time": time, "v(tankp)": 0.9 + tank / 2, "v(tankn)": 0.9 - tank / 2}
+    for index, node in enumerate(vco.SLOW_NODES):
+        table[node] = 0.5 + 0.1 * index + jump * (time >= 1e-9)
+    return table
+
+
+def test_start_state_undoes_the_jump_from_the_operating_point():
+    start = vco.starting_voltages(start_table(0.04), 0.85)
+    assert start["v(vctrl)"] == pytest.approx(0.5 - vco.START_SCALE * 0.04 - 0.85)
+    assert start["v(xvco.gate)"] == pytest.approx(0.6 - vco.START_SCALE * 0.04)
+
+
+def test_start_line_sets_vctrl_from_the_point():
+    start = vco.starting_voltages(start_table(0.0), 0.85)
+    line = vco.start_line(start, 0.4)
+    assert line.startswith(".ic ")
+    assert "v(vctrl)=0.05000" in line and "v(xvco.gate)=0.60000" in line
+    assert len(line.split()) == len(vco.SLOW_NODES) + 1
+
+
+def test_band_deck_writes_every_slow_node():
+    _, body = sim.deck_source("vco_band", vco.point(3, 0.85))
+    written = [line for line in body.splitlines() if line.startswith("wrdata")][0].split()
+    assert set(vco.SLOW_NODES) <= set(written)
+
+
 # DECK PARAMETERS
 
 @pytest.mark.parametrize("code, bits", [(0, (0, 0, 0)), (1, (1, 0, 0)), (4, (0, 0, 1)), (6, (0, 1, 1))])

@@ -41,7 +41,8 @@ xload_n outn 0 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 * START
 * A 10 mV kick either side of the midpoint starts the tank. A larger one leaves charge across the
 * varactor coupling capacitors that takes tens of nanoseconds to bleed away, and kicks of 0.2 V
-* stopped some runs in the kit's varactor model with a time step too small.
+* stopped some runs in the kit's varactor model with a time step too small. The bench adds the
+* starting voltages of vctrl, the tail gate and the varactor gates as a second .ic line.
 .ic v(tankp)={supply/2 + 0.01} v(tankn)={supply/2 - 0.01}
 
 * 6 ns at 1/50 of a cycle at 5 GHz
@@ -51,5 +52,5 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 4e-12 6e-09 0 4e-12
-wrdata vco_band.txt v(tankp) v(tankn) i(vcore) v(xvco.bankp0) v(xvco.bandb0) v(xvco.bankn0) v(xvco.bankp1) v(xvco.bandb1) v(xvco.bankn1) v(xvco.bankp2) v(xvco.bandb2) v(xvco.bankn2)
+wrdata vco_band.txt v(tankp) v(tankn) i(vcore) v(xvco.bankp0) v(xvco.bandb0) v(xvco.bankn0) v(xvco.bankp1) v(xvco.bandb1) v(xvco.bankn1) v(xvco.bankp2) v(xvco.bandb2) v(xvco.bankn2) v(vctrl) v(xvco.gate) v(xvco.varp1) v(xvco.varn1) v(xvco.varp2) v(xvco.varn2) v(xvco.varp3) v(xvco.varn3) v(xvco.varp4) v(xvco.varn4)
 .endc

@@ -77,7 +77,8 @@ The vco bench runs every band at 0.40, 0.85 and 1.30 V, one band and control vol
 the deck `benches/decks/vco_band.sp`, whose band bits, vctrl and supply are .param lines. The deck
 holds the bias cell, the coil, the VCO buffer (its inj output loaded by a copy of the ILFD tail
 device and 10 fF of route), the CML buffer into 100 fF per side, a 9.3 k source resistance and
-1 pF on vctrl. Each run is started by a 10 mV kick and measured from 3 to 6 ns. A frequency is
+1 pF on vctrl. Each run is started by a 10 mV kick and measured from 3 to 6 ns, from a start state
+described below. A frequency is
 taken only where the tank holds its swing: the mean swing over the first and over the last quarter
 of the cycles must each reach 0.3 V differential peak and differ by less than 5 %, otherwise the
 bench stops with an error. The gain is taken from
@@ -92,24 +93,44 @@ supply one unit in the last place away (0.4 V reaches ngspice from a .param line
 kvco_mhz_per_v by 0.06 MHz/V and pushing_mhz_per_v by 0.4 MHz/V in `signoff sim
 signoff/howvane.toml vco --corner tt_27C_1v80` (schematic).
 
-The figures below are from the schematics, in the runs `signoff sim signoff/howvane.toml vco
---corner CORNER`, with `--at temp=-40` for the slow and cold crossing (on ss_125C_1v71, 1.71 V)
-and `--at temp=125 --at vdd=1.71` for the fast and hot one (on ff_n40C_1v89).
+The start leaves charge on vctrl behind R1, on the tail gate behind its 5 k filter and on the
+varactor gates, and these settle back to their operating points over 50 to 150 ns. Read from 3 to
+6 ns after a plain start, the tank ran 88 to 91 MHz below its settled frequency at tt and 145 to
+148 MHz below at the slow and cold crossing (plain 250 ns runs of the band deck, settled figure from
+240 to 250 ns). The bench therefore first makes one plain run in band 3 at 0.85 V, takes each slow
+node's jump from its operating point there, and starts every measured run with those nodes at
+their operating points less 1.45 times the jump (a second .ic line). Against the 250 ns runs this
+held the 3 to 6 ns reading within 2 to 11 MHz of the settled tank over bands 0 to 3 and 0.4 to
+0.95 V, at tt and at the slow and cold crossing. The pushing runs take their own start state at
+their supply. On the chip the VCO runs for microseconds before the band search, so the settled
+tank is the one that calibration and the loop see.
+
+The figures below are from the schematics, in the runs `signoff sim signoff/howvane.toml vco -j 1
+--samples 0 --corner CORNER` with the corner's own temperature and supply given by --at, and with
+`--at temp=-40` for the slow and cold crossing (on ss_125C_1v71, 1.71 V) and `--at temp=125 --at
+vdd=1.71` for the fast and hot one (on ff_n40C_1v89).
 
 | figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | ss, -40 C | ff, 125 C, 1.71 V | row |
 |---|---|---|---|---|---|---|
-| f_low_ghz | 4.491 | 4.483 | 4.491 | 4.632 | 4.398 | at most 4.68 |
-| f_high_ghz | 5.191 | 5.248 | 5.120 | 5.477 | 5.006 | at least 4.92 |
-| overlap_min_pct | 58.4 | 47.7 | 66.3 | 46.1 | 68.0 | at least 25 |
-| swing_min_v | 1.534 | 1.321 | 1.620 | 1.475 | 1.438 | at least 1.2 (vco_swing) |
-| reach_below_min_mhz | 76.3 | 75.6 | 72.2 | 81.3 | 70.6 | at least 60 (vco_reach_below) |
-| reach_above_min_mhz | 76.4 | 64.2 | 90.4 | 66.3 | 93.9 | at least 60 (vco_reach_above) |
-| switch_stress_v | 1.690 | 1.606 | 1.781 | 1.589 | 1.621 | at most 1.89 |
-| kvco_mhz_per_v | 235 | 209 | 262 | 193 | 283 | |
-| pushing_mhz_per_v | -241 | -372 | -135 | -403 | -278 | reported |
-| band_preset | 3 | 3 | 4 | 1 | 6 | |
-| core_ma | 6.87 | 6.29 | 6.88 | 5.99 | 6.93 | |
-| CPU time (s) | 383 | 303 | 389 | 318 | 281 | |
+| f_low_ghz | 4.573 | 4.534 | 4.595 | 4.760 (missed) | 4.437 | at most 4.68 |
+| f_high_ghz | 5.298 | 5.303 | 5.269 | 5.658 | 5.050 | at least 4.92 |
+| overlap_min_pct | 58.4 | 46.8 | 66.5 | 47.2 | 67.8 | at least 25 |
+| swing_min_v | 1.361 | 1.196 (missed) | 1.434 | 1.260 | 1.322 | at least 1.2 (vco_swing) |
+| reach_below_min_mhz | 76.1 | 74.8 | 74.6 | 83.4 | 71.0 | at least 60 (vco_reach_below) |
+| reach_above_min_mhz | 82.9 | 65.9 | 98.5 | 78.2 | 94.2 | at least 60 (vco_reach_above) |
+| switch_stress_v | 1.701 | 1.613 | 1.791 | 1.603 | 1.626 | at most 1.89 |
+| kvco_mhz_per_v | 238 | 204 | 260 | 216 | 273 | |
+| pushing_mhz_per_v | -155 | -242 | -212 | -181 | -175 | reported |
+| band_preset | 2 | 2 | 2 | 0 | 5 | |
+| core_ma | 5.58 | 5.56 | 5.47 | 4.57 | 6.18 | |
+| CPU time (s) | 252 | 205 | 272 | 214 | 233 | |
+
+Read from the settled tank, the lowest band sits too high at the slow and cold crossing (4.760 GHz
+at 0.40 V, where a plain 200 ns run settles at 4.771 GHz), and the swing at ss_125C_1v71 falls 4 mV
+short of its row. Both were hidden by the early reading, which put f_low at 4.632 GHz there and the
+swing at 1.321 V. The bank has to move down by about 100 MHz, which the fast and hot crossing's
+5.050 GHz at the top allows with 25 MHz to spare at each end, and the core needs a few percent more
+current at ss; both stand in signoff/pending.
 
 The gain at the preset spreads more than the plan's 2 pi x 220 MHz/V within 12 % (209 to
 262 MHz/V over the three corners, against 210 to 221 MHz/V before). The offsets used to fall 5 % at
