@@ -1,4 +1,4 @@
-.subckt pfd vdd vss ref_in div up upb dn dnb slip
+.subckt pfd vdd vss ref_in div preset up upb dn dnb slip
 
 * INPUT BUFFERS
 * Both inputs get the same two stages and the same load, so ref_in and div are aligned at the
@@ -75,10 +75,15 @@ XMdn_tie_n dn dnb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.84 nf=1 ad=0.2436 as
 * There is no delay line. The loop through this NAND, the reset driver and the flip-flops already
 * holds up and dn together for 140 to 230 ps over the corners. An edge that comes while reset is high is
 * lost, so the NAND is wide to keep the loop short.
-XMboth_up_p both_b set_up vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ the NAND and reset driver set the overlap of up and dn, and the blind zone after it
-XMboth_dn_p both_b set_dn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ as XMboth_up_p
+* preset holds reset high, so up and dn stay low while the filter is preset and the pump can be
+* enabled before the release. The series PMOS slows only the end of a reset, and the NMOS is
+* minimum, so the overlap hardly moves.
+XMboth_up_p both_b set_up both_top vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ the NAND and reset driver set the overlap of up and dn, and the blind zone after it
+XMboth_dn_p both_b set_dn both_top vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ as XMboth_up_p
+XMboth_preset_p both_top preset vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=24 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9 $ opens the NAND's pull-up during preset, four times both pull-ups, so that the end of each reset and the blind zone hardly move
 XMboth_up_n both_b set_up both_stack vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ as XMboth_up_p
 XMboth_dn_n both_stack set_dn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ as XMboth_up_p
+XMboth_preset_n both_b preset vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds both_b low during preset, minimum so that it adds little load to the reset loop
 XMreset_p reset both_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ drives four arm gates
 XMreset_n reset both_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ as XMreset_p
 

@@ -22,7 +22,7 @@ SETTLE_BAND = 100e-12
 LAST_CYCLES = 32
 
 # SETTLING RUN
-PRESET_TIME = 40e-9
+PRESET_TIME = 60e-9  # cp_en rises 53.3 ns before release, as the sequencer raises it
 SETTLED_RUN = 1.0e-6  # ss settles into +-100 ps 0.6 us after release, and the last 32 cycles must follow
 
 # TRANSISTOR RUN

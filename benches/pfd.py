@@ -28,6 +28,9 @@ GATES = ("upb_gate", "up_gate", "dn_gate", "dnb_gate")
 # How far ref_in leads div at the pins in each copy of benches/decks/pfd_cases.sp
 CASES = {"lock": 0.0, "ref_lead": 1e-9, "div_lead": -1e-9, "ref_near": 0.2e-9, "div_near": -0.2e-9, "slow_ref": 0.0}
 
+# The preset copy has ref_in 1 ns ahead and preset high until PRESET_FALL, between two reference edges
+PRESET_FALL = 17.5e-9
+
 
 def device_lines(lines, pattern):
     """Device lines whose names match pattern, by name, without comments and with single spaces."""
@@ -140,6 +143,27 @@ def width(pairs):
     return float(numpy.mean(pairs[:, 1] - pairs[:, 0]))
 
 
+def preset_hold(table, vdd, fall=PRESET_FALL):
+    """Fail unless up, dn and slip stay low while preset is high, and up pulses once in every cycle after it
+    falls. The mean width of those up pulses, in seconds."""
+    time = table["time"]
+    level = vdd / 2
+    if time[-1] < fall + PERIOD:
+        raise measure.MeasurementError(f"preset: the record ends at {time[-1] * 1e9:.2f} ns, before a cycle after preset")
+    held = (time < fall) & (table["v(preset_preset)"] > level)
+    if not numpy.any(held):
+        raise measure.MeasurementError("preset: preset never reads high before it falls")
+    for net in ("up", "dn", "slip"):
+        highest = float(numpy.max(table[f"v({net}_preset)"][held]))
+        if highest > level:
+            raise measure.MeasurementError(f"preset: {net} reaches {highest:.2f} V while preset is high")
+    reference = measure.crossings(time, table["v(ref_preset)"], level, "rise")
+    centres = reference[(reference > fall) & (reference < time[-1] - PERIOD / 2)]
+    if centres.size == 0:
+        raise measure.MeasurementError("preset: no reference edge after preset falls")
+    return width(per_cycle(pulses(time, table["v(up_preset)"], level), centres, "preset up"))
+
+
 # BLIND ZONE
 
 def seen_edges(table, copies, vdd):
@@ -218,6 +242,7 @@ def main():
         figures["slip_ps"] = float(long_slips.min()) * 1e12
     slow = found["slow_ref"]
     figures["slow_ref_ps"] = (width(slow["up"]) - width(slow["dn"]) - slow["lead"]) * 1e12
+    figures["preset_up_ps"] = preset_hold(table, vdd) * 1e12
     figures["pfd_ua"] = supply["lock"] * 1e6
     figures["blind_up_ns"] = zone["up"] * 1e9
     figures["blind_dn_ns"] = zone["dn"] * 1e9

@@ -156,7 +156,8 @@ failure note in doc/failures/.
      - pll_core had one en for bias, VCO and pump, so the trim search could not count the ILFD in
        the loop, and the pump ran during preset (vctrl 0.6 V and 1.07 V at release at tt).
      - major
-     - bias_en, vco_en and cp_en ports; the pump is held off while preset is high. The preset
+     - bias_en, vco_en and cp_en ports; preset holds the PFD in reset, and cp_en rises four logic
+       cycles before release, so the pump is awake for its first pulse. The preset
        divider's tap is a fixed share of vdd, so vctrl at release is 0.81 V at ss_125C_1v71 and
        0.89 V at ff_n40C_1v89. Holding 0.85 V there needs a reference that does not follow the
        supply, which is listed in signoff/pending.

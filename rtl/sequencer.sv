@@ -41,7 +41,7 @@ module sequencer
   output logic                  cal_fail
 );
 
-  typedef enum logic [2:0] {BIAS, SETTLE, MEASURE, ACQUIRE, LOCKED, FAILED} state_t;
+  typedef enum logic [2:0] {BIAS, SETTLE, MEASURE, WAKE, ACQUIRE, LOCKED, FAILED} state_t;
   typedef enum logic [2:0] {TRIM_SAR, TRIM_NEIGHBOUR, BAND_SAR, BAND_NEIGHBOUR, BAND_STEP} step_t;
 
   state_t state;
@@ -58,6 +58,10 @@ module sequencer
   logic                  good_seen;
   logic                  previous_slip;
   logic                  preset_settling;   // preset raised again after a release
+
+  // The pump's current sources take up to 16 ns at ss to come up after cp_en rises, and preset
+  // holds the PFD in reset, so cp_en rises this many cycles (53 ns) before preset falls.
+  localparam int PUMP_LEAD = 4;
 
   // TARGETS
   logic [COUNT_BITS-1:0] trim_goal, band_goal;
@@ -259,28 +263,30 @@ module sequencer
                     state <= FAILED;
                 end else begin
                   if (!keep_neighbour) band <= first_code[2:0];
-                  preset       <= 1'b0;
-                  cp_en        <= 1'b1;
-                  timer        <= '0;
-                  good_seen    <= 1'b0;
-                  window_start  <= 1'b1;
-                  window_length <= band_window;
-                  state        <= ACQUIRE;
+                  cp_en <= 1'b1;
+                  state <= WAKE;
                 end
 
               BAND_STEP: begin
-                preset        <= 1'b0;
-                cp_en         <= 1'b1;
-                timer         <= '0;
-                good_seen     <= 1'b0;
-                window_start  <= 1'b1;
-                window_length <= band_window;
-                state         <= ACQUIRE;
+                cp_en <= 1'b1;
+                state <= WAKE;
               end
 
               default: state <= FAILED;
             endcase
           end
+
+        // RELEASE
+        WAKE:
+          if ({1'b0, cycles} + 9'd1 >= 9'(PUMP_LEAD)) begin
+            preset        <= 1'b0;
+            timer         <= '0;
+            good_seen     <= 1'b0;
+            window_start  <= 1'b1;
+            window_length <= band_window;
+            state         <= ACQUIRE;
+          end else
+            cycles <= cycles + 1'b1;
 
         // LOCK DETECTION
         ACQUIRE:

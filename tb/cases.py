@@ -13,6 +13,7 @@ LOCK_LIMIT_US = 8.0            # lock from reset, the specification's limit
 CALIBRATION_PERIODS = 6000     # 40 us: every retry and every trim candidate fits
 WINDOW_PERIODS = 2 * 36        # one band window with its settle and handshake, in reference periods
 CASE_LIMIT_US = 2000           # a case still running then cannot finish: the bench stops
+PUMP_WAKE_NS = 16.0            # slowest rise of the pump's current sources after cp_en, at ss
 
 DEFAULTS = {0x4: 16, 0x5: 4, 0x6: 16, 0x7: 128, 0x8: 0xFF, 0x9: 32, 0xA: 0x00, 0xB: 0x01,
             0xC: 0x42, 0xD: 0x52, 0xE: 0x2C, 0xF: 0x01}
@@ -79,8 +80,66 @@ async def calibrate(dut, parameters, checks, seed=0, hold_periods=4, release_fra
     return loop, lock_us
 
 
-def finish(loop, checks):
+def changes(history, name, value):
+    """Times at which a control or status changed to value."""
+    return [when for (_, before), (when, status) in zip(history, history[1:])
+            if before[name] != value and status[name] == value]
+
+
+# PUMP WAKE
+def pump_faults(history, lead, cycle_ps):
+    """Where cp_en breaks its order with preset in a run's history.
+
+    cp_en must rise exactly lead logic cycles before every release of preset and stay high, with
+    preset high and the codes steady in between, must rise at no other time, and must fall with
+    every raise of preset. Gives each release with its lead in cycles (None when cp_en was low),
+    the stray rises of cp_en, and the raises of preset with cp_en still high.
+    """
+    released = changes(history, "preset", 0)
+    rises, falls = changes(history, "cp_en", 1), changes(history, "cp_en", 0)
+
+    leads = []
+    for release in released:
+        rise = max((when for when in rises if when <= release), default=None)
+        on = rise is not None and not any(rise < when <= release for when in falls)
+        leads.append((release, round((release - rise) / cycle_ps, 2) if on else None))
+
+    stray = []
+    for rise in rises:
+        release = next((when for when in released if abs((when - rise) / cycle_ps - lead) < 0.25), None)
+        held = [status for when, status in history if release is not None and rise <= when < release]
+        codes = {(status["band"], status["trim"]) for status in held}
+        if not held or len(codes) > 1 or any(status["preset"] != 1 or status["cp_en"] != 1 for status in held):
+            stray.append(rise)
+
+    at = dict(history)
+    raised = [when for when in changes(history, "preset", 1) if at[when]["cp_en"]]
+    return leads, stray, raised
+
+
+def check_pump(loop, checks, name=""):
+    lead = int(loop.dut.control.PUMP_LEAD.value)
+    cycle_ps = 2 * loop.period_ps
+    lead_ns = lead * cycle_ps / 1e3
+    leads, stray, raised = pump_faults(loop.history, lead, cycle_ps)
+    wrong = [(round(when / US, 3), cycles) for when, cycles in leads
+             if cycles is None or abs(cycles - lead) >= 0.25 or cycles * cycle_ps / 1e3 <= PUMP_WAKE_NS]
+    checks.check(f"{name}cp_en rises {lead} cycles ({lead_ns:.1f} ns, over the pump's {PUMP_WAKE_NS:g} ns wake) "
+                 "before every release", not wrong and lead_ns > PUMP_WAKE_NS,
+                 f"release (us) and lead (cycles): {wrong}" if wrong else f"{len(leads)} releases")
+    checks.check(f"{name}cp_en rises only ahead of a release, never in a search", not stray,
+                 f"cp_en rose at {[round(when / US, 3) for when in stray]} us" if stray else "")
+    checks.check(f"{name}cp_en falls with every raise of preset", not raised,
+                 f"cp_en high as preset rose at {[round(when / US, 3) for when in raised]} us" if raised else "")
+
+
+def close(loop, checks, name=""):
+    check_pump(loop, checks, name)
     loop.stop()
+
+
+def finish(loop, checks):
+    close(loop, checks)
     checks.save()
 
 
@@ -95,7 +154,7 @@ async def nominal(dut, set_name):
         loop, lock_us = await calibrate(dut, parameters, checks, seed, hold, fraction, name=f"run {run} ")
         if lock_us is None:
             unlocked += 1
-            loop.stop()
+            close(loop, checks, f"run {run} ")
             continue
         worst = max(worst, lock_us)
         checks.check(f"run {run} lock within {LOCK_LIMIT_US} us", lock_us <= LOCK_LIMIT_US, f"{lock_us:.3f} us")
@@ -117,7 +176,7 @@ async def nominal(dut, set_name):
         # holds lock
         lost = await loop.until(lambda s: not s["lock"] or s["lol"], 8 * WINDOW_PERIODS)
         checks.check(f"run {run} holds lock over 8 windows", lost is None, f"status {lost}")
-        loop.stop()
+        close(loop, checks, f"run {run} ")
     checks.figure("lock_time_us", round(worst, 3) if not unlocked else f"none, {unlocked} runs did not lock")
     checks.save()
 
@@ -187,7 +246,7 @@ async def low_fc_timeout(dut):
         checks.check(f"run {run} lock within {LOCK_LIMIT_US} us", lock_us <= LOCK_LIMIT_US, f"{lock_us:.3f} us")
         lock_cycles = lock_us * US / (2 * loop.period_ps)
         release_cycles = (releases(loop)[0] - loop.release_ps) / (2 * loop.period_ps) if releases(loop) else lock_cycles
-        loop.stop()
+        close(loop, checks, f"run {run} ")
 
         # second run: the time-out falls between the first good window and its confirmation
         timeout = max(int(lock_cycles - release_cycles) - 36 - 12, 1)
@@ -200,7 +259,7 @@ async def low_fc_timeout(dut):
         checks.check(f"run {run} time-out of {timeout} cycles while a good window awaits: no band step",
                      status is not None and status["lock"] == 1 and steps == 1,
                      f"status {status}, preset released {steps} times")
-        loop.stop()
+        close(loop, checks, f"run {run} short time-out ")
     checks.figure("lock_time_us", round(worst, 3))
     checks.save()
 
@@ -240,7 +299,7 @@ async def registers_both_phases(dut):
         checks.check(f"hold {hold} codes register", read == codes, f"{read:#x} for {codes:#x}")
         count = await bus.read(0x2) | (await bus.read(0x3) << 8)
         checks.check(f"hold {hold} count register within 2 of 256", abs(count - 256) <= 2, count)
-        loop.stop()
+        close(loop, checks, f"hold {hold} ")
     checks.check("both reference phases of the logic clock", phases == {0, 1}, sorted(phases))
     checks.save()
 

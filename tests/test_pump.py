@@ -242,6 +242,38 @@ def test_blind_deck_takes_a_delay_for_every_copy():
     assert ".param delay_dn3=3e-10" in body.splitlines()
 
 
+
+# PRESET COPY
+
+def preset_table(dn_during_preset=False, up_after=True):
+    """A preset copy's record: ref_in 1 ns ahead of div, preset falling at pfd.PRESET_FALL, 1 ns up pulses
+    after it, and dn high from 5 to 6 ns if asked."""
+    vdd = 1.8
+    time = numpy.arange(0.0, 34.3e-9, 5 * PS)
+    phase = (time - 0.975 * NS) % pfd.PERIOD
+    ref = numpy.where(phase < pfd.PERIOD / 2, vdd, 0.0)
+    up = numpy.where((phase < 1 * NS) & (time > pfd.PRESET_FALL) & up_after, vdd, 0.0)
+    dn = numpy.where((time > 5 * NS) & (time < 6 * NS) & dn_during_preset, vdd, 0.0)
+    return {"time": time, "v(preset_preset)": numpy.where(time < pfd.PRESET_FALL, vdd, 0.0), "v(ref_preset)": ref,
+            "v(up_preset)": up, "v(dn_preset)": dn, "v(slip_preset)": numpy.zeros_like(time)}, vdd
+
+
+def test_preset_hold_gives_the_up_width_after_release():
+    table, vdd = preset_table()
+    assert pfd.preset_hold(table, vdd) == pytest.approx(1 * NS, abs=10 * PS)
+
+
+def test_preset_hold_fails_on_a_pulse_while_preset_is_high():
+    table, vdd = preset_table(dn_during_preset=True)
+    with pytest.raises(measure.MeasurementError, match="dn reaches"):
+        pfd.preset_hold(table, vdd)
+
+
+def test_preset_hold_fails_when_the_pfd_stays_reset_after_release():
+    table, vdd = preset_table(up_after=False)
+    with pytest.raises(measure.MeasurementError, match="0 pulses"):
+        pfd.preset_hold(table, vdd)
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_narrowed_gives_the_shortest_delay_seen(order):
     delays = numpy.array([0.1, 0.3, 0.5, 0.7]) * NS

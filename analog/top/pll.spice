@@ -18,7 +18,7 @@ xilfd_buf vdd vss ilfdp ilfdn clk2g4 ilfd_buf
 xdivider vdd vss clk2g4 div div8 divider
 
 * PHASE DETECTOR AND PUMP
-xpfd vdd vss ref_in div up upb dn dnb slip pfd
+xpfd vdd vss ref_in div preset up upb dn dnb slip pfd
 xcp vdd vss cp_en icp_ref up upb dn dnb vctrl cp
 xlpf vdd vss preset vctrl lpf
 

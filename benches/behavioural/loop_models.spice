@@ -107,13 +107,14 @@ rout tout out 100
 * PHASE DETECTOR AND PUMP
 * The flip-flops are XSPICE digital models, because a continuous reset loop of B-source latches
 * can settle at a mid-rail balance instead of pulsing. Each delay is set, as the defaults are 1 ns.
-.subckt pfd_model vdd vss ref_in div up upb dn dnb slip
-ain [ref_in div] [ref_clock div_clock] pfd_adc
+.subckt pfd_model vdd vss ref_in div preset up upb dn dnb slip
+ain [ref_in div preset] [ref_clock div_clock preset_state] pfd_adc
 ahigh high pfd_high
 azero zero pfd_low
 aup high ref_clock zero reset up_state upb_state pfd_flop
 adn high div_clock zero reset dn_state dnb_state pfd_flop
-areset [up_state dn_state] reset pfd_and
+aboth [up_state dn_state] both pfd_and
+areset [both preset_state] reset pfd_or
 aout [up_state upb_state dn_state dnb_state] [up upb dn dnb] pfd_dac
 rslip slip vss 1k
 .model pfd_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1f fall_delay=1f)
@@ -121,6 +122,7 @@ rslip slip vss 1k
 .model pfd_low d_pulldown
 .model pfd_flop d_dff(clk_delay=40p set_delay=1f reset_delay=40p rise_delay=1f fall_delay=1f ic=0)
 .model pfd_and d_and(rise_delay=100p fall_delay=1f)
+.model pfd_or d_or(rise_delay=1f fall_delay=1f)
 .model pfd_dac dac_bridge(out_low=0 out_high={vdd} t_rise=30p t_fall=30p)
 .ends
 
@@ -190,7 +192,7 @@ xoscillator vdd vss vco_en vctrl band0 band1 band2 div div8 oscillator_model f_c
 + c_vctrl={c_vctrl}
 
 * PHASE DETECTOR AND PUMP
-xpfd vdd vss ref_in div up upb dn dnb slip pfd
+xpfd vdd vss ref_in div preset up upb dn dnb slip pfd
 xcp vdd vss cp_en icp_ref up upb dn dnb vctrl cp
 xlpf vdd vss preset vctrl lpf
 

@@ -12,7 +12,8 @@
 .param v_centre=0.85
 .param c_vctrl=1p
 .param preset_volts=0.85
-.param release=47n
+.param release=67n
+.param pump_lead={4 / 75meg}
 .param stop=1.05u
 
 * The bench includes benches/behavioural/loop_models.spice, which holds pll_core_model, and drives
@@ -21,12 +22,14 @@
 vsupply vdd 0 {vdd}
 
 * CONTROLS
-* Each control is driven through 1 k, as from the logic. preset falls and cp_en rises at release.
+* Each control is driven through 1 k, as from the logic. cp_en rises four logic cycles before preset
+* falls, as the sequencer raises it, so the pump's sources are up on its first pulse. preset holds
+* the PFD in reset until then.
 vbias_en bias_en_source 0 dc {vdd}
 rbias_en bias_en_source bias_en 1k
 vvco_en vco_en_source 0 dc {vdd}
 rvco_en vco_en_source vco_en 1k
-vcp_en cp_en_source 0 pwl(0 0 {release} 0 {release + 50p} {vdd})
+vcp_en cp_en_source 0 pwl(0 0 {release - pump_lead} 0 {release - pump_lead + 50p} {vdd})
 rcp_en cp_en_source cp_en 1k
 vpreset preset_source 0 pwl(0 {vdd} {release} {vdd} {release + 50p} 0)
 rpreset preset_source preset 1k

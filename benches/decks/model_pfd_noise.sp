@@ -10,7 +10,7 @@ vdiv div_source 0 pulse(0 {vdd} 2n 50p 50p {period / 2 - 50p} {period})
 rdiv div_source div 100
 cw_ref_in ref_in 0 20f
 cw_div div 0 13f
-xpfd vdd 0 ref_in div up upb dn dnb slip pfd
+xpfd vdd 0 ref_in div 0 up upb dn dnb slip pfd
 xbias vdd 0 vdd iref_vco iref_vco_buf iref_cml spare3 spare4 spare5 icp_ref bias
 xcp vdd 0 vdd icp_ref up upb dn dnb vctrl cp
 vvctrl vctrl 0 {vctrl}

@@ -16,7 +16,7 @@ cw_div div 0 13f
 
 * PFD AND PUMP
 xbias vdd 0 vdd iref_vco iref_vco_buf iref_cml spare3 spare4 spare5 icp_ref bias
-xpfd vdd 0 ref_in div up upb dn dnb slip pfd
+xpfd vdd 0 ref_in div 0 up upb dn dnb slip pfd
 xslip_load slip 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ 2 fF, the logic's input
 xcp vdd 0 vdd icp_ref up upb dn dnb pump_out cp
 vprobe pump_out vctrl 0

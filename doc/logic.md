@@ -38,7 +38,7 @@ port is called ref_clk.
 | trim | out | 4 | ILFD trim, the frequency falls as the code rises |
 | bias_en | out | 1 | bias on |
 | vco_en | out | 1 | VCO on |
-| cp_en | out | 1 | pump on, only while preset is low |
+| cp_en | out | 1 | pump on, from four logic cycles before preset falls until preset rises |
 | preset | out | 1 | holds vctrl at the preset voltage |
 | lock | out | 1 | loop locked |
 | lol | out | 1 | lock was lost or the reference stopped; held until written to clear |
@@ -113,20 +113,23 @@ cycles, the window counts zero, so a stopped divider cannot leave the last count
    last trial on a tie. The gated counter's count has no bias (its mean is the window times the
    edge rate), so the middle of a count would favour the lower band by half an edge
    (doc/failures/logic-band-middle-bias.md).
-4. Release. preset falls and cp_en rises in the same cycle, and 32-cycle windows follow each
-   other with no settling gap. Lock is declared after two successive windows within two edges of
-   256 that hold no slip.
+4. Release. cp_en rises as soon as the band is chosen, and preset falls four logic cycles
+   (53 ns) later. The pump's current sources take 10 to 16 ns to come up after cp_en rises, and
+   preset holds the PFD in reset, so the pump is awake for its first pulse and moves nothing while
+   it waits. From the release, 32-cycle windows follow each other with no settling gap. Lock is
+   declared after two successive windows within two edges of 256 that hold no slip.
 5. Locked. A window four or more edges off 256, or slips in two successive windows, clears lock,
-   sets lol and returns to step 4 with the time-out restarted.
+   sets lol and returns to the lock windows of step 4 with the time-out restarted. preset stays
+   low and the pump on.
 
 The time-out counts logic cycles from release. It acts only at the end of a window that is not
-good, so a loop that settles just before the time-out is still confirmed by its next window.
-When it acts, the band steps once toward the target (down when the last count read high), preset
-is raised, and the sequencer waits the RETRY preset time before counting one band window and
-releasing again. If that also times out, the trim steps through its candidates (+1, -1, +2, -2
-from the searched code, skipping codes outside 0 to 15), each with a new band search after the
-preset wait. When no candidate is left, cal_fail and cal_done are set, preset is held high and
-cp_en low.
+good, so a loop that settles just before the time-out is still confirmed by its next window. When
+it acts, the band steps once toward the target (down when the last count read high), preset is
+raised and cp_en falls on the same edge, and the sequencer waits the RETRY preset time before
+counting one band window and releasing again, with cp_en four cycles ahead as in step 4. If that
+also times out, the trim steps through its candidates (+1, -1, +2, -2 from the searched code,
+skipping codes outside 0 to 15), each with a new band search after the preset wait. When no
+candidate is left, cal_fail and cal_done are set, preset is held high and cp_en low.
 
 The slip input clocks a catch flop, so a 1 ns pulse is never missed between logic edges. The
 catch flop is read through a two-flop synchroniser, because a runt near the PFD's 0.5 ns threshold
@@ -135,13 +138,15 @@ can leave it metastable, and is cleared by a handshake from clk_logic.
 The reference watchdog runs on div8. It synchronises clk_logic and asserts its flag when clk_logic
 has not toggled for eight div8 cycles. The flag reaches lock and lol directly, since the logic
 clock stops with the reference. When the reference returns, the sequencer sees the flag through a
-synchroniser, latches lol, and acknowledges. A locked loop then reacquires from step 4.
+synchroniser, latches lol, and acknowledges. A locked loop then reacquires from the lock windows
+of step 4.
 
 ## Timing
 
 The sequencer's steps in logic cycles (13.3 ns), against the architecture's budget. A search
 window costs its settle time, one cycle to start, the window and three or four cycles for the
 done handshake. The release time is from the bench's tt run, where the handshake took four cycles.
+The pump's lead is the localparam PUMP_LEAD in the sequencer.
 
 | step | budget (us) | RTL (cycles) | RTL (us) |
 |---|---|---|---|
@@ -149,31 +154,31 @@ done handshake. The release time is from the bench's tt run, where the handshake
 | bias | 0.21 | 16 | 0.21 |
 | trim search, 5 windows of 4 + 1 + 16 + 4 | 1.33 | 125 | 1.67 |
 | band search, 4 windows of 4 + 1 + 32 + 4 | 1.92 | 164 | 2.19 |
-| release after reset | 3.46 | 308 | 4.10 |
+| pump wake, cp_en ahead of preset | | 4 | 0.05 |
+| release after reset | 3.46 | 312 | 4.16 |
 | lock windows after release, 37 cycles each | | 37 | 0.49 |
 | time-out after release | | 300 | 4.00 |
 | preset wait before a retry | | 80 | 1.07 |
 
-The reset synchronisers and the start cycle and handshake of every window put the release 0.64 us
-later than the budget. Lock still comes inside the budget's 6.24 us at tt, because the plant
+The reset synchronisers, the start cycle and handshake of every window and the pump's wake put the
+release 0.70 us later than the budget. Lock still comes inside the budget's 6.24 us at tt, because the plant
 settles within one to three windows of release there.
 
 Lock time from reset release to lock, the worst of eight starting phases and window alignments,
-from the logic bench run as `python3 tb/run.py` with every case whose parameter set exists (all
-but nominal_ff and ilfd_unlocked_first_band, which wait for the model's ff set). These are model
-figures: the RTL in Icarus around the model's plant with the parameter set named, the tt and ss
-sets fitted by `signoff sim signoff/howvane.toml model` at their corners on the schematic blocks.
+from `signoff sim signoff/howvane.toml logic` (the bench has no corners). These are model figures:
+the RTL in Icarus around the model's plant with the parameter set named, the corner sets fitted by
+the model bench at their corners.
 
 | parameter set | worst lock (us) | codes at lock |
 |---|---|---|
-| corner_tt.json | 6.08 | band 5, trim 6 or 7 |
-| corner_ss.json | 19.22 (6.08 in seven alignments) | band 3, trim 2 or 3 |
-| corner_ff.json | not run, no set yet | |
-| logic_low_fc.json (tt at fc 2.48 MHz, bands 35 MHz low) | 6.08 | band 5 |
+| corner_tt.json | 6.13 (5.64 in seven alignments) | band 2, trim 7 |
+| corner_ss.json | 5.64 | band 3, trim 2 or 3 |
+| corner_ff.json | 5.64 | band 2, trim 12 or 13 |
+| logic_low_fc.json (tt at fc 2.48 MHz, bands 35 MHz low) | 5.64 | band 3, trim 7 |
 
-At ss one alignment of eight keeps band 2, whose lock point (1.096 V) lies at the edge of the
-model's VCO fit, and locks only after two retries (doc/failures/logic-band-middle-bias.md). That
-miss stays in the nominal ss case.
+The pump's lead moves every release 53 ns later. At tt it also costs one alignment of eight a
+window, because the window after the first one then holds a cycle slip of the pull-in, where it did
+not with the release four cycles earlier (5.59 us with cp_en raised at the release).
 
 ## Testbench
 
@@ -208,6 +213,13 @@ when a simulation cannot run.
 | stopped_divider | corner_tt.json | lol within two windows, a zero count, no lock while stopped, relock |
 | reset_during_calibration | corner_tt.json | reset values at once during the band search, lock after the second release with no retry |
 
+Every run of every case also checks the order of cp_en and preset. cp_en must rise exactly
+PUMP_LEAD cycles before every release, which the bench reads from the RTL, and that lead must
+exceed the pump's 16 ns wake. cp_en must rise at no other time, so never while a search runs,
+and preset and the codes must hold still between its rise and the release. It must fall with
+every raise of preset. Planted in a copy, cp_en raised on the edge of the release and a lead of one
+cycle (13 ns) failed 102 and 52 checks over every case (`python3 tb/run.py`).
+
 The logic fault (`tests/faults/sar_keeps_bit.patch`) makes the band search keep every trial bit.
-Planted in a copy, it gave 44 failed checks over the cases that run on the tt and ss sets
-(`python3 tb/run.py` with those cases), against 2 without it.
+Applied to a copy with `patch -p1`, it gave 44 failed checks over every case (`python3 tb/run.py`),
+against 0 without it.

@@ -11,8 +11,9 @@ to iref5 each end on a node of their own.
 
 The logic's three enables are kept apart. bias_en starts the bias, which alone biases vco_buf and
 through it the ILFD tail, so the ILFD free-runs with vco_en low and the trim search counts it in
-the loop. vco_en starts the VCO core, and cp_en the pump, which the logic holds off while preset
-holds vctrl.
+the loop. vco_en starts the VCO core, and cp_en the pump, which the logic enables four logic cycles
+before preset falls. preset holds the PFD in reset until then, so up and dn stay low, vctrl stays on
+the preset divider, and the pump's sources are up on the first pulse after the release.
 
 ## Ports
 
@@ -21,8 +22,8 @@ holds vctrl.
 | vdd, vss | supply | 1.8 V supply and ground |
 | bias_en | in | enables the bias, and with it vco_buf, the ILFD tail and the pump reference |
 | vco_en | in | enables vco_core |
-| cp_en | in | enables cp; low while preset is high |
-| preset | in | high holds vctrl and the C1 node at the preset divider's voltage |
+| cp_en | in | enables cp; rises four logic cycles before preset falls and falls as preset rises |
+| preset | in | high holds vctrl and the C1 node at the preset divider's voltage, and holds the PFD in reset |
 | ref_in | in | 150 MHz CMOS reference |
 | band0, band1, band2 | in | VCO band code, LSB first |
 | trim0 to trim3 | in | ILFD trim code, LSB first |
@@ -121,8 +122,9 @@ runs, because the whole transistor loop from preset needs more than 30 minutes a
   operating point left it in. The settling run's first edge after preset comes 1 ns before a div
   edge (a 1 ns phase error), and the transistor run's on a div edge. preset falls half-way between
   that edge and the div edge before it, and the bench fails unless up and dn are both low at that
-  instant. cp_en rises with it. The stand-in oscillator carries the VCO's own load on vctrl, which
-  the model bench measures by AC at the lock point with the pump unlinked.
+  instant. In the settling run cp_en rises 53.3 ns earlier, as the sequencer raises it, and in the
+  transistor run, whose preset stays low, with it. The stand-in oscillator carries the VCO's own
+  load on vctrl, which the model bench measures by AC at the lock point with the pump unlinked.
 - ref_in comes from a PWL source with 50 ps edges behind 50 ohm, and outp and outn carry 100 fF
   each. Edges are read at vdd/2 from the simulator's own points.
 
@@ -196,6 +198,13 @@ the three corners with the same codes, with the model part in front
 15.2, 25.5 and 17.0 %, release_error_mv 0.4, 40.5 and 41.7 mV and preset_hold_mv 0.27, 1.02 and
 0.21 mV at tt, ss and ff. The ss figure came from a settling run of 0.8 us, which then became
 1.0 us (Open items). The loop bench took 1245 CPU-s at tt.
+
+With cp_en raised four logic cycles ahead of the release and preset holding the PFD in reset, the
+bench ran again at tt and ss (`signoff sim signoff/howvane.toml loop --corner CORNER`, schematic,
+with the codes above): lock_error_ps 7.7 and 36.1 ps, settle_us 0.136 and 0.556, preset_hold_mv
+0.006 and 0.011 mV, release_error_mv 0.16 and 41.6 mV, power 25.44 and 23.18 mW, step_error_pct
+11.9 and 11.6 % (the settling run 4.4 and 3.5 %) and cpu_s 1275 and 1241. The first up pulse after
+release now pumps in full (doc/failures/logic-pump-wake.md). ff was not run again.
 
 At every corner the search's trim and band put the ILFD in lock in pll_core (16 tank cycles in every
 div8 cycle of the band windows, 32 in every div cycle of the transistor runs), and both steps moved

@@ -149,12 +149,13 @@ margin do not move. lock_time_us from `tb/lock_time.py` around the curved sets i
 
 What is left against the settling run comes from how that run starts, and not from the plant:
 
-- The pump is not awake on its first pulses. cp_en rises 2.8 ns before the stepped reference edge.
-  Read 3 ns after their reference edges, the up pulses that begin 2.9 and 9.5 ns after it move vctrl
-  by +2 and +12 mV at tt and by +4 and -80 mV at ss, and the one at 16.2 ns pumps in full (+426 and
-  +174 mV). At ff only the first, at 2.9 ns, is lost (-10 mV). The model's pump drives Icp from
-  the first edge. The transistor runs enable the pump four cycles before their step, so they do not
-  show it.
+- The pump was not awake on its first pulses. cp_en rose 2.8 ns before the stepped reference edge.
+  Read 3 ns after their reference edges, the up pulses that begin 2.9 and 9.5 ns after it moved
+  vctrl by +2 and +12 mV at tt and by +4 and -80 mV at ss, and the one at 16.2 ns pumped in full
+  (+426 and +174 mV). At ff only the first, at 2.9 ns, was lost (-10 mV). The model's pump drives
+  Icp from the first edge. cp_en now rises four logic cycles before the release, with preset
+  holding the PFD in reset, and the settling run then differs from the model by 4.4 % at tt and
+  3.5 % at ss (doc/failures/logic-pump-wake.md).
 - The settling run's stand-in oscillator loads vctrl with its own 0.25 pF (c_vctrl), where the
   transistor VCO puts 1.0 to 1.2 pF, which the model's C2 holds. C2 in that run is 0.52 to 0.59 pF,
   against 1.34 to 1.51 pF in the model.

@@ -4,7 +4,8 @@ The PFD (`analog/pfd.spice`) is a tri-state detector built from two dynamic rese
 flip-flops. ref_in sets the up flip-flop and div sets the down flip-flop on their rising edges.
 When both are set, a NAND of their set nodes drives the reset, and both clear. The reset loop
 itself holds up and dn high together for about 140 to 230 ps, which removes the dead zone without a
-delay line.
+delay line. While preset is high the reset is held, so up and dn stay low whatever reaches the
+inputs, and the logic can enable the pump ahead of the release.
 
 Each flip-flop has two nodes. arm is charged while the clock is low and cleared by reset. hold
 falls on the rising clock edge when arm is high, and stays low until reset. A weak keeper holds
@@ -25,6 +26,7 @@ with its own delayed copy, and the two results are ORed.
 | vdd, vss | supply | 1.8 V supply and ground |
 | ref_in | in | 150 MHz CMOS reference from outside the IP, about 2 fF |
 | div | in | 150 MHz CMOS divider output, about 2 fF |
+| preset | in | high holds the PFD in reset, with up and dn low; the logic's preset, which also holds the loop filter |
 | up | out | high while ref_in leads, to the pump's driver of its up dump switch (PMOS) |
 | upb | out | complement of up, to the pump's driver of its up switch (PMOS), which sources current into vctrl while upb is low |
 | dn | out | high while div leads, to the pump's driver of its down switch (NMOS) |
@@ -39,6 +41,16 @@ with its own delayed copy, and the two results are ORed.
   down to the new load, with the same P/N ratios, doubled the width mismatch at tt (6.5 to 15.7 ps)
   and the pair skew (15 to 34 ps). What sets the pump's charge is the pulse at the switch gates,
   whose upb and dn widths match within 7 ps at every corner.
+- preset acts on the reset NAND only. A PMOS in series with its pull-ups opens them and a minimum
+  NMOS pulls both_b low, so reset stays high. The PMOS is not in the path that sets the overlap of
+  up and dn (both set nodes high, both_b falling, reset rising), the NMOS adds only its minimum
+  drain to it, and the input buffers and flip-flops are untouched. Against the cell without them, reset_ps, mismatch_ps and
+  switch_mismatch_ps moved by 1.3 ps at most at tt, ss and ff, and the pump's static phase error
+  at tt (pfdcp bench) by 0.16 ps at most over the control window.
+  The series PMOS slows the end of each reset, and with it the blind zone, so it is 24 um, four
+  times both pull-ups. At 12 um the blind zone at ss_125C_1v71 grew from 0.533 to 0.555 ns, and
+  24 um brings it back to 0.533 ns. Holding the pump's switches open instead would have put a gate
+  in each of the pump's four switch drivers, in the paths that set each pulse's charge.
 - An edge that arrives while reset is high is lost, because arm is cleared and cannot charge once
   the clock has risen. The bench measures this blind zone on both inputs. A 3 um NAND and 2 um arm
   PMOS took it from 0.64 ns to 0.53 ns at ss_125C_1v71 (doc/failures/pfd-blind-zone.md).
@@ -56,14 +68,17 @@ with its own delayed copy, and the two results are ORed.
 
 ## Results
 
-The pfd bench runs six PFD copies in one transient (the deck `benches/decks/pfd_cases.sp`). Each has
+The pfd bench runs seven PFD copies in one transient (the deck `benches/decks/pfd_cases.sp`). Each has
 its own supply, 150 MHz clocks with 50 ps edges behind 100 ohm on both pins, and 5 fF for the
 logic's slip pin. Each output drives a copy of the pump's own driver for that switch (two inverters)
 and the switch itself, with the switch channels held at the lock point. The copies are the
 subcircuits of `benches/decks/pfd_load.spice`, and the bench checks them device for device against
 analog/cp.spice before every run, so it stops when the pump changes and its copy does not. The pins
 are aligned (lock), or ref_in leads by 1 ns and 0.2 ns, or div leads by the same. The sixth copy is
-aligned but has 200 ps edges on ref_in. Three reference cycles are measured after two to settle.
+aligned but has 200 ps edges on ref_in. The seventh has ref_in 1 ns ahead and preset high until
+17.5 ns, between the third and fourth reference edges. The bench fails if up, dn or slip crosses
+vdd/2 while preset is high, or if up does not pulse once in each cycle after it falls. Three
+reference cycles are measured after two to settle.
 mismatch_ps is taken at the PFD's outputs and switch_mismatch_ps at the pump's switch gates.
 
 The blind zone is searched in three more transients of eight copies each
@@ -76,7 +91,7 @@ before left, which resolves the zone to about 20 ps. blind_zone_ns is the larger
 
 Figures from the schematic, each from `signoff sim signoff/howvane.toml pfd --corner CORNER`, the last
 two columns with `--corner ss_125C_1v71 --at temp=-40` and `--corner ff_n40C_1v89 --at temp=125 --at
-vdd=1.71`.
+vdd=1.71`. The last two columns were run before preset was added and have not been run since.
 
 | figure | meaning |
 |---|---|
@@ -89,26 +104,28 @@ vdd=1.71`.
 | slip_200ps | share of cycles with any slip pulse, 0.2 ns either way |
 | slip_ps | narrowest slip pulse at 1 ns |
 | slow_ref_ps | up width less dn width with 200 ps edges on ref_in, in lock |
+| preset_up_ps | up width in the cycles after preset falls, ref_in 1 ns ahead |
 | pfd_ua | supply current of the PFD in lock, without the pump's drivers |
 | blind_up_ns, blind_dn_ns, blind_zone_ns | shortest delay at which a ref_in (or div) edge after a reset is seen, and the larger |
 
 | figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | ss, -40 C, 1.71 V | ff, 125 C, 1.71 V |
 |---|---|---|---|---|---|
-| reset_ps | 178.3 | 230.3 | 142.1 | 216.0 | 183.7 |
-| mismatch_ps | 6.6 | 10.5 | 4.7 | 9.0 | 9.2 |
-| switch_mismatch_ps | -6.5 | -4.3 | -5.2 | -16.2 | -7.1 |
-| pair_skew_ps | 15.4 | 19.8 | 12.7 | 17.8 | 18.8 |
-| ref_lead_ps | 1019.1 | 1022.1 | 1017.1 | 1021.6 | 1018.6 |
-| div_lead_ps | -995.7 | -995.5 | -996.8 | -997.8 | -995.0 |
+| reset_ps | 178.7 | 231.7 | 142.1 | 216.0 | 183.7 |
+| mismatch_ps | 7.5 | 10.5 | 5.2 | 9.0 | 9.2 |
+| switch_mismatch_ps | -7.2 | -4.2 | -5.8 | -16.2 | -7.1 |
+| pair_skew_ps | 15.7 | 19.8 | 12.7 | 17.8 | 18.8 |
+| ref_lead_ps | 1018.9 | 1021.9 | 1016.9 | 1021.6 | 1018.6 |
+| div_lead_ps | -996.6 | -995.6 | -996.9 | -997.8 | -995.0 |
 | slip_1ns | 1 | 1 | 1 | 1 | 1 |
 | slip_200ps | 0 | 0 | 0 | 0 | 0 |
-| slip_ps | 596 | 456 | 708 | 436 | 630 |
-| slow_ref_ps | -26.9 | -27.9 | -20.3 | -32.7 | -21.5 |
-| pfd_ua | 85.1 | 83.6 | 88.3 | 77.3 | 90.3 |
+| slip_ps | 597 | 457 | 709 | 436 | 630 |
+| slow_ref_ps | -28.3 | -28.0 | -20.9 | -32.7 | -21.5 |
+| preset_up_ps | 1191 | 1246 | 1157 | not run | not run |
+| pfd_ua | 85.2 | 83.8 | 88.3 | 77.3 | 90.3 |
 | blind_up_ns | 0.427 | 0.533 | 0.341 | 0.533 | 0.405 |
 | blind_dn_ns | 0.427 | 0.533 | 0.341 | 0.533 | 0.405 |
 | blind_zone_ns | 0.427 | 0.533 | 0.341 | 0.533 | 0.405 |
-| CPU time (s) | 142 | 140 | 192 | 89 | 86 |
+| CPU time (s) | 122 | 131 | 162 | 89 | 86 |
 
 pfd_ua no longer holds the charging of the switch gates, which the pump's drivers now do from their
 own supply. At the slow and cold crossing the switch gates' widths differ by 16.2 ps, more than at the
