@@ -82,7 +82,7 @@ in Icarus around the plant fitted at the corner.
 | duty_cycle_stretch (%, stretch) | 48 to 52 at ss, 10 samples | 49.98 | 49.40 to 50.20 in 10 samples | 50.00 | outbuf, CML buffer into 100 fF a side |
 | ripple_jitter (ps peak-to-peak, reported) | | 81.3 | 165.1 | 49.8 | outbuf, VCO pushing through the model's 1/(1+G), and the buffers' delay |
 | ilfd_area (um2, reported) | | 11956 | | | signoff/ilfd.toml, the drawn core's bounding box |
-| flow_setup, flow_hold (ns), flow_routed | at least 0, at least 0, 0 | -0.194 (pending), 0.103, 0 | | | flow, the routed logic at the slow and fast Liberty corners with a 5 % derate |
+| flow_setup, flow_hold (ns), flow_routed | at least 0, at least 0, 0 | 0.220, 0.092, 0 | | | flow, the routed logic at the slow and fast Liberty corners with a 5 % derate |
 
 The loop bench makes two runs, because the whole transistor loop needs 21 to 43 minutes a corner to
 settle (doc/loop.md): a settling run with the oscillator and dividers as stand-ins fitted to the

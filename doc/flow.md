@@ -79,20 +79,19 @@ figure. LVS is not run here, since the flow's `make lvs` fails as installed.
 ## Results
 
 Figures from the routed block, printed by `signoff sim signoff/howvane.toml flow --out
-build/flow/sim`. An earlier run of the same flow files gave the same figures.
+build/flow/sim`.
 
 | figure | slow | fast | bench figure |
 |---|---|---|---|
-| worst setup slack (ns) | -0.194 | 1.204 | setup_slack_ns = -0.194 |
-| worst hold slack (ns) | 0.244 | 0.103 | hold_slack_ns = 0.103 |
+| worst setup slack (ns) | 0.220 | 1.221 | setup_slack_ns = 0.220 |
+| worst hold slack (ns) | 0.208 | 0.092 | hold_slack_ns = 0.092 |
 | routing violations | | | 0 |
 | DRC items (KLayout) | | | 0 |
 | antenna nets | | | 0 |
 
-- The only failing paths are inside the two edge counters (count_rise and count_fall), from one
-  count bit to another at 300 MHz. They miss by up to 0.19 ns at the slow corner
-  (doc/failures/logic-counter-setup.md). The slowest logic-clock path has 0.42 ns left, the bus
-  1.78 ns (rdata) and the crossings 0.98 ns.
-- The tightest hold is 0.10 ns at the fast corner, on the reset removal of the div8 domain.
-- The run took 28 minutes on two threads on a loaded machine (43 CPU-minutes), most of it in the
-  detailed router.
+- The tightest setup paths are inside the edge counters at 300 MHz, with 0.22 ns left in
+  count_rise and 0.39 ns in count_fall at the slow corner. They missed by 0.19 ns before the
+  counters were split into halves (doc/failures/logic-counter-setup.md). The slowest logic-clock
+  path has 0.27 ns left, the bus 1.87 ns (rdata) and the crossings 0.79 ns.
+- The tightest hold is 0.09 ns at the fast corner, on the reset removal of the div8 domain.
+- The run took 24 minutes on two threads (37 CPU-minutes), most of it in the detailed router.
