@@ -14,7 +14,7 @@ xfilter mirror_n gate vss sky130_fd_pr__res_high_po_0p35 l=4.5 $ 5 k against the
 
 * TAIL
 * The tail runs near triode in oscillation, so the pairs set the current as much as the ratio does.
-xtail tail gate vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=720 nf=180 ad=104.40 as=105.56 pd=772.2 ps=780.8 $ 60 times xndiode, 6.7 mA at tt
+xtail tail gate vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=744 nf=186 ad=107.88 as=109.04 pd=797.94 ps=806.52 $ 62 times xndiode, 5.75 mA at tt with the tank settled
 xtail_cap tail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, shunts tail noise near 2f0
 
 * CROSS-COUPLED PAIRS
@@ -35,9 +35,9 @@ xlevel0_top band0 open0 vss sky130_fd_pr__res_high_po_0p35 l=40 $ 40.8 k, 22 uA 
 xlevel0_bottom open0 vss vss sky130_fd_pr__res_high_po_0p35 l=40 $ as xlevel0_top
 xbandb0_n bandb0 band0 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 xbandb0_p bandb0 band0 switch_rail vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum inverter
-xbank0_p outp bankp0 sky130_fd_pr__cap_mim_m3_1 w=6.6 l=6.6 $ 91 fF, a 75 MHz step near 4.8 GHz
-xbank0_n outn bankn0 sky130_fd_pr__cap_mim_m3_1 w=6.6 l=6.6 $ as xbank0_p
-xswitch0 bankp0 bandb0 bankn0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=36 nf=12 ad=5.22 as=6.09 pd=39.48 ps=46.06 $ 0.4 um per fF of xbank0_p, Q 26 at ss
+xbank0_p outp bankp0 sky130_fd_pr__cap_mim_m3_1 w=7.23 l=7.23 $ 109 fF, a 90 MHz step near 4.8 GHz, so the lowest band reaches 4.68 GHz at ss and -40 C
+xbank0_n outn bankn0 sky130_fd_pr__cap_mim_m3_1 w=7.23 l=7.23 $ as xbank0_p
+xswitch0 bankp0 bandb0 bankn0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=42 nf=14 ad=6.09 as=6.96 pd=46.06 ps=52.64 $ 0.39 um per fF of xbank0_p, Q 25 at ss
 xpull0_p bankp0 open0 vss sky130_fd_pr__res_high_po_0p35 l=20 $ 20.9 k, the six take about 1 % of the tank loss
 xpull0_n bankn0 open0 vss sky130_fd_pr__res_high_po_0p35 l=20 $ as xpull0_p
 
@@ -45,9 +45,9 @@ xlevel1_top band1 open1 vss sky130_fd_pr__res_high_po_0p35 l=40 $ as xlevel0_top
 xlevel1_bottom open1 vss vss sky130_fd_pr__res_high_po_0p35 l=40 $ as xlevel0_top
 xbandb1_n bandb1 band1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 xbandb1_p bandb1 band1 switch_rail vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum inverter
-xbank1_p outp bankp1 sky130_fd_pr__cap_mim_m3_1 w=9.45 l=9.45 $ twice xbank0_p
-xbank1_n outn bankn1 sky130_fd_pr__cap_mim_m3_1 w=9.45 l=9.45 $ as xbank1_p
-xswitch1 bankp1 bandb1 bankn1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=72 nf=24 ad=10.44 as=11.31 pd=78.96 ps=85.54 $ twice xswitch0
+xbank1_p outp bankp1 sky130_fd_pr__cap_mim_m3_1 w=10.35 l=10.35 $ twice xbank0_p
+xbank1_n outn bankn1 sky130_fd_pr__cap_mim_m3_1 w=10.35 l=10.35 $ as xbank1_p
+xswitch1 bankp1 bandb1 bankn1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=84 nf=28 ad=12.18 as=13.05 pd=92.12 ps=98.70 $ twice xswitch0
 xpull1_p bankp1 open1 vss sky130_fd_pr__res_high_po_0p35 l=20 $ as xpull0_p
 xpull1_n bankn1 open1 vss sky130_fd_pr__res_high_po_0p35 l=20 $ as xpull0_p
 
@@ -55,9 +55,9 @@ xlevel2_top band2 open2 vss sky130_fd_pr__res_high_po_0p35 l=40 $ as xlevel0_top
 xlevel2_bottom open2 vss vss sky130_fd_pr__res_high_po_0p35 l=40 $ as xlevel0_top
 xbandb2_n bandb2 band2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 xbandb2_p bandb2 band2 switch_rail vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum inverter
-xbank2_p outp bankp2 sky130_fd_pr__cap_mim_m3_1 w=13.4 l=13.4 $ four times xbank0_p
-xbank2_n outn bankn2 sky130_fd_pr__cap_mim_m3_1 w=13.4 l=13.4 $ as xbank2_p
-xswitch2 bankp2 bandb2 bankn2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=144 nf=48 ad=20.88 as=21.75 pd=157.9 ps=164.5 $ four times xswitch0
+xbank2_p outp bankp2 sky130_fd_pr__cap_mim_m3_1 w=14.68 l=14.68 $ four times xbank0_p
+xbank2_n outn bankn2 sky130_fd_pr__cap_mim_m3_1 w=14.68 l=14.68 $ as xbank2_p
+xswitch2 bankp2 bandb2 bankn2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=168 nf=56 ad=24.36 as=25.23 pd=184.24 ps=190.82 $ four times xswitch0
 xpull2_p bankp2 open2 vss sky130_fd_pr__res_high_po_0p35 l=20 $ as xpull0_p
 xpull2_n bankn2 open2 vss sky130_fd_pr__res_high_po_0p35 l=20 $ as xpull0_p
 

@@ -112,25 +112,26 @@ vdd=1.71` for the fast and hot one (on ff_n40C_1v89).
 
 | figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | ss, -40 C | ff, 125 C, 1.71 V | row |
 |---|---|---|---|---|---|---|
-| f_low_ghz | 4.573 | 4.534 | 4.595 | 4.760 (missed) | 4.437 | at most 4.68 |
-| f_high_ghz | 5.298 | 5.303 | 5.269 | 5.658 | 5.050 | at least 4.92 |
-| overlap_min_pct | 58.4 | 46.8 | 66.5 | 47.2 | 67.8 | at least 25 |
-| swing_min_v | 1.361 | 1.196 (missed) | 1.434 | 1.260 | 1.322 | at least 1.2 (vco_swing) |
-| reach_below_min_mhz | 76.1 | 74.8 | 74.6 | 83.4 | 71.0 | at least 60 (vco_reach_below) |
-| reach_above_min_mhz | 82.9 | 65.9 | 98.5 | 78.2 | 94.2 | at least 60 (vco_reach_above) |
-| switch_stress_v | 1.701 | 1.613 | 1.791 | 1.603 | 1.626 | at most 1.89 |
-| kvco_mhz_per_v | 238 | 204 | 260 | 216 | 273 | |
-| pushing_mhz_per_v | -155 | -242 | -212 | -181 | -175 | reported |
-| band_preset | 2 | 2 | 2 | 0 | 5 | |
-| core_ma | 5.58 | 5.56 | 5.47 | 4.57 | 6.18 | |
-| CPU time (s) | 252 | 205 | 272 | 214 | 233 | |
+| f_low_ghz | 4.463 | 4.417 | 4.495 | 4.624 | 4.349 | at most 4.68 |
+| f_high_ghz | 5.261 | 5.268 | 5.232 | 5.609 | 5.023 | at least 4.92 |
+| overlap_min_pct | 49.8 | 36.0 | 59.3 | 36.7 | 61.0 | at least 25 |
+| swing_min_v | 1.359 | 1.185 (missed) | 1.437 | 1.254 | 1.320 | at least 1.2 (vco_swing) |
+| reach_below_min_mhz | 70.8 | 69.3 | 69.5 | 76.3 | 66.7 | at least 60 (vco_reach_below) |
+| reach_above_min_mhz | 77.8 | 62.5 | 92.6 | 73.1 | 89.1 | at least 60 (vco_reach_above) |
+| switch_stress_v | 1.706 | 1.617 | 1.797 | 1.606 | 1.630 | at most 1.89 |
+| kvco_mhz_per_v | 236 | 202 | 257 | 208 | 279 | |
+| pushing_mhz_per_v | -157 | -249 | -208 | -181 | -186 | reported |
+| band_preset | 3 | 3 | 3 | 1 | 6 | |
+| core_ma | 5.75 | 5.66 | 5.67 | 4.70 | 6.31 | |
+| CPU time (s) | 237 | 193 | 244 | 191 | 225 | |
 
-Read from the settled tank, the lowest band sits too high at the slow and cold crossing (4.760 GHz
-at 0.40 V, where a plain 200 ns run settles at 4.771 GHz), and the swing at ss_125C_1v71 falls 4 mV
-short of its row. Both were hidden by the early reading, which put f_low at 4.632 GHz there and the
-swing at 1.321 V. The bank has to move down by about 100 MHz, which the fast and hot crossing's
-5.050 GHz at the top allows with 25 MHz to spare at each end, and the core needs a few percent more
-current at ss; both stand in signoff/pending.
+Read from the settled tank, the first bank (91 fF steps, 60 tail units) reached down only to 4.760
+GHz at the slow and cold crossing, and its swing at ss_125C_1v71 was 1.196 V. Both were hidden by
+the early reading, which put f_low at 4.632 GHz there and the swing at 1.321 V. The band capacitors
+are now 1.2 times larger, which brings the low end at the slow and cold crossing to 4.624 GHz with
+the top at the fast and hot crossing still at 5.023 GHz, and the tail has 62 units. The smallest
+swing, in band 0 at 0.40 V and ss, is 1.185 V, 15 mV short of its row, and stands in
+signoff/pending (doc/failures/vco-bank-shift.md).
 
 The gain at the preset spreads more than the plan's 2 pi x 220 MHz/V within 12 % (209 to
 262 MHz/V over the three corners, against 210 to 221 MHz/V before). The offsets used to fall 5 % at

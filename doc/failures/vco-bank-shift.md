@@ -15,6 +15,8 @@ hot crossing ran (swing 1.351 V, top 4.985 GHz), but at ss the run of band 0 at 
 slow and cold crossing the plain start run at 1.68 V stopped in the operating point with the kit's
 varactor model out of range (cosh of about 1000 on a varactor's gate), so the bench gave no figure.
 
-Neither change is in the release, and both rows stay in signoff/pending with these attempts. The
-next attempt keeps the first resizing, takes the swing back from the tail current alone, and
-starts the varactor gates from a nodeset that holds at the new sizes.
+The first resizing is in the release, since it meets the low end at every corner and crossing and
+the model and loop benches hold their rows with it (fc 2.67, 2.99 and 3.50 MHz at tt, ss and ff in
+`signoff sim signoff/howvane.toml model -j 1 --samples 0 --corner CORNER` on a copy of the tree). The
+swing at ss stays in signoff/pending. The next attempt takes the swing back from the tail current
+alone and starts the varactor gates from a nodeset that holds at the new sizes.
