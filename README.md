@@ -51,46 +51,50 @@ a slower edge late, and with 200 ps edges the loop settles 23 to 34 ps off (doc/
 
 ## Results
 
-Figures come from the clean-clone run of `.ci/run` for this release (`signoff run
-signoff/howvane.toml`, the same benches as `signoff sim signoff/howvane.toml BENCH --corner
-CORNER`), with the ILFD core simulated from its drawn layout's extraction (folded fingers, see
-doc/ilfd.md) and every other block from its schematic with estimated wire loads. In that run the
-model and loop benches stopped at ff_n40C_1v89 on a sweep that left the pump's output floating; the
-ff figures of the model and loop rows come from `signoff sim signoff/howvane.toml model` and
-`loop --corner ff_n40C_1v89` runs of this release's tree after the fix. The model rows (jitter,
+Figures come from the clean-clone run of `.ci/run` on this release (commit dad4c10), which runs
+`signoff run signoff/ilfd.toml` and `signoff run signoff/howvane.toml`, the same benches as
+`signoff sim signoff/howvane.toml BENCH --corner CORNER`. The ilfd, model and loop benches simulate
+the ILFD core from its drawn layout's extraction (folded fingers, see ILFD and its buffers, Layout),
+and every other block runs from its schematic with estimated wire loads. The model rows (jitter,
 bandwidth, phase_margin, lock_time) come from the model fitted at each corner to block runs, and
 the jitter is an estimate from .noise and the impulse sensitivity function. lock_time runs the RTL
-in Icarus around the plant fitted at the corner.
+in Icarus around the plant fitted at the corner. The Howvane datasheet, in doc/, gives every row
+with its minimum, typical and maximum and the run that made each figure.
 
 | row | limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | bench |
 |---|---|---|---|---|---|
-| vco_covers_low (GHz) | at most 4.68 | 4.491 | 4.484 | 4.491 | vco |
-| vco_covers_high (GHz) | at least 4.92 | 5.191 | 5.248 | 5.120 | vco |
-| vco_band_overlap (%) | at least 25 | 58.4 | 47.7 | 66.3 | vco |
-| ilfd_lock_low (GHz) | at most 4.62 | 4.50 | 4.58 | 4.47 | ilfd, extracted core; 4.49 to 4.58 in 10 mismatch samples at tt |
-| ilfd_lock_high (GHz) | at least 4.98 | 5.02 | 4.99 | 5.05 | ilfd, extracted core; 5.01 to 5.06 in 10 mismatch samples at tt |
-| jitter (ps, estimate) | at most 1.5 at tt | 0.555 | 0.581 | 0.424 | model |
-| ref_spur (dBc) | at most -42 at ss | -78.8 | -76.0 | -81.6 | pfdcp |
-| static_phase_error (ps) | at most 50 | 8.0 | 6.0 | 9.7 | pfdcp |
-| bandwidth (MHz) | 2.25 to 3.75 | 2.85 | 2.95 | 3.52 | model |
-| phase_margin (deg) | at least 55 | 61.5 | 61.8 | 57.8 | model |
-| lock_time (us) | at most 8 | 5.59 | 5.59 | 5.59 | model, RTL in Icarus, worst of eight alignments |
-| power (mW) | at most 36 at tt | 25.44 | 23.18 | 27.49 | loop, transistor run |
-| loop_lock_typical, loop_lock (ps) | at most 100 | 7.8 | 34.4 | 5.6 | loop, settling run with the transistor runs' check |
-| model_agrees (%) | at most 20 | 15.5 | 19.3 | 16.7 | loop, model against the settling and transistor runs |
+| vco_covers_low (GHz) | at most 4.68 | 4.463 | 4.417 | 4.495 | vco |
+| vco_covers_high (GHz) | at least 4.92 | 5.261 | 5.268 | 5.232 | vco |
+| vco_band_overlap (%) | at least 25 | 49.8 | 36.0 | 59.3 | vco |
+| ilfd_lock_low (GHz) | at most 4.62 | 4.50 | 4.58 | 4.47 | ilfd, extracted layout (the ILFD core's extraction); 4.49 to 4.58 in 10 mismatch samples at tt |
+| ilfd_lock_high (GHz) | at least 4.98 | 5.02 | 4.99 | 5.05 | ilfd, extracted layout (the ILFD core's extraction); 5.01 to 5.06 in 10 mismatch samples at tt |
+| jitter (ps, estimate) | at most 1.5 at tt | 0.493 | 0.580 | 0.431 | model, fitted with the ILFD core's extraction |
+| ref_spur (dBc) | at most -42 at ss | -79.1 | -75.9 | -80.7 | pfdcp |
+| static_phase_error (ps) | at most 50 | 8.1 | 6.1 | 9.9 | pfdcp |
+| bandwidth (MHz) | 2.25 to 3.75 | 2.67 | 2.99 | 3.50 | model, fitted with the ILFD core's extraction |
+| phase_margin (deg) | at least 55 | 62.1 | 61.6 | 58.3 | model, fitted with the ILFD core's extraction |
+| lock_time (us) | at most 8 | 5.64 | 6.13 | 5.64 | model, RTL in Icarus, worst of eight alignments |
+| power (mW) | at most 36 at tt | 25.78 | 23.38 | 27.88 | loop, transistor run on the extracted layout (the ILFD core's extraction) |
+| loop_lock_typical, loop_lock (ps) | at most 100 | 8.8 | 39.0 | 6.7 | loop, extracted layout (the ILFD core's extraction), settling run with the transistor runs' check |
+| model_agrees (%) | at most 20 | 10.7 | 11.0 | 14.5 | loop, extracted layout (the ILFD core's extraction), model against the settling and transistor runs |
 | logic_bench, logic_reset | 0 | 0, 0 | | | logic, 15 cases in Icarus around the plant |
-| duty_cycle_stretch (%, stretch) | 48 to 52 at ss, 10 samples | 49.98 | 49.40 to 50.20 in 10 samples | 50.00 | outbuf, CML buffer into 100 fF a side |
-| ripple_jitter (ps peak-to-peak, reported) | | 81.3 | 165.1 | 49.8 | outbuf, VCO pushing through the model's 1/(1+G), and the buffers' delay |
+| duty_cycle_stretch (%, stretch) | 48 to 52 at ss, 10 samples | 49.98 | 49.40 to 50.19 in 10 samples | 50.00 | outbuf, CML buffer into 100 fF a side |
+| ripple_jitter (ps peak-to-peak, reported) | | 80.8 | 165.6 | 48.3 | outbuf, VCO pushing through the model's 1/(1+G), and the buffers' delay |
 | ilfd_area (um2, reported) | | 11956 | | | signoff/ilfd.toml, the drawn core's bounding box |
-| flow_setup, flow_hold (ns), flow_routed | at least 0, at least 0, 0 | 0.220, 0.092, 0 | | | flow, the routed logic at the slow and fast Liberty corners with a 5 % derate |
+| flow_setup, flow_hold (ns), flow_routed | at least 0, at least 0, 0 | 0.343, 0.114, 0 | | | flow, the routed logic at the slow and fast Liberty corners with a 5 % derate |
+
+In that run every row of the specification was met. The duty cycle of 49.98 and 50.00 % at tt and
+ff is the nominal run, which the row does not judge. Two rows of the project were missed, vco_swing
+at ss and loop_release at ss and ff (below), and both stand in signoff/pending, so the run ended
+SIGNOFF OPEN.
 
 The loop bench makes two runs, because the whole transistor loop needs 21 to 43 minutes a corner to
 settle (doc/loop.md): a settling run with the oscillator and dividers as stand-ins fitted to the
 transistor VCO at the corner, and two runs of the whole loop on transistors, started in lock and
 stepped 1 ns each way, which must show 32 tank cycles in every divider cycle, a vctrl that moves
 with each step, and more offset taken back than the unstepped cycles drift. The codes come from
-the emulated searches at each corner (trim 7, 2 and 12; band 2, 3 and 2). The stand-in carries the
-VCO's own load on vctrl (1.04, 1.03 and 1.24 pF at tt, ss and ff), and the model's VCO follows
+the emulated searches at each corner (trim 7, 2 and 12; band 3, 4 and 3). The stand-in carries the
+VCO's own load on vctrl (1.03, 1.11 and 1.24 pF at tt, ss and ff), and the model's VCO follows
 calibration's quadratic in the lock band (doc/model.md, Phase step).
 
 The drawn ILFD core passes its own sign-off, `signoff run signoff/ilfd.toml`: no DRC violation in
@@ -101,35 +105,38 @@ Rows of the project's own, for cases of the design reviews (doc/design_review.rs
 
 | row | limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | bench |
 |---|---|---|---|---|---|
-| vco_swing (V, differential peak) | at least 1.2 | 1.534 | 1.321 | 1.620 | vco |
-| vco_reach_below, vco_reach_above (MHz) | at least 60 | 76.4, 76.4 | 75.6, 64.2 | 72.2, 90.4 | vco |
-| vco_switch_stress (V) | at most 1.89 | 1.690 | 1.606 | 1.781 | vco |
-| vco pushing (MHz/V, reported) | | -240 | -373 | -136 | vco |
-| ilfd_switch_stress (V) | at most 1.89 | 1.80 | 1.71 | 1.89 | ilfd, extracted core |
-| ilfd_direction (points) | at most 0 | 0 | 0 | 0 | ilfd, extracted core |
-| icp_r1 (V) | 2.739 to 3.027 | 2.967 | 2.848 | 3.009 | pfdcp |
+| vco_swing (V, differential peak) | at least 1.2 | 1.359 | 1.185 (missed, pending) | 1.437 | vco |
+| vco_reach_below, vco_reach_above (MHz) | at least 60 | 70.8, 77.8 | 69.3, 62.5 | 69.5, 92.6 | vco |
+| vco_switch_stress (V) | at most 1.89 | 1.705 | 1.617 | 1.797 | vco |
+| vco pushing (MHz/V, reported) | | -157 | -249 | -208 | vco |
+| ilfd_switch_stress (V) | at most 1.89 | 1.80 | 1.71 | 1.89 | ilfd, extracted layout (the ILFD core's extraction) |
+| ilfd_direction (points) | at most 0 | 0 | 0 | 0 | ilfd, extracted layout (the ILFD core's extraction) |
+| icp_r1 (V) | 2.739 to 3.027 | 2.959 | 2.836 | 3.010 | pfdcp |
 | pfd_blind_zone (ns) | at most 0.6 | 0.427 | 0.533 | 0.341 | pfd |
-| pfd_mismatch, pfd_switch_mismatch (ps) | -20 to 20 | 6.6, -6.5 | 10.5, -4.3 | 4.7, -5.2 | pfd |
+| pfd_mismatch, pfd_switch_mismatch (ps) | -20 to 20 | 7.5, -7.2 | 10.5, -4.2 | 5.2, -5.8 | pfd |
 | pfd_slip_1ns, pfd_slip_200ps | 1, 0 | 1, 0 | 1, 0 | 1, 0 | pfd |
+| divider_ratio, divider_toggle (GHz) | 15.99 to 16.01, at least 2.6 | 16, 6.98 | 16, 5.04 | 16, 9.25 | divider |
 | divider_edge, divider_tap_edge (ps) | at most 80, 100 | 45.7, 57.8 | 60.0, 74.5 | 37.6, 48.0 | divider |
+| divider_current (uA) | at most 800 | 167.7 | 165.2 | 171.9 | divider |
 | output_swing (mV, differential peak-to-peak) | at least 400 | 539 | 639 | 445 | outbuf |
 | output_crossing (V) | at least 1.2 | 1.695 | 1.584 | 1.802 | outbuf |
-| loop_preset_hold (mV) | at most 20 | 0.69 | 1.16 | 0.22 | loop, settling run |
-| loop_release (mV) | at most 20 | 0.84 | 40.4 (pending) | 42.1 (pending) | loop, settling run |
+| loop_preset_hold (mV) | at most 20 | 0.006 | 0.011 | 0.004 | loop (with the ILFD core's extraction), settling run |
+| loop_release (mV) | at most 20 | 0.16 | 41.6 (missed, pending) | 41.9 (missed, pending) | loop (with the ILFD core's extraction), settling run |
 
-At the crossings (slow models at -40 C; fast models at 125 C and 1.71 V) the rows that CI keeps
-read: vco swing 1.475 and 1.438 V with coverage 4.632 to 5.477 and 4.398 to 5.006 GHz, bias
-irefs 21.1 and 28.7 uA, static phase error 3.6 and 8.5 ps. The loop shows no lock at either
-crossing, which stands in signoff/pending.
+At the crossings (slow models at -40 C, and fast models at 125 C and 1.71 V) every row that CI
+keeps was met: vco swing 1.254 and 1.320 V with coverage 4.624 to 5.609 and 4.348 to 5.023 GHz,
+bias irefs 21.1 and 28.7 uA, static phase error 3.7 and 8.3 ps. The loop showed no lock at either
+crossing in runs made before this release, and `make crossings`, which would run it there again,
+has not been run. Both stand in signoff/pending.
 
 Four faults are planted by signoff in copies of the project: the pump fault
 (tests/faults/cp_dummy_unfollowed.patch) on static_phase_error, the logic fault
 (tests/faults/sar_keeps_bit.patch) on logic_bench, the filter fault (tests/faults/lpf_r1_decade.patch)
-on bandwidth, which took fc to 6.86 and 5.89 MHz at tt and ss with 4.0 and 6.1 deg of phase margin,
-and the layout fault (tests/faults/ilfd_trim_wrong_cap.patch, in signoff/ilfd.toml), which LVS
-catches.In the clean-clone run the pump and logic faults were caught; the filter fault
-could not be judged there, because bandwidth had no figure at ff_n40C_1v89 without it (the sweep
-mended since), and its figures above come from a faults run earlier in this release.
+on bandwidth, and the layout fault (tests/faults/ilfd_trim_wrong_cap.patch, in signoff/ilfd.toml),
+which LVS catches. The clean-clone run caught all four. The pump fault took the static phase error to
+503, 1667 and 544 ps at tt, ss and ff, and the logic fault gave 44 failed checks. The filter fault's
+R1 (82.2, 98.8 and 68.5 k) took fc to 5.80 and 5.48 MHz at tt and ss with 7.0 and 4.8 deg of phase
+margin, and to 6.95 MHz with 4.2 deg at ff.
 
 ## Set-up
 
@@ -158,39 +165,44 @@ Other targets: `make layout` (the ILFD core's GDS from layout/ilfd_core.py, Magi
 through `signoff extract`, and that extraction with its parallel fingers folded by
 layout/merge_fingers.py, which every bench of signoff/howvane.toml simulates), `make sizing` (gm/ID and delay tables), `make plots` (tuning curves and lock
 transient into doc/plots), `make logic` and `make model` (the logic's bench and the model bench at
-tt), `make crossings` (each block's bench at slow models and -40 C, and at fast models, 125 C and
-1.71 V), `make behavioural-loop` (the loop on behavioural stand-ins, not a product figure).
+tt), `make flow` (the logic through the OpenROAD flow), `make crossings` (each block's shortest bench
+and the loop at slow models and -40 C, and at fast models, 125 C and 1.71 V) and `make mismatch` (the
+ILFD rows over 100 fixed-seed samples), which both record their runs in doc/sweeps/, and `make
+behavioural-loop` (the loop on behavioural stand-ins, not a product figure).
 
 ## Status
 
-This release draws the ILFD core and puts its extraction back into every bench that holds it: the
-gdstk layout with its own sign-off (DRC, LVS, extraction, a free-running row and the layout fault),
-the core re-centred for its drawn capacitance, and the ilfd, model and loop rows run on the
-extracted core at every corner. The benches' circuits are plain ngspice decks. The loop calibrates itself and locks on transistors at tt, ss and ff; the model, fitted
-at each corner, agrees with the transistor loop's step response within the row's 20 %. The output
-path, the logic's OpenROAD flow and the datasheet come later. Every row of the specification that
-is not met yet, and every part not built yet, stands in signoff/pending with its reason and its
-best figure. CI prints that list on every run.
+This release completes the specification's blocks. The ILFD core is drawn and signed off on its
+own, and every bench that holds it simulates its extraction. The loop calibrates itself and locks
+on transistors at tt, ss and ff, and the model, fitted at each corner, agrees with the transistor
+loop's step response. The output path has its bench (duty cycle under mismatch, swing, crossing
+point and the jitter from supply ripple), the logic runs through the stock OpenROAD flow and meets
+its timing and routing rows, and doc/datasheet.md gathers the results. preset now holds the PFD in
+reset, so the pump is woken before release. The vco bench reads the settled tank, which showed the
+lowest band too high at the slow and cold crossing (mended by a larger bank) and the swing at ss
+15 mV short of its row (pending). Every row that is not met, and every part not finished, stands in
+signoff/pending with its reason and its best figure, and CI prints that list on every run.
 
 ## CPU time
 
 CPU seconds of each bench run (cpu_s in each run's log, the bench script with its ngspice and
-Icarus runs), from the clean-clone run of `.ci/run` for this release, with eight benches side by
-side:
+Icarus runs), from the clean-clone run of `.ci/run` on this release, on eight cores:
 
 | bench | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | other runs |
 |---|---|---|---|---|
-| vco | 376 | 317 | 424 | 351 and 393 at the two crossings |
-| ilfd (extracted core) | 440 | 422 | 534 | 428 to 461 for each of ten mismatch samples at tt |
-| pfdcp | 386 | 357 | 398 | 453 and 348 at the crossings; the pump fault reruns it at three corners |
-| pfd, divider, bias | 137, 34 | 130, 29 | 167, 34 | bias 12 at each crossing |
-| logic | 76 | | | the logic fault reruns it |
-| model | 958 | 871 | 1109 (the `signoff sim` run after the fix) | the filter fault reruns it at three corners |
-| outbuf | 254 | 225 | 268 | 65 to 71 for each of ten mismatch samples at ss |
-| loop | 1736 | 1656 | 1844 (the `signoff sim` run after the fix) | |
+| vco | 225 | 207 | 272 | 226 and 244 at the slow and cold and the fast and hot crossings |
+| ilfd (extracted core) | 250 | 241 | 307 | 245 to 300 for each of ten mismatch samples at tt |
+| pfdcp | 254 | 243 | 289 | 297 and 276 at the crossings, and the pump fault reran it in 424, 368 and 462 |
+| pfd, divider | 145, 26 | 142, 26 | 168, 28 | |
+| bias | | | | 8 and 9 at the crossings |
+| logic | 54 | | | the logic fault reran it in 192 |
+| model | 703 | 601 | 799 | the filter fault reran it in 648, 579 and 764 |
+| outbuf | 261 | 229 | 273 | 64 to 72 for each of ten mismatch samples at ss |
+| loop | 1467 | 1395 | 1638 | |
+| flow | 2513 | | | from the flow's step logs, on two threads; the bench prints no cpu_s |
 
-The benches of signoff/howvane.toml came to about 300 core-minutes and the faults to about 60 more,
-over twice the 160 core-minutes that the plan allows; signoff/ilfd.toml takes about one. The spec
-stage took 52 minutes of wall time on eight cores. The ten ILFD mismatch samples and the model's
-block measurements, which run in both the model and the loop bench, are the largest shares. This
-stands in signoff/pending (ci-time).
+The benches of signoff/howvane.toml came to 288 core-minutes (246 for the simulation benches and 42
+for the flow) and the faults to 57 more, 346 in all, over twice the 160 core-minutes that the plan
+allows. signoff/ilfd.toml takes about one. The spec stage took 42 minutes of wall time (2509 s) and
+the faults stage 23 minutes (1359 s). The loop and model benches, the ten ILFD mismatch samples and
+the flow are the largest shares. This stands in signoff/pending (ci-time).

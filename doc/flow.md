@@ -78,13 +78,15 @@ figure. LVS is not run here, since the flow's `make lvs` fails as installed.
 
 ## Results
 
-Figures from the routed block, printed by `signoff sim signoff/howvane.toml flow --out
-build/flow/sim`.
+Figures from the routed block, printed by the flow bench in the clean-clone run of `.ci/run` on
+this release (`signoff run signoff/howvane.toml`). The path figures in the notes below come from an
+earlier `signoff sim signoff/howvane.toml flow` run of the same counters before the sequencer gained
+its pump-wake state, which gave 0.220 and 0.092 ns.
 
 | figure | slow | fast | bench figure |
 |---|---|---|---|
-| worst setup slack (ns) | 0.220 | 1.221 | setup_slack_ns = 0.220 |
-| worst hold slack (ns) | 0.208 | 0.092 | hold_slack_ns = 0.092 |
+| worst setup slack (ns) | 0.343 | 1.222 | setup_slack_ns = 0.343 |
+| worst hold slack (ns) | 0.319 | 0.114 | hold_slack_ns = 0.114 |
 | routing violations | | | 0 |
 | DRC items (KLayout) | | | 0 |
 | antenna nets | | | 0 |

@@ -76,6 +76,12 @@ filter and the bias of the pump.
 
 ## Figures
 
+In the clean-clone run of `.ci/run` on this release, with the VCO's larger band bank, the bench kept
+bands 4, 4 and 5 at tt, ss and ff (lock points 0.958, 0.846 and 0.809 V) and printed duty 49.98,
+49.95 and 50.00 %, swing 539, 639 and 445 mV, crossing point 1.695, 1.584 and 1.802 V and
+ripple_jitter 80.8, 165.6 and 48.3 ps peak-to-peak, with 49.40 to 50.19 % over the ten samples at
+ss. The tables below are the earlier runs on the first bank, with their parts.
+
 From `signoff sim signoff/howvane.toml outbuf -j 1 --samples 0 --corner CORNER` (schematic cells)
 and, for the samples, `signoff sim signoff/howvane.toml outbuf -j 1 --samples 10 --corner
 ss_125C_1v71`.
