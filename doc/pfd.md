@@ -91,7 +91,7 @@ before left, which resolves the zone to about 20 ps. blind_zone_ns is the larger
 
 Figures from the schematic, each from `signoff sim signoff/howvane.toml pfd --corner CORNER`, the last
 two columns with `--corner ss_125C_1v71 --at temp=-40` and `--corner ff_n40C_1v89 --at temp=125 --at
-vdd=1.71`. The last two columns were run before preset was added and have not been run since.
+vdd=1.71` (with `-j 1 --samples 0`), all on the cell with its preset input.
 
 | figure | meaning |
 |---|---|
@@ -110,24 +110,24 @@ vdd=1.71`. The last two columns were run before preset was added and have not be
 
 | figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | ss, -40 C, 1.71 V | ff, 125 C, 1.71 V |
 |---|---|---|---|---|---|
-| reset_ps | 178.7 | 231.7 | 142.1 | 216.0 | 183.7 |
+| reset_ps | 178.7 | 231.7 | 142.1 | 216.7 | 184.6 |
 | mismatch_ps | 7.5 | 10.5 | 5.2 | 9.0 | 9.2 |
-| switch_mismatch_ps | -7.2 | -4.2 | -5.8 | -16.2 | -7.1 |
+| switch_mismatch_ps | -7.2 | -4.2 | -5.8 | -15.9 | -7.0 |
 | pair_skew_ps | 15.7 | 19.8 | 12.7 | 17.8 | 18.8 |
-| ref_lead_ps | 1018.9 | 1021.9 | 1016.9 | 1021.6 | 1018.6 |
-| div_lead_ps | -996.6 | -995.6 | -996.9 | -997.8 | -995.0 |
+| ref_lead_ps | 1018.9 | 1021.9 | 1016.9 | 1021.3 | 1018.5 |
+| div_lead_ps | -996.6 | -995.6 | -996.9 | -997.9 | -995.0 |
 | slip_1ns | 1 | 1 | 1 | 1 | 1 |
 | slip_200ps | 0 | 0 | 0 | 0 | 0 |
-| slip_ps | 597 | 457 | 709 | 436 | 630 |
-| slow_ref_ps | -28.3 | -28.0 | -20.9 | -32.7 | -21.5 |
-| preset_up_ps | 1191 | 1246 | 1157 | not run | not run |
-| pfd_ua | 85.2 | 83.8 | 88.3 | 77.3 | 90.3 |
-| blind_up_ns | 0.427 | 0.533 | 0.341 | 0.533 | 0.405 |
-| blind_dn_ns | 0.427 | 0.533 | 0.341 | 0.533 | 0.405 |
-| blind_zone_ns | 0.427 | 0.533 | 0.341 | 0.533 | 0.405 |
-| CPU time (s) | 122 | 131 | 162 | 89 | 86 |
+| slip_ps | 597 | 457 | 709 | 437 | 630 |
+| slow_ref_ps | -28.3 | -28.0 | -20.9 | -32.9 | -21.4 |
+| preset_up_ps | 1191 | 1246 | 1157 | 1231 | 1193 |
+| pfd_ua | 85.2 | 83.8 | 88.3 | 77.4 | 90.5 |
+| blind_up_ns | 0.427 | 0.533 | 0.341 | 0.533 | 0.427 |
+| blind_dn_ns | 0.427 | 0.533 | 0.341 | 0.533 | 0.427 |
+| blind_zone_ns | 0.427 | 0.533 | 0.341 | 0.533 | 0.427 |
+| CPU time (s) | 122 | 131 | 162 | 124 | 122 |
 
 pfd_ua no longer holds the charging of the switch gates, which the pump's drivers now do from their
-own supply. At the slow and cold crossing the switch gates' widths differ by 16.2 ps, more than at the
+own supply. At the slow and cold crossing the switch gates' widths differ by 15.9 ps, more than at the
 corners, while the pump's static phase error there stays at 3.8 ps (doc/cp.md). The blind zone is
 resolved to about 20 ps, so 0.533 ns means a zone between 0.512 and 0.533 ns.
