@@ -413,14 +413,13 @@ the preset divider (slow and cold, fast and hot, run A).
 
 ## Plots
 
-Every plot predates this release, since `make plots` has not been run on it. They show the shape of
-each result, and the tables above give this release's figures.
+The plots come from `signoff sim` runs of this release's tree at tt_27C_1v80 with PLOT_DIR set (the
+commands of `make plots`), which gave the same figures as run A.
 
 ![VCO tuning at tt_27C_1v80, every band over the control window](plots/tuning_curves.png)
 
-The tuning curves are the vco bench at tt_27C_1v80 on the schematic of an earlier release, before
-the band bank was made 1.2 times larger and before the bench read the settled tank. This release's
-bands reach 4.463 to 5.261 GHz at tt (run A).
+The tuning curves are the vco bench at tt_27C_1v80 on the schematic, read from the settled tank.
+The bands reach 4.463 to 5.261 GHz.
 
 ![Lock after a 1 ns phase step at tt_27C_1v80](plots/lock_transient.png)
 
@@ -431,19 +430,17 @@ phase error, and the two transistor runs stepped 1 ns each way.
 ![Phase noise by source at tt_27C_1v80, estimate](plots/phase_noise.png)
 
 The phase noise is an estimate from .noise and the impulse sensitivity function, from the model
-fitted at tt before C2's plate was cut (0.54 ps rms in its legend). This release's fit gives
-0.493 ps (run A). The pump dominates below fc, through its flicker and in-band white noise, and the
-VCO above it.
+fitted at tt (0.49 ps rms, as in run A). The pump dominates below fc, through its flicker and in-band
+white noise, and the VCO above it.
 
 ![ILFD tank phase against the injection at tt_27C_1v80, trim code 7](plots/ilfd_lock.png)
 
-The ILFD lock plot is the ilfd bench at tt_27C_1v80 on the schematic core of an earlier release,
-before the core was re-centred for its drawing.
+The ILFD lock plot is the ilfd bench at tt_27C_1v80 on the extracted core, trim code 7, with the
+lock edges of run A (4.50 and 5.02 GHz).
 
 ![ILFD core layout](plots/ilfd_layout.png)
 
-The layout plot was drawn before the core was re-centred, which changed its fixed tank capacitors
-but not its outline. The drawn ILFD core is 82.25 by 145.36 um (11,956 um2, run A). The coils stay
+The layout plot is drawn by the layout script of this release. The drawn ILFD core is 82.25 by 145.36 um (11,956 um2, run A). The coils stay
 outside it as pi models, and the other blocks are not drawn.
 
 ## Mismatch

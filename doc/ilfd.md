@@ -164,7 +164,8 @@ change did. Each sample took 336 to 424 s of CPU time on the loaded machine.
 
 ![Tank phase against the injection at tt_27C_1v80, trim code 7](plots/ilfd_lock.png)
 
-The plot is from the nominal run of that command. Between 4.49 and 5.04 GHz the phase settles within
+The plot is from `signoff sim signoff/howvane.toml ilfd -j 1 --samples 0 --corner tt_27C_1v80` on
+the extracted core, with PLOT_DIR set (lock edges 4.50 and 5.02 GHz). Inside the edges the phase settles within
 a few ns. One step outside, the phase holds almost still for several ns before it slips, the slow
 beat that a single window can mistake for lock.
 
