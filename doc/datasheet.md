@@ -423,9 +423,9 @@ The bands reach 4.463 to 5.261 GHz.
 
 ![Lock after a 1 ns phase step at tt_27C_1v80](plots/lock_transient.png)
 
-The lock transient is the loop bench at tt_27C_1v80 of an earlier release (schematic blocks, before
-C2's plate was cut and with cp_en raised at the release): the settling run from preset with a 1 ns
-phase error, and the two transistor runs stepped 1 ns each way.
+The lock transient is the loop bench at tt_27C_1v80 with the ILFD core's extraction (lock error
+8.76 ps and model_agrees 10.7 %, as in run A): the settling run from preset with a 1 ns phase error,
+and the two transistor runs started in lock and stepped 1 ns each way.
 
 ![Phase noise by source at tt_27C_1v80, estimate](plots/phase_noise.png)
 
