@@ -211,9 +211,10 @@ div8 cycle of the band windows, 32 in every div cycle of the transistor runs), a
 vctrl with their sign and took back several times the drift of the unstepped cycles. The tt run
 was made before the PFD's hold nodes got their initial condition and with band windows of 14 ns;
 the ss run before the initial condition; the ff run with the bench as it stands. The lock
-transient at tt is `doc/plots/lock_transient.png`. In the settling run at tt the offset first grows
-to about 1.03 ns, because vctrl starts at the preset voltage below its lock value of 0.95 V, and
-then settles without undershoot.
+transient at tt (`doc/plots/lock_transient.png`) is drawn from `signoff sim signoff/howvane.toml
+loop -j 1 --samples 0 --corner tt_27C_1v80` on this release's tree, with the pump woken before
+release: the offset falls from the first reference cycle and settles without undershoot, with vctrl
+at 1.016 V in band 3.
 
 At ss the lock point (0.66 V) lies 0.15 V below the preset voltage, and the settling run entered
 +-100 ps only 0.556 us after release, so the last 32 cycles of its 0.8 us still hold the tail of the
