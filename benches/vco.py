@@ -21,8 +21,8 @@ PUSH_STEP = 0.03  # volts either side of vdd
 # vctrl, the tail gate and the varactor gates settle over 50 to 150 ns after the tank starts, and the
 # frequency rises by 2 to 3 % meanwhile. Each settles back to its operating point, so a plain run gives
 # the jump that the start leaves on it, and every measured run starts the node at its operating point
-# less START_SCALE times that jump. At tt and at the slow and cold crossing this held the tank within
-# 4 MHz of its settled frequency from 3 ns on.
+# less START_SCALE times that jump. At tt and at the slow and cold crossing this held the 3 to 6 ns
+# reading within 2 to 11 MHz of the settled tank over bands 0 to 3 and 0.4 to 0.95 V.
 SLOW_NODES = ("v(vctrl)", "v(xvco.gate)") + tuple(f"v(xvco.var{side}{index})" for index in range(1, 5)
                                                   for side in "pn")
 START_POINT = (3, PRESET)
