@@ -69,7 +69,7 @@ crossings: layout
 	$(PYTHON) benches/sweep.py crossings
 
 mismatch: layout
-	$(PYTHON) benches/sweep.py mismatch
+	$(PYTHON) benches/sweep.py mismatch --jobs 1 --cores 8
 
 clean:
 	rm -rf build

@@ -33,10 +33,10 @@ def runs(sweep):
     raise SystemExit(f"sweep: no sweep named {sweep}")
 
 
-def simulate(run):
+def simulate(run, cores):
     label, folder, arguments = run
     out = OUT / folder
-    command = ["signoff", "sim", CONFIG, *arguments, "--out", str(out.relative_to(ROOT))]
+    command = ["signoff", "sim", CONFIG, *arguments, "-j", str(cores), "--out", str(out.relative_to(ROOT))]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     return label, command, done.returncode, done.stdout + done.stderr, out
 
@@ -50,7 +50,7 @@ def values(out):
 
 
 def section(label, command, code, log, out):
-    lines = [f"## {label}", "", f"`{' '.join(command[:-2])}`, exit code {code}", ""]
+    lines = [f"## {label}", "", f"`{' '.join(command[:-4])}`, exit code {code}", ""]
     table = out / "spec" / "table.md"
     if table.is_file():
         lines += [table.read_text().strip(), ""]
@@ -68,7 +68,8 @@ def section(label, command, code, log, out):
 def main():
     arguments = argparse.ArgumentParser()
     arguments.add_argument("sweep", choices=("crossings", "mismatch"))
-    arguments.add_argument("--jobs", type=int, default=4)
+    arguments.add_argument("--jobs", type=int, default=4, help="signoff sim runs side by side")
+    arguments.add_argument("--cores", type=int, default=2, help="cores for each signoff sim run")
     arguments = arguments.parse_args()
 
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
@@ -76,7 +77,7 @@ def main():
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
                            capture_output=True, text=True).stdout.strip()
     with ThreadPoolExecutor(arguments.jobs) as pool:
-        results = list(pool.map(simulate, runs(arguments.sweep)))
+        results = list(pool.map(lambda run: simulate(run, arguments.cores), runs(arguments.sweep)))
 
     failed = [label for label, _, code, _, _ in results if code != 0]
     lines = [f"# Sweep: {arguments.sweep}", "",
