@@ -24,16 +24,19 @@ TARGET_HZ = 4.8e9
 WINDOW = (0.40, 1.30)  # control-voltage window
 
 # TANK RUNS
-# Band search and lock point use the vco bench's run: 50 steps a cycle, 6 ns, read after 3 ns.
+# Every VCO run starts from the vco bench's start state, with vctrl, the tail gate and the varactor gates
+# set against the jump that a plain start leaves on them, so the tank reads as the settled one from 3 ns.
+# A plain start read 1 to 3 % low for 50 to 150 ns and moved the band search up by one or two bands.
 SHORT = {"steps": 50, "stop": 6e-9}
 SHORT_SETTLED = 3e-9
 SECOND_POINT = 0.1  # volts from the preset toward the target for the second point of the fit
 
 # OUTPUT RUNS
-# 200 steps a cycle, as edge timing needs, read over 20 cycles from 6 ns, when the buffer's input
-# coupling (2.7 ns) has settled. The tank's own bias still drifts then, but in one 60 ns run the
-# output figures moved by 0.4 % or less between 6 and 55 ns.
-LONG = {"steps": 200, "stop": 10.5e-9}
+# Read over 20 cycles from 6 ns, when the buffer's input coupling (2.7 ns) has settled. 100 steps a
+# cycle gave the figures of a run at 200 within 0.05 mV and 0.02 ps, with the tank 0.02 % slower.
+# A mismatch sample reads its duty cycle over 12 cycles, which moved it by 0.01 points or less.
+LONG = {"steps": 100, "stop": 10.5e-9}
+SAMPLE = {"steps": 100, "stop": 8.5e-9}
 LONG_SETTLED = 6e-9
 LOCK_TOLERANCE = 0.005  # largest distance of the output run's tank from 4.8 GHz, as a share
 OUTPUT_FLOOR = 0.05  # volts differential peak, below which the buffer is taken as not toggling
@@ -43,23 +46,23 @@ OUTPUT_DRIFT = 0.05
 # 20 mV is taken as the ripple's amplitude (40 mV peak to peak), the harder reading of the figure.
 RIPPLE_V = 0.02
 RIPPLE_HZ = 1e6
-# A 1 MHz ripple is slow against the tank's tail and varactor bias, which drift for tens of ns after
-# start, so pushing is read from 25 to 30 ns. Read from 6 ns, as the output runs are, it came out
-# 31 % larger at tt, 18 % larger at ss and 13 % smaller at ff.
-PUSH = {"steps": 50, "stop": 30e-9}
+# One run at each supply gives the buffers' delays from 6 to 10.5 ns and the pushing from 25 to 30 ns.
+# From the start state each supply's tank still drifts by 1 to 2 MHz over 30 ns, a large share of
+# the 7 MHz that 40 mV moves it, so the pushing is still read late.
+PUSH = {"steps": 100, "stop": 30e-9}
 PUSH_SETTLED = 25e-9
 
 
-def band_bits(band):
-    return {f"band{bit}": (band >> bit) & 1 for bit in range(3)}
-
-
-def model_bench():
+def load_model_bench():
     """benches/model.py as a module; its name is taken by the model package."""
     spec = importlib.util.spec_from_file_location("model_bench", BENCHES / "model.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+model_bench = load_model_bench()
+band_bits = model_bench.band_bits
 
 
 # MEASUREMENTS
@@ -139,56 +142,78 @@ def ripple_parts(pushing, error, closed, cml_slope, feedback_slope, amplitude=RI
 
 # TANK RUNS
 
-def output_run(name, band, vctrl, run, supply=None):
-    values = band_bits(band) | {"vctrl": round(vctrl, 4)} | run
+def output_run(name, band, vctrl, run, start, supply=None):
+    """Table of one run of the deck, begun from the start state of vco.start_state at the same supply."""
+    vctrl = round(vctrl, 4)
+    values = band_bits(band) | {"vctrl": vctrl} | run
     if supply is not None:
         values["supply"] = supply
-    sim.run_deck(name, "outbuf_output", values)
+    sim.run_deck(name, "outbuf_output", values, [vco.start_line(start, vctrl)])
     return sim.read_table(sim.work_folder() / f"{name}.txt")
 
 
-def tank_frequency(band, vctrl):
+def tank_frequency(band, vctrl, start):
     """Frequency of the tank, from the vco bench's short run and measure."""
     name = f"tank_band{band}_{vctrl:.3f}".replace(".", "v")
-    table = output_run(name, band, vctrl, SHORT)
+    table = output_run(name, band, vctrl, SHORT, start)
     try:
         return vco.steady_tone(table["time"], table["v(tankp)"] - table["v(tankn)"], SHORT_SETTLED)[0]
     except measure.MeasurementError as error:
         raise measure.MeasurementError(f"tank in band {band} at {vctrl:.3f} V: {error}") from error
 
 
-def lock_band(preset):
+def sequencer_band(count, target=calibration.BAND_TARGET, top=(1 << calibration.BAND_BITS) - 1):
+    """Band that the sequencer keeps, the last trial of its successive approximation, and the neighbour counted
+    after it. A trial bit is kept while the count is below target. The neighbour lies toward the target (the
+    band below from the top band), and the nearer whole count is kept, the last trial on a tie."""
+    band = 0
+    for bit in reversed(range(1, top.bit_length())):
+        if count(band | 1 << bit) < target:
+            band |= 1 << bit
+    last = band | 1
+    neighbour = last + 1 if count(last) < target and last != top else last - 1
+    kept = neighbour if abs(count(neighbour) - target) < abs(count(last) - target) else last
+    return kept, last, neighbour
+
+
+def lock_band(preset, start):
     """The band that the sequencer's band search picks, with each window's count taken from the tank frequency
     of the short run at the preset voltage (div8 is the tank over 16), and the frequencies that it ran."""
     found = {}
 
     def count(band):
         if band not in found:
-            found[band] = tank_frequency(band, preset)
+            found[band] = tank_frequency(band, preset, start)
         return calibration.window_count(found[band] / 16, calibration.BAND_WINDOW)
 
-    kept, code, neighbour = calibration.successive_approximation(count, calibration.BAND_BITS,
-                                                                 calibration.BAND_TARGET, rising=True)
-    if abs(count(code) - count(neighbour)) < calibration.MOVE_MIN:
-        raise sim.SimulationError(f"bands {code} and {neighbour} give counts {count(code)} and {count(neighbour)}; "
+    kept, last, neighbour = sequencer_band(count)
+    if abs(count(last) - count(neighbour)) < calibration.MOVE_MIN:
+        raise sim.SimulationError(f"bands {last} and {neighbour} give counts {count(last)} and {count(neighbour)}; "
                                   "the band bank does not move the tank")
     print("band search at the preset, counts emulated from the tank: "
           + ", ".join(f"band {band} {found[band] / 1e9:.4f} GHz ({count(band)})" for band in sorted(found)))
     return kept, found[kept]
 
 
-def lock_point(band, preset, at_preset):
-    """Control voltage at which the band runs at 4.8 GHz and the gain there, from a quadratic through the preset
-    and two more short runs."""
+def line_point(band, preset, at_preset, start):
+    """The preset and a second point 0.1 V toward the target, and the control voltage of 4.8 GHz on the line
+    through them, held inside the control window."""
     second = preset + math.copysign(SECOND_POINT, TARGET_HZ - at_preset)
-    points = {preset: at_preset, second: tank_frequency(band, second)}
+    points = {preset: at_preset, second: tank_frequency(band, second, start)}
     slope = (points[second] - at_preset) / (second - preset)
     if slope <= 0:
         raise sim.SimulationError(f"band {band} does not rise with vctrl ({slope / 1e6:.1f} MHz/V)")
-    third = float(numpy.clip(preset + (TARGET_HZ - at_preset) / slope, *WINDOW))
+    return points, float(numpy.clip(preset + (TARGET_HZ - at_preset) / slope, *WINDOW))
+
+
+def lock_point(band, preset, at_preset, start):
+    """Control voltage at which the band runs at 4.8 GHz and the gain there, from a quadratic through the preset
+    and two more short runs."""
+    points, third = line_point(band, preset, at_preset, start)
+    second = preset + math.copysign(SECOND_POINT, TARGET_HZ - at_preset)
     if min(abs(third - preset), abs(third - second)) < 0.02:
         third = float(numpy.clip(preset - math.copysign(SECOND_POINT, TARGET_HZ - at_preset), *WINDOW))
-    points[third] = tank_frequency(band, third)
+    points[third] = tank_frequency(band, third, start)
 
     volts = numpy.array(sorted(points))
     curve = numpy.polyfit(volts, [points[v] for v in volts], 2)
@@ -227,6 +252,12 @@ def output_figures(table, what):
             "crossing": crossing_level(time, table["v(outp)"], table["v(outn)"], LONG_SETTLED)}
 
 
+def until(table, stop):
+    """The rows of a table up to stop."""
+    kept = numpy.asarray(table["time"]) <= stop
+    return {name: numpy.asarray(column)[kept] for name, column in table.items()}
+
+
 def delays(table):
     """Delay of the output buffer (tank to output) and of the VCO buffer (tank to inj, at inj's mean)."""
     time = table["time"]
@@ -241,9 +272,8 @@ def delays(table):
 def loop_at_corner(band, vctrl, gain, vdd):
     """The phase-domain loop with Icp, R1, C1, C2 and the load on vctrl measured here and the VCO gain of the
     lock point."""
-    fitted = model_bench()
-    r1, c1, c2_plate = fitted.filter_values(vctrl)
-    load = fitted.vctrl_load(band, vctrl)[0]
+    r1, c1, c2_plate = model_bench.filter_values(vctrl)
+    load = model_bench.vctrl_load(band, vctrl)[0]
     icp, r1_pump = pfdcp.pump_current(pfdcp.Pump(vdd))
     print(f"pump current {icp * 1e6:.1f} uA (pfdcp_current runs, R1 {r1_pump / 1e3:.3f} k there)")
     return {"icp_a": icp, "kvco_hz_per_v": gain, "r1_ohm": r1, "c1_f": c1, "c2_f": c2_plate + load,
@@ -255,10 +285,10 @@ def ripple(band, vctrl, gain, vdd, nominal):
     runs, pushed = {}, {}
     for name, sign in (("low", -1), ("high", 1)):
         supply = vdd + sign * RIPPLE_V
-        table = output_run(f"supply_{name}", band, vctrl, LONG, supply)
-        output_figures(table, f"output run at {supply:.3f} V")
-        runs[name] = dict(zip(("cml", "vco_buf"), delays(table)))
-        table = output_run(f"push_{name}", band, vctrl, PUSH, supply)
+        table = output_run(f"supply_{name}", band, vctrl, PUSH, vco.start_state(supply), supply)
+        early = until(table, LONG["stop"])
+        output_figures(early, f"output run at {supply:.3f} V")
+        runs[name] = dict(zip(("cml", "vco_buf"), delays(early)))
         try:
             pushed[name] = vco.steady_tone(table["time"], table["v(tankp)"] - table["v(tankn)"], PUSH_SETTLED)[0]
         except measure.MeasurementError as error:
@@ -279,7 +309,7 @@ def ripple(band, vctrl, gain, vdd, nominal):
           "peak-to-peak edge-time error (rms of the sine beside it)")
     print(f"  (a) VCO pushing {pushing / 1e6:.1f} MHz/V, the vco bench's method at the lock point: the tank from "
           f"{PUSH_SETTLED * 1e9:g} to {PUSH['stop'] * 1e9:g} ns with every supply at {vdd - RIPPLE_V:.3f} and "
-          f"{vdd + RIPPLE_V:.3f} V (push_low, push_high): {2 * free * 1e12:.2f} ps peak-to-peak free-running")
+          f"{vdd + RIPPLE_V:.3f} V (supply_low, supply_high): {2 * free * 1e12:.2f} ps peak-to-peak free-running")
     print(f"  (b) loop error transfer |1/(1+G)| at {RIPPLE_HZ / 1e6:g} MHz {abs(error):.4f} "
           f"({20 * math.log10(abs(error)):.1f} dB), G from Icp {loop['icp_a'] * 1e6:.1f} uA (pfdcp_current), "
           f"R1 {loop['r1_ohm'] / 1e3:.3f} k, C1 {loop['c1_f'] * 1e12:.3f} pF, C2 {loop['c2_f'] * 1e12:.3f} pF "
@@ -287,7 +317,8 @@ def ripple(band, vctrl, gain, vdd, nominal):
           f"fc {shape['fc_mhz']:.2f} MHz, PM {shape['pm_deg']:.1f} deg")
     print(f"  (c) output buffer delay {nominal['cml'] * 1e12:.2f} ps, {cml_slope * 1e12 / 1e3:+.4f} ps/mV; "
           f"VCO buffer delay to inj {nominal['vco_buf'] * 1e12:.2f} ps, {feedback_slope * 1e12 / 1e3:+.4f} ps/mV, "
-          f"through |G/(1+G)| {abs(closed):.3f} (supply_low, supply_high, static)")
+          f"through |G/(1+G)| {abs(closed):.3f} (supply_low, supply_high, {LONG_SETTLED * 1e9:g} to "
+          f"{LONG['stop'] * 1e9:g} ns, static)")
     for name, part in parts.items():
         print(f"  part {name}: {2 * abs(part) * 1e12:.3f} ps peak-to-peak, "
               f"{math.degrees(cmath.phase(part)) if part else 0.0:+.0f} deg")
@@ -314,15 +345,22 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "unknown corner")
 
     # The deck's copy of the ILFD's tail device and its inj route must match the cell and pll_core.
-    model_bench().check_copies("outbuf_output")
+    model_bench.check_copies("outbuf_output")
 
     # LOCK POINT
+    start = vco.start_state()
     preset = calibration.preset_volts()
-    band, at_preset = lock_band(preset)
-    vctrl, gain = lock_point(band, preset, at_preset)
+    band, at_preset = lock_band(preset, start)
+    # A sample needs only its duty cycle, so it takes the line's lock point and the output run's tank
+    # check holds it within LOCK_TOLERANCE.
+    if sample:
+        vctrl = line_point(band, preset, at_preset, start)[1]
+        print(f"lock point in band {band}: {vctrl:.3f} V on the line through the preset and a second point")
+    else:
+        vctrl, gain = lock_point(band, preset, at_preset, start)
 
     # OUTPUT AT THE LOCK POINT
-    table = output_run("output", band, vctrl, LONG)
+    table = output_run("output", band, vctrl, SAMPLE if sample else LONG, start)
     found = output_figures(table, "output run")
     if abs(found["frequency"] / TARGET_HZ - 1) > LOCK_TOLERANCE:
         raise sim.SimulationError(f"the output run's tank runs at {found['frequency'] / 1e9:.4f} GHz, not at the "

@@ -183,3 +183,53 @@ def test_output_figures_of_a_working_path():
 def test_a_dead_tank_or_buffer_gives_no_figures(tank, output):
     with pytest.raises(MeasurementError, match="floor"):
         outbuf.output_figures(table(tank, output), "test")
+
+
+# BAND SEARCH
+
+def counter(counts):
+    seen = []
+
+    def count(band):
+        seen.append(band)
+        return counts[band]
+
+    return count, seen
+
+
+# 4 to 5 counts a band, 256 between bands 3 and 4
+BAND_COUNTS = [240, 244, 248, 252, 257, 261, 265, 269]
+
+
+def test_the_band_search_keeps_the_nearer_whole_count():
+    count, seen = counter(BAND_COUNTS)
+    assert outbuf.sequencer_band(count) == (4, 3, 4)
+    assert seen[:3] == [4, 2, 3]
+
+
+def test_the_band_search_steps_down_from_a_high_last_trial():
+    counts = list(BAND_COUNTS)
+    counts[3] = 257
+    count, _ = counter(counts)
+    assert outbuf.sequencer_band(count) == (3, 3, 2)
+
+
+@pytest.mark.parametrize("last, neighbour", [(254, 258), (258, 254)])
+def test_a_tie_keeps_the_last_trial(last, neighbour):
+    # whole counts 2 either side of 256; their middles (n + 0.5) would favour the lower band
+    counts = list(BAND_COUNTS)
+    counts[3] = last
+    counts[4 if last < 256 else 2] = neighbour
+    count, _ = counter(counts)
+    assert outbuf.sequencer_band(count)[0] == 3
+
+
+def test_the_top_band_is_judged_against_the_band_below():
+    count, seen = counter([200, 204, 208, 212, 216, 220, 224, 228])
+    assert outbuf.sequencer_band(count) == (7, 7, 6)
+    assert seen[:3] == [4, 6, 7]
+
+
+def test_the_bottom_band_is_judged_against_the_band_above():
+    count, _ = counter([300, 304, 308, 312, 316, 320, 324, 328])
+    assert outbuf.sequencer_band(count) == (0, 1, 0)
