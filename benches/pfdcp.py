@@ -28,10 +28,11 @@ SEARCH_BOUND = PERIOD / 4
 VCTRL_START = 1e-3  # largest distance of vctrl from its point at the start of the run
 EDGE_AGREEMENT = 5e-12  # the first and last pin offsets of the window must agree this well
 CURRENT_OFFSET = 100e-12
-# The charge decks run these cycles at CHARGE_STEP and measure ref_in and div at their edges 3 and 5.
+# The charge decks run these cycles at CHARGE_STEP and measure ref_in and div at the first and last
+# edge of their window. The current deck keeps a third cycle, because two moved icp_ua by up to 0.35 %.
 CHARGE_STEP = PERIOD / 200
 WARM_CYCLES = 2
-CHARGE_CYCLES = 3
+CHARGE_CYCLES = {"pfdcp_charge": 2, "pfdcp_current": 3}
 
 # VCO GAIN AND SPUR
 LOCK_POINT = 0.85
@@ -151,10 +152,11 @@ class Pump:
 
         With resistor, R1 is measured in the same run and kept in self.r1.
         """
-        first, last = WARM_CYCLES + 1, WARM_CYCLES + CHARGE_CYCLES
+        deck = "pfdcp_current" if resistor else "pfdcp_charge"
+        cycles = CHARGE_CYCLES[deck]
+        first, last = WARM_CYCLES + 1, WARM_CYCLES + cycles
         name = f"charge_{point:.2f}_{offset * 1e12:+.1f}ps".replace(".", "v")
-        log = sim.run_deck(name, "pfdcp_current" if resistor else "pfdcp_charge",
-                           pump_parameters(offset, self.vdd, self.stage_delay, point), lines=divider_cells())
+        log = sim.run_deck(name, deck, pump_parameters(offset, self.vdd, self.stage_delay, point), lines=divider_cells())
 
         begins = logged(log, "vctrl_start")
         if abs(begins - point) > VCTRL_START:
@@ -170,7 +172,7 @@ class Pump:
         self.stage_delay += pins - offset
         if resistor:
             self.r1 = logged(log, "r1_volts") / R1_TEST_CURRENT
-        return pins, logged(log, "charge") / CHARGE_CYCLES
+        return pins, logged(log, "charge") / cycles
 
 
 def zero_search(charge, first=FIRST_OFFSETS, more=MORE_OFFSETS, bound=SEARCH_BOUND):

@@ -26,6 +26,13 @@ export SETUP_SLACK_MARGIN = 0.1
 export ABC_CLOCK_PERIOD_IN_PS = 3333
 export ADDER_MAP_FILE :=
 
+# REPORTS
+# The bench times the routed block itself, so the flow's own stage reports and its IR-drop
+# analysis are left out. Neither step writes to the layout.
+export SKIP_REPORT_METRICS = 1
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =
+
 # CLOCK TREE
 # Timing is repaired once the SDC has been read again with the tree built.
 export SKIP_CTS_REPAIR_TIMING = 1

@@ -72,7 +72,7 @@ the operating point and opens 0.8 ns into the run, and the PFD starts reset. The
 vctrl is more than 1 mV off its point at the start (doc/failures/pfdcp-cold-operating-point.md),
 when the two pin offsets of the window differ by more than 5 ps, or when div lands more than an
 eighth of a period from the offset asked. The net charge is integrated at the pump's pin over
-three reference cycles after two.
+two reference cycles after two (three in the two current runs).
 
 The static phase error at each point is the offset of zero net charge, interpolated between
 -20 ps and +20 ps, or between further offsets that step past the secant estimate, at most four
@@ -91,7 +91,9 @@ digits that the bench prints. Inputs that differ by less than a femtosecond, or 
 last place of a voltage (0.4 V reaches ngspice from a .param line as 0.39999999999999997 V), moved
 the figures of `signoff sim signoff/howvane.toml pfdcp --corner tt_27C_1v80` by up to 0.11 ps in
 spe, 0.35 % in lock_gain_ua and 0.3 % in Kvco, and spe by up to 0.15 ps at ss_125C_1v71
-(schematic).
+(schematic). At 125 C and 1.71 V a 40 fs change in the learnt stage delay moved one charge run by 1.6
+to 1.9 %, about 0.2 ps of static phase error. Going from three charge cycles to two moved spe by up to
+0.3 ps there and lock_gain_ua by -0.5 to -0.6 % at tt and its crossings, for 11 % less CPU.
 
 The spur run takes the lock point with the offset of zero charge and finds the 150 MHz component
 of vctrl over eight cycles after eight, with a straight-line fit removed first. vctrl carries the
@@ -140,6 +142,7 @@ supply. At the fast and hot crossing, where the supply is 1.71 V, it reads 2.814
 follower holds nothing on the switches' side. In a copy of the project with the patch applied
 (`cp -a`, then `patch -p1`), `signoff sim signoff/howvane.toml pfdcp --corner CORNER` gave
 spe_max_ps of 476.9 ps at tt_27C_1v80, 586.1 ps at ss_125C_1v71 and 341.5 ps at ff_n40C_1v89, on
-the schematic. In these runs the faulty pump's charge changed sign inside the search at every point.
+the schematic. With the two-cycle charge window it gave 491.3 ps at tt_27C_1v80. In these runs the
+faulty pump's charge changed sign inside the search at every point.
 Where it does not, the bench prints the bound of the search instead of stopping, and the figure
 still reads far above 50 ps.

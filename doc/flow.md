@@ -20,6 +20,8 @@ Its work directory is `build/flow/work`, and it is the command of the `flow` ben
 - The core keeps 4 um from the die edge. With the default margin, a met3 pin at the right edge
   (trim[1]) sat beside the met1 to met4 via stack of the last power strap, and the router left two
   met3 spacing errors that it could not clear.
+- The flow's own stage reports (SKIP_REPORT_METRICS) and its IR-drop analysis are left out,
+  because the bench times the routed block itself. Neither step writes to the layout.
 - The flow runs with two threads.
 
 | corner | Liberty | extraction |
@@ -96,4 +98,7 @@ its pump-wake state, which gave 0.220 and 0.092 ns.
   counters were split into halves (doc/failures/logic-counter-setup.md). The slowest logic-clock
   path has 0.27 ns left, the bus 1.87 ns (rdata) and the crossings 0.79 ns.
 - The tightest hold is 0.09 ns at the fast corner, on the reset removal of the div8 domain.
-- The run took 24 minutes on two threads (37 CPU-minutes), most of it in the detailed router.
+- `signoff sim signoff/howvane.toml flow` took 26 minutes on two threads (37 CPU-minutes) and
+  printed the figures above. Pin access took 16 of those minutes, because it runs three times:
+  before global routing, before detailed routing, and again after the one antenna diode that the
+  router's own check adds. The detailed router took 14 more.
