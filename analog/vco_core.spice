@@ -8,15 +8,13 @@ xen_p enb en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=
 xdiode iref iref vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ PMOS unit, holds iref near 0.65 V inside the sink's range
 xcopy mirror iref vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ four PMOS units, 100 uA
 xcopy_en mirror_n enb mirror vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide enough to leave xcopy saturated
-xndiode mirror_n mirror_n vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ six tail units of 4 um, about 4 uA per um
+xndiode mirror_n mirror_n vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ three tail units of 4 um
 xhold mirror_n enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, holds the tail off while en is low
-xfilter mirror_n gate vss sky130_fd_pr__res_high_po_0p35 l=2 $ 2.5 k against the 7.9 pF tail gate, an 8 MHz pole that settles in 0.1 us
+xfilter mirror_n gate vss sky130_fd_pr__res_high_po_0p35 l=4.5 $ 5 k against the 3.7 pF tail gate, an 8 MHz pole that settles in 0.1 us
 
 * TAIL
 * The tail runs near triode in oscillation, so the pairs set the current as much as the ratio does.
-* At about 4 uA per um it sits nearer saturation than at 8, and the supply pushing is 9 to 22 % lower,
-* except at ff.
-xtail tail gate vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=1584 nf=396 ad=229.68 as=230.84 pd=1698.84 ps=1707.42 $ 66 times xndiode, 6.1 mA at tt with the tank settled
+xtail tail gate vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=744 nf=186 ad=107.88 as=109.04 pd=797.94 ps=806.52 $ 62 times xndiode, 5.75 mA at tt with the tank settled
 xtail_cap tail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, shunts tail noise near 2f0
 
 * CROSS-COUPLED PAIRS

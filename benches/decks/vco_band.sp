@@ -45,11 +45,6 @@ xload_n outn 0 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 * starting voltages of vctrl, the tail gate and the varactor gates as a second .ic line.
 .ic v(tankp)={supply/2 + 0.01} v(tankn)={supply/2 - 0.01}
 
-* The consumers' sink nodes and the bias OTA's mirror start near their operating points. Without these the
-* plain run at the slow and cold crossing with 1.68 V went into gmin stepping, and an iterate overflowed
-* the kit's varactor model.
-.nodeset v(iref_vco)={supply - 1.2} v(iref_vco_buf)={supply - 1.2} v(iref_cml)={supply - 1.2} v(xbias.ob)={supply - 1.15}
-
 * 6 ns at 1/50 of a cycle at 5 GHz
 .option method=trap reltol=1e-4
 .control

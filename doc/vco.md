@@ -3,13 +3,13 @@
 The oscillator is a complementary cross-coupled LC core (`analog/vco_core.spice`) across a 0.93 nH
 differential coil (`analog/coil_vco.spice`). The PMOS pair is the kit's low-Vt device at L = 0.35 um
 and 250 um wide, the NMOS pair a regular device at L = 0.3 um and 150 um wide, on an NMOS tail
-of 1584 um mirrored 66 times from a 100 uA copy of iref. The tank is tuned by a 3-bit binary MIM
-bank with NMOS switches and by four MOS varactor slices that are AC coupled through MIM capacitors
-and biased from offsets at 0.67, 1.12, 1.33 and 1.46 V. The varactor wells sit on vctrl. The CML
-buffer (`analog/cml_buf.spice`) takes the tank through coupling capacitors and drives the 100 fF
-serializer load in two stages. The VCO buffer (`analog/vco_buf.spice`) drives the ILFD tail gate
-from one tank side and an equal dummy load from the other. The constant-gm bias
-(`analog/bias.spice`) sinks the 25 uA references and the pump reference.
+mirrored 60 times from a 100 uA copy of iref. The tank is tuned by a 3-bit binary MIM bank with NMOS
+switches and by four MOS varactor slices that are AC coupled through MIM capacitors and biased from
+offsets at 0.67, 1.12, 1.33 and 1.46 V. The varactor wells sit on vctrl. The CML buffer
+(`analog/cml_buf.spice`) takes the tank through coupling capacitors and drives the 100 fF serializer
+load in two stages. The VCO buffer (`analog/vco_buf.spice`) drives the ILFD tail gate from one tank
+side and an equal dummy load from the other. The constant-gm bias (`analog/bias.spice`) sinks the
+25 uA references and the pump reference.
 
 ## Ports
 
@@ -69,9 +69,7 @@ from one tank side and an equal dummy load from the other. The constant-gm bias
   them the operating point went through gmin stepping in every run, and at ss with a 1.74 V supply
   an iterate overflowed inside the kit's varactor model, which stopped the bench. With them, 360
   trial operating points of the vco bench over the corners and crossings at vdd and vdd plus and
-  minus 30 mV showed no overflow. With 66 tail units the slow and cold crossing at 1.68 V overflowed
-  again, from the bias side, so the band deck also starts the consumers' sink nodes and the bias
-  OTA's mirror near their operating points (doc/failures/vco-bank-shift.md).
+  minus 30 mV showed no overflow.
 
 ## Results
 
@@ -114,31 +112,29 @@ vdd=1.71` for the fast and hot one (on ff_n40C_1v89).
 
 | figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | ss, -40 C | ff, 125 C, 1.71 V | row |
 |---|---|---|---|---|---|---|
-| f_low_ghz | 4.436 | 4.390 | 4.465 | 4.588 | 4.327 | at most 4.68 |
-| f_high_ghz | 5.225 | 5.234 | 5.193 | 5.556 | 4.996 | at least 4.92 |
-| overlap_min_pct | 50.0 | 36.1 | 59.2 | 36.6 | 60.9 | at least 25 |
-| swing_min_v | 1.416 | 1.253 | 1.490 | 1.313 | 1.389 | at least 1.2 (vco_swing) |
-| reach_below_min_mhz | 69.7 | 68.7 | 68.2 | 75.1 | 66.1 | at least 60 (vco_reach_below) |
-| reach_above_min_mhz | 77.0 | 61.0 | 92.0 | 71.0 | 88.4 | at least 60 (vco_reach_above) |
-| switch_stress_v | 1.702 | 1.612 | 1.794 | 1.602 | 1.627 | at most 1.89 |
-| kvco_mhz_per_v | 247 | 209 | 266 | 203 | 278 | |
-| pushing_mhz_per_v | -143 | -263 | -232 | -147 | -201 | reported |
-| band_preset | 4 | 4 | 4 | 1 | 6 | |
-| core_ma | 6.08 | 6.06 | 6.00 | 5.07 | 6.76 | |
-| CPU time (s) | 221 | 195 | 248 | 203 | 251 | |
+| f_low_ghz | 4.463 | 4.417 | 4.495 | 4.624 | 4.349 | at most 4.68 |
+| f_high_ghz | 5.261 | 5.268 | 5.232 | 5.609 | 5.023 | at least 4.92 |
+| overlap_min_pct | 49.8 | 36.0 | 59.3 | 36.7 | 61.0 | at least 25 |
+| swing_min_v | 1.359 | 1.185 (missed) | 1.437 | 1.254 | 1.320 | at least 1.2 (vco_swing) |
+| reach_below_min_mhz | 70.8 | 69.3 | 69.5 | 76.3 | 66.7 | at least 60 (vco_reach_below) |
+| reach_above_min_mhz | 77.8 | 62.5 | 92.6 | 73.1 | 89.1 | at least 60 (vco_reach_above) |
+| switch_stress_v | 1.706 | 1.617 | 1.797 | 1.606 | 1.630 | at most 1.89 |
+| kvco_mhz_per_v | 236 | 202 | 257 | 208 | 279 | |
+| pushing_mhz_per_v | -157 | -249 | -208 | -181 | -186 | reported |
+| band_preset | 3 | 3 | 3 | 1 | 6 | |
+| core_ma | 5.75 | 5.66 | 5.67 | 4.70 | 6.31 | |
+| CPU time (s) | 237 | 193 | 244 | 191 | 225 | |
 
 Read from the settled tank, the first bank (91 fF steps, 60 tail units) reached down only to 4.760
 GHz at the slow and cold crossing, and its swing at ss_125C_1v71 was 1.196 V. Both were hidden by
 the early reading, which put f_low at 4.632 GHz there and the swing at 1.321 V. The band capacitors
-are now 1.2 times larger, which brought the low end at the slow and cold crossing to 4.624 GHz,
-but the smallest swing, in band 0 at 0.40 V and ss, fell to 1.185 V. The tail now has 66 units
-instead of 62, at half the former current density, which brings that swing to 1.253 V and costs
-0.33 mA at tt (0.6 mW), with the switch stress at ff at 1.794 V (doc/failures/vco-bank-shift.md).
-The reach above the preset at ss is 61.0 MHz, 1 MHz over its row. The preset band moved from 3 to 4
-at tt, ss and ff, because the larger current lowers every band by 20 to 40 MHz.
+are now 1.2 times larger, which brings the low end at the slow and cold crossing to 4.624 GHz with
+the top at the fast and hot crossing still at 5.023 GHz, and the tail has 62 units. The smallest
+swing, in band 0 at 0.40 V and ss, is 1.185 V, 15 mV short of its row, and stands in
+signoff/pending (doc/failures/vco-bank-shift.md).
 
 The gain at the preset spreads more than the plan's 2 pi x 220 MHz/V within 12 % (209 to
-266 MHz/V over the three corners, against 210 to 221 MHz/V before). The offsets used to fall 5 % at
+262 MHz/V over the three corners, against 210 to 221 MHz/V before). The offsets used to fall 5 % at
 ss and rise 5 % at ff with vdd, which held the gain flat against the varactor's own shift there.
 The clamp's VGS now moves 2 to 3 % the other way. The phase-domain model must take the gain that
 the bench measures at each corner.
@@ -146,10 +142,7 @@ the bench measures at each corner.
 The pushing is what remains with the offsets off the supply. It comes from the tail current and the
 swing, which follow vdd because the tail runs near triode, and from the pairs' capacitance, which
 follows the tank's common mode. In the slow and cold crossing before this change the core drew
-0.22 mA and did not start. With the tail alone replaced by an ideal source the pushing at ss
-fell from -460 to -86 MHz/V for the core's own supply, so the tail's drain is the main path. The
-tail at half the current density takes 9 to 22 % off the pushing at tt, ss and both crossings and
-adds 13 % at ff (doc/failures/vco-supply-pushing.md).
+0.22 mA and did not start.
 
 The CML buffer draws about 3.0 mA from its 25 uA reference. Its output swing and duty cycle have
 not been measured again with this core, and no row reads them before the output path is built.
