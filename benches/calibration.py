@@ -5,6 +5,7 @@ import numpy
 import ilfd
 import measure
 import sim
+import vco
 
 # SEQUENCER
 LOGIC_HZ = 75e6
@@ -49,9 +50,55 @@ def preset_volts():
     return preset_cache["volts"]
 
 
-def run_loop(name, deck, parameters):
+# SETTLED START
+# Every VCO run starts vctrl, the tail gate and the varactor gates against the jump that a plain
+# start leaves on them, as the vco bench does. The jump depends on what drives vctrl and on the kick,
+# so each run takes it from a plain run of its own circuit: the fit and the model bench's VCO runs
+# from the vco bench's, the band trials and the loop's transistor run from a short plain run of their
+# own deck. The vco bench's state started the band trials 1.8 % fast at tt
+# (doc/failures/calibration-window-start.md).
+START_RUN = 6e-9  # as the vco bench's plain run
+PLL_NODES = {node: node.replace("v(xvco.", "v(xpll.xvco.") for node in vco.SLOW_NODES}
+
+start_cache = {}
+
+
+def start_state():
+    if "state" not in start_cache:
+        start_cache["state"] = vco.start_state()
+    return start_cache["state"]
+
+
+def band_start_state(trim):
+    """Starting voltages for the band trials, from a plain trial of START_RUN at vco.START_POINT's band and the
+    preset voltage, read as vco.starting_voltages reads the vco bench's run."""
+    if "band" not in start_cache:
+        band = vco.START_POINT[0]
+        parameters = codes_parameters(band, trim) | {"preset_volts": preset_volts(), "vctrl_offset": 0,
+                                                     "stop": START_RUN}
+        table = run_loop(f"band_start_{band}", "calibration_band", parameters)
+        start_cache["band"] = pll_start(table, preset_volts())
+    return start_cache["band"]
+
+
+def pll_start(table, vctrl):
+    """vco.starting_voltages of a plain run of pll_core whose operating point put vctrl at vctrl."""
+    renamed = {"time": table["time"], "v(tankp)": table["v(xpll.tankp)"], "v(tankn)": table["v(xpll.tankn)"]}
+    renamed |= {node: table[PLL_NODES[node]] for node in vco.SLOW_NODES}
+    return vco.starting_voltages(renamed, vctrl)
+
+
+def start_line(start, vctrl, instance="xvco", control="vctrl"):
+    """vco.start_line with the VCO instance and its control node renamed. With control None the line leaves
+    vctrl out, for a deck whose own .ic sets it from its vctrl_offset."""
+    kept = {node: value for node, value in start.items() if control is not None or node != "v(vctrl)"}
+    line = vco.start_line(kept, vctrl).replace("v(xvco.", f"v({instance}.")
+    return line if control is None else line.replace("v(vctrl)=", f"v({control})=")
+
+
+def run_loop(name, deck, parameters, lines=()):
     """Simulate a pll_core deck of the calibration and return its table."""
-    sim.run_deck(name, deck, parameters, tops=TOPS, minutes=RUN_MINUTES)
+    sim.run_deck(name, deck, parameters, lines, tops=TOPS, minutes=RUN_MINUTES)
     return sim.read_table(sim.work_folder() / f"{name}.txt")
 
 
@@ -78,9 +125,10 @@ def divided(time, fast, slow, start, level_fast=0.0, level_slow=None):
     return (edges.size - 1) / (edges[-1] - edges[0]), inside
 
 
-def successive_approximation(count, width, target, rising):
+def successive_approximation(count, width, target, rising, whole=False):
     """The code that a successive approximation on count(code) finds, then the neighbouring code toward the
-    target, keeping the nearer by the middle of each count. rising says whether the count rises with the code.
+    target, keeping the nearer by the middle of each count, or by the whole count where whole is set (the last
+    trial on a tie, as the logic's band search does). rising says whether the count rises with the code.
     Returns the kept code, the approximation's code and the neighbour measured beside it; where the neighbour
     toward the target does not exist, the other one is measured for the band's movement check and never kept."""
     code = 0
@@ -91,7 +139,8 @@ def successive_approximation(count, width, target, rising):
     found = count(code)
     toward = code + 1 if (found >= target) != rising else code - 1
     if 0 <= toward < 1 << width:
-        kept = toward if distance(count(toward), target) < distance(found, target) else code
+        gap = (lambda value: abs(value - target)) if whole else (lambda value: distance(value, target))
+        kept = toward if gap(count(toward)) < gap(found) else code
         return kept, code, toward
     other = code - 1 if toward > code else code + 1
     count(other)
@@ -133,8 +182,11 @@ def loop_trim_count(trim):
 def band_trial(band, trim):
     """Count of one band window at the preset voltage, from pll_core with the pump off and preset held."""
     vdd = sim.vdd()
-    parameters = codes_parameters(band, trim) | {"preset_volts": preset_volts(), "stop": BAND_RUN[1]}
-    table = run_loop(f"band_{band}_trim_{trim}", "calibration_band", parameters)
+    start = band_start_state(trim)
+    parameters = codes_parameters(band, trim) | {"preset_volts": preset_volts(), "vctrl_offset": start["v(vctrl)"],
+                                                 "stop": BAND_RUN[1]}
+    table = run_loop(f"band_{band}_trim_{trim}", "calibration_band", parameters,
+                     [start_line(start, preset_volts(), "xpll.xvco", None)])
     time, tank = table["time"], table["v(xpll.tankp)"] - table["v(xpll.tankn)"]
     div8_hz, inside = divided(time, tank, table["v(div8)"], BAND_RUN[0], 0.0, vdd / 2)
     tank_hz = measure.frequency(time, tank, 0.0, start=BAND_RUN[0])
@@ -154,7 +206,7 @@ def band_search(trim, trials):
             trials[band, trim] = band_trial(band, trim)
         return trials[band, trim]["count"]
 
-    kept, found, neighbour = successive_approximation(count, BAND_BITS, BAND_TARGET, rising=True)
+    kept, found, neighbour = successive_approximation(count, BAND_BITS, BAND_TARGET, rising=True, whole=True)
     return kept, abs(count(found) - count(neighbour)) >= MOVE_MIN
 
 
@@ -164,7 +216,9 @@ def fit_oscillator(band):
     """Frequency against vctrl of the transistor VCO in band, with its buffers and the ILFD gate load, from one
     run of a copy at each of FIT_POINTS. A quadratic through the points, about the middle one."""
     parameters = bits("band", band, BAND_BITS) | {f"volts{copy}": volts for copy, volts in enumerate(FIT_POINTS)}
-    sim.run_deck("fit", "calibration_fit", parameters | {"stop": FIT_RUN[1]}, minutes=RUN_MINUTES)
+    start = start_state()
+    lines = [start_line(start, volts, f"xvco{copy}", f"vctrl{copy}") for copy, volts in enumerate(FIT_POINTS)]
+    sim.run_deck("fit", "calibration_fit", parameters | {"stop": FIT_RUN[1]}, lines, minutes=RUN_MINUTES)
     table = sim.read_table(sim.work_folder() / "fit.txt")
     missing = [f"tank{copy}" for copy in range(len(FIT_POINTS)) if f"tank{copy}" not in table]
     if missing:

@@ -30,6 +30,7 @@ ALIGN_AFTER = 10e-9  # the ILFD has locked and the dividers run
 ALIGN_MARGIN = 0.5e-9  # past a divider cycle from ALIGN_AFTER, room for a VCO 7 % slow
 STRETCH = 4  # reference cycles with no step, and after the step
 STEP = 1e-9
+START_TOLERANCE = 5e6  # Hz of the tank from 32 reference cycles, past which the start moves to its own lock point
 
 # BEHAVIOURAL LOOP
 MODEL_PRESET_TIME = 120e-9
@@ -246,11 +247,34 @@ def transistor_run(codes, vctrl):
     """The whole loop on transistors, started in lock at vctrl with the corner's codes, with the pump off until
     the tanks run and the reference is placed on the divider. STRETCH cycles follow with no step, then STRETCH
     after the reference steps STEP early (run up) or late (run down). A first run with no reference and the
-    pump off gives the divider's edges, and the two stepped runs are equal up to their step."""
-    parameters = calibration.codes_parameters(codes["band"], codes["trim"]) | {"vctrl_start": vctrl}
-    stop = ALIGN_AFTER + PERIOD + ALIGN_MARGIN
-    wave = simulate("transistor_align", "loop_transistor", parameters | {"enable": stop, "stop": stop}, None,
-                    tops=calibration.TOPS)
+    pump off gives the divider's edges and the tank's frequency, and runs again from a moved vctrl where the tank
+    is off lock (start_vctrl). The two stepped runs are equal up to their step. Every run starts against the jump
+    of a plain run of calibration.START_RUN at vctrl, with the pump off."""
+    stop = calibration.START_RUN
+    parameters = calibration.codes_parameters(codes["band"], codes["trim"]) | {
+        "vctrl_start": vctrl, "vctrl_offset": 0, "enable": stop, "stop": stop}
+    start = calibration.pll_start(simulate("transistor_start", "loop_transistor", parameters, None,
+                                           tops=calibration.TOPS), vctrl)
+
+    def align(name, vctrl):
+        parameters = calibration.codes_parameters(codes["band"], codes["trim"]) | {"vctrl_start": vctrl,
+                                                                                   "vctrl_offset": start["v(vctrl)"]}
+        lines = [calibration.start_line(start, vctrl, "xpll.xvco", None)]
+        stop = ALIGN_AFTER + PERIOD + ALIGN_MARGIN
+        wave = simulate(name, "loop_transistor", parameters | {"enable": stop, "stop": stop}, None, lines,
+                        calibration.TOPS)
+        tank_hz = measure.frequency(wave["time"], wave["v(xpll.tankp)"] - wave["v(xpll.tankn)"], 0.0,
+                                    start=ALIGN_AFTER)
+        print(f"transistor run from {vctrl:.4f} V: tank {tank_hz / 1e9:.5f} GHz with the pump off", file=sys.stderr)
+        return parameters, lines, wave, tank_hz
+
+    # The settling run's lock point comes from the oscillator fit, which can miss the transistor VCO
+    # far from the preset voltage, so a start that runs off lock is moved once along the fit's slope.
+    parameters, lines, wave, tank_hz = align("transistor_align", vctrl)
+    moved = start_vctrl(vctrl, tank_hz, codes)
+    if moved != vctrl:
+        vctrl = moved
+        parameters, lines, wave, tank_hz = align("transistor_align_moved", vctrl)
     edges, enable = placed_reference(divider_edges(wave), ALIGN_AFTER, 0.0, 2 * STRETCH + 1)
 
     waves = {}
@@ -260,10 +284,22 @@ def transistor_run(codes, vctrl):
         placed = stepped[-(2 * STRETCH + 1):]
         stop = placed[-1] + 0.6 * PERIOD
         waves[name] = simulate(f"transistor_{name}", "loop_transistor", parameters | {"enable": enable, "stop": stop},
-                               stepped, tops=calibration.TOPS)
+                               stepped, lines, calibration.TOPS)
         check_neutral(waves[name], enable)
-        waves[name] |= {"enable": enable, "placed": placed, "jump": jump}
+        waves[name] |= {"enable": enable, "placed": placed, "jump": jump, "vctrl_start": vctrl}
     return waves
+
+
+def start_vctrl(vctrl, tank_hz, codes):
+    """vctrl itself where the tank runs within START_TOLERANCE of TANK_CYCLES reference cycles, else the vctrl at
+    which the oscillator fit's slope there puts it."""
+    error = tank_hz - TANK_CYCLES * REFERENCE_HZ
+    if abs(error) <= START_TOLERANCE:
+        return vctrl
+    gain = codes["kvco"] + 2 * codes["kvco2"] * (vctrl - codes["v_centre"])
+    if gain <= 0:
+        raise measure.MeasurementError(f"the oscillator fit's gain at {vctrl:.3f} V is {gain / 1e6:.1f} MHz/V")
+    return vctrl - error / gain
 
 
 def tank_counts(time, tank, divider):
@@ -344,6 +380,7 @@ def transistor_figures(waves):
               f"edges, vctrl {numpy.round(vctrl, 4).tolist()} V over the cycles before them, tank cycles "
               f"{cycles.tolist()}", file=sys.stderr)
     edges = found["up"][0]
+    figures["vctrl_start_v"] = waves["up"]["vctrl_start"]
     figures["power_mw"] = power_mw(waves["up"]["time"], waves["up"]["i(vsupply)"], edges[0], edges[STRETCH])
     return figures, locked
 

@@ -42,6 +42,7 @@ LOAD_BAND = (0.3e6, 30e6)  # the loop's band, over which the load on vctrl is av
 # gain has fallen to a few percent. Higher up, R1's own capacitance to the substrate, spread along its
 # eight units, takes over the fit for a resistor ten times longer at ss without changing the loop.
 FILTER_TOP = 20e6
+LEAK_SCALE = 1e-6  # siemens, the unit of the fitted leakage
 
 # ILFD FIT
 TRIM_POINTS = (0, 7, 15)
@@ -104,7 +105,8 @@ def oscillator(band, vctrl):
     """Frequency of the transistor VCO in band at vctrl."""
     name = f"vco_band{band}_{vctrl:.2f}".replace(".", "v")
     run_model_deck(name, "model_vco", band_bits(band) | {"vctrl_source": round(vctrl, 4), "tune_ohms": TUNE_OHMS,
-                                                          "stop": VCO_RUN})
+                                                          "stop": VCO_RUN},
+                   [calibration.start_line(calibration.start_state(), round(vctrl, 4))])
     table = sim.read_table(sim.work_folder() / f"{name}.txt")
     try:
         return held_frequency(table["time"], table["v(tankp)"] - table["v(tankn)"], VCO_SETTLED)
@@ -193,27 +195,30 @@ def admittance(name, deck, parameters):
 
 
 def fit_filter(frequency, current):
-    """R1, C1 and C2 from the admittance at vctrl by least squares on the log of |Y| and its angle."""
+    """R1, C1 and C2 from the admittance at vctrl by least squares on the log of |Y| and its angle, with a shunt
+    conductance beside them (the preset switches' leakage), which is printed and left out of the loop."""
     s = 2j * math.pi * numpy.asarray(frequency)
     current = numpy.asarray(current)
     if current.shape != s.shape or current.size < 10 or not numpy.all(numpy.isfinite(current)):
         raise measure.MeasurementError("the filter's admittance is missing or not finite")
 
     def model(values):
-        r1, c1, c2 = numpy.exp(values)
-        return 1 / linear_loop.impedance(s, r1, c1, c2)
+        r1, c1, c2 = numpy.exp(values[:3])
+        return 1 / linear_loop.impedance(s, r1, c1, c2) + values[3] * LEAK_SCALE
 
     def residual(values):
         ratio = model(values) / current
         return numpy.concatenate([numpy.log(numpy.abs(ratio)), numpy.angle(ratio)])
 
     total = numpy.median(current[:3].imag / s[:3].imag)
-    guess = numpy.log([1 / numpy.max(current.real), 0.9 * total, 0.1 * total])
-    found = least_squares(residual, guess, xtol=1e-12, ftol=1e-12)
-    r1, c1, c2 = numpy.exp(found.x)
+    guess = [*numpy.log([1 / numpy.max(current.real), 0.9 * total, 0.1 * total]),
+             max(float(current[0].real), 0.0) / LEAK_SCALE]
+    found = least_squares(residual, guess, bounds=([-numpy.inf] * 3 + [0], numpy.inf), xtol=1e-12, ftol=1e-12)
+    r1, c1, c2 = numpy.exp(found.x[:3])
     worst = numpy.max(numpy.abs(residual(found.x)))
     if not found.success or worst > 0.05:
         raise measure.MeasurementError(f"R1, C1 and C2 do not describe the filter (worst error {worst:.3f})")
+    print(f"filter: {found.x[3] * LEAK_SCALE * 1e6:.3f} uS of leakage across vctrl")
     return r1, c1, c2
 
 
@@ -264,10 +269,11 @@ def ilfd_fit(vdd, searched):
     return free
 
 
-def ilfd_range(vdd, free, code):
-    """Lock edges at the calibrated code as ratios to twice the free-running frequency there."""
-    low_ghz, high_ghz = ilfd.lock_edges(code, vdd)
-    print(f"ILFD lock edges at trim {code}: {low_ghz:.4f} to {high_ghz:.4f} GHz")
+def ilfd_range(vdd, free, code, search=True):
+    """Lock edges at the calibrated code as ratios to twice the free-running frequency there. Without search
+    they are the ILFD rows' edges, which the ilfd bench shows the divider holds at every corner."""
+    low_ghz, high_ghz = ilfd.lock_edges(code, vdd) if search else ilfd.EDGES_GHZ
+    print(f"ILFD lock edges at trim {code}: {low_ghz:.4f} to {high_ghz:.4f} GHz" + ("" if search else " (the rows)"))
     return low_ghz * 1e9 / (2 * free[code]), high_ghz * 1e9 / (2 * free[code]), code
 
 
@@ -497,8 +503,9 @@ def jitter_estimate(vdd, parameters, extra, isf):
 
 # PARAMETER SET
 
-def fit(vdd):
-    """The parameter set from block runs at this corner, with the codes that calibration picks there."""
+def fit(vdd, search=True):
+    """The parameter set from block runs at this corner, with the codes that calibration picks there. Without
+    search the ILFD's lock range is the rows' (see ilfd_range)."""
     corner = os.environ.get("SIGNOFF_CORNER", "unknown corner")
     codes = calibration.codes(vdd)
     vco = vco_fit(codes)
@@ -508,7 +515,7 @@ def fit(vdd):
     icp, r1_pump = pfdcp.pump_current(pfdcp.Pump(vdd))
     print(f"pump current {icp * 1e6:.1f} uA, with R1 {r1_pump / 1e3:.3f} k in its deck")
     free = ilfd_fit(vdd, codes["trim_hz"])
-    low, high, trim = ilfd_range(vdd, free, codes["trim"])
+    low, high, trim = ilfd_range(vdd, free, codes["trim"], search)
 
     gains = list(vco["kvco_hz_per_v"])
     gains[band] = vco["kvco_lock"]
@@ -544,19 +551,37 @@ def lock_time(parameters):
         return None
 
 
-def compare(parameters, responses):
-    """step_error_pct of each transistor response against the model started from the same state."""
-    errors = {}
+def model_responses(parameters, responses):
+    """The model's response to each run's step, started from the same state."""
+    models = {}
     for name, run in responses.items():
         time, offset = numpy.asarray(run["time_s"], dtype=float), numpy.asarray(run["offset_s"], dtype=float)
         if time.size < 2 or time.shape != offset.shape:
             raise sim.SimulationError(f"the {name} response has no record to compare")
         later = [tuple(run["step_back_s"])] if "step_back_s" in run else []
-        model = step.step_response(parameters, run["band"], run["trim"], run["vctrl_release_v"], offset[0],
-                                   time.size + 1, later)
-        errors[name] = step.step_error_pct(time, offset, model["time_s"], model["offset_s"])
+        models[name] = step.step_response(parameters, run["band"], run["trim"], run["vctrl_release_v"], offset[0],
+                                          time.size + 1, later)
+    return models
+
+
+def compare(parameters, responses):
+    """step_error_pct of each transistor response against the model started from the same state."""
+    errors = {}
+    for name, model in model_responses(parameters, responses).items():
+        run = responses[name]
+        errors[name] = step.step_error_pct(numpy.asarray(run["time_s"], dtype=float),
+                                           numpy.asarray(run["offset_s"], dtype=float), model["time_s"],
+                                           model["offset_s"])
         print(f"step response, {name} ({run['run']}): the model differs by {errors[name]:.2f} % of the peak")
     return errors
+
+
+def range_reached(parameters, responses):
+    """Whether any model response changes with the ILFD's lock range opened wide, that is, whether the model's
+    VCO leaves the range in parameters during a step."""
+    wide = parameters | {"ilfd_lock_low": 0.5, "ilfd_lock_high": 2.0}
+    narrow, opened = model_responses(parameters, responses), model_responses(wide, responses)
+    return any(not numpy.array_equal(narrow[name]["offset_s"], opened[name]["offset_s"]) for name in narrow)
 
 
 def main():
@@ -567,7 +592,9 @@ def main():
     folder = sim.work_folder()
 
     # BLOCKS AND FIT
-    parameters, extra = fit(vdd)
+    # The loop bench skips the ILFD's lock-edge search, which only the lock time reads, as long as no
+    # step response of the model leaves the rows' range.
+    parameters, extra = fit(vdd, search=not arguments.loop)
     parameter_set.save(parameters, folder / "model_parameters.json")
     band = extra["band"]
     loop = linear_loop.linear(parameters, band)
@@ -585,6 +612,11 @@ def main():
         sim.write_figures(figures)
         found, responses = transistor_loop.loop_runs(extra["codes"], extra["vco_load_f"])
         print("loop figures: " + ", ".join(f"{name} from {run['run']}" for name, run in responses.items()))
+        if range_reached(parameters, responses):
+            print("a model step response reaches the ILFD rows' lock edges, so the edges are searched")
+            low, high, _ = ilfd_range(vdd, parameters["ilfd_free_hz"], extra["trim"])
+            parameters = parameter_set.validate(parameters | {"ilfd_lock_low": low, "ilfd_lock_high": high})
+            parameter_set.save(parameters, folder / "model_parameters.json")
         errors = compare(parameters, responses)
         found["step_error_pct"] = max(errors.values())
         sim.write_figures({name: value for name, value in found.items() if name not in figures})

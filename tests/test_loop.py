@@ -116,6 +116,19 @@ def test_band_search_at_the_top_of_the_range_measures_the_band_below():
     assert 6 in seen
 
 
+def test_band_search_by_whole_counts_keeps_the_nearer_where_middles_tie():
+    counts = [238, 243, 248, 253, 258, 263, 268, 273]
+    count, _ = counter(counts)
+    assert calibration.successive_approximation(count, 3, 256, rising=True, whole=True) == (4, 3, 4)
+    count, _ = counter(counts)
+    assert calibration.successive_approximation(count, 3, 256, rising=True) == (3, 3, 4)
+
+
+def test_band_search_by_whole_counts_keeps_the_last_trial_on_a_tie():
+    count, _ = counter([238, 243, 248, 254, 258, 263, 268, 273])
+    assert calibration.successive_approximation(count, 3, 256, rising=True, whole=True) == (3, 3, 4)
+
+
 def test_band_search_is_not_the_trim_search():
     count, _ = counter(BAND_COUNTS)
     assert calibration.successive_approximation(count, 3, 256, rising=False)[0] != 4
@@ -323,13 +336,15 @@ def test_a_bench_deck_is_plain(deck):
 
 
 @pytest.mark.parametrize("deck, parameters", [
-    ("calibration_band", calibration.codes_parameters(2, 7) | {"preset_volts": 0.85, "stop": 15.5e-9}),
+    ("calibration_band", calibration.codes_parameters(2, 7) | {"preset_volts": 0.85, "vctrl_offset": 0.03,
+                                                               "stop": 15.5e-9}),
     ("calibration_trim", calibration.bits("trim", 7, 4) | {"preset_volts": 0.85, "stop": 15e-9}),
     ("calibration_fit", calibration.bits("band", 2, 3) | {"volts0": 0.6, "volts1": 0.85, "volts2": 1.1, "stop": 1e-8}),
     ("loop_settling", calibration.codes_parameters(2, 7) | {"f_centre": 4.78e9, "kvco": 2.2e8, "kvco2": -7e7,
                                                            "v_centre": 0.85, "c_vctrl": 1.05e-12, "preset_volts": 0.85, "release": 4.7e-8,
                                                            "stop": 1.05e-6}),
-    ("loop_transistor", calibration.codes_parameters(2, 7) | {"vctrl_start": 0.93, "enable": 1.5e-8, "stop": 7.5e-8}),
+    ("loop_transistor", calibration.codes_parameters(2, 7) | {"vctrl_start": 0.93, "vctrl_offset": 0.03,
+                                                              "enable": 1.5e-8, "stop": 7.5e-8}),
     ("loop_behavioural", {"release": 1.27e-7, "stop": 1.13e-6}),
 ])
 def test_a_deck_takes_every_value_that_its_search_sets(deck, parameters):
@@ -435,6 +450,21 @@ def test_the_transistor_run_starts_at_the_settling_run_lock_point(monkeypatch, s
     assert started.value.args == (0.934,)
 
 
+def test_a_start_near_lock_stays():
+    assert loop.start_vctrl(0.63, 4.8e9 + 4e6, CODES) == 0.63
+
+
+@pytest.mark.parametrize("error", [30e6, -30e6])
+def test_a_start_off_lock_moves_along_the_fit(error):
+    gain = CODES["kvco"] + 2 * CODES["kvco2"] * (0.63 - CODES["v_centre"])
+    assert loop.start_vctrl(0.63, 4.8e9 + error, CODES) == pytest.approx(0.63 - error / gain)
+
+
+def test_a_start_where_the_fit_turns_over_fails():
+    with pytest.raises(measure.MeasurementError):
+        loop.start_vctrl(2.5, 4.9e9, CODES)
+
+
 # TRIM SEARCH
 
 def test_trim_search_runs_each_code_once_and_keeps_its_frequency(monkeypatch):
@@ -473,3 +503,31 @@ def test_preset_volts_fails_without_vctrl(monkeypatch, tmp_path):
                         (tmp_path / f"{name}.txt").write_text(" vdd v(zero)\n 1.71 0.8077\n"))
     with pytest.raises(sim.SimulationError):
         calibration.preset_volts()
+
+
+# TRANSISTOR RUN START
+
+class Aligned(Exception):
+    pass
+
+
+def test_the_transistor_run_starts_from_a_plain_run_of_its_own_deck(monkeypatch, supply):
+    from test_calibration import pll_table
+    runs = []
+
+    def simulate(name, deck, parameters, edges, lines=(), tops=()):
+        runs.append((name, deck, parameters, edges, list(lines)))
+        if name == "transistor_start":
+            return pll_table(-0.04)
+        raise Aligned
+
+    monkeypatch.setattr(loop, "simulate", simulate)
+    with pytest.raises(Aligned):
+        loop.transistor_run(CODES, 0.93)
+    (name, deck, parameters, edges, lines), align = runs
+    assert deck == "loop_transistor" and edges is None and lines == []
+    assert parameters["enable"] == parameters["stop"] == calibration.START_RUN
+    assert parameters["vctrl_start"] == 0.93 and parameters["vctrl_offset"] == 0
+    start = calibration.pll_start(pll_table(-0.04), 0.93)
+    assert align[0] == "transistor_align" and align[2]["vctrl_offset"] == pytest.approx(start["v(vctrl)"])
+    assert align[4] == [calibration.start_line(start, 0.93, "xpll.xvco", None)]

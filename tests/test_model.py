@@ -437,6 +437,14 @@ def test_fit_filter_known_answer():
         assert bench.fit_filter(frequency, current) == pytest.approx((r1, c1, c2), rel=1e-3)
 
 
+def test_fit_filter_sees_through_a_leak():
+    frequency = numpy.logspace(4, 7.3, 60)
+    s = 2j * math.pi * frequency
+    r1, c1, c2 = 8.46e3, 22.6e-12, 0.21e-12
+    current = 1 / linear_loop.impedance(s, r1, c1, c2) + 0.8e-6
+    assert bench.fit_filter(frequency, current) == pytest.approx((r1, c1, c2), rel=1e-3)
+
+
 def test_fit_filter_refuses_a_bad_admittance():
     frequency = numpy.logspace(4, 8.5, 60)
     with pytest.raises(bench.measure.MeasurementError):

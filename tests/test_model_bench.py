@@ -146,6 +146,37 @@ def test_ilfd_fit_fails_on_a_dead_or_bent_bank(monkeypatch, searched):
         bench.ilfd_fit(1.8, searched)
 
 
+# ILFD RANGE
+
+def test_without_search_the_range_is_the_rows(monkeypatch):
+    monkeypatch.setattr(bench.ilfd, "lock_edges", unwanted)
+    free = [bank(code) for code in range(16)]
+    low, high, code = bench.ilfd_range(1.8, free, 7, search=False)
+    assert code == 7
+    assert low == pytest.approx(bench.ilfd.EDGES_GHZ[0] * 1e9 / (2 * bank(7)))
+    assert high == pytest.approx(bench.ilfd.EDGES_GHZ[1] * 1e9 / (2 * bank(7)))
+
+
+def stepped_run(offset):
+    """A response of the loop as loop_runs gives it: 40 reference cycles from a step of offset."""
+    return {"time_s": numpy.arange(40) / 150e6, "offset_s": numpy.full(40, offset), "band": 2, "trim": 7,
+            "vctrl_release_v": 0.934, "run": "made up"}
+
+
+def ranged(low, high):
+    parameters = bench.parameter_set.load(CASES / "corner_tt.json")
+    free = parameters["ilfd_free_hz"][7]
+    return parameters | {"ilfd_lock_low": low * 1e9 / (2 * free), "ilfd_lock_high": high * 1e9 / (2 * free)}
+
+
+def test_a_step_inside_the_rows_does_not_reach_them():
+    assert not bench.range_reached(ranged(*bench.ilfd.EDGES_GHZ), {"settling": stepped_run(1e-9)})
+
+
+def test_a_step_past_a_narrow_range_reaches_it():
+    assert bench.range_reached(ranged(4.76, 4.82), {"settling": stepped_run(1e-9)})
+
+
 # WHAT EACH BENCH RUNS
 
 class Unwanted(Exception):
@@ -163,7 +194,15 @@ def fitted(monkeypatch, tmp_path):
     parameters = bench.parameter_set.load(CASES / "corner_tt.json")
     extra = {"band": 2, "trim": 7, "lock_point_v": 0.934, "c2_plate_f": 0.24e-12, "load_f": 1.096e-12,
              "vco_load_f": 1.05e-12, "codes": {"band": 2, "trim": 7}}
-    monkeypatch.setattr(bench, "fit", lambda vdd: (parameters, extra))
+    searched = []
+
+    def fit(vdd, search=True):
+        searched.append(search)
+        return parameters, extra
+
+    monkeypatch.setattr(bench, "fit", fit)
+    monkeypatch.setattr(bench, "range_reached", lambda parameters, responses: False)
+    monkeypatch.setattr(bench, "searched", searched, raising=False)
     return tmp_path
 
 
@@ -185,6 +224,21 @@ def test_the_loop_bench_makes_no_jitter_estimate_or_lock_time(fitted, monkeypatc
     assert "rj_ps" not in printed and "lock_time_us" not in printed
     assert float(printed["fc_mhz"]) > 2
     assert json.loads((fitted / "model_parameters.json").read_text())["icp_a"] > 0
+    assert bench.searched == [False]
+
+
+def test_the_loop_bench_searches_the_lock_edges_where_a_response_reaches_the_rows(fitted, monkeypatch, capsys):
+    import loop
+    seen = []
+    monkeypatch.setattr(bench, "range_reached", lambda parameters, responses: True)
+    monkeypatch.setattr(bench.ilfd, "lock_edges", lambda code, vdd: (4.5, 5.1))
+    monkeypatch.setattr(loop, "loop_runs", lambda codes, vco_load_f: ({"lock_error_ps": 3.7}, {}))
+    monkeypatch.setattr(bench, "compare", lambda parameters, responses: seen.append(parameters) or {"settling": 15.2})
+    run_main(monkeypatch, capsys, "--loop")
+    free = seen[0]["ilfd_free_hz"][7]
+    assert seen[0]["ilfd_lock_low"] == pytest.approx(4.5e9 / (2 * free))
+    assert seen[0]["ilfd_lock_high"] == pytest.approx(5.1e9 / (2 * free))
+    assert json.loads((fitted / "model_parameters.json").read_text())["ilfd_lock_high"] == pytest.approx(5.1e9 / (2 * free))
 
 
 def test_the_loop_bench_plots_the_lock_transient_and_no_phase_noise(fitted, monkeypatch, capsys):
@@ -209,6 +263,7 @@ def test_the_model_bench_makes_both_and_no_loop_run(fitted, monkeypatch, capsys)
                         (grid, {"VCO": numpy.full(11, 1e-14)}, numpy.full(11, 1e-14), 0.5e-12))
     monkeypatch.setattr(bench, "lock_time", lambda parameters: 5.59)
     printed = run_main(monkeypatch, capsys)
+    assert bench.searched == [True]
     assert float(printed["rj_ps"]) == pytest.approx(0.5)
     assert float(printed["lock_time_us"]) == pytest.approx(5.59)
     assert "step_error_pct" not in printed

@@ -7,6 +7,7 @@
 .param trim2=1
 .param trim3=0
 .param preset_volts=0.85
+.param vctrl_offset=0 $ start against the jump that the VCO's start leaves on vctrl
 .param stop=15.5n
 
 vsupply vdd 0 {vdd}
@@ -49,7 +50,7 @@ coutn outn 0 100f
 * Without the node sets the operating point falls back on gmin stepping, where the varactor model
 * reports range errors, and so it does with vctrl free. The PFD starts reset.
 .nodeset v(xpll.tankp)={0.425 * vdd} v(xpll.tankn)={0.425 * vdd} v(xpll.ilfdp)={vdd} v(xpll.ilfdn)={vdd} v(xpll.inj)={0.465 * vdd}
-.ic v(vctrl)={preset_volts} v(xpll.xlpf.zero)={preset_volts} v(xpll.xpfd.hold_up)={vdd} v(xpll.xpfd.hold_dn)={vdd}
+.ic v(vctrl)={preset_volts + vctrl_offset} v(xpll.xlpf.zero)={preset_volts} v(xpll.xpfd.hold_up)={vdd} v(xpll.xpfd.hold_dn)={vdd}
 
 * KICKS
 * About 0.9 pC across the ILFD tank and 1.2 pC across the VCO tank, near the swing each holds
@@ -58,7 +59,7 @@ ikick_vco xpll.tankp xpll.tankn pulse(0 40m 50p 10p 10p 10p 1)
 
 * 50 steps a VCO cycle
 .option method=trap
-.save v(div8) v(xpll.tankp) v(xpll.tankn) v(vctrl)
+.save v(div8) v(xpll.tankp) v(xpll.tankn) v(vctrl) v(xpll.xvco.gate) v(xpll.xvco.varp1) v(xpll.xvco.varn1) v(xpll.xvco.varp2) v(xpll.xvco.varn2) v(xpll.xvco.varp3) v(xpll.xvco.varn3) v(xpll.xvco.varp4) v(xpll.xvco.varn4)
 .tran 1n {stop} 0 {1 / (50 * 4.8g)}
 
 .control
@@ -66,5 +67,5 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata calibration_band.txt v(div8) v(xpll.tankp) v(xpll.tankn) v(vctrl)
+wrdata calibration_band.txt v(div8) v(xpll.tankp) v(xpll.tankn) v(vctrl) v(xpll.xvco.gate) v(xpll.xvco.varp1) v(xpll.xvco.varn1) v(xpll.xvco.varp2) v(xpll.xvco.varn2) v(xpll.xvco.varp3) v(xpll.xvco.varn3) v(xpll.xvco.varp4) v(xpll.xvco.varn4)
 .endc

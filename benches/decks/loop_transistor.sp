@@ -7,6 +7,7 @@
 .param trim2=1
 .param trim3=0
 .param vctrl_start=0.93
+.param vctrl_offset=0 $ start against the jump that the VCO's start leaves on vctrl
 .param enable=15n
 .param stop=75n
 
@@ -51,7 +52,7 @@ coutn outn 0 100f
 * Without the node sets the operating point falls back on gmin stepping, where the varactor model
 * reports range errors, and so it does with vctrl free. The PFD starts reset.
 .nodeset v(xpll.tankp)={0.425 * vdd} v(xpll.tankn)={0.425 * vdd} v(xpll.ilfdp)={vdd} v(xpll.ilfdn)={vdd} v(xpll.inj)={0.465 * vdd}
-.ic v(vctrl)={vctrl_start} v(xpll.xlpf.zero)={vctrl_start} v(xpll.xpfd.hold_up)={vdd} v(xpll.xpfd.hold_dn)={vdd}
+.ic v(vctrl)={vctrl_start + vctrl_offset} v(xpll.xlpf.zero)={vctrl_start} v(xpll.xpfd.hold_up)={vdd} v(xpll.xpfd.hold_dn)={vdd}
 
 * KICKS
 * About 0.9 pC across the ILFD tank and 1.2 pC across the VCO tank, near the swing each holds
@@ -60,7 +61,7 @@ ikick_vco xpll.tankp xpll.tankn pulse(0 40m 50p 10p 10p 10p 1)
 
 * 50 steps a VCO cycle
 .option method=trap
-.save v(ref_in) v(div) v(vctrl) i(vsupply) v(xpll.tankp) v(xpll.tankn) v(xpll.up) v(xpll.dn)
+.save v(ref_in) v(div) v(vctrl) i(vsupply) v(xpll.tankp) v(xpll.tankn) v(xpll.up) v(xpll.dn) v(xpll.xvco.gate) v(xpll.xvco.varp1) v(xpll.xvco.varn1) v(xpll.xvco.varp2) v(xpll.xvco.varn2) v(xpll.xvco.varp3) v(xpll.xvco.varn3) v(xpll.xvco.varp4) v(xpll.xvco.varn4)
 .tran 1n {stop} 0 {1 / (50 * 4.8g)}
 
 .control
@@ -68,5 +69,5 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata loop_transistor.txt v(ref_in) v(div) v(vctrl) i(vsupply) v(xpll.tankp) v(xpll.tankn) v(xpll.up) v(xpll.dn)
+wrdata loop_transistor.txt v(ref_in) v(div) v(vctrl) i(vsupply) v(xpll.tankp) v(xpll.tankn) v(xpll.up) v(xpll.dn) v(xpll.xvco.gate) v(xpll.xvco.varp1) v(xpll.xvco.varn1) v(xpll.xvco.varp2) v(xpll.xvco.varn2) v(xpll.xvco.varp3) v(xpll.xvco.varn3) v(xpll.xvco.varp4) v(xpll.xvco.varn4)
 .endc

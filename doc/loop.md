@@ -71,7 +71,9 @@ capacitors to vss in pll_core, as the leaves carry theirs.
   0.85 and 1.1 V in the chosen band. A quadratic through the three points gives the frequency,
   gain and curvature, and the frequency is moved to what pll_core gave at the preset voltage in
   the band search. The fit covers 0.6 to 1.1 V, and the bench fails where the settling run locks
-  outside it.
+  outside it. Each copy starts with vctrl, the tail gate and the varactor gates set against the
+  jump that a plain start leaves on them, from the vco bench's start state at the corner
+  (doc/vco.md, Bench).
 
 Each band trial is 15.5 ns of pll_core from its operating point, with the tanks kicked near their
 swing at 50 ps and div8 counted from 5 ns. The emulated count is the floor of the divider's mean
@@ -87,9 +89,19 @@ counts from the two windows differ by up to three edges (band 3 at tt: 261 and 2
 are the band trials of `signoff sim signoff/howvane.toml model --corner tt_27C_1v80` (schematic),
 read over the shorter windows.
 
+The band trials start vctrl, the tail gate and the varactor gates against the jump that a plain
+start leaves on them, as the vco bench does, but the jump comes from a plain trial of 6 ns at band 3
+on pll_core itself. Preset holds vctrl there through its 1.3 k switch, and the varactor gates jump
+the other way, so the vco bench's own state would start the tank 1.8 % fast
+(doc/failures/calibration-window-start.md). Run by hand from the bench's deck at tt (band 2, trim
+7), the trial read 4.6849 GHz from a plain start, 4.6880 GHz from the started one and 4.6914 GHz
+from 80 to 90 ns of a plain run of 100 ns. At the slow and cold crossing (band 2, trim 2) it read
+4.8130 GHz from a plain start, 4.9087 GHz from the started one and 4.8950 GHz from 80 to 90 ns of a
+plain run, still rising by about 0.3 MHz a ns, so the plain trial there is about 2 % low.
+
 Calibration's runs are plain decks in `benches/decks/`: `calibration_trim.sp` and
-`calibration_band.sp` (pll_core with the codes as bits, the preset divider's voltage and the stop
-time as .param values), `calibration_fit.sp` (the three VCO copies) and `calibration_preset.sp`
+`calibration_band.sp` (pll_core with the codes as bits, the preset divider's voltage, vctrl's
+starting offset and the stop time as .param values), `calibration_fit.sp` (the three VCO copies) and `calibration_preset.sp`
 (the preset divider's operating point).
 
 The RTL (rtl/sequencer.sv) follows the same rules by a shorter route. Its successive approximation
@@ -112,10 +124,12 @@ runs, because the whole transistor loop from preset needs more than 30 minutes a
   transistors. The run starts at the operating point with preset high and cp_en low, the band and
   trim from calibration, and runs 1.0 us after release at a step of 40 ps at most.
 - Transistor run. Every block is on transistors at the corner's codes, at 1/50 of the VCO cycle.
-  The run starts at the operating point with vctrl and the C1 node at the settling run's final
-  vctrl, the pump off and both tanks kicked near their swing. Four cycles follow with no step and
-  four after the reference steps 1 ns early. A second run, equal up to the step, steps it 1 ns
-  late.
+  The run starts at the operating point with the C1 node at the settling run's final vctrl, the
+  pump off and both tanks kicked near their swing. vctrl, the tail gate and the varactor gates
+  start against the jump that a plain run of 6 ns of the same deck leaves on them. The placement run reads the tank from
+  10 ns. Where it runs more than 5 MHz from 4.8 GHz, the start moves once along the fit's slope
+  and the placement runs again (vctrl_start_v). Four cycles follow with no step and four after the
+  reference steps 1 ns early. A second run, equal up to the step, steps it 1 ns late.
 - Reference placement. A run with no reference and the pump off gives the divider's edges, which
   the pump being off leaves unchanged. The reference then leads each divider edge by 2 ns, with
   one more edge 2 ns before the first, so the PFD ends every cycle reset whatever state its
@@ -150,6 +164,7 @@ starts reset, and the tank and ILFD nodes get node sets.
 | vctrl_release_v, release_error_mv | settling | vctrl when preset falls, and its distance from 0.85 V |
 | preset_v, preset_hold_mv | settling | the preset divider's own voltage at the corner, and vctrl's distance from it at release |
 | vctrl_final_v | settling | vctrl over the last reference cycle |
+| vctrl_start_v | transistor | vctrl and the C1 node at the start |
 | band, trim, trim_count, kvco_mhz_per_v | calibration | the codes both runs use, the trim count in the ilfd bench, and the fitted gain |
 | cycles_min_up, cycles_max_up (and _down) | transistor | fewest and most tank cycles in one div cycle |
 | drift_up_ps, drift_down_ps | transistor | offset change over the four cycles with no step |
@@ -223,19 +238,65 @@ ss and 42.0 mV at ff, because the preset divider's tap is a fixed share of vdd (
 and 0.892 V at 1.89 V), while vctrl stays within about 1 mV of that tap (preset_hold_mv), so the
 pump holds off as it should.
 
-At the slow and cold crossing (`--corner ss_125C_1v71 --at temp=-40`, run at 00:35 UTC with the
-bench as it stands) calibration picked trim 2 and band 1, both transistor runs held 32 tank cycles
-in every div cycle, and the settling run entered +-100 ps 0.563 us after release at a lock point of
-0.628 V. The transistor run started about 30 MHz fast, so the unstepped cycles drifted 122.6 ps.
-The step up took back 217.4 ps beyond that drift and moved vctrl up by 225 mV, but after the step
-down the offset went on growing with the drift (correction_down_ps -33.4) while vctrl fell by
-255 mV, so the bench printed lock_error_ps 6667 there (release_error_mv 42.1, power_mw 20.64,
-cpu_s 1020). See doc/failures/loop-cold-fit.md. The fast and hot crossing at low supply
-(`--corner ff_n40C_1v89 --at temp=125 --at vdd=1.71`, run at 00:50 UTC) picked trim 12 and band 5
-and settled 0.330 us after release at 0.772 V (settling lock_error 10.9 ps), and both steps were
-corrected beyond the drift (121.7 and 140.6 ps against 50.8 ps). One div cycle of the step-up run
-held 33 tank cycles, as vctrl rose by about 0.3 V, so the ILFD slipped once and the bench printed
-lock_error_ps 6667 there (release_error_mv 40.4, power_mw 26.47, cpu_s 841).
+With the settled starts the bench ran at both crossings on this release's tree
+(`signoff sim signoff/howvane.toml loop --corner ss_125C_1v71 --at temp=-40 -j 1 --samples 0` and
+`... --corner ff_n40C_1v89 --at temp=125 --at vdd=1.71 ...`, schematic). The transistor run
+started from the vco bench's state there. Its placement run read the tank 46.9 MHz fast at the
+settling run's lock point at the slow and cold crossing and 86.5 MHz fast at the fast and hot one,
+so both moved their start.
+
+| figure | ss_125C_1v71, -40 C | ff_n40C_1v89, 125 C, 1.71 V |
+|---|---|---|
+| trim, band (counts seen) | 2, 1 (4: 263, 2: 261, 1: 256, 0: 251) | 11, 6 (4: 248, 6: 256, 5: 252) |
+| fit at 0.85 V, gain | 4.815 GHz, 207.6 MHz/V | 4.820 GHz, 281.2 MHz/V |
+| lock_error_ps, settle_us | 20.3, 0.383 | 6667 (no lock), 0.303 |
+| vctrl_final_v, vctrl_start_v | 0.779, 0.560 | 0.780, 0.477 |
+| release_error_mv, preset_hold_mv | 42.8, 0.009 | 41.2, 0.006 |
+| tank cycles a div cycle, both runs | 32 to 32 | 32 to 32 |
+| drift_up_ps | 59.4 | 28.1 |
+| correction_up_ps, correction_down_ps | 61.6, 196.6 | 11.2, 199.2 |
+| vctrl_move_up_mv, vctrl_move_down_mv | 347, -236 | 317, -222 |
+| power_mw | 19.33 | 25.85 |
+| step_error_pct | 26.8 | 37.5 |
+| cpu_s | 1439 | 1165 |
+
+The ILFD held lock through both steps at both crossings, and the one-cycle slip of the earlier fast
+and hot run did not recur. At the slow and cold crossing the loop shows lock, but the step up took
+back only 2 ps more than the drift. At the fast and hot one it took back less than the drift, so
+the bench printed no lock. The tank in both transistor runs kept slowing while the loop ran (at
+the fast and hot crossing from 4.814 GHz at 10 ns to 4.772 GHz at 35 ns with vctrl near 0.45 V),
+so a step up had to outrun that drift and a step down was helped by it. The vco bench's state
+suits vctrl fed through R1 from a held source with a 10 mV start. The transistor run kicks its
+tank with 1.2 pC instead, and so does the oscillator fit, which read 70 and 107 MHz above the
+band trials at the two crossings where the model bench's VCO runs (10 mV start) read within 0.1
+and 0.5 % of them. The transistor run now takes its jump from a plain run of its own deck of 6 ns
+at the start (doc/failures/calibration-window-start.md).
+
+With that start the transistor run alone was run again at the fast and hot crossing, by hand from
+the bench's functions with the codes and the 0.780 V lock point above. Its placement run read
+4.7955 GHz at 0.780 V, so the start stayed, and the tank held 4.787 to 4.796 GHz over the
+unstepped cycles. Both steps were now taken back well beyond the drift (227 and 106 ps against
+35 ps, vctrl moving 339 and -234 mV), but the div cycle right after the step up held 33 tank
+cycles. The pump's first pulse after the step lifted vctrl from 0.743 to 0.898 V (cycle means)
+and the VCO by about 45 MHz within that cycle, and the ILFD slipped once, as in the earlier run
+there. The frequency stays well inside the lock range that the ilfd bench finds at trim 11 (4.55 to
+5.03 GHz), so it is the speed of the change that the ILFD does not follow. The bench prints no
+lock there (power_mw 26.66).
+
+At tt the whole bench ran with the transistor run still started from the vco bench's state
+(`signoff sim signoff/howvane.toml loop --corner tt_27C_1v80 -j 1 --samples 0`). Calibration kept
+trim 7 and band 3 (band counts 259, 249 and 254 against 258, 249 and 254 before), the fit read
+4.7703 GHz and 232.4 MHz/V at 0.85 V against 4.7659 GHz and 218.3 MHz/V, and the lock point moved
+from 1.015 to 0.983 V. The settling run settled 0.170 us after release (0.210 us before). The
+placement run read 4.8776 GHz at 0.982 V and moved the start to 0.621 V, where the tank slowed as
+at the crossings, so the step up took back 76 ps against 119 ps of drift and the bench printed no
+lock (lock_error_ps 6667 against 8.8 ps before, step_error_pct 28.6 against 10.7 %).
+With the transistor run's own start, its transistor run alone at tt (the same codes and the
+0.982 V lock point, by hand from the bench's functions) read 4.7970 GHz in its placement run and
+kept its start. Both steps were taken back beyond the 37 ps drift (correction_up_ps 185.6,
+correction_down_ps 141.0, vctrl moving 375 and -256 mV), every div cycle held 32 tank cycles, and
+the run showed lock (power_mw 25.58). At the slow and cold crossing the placement read 4.8037 GHz
+at 0.779 V and kept its start too; its stepped runs had not finished when this was written.
 
 The loop bench's runs became plain decks with this release. In a frozen copy of the tree at tt
 (`signoff sim signoff/howvane.toml loop --corner tt_27C_1v80`, schematic) every count, code and
@@ -305,6 +366,27 @@ the times of its runs:
 The same eleven lock-edge runs took 305 and 186 s, so the machine's load alone moves these times by
 a third. The runs that the bench no longer makes account for about 230 s.
 
+The bench now takes the ILFD rows' lock edges in place of the eleven lock-edge runs, and checks
+that no model response reaches them (Phase-domain model, Fitting at a corner). The settled starts
+add a plain run of the vco bench's deck, a plain band trial of 6 ns and a plain transistor run of
+6 ns, and a second placement run where the transistor run starts off lock. At tt
+(`signoff sim signoff/howvane.toml loop --corner tt_27C_1v80 -j 1 --samples 0`, on a shared
+machine) the bench took 1246 CPU-s before and 1285 CPU-s after, the latter with the transistor
+run still started from the vco bench's state and so with a second placement run. By the times of
+their runs:
+
+| part | before (s) | after (s) |
+|---|---|---|
+| trim search; start runs | 40; none | 40; 64 |
+| band search, oscillator fit | 219, 36 | 234, 49 |
+| VCO in three bands; filter, load and pump current; ILFD trims 0 and 15 | 29; 31; 20 | 24; 30; 18 |
+| ILFD lock edges, eleven runs | 189 | not run |
+| settling run, both passes | 193 | 176 |
+| transistor runs: placement, step up, step down | 60, 245, 298 | 70 + 77, 261, 278 |
+
+The band trials keep 15.5 ns. A div8 count needs three div8 edges after 5 ns (at about 7, 10 and
+13.4 ns at tt), and a window from 3 ns moves the count by up to three edges, as above.
+
 ## Behavioural loop
 
 `benches/behavioural/loop_models.spice` holds a stand-in with the ports of each leaf. The bench
@@ -333,11 +415,18 @@ settle_us 0.303 and vctrl_final_v 0.8499 V from the plain deck, against 5.19 ps,
 - The emulated band count comes from two or three div8 cycles of a 15.5 ns run, where the edge
   counter sees 32 logic cycles. Where the ILFD is pulled rather than locked, the count of so short
   a run is rougher than the counter's.
-- At the slow and cold crossing the transistor run starts 30 MHz from lock, and the step down is
-  not told from the drift (doc/failures/loop-cold-fit.md).
-- At the fast and hot crossing at low supply the ILFD slipped one cycle while the 1 ns step raised
-  vctrl by about 0.3 V. Whether the ILFD's range there or the size of the step is at fault is not
-  known yet.
+- At the fast and hot crossing at low supply the ILFD slips one cycle after the 1 ns step up,
+  where one pump pulse moves the VCO by about 45 MHz within a reference cycle (Icp 313 uA, Kvco
+  285 MHz/V, C2 with its load 1.58 pF, the highest kick of the corners). Either the ILFD must follow
+  such a step there (more injection or a wider locking bandwidth at trim 11), or the kick per pulse
+  must be smaller (C2 larger against Icp x Kvco at that crossing).
+- The bench with the transistor run's own start has not run whole at either crossing, only its
+  transistor run at the fast and hot one (Results).
+- The oscillator fit's copies are kicked with 1.2 pC and start from the vco bench's state, and at
+  the crossings they read 70 and 107 MHz above the band trials. The anchor removes the offset but
+  not any error in the fit's slope.
+- At the fast and hot crossing the preset switches leak about 0.4 uA into vctrl
+  (doc/failures/model-filter-leak.md).
 - Every run above had C2's plate at 1.03 pF. The plate in analog/lpf.spice is now 0.23 pF, sized
   from the vctrl load that the model bench measures, and the loop bench has not run with it.
 - step_error_pct, the comparison with the model, is made by the model bench from `loop_runs()`.

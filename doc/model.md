@@ -42,12 +42,12 @@ writes the parameter set to `model_parameters.json` in its run folder. `tests/ca
 |---|---|---|
 | band, trim | `calibration.codes()` on pll_core at the corner | as the sequencer picks them |
 | Kvco at lock, lock point | calibration's VCO fit in the lock band (0.6, 0.85 and 1.1 V), moved to pll_core | slope of the quadratic where it reaches 4.8 GHz |
-| vco_hz, kvco_hz_per_v | VCO with its bias, buffers and loads at 0.85 V in bands 0, 7 and the lock band | 1/f^2 linear in the band code, moved with the lock band onto calibration's fit; gains scaled as f^3 |
+| vco_hz, kvco_hz_per_v | VCO with its bias, buffers and loads at 0.85 V in bands 0, 7 and the lock band, started from the vco bench's start state | 1/f^2 linear in the band code, moved with the lock band onto calibration's fit; gains scaled as f^3 |
 | icp_a | `pfdcp.pump_current()`: net charge with div 100 ps late and 100 ps early | charge over offset |
-| r1_ohm, c1_f, C2 plate | AC admittance of lpf at vctrl, preset low | least squares on log\|Y\| and its angle from 10 kHz to 30 MHz |
+| r1_ohm, c1_f, C2 plate | AC admittance of lpf at vctrl, preset low | least squares on log\|Y\| and its angle from 10 kHz to 20 MHz, with a shunt conductance beside them that the loop leaves out |
 | load on vctrl | AC at the lock point: vco_core with its coil, buffers and loads, and cp with up and dn idle | mean capacitance over 0.3 to 30 MHz, plus the route of pll_core |
 | ilfd_free_hz | `ilfd.free_running()` at trims 0, 7 and 15, where the trim search has not run them | 1/f^2 linear in the trim code (a binary MIM bank) |
-| ilfd_lock_low, ilfd_lock_high | `ilfd.lock_edges()` at the calibrated trim | edges over twice the free-running frequency there |
+| ilfd_lock_low, ilfd_lock_high | `ilfd.lock_edges()` at the calibrated trim; in the loop bench the ILFD rows' 4.62 and 4.98 GHz | edges over twice the free-running frequency there |
 | kvco2_hz_per_v2, v_gain | calibration's VCO fit in the lock band, moved to pll_core | the quadratic's curvature in the lock band (0 elsewhere), and the lock point |
 
 A VCO frequency is read only from a tank that holds its swing (at least 0.3 V peak, changing by
@@ -75,7 +75,11 @@ with analog/ilfd_core.spice and analog/top/pll.spice and fails on a difference.
 
 `python3 benches/model.py --loop` (the loop bench) makes the same block runs and fit, and then the
 loop bench's runs and the comparison. No loop row reads the jitter estimate or the lock time, so
-it makes neither.
+it makes neither. Only the lock time reads the ILFD's lock edges, so the loop bench takes the ILFD
+rows' edges (4.62 and 4.98 GHz, which the ilfd bench holds at every corner) in place of the
+search. It then runs every model response again with the lock range opened to 0.5 to 2, and
+searches the edges and compares again if any response changes, that is, where the model's VCO
+leaves the rows' range during a step.
 
 ## Plant
 
@@ -253,6 +257,25 @@ At ss the settling run differs from the model by 25.5 % of its peak, while both 
 differ by 9.3 and 10.9 %. The plant's VCO was a line there. With the lock band's curvature the worst
 falls to 15.5 % at ss (Comparison with the loop runs).
 
+With the settled starts (calibration's band trials and fit, and the bench's VCO runs) the bench at
+tt (`signoff sim signoff/howvane.toml model --corner tt_27C_1v80 -j 1 --samples 0`) kept trim 7
+and band 3. The fit in band 3 read 4.7703 GHz and 232.4 MHz/V at 0.85 V against 4.7659 GHz and
+218.3 MHz/V from plain starts, and the model's VCO runs now lie 0.41 % above the lock band's fit
+where they lay 1.36 % below it.
+
+| figure | plain starts | settled starts |
+|---|---|---|
+| lock_point_v | 1.0153 | 0.9828 |
+| kvco_mhz_per_v | 194.0 | 215.0 |
+| fc_mhz, pm_deg | 2.673, 62.08 | 2.931, 61.73 |
+| bandwidth_mhz, pole_mhz | 4.179, 14.09 | 4.670, 13.82 |
+| c2_pf, vctrl_load_ff | 1.275, 1033 | 1.301, 1058 |
+| rj_ps (estimate) | 0.493 | 0.479 |
+| lock_time_us | 5.639 | 5.640 |
+| cpu_s | 599 | 658 |
+
+icp_ua, r1_kohm, c1_pf and zero_mhz did not move. ss and ff were not run with the settled starts.
+
 rj_ps carries a numerical spread of about 6 % at tt. Its VCO part rests on the ISF's mean, about
 1 % of its rms, and solver-level changes to the ISF transient move that mean by a factor of two.
 With the decks as plain files (band bits from sources, the step written as 1/(50 x 4.8 GHz) instead
@@ -309,4 +332,7 @@ we applied the patch to a copy of this release's tree and ran the model bench at
 
 - step_error_pct misses 20 % at ss_125C_1v71 (25.5 %, against the settling run).
 - The block measurements take 10 to 14 CPU-minutes a corner, and the loop bench repeats all
-  of them but the jitter estimate and the lock time, so CI still runs over its 160 core-minutes.
+  of them but the jitter estimate, the lock time and the ILFD's lock edges, so CI still runs over
+  its 160 core-minutes. The settled starts add a plain band trial of 6 ns and a plain run of the
+  vco bench's deck (about 60 s at tt). The band trials, the fit and the ISF transient feed figures
+  directly, as above, and keep their lengths.

@@ -8,4 +8,11 @@ The vco bench now starts each measured run with vctrl, the tail gate and the var
 against the jump that a plain start leaves on them (doc/vco.md, Bench). Read that way, two rows
 that the early reading had met are missed: the swing at ss_125C_1v71 (1.196 V against at least
 1.2) and the lowest frequency at the slow and cold crossing (4.760 GHz against at most 4.68). The
-calibration, model, loop and outbuf benches still start their VCO runs plainly.
+outbuf bench still starts its VCO runs plainly.
+
+Calibration's oscillator fit, the model bench's VCO runs and the loop bench's transistor run now
+start from the vco bench's state at the corner, taken from a plain run of its deck. The band trials
+on pll_core start the same way from a plain trial of pll_core, because preset holds vctrl stiffly
+there and the vco bench's state would start them 1.8 % fast
+(doc/failures/calibration-window-start.md). A plain trial reads 0.14 % low at tt and 2 % low at
+the slow and cold crossing.
