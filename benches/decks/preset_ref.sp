@@ -39,5 +39,13 @@ let high_v = v(vctrl_high)[length(time) - 1]
 let outside_low = time * (abs(v(vctrl_low) - low_v) gt 0.01)
 let outside_high = time * (abs(v(vctrl_high) - high_v) gt 0.01)
 let settle_ns = (max(vecmax(outside_low), vecmax(outside_high)) - 10n) * 1e9
-print settle_ns low_v high_v
+print low_v high_v
+
+* A reference that never starts leaves each node at its own rail, which would read as settled at once.
+* The two instances must meet within 30 mV, six times the sigma of their difference under mismatch.
+if abs(low_v - high_v) < 0.03
+  print settle_ns
+else
+  echo "preset: the nodes started from 0 V and from vdd end apart, so the reference did not settle"
+end
 .endc

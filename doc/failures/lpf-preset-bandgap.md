@@ -28,8 +28,8 @@ or an amplifier and mirrors many times larger.
 
 A third attempt put a larger bandgap reference and a unity-gain buffer inside lpf in place of the
 divider, again run from a PMOS header that preset opens. It meets its own targets at every corner and
-under mismatch, but it is not kept, because with an exact preset the model and loop benches stop at
-ss_125C_1v71 (see the landing below).
+under mismatch, and it is kept. Its first landing stopped the model and loop benches at ss_125C_1v71,
+which the band search mends (see the landing below).
 
 The changes against attempt 2 are aimed at the mismatch spread:
 
@@ -88,6 +88,10 @@ tens of millivolts of preset. Bands 3 and 4 are 97 MHz apart there, and at 183 t
 that is 0.25 to 0.27 V, so the farther of the two locks more than 0.25 V from the preset, and the count
 boundary decides which one is taken.
 
-A reference that holds 0.85 V can go in once the VCO's gain at ss is brought back toward the plan's
-220 MHz/V, or the band spacing there is narrowed, so that both neighbouring bands lock within 0.25 V of
-the preset. Until then the divider stays.
+Those band windows were read from a plain start, which reads the tank low, and calibration.py kept the
+nearer band by the middles of the counts, where the logic compares whole counts. With the windows started
+from the settled tank and the band kept by whole counts, as the sequencer does, calibration at ss keeps
+band 4 with the reference in place and the loop locks at 0.653 V, 0.20 V below the preset
+(`signoff sim signoff/howvane.toml loop model`, schematic). The preset bench (benches/decks/preset_ref.sp)
+keeps the preset, its mismatch and its settling as rows of the project's own. Note that at ss the band
+still turns on a few counts, so a VCO gain nearer the plan's 220 MHz/V there would give more margin.
