@@ -157,12 +157,12 @@ failure note in doc/failures/.
        the loop, and the pump ran during preset (vctrl 0.6 V and 1.07 V at release at tt).
      - major
      - bias_en, vco_en and cp_en ports; preset holds the PFD in reset, and cp_en rises four logic
-       cycles before release, so the pump is awake for its first pulse. The preset
-       divider's tap is a fixed share of vdd, so vctrl at release is 0.81 V at ss_125C_1v71 and
-       0.89 V at ff_n40C_1v89. Holding 0.85 V there needs a reference that does not follow the
-       supply, which is listed in signoff/pending.
+       cycles before release, so the pump is awake for its first pulse. A bandgap reference in
+       lpf replaces the preset divider, whose tap followed vdd (0.81 V at ss_125C_1v71 and 0.89 V
+       at ff_n40C_1v89), and holds 0.85 V within 5 mV at the corners and crossings.
      - loop bench preset_hold_mv (row loop_preset_hold) and release_error_mv (row loop_release)
-       at every corner; the trim count in pll_core with vco_en low
+       at every corner; preset bench rows preset_voltage, preset_mismatch and preset_settling; the
+       trim count in pll_core with vco_en low
    * - R2
      - At ss models, -40 C and 1.71 V the VCO did not start (0.22 mA, 2.8 mV), because |VTp| plus
        VTn exceeded the supply, and the bias gave 17.3 uA, its poly reference resistor and the

@@ -51,7 +51,7 @@ a slower edge late, and with 200 ps edges the loop settles 23 to 34 ps off (doc/
 
 ## Results
 
-Figures come from the clean-clone run of `.ci/run` on this release (commit dad4c10), which runs
+Figures come from the clean-clone run of `.ci/run` on this release (commit c0f755b), which runs
 `signoff run signoff/ilfd.toml` and `signoff run signoff/howvane.toml`, the same benches as
 `signoff sim signoff/howvane.toml BENCH --corner CORNER`. The ilfd, model and loop benches simulate
 the ILFD core from its drawn layout's extraction (folded fingers, see ILFD and its buffers, Layout),
@@ -66,27 +66,27 @@ with its minimum, typical and maximum and the run that made each figure.
 | vco_covers_low (GHz) | at most 4.68 | 4.463 | 4.417 | 4.495 | vco |
 | vco_covers_high (GHz) | at least 4.92 | 5.261 | 5.268 | 5.232 | vco |
 | vco_band_overlap (%) | at least 25 | 49.8 | 36.0 | 59.3 | vco |
-| ilfd_lock_low (GHz) | at most 4.62 | 4.50 | 4.58 | 4.47 | ilfd, extracted layout (the ILFD core's extraction); 4.49 to 4.58 in 10 mismatch samples at tt |
-| ilfd_lock_high (GHz) | at least 4.98 | 5.02 | 4.99 | 5.05 | ilfd, extracted layout (the ILFD core's extraction); 5.01 to 5.06 in 10 mismatch samples at tt |
-| jitter (ps, estimate) | at most 1.5 at tt | 0.493 | 0.580 | 0.431 | model, fitted with the ILFD core's extraction |
-| ref_spur (dBc) | at most -42 at ss | -79.1 | -75.9 | -80.7 | pfdcp |
-| static_phase_error (ps) | at most 50 | 8.1 | 6.1 | 9.9 | pfdcp |
-| bandwidth (MHz) | 2.25 to 3.75 | 2.67 | 2.99 | 3.50 | model, fitted with the ILFD core's extraction |
-| phase_margin (deg) | at least 55 | 62.1 | 61.6 | 58.3 | model, fitted with the ILFD core's extraction |
-| lock_time (us) | at most 8 | 5.64 | 6.13 | 5.64 | model, RTL in Icarus, worst of eight alignments |
-| power (mW) | at most 36 at tt | 25.78 | 23.38 | 27.88 | loop, transistor run on the extracted layout (the ILFD core's extraction) |
-| loop_lock_typical, loop_lock (ps) | at most 100 | 8.8 | 39.0 | 6.7 | loop, extracted layout (the ILFD core's extraction), settling run with the transistor runs' check |
-| model_agrees (%) | at most 20 | 10.7 | 11.0 | 14.5 | loop, extracted layout (the ILFD core's extraction), model against the settling and transistor runs |
+| ilfd_lock_low (GHz) | at most 4.62 | 4.50 | 4.58 | 4.47 | ilfd, extracted layout (the ILFD core's extraction); 4.49 to 4.58 in 10 mismatch samples at tt, 4.48 to 4.58 in the 100 of `make mismatch` |
+| ilfd_lock_high (GHz) | at least 4.98 | 5.02 | 4.99 | 5.05 | ilfd, extracted layout (the ILFD core's extraction); 5.01 to 5.06 in 10 mismatch samples at tt, 5.00 to 5.06 in the 100 of `make mismatch` |
+| jitter (ps, estimate) | at most 1.5 at tt | 0.480 | 0.624 | 0.391 | model, fitted with the ILFD core's extraction |
+| ref_spur (dBc) | at most -42 at ss | -79.2 | -75.9 | -81.3 | pfdcp |
+| static_phase_error (ps) | at most 50 | 8.1 | 6.0 | 9.7 | pfdcp |
+| bandwidth (MHz) | 2.25 to 3.75 | 2.93 | 3.06 | 3.68 | model, fitted with the ILFD core's extraction |
+| phase_margin (deg) | at least 55 | 61.7 | 61.4 | 57.9 | model, fitted with the ILFD core's extraction |
+| lock_time (us) | at most 8 | 5.64 | 5.64 | 5.64 | model, RTL in Icarus, worst of eight alignments |
+| power (mW) | at most 36 at tt | 25.58 | 23.21 | 27.69 | loop, transistor run on the extracted layout (the ILFD core's extraction) |
+| loop_lock_typical, loop_lock (ps) | at most 100 | 8.8 | 43.2 | 6.6 | loop, extracted layout (the ILFD core's extraction), settling run with the transistor runs' check |
+| model_agrees (%) | at most 20 | 9.3 | 12.6 | 13.9 | loop, extracted layout (the ILFD core's extraction), model against the settling and transistor runs |
 | logic_bench, logic_reset | 0 | 0, 0 | | | logic, 15 cases in Icarus around the plant |
-| duty_cycle_stretch (%, stretch) | 48 to 52 at ss, 10 samples | 49.98 | 49.40 to 50.19 in 10 samples | 50.00 | outbuf, CML buffer into 100 fF a side |
-| ripple_jitter (ps peak-to-peak, reported) | | 80.8 | 165.6 | 48.3 | outbuf, VCO pushing through the model's 1/(1+G), and the buffers' delay |
+| duty_cycle_stretch (%, stretch) | 48 to 52 at ss, 10 samples | 49.97 | 49.36 to 50.17 in 10 samples | 49.99 | outbuf, CML buffer into 100 fF a side |
+| ripple_jitter (ps peak-to-peak, reported) | | 77.2 | 126.7 | 59.8 | outbuf, VCO pushing through the model's 1/(1+G), and the buffers' delay |
 | ilfd_area (um2, reported) | | 11956 | | | signoff/ilfd.toml, the drawn core's bounding box |
 | flow_setup, flow_hold (ns), flow_routed | at least 0, at least 0, 0 | 0.343, 0.114, 0 | | | flow, the routed logic at the slow and fast Liberty corners with a 5 % derate |
 
-In that run every row of the specification was met. The duty cycle of 49.98 and 50.00 % at tt and
-ff is the nominal run, which the row does not judge. Two rows of the project were missed, vco_swing
-at ss and loop_release at ss and ff (below), and both stand in signoff/pending, so the run ended
-SIGNOFF OPEN.
+In that run every row of the specification was met. The duty cycle of 49.97 and 49.99 % at tt and
+ff is the nominal run, which the row does not judge. One row of the project was missed, vco_swing at
+ss (below), which stands in signoff/pending and carries its three attempts as out of reach, so the
+run ended SIGNOFF OPEN.
 
 The loop bench makes two runs, because the whole transistor loop needs 21 to 43 minutes a corner to
 settle (doc/loop.md): a settling run with the oscillator and dividers as stand-ins fitted to the
@@ -94,7 +94,7 @@ transistor VCO at the corner, and two runs of the whole loop on transistors, sta
 stepped 1 ns each way, which must show 32 tank cycles in every divider cycle, a vctrl that moves
 with each step, and more offset taken back than the unstepped cycles drift. The codes come from
 the emulated searches at each corner (trim 7, 2 and 12; band 3, 4 and 3). The stand-in carries the
-VCO's own load on vctrl (1.03, 1.11 and 1.24 pF at tt, ss and ff), and the model's VCO follows
+VCO's own load on vctrl (1.06, 1.10 and 1.26 pF at tt, ss and ff), and the model's VCO follows
 calibration's quadratic in the lock band (doc/model.md, Phase step).
 
 The drawn ILFD core passes its own sign-off, `signoff run signoff/ilfd.toml`: no DRC violation in
@@ -111,22 +111,25 @@ Rows of the project's own, for cases of the design reviews (doc/design_review.rs
 | vco pushing (MHz/V, reported) | | -157 | -249 | -208 | vco |
 | ilfd_switch_stress (V) | at most 1.89 | 1.80 | 1.71 | 1.89 | ilfd, extracted layout (the ILFD core's extraction) |
 | ilfd_direction (points) | at most 0 | 0 | 0 | 0 | ilfd, extracted layout (the ILFD core's extraction) |
-| icp_r1 (V) | 2.739 to 3.027 | 2.959 | 2.836 | 3.010 | pfdcp |
+| icp_r1 (V) | 2.739 to 3.027 | 2.960 | 2.839 | 3.007 | pfdcp |
 | pfd_blind_zone (ns) | at most 0.6 | 0.427 | 0.533 | 0.341 | pfd |
 | pfd_mismatch, pfd_switch_mismatch (ps) | -20 to 20 | 7.5, -7.2 | 10.5, -4.2 | 5.2, -5.8 | pfd |
 | pfd_slip_1ns, pfd_slip_200ps | 1, 0 | 1, 0 | 1, 0 | 1, 0 | pfd |
 | divider_ratio, divider_toggle (GHz) | 15.99 to 16.01, at least 2.6 | 16, 6.98 | 16, 5.04 | 16, 9.25 | divider |
 | divider_edge, divider_tap_edge (ps) | at most 80, 100 | 45.7, 57.8 | 60.0, 74.5 | 37.6, 48.0 | divider |
 | divider_current (uA) | at most 800 | 167.7 | 165.2 | 171.9 | divider |
-| output_swing (mV, differential peak-to-peak) | at least 400 | 539 | 639 | 445 | outbuf |
+| output_swing (mV, differential peak-to-peak) | at least 400 | 538 | 637 | 443 | outbuf |
 | output_crossing (V) | at least 1.2 | 1.695 | 1.584 | 1.802 | outbuf |
-| loop_preset_hold (mV) | at most 20 | 0.006 | 0.011 | 0.004 | loop (with the ILFD core's extraction), settling run |
-| loop_release (mV) | at most 20 | 0.16 | 41.6 (missed, pending) | 41.9 (missed, pending) | loop (with the ILFD core's extraction), settling run |
+| loop_preset_hold (mV) | at most 20 | 0.022 | 0.024 | 0.011 | loop (with the ILFD core's extraction), settling run |
+| loop_release (mV) | at most 20 | 4.9 | 3.4 | 1.0 | loop (with the ILFD core's extraction), settling run |
+| preset_voltage (V) | 0.83 to 0.87 | 0.855 | 0.853 | 0.851 | preset; 0.847 to 0.862 in 20 mismatch samples at tt (preset_mismatch) |
+| preset_settling (ns) | at most 1070 | 617 | 935 | 417 | preset, from 0 V and from vdd |
 
 At the crossings (slow models at -40 C, and fast models at 125 C and 1.71 V) every row that CI
 keeps was met: vco swing 1.254 and 1.320 V with coverage 4.624 to 5.609 and 4.348 to 5.023 GHz,
-bias irefs 21.1 and 28.7 uA, static phase error 3.7 and 8.3 ps. The loop showed no lock at either
-crossing in runs made before this release, and `make crossings`, which would run it there again,
+bias irefs 21.1 and 28.7 uA, static phase error 3.7 and 8.3 ps. With the settled starts, before the
+bandgap preset went in, the loop locked at the slow and cold crossing and showed an ILFD slip after
+its 1 ns step at the fast and hot one. `make crossings`, which would run it there on this release,
 has not been run. Both stand in signoff/pending.
 
 Four faults are planted by signoff in copies of the project: the pump fault
@@ -177,11 +180,12 @@ own, and every bench that holds it simulates its extraction. The loop calibrates
 on transistors at tt, ss and ff, and the model, fitted at each corner, agrees with the transistor
 loop's step response. The output path has its bench (duty cycle under mismatch, swing, crossing
 point and the jitter from supply ripple), the logic runs through the stock OpenROAD flow and meets
-its timing and routing rows, and doc/datasheet.md gathers the results. preset now holds the PFD in
-reset, so the pump is woken before release. The vco bench reads the settled tank, which showed the
-lowest band too high at the slow and cold crossing (mended by a larger bank) and the swing at ss
-15 mV short of its row (pending). Every row that is not met, and every part not finished, stands in
-signoff/pending with its reason and its best figure, and CI prints that list on every run.
+its timing and routing rows, and doc/datasheet.md gathers the results. The preset now comes from a
+bandgap reference that holds 0.85 V within 5 mV at the corners and under mismatch, and the band
+search of the calibration benches reads the settled tank and keeps the nearer band by whole counts,
+as the logic does. vco_swing is 15 mV short at ss, and stands as out of reach with three recorded
+attempts. Every row that is not met, and every part not finished, stands in signoff/pending with its
+reason and its best figure, and CI prints that list on every run.
 
 ## CPU time
 

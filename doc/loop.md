@@ -13,7 +13,7 @@ The logic's three enables are kept apart. bias_en starts the bias, which alone b
 through it the ILFD tail, so the ILFD free-runs with vco_en low and the trim search counts it in
 the loop. vco_en starts the VCO core, and cp_en the pump, which the logic enables four logic cycles
 before preset falls. preset holds the PFD in reset until then, so up and dn stay low, vctrl stays on
-the preset divider, and the pump's sources are up on the first pulse after the release.
+the preset reference, and the pump's sources are up on the first pulse after the release.
 
 ## Ports
 
@@ -23,7 +23,7 @@ the preset divider, and the pump's sources are up on the first pulse after the r
 | bias_en | in | enables the bias, and with it vco_buf, the ILFD tail and the pump reference |
 | vco_en | in | enables vco_core |
 | cp_en | in | enables cp; rises four logic cycles before preset falls and falls as preset rises |
-| preset | in | high holds vctrl and the C1 node at the preset divider's voltage, and holds the PFD in reset |
+| preset | in | high holds vctrl and the C1 node at the preset reference's 0.85 V, and holds the PFD in reset |
 | ref_in | in | 150 MHz CMOS reference |
 | band0, band1, band2 | in | VCO band code, LSB first |
 | trim0 to trim3 | in | ILFD trim code, LSB first |
@@ -100,9 +100,9 @@ from 80 to 90 ns of a plain run of 100 ns. At the slow and cold crossing (band 2
 plain run, still rising by about 0.3 MHz a ns, so the plain trial there is about 2 % low.
 
 Calibration's runs are plain decks in `benches/decks/`: `calibration_trim.sp` and
-`calibration_band.sp` (pll_core with the codes as bits, the preset divider's voltage, vctrl's
+`calibration_band.sp` (pll_core with the codes as bits, the preset voltage, vctrl's
 starting offset and the stop time as .param values), `calibration_fit.sp` (the three VCO copies) and `calibration_preset.sp`
-(the preset divider's operating point).
+(the preset reference's operating point).
 
 The RTL (rtl/sequencer.sv) follows the same rules by a shorter route. Its successive approximation
 always ends on an odd code and folds the decision on bit 0 into the neighbour window, while the
@@ -153,7 +153,7 @@ stand-in, so a change to pll_core cannot pass unseen into the settling run.
 
 The operating point needs three helps. Without them the kit's varactor model reports range errors
 during gmin stepping, which fail the run (doc/failures/loop-operating-point.md). vctrl and the C1
-node are held by initial condition (at the preset divider's voltage, from an operating point of
+node are held by initial condition (at the preset voltage, from an operating point of
 the filter alone, or at the settling run's final vctrl), the PFD's hold nodes start at vdd, so it
 starts reset, and the tank and ILFD nodes get node sets.
 
@@ -162,7 +162,7 @@ starts reset, and the tank and ILFD nodes get node sets.
 | lock_error_ps | settling, counted only where the transistor run shows lock | largest ref_in to div offset over the last 32 reference cycles (measure.lock_error) |
 | settle_us | settling | time after release at which the offset last entered +-100 ps |
 | vctrl_release_v, release_error_mv | settling | vctrl when preset falls, and its distance from 0.85 V |
-| preset_v, preset_hold_mv | settling | the preset divider's own voltage at the corner, and vctrl's distance from it at release |
+| preset_v, preset_hold_mv | settling | the preset reference's own voltage at the corner, and vctrl's distance from it at release |
 | vctrl_final_v | settling | vctrl over the last reference cycle |
 | vctrl_start_v | transistor | vctrl and the C1 node at the start |
 | band, trim, trim_count, kvco_mhz_per_v | calibration | the codes both runs use, the trim count in the ilfd bench, and the fitted gain |
@@ -180,6 +180,28 @@ their steps (offset and vctrl for each reference cycle) are what `loop_runs()` r
 comparison with the model.
 
 ## Results
+
+On the release, with the bandgap preset and the band search on the settled tank, the bench gave
+(`signoff sim signoff/howvane.toml loop model`, schematic blocks with the ILFD core's extraction,
+the same code as the clean-clone run):
+
+| figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| trim, band | 7, 3 | 2, 4 | 12, 3 |
+| lock point, gain there | 0.983 V, 215.0 MHz/V | 0.653 V, 244.4 MHz/V | 0.947 V, 266.0 MHz/V |
+| lock_error_ps (limit 100) | 8.8 | 43.2 | 6.6 |
+| settle_us | 0.170 | 0.609 | 0.103 |
+| preset_v, release_error_mv (limit 20) | 0.8549 V, 4.87 | 0.8534 V, 3.38 | 0.8510 V, 1.02 |
+| preset_hold_mv | 0.022 | 0.024 | 0.011 |
+| drift_up_ps, correction_up_ps, correction_down_ps | 34.8, 184.8, 141.6 | 29.0, 156.0, 112.3 | 19.2, 228.9, 181.7 |
+| vctrl_move_up_mv, vctrl_move_down_mv | 375, -256 | 420, -143 | 356, -300 |
+| power_mw (limit 36 at tt) | 25.58 | 23.21 | 27.69 |
+| step_error_pct (limit 20) | 9.3 | 12.6 | 13.9 |
+| cpu_s | 1460 | 1382 | 1674 |
+
+At ss the lock point lies 0.20 V below the preset, so the settling run's offset enters +-100 ps
+later than at tt and ff, and lock_error_ps holds the tail of that approach. The earlier runs below
+used the preset divider and band windows read from a plain start.
 
 From `signoff sim signoff/howvane.toml loop --corner CORNER`, on the schematics with estimated wire
 loads. lock_error_ps and settle_us come from the settling run (its VCO, ILFD and dividers are the
@@ -409,9 +431,9 @@ settle_us 0.303 and vctrl_final_v 0.8499 V from the plain deck, against 5.19 ps,
   0.596 us after release and lock_error_ps read 101.0 ps, the tail of the approach
   (`signoff sim signoff/howvane.toml loop --corner ss_125C_1v71`). The run now lasts 1.0 us, so
   the last 32 cycles start about 0.2 us after the offset has settled.
-- release_error_mv misses 20 mV at ss_125C_1v71 (40.5 mV) and ff_n40C_1v89 (42.0 mV), because the
-  preset divider follows vdd. Holding 0.85 V there needs a reference that does not
-  follow the supply.
+- release_error_mv missed 20 mV at ss_125C_1v71 (40.5 mV) and ff_n40C_1v89 (42.0 mV) while the
+  preset came from a divider across vdd. The bandgap preset of the release holds it within 5 mV
+  (doc/failures/lpf-preset-bandgap.md).
 - The emulated band count comes from two or three div8 cycles of a 15.5 ns run, where the edge
   counter sees 32 logic cycles. Where the ILFD is pulled rather than locked, the count of so short
   a run is rougher than the counter's.

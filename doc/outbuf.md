@@ -27,7 +27,7 @@ which moves the lock point by about 10 mV.
 
 We find the lock point without running calibration itself:
 
-1. The preset voltage is the filter's preset divider at the corner (`calibration_preset.sp`).
+1. The preset voltage is the filter's preset reference at the corner (`calibration_preset.sp`).
 2. The band search follows the sequencer (Calibration and lock logic, Sequence). A 3-bit
    successive approximation keeps a trial bit while the count is below 256, and the neighbour of
    the last trial toward the target (the band below, from band 7) is counted next. Of the two, the
