@@ -51,9 +51,14 @@ a slower edge late, and with 200 ps edges the loop settles 23 to 34 ps off (doc/
 
 ## Results
 
-Figures come from the clean-clone run of `.ci/run` on this release (commit c0f755b), which runs
+Figures come from the clean-clone run of `.ci/run` on commit c0f755b, which runs
 `signoff run signoff/ilfd.toml` and `signoff run signoff/howvane.toml`, the same benches as
-`signoff sim signoff/howvane.toml BENCH --corner CORNER`. The ilfd, model and loop benches simulate
+`signoff sim signoff/howvane.toml BENCH --corner CORNER`. In that run the model bench at
+ff_n40C_1v89 stopped at its 30-minute limit, so its rows had no figure there and the run failed.
+The bench's limit is now 60 minutes, and CI has not run again since. The model and loop figures
+come from `signoff sim signoff/howvane.toml loop model` of the same benches and circuits, the
+preset figures from `signoff sim signoff/howvane.toml preset`, and the outbuf figures at the three
+corners from `signoff sim signoff/howvane.toml outbuf`. The ilfd, model and loop benches simulate
 the ILFD core from its drawn layout's extraction (folded fingers, see ILFD and its buffers, Layout),
 and every other block runs from its schematic with estimated wire loads. The model rows (jitter,
 bandwidth, phase_margin, lock_time) come from the model fitted at each corner to block runs, and
@@ -83,10 +88,10 @@ with its minimum, typical and maximum and the run that made each figure.
 | ilfd_area (um2, reported) | | 11956 | | | signoff/ilfd.toml, the drawn core's bounding box |
 | flow_setup, flow_hold (ns), flow_routed | at least 0, at least 0, 0 | 0.343, 0.114, 0 | | | flow, the routed logic at the slow and fast Liberty corners with a 5 % derate |
 
-In that run every row of the specification was met. The duty cycle of 49.97 and 49.99 % at tt and
-ff is the nominal run, which the row does not judge. One row of the project was missed, vco_swing at
-ss (below), which stands in signoff/pending and carries its three attempts as out of reach, so the
-run ended SIGNOFF OPEN.
+Every row of the specification was met in these runs. The duty cycle of 49.97 and 49.99 % at tt
+and ff is the nominal run, which the row does not judge. One row of the project was missed,
+vco_swing at ss (below), which stands in signoff/pending and carries its three attempts as out of
+reach.
 
 The loop bench makes two runs, because the whole transistor loop needs 21 to 43 minutes a corner to
 settle (doc/loop.md): a settling run with the oscillator and dividers as stand-ins fitted to the
