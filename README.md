@@ -141,7 +141,7 @@ Four faults are planted by signoff in copies of the project: the pump fault
 (tests/faults/cp_dummy_unfollowed.patch) on static_phase_error, the logic fault
 (tests/faults/sar_keeps_bit.patch) on logic_bench, the filter fault (tests/faults/lpf_r1_decade.patch)
 on bandwidth, and the layout fault (tests/faults/ilfd_trim_wrong_cap.patch, in signoff/ilfd.toml),
-which LVS catches. The clean-clone run caught all four. The pump fault took the static phase error to
+which LVS catches. The clean-clone run of the previous release (commit dad4c10) caught all four. The pump fault took the static phase error to
 503, 1667 and 544 ps at tt, ss and ff, and the logic fault gave 44 failed checks. The filter fault's
 R1 (82.2, 98.8 and 68.5 k) took fc to 5.80 and 5.48 MHz at tt and ss with 7.0 and 4.8 deg of phase
 margin, and to 6.95 MHz with 4.2 deg at ff.
@@ -195,7 +195,8 @@ reason and its best figure, and CI prints that list on every run.
 ## CPU time
 
 CPU seconds of each bench run (cpu_s in each run's log, the bench script with its ngspice and
-Icarus runs), from the clean-clone run of `.ci/run` on this release, on eight cores:
+Icarus runs), from the clean-clone run of `.ci/run` on the previous release (commit dad4c10), on
+eight cores:
 
 | bench | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | other runs |
 |---|---|---|---|---|
