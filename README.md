@@ -54,8 +54,10 @@ a slower edge late, and with 200 ps edges the loop settles 23 to 34 ps off (doc/
 Figures come from the clean-clone run of `.ci/run` on commit c0f755b, which runs
 `signoff run signoff/ilfd.toml` and `signoff run signoff/howvane.toml`, the same benches as
 `signoff sim signoff/howvane.toml BENCH --corner CORNER`. In that run the model bench at
-ff_n40C_1v89 stopped at its 30-minute limit, so its rows had no figure there and the run failed.
-The bench's limit is now 60 minutes, and CI has not run again since. The model and loop figures
+ff_n40C_1v89 stopped at its 30-minute limit, so its rows had no figure there, and vco_swing's
+out_of_reach entries were read as file names that did not exist, so the run failed.
+The bench's limit is now 60 minutes, the three attempts are files of their own
+(doc/failures/vco-swing/), and CI has not run again since. The model and loop figures
 come from `signoff sim signoff/howvane.toml loop model` of the same benches and circuits, the
 preset figures from `signoff sim signoff/howvane.toml preset`, and the outbuf figures at the three
 corners from `signoff sim signoff/howvane.toml outbuf`. The ilfd, model and loop benches simulate
@@ -74,8 +76,8 @@ with its minimum, typical and maximum and the run that made each figure.
 | ilfd_lock_low (GHz) | at most 4.62 | 4.50 | 4.58 | 4.47 | ilfd, extracted layout (the ILFD core's extraction); 4.49 to 4.58 in 10 mismatch samples at tt, 4.48 to 4.58 in the 100 of `make mismatch` |
 | ilfd_lock_high (GHz) | at least 4.98 | 5.02 | 4.99 | 5.05 | ilfd, extracted layout (the ILFD core's extraction); 5.01 to 5.06 in 10 mismatch samples at tt, 5.00 to 5.06 in the 100 of `make mismatch` |
 | jitter (ps, estimate) | at most 1.5 at tt | 0.480 | 0.624 | 0.391 | model, fitted with the ILFD core's extraction |
-| ref_spur (dBc) | at most -42 at ss | -79.2 | -75.9 | -81.3 | pfdcp |
-| static_phase_error (ps) | at most 50 | 8.1 | 6.0 | 9.7 | pfdcp |
+| ref_spur (dBc) | at most -42 at ss | -79.0 | -76.0 | -81.1 | pfdcp |
+| static_phase_error (ps) | at most 50 | 8.1 | 6.1 | 10.0 | pfdcp |
 | bandwidth (MHz) | 2.25 to 3.75 | 2.93 | 3.06 | 3.68 | model, fitted with the ILFD core's extraction |
 | phase_margin (deg) | at least 55 | 61.7 | 61.4 | 57.9 | model, fitted with the ILFD core's extraction |
 | lock_time (us) | at most 8 | 5.64 | 5.64 | 5.64 | model, RTL in Icarus, worst of eight alignments |
@@ -116,7 +118,7 @@ Rows of the project's own, for cases of the design reviews (doc/design_review.rs
 | vco pushing (MHz/V, reported) | | -157 | -249 | -208 | vco |
 | ilfd_switch_stress (V) | at most 1.89 | 1.80 | 1.71 | 1.89 | ilfd, extracted layout (the ILFD core's extraction) |
 | ilfd_direction (points) | at most 0 | 0 | 0 | 0 | ilfd, extracted layout (the ILFD core's extraction) |
-| icp_r1 (V) | 2.739 to 3.027 | 2.960 | 2.839 | 3.007 | pfdcp |
+| icp_r1 (V) | 2.739 to 3.027 | 2.958 | 2.835 | 3.006 | pfdcp |
 | pfd_blind_zone (ns) | at most 0.6 | 0.427 | 0.533 | 0.341 | pfd |
 | pfd_mismatch, pfd_switch_mismatch (ps) | -20 to 20 | 7.5, -7.2 | 10.5, -4.2 | 5.2, -5.8 | pfd |
 | pfd_slip_1ns, pfd_slip_200ps | 1, 0 | 1, 0 | 1, 0 | 1, 0 | pfd |

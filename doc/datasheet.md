@@ -22,13 +22,15 @@ the stock OpenROAD flow on sky130hd).
   higher at every corner on its extracted layout
 - Tri-state PFD with a slip output, held in reset during preset, and a current-steering pump
   (310 uA) with a followed dummy branch, enabled four logic cycles before every release
-- Passive second-order filter on kit resistors and MIM capacitors, with a preset of vctrl
-- Loop bandwidth (open-loop unity gain) 2.67 to 3.50 MHz with at least 58.3 deg of phase margin
-- Lock from reset in 6.13 us or less, band and trim search included (model with the RTL)
-- Random jitter of 0.493 ps rms, 10 kHz to 75 MHz, at typical (model estimate)
-- 25.78 mW at typical, CML output buffer included
-- CML output buffer into 100 fF per side, with 445 mV differential peak-to-peak or more, a
-  crossing point of 1.58 V or higher and a duty cycle within 49.4 to 50.2 % over ten mismatch
+- Passive second-order filter on kit resistors and MIM capacitors, preset to 0.85 V by a bandgap
+  reference and buffer that hold 0.851 to 0.855 V at the corners (0.850 and 0.856 V at the
+  crossings) and draw under 1 nA in lock
+- Loop bandwidth (open-loop unity gain) 2.93 to 3.68 MHz with at least 57.9 deg of phase margin
+- Lock from reset in 5.64 us at every corner, band and trim search included (model with the RTL)
+- Random jitter of 0.480 ps rms, 10 kHz to 75 MHz, at typical (model estimate)
+- 25.58 mW at typical, CML output buffer included
+- CML output buffer into 100 fF per side, with 443 mV differential peak-to-peak or more, a
+  crossing point of 1.58 V or higher and a duty cycle within 49.36 to 50.17 % over ten mismatch
   samples at ss
 - Calibration logic with trim and band search, lock and loss-of-lock detection, a reference and
   divider watchdog, a calibration-fail flag and 16 byte-wide registers, routed on sky130hd with
@@ -82,7 +84,7 @@ pi model.
 | divider | tspc_div2 (four), div_buf | TSPC divide-by-two chain, div8 and div buffered out |
 | PFD | pfd | tri-state, dynamic resettable flip-flops, slip when up or dn lasts past 0.43 to 0.77 ns over the corners, reset held while preset is high |
 | pump | cp | cascoded source and sink of 310 uA steered between vctrl and a dummy node that a complementary follower holds at vctrl |
-| filter | lpf | R1 9.3 k, C1 25.7 pF, C2 plate 0.23 pF (1.34 pF with the load on vctrl at tt), preset divider to 0.85 V at 1.8 V |
+| filter | lpf | R1 9.3 k, C1 25.7 pF, C2 plate 0.23 pF (1.30 pF with the load on vctrl at tt), bandgap reference and unity-gain buffer behind a header that preset opens, holding vctrl and the C1 node at 0.85 V |
 | output | cml_buf | two CML stages with kit resistor loads |
 | logic | howvane_logic | sequencer at 75 MHz, edge counters at 300 MHz, slip catcher, watchdog, register block |
 
@@ -96,7 +98,7 @@ pi model.
 | bias_en | in | enables the bias, and with it vco_buf, the ILFD tail and the pump reference | logic bias_en |
 | vco_en | in | enables vco_core | logic vco_en |
 | cp_en | in | enables the pump; rises four logic cycles before preset falls and falls as preset rises | logic cp_en |
-| preset | in | high holds vctrl and the C1 node at the preset divider's voltage, and holds the PFD in reset | logic preset |
+| preset | in | high powers the preset reference, holds vctrl and the C1 node at its 0.85 V, and holds the PFD in reset | logic preset |
 | ref_in | in | 150 MHz CMOS reference, edges of about 50 ps or faster | reference, also logic ref_clk |
 | band0, band1, band2 | in | VCO band code, LSB first; the frequency rises with the code | logic band[2:0] |
 | trim0 to trim3 | in | ILFD trim code, LSB first; the frequency falls as the code rises | logic trim[3:0] |
@@ -189,11 +191,13 @@ div8, asserts lol when the logic clock stops for eight div8 cycles, and a window
 not report back within four logic cycles counts zero, so a stopped reference or divider cannot
 leave lock set.
 
-Note that preset must be held from reset. The preset divider charges C1 to within 10 mV in 0.74,
-0.97 and 0.56 us at tt, ss and ff (the failure note on the preset's settling, which names no run),
-and in 1.37 and 0.57 us at the slow and cold and the fast and hot crossings (preset_ns of the bias
-bench, schematic, run A). The band search, which first reads the VCO at the preset voltage, starts
-1.93 us after reset release.
+Note that preset must be held from reset. The preset reference draws current only while preset is
+high. From 0 V and from vdd it brings vctrl and the C1 node within 10 mV of its voltage in 617, 935
+and 417 ns at tt, ss and ff (preset_settling of the preset bench, schematic, run A), and vctrl in
+938 and 715 ns at the slow and cold and the fast and hot crossings (preset_ns of the bias bench,
+schematic, run A). The band search, which first reads the VCO at the preset voltage, starts 1.93 us
+after reset release, and the 1.07 us that the sequencer waits after it raises preset for a retry
+covers the settling from either rail.
 
 Timing in logic cycles of 13.3 ns, from the RTL (Calibration and lock logic, Timing):
 
@@ -212,12 +216,13 @@ Timing in logic cycles of 13.3 ns, from the RTL (Calibration and lock logic, Tim
 | figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | from | run |
 |---|---|---|---|---|---|
 | bias start-up (ns) | 32.6 | 37.1 | 28.9 | schematic, bias bench startup_ns | F |
-| settling after release to within 100 ps (us) | 0.210 | 0.576 | 0.096 | settling run of the loop bench, with the oscillator and dividers fitted at the corner | A |
-| lock from reset release, worst of eight alignments (us) | 5.64 | 6.13 | 5.64 | model with the RTL in Icarus | A |
+| preset reference settling from 0 V and from vdd (ns) | 617 | 935 | 417 | schematic, preset bench settle_ns | A |
+| settling after release to within 100 ps (us) | 0.170 | 0.609 | 0.103 | settling run of the loop bench, with the oscillator and dividers fitted at the corner | A |
+| lock from reset release, worst of eight alignments (us) | 5.64 | 5.64 | 5.64 | model with the RTL in Icarus | A, ff from G |
 
 Lock from reset release is the model's figure, the RTL around the plant fitted at the corner. The
-pump's four-cycle lead moves every release 53 ns later. At the crossings the bias started in 38.8
-ns (slow and cold) and 31.8 ns (fast and hot) in run A.
+pump's four-cycle lead moves every release 53 ns later. At the crossings the bias started in 38.0
+ns (slow and cold) and 32.0 ns (fast and hot) in run A.
 
 ## Runs
 
@@ -229,16 +234,26 @@ there.
 
 | run | command and tree | where it is recorded |
 |---|---|---|
-| A | the clean-clone run of `.ci/run` on this release (commit dad4c10): `signoff run signoff/ilfd.toml` and `signoff run signoff/howvane.toml`, faults included; extracted ILFD core in the ilfd, model and loop benches, schematic elsewhere | README, Results |
-| B | `signoff sim signoff/howvane.toml pfd` at the two crossings, schematic, before the PFD had its preset input | Phase-frequency detector, Results |
+| A | the clean-clone run of `.ci/run` on this release (commit c0f755b): `signoff run signoff/ilfd.toml` and `signoff run signoff/howvane.toml`, faults included; extracted ILFD core in the ilfd, model and loop benches, schematic elsewhere | README, Results |
+| B | `signoff sim signoff/howvane.toml pfd -j 1 --samples 0` at the two crossings, schematic, on the cell with its preset input | Phase-frequency detector, Results |
 | C | `signoff sim signoff/howvane.toml divider` at the two crossings, schematic | TSPC divider chain, Results |
 | D | `signoff sim signoff/howvane.toml ilfd --samples 0` at the two crossings, extracted, this release's bench | ILFD and its buffers, Run time |
-| E | `signoff sim signoff/howvane.toml loop` at the two crossings, schematic blocks and the loop bench of an earlier release | Loop, Results |
+| E | `signoff sim signoff/howvane.toml loop -j 1 --samples 0` at the two crossings, schematic, with the band search and the VCO runs started from the settled tank but before the bandgap preset | Loop, Results |
 | F | `signoff sim signoff/howvane.toml bias --corner CORNER` at the three corners, schematic, on the bias cell of this release (run A runs the bias bench at the crossings only) | VCO, output buffer and bias, Bias |
+| G | `signoff sim signoff/howvane.toml loop model` at the three corners on the code of this release, extracted ILFD core; it gave the same figures as run A wherever run A gave them | Loop, Results |
+| J | the clean-clone run of `.ci/run` on the previous release (commit dad4c10) | README of that release, Results |
+| K | `make mismatch`: `signoff sim signoff/howvane.toml ilfd --corner tt_27C_1v80 --samples 100` on the tree at d9c636c, whose ilfd bench and cells are those of this release, extracted | Sweep: mismatch |
 
 The crossing runs add `--corner ss_125C_1v71 --at temp=-40` (slow and cold) or `--corner
 ff_n40C_1v89 --at temp=125 --at vdd=1.71` (fast and hot at low supply) to the command. Run A makes
-the crossings of the vco, bias and pfdcp benches, which rows of the project read.
+the crossings of the vco, bias and pfdcp benches, which rows of the project read. `make crossings`
+has not been run on this release.
+
+Run A's spec stage ended in error on two counts. The model bench at ff_n40C_1v89 had not finished
+after its 30 minutes, so run A gives no bandwidth, phase margin, lock time or jitter estimate at ff,
+and those figures come from run G. signoff also refused the out_of_reach entries of vco_swing,
+which it reads as names of files, so that row stands as an error in run A rather than as open.
+The faults stage and the run's final verdict are not taken into this sheet.
 
 ## Electrical characteristics
 
@@ -258,24 +273,24 @@ but its figures are given at every corner where the bench printed them.
 | ilfd_lock_high (ilfd.lock_high_ghz) | at least 4.98 | 4.99 (ss) | 5.02 | 5.05 (ff) | GHz | extracted | A | met |
 | ilfd_lock_low_mismatch, 10 samples at tt | at most 4.62 | 4.49 | | 4.58 | GHz | extracted | A | met |
 | ilfd_lock_high_mismatch, 10 samples at tt | at least 4.98 | 5.01 | | 5.06 | GHz | extracted | A | met |
-| jitter (model.rj_ps), 10 kHz to 75 MHz | at most 1.5 at tt | 0.431 (ff) | 0.493 | 0.580 (ss) | ps rms | model estimate | A | met |
-| jitter_stretch (model.rj_ps) | at most 1.2 at tt, stretch | 0.431 (ff) | 0.493 | 0.580 (ss) | ps rms | model estimate | A | met |
-| ref_spur (pfdcp.spur_dbc) | at most -42 at ss | -80.7 (ff) | -79.1 | -75.9 (ss) | dBc | schematic | A | met |
-| static_phase_error (pfdcp.spe_max_ps), 0.40 to 1.30 V | at most 50 | 6.1 (ss) | 8.1 | 9.9 (ff) | ps | schematic | A | met |
-| bandwidth (model.fc_mhz) | 2.25 to 3.75 | 2.67 (tt) | 2.67 | 3.50 (ff) | MHz | model | A | met |
-| phase_margin (model.pm_deg) | at least 55 | 58.3 (ff) | 62.1 | 62.1 (tt) | deg | model | A | met |
-| lock_time (model.lock_time_us) | at most 8 | 5.64 (tt, ff) | 5.64 | 6.13 (ss) | us | model with the RTL in Icarus | A | met |
-| power (loop.power_mw) | at most 36 at tt | 23.38 (ss) | 25.78 | 27.88 (ff) | mW | extracted, transistor run of the loop bench | A | met |
-| loop_lock_typical (loop.lock_error_ps) | at most 100 at tt | 6.7 (ff) | 8.8 | 39.0 (ss) | ps | extracted, settling run with fitted oscillator and dividers, checked by transistor runs | A | met |
-| loop_lock (loop.lock_error_ps) | at most 100 | 6.7 (ff) | 8.8 | 39.0 (ss) | ps | as loop_lock_typical | A | met |
-| model_agrees (loop.step_error_pct) | at most 20 | 10.7 (tt) | 10.7 | 14.5 (ff) | % | model against the settling and transistor runs | A | met |
+| jitter (model.rj_ps), 10 kHz to 75 MHz | at most 1.5 at tt | 0.391 (ff) | 0.480 | 0.624 (ss) | ps rms | model estimate, extracted | A, ff from G | met |
+| jitter_stretch (model.rj_ps) | at most 1.2 at tt, stretch | 0.391 (ff) | 0.480 | 0.624 (ss) | ps rms | model estimate, extracted | A, ff from G | met |
+| ref_spur (pfdcp.spur_dbc) | at most -42 at ss | -81.1 (ff) | -79.0 | -76.0 (ss) | dBc | schematic | A | met |
+| static_phase_error (pfdcp.spe_max_ps), 0.40 to 1.30 V | at most 50 | 6.1 (ss) | 8.1 | 10.0 (ff) | ps | schematic | A | met |
+| bandwidth (model.fc_mhz) | 2.25 to 3.75 | 2.93 (tt) | 2.93 | 3.68 (ff) | MHz | model, extracted | A, ff from G | met at tt and ss, error at ff in run A (no value), met at ff in run G |
+| phase_margin (model.pm_deg) | at least 55 | 57.9 (ff) | 61.7 | 61.7 (tt) | deg | model, extracted | A, ff from G | met at tt and ss, error at ff in run A (no value), met at ff in run G |
+| lock_time (model.lock_time_us) | at most 8 | 5.64 (tt, ss, ff) | 5.64 | 5.64 (tt, ss, ff) | us | model with the RTL in Icarus | A, ff from G | met at tt and ss, error at ff in run A (no value), met at ff in run G |
+| power (loop.power_mw) | at most 36 at tt | 23.21 (ss) | 25.58 | 27.69 (ff) | mW | extracted, transistor run of the loop bench | A | met |
+| loop_lock_typical (loop.lock_error_ps) | at most 100 at tt | 6.6 (ff) | 8.8 | 43.2 (ss) | ps | extracted, settling run with fitted oscillator and dividers, checked by transistor runs | A | met |
+| loop_lock (loop.lock_error_ps) | at most 100 | 6.6 (ff) | 8.8 | 43.2 (ss) | ps | as loop_lock_typical | A | met |
+| model_agrees (loop.step_error_pct) | at most 20 | 9.3 (tt) | 9.3 | 13.9 (ff) | % | model against the settling and transistor runs, extracted | A | met |
 | logic_bench (logic.failures) | 0 | | 0 | | failed checks | RTL in Icarus around the model's plant | A | met |
 | logic_reset (logic.unknown_outputs) | 0 | | 0 | | outputs | RTL in Icarus | A | met |
 | flow_setup (flow.setup_slack_ns) | at least 0 | 0.343 (slow) | | 1.222 (fast) | ns | routed logic, 5 % derate | A | met |
 | flow_hold (flow.hold_slack_ns) | at least 0 | 0.114 (fast) | | 0.319 (slow) | ns | routed logic, 5 % derate | A | met |
 | flow_routed (flow.violations) | 0 | | 0 | | violations | routed logic | A | met |
-| duty_cycle_stretch (outbuf.duty_pct), 10 samples at ss | 48 to 52, stretch | 49.40 | | 50.19 | % | schematic | A | met |
-| ripple_jitter (outbuf.ripple_jitter_ps), 20 mV at 1 MHz | reported | 48.3 (ff) | 80.8 | 165.6 (ss) | ps peak-to-peak | schematic, with the model's loop | A | reported |
+| duty_cycle_stretch (outbuf.duty_pct), 10 samples at ss | 48 to 52, stretch | 49.36 | | 50.17 | % | schematic | A | met |
+| ripple_jitter (outbuf.ripple_jitter_ps), 20 mV at 1 MHz | reported | 59.8 (ff) | 77.2 | 126.7 (ss) | ps peak-to-peak | schematic, with the model's loop | A | reported |
 | ilfd_area (ilfd_core.area_um2) | reported | | 11956 | | um2 | drawn layout, bounding box | A | reported |
 
 The drawn ILFD core's tail node carries about 0.12 pF more than the schematic, so its shunt
@@ -292,12 +307,12 @@ reach on their own.
 
 | row (figure) | limit | min | typ | max | unit | from | run | status |
 |---|---|---|---|---|---|---|---|---|
-| vco_swing (vco.swing_min_v), differential peak | at least 1.2 | 1.185 (ss) | 1.359 | 1.437 (ff) | V | schematic | A | missed at ss (1.185), pending |
+| vco_swing (vco.swing_min_v), differential peak | at least 1.2 | 1.185 (ss) | 1.359 | 1.437 (ff) | V | schematic | A | missed at ss (1.185), pending, its out_of_reach entries refused in run A |
 | vco_reach_below (vco.reach_below_min_mhz) | at least 60 | 69.3 (ss) | 70.8 | 70.8 (tt) | MHz | schematic | A | met |
 | vco_reach_above (vco.reach_above_min_mhz) | at least 60 | 62.5 (ss) | 77.8 | 92.6 (ff) | MHz | schematic | A | met |
 | vco_switch_stress (vco.switch_stress_v) | at most 1.89 | 1.617 (ss) | 1.705 | 1.797 (ff) | V | schematic | A | met |
 | VCO supply pushing (vco.pushing_mhz_per_v), no row | reported | -249 (ss) | -157 | -157 (tt) | MHz/V | schematic | A | reported |
-| icp_r1 (pfdcp.icp_r1_v) | 2.739 to 3.027 | 2.836 (ss) | 2.959 | 3.010 (ff) | V | schematic | A | met |
+| icp_r1 (pfdcp.icp_r1_v) | 2.739 to 3.027 | 2.835 (ss) | 2.958 | 3.006 (ff) | V | schematic | A | met |
 | ilfd_switch_stress (ilfd.switch_stress_v) | at most 1.89 | 1.71 (ss) | 1.80 | 1.89 (ff) | V | extracted | A | met |
 | ilfd_direction (ilfd.direction_errors) | at most 0 | 0 | 0 | 0 | points | extracted | A | met |
 | ilfd_free_top (free.f_free_ghz), every trim bit low | at least 2.4 | 2.4582 (ss) | 2.5767 | 2.6995 (ff) | GHz | extracted (Magic's flat netlist) | A | met |
@@ -311,10 +326,13 @@ reach on their own.
 | divider_edge (divider.div_edge_ps) | at most 80 | 37.6 (ff) | 45.7 | 60.0 (ss) | ps | schematic | A | met |
 | divider_tap_edge (divider.div8_edge_ps) | at most 100 | 48.0 (ff) | 57.8 | 74.5 (ss) | ps | schematic | A | met |
 | divider_current (divider.chain_ua) | at most 800 | 165.2 (ss) | 167.7 | 171.9 (ff) | uA | schematic | A | met |
-| output_swing (outbuf.swing_mv), differential peak-to-peak | at least 400 | 445 (ff) | 539 | 639 (ss) | mV | schematic | A | met |
+| output_swing (outbuf.swing_mv), differential peak-to-peak | at least 400 | 443 (ff) | 538 | 637 (ss) | mV | schematic | A | met |
 | output_crossing (outbuf.crossing_v) | at least 1.2 | 1.584 (ss) | 1.695 | 1.802 (ff) | V | schematic | A | met |
-| loop_preset_hold (loop.preset_hold_mv) | at most 20 | 0.004 (ff) | 0.006 | 0.011 (ss) | mV | settling run (pump, filter and bias on transistors) | A | met |
-| loop_release (loop.release_error_mv) | at most 20 | 0.16 (tt) | 0.16 | 41.9 (ff) | mV | settling run (pump, filter and bias on transistors) | A | missed at ss (41.6) and ff (41.9), pending |
+| loop_preset_hold (loop.preset_hold_mv) | at most 20 | 0.011 (ff) | 0.022 | 0.024 (ss) | mV | settling run (pump, filter and bias on transistors), extracted | A | met |
+| loop_release (loop.release_error_mv) | at most 20 | 1.02 (ff) | 4.87 | 4.87 (tt) | mV | settling run (pump, filter and bias on transistors), extracted | A | met |
+| preset_voltage (preset.preset_v) | 0.83 to 0.87 | 0.851 (ff) | 0.855 | 0.855 (tt) | V | schematic, preset bench | A | met |
+| preset_mismatch (preset.preset_v), 20 samples at tt | 0.83 to 0.87 | 0.847 | | 0.862 | V | schematic, preset bench | A | met |
+| preset_settling (preset.settle_ns), from 0 V and from vdd | at most 1070 | 417 (ff) | 617 | 935 (ss) | ns | schematic, preset bench | A | met |
 
 ### Rows at the crossings
 
@@ -330,46 +348,49 @@ at 125 C and 1.71 V (fast and hot). Run A judges these rows there, and every one
 | vco_reach_below_cold, vco_reach_below_hot | at least 60 | 76.3 | 66.7 | MHz | schematic | A |
 | vco_reach_above_cold, vco_reach_above_hot | at least 60 | 73.1 | 89.1 | MHz | schematic | A |
 | bias_iref_cold (least sink), bias_iref_hot (largest sink) | at least 20, at most 30 | 21.1 | 28.7 | uA | schematic | A |
-| static_phase_error_slow_cold, static_phase_error_fast_hot | at most 50 | 3.7 | 8.3 | ps | schematic | A |
+| static_phase_error_slow_cold, static_phase_error_fast_hot | at most 50 | 3.8 | 8.0 | ps | schematic | A |
 
 ## Output path
 
 The outbuf bench runs the VCO core, its buffer and the CML buffer into 100 fF per side at a lock
-point that it finds by emulating the band search (Output path, outbuf bench). Figures from run A,
-schematic:
+point that it finds by emulating the band search on the settled tank, keeping the band by whole
+counts as the sequencer does (Output path, outbuf bench). It keeps the bands that calibration keeps
+on pll_core. Figures from run A, schematic:
 
 | figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| band, lock point (V) | 4, 0.958 | 4, 0.846 | 5, 0.809 |
-| tank in the output run (GHz) | 4.811 | 4.807 | 4.818 |
-| duty_pct (%) | 49.98 | 49.95 | 50.00 |
-| duty_pct, 10 samples (%) | | 49.40 to 50.19, sigma 0.28 | |
-| swing_mv, differential peak-to-peak (mV) | 539 | 639 | 445 |
+| band, lock point (V) | 3, 0.968 | 4, 0.620 | 3, 0.947 |
+| tank in the output run (GHz) | 4.801 | 4.803 | 4.801 |
+| duty_pct (%) | 49.97 | 49.93 | 49.99 |
+| duty_pct, 10 samples (%) | | 49.36 to 50.17, sigma 0.29 | |
+| swing_mv, differential peak-to-peak (mV) | 538 | 637 | 443 |
 | swing_mv, 10 samples (mV) | | 530 to 665 | |
 | crossing_v (V) | 1.695 | 1.584 | 1.802 |
 | crossing_v, 10 samples (V) | | 1.580 to 1.603 | |
-| output buffer delay (ps) | 30.6 | 38.7 | 23.1 |
-| ripple_jitter_ps, peak-to-peak (ps) | 80.8 | 165.6 | 48.3 |
-| ripple_jitter_rms_ps (ps) | 28.6 | 58.5 | 17.1 |
+| output buffer delay (ps) | 30.7 | 38.7 | 23.3 |
+| ripple_jitter_ps, peak-to-peak (ps) | 77.2 | 126.7 | 59.8 |
+| ripple_jitter_rms_ps (ps) | 27.3 | 44.8 | 21.1 |
 
 The ripple jitter is taken with 20 mV of 1 MHz on every supply. It has three parts, added as
 phasors:
 
 | part | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| VCO pushing, read 25 to 30 ns after start (MHz/V) | -186.2 | -327.5 | -150.7 |
-| loop's error transfer at 1 MHz (dB) | -9.7 | -8.4 | -12.3 |
-| fc of the loop gain G (MHz) | 3.00 | 2.69 | 3.59 |
-| VCO part (ps) | 80.8 | 165.7 | 48.3 |
-| output buffer (ps/mV, ps) | -0.0046, 0.18 | -0.0061, 0.24 | -0.0036, 0.14 |
-| VCO buffer, through G/(1+G) (ps) | 0.21 | 0.19 | 0.17 |
-| total (ps) | 80.8 | 165.6 | 48.3 |
+| VCO pushing, read 25 to 30 ns after start (MHz/V) | -183.9 | -254.3 | -207.2 |
+| loop's error transfer at 1 MHz (dB) | -10.0 | -8.5 | -13.3 |
+| fc of the loop gain G (MHz) | 3.08 | 2.72 | 3.91 |
+| VCO part (ps) | 77.2 | 126.8 | 59.7 |
+| output buffer (ps/mV, ps) | -0.0044, 0.18 | -0.0062, 0.25 | -0.0035, 0.14 |
+| VCO buffer, through G/(1+G) (ps) | 0.20 | 0.18 | 0.24 |
+| total (ps) | 77.2 | 126.7 | 59.8 |
 
 The VCO's pushing sets the figure, and the buffers add a few tenths of a picosecond. The delays of
 the ILFD, the TSPC chain and the PFD with the supply, and the ripple on the pump, the filter and
 the pump's bias, are not in it. The outbuf bench reads pushing at its own lock point, 25 to 30 ns
-after start, and the vco bench in band 3 at 0.85 V from 3 to 6 ns, so the two differ (-186 and
--157 MHz/V at tt).
+after start, and the vco bench in band 3 at 0.85 V from 3 to 6 ns, so the two differ (-184 and
+-157 MHz/V at tt). G is built from the outbuf bench's own tank runs at its lock point, where the
+gain at ff reads 284 MHz/V against the model bench's 266 MHz/V, so its fc of 3.91 MHz at ff is not
+the bandwidth row's figure (3.68 MHz, model bench).
 
 ## Logic flow
 
@@ -377,7 +398,9 @@ howvane_logic goes through the stock OpenROAD flow on sky130hd, from synthesis t
 and the flow's KLayout DRC (Logic flow). The routed block is then timed at each corner in a session
 of its own, with every clock at its period (ref_clk 6.667 ns, div8 3.333 ns on both edges,
 clk_logic 13.333 ns), a derate of 0.95 early and 1.05 late, and the register bus constrained
-against the clk_logic pin. Figures from run A:
+against the clk_logic pin. The flow's own stage reports and its IR-drop analysis are left out,
+because the bench times the routed block itself and neither step writes to the layout. Figures
+from run A:
 
 | figure | slow (ss_100C_1v60, max extraction) | fast (ff_n40C_1v95, min extraction) |
 |---|---|---|
@@ -385,8 +408,9 @@ against the clk_logic pin. Figures from run A:
 | worst hold slack (ns) | 0.319 | 0.114 |
 
 The detailed router, the KLayout DRC and the antenna check each reported 0 violations. In run A the
-bench took about 28 minutes of wall time, and the flow's steps 42 CPU-minutes on two threads (from
-the steps' own logs, since the bench prints no cpu_s).
+bench took about 36 minutes of wall time beside the other benches, and the flow's steps 39
+CPU-minutes on two threads (from the steps' own logs, since the bench prints no cpu_s), against 42
+in run J.
 
 ## Power by block
 
@@ -404,17 +428,23 @@ their sum is not the loop's figure.
 | pump, enabled, ideal 31 uA reference | 0.72 at every corner | | | mA | schematic, Charge pump, Design notes (no run named) | |
 | bias cell, enabled | 137.1 | 129.7 | 145.1 | uA | schematic, bias bench bias_ua | F |
 | CML output buffer | about 3.0 | | | mA | schematic, VCO, output buffer and bias, Results (no run named) | |
-| preset divider, only while preset is high | 80 | not run | 100 | uA | schematic, the failure note on the preset's settling (no run named) | |
+| preset reference, while preset is high | 189 | 155 | 232 | uA | schematic, preset bench preset_ua | A |
+| preset reference, preset low (in lock) | 0.013 | 0.22 | 0.011 | nA | schematic, preset bench off_na | A |
 | logic | not run | not run | not run | mW | | |
-| whole loop, locked, output loaded | 25.78 | 23.38 | 27.88 | mW | extracted, loop bench power_mw | A |
+| whole loop, locked, output loaded | 25.58 | 23.21 | 27.69 | mW | extracted, loop bench power_mw | A |
 
-At the crossings the bias bench gave 114.8 and 151.7 uA for the bias cell and 69.8 and 82.7 uA for
-the preset divider (slow and cold, fast and hot, run A).
+At the crossings the bias bench gave 114.8 and 151.7 uA for the bias cell and 155 and 200 uA for
+the preset reference while preset is high (slow and cold, fast and hot, run A). The preset reference
+replaces the preset divider of the previous release, which drew 64 to 100 uA while preset was high.
 
 ## Plots
 
-The plots come from `signoff sim` runs of this release's tree at tt_27C_1v80 with PLOT_DIR set (the
-commands of `make plots`), which gave the same figures as run A.
+The plots come from `signoff sim` runs at tt_27C_1v80 with PLOT_DIR set (the commands of `make
+plots`), made on the tree of the previous release after its run J, where they gave the same figures
+as run J. They have not been drawn again for this release. The vco and ilfd benches and the layout
+have not changed since, so the tuning curves, the ILFD lock plot and the layout still stand. The
+lock transient and the phase noise come from the loop and model benches before the band search on
+the settled tank and the bandgap preset, so they show the previous lock point and fit.
 
 ![VCO tuning at tt_27C_1v80, every band over the control window](plots/tuning_curves.png)
 
@@ -423,15 +453,17 @@ The bands reach 4.463 to 5.261 GHz.
 
 ![Lock after a 1 ns phase step at tt_27C_1v80](plots/lock_transient.png)
 
-The lock transient is the loop bench at tt_27C_1v80 with the ILFD core's extraction (lock error
-8.76 ps and model_agrees 10.7 %, as in run A): the settling run from preset with a 1 ns phase error,
-and the two transistor runs started in lock and stepped 1 ns each way.
+The lock transient is the loop bench at tt_27C_1v80 with the ILFD core's extraction: the settling
+run from preset with a 1 ns phase error, and the two transistor runs started in lock and stepped
+1 ns each way. It was drawn with the preset divider and the band search read from a plain start,
+which locked in band 3 at 1.016 V with model_agrees at 10.7 %. This release locks in band 3 at
+0.983 V with model_agrees at 9.3 % (run A).
 
 ![Phase noise by source at tt_27C_1v80, estimate](plots/phase_noise.png)
 
 The phase noise is an estimate from .noise and the impulse sensitivity function, from the model
-fitted at tt (0.49 ps rms, as in run A). The pump dominates below fc, through its flicker and in-band
-white noise, and the VCO above it.
+fitted at tt before the settled starts (0.49 ps rms, against 0.480 ps in run A). The pump dominates
+below fc, through its flicker and in-band white noise, and the VCO above it.
 
 ![ILFD tank phase against the injection at tt_27C_1v80, trim code 7](plots/ilfd_lock.png)
 
@@ -440,13 +472,14 @@ lock edges of run A (4.50 and 5.02 GHz).
 
 ![ILFD core layout](plots/ilfd_layout.png)
 
-The layout plot is drawn by the layout script of this release. The drawn ILFD core is 82.25 by 145.36 um (11,956 um2, run A). The coils stay
-outside it as pi models, and the other blocks are not drawn.
+The layout plot is drawn by the layout script. The drawn ILFD core is 82.25 by 145.36 um (11,956
+um2, run A). The coils stay outside it as pi models, and the other blocks are not drawn.
 
 ## Mismatch
 
-Run A simulates fixed-seed mismatch on the ILFD (10 samples at tt, extracted core) and on the output
-path (10 samples at ss, schematic).
+Run A simulates fixed-seed mismatch on the ILFD (10 samples at tt, extracted core), on the output
+path (10 samples at ss, schematic) and on the preset reference (20 samples at tt, schematic).
+`make mismatch` runs the ILFD rows over 100 samples at tt (run K).
 
 | figure | samples | min | max | unit | from | run |
 |---|---|---|---|---|---|---|
@@ -454,15 +487,20 @@ path (10 samples at ss, schematic).
 | ilfd lock_high_ghz at tt | 10 | 5.01 | 5.06 | GHz | extracted | A |
 | ilfd trim_code at tt | 10 | 6 | 7 | | extracted | A |
 | ilfd current_ma at tt | 10 | 2.10 | 2.76 | mA | extracted | A |
-| outbuf duty_pct at ss | 10 | 49.40 | 50.19 | % | schematic | A |
+| ilfd lock_low_ghz at tt | 100 | 4.48 | 4.58 | GHz | extracted | K |
+| ilfd lock_high_ghz at tt | 100 | 5.00 | 5.06 | GHz | extracted | K |
+| outbuf duty_pct at ss | 10 | 49.36 | 50.17 | % | schematic | A |
 | outbuf swing_mv at ss | 10 | 530 | 665 | mV | schematic | A |
 | outbuf crossing_v at ss | 10 | 1.580 | 1.603 | V | schematic | A |
+| preset preset_v at tt | 20 | 0.847 | 0.862 | V | schematic | A |
 
-Every ILFD sample had no direction error and a switch stress of 1.80 V, and every output sample
-kept band 4. The static phase error row is specified without mismatch. The preset divider's spread
-under mismatch has not been run. A bandgap preset that was tried in its place spread with a sigma
-of 51 mV over 20 samples at tt and was not kept (the failure note on the preset bandgap). The
-100-sample ILFD sweep (`make mismatch`) has not been run on this release.
+Every ILFD sample had no direction error and a switch stress of 1.80 V. Five output samples kept
+band 4, as the nominal run at ss does, and five kept band 3. Their lock points spread from 0.61 to
+1.04 V. In the 100-sample sweep every sample met ilfd_lock_low and ilfd_lock_high, with a
+mean of 4.518 and 5.031 GHz and a sigma of 29 and 17 MHz. The preset's 20 samples have a mean of
+0.8536 V and a sigma of 3.9 mV, mostly the match of the reference's output mirror to its mirror on
+the PTAT side (the failure note on the preset bandgap, Attempt 3). The static phase error row is
+specified without mismatch.
 
 ## Crossings
 
@@ -477,66 +515,83 @@ the schematic unless the row says otherwise.
 | VCO pushing (MHz/V) | -181 | -186 | A |
 | VCO core current (mA) | 4.70 | 6.31 | A |
 | bias icp_r1_v (V), limit 2.739 to 3.027 at the corners | 2.729 | 2.742 | A |
-| pfdcp icp_r1_v (V) | 2.956 | 2.807 | A |
-| reference spur (dBc) | -81.1 | -72.5 | A |
-| PFD blind zone (ns) | 0.533 | 0.405 | B |
-| PFD mismatch, switch mismatch (ps) | 9.0, -16.2 | 9.2, -7.1 | B |
+| preset reference (V), settling from 0 V and from vdd (ns) | 0.850, 938 | 0.856, 715 | A |
+| pfdcp icp_r1_v (V) | 2.954 | 2.691 | A |
+| reference spur (dBc) | -81.3 | -72.5 | A |
+| PFD blind zone (ns) | 0.533 | 0.427 | B |
+| PFD mismatch, switch mismatch (ps) | 9.0, -15.9 | 9.2, -7.0 | B |
 | PFD slip at 1 ns, at 0.2 ns | 1, 0 | 1, 0 | B |
 | div and div8 edges (ps) | 48.2, 62.7 | 49.9, 62.2 | C |
 | TSPC toggle limit (GHz) | 5.59 | 7.08 | C |
 | ILFD lock range, extracted core (GHz) | 4.55 to 5.05 (trim 2) | 4.55 to 5.03 (trim 11) | D |
-| loop lock | none | none | E |
+| loop lock_error_ps | 20.3 | none | E |
 
-The loop did not show lock at either crossing. At the slow and cold crossing the settling run's
-oscillator fit was about 30 MHz off at the 0.63 V lock point, so the transistor run's correction of
-the 1 ns step down could not be told from its drift. At the fast and hot crossing the ILFD slipped
-one cycle when the step raised vctrl by about 0.3 V. Those runs came before this release's VCO,
-PFD and extracted ILFD core, and `make crossings`, which runs the loop at both crossings again, has
-not been run. The crossings of passives against transistors (slow models with low R and C, fast
-models with high R and C) have not been run either.
+The loop has not been run at the crossings on this release. In run E, with the band search and the
+VCO runs started from the settled tank but with the preset divider, it showed lock at the slow and
+cold crossing (trim 2, band 1, lock point 0.779 V), although its step up was taken back only 2 ps
+beyond the drift. At the fast and hot crossing (trim 11, band 6) the tank kept slowing through the
+transistor run, so the step up was taken back by less than the drift. A transistor run made there
+afterwards with its own start took both steps back well beyond the drift, but the ILFD slipped one
+cycle after the step up, where the pump's first pulse moved the VCO by about 45 MHz within a
+reference cycle. That lies well inside the ILFD's lock range, so it is the speed of the change that
+the ILFD does not follow (Loop, Results). `make crossings`, which runs the loop at both crossings
+again, has not been run. The crossings of passives against transistors (slow models with low R
+and C, fast models with high R and C) have not been run either.
 
 ## Limitations
 
 These stand open in this release.
 
 - The VCO's smallest swing at ss_125C_1v71 is 1.185 V differential peak (band 0 at 0.40 V), against
-  at least 1.2 V (vco_swing). The vco bench now reads the settled tank, which showed it. The larger
-  band bank that brought the low end to 4.624 GHz at the slow and cold crossing took the swing down
-  a little further, and a wider switch with more tail units stopped in the operating point. More
-  tail current is needed without raising the switch stress at ff (the failure note on the VCO bank
-  and tail).
-- vctrl at release sits 41.6 mV (ss) and 41.9 mV (ff) from 0.85 V, against 20 mV (loop_release),
-  because the preset divider's tap is a fixed share of vdd. Holding the pump off during preset was
-  not enough, and a bandgap preset held 0.85 V at the corners but spread too far under mismatch and
-  moved the ss lock point, so the divider stays. A trimmed or much larger reference is still needed.
+  at least 1.2 V (vco_swing). Three attempts are recorded against the row as out of reach (the
+  failure note on the VCO bank and tail), and run A refused those entries (Runs). The larger band
+  bank with 62 tail units is the release. A wider band switch with 64 tail units stopped ngspice in
+  the operating point. A tail of 66 units
+  at half the current density met the row with 1.253 V at ss, but it moved the bands 20 to 40 MHz
+  down, so at ff_n40C_1v89 the loop locked at 0.76 V, where the gain is 282 MHz/V, and fc read
+  3.85 MHz against 3.75 MHz. More swing at ss needs a gain at the lock point that does not rise at
+  ff.
+- Calibration at ss_125C_1v71 keeps band 4 and the loop locks at 0.653 V, 0.20 V below the preset.
+  Bands 3 and 4 are about 97 MHz apart there, and the band that calibration keeps turns on a few
+  counts of the band window, so a few tens of millivolts of preset decide it. In the ten output
+  samples at ss (run A) five kept band 4 and five band 3, with lock points from 0.61 to 1.04 V. A
+  VCO gain nearer the planned 220 MHz/V at ss would give more margin (the failure note on the preset
+  bandgap, Landing at ss).
 - The tank's frequency rises for 50 to 150 ns after a plain start as vctrl, the tail gate and the
-  varactor gates settle. The vco bench starts its runs against that jump, but calibration's band
-  windows, the oscillator fits of the model and loop benches, and the outbuf bench's band search
-  still start plainly and read the tank 1 to 3 % low (the failure note on the VCO's start drift).
-  The outbuf bench also emulates the band search on the vco bench's circuit, about 1 % slower than
-  pll_core, and in run A it kept band 4 at tt and band 5 at ff where calibration kept band 3.
-- 20 mV of 1 MHz supply ripple gives 80.8, 165.6 and 48.3 ps peak-to-peak at the output at tt, ss
-  and ff (ripple_jitter, reported). The VCO's pushing sets it, since 1 MHz lies inside the loop's
-  bandwidth, where the loop takes off only 8 to 12 dB. A supply-referred tail or a VCO supply of its
-  own is needed to bring it down.
-- The recorded sweeps, `make crossings` (each block's shortest bench and the loop at both crossings)
-  and `make mismatch` (the ilfd rows over 100 fixed-seed samples at tt), have not been run on this
-  release. The crossing figures that run A does not give (Crossings) are from earlier runs.
-- The loop showed no lock at either crossing in runs before this release (run E), the PFD's
-  crossings were run before it had its preset input (run B), and the crossings of passives against
-  transistors have not been run.
+  varactor gates settle. The vco and outbuf benches, calibration's band windows and oscillator fit,
+  and the VCO runs of the model and loop benches now start against that jump (the failure notes on
+  the VCO's start drift and on calibration's window start). The fit's copies, which are kicked with
+  1.2 pC, still read 70 and 107 MHz above the band trials at the two crossings.
+- 20 mV of 1 MHz supply ripple gives 77.2, 126.7 and 59.8 ps peak-to-peak at the output at tt, ss
+  and ff (ripple_jitter, reported, run A). The VCO's pushing sets it, since 1 MHz lies inside the
+  loop's bandwidth, where the loop takes off only 8 to 13 dB. The tail's drain sits near triode and
+  carries most of the pushing. More tail headroom or a regulated VCO supply is needed to bring it
+  down.
+- `make crossings` (each block's shortest bench and the loop at both crossings) has not been run on
+  this release. The crossing figures that run A does not give (Crossings) are from earlier runs,
+  and the loop has run at the crossings only before the bandgap preset (run E), with no lock shown
+  at the fast and hot crossing. The crossings of passives against transistors have not been run.
+- At the fast and hot crossing the preset switches leaked 0.4 uA into vctrl in lock with the preset
+  divider in place, about 7 ps of static phase offset at that pump current (the failure note on the
+  model's filter leak). It has not been measured there with the bandgap reference.
 - Icp x R1 follows vdd by design. Its ideal value is 2.736 V at 1.71 V and 3.024 V at 1.89 V,
   against 2.739 to 3.027 V, and the bias bench read 2.729 V at the slow and cold crossing (run A).
-  The row holds at the three corners only.
+  The row holds at the three corners only. At the fast and hot crossing the pfdcp bench read
+  2.691 V in run A (pump 319.7 uA, R1 8.42 k as in the bias bench), where run J read 2.807 V. The
+  cause of that move has not been looked into. The preset's bandgap is off in lock, so it cannot set
+  the pump current without drawing about 0.19 mA in lock and a change to the bias cell.
 - The VCO gain at the preset is 236, 202 and 257 MHz/V at tt, ss and ff (208 and 279 at the
   crossings, run A), outside the planned 220 MHz/V within 12 %. The model is fitted to the measured
   gain at each corner, and fc and phase margin still hold.
+- The model bench at ff_n40C_1v89 ran past its 30 minutes in run A beside the other benches, so
+  the bandwidth, phase margin and lock time at ff come from run G (3.68 MHz, 57.9 deg and 5.64 us).
 - The logic's routed block has not been through LVS, since the flow's own LVS step fails as
   installed, and its power has not been estimated.
-- CI took 288 core-minutes for the benches (42 of them in the logic flow) and 57 more for the
-  faults in run A, against the 160 that the plan allows. Cheaper ilfd benches (a shorter settle,
-  runs started from a neighbouring run's state) were tried and changed the lock edges, so none is
-  in this release.
+- In run A the simulation benches printed 259 CPU-minutes (the model bench at ff, which timed out,
+  not counted) and the flow's steps took 39 more, against the 160 core-minutes that the plan allows
+  for the whole run. The spec stage took 66 minutes of wall time on eight cores. Cheaper ilfd
+  benches (a shorter settle, runs started from a neighbouring run's state) were tried and changed
+  the lock edges, so none is in this release.
 - The whole transistor loop takes 21 to 43 minutes a corner to settle, so lock is shown by a
   settling run with the oscillator and dividers as stand-ins fitted at the corner, and by two
   transistor runs started in lock and stepped 1 ns each way.
