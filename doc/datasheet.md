@@ -253,7 +253,9 @@ Run A's spec stage ended in error on two counts. The model bench at ff_n40C_1v89
 after its 30 minutes, so run A gives no bandwidth, phase margin, lock time or jitter estimate at ff,
 and those figures come from run G. signoff also refused the out_of_reach entries of vco_swing,
 which it reads as names of files, so that row stands as an error in run A rather than as open.
-The faults stage and the run's final verdict are not taken into this sheet.
+Since run A the model bench's limit is 60 minutes and the three attempts are files of their own
+(doc/failures/vco-swing/), and CI has not run again. The faults stage and the run's final verdict
+are not taken into this sheet.
 
 ## Electrical characteristics
 
