@@ -37,7 +37,7 @@ xbias_diode bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 l=1 w=8 nf=1 ad=2.32 a
 * BANDGAP CORE
 * The PNP bases and collectors are on vss. Q2 is forty units around Q1 in a 7 x 7 array with eight dummies.
 xq1 vss vss core_a sky130_fd_pr__pnp_05v5_W3p40L3p40 $ larger of the two kit PNPs, for matching
-xq2 vss vss q2_emitter sky130_fd_pr__pnp_05v5_W3p40L3p40 m=40 $ 1 : 40 gives a 95 mV delta VBE at 27 C, so the amplifier's offset reaches the output about four times
+xq2 vss vss q2_emitter sky130_fd_pr__pnp_05v5_W3p40L3p40 m=40 $ the kit subcircuit takes m (97 mV delta VBE at 10 uA in a plain op run, ln 40 gives 95 mV), so the amplifier's offset reaches the output about four times
 xr1a_0 core_a ctat_a1 vss sky130_fd_pr__res_high_po_1p41 l=54.6 $ R1, eleven 54.6 um units, the same unit as R0 and R3 so that only ratios matter
 xr1a_1 ctat_a1 ctat_a2 vss sky130_fd_pr__res_high_po_1p41 l=54.6 $ unit
 xr1a_2 ctat_a2 ctat_a3 vss sky130_fd_pr__res_high_po_1p41 l=54.6 $ unit
