@@ -140,9 +140,11 @@ The clamp's VGS now moves 2 to 3 % the other way. The phase-domain model must ta
 the bench measures at each corner.
 
 The pushing is what remains with the offsets off the supply. It comes from the tail current and the
-swing, which follow vdd because the tail runs near triode, and from the pairs' capacitance, which
-follows the tank's common mode. In the slow and cold crossing before this change the core drew
-0.22 mA and did not start.
+swing, which follow vdd because the tail runs near triode. With an ideal constant tail in the same
+runs the bench reads +11 to +47 MHz/V over the three corners, and with an ideal tail of 220 times
+iref -67 to -84 MHz/V, because iref rises about 25 %/V with the supply at ss. A tail held by
+feedback settled too slowly for the bench (doc/failures/vco-supply-pushing.md). In the slow and cold
+crossing before this change the core drew 0.22 mA and did not start.
 
 The CML buffer draws about 3.0 mA from its 25 uA reference. Its output swing and duty cycle have
 not been measured again with this core, and no row reads them before the output path is built.

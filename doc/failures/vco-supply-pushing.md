@@ -21,3 +21,33 @@ The worst corner (ss) improves by 12 %. If the ripple jitter scales with the pus
 
 The 4 uA/um tail was not kept, since it moved the bands and with them the loop's bandwidth at ff
 (doc/failures/vco-bank-shift.md). The release has the 62-unit tail at 8 uA/um.
+
+The third attempt started from what a tail that holds its current would leave. We replaced xtail by ideal sources in the vco bench's own pushing runs (band 3 at 0.85 V, every supply at vdd plus and minus 30 mV, the bench's start state and its 3 to 6 ns window):
+
+| pushing (MHz/V) | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| release, 62-unit mirror tail (vco bench) | -157 | -249 | -208 |
+| constant 5.7 mA tail | +47 | +11 | +47 |
+| tail of 220 times iref | -67 | -84 | -82 |
+| low-Vt NMOS pair, mirror tail | | -222 | |
+
+With a constant tail the rest of the bench more than cancels what the core keeps, so the tail current carries all of the pushing. A tail that follows iref keeps a third to two fifths of it, because iref itself follows the supply. In the operating point at ss it rises from 25.47 to 25.85 uA between 1.68 and 1.74 V (25 %/V), and the ideal tail then moves 1.4 to 1.7 mA/V. The likely cause is the output conductance of the bias cell's constant-gm core, which has no cascodes, but that cell was not run on its own. A low-Vt NMOS pair (nfet_01v8_lvt at the same size) gained only 11 % and moved the band 16 MHz down. In oscillation the tank's low side, not the pair's threshold, sets how far down the tail's drain goes.
+
+The circuit tried holds the tail current by feedback. A 10 ohm poly resistor (res_generic_po) under the tail senses its current, and a reference resistor of the same poly, about 37 times larger, carries copies of iref. A common-gate amplifier compares the two. Its diode-connected NMOS has its source on the sense node, and a second NMOS with its source on the reference drives the tail gate, each fed with 100 uA from PMOS copies of iref. The inputs sit at 40 to 70 mV, where a differential pair would not work, and the resistor ratio holds over the corners. The tail became 300 um at L = 0.15 um, since it runs in triode and the loop sets its current. The amplifier and the reference draw 0.25 mA, 0.15 mA more than the mirror they replace.
+
+Read from the settled tank, in plain runs of the band deck at vdd plus and minus 30 mV read from 45 to 50 ns after the start (the same for both cells, so the release's slow nodes are not quite settled either), the loop lowered the pushing at every corner:
+
+| settled pushing (MHz/V) | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| release | -170 | -277 | -156 |
+| regulated tail | -96 | -161 | -129 |
+
+The core current's slope fell from 5.3 to 2.7 mA/V at ss and from 4.1 to 1.2 mA/V at ff. Most of what remains is the reference, which rose 2.1 to 2.2 % for the 60 mV at every corner. At ss, iref gives 1.5 % of that and the output conductance of the PMOS copies the rest. Cascoded copies, tried once at ss, had only 0.24 V across them there and left the reference moving 2.9 %.
+
+The regulated tail was not kept, for these reasons:
+
+- The loop settles 25 to 30 ns after the tank starts. The benches start from an operating point with both tank sides held at vdd/2, where the tail sits near 0.1 V and the loop drives its gate to about 1.34 V, against 0.90 to 0.92 V in oscillation at ss. Near that point the tail is deep in triode and the core takes the current that its voltage allows, so the gate moves the current by only 1.4 to 4 mS, against about 25 mS near the settled point, and the loop is slow to leave it. A 120 um tail with 40 % of the gate capacitance was still 4 % off its current 20 ns after the start. The vco bench reads the tank from 3 to 6 ns, so it reads the loop before it settles. On a copy of the tree, `signoff sim signoff/howvane.toml vco --corner ss_125C_1v71 -j 1 --samples 0` gave a core current of 7.07 mA, band 4 at the preset, pushing of -455 MHz/V (-663 MHz/V at the slow and cold crossing) and 56.9 MHz of reach above the preset, which misses its row. The band trials of calibration also read a 6 ns plain start.
+- Settled, the tail still follows iref, so the pushing falls to 58 % of the release's at ss but only to 83 % at ff.
+- The amplifier's white noise, counted by hand, is about 7 nV/sqrt(Hz) at its inputs, or 0.6 nA/sqrt(Hz) in the tail current at ss within the loop's bandwidth. The release's tail takes about 0.35 nA/sqrt(Hz) from its mirror and its 5 k filter resistor through its 33 mS in oscillation (the tail gate moved by 10 mV either way at ss). At ss the frequency moves -67 MHz/mA with the tail current, so this noise reaches the phase directly. Whether the model bench's tank noise decks, which hold the tank at points of its cycle, carry this path has not been checked, and no run has counted it.
+
+The next attempt needs a reference that does not follow vdd (cascodes in the bias cell's constant-gm core, which changes every block's reference), a tail loop that settles within 3 ns of the start or benches that start it at its oscillating point, and a count of its noise. With the ideal sources above such a tail leaves -67 to -84 MHz/V with iref as it is, and +11 to +47 MHz/V with a fixed reference. The release keeps the 62-unit mirror tail.
