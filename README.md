@@ -47,20 +47,14 @@ signoff/ilfd.toml (DRC, LVS, extraction and its free-running row); every bench o
 signoff/howvane.toml that holds it simulates the extraction (doc/ilfd.md, Layout).
 
 The reference must reach ref_in with edges of about 50 ps or faster. The PFD's input buffers read
-a slower edge late, and with 200 ps edges the loop settles 23 to 34 ps off (doc/pfd.md).
+a slower edge late, and with 200 ps edges the loop settles 21 to 28 ps off at the corners and up to
+33 ps at the slow and cold crossing (doc/pfd.md).
 
 ## Results
 
-Figures come from the clean-clone run of `.ci/run` on commit c0f755b, which runs
+Figures come from the clean-clone run of `.ci/run` on commit 683cab9, which runs
 `signoff run signoff/ilfd.toml` and `signoff run signoff/howvane.toml`, the same benches as
-`signoff sim signoff/howvane.toml BENCH --corner CORNER`. In that run the model bench at
-ff_n40C_1v89 stopped at its 30-minute limit, so its rows had no figure there, and vco_swing's
-out_of_reach entries were read as file names that did not exist, so the run failed.
-The bench's limit is now 60 minutes, the three attempts are files of their own
-(doc/failures/vco-swing/), and CI has not run again since. The model and loop figures
-come from `signoff sim signoff/howvane.toml loop model` of the same benches and circuits, the
-preset figures from `signoff sim signoff/howvane.toml preset`, and the outbuf figures at the three
-corners from `signoff sim signoff/howvane.toml outbuf`. The ilfd, model and loop benches simulate
+`signoff sim signoff/howvane.toml BENCH --corner CORNER`. The ilfd, model and loop benches simulate
 the ILFD core from its drawn layout's extraction (folded fingers, see ILFD and its buffers, Layout),
 and every other block runs from its schematic with estimated wire loads. The model rows (jitter,
 bandwidth, phase_margin, lock_time) come from the model fitted at each corner to block runs, and
@@ -90,10 +84,12 @@ with its minimum, typical and maximum and the run that made each figure.
 | ilfd_area (um2, reported) | | 11956 | | | signoff/ilfd.toml, the drawn core's bounding box |
 | flow_setup, flow_hold (ns), flow_routed | at least 0, at least 0, 0 | 0.343, 0.114, 0 | | | flow, the routed logic at the slow and fast Liberty corners with a 5 % derate |
 
-Every row of the specification was met in these runs. The duty cycle of 49.97 and 49.99 % at tt
+Every row of the specification was met in this run. The duty cycle of 49.97 and 49.99 % at tt
 and ff is the nominal run, which the row does not judge. One row of the project was missed,
-vco_swing at ss (below), which stands in signoff/pending and carries its three attempts as out of
-reach.
+vco_swing at ss (1.18452 V, below). signoff reads it as unmet and out of reach, with its three
+attempts (doc/failures/vco-swing/), and it stands in signoff/pending. signoff/howvane.toml
+therefore ends in SIGNOFF OPEN with 61 of its 62 rows passed and its three faults caught,
+signoff/ilfd.toml ends in SIGNOFF PASS, and `.ci/run` passed.
 
 The loop bench makes two runs, because the whole transistor loop needs 21 to 43 minutes a corner to
 settle (doc/loop.md): a settling run with the oscillator and dividers as stand-ins fitted to the
@@ -134,19 +130,20 @@ Rows of the project's own, for cases of the design reviews (doc/design_review.rs
 
 At the crossings (slow models at -40 C, and fast models at 125 C and 1.71 V) every row that CI
 keeps was met: vco swing 1.254 and 1.320 V with coverage 4.624 to 5.609 and 4.348 to 5.023 GHz,
-bias irefs 21.1 and 28.7 uA, static phase error 3.7 and 8.3 ps. With the settled starts, before the
+bias irefs 21.1 and 28.7 uA, static phase error 3.8 and 8.0 ps. With the settled starts, before the
 bandgap preset went in, the loop locked at the slow and cold crossing and showed an ILFD slip after
-its 1 ns step at the fast and hot one. `make crossings`, which would run it there on this release,
-has not been run. Both stand in signoff/pending.
+its 1 ns step at the fast and hot one. On this release `make crossings` was stopped for time, and
+its loop run at the slow and cold crossing stopped in the operating point, so the loop has no
+figure there yet. Both stand in signoff/pending.
 
 Four faults are planted by signoff in copies of the project: the pump fault
 (tests/faults/cp_dummy_unfollowed.patch) on static_phase_error, the logic fault
 (tests/faults/sar_keeps_bit.patch) on logic_bench, the filter fault (tests/faults/lpf_r1_decade.patch)
 on bandwidth, and the layout fault (tests/faults/ilfd_trim_wrong_cap.patch, in signoff/ilfd.toml),
-which LVS catches. The clean-clone run of the previous release (commit dad4c10) caught all four. The pump fault took the static phase error to
-503, 1667 and 544 ps at tt, ss and ff, and the logic fault gave 44 failed checks. The filter fault's
-R1 (82.2, 98.8 and 68.5 k) took fc to 5.80 and 5.48 MHz at tt and ss with 7.0 and 4.8 deg of phase
-margin, and to 6.95 MHz with 4.2 deg at ff.
+which LVS catches. The clean-clone run of 683cab9 caught all four. The pump fault took the static
+phase error to between 336 and 1667 ps over the three corners, the logic fault gave 44 failed
+checks, and the filter fault took fc to between 5.56 and 7.11 MHz. LVS reported the capacitors of
+trim bits 0 and 1 swapped in the layout fault.
 
 ## Set-up
 
@@ -197,24 +194,23 @@ reason and its best figure, and CI prints that list on every run.
 ## CPU time
 
 CPU seconds of each bench run (cpu_s in each run's log, the bench script with its ngspice and
-Icarus runs), from the clean-clone run of `.ci/run` on the previous release (commit dad4c10), on
-eight cores:
+Icarus runs), from the clean-clone run of `.ci/run` on commit 683cab9, on eight cores:
 
 | bench | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | other runs |
 |---|---|---|---|---|
-| vco | 225 | 207 | 272 | 226 and 244 at the slow and cold and the fast and hot crossings |
-| ilfd (extracted core) | 250 | 241 | 307 | 245 to 300 for each of ten mismatch samples at tt |
-| pfdcp | 254 | 243 | 289 | 297 and 276 at the crossings, and the pump fault reran it in 424, 368 and 462 |
-| pfd, divider | 145, 26 | 142, 26 | 168, 28 | |
-| bias | | | | 8 and 9 at the crossings |
-| logic | 54 | | | the logic fault reran it in 192 |
-| model | 703 | 601 | 799 | the filter fault reran it in 648, 579 and 764 |
-| outbuf | 261 | 229 | 273 | 64 to 72 for each of ten mismatch samples at ss |
-| loop | 1467 | 1395 | 1638 | |
-| flow | 2513 | | | from the flow's step logs, on two threads; the bench prints no cpu_s |
+| vco | 219 | 187 | 240 | 193 and 221 at the slow and cold and the fast and hot crossings |
+| ilfd (extracted core) | 227 | 222 | 287 | 228 to 257 for each of ten mismatch samples at tt |
+| pfdcp | 306 | 290 | 336 | 299 and 276 at the crossings, and the pump fault reran it in 408, 352 and 422 |
+| pfd, divider | 118, 20 | 114, 23 | 155, 24 | |
+| bias | | | | 18 and 13 at the crossings |
+| logic | 43 | | | the logic fault reran it in 148 |
+| model | 717 | 652 | 903 | the filter fault reran it in 635, 607 and 751 |
+| outbuf | 214 | 176 | 220 | 35 to 53 for each of ten mismatch samples at ss |
+| loop | 1381 | 1334 | 1432 | |
+| flow | about 2010 | | | from the flow's step logs, on two threads; the bench prints no cpu_s |
 
-The benches of signoff/howvane.toml came to 288 core-minutes (246 for the simulation benches and 42
-for the flow) and the faults to 57 more, 346 in all, over twice the 160 core-minutes that the plan
-allows. signoff/ilfd.toml takes about one. The spec stage took 42 minutes of wall time (2509 s) and
-the faults stage 23 minutes (1359 s). The loop and model benches, the ten ILFD mismatch samples and
-the flow are the largest shares. This stands in signoff/pending (ci-time).
+The simulation benches came to 229 core-minutes, the flow to about 34 and the faults to 55, 318 in
+all, about twice the 160 core-minutes that the plan allows. signoff/ilfd.toml takes about one. The
+spec stage took 64 minutes of wall time (3852 s) and the faults stage 23 (1403 s), with other work
+running beside them. The loop and model benches, the ten ILFD mismatch samples and the flow are the
+largest shares. This stands in signoff/pending (ci-time).

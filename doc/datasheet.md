@@ -218,7 +218,7 @@ Timing in logic cycles of 13.3 ns, from the RTL (Calibration and lock logic, Tim
 | bias start-up (ns) | 32.6 | 37.1 | 28.9 | schematic, bias bench startup_ns | F |
 | preset reference settling from 0 V and from vdd (ns) | 617 | 935 | 417 | schematic, preset bench settle_ns | A |
 | settling after release to within 100 ps (us) | 0.170 | 0.609 | 0.103 | settling run of the loop bench, with the oscillator and dividers fitted at the corner | A |
-| lock from reset release, worst of eight alignments (us) | 5.64 | 5.64 | 5.64 | model with the RTL in Icarus | A, ff from G |
+| lock from reset release, worst of eight alignments (us) | 5.64 | 5.64 | 5.64 | model with the RTL in Icarus | A |
 
 Lock from reset release is the model's figure, the RTL around the plant fitted at the corner. The
 pump's four-cycle lead moves every release 53 ns later. At the crossings the bias started in 38.0
@@ -234,28 +234,27 @@ there.
 
 | run | command and tree | where it is recorded |
 |---|---|---|
-| A | the clean-clone run of `.ci/run` on this release (commit c0f755b): `signoff run signoff/ilfd.toml` and `signoff run signoff/howvane.toml`, faults included; extracted ILFD core in the ilfd, model and loop benches, schematic elsewhere | README, Results |
+| A | the clean-clone run of `.ci/run` on this release (commit 683cab9): `signoff run signoff/ilfd.toml` and `signoff run signoff/howvane.toml`, faults included; extracted ILFD core in the ilfd, model and loop benches, schematic elsewhere | README, Results |
 | B | `signoff sim signoff/howvane.toml pfd -j 1 --samples 0` at the two crossings, schematic, on the cell with its preset input | Phase-frequency detector, Results |
 | C | `signoff sim signoff/howvane.toml divider` at the two crossings, schematic | TSPC divider chain, Results |
 | D | `signoff sim signoff/howvane.toml ilfd --samples 0` at the two crossings, extracted, this release's bench | ILFD and its buffers, Run time |
 | E | `signoff sim signoff/howvane.toml loop -j 1 --samples 0` at the two crossings, schematic, with the band search and the VCO runs started from the settled tank but before the bandgap preset | Loop, Results |
 | F | `signoff sim signoff/howvane.toml bias --corner CORNER` at the three corners, schematic, on the bias cell of this release (run A runs the bias bench at the crossings only) | VCO, output buffer and bias, Bias |
-| G | `signoff sim signoff/howvane.toml loop model` at the three corners on the code of this release, extracted ILFD core; it gave the same figures as run A wherever run A gave them | Loop, Results |
 | J | the clean-clone run of `.ci/run` on the previous release (commit dad4c10) | README of that release, Results |
 | K | `make mismatch`: `signoff sim signoff/howvane.toml ilfd --corner tt_27C_1v80 --samples 100` on the tree at d9c636c, whose ilfd bench and cells are those of this release, extracted | Sweep: mismatch |
+
+Run A ended with SIGNOFF PASS for signoff/ilfd.toml and SIGNOFF OPEN for signoff/howvane.toml,
+and `.ci/run` exited 0. The spec stage passed 61 of its 62 rows in 3852 s of wall time. The one
+row left is vco_swing at ss_125C_1v71 (1.18452 V), which signoff reads as unmet and recorded as out
+of reach, with its three attempts as files of their own (doc/failures/vco-swing/). The faults stage
+caught its three faults in 1403 s, and the layout fault of signoff/ilfd.toml was caught by LVS. The
+whole run took 89 minutes of wall time on eight cores, with other work on the machine alongside.
 
 The crossing runs add `--corner ss_125C_1v71 --at temp=-40` (slow and cold) or `--corner
 ff_n40C_1v89 --at temp=125 --at vdd=1.71` (fast and hot at low supply) to the command. Run A makes
 the crossings of the vco, bias and pfdcp benches, which rows of the project read. `make crossings`
-has not been run on this release.
-
-Run A's spec stage ended in error on two counts. The model bench at ff_n40C_1v89 had not finished
-after its 30 minutes, so run A gives no bandwidth, phase margin, lock time or jitter estimate at ff,
-and those figures come from run G. signoff also refused the out_of_reach entries of vco_swing,
-which it reads as names of files, so that row stands as an error in run A rather than as open.
-Since run A the model bench's limit is 60 minutes and the three attempts are files of their own
-(doc/failures/vco-swing/), and CI has not run again. The faults stage and the run's final verdict
-are not taken into this sheet.
+was started on this release and stopped for time before its loop and ilfd runs finished, so it
+left no record.
 
 ## Electrical characteristics
 
@@ -275,13 +274,13 @@ but its figures are given at every corner where the bench printed them.
 | ilfd_lock_high (ilfd.lock_high_ghz) | at least 4.98 | 4.99 (ss) | 5.02 | 5.05 (ff) | GHz | extracted | A | met |
 | ilfd_lock_low_mismatch, 10 samples at tt | at most 4.62 | 4.49 | | 4.58 | GHz | extracted | A | met |
 | ilfd_lock_high_mismatch, 10 samples at tt | at least 4.98 | 5.01 | | 5.06 | GHz | extracted | A | met |
-| jitter (model.rj_ps), 10 kHz to 75 MHz | at most 1.5 at tt | 0.391 (ff) | 0.480 | 0.624 (ss) | ps rms | model estimate, extracted | A, ff from G | met |
-| jitter_stretch (model.rj_ps) | at most 1.2 at tt, stretch | 0.391 (ff) | 0.480 | 0.624 (ss) | ps rms | model estimate, extracted | A, ff from G | met |
+| jitter (model.rj_ps), 10 kHz to 75 MHz | at most 1.5 at tt | 0.391 (ff) | 0.480 | 0.624 (ss) | ps rms | model estimate, extracted | A | met |
+| jitter_stretch (model.rj_ps) | at most 1.2 at tt, stretch | 0.391 (ff) | 0.480 | 0.624 (ss) | ps rms | model estimate, extracted | A | met |
 | ref_spur (pfdcp.spur_dbc) | at most -42 at ss | -81.1 (ff) | -79.0 | -76.0 (ss) | dBc | schematic | A | met |
 | static_phase_error (pfdcp.spe_max_ps), 0.40 to 1.30 V | at most 50 | 6.1 (ss) | 8.1 | 10.0 (ff) | ps | schematic | A | met |
-| bandwidth (model.fc_mhz) | 2.25 to 3.75 | 2.93 (tt) | 2.93 | 3.68 (ff) | MHz | model, extracted | A, ff from G | met at tt and ss, error at ff in run A (no value), met at ff in run G |
-| phase_margin (model.pm_deg) | at least 55 | 57.9 (ff) | 61.7 | 61.7 (tt) | deg | model, extracted | A, ff from G | met at tt and ss, error at ff in run A (no value), met at ff in run G |
-| lock_time (model.lock_time_us) | at most 8 | 5.64 (tt, ss, ff) | 5.64 | 5.64 (tt, ss, ff) | us | model with the RTL in Icarus | A, ff from G | met at tt and ss, error at ff in run A (no value), met at ff in run G |
+| bandwidth (model.fc_mhz) | 2.25 to 3.75 | 2.93 (tt) | 2.93 | 3.68 (ff) | MHz | model, extracted | A | met |
+| phase_margin (model.pm_deg) | at least 55 | 57.9 (ff) | 61.7 | 61.7 (tt) | deg | model, extracted | A | met |
+| lock_time (model.lock_time_us) | at most 8 | 5.64 (tt, ss, ff) | 5.64 | 5.64 (tt, ss, ff) | us | model with the RTL in Icarus | A | met |
 | power (loop.power_mw) | at most 36 at tt | 23.21 (ss) | 25.58 | 27.69 (ff) | mW | extracted, transistor run of the loop bench | A | met |
 | loop_lock_typical (loop.lock_error_ps) | at most 100 at tt | 6.6 (ff) | 8.8 | 43.2 (ss) | ps | extracted, settling run with fitted oscillator and dividers, checked by transistor runs | A | met |
 | loop_lock (loop.lock_error_ps) | at most 100 | 6.6 (ff) | 8.8 | 43.2 (ss) | ps | as loop_lock_typical | A | met |
@@ -309,7 +308,7 @@ reach on their own.
 
 | row (figure) | limit | min | typ | max | unit | from | run | status |
 |---|---|---|---|---|---|---|---|---|
-| vco_swing (vco.swing_min_v), differential peak | at least 1.2 | 1.185 (ss) | 1.359 | 1.437 (ff) | V | schematic | A | missed at ss (1.185), pending, its out_of_reach entries refused in run A |
+| vco_swing (vco.swing_min_v), differential peak | at least 1.2 | 1.185 (ss) | 1.359 | 1.437 (ff) | V | schematic | A | missed at ss (1.185), out of reach with three recorded attempts, pending |
 | vco_reach_below (vco.reach_below_min_mhz) | at least 60 | 69.3 (ss) | 70.8 | 70.8 (tt) | MHz | schematic | A | met |
 | vco_reach_above (vco.reach_above_min_mhz) | at least 60 | 62.5 (ss) | 77.8 | 92.6 (ff) | MHz | schematic | A | met |
 | vco_switch_stress (vco.switch_stress_v) | at most 1.89 | 1.617 (ss) | 1.705 | 1.797 (ff) | V | schematic | A | met |
@@ -410,9 +409,9 @@ from run A:
 | worst hold slack (ns) | 0.319 | 0.114 |
 
 The detailed router, the KLayout DRC and the antenna check each reported 0 violations. In run A the
-bench took about 36 minutes of wall time beside the other benches, and the flow's steps 39
-CPU-minutes on two threads (from the steps' own logs, since the bench prints no cpu_s), against 42
-in run J.
+bench took about 44 minutes of wall time beside the other benches, and the flow's steps about 34
+CPU-minutes on two threads (user and system time from the steps' own logs, since the bench prints
+no cpu_s), against 42 in run J.
 
 ## Power by block
 
@@ -528,17 +527,20 @@ the schematic unless the row says otherwise.
 | ILFD lock range, extracted core (GHz) | 4.55 to 5.05 (trim 2) | 4.55 to 5.03 (trim 11) | D |
 | loop lock_error_ps | 20.3 | none | E |
 
-The loop has not been run at the crossings on this release. In run E, with the band search and the
-VCO runs started from the settled tank but with the preset divider, it showed lock at the slow and
-cold crossing (trim 2, band 1, lock point 0.779 V), although its step up was taken back only 2 ps
-beyond the drift. At the fast and hot crossing (trim 11, band 6) the tank kept slowing through the
-transistor run, so the step up was taken back by less than the drift. A transistor run made there
-afterwards with its own start took both steps back well beyond the drift, but the ILFD slipped one
-cycle after the step up, where the pump's first pulse moved the VCO by about 45 MHz within a
-reference cycle. That lies well inside the ILFD's lock range, so it is the speed of the change that
-the ILFD does not follow (Loop, Results). `make crossings`, which runs the loop at both crossings
-again, has not been run. The crossings of passives against transistors (slow models with low R
-and C, fast models with high R and C) have not been run either.
+On this release the loop bench stopped at the slow and cold crossing in the operating point of the
+band trials' 6 ns start run, on the kit's varactor model, and its run at the fast and hot crossing
+was stopped unfinished for time. The vco deck met the same failure with the 66-unit tail and was
+mended by nodesets on the bias nodes, so the loop's deck needs them too (the failure note on the VCO
+bank and tail). No figure of the loop at the crossings comes from this release. In run E, with the
+band search and the VCO runs started from the settled tank but with the preset divider, it showed
+lock at the slow and cold crossing (trim 2, band 1, lock point 0.779 V), although its step up was
+taken back only 2 ps beyond the drift. At the fast and hot crossing (trim 11, band 6) the tank kept
+slowing through the transistor run, so the step up was taken back by less than the drift. A
+transistor run made there afterwards with its own start took both steps back well beyond the drift,
+but the ILFD slipped one cycle after the step up, where the pump's first pulse moved the VCO by
+about 45 MHz within a reference cycle. That lies well inside the ILFD's lock range, so it is the
+speed of the change that the ILFD does not follow (Loop, Results). The crossings of passives against
+transistors (slow models with low R and C, fast models with high R and C) have not been run.
 
 ## Limitations
 
@@ -546,13 +548,12 @@ These stand open in this release.
 
 - The VCO's smallest swing at ss_125C_1v71 is 1.185 V differential peak (band 0 at 0.40 V), against
   at least 1.2 V (vco_swing). Three attempts are recorded against the row as out of reach (the
-  failure note on the VCO bank and tail), and run A refused those entries (Runs). The larger band
-  bank with 62 tail units is the release. A wider band switch with 64 tail units stopped ngspice in
-  the operating point. A tail of 66 units
-  at half the current density met the row with 1.253 V at ss, but it moved the bands 20 to 40 MHz
-  down, so at ff_n40C_1v89 the loop locked at 0.76 V, where the gain is 282 MHz/V, and fc read
-  3.85 MHz against 3.75 MHz. More swing at ss needs a gain at the lock point that does not rise at
-  ff.
+  failure note on the VCO bank and tail), and run A reads the row as unmet and out of reach (Runs).
+  The larger band bank with 62 tail units is the release. A wider band switch with 64 tail units
+  stopped ngspice in the operating point. A tail of 66 units at half the current density met the row
+  with 1.253 V at ss, but it moved the bands 20 to 40 MHz down, so at ff_n40C_1v89 the loop locked
+  at 0.76 V, where the gain is 282 MHz/V, and fc read 3.85 MHz against 3.75 MHz. More swing at ss
+  needs a gain at the lock point that does not rise at ff.
 - Calibration at ss_125C_1v71 keeps band 4 and the loop locks at 0.653 V, 0.20 V below the preset.
   Bands 3 and 4 are about 97 MHz apart there, and the band that calibration keeps turns on a few
   counts of the band window, so a few tens of millivolts of preset decide it. In the ten output
@@ -566,13 +567,15 @@ These stand open in this release.
   1.2 pC, still read 70 and 107 MHz above the band trials at the two crossings.
 - 20 mV of 1 MHz supply ripple gives 77.2, 126.7 and 59.8 ps peak-to-peak at the output at tt, ss
   and ff (ripple_jitter, reported, run A). The VCO's pushing sets it, since 1 MHz lies inside the
-  loop's bandwidth, where the loop takes off only 8 to 13 dB. The tail's drain sits near triode and
-  carries most of the pushing. More tail headroom or a regulated VCO supply is needed to bring it
-  down.
-- `make crossings` (each block's shortest bench and the loop at both crossings) has not been run on
-  this release. The crossing figures that run A does not give (Crossings) are from earlier runs,
-  and the loop has run at the crossings only before the bandgap preset (run E), with no lock shown
-  at the fast and hot crossing. The crossings of passives against transistors have not been run.
+  loop's bandwidth, where the loop takes off only 8 to 13 dB. The tail current carries the pushing,
+  because the tail runs near triode and its reference follows the supply. Three attempts to hold it
+  (a replica mirror, a tail at half the current density, and a tail held by feedback) are recorded
+  in doc/failures/vco-supply-pushing.md, and none was kept.
+- `make crossings` (each block's shortest bench and the loop at both crossings) was stopped for
+  time on this release, and its loop run at the slow and cold crossing stopped in the operating
+  point (Crossings). The crossing figures that run A does not give are from earlier runs, and the
+  loop has run at the crossings only before the bandgap preset (run E), with no lock shown at the
+  fast and hot crossing. The crossings of passives against transistors have not been run.
 - At the fast and hot crossing the preset switches leaked 0.4 uA into vctrl in lock with the preset
   divider in place, about 7 ps of static phase offset at that pump current (the failure note on the
   model's filter leak). It has not been measured there with the bandgap reference.
@@ -585,15 +588,14 @@ These stand open in this release.
 - The VCO gain at the preset is 236, 202 and 257 MHz/V at tt, ss and ff (208 and 279 at the
   crossings, run A), outside the planned 220 MHz/V within 12 %. The model is fitted to the measured
   gain at each corner, and fc and phase margin still hold.
-- The model bench at ff_n40C_1v89 ran past its 30 minutes in run A beside the other benches, so
-  the bandwidth, phase margin and lock time at ff come from run G (3.68 MHz, 57.9 deg and 5.64 us).
 - The logic's routed block has not been through LVS, since the flow's own LVS step fails as
   installed, and its power has not been estimated.
-- In run A the simulation benches printed 259 CPU-minutes (the model bench at ff, which timed out,
-  not counted) and the flow's steps took 39 more, against the 160 core-minutes that the plan allows
-  for the whole run. The spec stage took 66 minutes of wall time on eight cores. Cheaper ilfd
-  benches (a shorter settle, runs started from a neighbouring run's state) were tried and changed
-  the lock edges, so none is in this release.
+- In run A the simulation benches printed 229 CPU-minutes (loop 69, ilfd 52, model 38, pfdcp 25,
+  outbuf 18, vco 18, the rest 9), the flow's steps took about 34 more and the reruns of the faults
+  stage 55, against the 160 core-minutes that the plan allows for the whole run. The spec stage
+  took 64 minutes of wall time (3852 s) and the faults stage 23 (1403 s) on eight cores, with other
+  work on the machine alongside. Cheaper ilfd benches (a shorter settle, runs started from a
+  neighbouring run's state) were tried and changed the lock edges, so none is in this release.
 - The whole transistor loop takes 21 to 43 minutes a corner to settle, so lock is shown by a
   settling run with the oscillator and dividers as stand-ins fitted at the corner, and by two
   transistor runs started in lock and stepped 1 ns each way.

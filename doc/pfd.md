@@ -55,8 +55,8 @@ with its own delayed copy, and the two results are ORed.
   the clock has risen. The bench measures this blind zone on both inputs. A 3 um NAND and 2 um arm
   PMOS took it from 0.64 ns to 0.53 ns at ss_125C_1v71 (doc/failures/pfd-blind-zone.md).
 - The buffer delay grows with the input edge time. With 200 ps edges on ref_in and 50 ps on div,
-  the PFD sees ref_in late by 23 to 34 ps (slow_ref_ps), and the loop would settle with that
-  static phase error. ref_in must therefore arrive with edges as fast as div's, about 50 ps.
+  the PFD sees ref_in late by 21 to 28 ps at the corners and 33 ps at the slow and cold crossing
+  (slow_ref_ps), and the loop would settle with that static phase error. ref_in must therefore arrive with edges as fast as div's, about 50 ps.
 - slip fires for pulses longer than 0.58 ns at tt, 0.43 ns at ff_n40C_1v89 and 0.77 ns at
   ss_125C_1v71. A 0.2 ns phase error keeps the longer pulse at 0.36 to 0.46 ns, below every one
   of these. Close to the threshold the slip pulse can be a runt, so the logic must take slip
