@@ -53,6 +53,10 @@ coutn outn 0 100f
 * reports range errors, and so it does with vctrl free. The PFD starts reset.
 .nodeset v(xpll.tankp)={0.425 * vdd} v(xpll.tankn)={0.425 * vdd} v(xpll.ilfdp)={vdd} v(xpll.ilfdn)={vdd} v(xpll.inj)={0.465 * vdd}
 .ic v(vctrl)={vctrl_start + vctrl_offset} v(xpll.xlpf.zero)={vctrl_start} v(xpll.xpfd.hold_up)={vdd} v(xpll.xpfd.hold_dn)={vdd}
+* Each TSPC stage starts as it holds with its clock high, master low and precharge high. Left free,
+* their dynamic nodes settle only on a balance of leakage, which gmin stepping cannot find with ss
+* models at -40 C (doc/failures/loop-crossing-operating-point.md).
+.ic v(xpll.xdivider.xstage1.master)=0 v(xpll.xdivider.xstage1.precharge)={vdd} v(xpll.xdivider.xstage2.master)=0 v(xpll.xdivider.xstage2.precharge)={vdd} v(xpll.xdivider.xstage3.master)=0 v(xpll.xdivider.xstage3.precharge)={vdd} v(xpll.xdivider.xstage4.master)=0 v(xpll.xdivider.xstage4.precharge)={vdd}
 
 * KICKS
 * About 0.9 pC across the ILFD tank and 1.2 pC across the VCO tank, near the swing each holds
