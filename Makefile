@@ -63,10 +63,11 @@ flow:
 	signoff sim $(CONFIG) flow --out $(OUT)/flow
 
 # RECORDED SWEEPS
-# Each block's shortest bench at the two crossings, and the ILFD rows over 100 mismatch samples. Both
-# record every run in doc/sweeps/, failures too.
+# Each block's shortest bench at the slow and cold and the fast and hot crossings, the blocks that
+# passives set at the two passive crossings, and the ILFD rows over 100 mismatch samples. Both record
+# every run in doc/sweeps/, failures too.
 crossings: layout
-	$(PYTHON) benches/sweep.py crossings
+	$(PYTHON) benches/sweep.py crossings --jobs 3 --cores 1
 
 mismatch: layout
 	$(PYTHON) benches/sweep.py mismatch --jobs 1 --cores 8
