@@ -334,6 +334,8 @@ def operating_point(table, vdd):
 
 def main():
     vdd = sim.vdd()
+    # A mismatch sample sets SIGNOFF_SEED; a corner run leaves it empty.
+    sample = bool(os.environ.get("SIGNOFF_SEED", "").strip())
     code, free_hz = calibrate(vdd)
 
     centre = lock_run(code, CENTRE_GHZ, vdd)
@@ -343,16 +345,17 @@ def main():
     print(f"buffer duty cycle in lock at {CENTRE_GHZ} GHz: {100 * duty:.1f} %", file=sys.stderr)
 
     low, high = lock_edges(code, vdd)
-    errors = direction_errors(code, vdd, low, high)
-    sim.write_figures({
-        "lock_low_ghz": low,
-        "lock_high_ghz": high,
-        "trim_code": code,
-        "f_free_ghz": free_hz / 1e9,
-        "current_ma": supply * 1e3,
-        "switch_stress_v": max(stresses.values()),
-        "direction_errors": errors,
-    })
+    figures = {"lock_low_ghz": low, "lock_high_ghz": high, "trim_code": code, "f_free_ghz": free_hz / 1e9,
+               "current_ma": supply * 1e3}
+
+    # Only the lock edges are judged on mismatch samples, so a sample skips the pulled runs of the
+    # direction check, and with them the switch stress over every run.
+    if sample:
+        print("mismatch sample: the lock edges alone, no direction check", file=sys.stderr)
+    else:
+        figures["direction_errors"] = direction_errors(code, vdd, low, high)
+        figures["switch_stress_v"] = max(stresses.values())
+    sim.write_figures(figures)
 
     if os.environ.get("PLOT_DIR"):
         plot(os.environ["PLOT_DIR"], code, (low, high))

@@ -239,3 +239,44 @@ def test_deck_takes_the_values_that_the_bench_sets(code, ghz, stop_ns):
     assert values["swing"] == (ilfd.SWING if ghz else 0)
     assert values["time_step"] == pytest.approx(1 / (ghz or 2.4) / 50 * 1e-9, rel=1e-3)
     assert values["stop_time"] == pytest.approx(stop_ns * 1e-9)
+
+
+# MISMATCH SAMPLES
+
+@pytest.fixture
+def bench(monkeypatch):
+    """ilfd.main around stand-ins for its runs; returns the figures it writes and the direction checks it ran."""
+    found = {"figures": {}, "directions": 0}
+
+    def direction_errors(code, vdd, low, high):
+        found["directions"] += 1
+        ilfd.stresses["pulled_7_4380"] = 1.8
+        return 0
+
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setattr(ilfd, "stresses", {"free_7": 1.8})
+    monkeypatch.setattr(ilfd, "calibrate", lambda vdd: (7, 2.3775e9))
+    monkeypatch.setattr(ilfd, "lock_run", lambda code, ghz, vdd: {"locked": True, "table": None})
+    monkeypatch.setattr(ilfd, "operating_point", lambda table, vdd: (2.5e-3, 0.501))
+    monkeypatch.setattr(ilfd, "lock_edges", lambda code, vdd: (4.5, 5.02))
+    monkeypatch.setattr(ilfd, "direction_errors", direction_errors)
+    monkeypatch.setattr(ilfd.sim, "write_figures", lambda figures: found["figures"].update(figures))
+    return found
+
+
+def test_a_corner_run_checks_the_search_direction(bench, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_SEED", "")
+    ilfd.main()
+    assert bench["directions"] == 1
+    assert bench["figures"]["direction_errors"] == 0
+    assert bench["figures"]["switch_stress_v"] == 1.8
+    assert (bench["figures"]["lock_low_ghz"], bench["figures"]["lock_high_ghz"]) == (4.5, 5.02)
+
+
+def test_a_mismatch_sample_measures_the_lock_edges_alone(bench, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    ilfd.main()
+    assert bench["directions"] == 0
+    assert (bench["figures"]["lock_low_ghz"], bench["figures"]["lock_high_ghz"]) == (4.5, 5.02)
+    assert "direction_errors" not in bench["figures"]
+    assert "switch_stress_v" not in bench["figures"]

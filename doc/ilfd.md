@@ -212,6 +212,16 @@ Three cheaper schemes were tried and left out, since each changed the figures:
 The lock rows therefore keep measuring lock acquired from a start, the case of the band search,
 and the hold-in range beyond it is not a row.
 
+Only the lock edges are judged on the mismatch samples, so a sample run (SIGNOFF_SEED set) makes
+the trim search, the run at 4.8 GHz and the edge search, and leaves out the two to four pulled runs
+of the direction check. It prints neither direction_errors nor switch_stress_v, which are judged
+at the corners alone. With `--samples 2` at tt the first two samples gave the same figures as in
+the CI run of the tree before the change (4.56 and 5.05 GHz at code 6, and 4.58 and 5.02 GHz at
+code 6) in 156 and 180 CPU-s, against 230 and 228 CPU-s there with four pulled runs each. The
+nominal run, which does the same work as before, took 188 CPU-s beside them against 227 CPU-s in
+CI, so the load accounts for about half of the difference. In CI the four pulled runs took 18 and
+19 % of the two samples' ngspice time.
+
 ## Crossings
 
 Once, outside CI, we ran the bench at the two crossings of the operating window that signoff
