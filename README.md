@@ -8,12 +8,6 @@ Frequency Divider with Shunt-Peaking Locking-Range Enhancement" (ISSCC 2001): th
 gate of the divider's tail device, and a shunt coil with a series DC-block capacitor resonates the
 tail node at 4.8 GHz. A 4-bit MIM bank trims the divider's free-running frequency.
 
-The pump reference is a bandgap's 0.85 V across 24.5 units of R1's resistor, so Icp x R1 does not
-follow the supply. The VCO's upper two varactor slices sit behind small coupling capacitors, which
-hold its gain at the preset within 208 to 240 MHz/V over the corners and crossings
-(doc/failures/vco-gain-corners.md). The bandgap is a cell of its own, placed in the bias cell for the
-pump reference and in the filter for the preset.
-
 ```
  ref 150M -> PFD -up/dn-> CP -> LPF --vctrl--> VCO 4.8G -+-> CML buf -> outp/outn (100 fF/side)
               ^  slip                            band[2:0] +-> VCO buf -inj-> ILFD /2 (trim[3:0])
@@ -26,7 +20,7 @@ pump reference and in the filter for the preset.
 |---|---|---|
 | constant-gm bias and pump reference | bias | analog/bias.spice |
 | bandgap reference, for the pump reference and the filter's preset | bandgap | analog/bandgap.spice |
-| complementary LC VCO, 3-bit band bank, MOS varactor in four slices | vco_core, coil_vco | analog/vco_core.spice, analog/coil_vco.spice |
+| complementary LC VCO, 3-bit band bank, MOS varactor | vco_core, coil_vco | analog/vco_core.spice, analog/coil_vco.spice |
 | VCO buffer and injection | vco_buf | analog/vco_buf.spice |
 | shunt-peaking ILFD with 4-bit trim | ilfd_core, coil_ilfd, coil_shunt | analog/ilfd_core.spice, analog/coil_ilfd.spice, analog/coil_shunt.spice |
 | ILFD buffer, sine to CMOS | ilfd_buf | analog/ilfd_buf.spice |
@@ -59,8 +53,8 @@ a slower edge late, and with 200 ps edges the loop settles 21 to 28 ps off at th
 
 ## Results
 
-Figures come from the clean-clone run of `.ci/run` on commit 683cab9 (run A of the datasheet),
-which runs `signoff run signoff/ilfd.toml` and `signoff run signoff/howvane.toml`, the same benches as
+Figures come from the clean-clone run of `.ci/run` on commit 683cab9, which runs
+`signoff run signoff/ilfd.toml` and `signoff run signoff/howvane.toml`, the same benches as
 `signoff sim signoff/howvane.toml BENCH --corner CORNER`. The ilfd, model and loop benches simulate
 the ILFD core from its drawn layout's extraction (folded fingers, see ILFD and its buffers, Layout),
 and every other block runs from its schematic with estimated wire loads. The model rows (jitter,
@@ -69,31 +63,25 @@ the jitter is an estimate from .noise and the impulse sensitivity function. lock
 in Icarus around the plant fitted at the corner. The Howvane datasheet, in doc/, gives every row
 with its minimum, typical and maximum and the run that made each figure.
 
-Commit f622730 changed the bias cell's pump reference and the VCO's varactor coupling after run A,
-and its pll_core decks start the TSPC stages by initial condition. A figure marked (L) comes from
-`signoff sim` runs of these cells (run L of the datasheet, schematic, with the ILFD core's
-extraction in the model and loop benches). The other figures of rows that the new cells can move
-are run A's on the earlier cells, and a clean-clone CI run of f622730 will replace them.
-
 | row | limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | bench |
 |---|---|---|---|---|---|
-| vco_covers_low (GHz) | at most 4.68 | 4.469 (L) | 4.419 (L) | 4.503 (L) | vco |
-| vco_covers_high (GHz) | at least 4.92 | 5.269 (L) | 5.276 (L) | 5.242 (L) | vco |
-| vco_band_overlap (%) | at least 25 | 49.2 (L) | 36.6 (L) | 58.5 (L) | vco |
+| vco_covers_low (GHz) | at most 4.68 | 4.463 | 4.417 | 4.495 | vco |
+| vco_covers_high (GHz) | at least 4.92 | 5.261 | 5.268 | 5.232 | vco |
+| vco_band_overlap (%) | at least 25 | 49.8 | 36.0 | 59.3 | vco |
 | ilfd_lock_low (GHz) | at most 4.62 | 4.50 | 4.58 | 4.47 | ilfd, extracted layout (the ILFD core's extraction); 4.49 to 4.58 in 10 mismatch samples at tt, 4.48 to 4.58 in the 100 of `make mismatch` |
 | ilfd_lock_high (GHz) | at least 4.98 | 5.02 | 4.99 | 5.05 | ilfd, extracted layout (the ILFD core's extraction); 5.01 to 5.06 in 10 mismatch samples at tt, 5.00 to 5.06 in the 100 of `make mismatch` |
-| jitter (ps, estimate) | at most 1.5 at tt | 0.473 (L) | 0.656 (L) | 0.391 | model, fitted with the ILFD core's extraction |
-| ref_spur (dBc) | at most -42 at ss | -79.0 | -76.0 | -83.0 (L) | pfdcp |
-| static_phase_error (ps) | at most 50 | 8.2 (L) | 5.6 (L) | 10.4 (L) | pfdcp |
-| bandwidth (MHz) | 2.25 to 3.75 | 3.02 (L) | 3.11 (L) | 3.40 (L) | model, fitted with the ILFD core's extraction; at ff (L) the loop bench's fit |
-| phase_margin (deg) | at least 55 | 61.7 (L) | 60.7 (L) | 58.1 (L) | model, fitted with the ILFD core's extraction; at ff (L) the loop bench's fit |
-| lock_time (us) | at most 8 | 6.13 (L) | 5.64 (L) | 5.64 | model, RTL in Icarus, worst of eight alignments |
-| power (mW) | at most 36 at tt | 25.73 (L) | 23.38 (L) | 27.78 (L) | loop, transistor run on the extracted layout (the ILFD core's extraction) |
-| loop_lock_typical, loop_lock (ps) | at most 100 | 8.7 (L) | 38.1 (L) | 7.7 (L) | loop, extracted layout (the ILFD core's extraction), settling run with the transistor runs' check |
-| model_agrees (%) | at most 20 | 11.2 (L) | 14.0 (L) | 14.2 (L) | loop, extracted layout (the ILFD core's extraction), model against the settling and transistor runs |
+| jitter (ps, estimate) | at most 1.5 at tt | 0.480 | 0.624 | 0.391 | model, fitted with the ILFD core's extraction |
+| ref_spur (dBc) | at most -42 at ss | -79.0 | -76.0 | -81.1 | pfdcp |
+| static_phase_error (ps) | at most 50 | 8.1 | 6.1 | 10.0 | pfdcp |
+| bandwidth (MHz) | 2.25 to 3.75 | 2.93 | 3.06 | 3.68 | model, fitted with the ILFD core's extraction |
+| phase_margin (deg) | at least 55 | 61.7 | 61.4 | 57.9 | model, fitted with the ILFD core's extraction |
+| lock_time (us) | at most 8 | 5.64 | 5.64 | 5.64 | model, RTL in Icarus, worst of eight alignments |
+| power (mW) | at most 36 at tt | 25.58 | 23.21 | 27.69 | loop, transistor run on the extracted layout (the ILFD core's extraction) |
+| loop_lock_typical, loop_lock (ps) | at most 100 | 8.8 | 43.2 | 6.6 | loop, extracted layout (the ILFD core's extraction), settling run with the transistor runs' check |
+| model_agrees (%) | at most 20 | 9.3 | 12.6 | 13.9 | loop, extracted layout (the ILFD core's extraction), model against the settling and transistor runs |
 | logic_bench, logic_reset | 0 | 0, 0 | | | logic, 15 cases in Icarus around the plant |
-| duty_cycle_stretch (%, stretch) | 48 to 52 at ss, 10 samples | 49.97 | 49.36 to 50.17 in 10 samples, 49.93 nominal (L) | 49.99 | outbuf, CML buffer into 100 fF a side |
-| ripple_jitter (ps peak-to-peak, reported) | | 77.2 | 139.2 (L) | 59.8 | outbuf, VCO pushing through the model's 1/(1+G), and the buffers' delay |
+| duty_cycle_stretch (%, stretch) | 48 to 52 at ss, 10 samples | 49.97 | 49.36 to 50.17 in 10 samples | 49.99 | outbuf, CML buffer into 100 fF a side |
+| ripple_jitter (ps peak-to-peak, reported) | | 77.2 | 126.7 | 59.8 | outbuf, VCO pushing through the model's 1/(1+G), and the buffers' delay |
 | ilfd_area (um2, reported) | | 11956 | | | signoff/ilfd.toml, the drawn core's bounding box |
 | flow_setup, flow_hold (ns), flow_routed | at least 0, at least 0, 0 | 0.343, 0.114, 0 | | | flow, the routed logic at the slow and fast Liberty corners with a 5 % derate |
 
@@ -102,9 +90,7 @@ and ff is the nominal run, which the row does not judge. One row of the project 
 vco_swing at ss (1.18452 V, below). signoff reads it as unmet and out of reach, with its three
 attempts (doc/failures/vco-swing/), and it stands in signoff/pending. signoff/howvane.toml
 therefore ends in SIGNOFF OPEN with 61 of its 62 rows passed and its three faults caught,
-signoff/ilfd.toml ends in SIGNOFF PASS, and `.ci/run` passed. In run L every row that it gives
-is met except vco_swing at ss (1.187 V). fc at ff moved from 3.68 to 3.40 MHz, mostly because
-Icp x R1 there fell from 3.006 to 2.771 V with the new pump reference.
+signoff/ilfd.toml ends in SIGNOFF PASS, and `.ci/run` passed.
 
 The loop bench makes two runs, because the whole transistor loop needs 21 to 43 minutes a corner to
 settle (doc/loop.md): a settling run with the oscillator and dividers as stand-ins fitted to the
@@ -112,8 +98,8 @@ transistor VCO at the corner, and two runs of the whole loop on transistors, sta
 stepped 1 ns each way, which must show 32 tank cycles in every divider cycle, a vctrl that moves
 with each step, and more offset taken back than the unstepped cycles drift. The codes come from
 the emulated searches at each corner (trim 7, 2 and 12; band 3, 4 and 3). The stand-in carries the
-VCO's own load on vctrl (1.05, 1.16 and 1.28 pF at tt, ss and ff in run L), and the model's VCO
-follows calibration's quadratic in the lock band (doc/model.md, Phase step).
+VCO's own load on vctrl (1.06, 1.10 and 1.26 pF at tt, ss and ff), and the model's VCO follows
+calibration's quadratic in the lock band (doc/model.md, Phase step).
 
 The drawn ILFD core passes its own sign-off, `signoff run signoff/ilfd.toml`: no DRC violation in
 the kit's KLayout deck or Magic's full rules, an LVS match, the capacitance extraction, its
@@ -123,37 +109,33 @@ Rows of the project's own, for cases of the design reviews (doc/design_review.rs
 
 | row | limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | bench |
 |---|---|---|---|---|---|
-| vco_swing (V, differential peak) | at least 1.2 | 1.361 (L) | 1.187 (L, missed, pending) | 1.438 (L) | vco |
-| vco_reach_below, vco_reach_above (MHz) | at least 60 | 66.8, 83.0 (L) | 67.9, 67.6 (L) | 67.9, 93.6 (L) | vco |
-| vco_switch_stress (V) | at most 1.89 | 1.705 (L) | 1.617 (L) | 1.798 (L) | vco |
-| vco gain at the preset (MHz/V, reported) | | 222 (L) | 208 (L) | 216 (L) | vco |
-| vco pushing (MHz/V, reported) | | -153 (L) | -254 (L) | -203 (L) | vco |
+| vco_swing (V, differential peak) | at least 1.2 | 1.359 | 1.185 (missed, pending) | 1.437 | vco |
+| vco_reach_below, vco_reach_above (MHz) | at least 60 | 70.8, 77.8 | 69.3, 62.5 | 69.5, 92.6 | vco |
+| vco_switch_stress (V) | at most 1.89 | 1.705 | 1.617 | 1.797 | vco |
+| vco pushing (MHz/V, reported) | | -157 | -249 | -208 | vco |
 | ilfd_switch_stress (V) | at most 1.89 | 1.80 | 1.71 | 1.89 | ilfd, extracted layout (the ILFD core's extraction) |
 | ilfd_direction (points) | at most 0 | 0 | 0 | 0 | ilfd, extracted layout (the ILFD core's extraction) |
-| icp_r1 (V) | 2.739 to 3.027 | 2.876 (L) | 2.882 (L) | 2.771 (L) | pfdcp |
+| icp_r1 (V) | 2.739 to 3.027 | 2.958 | 2.835 | 3.006 | pfdcp |
 | pfd_blind_zone (ns) | at most 0.6 | 0.427 | 0.533 | 0.341 | pfd |
 | pfd_mismatch, pfd_switch_mismatch (ps) | -20 to 20 | 7.5, -7.2 | 10.5, -4.2 | 5.2, -5.8 | pfd |
 | pfd_slip_1ns, pfd_slip_200ps | 1, 0 | 1, 0 | 1, 0 | 1, 0 | pfd |
 | divider_ratio, divider_toggle (GHz) | 15.99 to 16.01, at least 2.6 | 16, 6.98 | 16, 5.04 | 16, 9.25 | divider |
 | divider_edge, divider_tap_edge (ps) | at most 80, 100 | 45.7, 57.8 | 60.0, 74.5 | 37.6, 48.0 | divider |
 | divider_current (uA) | at most 800 | 167.7 | 165.2 | 171.9 | divider |
-| output_swing (mV, differential peak-to-peak) | at least 400 | 538 | 638 (L) | 443 | outbuf |
-| output_crossing (V) | at least 1.2 | 1.695 | 1.584 (L) | 1.802 | outbuf |
-| loop_preset_hold (mV) | at most 20 | 0.022 (L) | 0.024 (L) | 0.011 (L) | loop (with the ILFD core's extraction), settling run |
-| loop_release (mV) | at most 20 | 4.9 (L) | 3.4 (L) | 1.0 (L) | loop (with the ILFD core's extraction), settling run |
+| output_swing (mV, differential peak-to-peak) | at least 400 | 538 | 637 | 443 | outbuf |
+| output_crossing (V) | at least 1.2 | 1.695 | 1.584 | 1.802 | outbuf |
+| loop_preset_hold (mV) | at most 20 | 0.022 | 0.024 | 0.011 | loop (with the ILFD core's extraction), settling run |
+| loop_release (mV) | at most 20 | 4.9 | 3.4 | 1.0 | loop (with the ILFD core's extraction), settling run |
 | preset_voltage (V) | 0.83 to 0.87 | 0.855 | 0.853 | 0.851 | preset; 0.847 to 0.862 in 20 mismatch samples at tt (preset_mismatch) |
 | preset_settling (ns) | at most 1070 | 617 | 935 | 417 | preset, from 0 V and from vdd |
 
 At the crossings (slow models at -40 C, and fast models at 125 C and 1.71 V) every row that CI
-keeps was met in run L: vco swing 1.257 and 1.322 V with coverage 4.627 to 5.618 and 4.355 to
-5.032 GHz, bias irefs 21.1 and 28.7 uA, static phase error 3.9 and 7.9 ps, and icp_r1 2.999 and
-2.753 V from the pfdcp bench. `make crossings` ran on the cells of commit 683cab9, with the TSPC
-start of the pll_core decks (doc/sweeps/crossings.md). There the loop met its rows at the slow and
-cold crossing and at both crossings of passives against transistors, but printed no lock at the
-fast and hot crossing, where the ILFD slips one cycle after the 1 ns step up. At the passive
-crossings the ilfd, vco, bias and pfdcp benches missed rows, the pfdcp's with the earlier pump
-reference that followed the supply. The sweep on the cells of f622730 has left no record yet.
-These stand in signoff/pending (corner-crossings, recorded-sweeps).
+keeps was met: vco swing 1.254 and 1.320 V with coverage 4.624 to 5.609 and 4.348 to 5.023 GHz,
+bias irefs 21.1 and 28.7 uA, static phase error 3.8 and 8.0 ps. With the settled starts, before the
+bandgap preset went in, the loop locked at the slow and cold crossing and showed an ILFD slip after
+its 1 ns step at the fast and hot one. On this release `make crossings` was stopped for time, and
+its loop run at the slow and cold crossing stopped in the operating point, so the loop has no
+figure there yet. Both stand in signoff/pending.
 
 Four faults are planted by signoff in copies of the project: the pump fault
 (tests/faults/cp_dummy_unfollowed.patch) on static_phase_error, the logic fault
@@ -192,9 +174,7 @@ through `signoff extract`, and that extraction with its parallel fingers folded 
 layout/merge_fingers.py, which every bench of signoff/howvane.toml simulates), `make sizing` (gm/ID and delay tables), `make plots` (tuning curves and lock
 transient into doc/plots), `make logic` and `make model` (the logic's bench and the model bench at
 tt), `make flow` (the logic through the OpenROAD flow), `make crossings` (each block's shortest bench
-and the loop at slow models and -40 C, and at fast models, 125 C and 1.71 V, and the bias, preset,
-vco, ilfd, pfdcp and loop benches at slow models with low R and C and at fast models with high R
-and C) and `make mismatch` (the
+and the loop at slow models and -40 C, and at fast models, 125 C and 1.71 V) and `make mismatch` (the
 ILFD rows over 100 fixed-seed samples), which both record their runs in doc/sweeps/, and `make
 behavioural-loop` (the loop on behavioural stand-ins, not a product figure).
 
@@ -205,20 +185,17 @@ own, and every bench that holds it simulates its extraction. The loop calibrates
 on transistors at tt, ss and ff, and the model, fitted at each corner, agrees with the transistor
 loop's step response. The output path has its bench (duty cycle under mismatch, swing, crossing
 point and the jitter from supply ripple), the logic runs through the stock OpenROAD flow and meets
-its timing and routing rows, and doc/datasheet.md gathers the results. The preset comes from a
+its timing and routing rows, and doc/datasheet.md gathers the results. The preset now comes from a
 bandgap reference that holds 0.85 V within 5 mV at the corners and under mismatch, and the band
 search of the calibration benches reads the settled tank and keeps the nearer band by whole counts,
-as the logic does. The pump reference now comes from a bandgap of the same design, so Icp x R1
-stays within 2.776 to 2.802 V in DC over the corners and crossings, and the coupled varactor slices
-hold the VCO's gain at the preset within 208 to 240 MHz/V (doc/failures/bias-pump-supply.md,
-doc/failures/vco-gain-corners.md). vco_swing is 13 mV short at ss, and stands as out of reach with three recorded attempts. Every row that is not met, and every part not finished, stands in signoff/pending with its
+as the logic does. vco_swing is 15 mV short at ss, and stands as out of reach with three recorded
+attempts. Every row that is not met, and every part not finished, stands in signoff/pending with its
 reason and its best figure, and CI prints that list on every run.
 
 ## CPU time
 
 CPU seconds of each bench run (cpu_s in each run's log, the bench script with its ngspice and
-Icarus runs), from the clean-clone run of `.ci/run` on commit 683cab9, on eight cores. The CI run
-of f622730 will give the figures of this release.
+Icarus runs), from the clean-clone run of `.ci/run` on commit 683cab9, on eight cores:
 
 | bench | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | other runs |
 |---|---|---|---|---|

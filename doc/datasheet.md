@@ -15,25 +15,20 @@ the stock OpenROAD flow on sky130hd).
 ## Features
 
 - 4.8 GHz from a 150 MHz reference, fixed ratio of 32 (ILFD by two, then four TSPC stages by two)
-- Output range 4.68 to 4.92 GHz at every corner, with the bands reaching 4.503 to 5.242 GHz or
+- Output range 4.68 to 4.92 GHz at every corner, with the bands reaching 4.495 to 5.232 GHz or
   wider at each corner
-- Complementary LC VCO with eight bands (3-bit MIM bank) and a MOS varactor in four slices, the
-  upper two behind small coupling capacitors, which hold the gain at the preset within 208 to
-  240 MHz/V over the corners and crossings
+- Complementary LC VCO with eight bands (3-bit MIM bank) and a MOS varactor
 - Shunt-peaking ILFD with a 4-bit MIM trim bank, locking from 4.58 GHz or lower to 4.99 GHz or
   higher at every corner on its extracted layout
 - Tri-state PFD with a slip output, held in reset during preset, and a current-steering pump
   (310 uA) with a followed dummy branch, enabled four logic cycles before every release
-- Pump reference from a bandgap's 0.85 V across 24.5 units of R1's resistor, so Icp x R1 does not
-  follow the supply and stays within 2.776 to 2.802 V in DC over the corners and crossings
 - Passive second-order filter on kit resistors and MIM capacitors, preset to 0.85 V by a bandgap
   reference and buffer that hold 0.851 to 0.855 V at the corners (0.850 and 0.856 V at the
   crossings) and draw under 1 nA in lock
-- Loop bandwidth (open-loop unity gain) 3.02 to 3.40 MHz with at least 58.1 deg of phase margin
-- Lock from reset in 6.13 us at typical and 5.64 us at ss, band and trim search included (model
-  with the RTL)
-- Random jitter of 0.473 ps rms, 10 kHz to 75 MHz, at typical (model estimate)
-- 25.73 mW at typical, CML output buffer included
+- Loop bandwidth (open-loop unity gain) 2.93 to 3.68 MHz with at least 57.9 deg of phase margin
+- Lock from reset in 5.64 us at every corner, band and trim search included (model with the RTL)
+- Random jitter of 0.480 ps rms, 10 kHz to 75 MHz, at typical (model estimate)
+- 25.58 mW at typical, CML output buffer included
 - CML output buffer into 100 fF per side, with 443 mV differential peak-to-peak or more, a
   crossing point of 1.58 V or higher and a duty cycle within 49.36 to 50.17 % over ten mismatch
   samples at ss
@@ -41,9 +36,6 @@ the stock OpenROAD flow on sky130hd).
   divider watchdog, a calibration-fail flag and 16 byte-wide registers, routed on sky130hd with
   0.343 ns of setup and 0.114 ns of hold slack at 75 MHz (div8 at 300 MHz) over the slow and fast
   corners
-
-The features give the figures of run L on the cells of this release where that run has them, and
-otherwise those of run A on the earlier cells (Runs).
 
 ## Operating conditions
 
@@ -85,8 +77,7 @@ pi model.
 | block | cell | function |
 |---|---|---|
 | bias | bias | constant-gm bias, six 25 uA sinks for the RF blocks, pump reference of a bandgap's 0.85 V across 24.5 units of R1's resistor |
-| bandgap | bandgap | bandgap core, amplifier and start-up, placed once in the bias cell for the pump reference and once in the filter for the preset |
-| VCO | vco_core, coil_vco | NMOS and low-Vt PMOS cross-coupled pairs on a tail of 62 units, 0.93 nH coil, 3-bit MIM band bank, four varactor slices on fixed offsets, the upper two behind coupling capacitors of 1.5 and 1.7 times their largest capacitance |
+| VCO | vco_core, coil_vco | NMOS and low-Vt PMOS cross-coupled pairs on a tail of 62 units, 0.93 nH coil, 3-bit MIM band bank, four varactor slices on fixed offsets |
 | VCO buffer | vco_buf | source followers from both tank sides, one onto the ILFD tail gate, one onto an equal dummy |
 | ILFD | ilfd_core, coil_ilfd, coil_shunt | NMOS pair on a 3.0 nH centre-tapped coil, tail gate injected, 4-bit MIM trim bank, 3.2 pF DC block to a 3.0 nH shunt coil |
 | ILFD buffer | ilfd_buf | NMOS preamplifier and self-biased inverters, 2.4 GHz sine to CMOS |
@@ -104,7 +95,7 @@ pi model.
 | pin | direction | function | connects to |
 |---|---|---|---|
 | vdd, vss | supply | 1.8 V supply and ground | |
-| bias_en | in | enables the bias and its bandgap, and with them vco_buf, the ILFD tail and the pump reference | logic bias_en |
+| bias_en | in | enables the bias, and with it vco_buf, the ILFD tail and the pump reference | logic bias_en |
 | vco_en | in | enables vco_core | logic vco_en |
 | cp_en | in | enables the pump; rises four logic cycles before preset falls and falls as preset rises | logic cp_en |
 | preset | in | high powers the preset reference, holds vctrl and the C1 node at its 0.85 V, and holds the PFD in reset | logic preset |
@@ -203,8 +194,8 @@ leave lock set.
 Note that preset must be held from reset. The preset reference draws current only while preset is
 high. From 0 V and from vdd it brings vctrl and the C1 node within 10 mV of its voltage in 617, 935
 and 417 ns at tt, ss and ff (preset_settling of the preset bench, schematic, run A), and vctrl in
-938 and 716 ns at the slow and cold and the fast and hot crossings (preset_ns of the bias bench,
-schematic, run L). The band search, which first reads the VCO at the preset voltage, starts 1.93 us
+938 and 715 ns at the slow and cold and the fast and hot crossings (preset_ns of the bias bench,
+schematic, run A). The band search, which first reads the VCO at the preset voltage, starts 1.93 us
 after reset release, and the 1.07 us that the sequencer waits after it raises preset for a retry
 covers the settling from either rail.
 
@@ -224,17 +215,14 @@ Timing in logic cycles of 13.3 ns, from the RTL (Calibration and lock logic, Tim
 
 | figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | from | run |
 |---|---|---|---|---|---|
-| bias start-up (ns) | 32.2 | 36.8 | 29.1 | schematic, bias bench startup_ns | L |
+| bias start-up (ns) | 32.6 | 37.1 | 28.9 | schematic, bias bench startup_ns | F |
 | preset reference settling from 0 V and from vdd (ns) | 617 | 935 | 417 | schematic, preset bench settle_ns | A |
-| settling after release to within 100 ps (us) | 0.156 | 0.596 | 0.103 | settling run of the loop bench, with the oscillator and dividers fitted at the corner | L |
-| lock from reset release, worst of eight alignments (us) | 6.13 | 5.64 | 5.64 | model with the RTL in Icarus | L at tt and ss, A at ff |
+| settling after release to within 100 ps (us) | 0.170 | 0.609 | 0.103 | settling run of the loop bench, with the oscillator and dividers fitted at the corner | A |
+| lock from reset release, worst of eight alignments (us) | 5.64 | 5.64 | 5.64 | model with the RTL in Icarus | A |
 
 Lock from reset release is the model's figure, the RTL around the plant fitted at the corner. The
-pump's four-cycle lead moves every release 53 ns later. At tt one alignment of eight takes one lock
-window (0.49 us) more than the other seven, 6.13 against 5.64 us. The model's run at ff on the
-cells of this release had not finished, so its lock time is run A's on the earlier cells until the
-CI run of this release gives it. At the crossings the bias started in 38.1 ns (slow and cold) and
-31.6 ns (fast and hot) in run L.
+pump's four-cycle lead moves every release 53 ns later. At the crossings the bias started in 38.0
+ns (slow and cold) and 32.0 ns (fast and hot) in run A.
 
 ## Runs
 
@@ -246,14 +234,14 @@ there.
 
 | run | command and tree | where it is recorded |
 |---|---|---|
-| A | the clean-clone run of `.ci/run` on commit 683cab9, before the bias and VCO cells of this release: `signoff run signoff/ilfd.toml` and `signoff run signoff/howvane.toml`, faults included; extracted ILFD core in the ilfd, model and loop benches, schematic elsewhere | README, Results |
+| A | the clean-clone run of `.ci/run` on this release (commit 683cab9): `signoff run signoff/ilfd.toml` and `signoff run signoff/howvane.toml`, faults included; extracted ILFD core in the ilfd, model and loop benches, schematic elsewhere | README, Results |
 | B | `signoff sim signoff/howvane.toml pfd -j 1 --samples 0` at the two crossings, schematic, on the cell with its preset input | Phase-frequency detector, Results |
 | C | `signoff sim signoff/howvane.toml divider` at the two crossings, schematic | TSPC divider chain, Results |
-| D | `signoff sim signoff/howvane.toml ilfd --samples 0` at the two crossings, extracted, the bench of commit 683cab9 | ILFD and its buffers, Run time |
-| L | signoff sim runs of the cells of f622730, schematic: `signoff sim signoff/howvane.toml BENCH --corner CORNER -j 1 --samples 0` for vco at the three corners and both crossings, bias at the three corners (each with its own crossing), pfdcp at ff and the fast and hot crossing, and at tt, ss and the slow and cold crossing with this bias cell and an earlier VCO (static phase error and icp_r1 only, which read the same at ff with either VCO), model and loop at tt and ss (before the TSPC start in the pll_core decks, which changes no figure at tt) and loop at ff, all with the extracted ILFD core in the model and loop benches, and outbuf at ss | VCO, output buffer and bias, Bias and the gain table of the failure note on the VCO's gain corners; the failure note on the pump reference's supply |
-| M | `make crossings` on the cells of commit 683cab9 with the TSPC start in the pll_core decks: every block's shortest bench at both crossings, and bias, preset, vco, ilfd, pfdcp and loop at slow models with low R and C and at fast models with high R and C, schematic except the extracted ILFD core | Sweep: crossings |
+| D | `signoff sim signoff/howvane.toml ilfd --samples 0` at the two crossings, extracted, this release's bench | ILFD and its buffers, Run time |
+| E | `signoff sim signoff/howvane.toml loop -j 1 --samples 0` at the two crossings, schematic, with the band search and the VCO runs started from the settled tank but before the bandgap preset | Loop, Results |
+| F | `signoff sim signoff/howvane.toml bias --corner CORNER` at the three corners, schematic, on the bias cell of this release (run A runs the bias bench at the crossings only) | VCO, output buffer and bias, Bias |
 | J | the clean-clone run of `.ci/run` on the previous release (commit dad4c10) | README of that release, Results |
-| K | `make mismatch`: `signoff sim signoff/howvane.toml ilfd --corner tt_27C_1v80 --samples 100` on the tree at d9c636c, whose ilfd bench and cells are those of commit 683cab9, extracted | Sweep: mismatch |
+| K | `make mismatch`: `signoff sim signoff/howvane.toml ilfd --corner tt_27C_1v80 --samples 100` on the tree at d9c636c, whose ilfd bench and cells are those of this release, extracted | Sweep: mismatch |
 
 Run A ended with SIGNOFF PASS for signoff/ilfd.toml and SIGNOFF OPEN for signoff/howvane.toml,
 and `.ci/run` exited 0. The spec stage passed 61 of its 62 rows in 3852 s of wall time. The one
@@ -264,54 +252,46 @@ whole run took 89 minutes of wall time on eight cores, with other work on the ma
 
 The crossing runs add `--corner ss_125C_1v71 --at temp=-40` (slow and cold) or `--corner
 ff_n40C_1v89 --at temp=125 --at vdd=1.71` (fast and hot at low supply) to the command. Run A makes
-the crossings of the vco, bias and pfdcp benches, which rows of the project read.
-
-Run A was made on commit 683cab9. This release (commit f622730) changes the bias cell's pump
-reference and the VCO's varactor coupling, and its pll_core decks start the TSPC stages by initial
-condition. Run L gives the figures of the new cells where it has them. The spur at tt and ss, the
-ILFD rows, the output path at tt and ff and under mismatch, the model at ff (jitter and lock time)
-and the faults have not been run on these cells, so those rows keep run A's figures on the earlier
-cells until the clean-clone CI run of f622730, which is running, gives them. The passive crossings
-were run only on the earlier cells (run M).
+the crossings of the vco, bias and pfdcp benches, which rows of the project read. `make crossings`
+was started on this release and stopped for time before its loop and ilfd runs finished, so it
+left no record.
 
 ## Electrical characteristics
 
 Min and max are taken over the three corners, with the corner in parentheses, and typ is
 tt_27C_1v80. For a mismatch row they are taken over its samples, and for the flow's rows over the
 flow's slow and fast Liberty corners. A row with corners named in its limit is judged there only,
-but its figures are given at every corner where the bench printed them. A row marked A on the
-earlier cells is one that the cells of this release can move and that run L does not give, and the
-CI run of f622730 will replace its figures.
+but its figures are given at every corner where the bench printed them.
 
 ### Rows of the specification
 
 | row (figure) | limit | min | typ | max | unit | from | run | status |
 |---|---|---|---|---|---|---|---|---|
-| vco_covers_low (vco.f_low_ghz) | at most 4.68 | 4.419 (ss) | 4.469 | 4.503 (ff) | GHz | schematic | L | met |
-| vco_covers_high (vco.f_high_ghz) | at least 4.92 | 5.242 (ff) | 5.269 | 5.276 (ss) | GHz | schematic | L | met |
-| vco_band_overlap (vco.overlap_min_pct) | at least 25 | 36.6 (ss) | 49.2 | 58.5 (ff) | % | schematic | L | met |
-| ilfd_lock_low (ilfd.lock_low_ghz) | at most 4.62 | 4.47 (ff) | 4.50 | 4.58 (ss) | GHz | extracted | A on the earlier cells | met |
-| ilfd_lock_high (ilfd.lock_high_ghz) | at least 4.98 | 4.99 (ss) | 5.02 | 5.05 (ff) | GHz | extracted | A on the earlier cells | met |
-| ilfd_lock_low_mismatch, 10 samples at tt | at most 4.62 | 4.49 | | 4.58 | GHz | extracted | A on the earlier cells | met |
-| ilfd_lock_high_mismatch, 10 samples at tt | at least 4.98 | 5.01 | | 5.06 | GHz | extracted | A on the earlier cells | met |
-| jitter (model.rj_ps), 10 kHz to 75 MHz | at most 1.5 at tt | 0.473 (tt) | 0.473 | 0.656 (ss) | ps rms | model estimate, extracted | L (0.391 at ff in A on the earlier cells) | met |
-| jitter_stretch (model.rj_ps) | at most 1.2 at tt, stretch | 0.473 (tt) | 0.473 | 0.656 (ss) | ps rms | model estimate, extracted | L (0.391 at ff in A on the earlier cells) | met |
-| ref_spur (pfdcp.spur_dbc) | at most -42 at ss | -83.0 (ff) | -79.0 | -76.0 (ss) | dBc | schematic | L at ff, A on the earlier cells at tt and ss | met |
-| static_phase_error (pfdcp.spe_max_ps), 0.40 to 1.30 V | at most 50 | 5.6 (ss) | 8.2 | 10.4 (ff) | ps | schematic | L | met |
-| bandwidth (model.fc_mhz) | 2.25 to 3.75 | 3.02 (tt) | 3.02 | 3.40 (ff) | MHz | model, extracted; at ff the loop bench's fit | L | met |
-| phase_margin (model.pm_deg) | at least 55 | 58.1 (ff) | 61.7 | 61.7 (tt) | deg | model, extracted; at ff the loop bench's fit | L | met |
-| lock_time (model.lock_time_us) | at most 8 | 5.64 (ss) | 6.13 | 6.13 (tt) | us | model with the RTL in Icarus | L (5.64 at ff in A on the earlier cells) | met |
-| power (loop.power_mw) | at most 36 at tt | 23.38 (ss) | 25.73 | 27.78 (ff) | mW | extracted, transistor run of the loop bench | L | met |
-| loop_lock_typical (loop.lock_error_ps) | at most 100 at tt | 7.7 (ff) | 8.7 | 38.1 (ss) | ps | extracted, settling run with fitted oscillator and dividers, checked by transistor runs | L | met |
-| loop_lock (loop.lock_error_ps) | at most 100 | 7.7 (ff) | 8.7 | 38.1 (ss) | ps | as loop_lock_typical | L | met |
-| model_agrees (loop.step_error_pct) | at most 20 | 11.2 (tt) | 11.2 | 14.2 (ff) | % | model against the settling and transistor runs, extracted | L | met |
+| vco_covers_low (vco.f_low_ghz) | at most 4.68 | 4.417 (ss) | 4.463 | 4.495 (ff) | GHz | schematic | A | met |
+| vco_covers_high (vco.f_high_ghz) | at least 4.92 | 5.232 (ff) | 5.261 | 5.268 (ss) | GHz | schematic | A | met |
+| vco_band_overlap (vco.overlap_min_pct) | at least 25 | 36.0 (ss) | 49.8 | 59.3 (ff) | % | schematic | A | met |
+| ilfd_lock_low (ilfd.lock_low_ghz) | at most 4.62 | 4.47 (ff) | 4.50 | 4.58 (ss) | GHz | extracted | A | met |
+| ilfd_lock_high (ilfd.lock_high_ghz) | at least 4.98 | 4.99 (ss) | 5.02 | 5.05 (ff) | GHz | extracted | A | met |
+| ilfd_lock_low_mismatch, 10 samples at tt | at most 4.62 | 4.49 | | 4.58 | GHz | extracted | A | met |
+| ilfd_lock_high_mismatch, 10 samples at tt | at least 4.98 | 5.01 | | 5.06 | GHz | extracted | A | met |
+| jitter (model.rj_ps), 10 kHz to 75 MHz | at most 1.5 at tt | 0.391 (ff) | 0.480 | 0.624 (ss) | ps rms | model estimate, extracted | A | met |
+| jitter_stretch (model.rj_ps) | at most 1.2 at tt, stretch | 0.391 (ff) | 0.480 | 0.624 (ss) | ps rms | model estimate, extracted | A | met |
+| ref_spur (pfdcp.spur_dbc) | at most -42 at ss | -81.1 (ff) | -79.0 | -76.0 (ss) | dBc | schematic | A | met |
+| static_phase_error (pfdcp.spe_max_ps), 0.40 to 1.30 V | at most 50 | 6.1 (ss) | 8.1 | 10.0 (ff) | ps | schematic | A | met |
+| bandwidth (model.fc_mhz) | 2.25 to 3.75 | 2.93 (tt) | 2.93 | 3.68 (ff) | MHz | model, extracted | A | met |
+| phase_margin (model.pm_deg) | at least 55 | 57.9 (ff) | 61.7 | 61.7 (tt) | deg | model, extracted | A | met |
+| lock_time (model.lock_time_us) | at most 8 | 5.64 (tt, ss, ff) | 5.64 | 5.64 (tt, ss, ff) | us | model with the RTL in Icarus | A | met |
+| power (loop.power_mw) | at most 36 at tt | 23.21 (ss) | 25.58 | 27.69 (ff) | mW | extracted, transistor run of the loop bench | A | met |
+| loop_lock_typical (loop.lock_error_ps) | at most 100 at tt | 6.6 (ff) | 8.8 | 43.2 (ss) | ps | extracted, settling run with fitted oscillator and dividers, checked by transistor runs | A | met |
+| loop_lock (loop.lock_error_ps) | at most 100 | 6.6 (ff) | 8.8 | 43.2 (ss) | ps | as loop_lock_typical | A | met |
+| model_agrees (loop.step_error_pct) | at most 20 | 9.3 (tt) | 9.3 | 13.9 (ff) | % | model against the settling and transistor runs, extracted | A | met |
 | logic_bench (logic.failures) | 0 | | 0 | | failed checks | RTL in Icarus around the model's plant | A | met |
 | logic_reset (logic.unknown_outputs) | 0 | | 0 | | outputs | RTL in Icarus | A | met |
 | flow_setup (flow.setup_slack_ns) | at least 0 | 0.343 (slow) | | 1.222 (fast) | ns | routed logic, 5 % derate | A | met |
 | flow_hold (flow.hold_slack_ns) | at least 0 | 0.114 (fast) | | 0.319 (slow) | ns | routed logic, 5 % derate | A | met |
 | flow_routed (flow.violations) | 0 | | 0 | | violations | routed logic | A | met |
-| duty_cycle_stretch (outbuf.duty_pct), 10 samples at ss | 48 to 52, stretch | 49.36 | | 50.17 | % | schematic | A on the earlier cells | met |
-| ripple_jitter (outbuf.ripple_jitter_ps), 20 mV at 1 MHz | reported | 59.8 (ff) | 77.2 | 139.2 (ss) | ps peak-to-peak | schematic, with the model's loop | L at ss, A on the earlier cells at tt and ff | reported |
+| duty_cycle_stretch (outbuf.duty_pct), 10 samples at ss | 48 to 52, stretch | 49.36 | | 50.17 | % | schematic | A | met |
+| ripple_jitter (outbuf.ripple_jitter_ps), 20 mV at 1 MHz | reported | 59.8 (ff) | 77.2 | 126.7 (ss) | ps peak-to-peak | schematic, with the model's loop | A | reported |
 | ilfd_area (ilfd_core.area_um2) | reported | | 11956 | | um2 | drawn layout, bounding box | A | reported |
 
 The drawn ILFD core's tail node carries about 0.12 pF more than the schematic, so its shunt
@@ -328,15 +308,14 @@ reach on their own.
 
 | row (figure) | limit | min | typ | max | unit | from | run | status |
 |---|---|---|---|---|---|---|---|---|
-| vco_swing (vco.swing_min_v), differential peak | at least 1.2 | 1.187 (ss) | 1.361 | 1.438 (ff) | V | schematic | L | missed at ss (1.187), out of reach with three recorded attempts, pending |
-| vco_reach_below (vco.reach_below_min_mhz) | at least 60 | 66.8 (tt) | 66.8 | 67.9 (ff) | MHz | schematic | L | met |
-| vco_reach_above (vco.reach_above_min_mhz) | at least 60 | 67.6 (ss) | 83.0 | 93.6 (ff) | MHz | schematic | L | met |
-| vco_switch_stress (vco.switch_stress_v) | at most 1.89 | 1.617 (ss) | 1.705 | 1.798 (ff) | V | schematic | L | met |
-| VCO gain at the preset (vco.kvco_mhz_per_v), no row | reported | 208 (ss) | 222 | 222 (tt) | MHz/V | schematic | L | reported |
-| VCO supply pushing (vco.pushing_mhz_per_v), no row | reported | -254 (ss) | -153 | -153 (tt) | MHz/V | schematic | L | reported |
-| icp_r1 (pfdcp.icp_r1_v) | 2.739 to 3.027 | 2.771 (ff) | 2.876 | 2.882 (ss) | V | schematic | L | met |
-| ilfd_switch_stress (ilfd.switch_stress_v) | at most 1.89 | 1.71 (ss) | 1.80 | 1.89 (ff) | V | extracted | A on the earlier cells | met |
-| ilfd_direction (ilfd.direction_errors) | at most 0 | 0 | 0 | 0 | points | extracted | A on the earlier cells | met |
+| vco_swing (vco.swing_min_v), differential peak | at least 1.2 | 1.185 (ss) | 1.359 | 1.437 (ff) | V | schematic | A | missed at ss (1.185), out of reach with three recorded attempts, pending |
+| vco_reach_below (vco.reach_below_min_mhz) | at least 60 | 69.3 (ss) | 70.8 | 70.8 (tt) | MHz | schematic | A | met |
+| vco_reach_above (vco.reach_above_min_mhz) | at least 60 | 62.5 (ss) | 77.8 | 92.6 (ff) | MHz | schematic | A | met |
+| vco_switch_stress (vco.switch_stress_v) | at most 1.89 | 1.617 (ss) | 1.705 | 1.797 (ff) | V | schematic | A | met |
+| VCO supply pushing (vco.pushing_mhz_per_v), no row | reported | -249 (ss) | -157 | -157 (tt) | MHz/V | schematic | A | reported |
+| icp_r1 (pfdcp.icp_r1_v) | 2.739 to 3.027 | 2.835 (ss) | 2.958 | 3.006 (ff) | V | schematic | A | met |
+| ilfd_switch_stress (ilfd.switch_stress_v) | at most 1.89 | 1.71 (ss) | 1.80 | 1.89 (ff) | V | extracted | A | met |
+| ilfd_direction (ilfd.direction_errors) | at most 0 | 0 | 0 | 0 | points | extracted | A | met |
 | ilfd_free_top (free.f_free_ghz), every trim bit low | at least 2.4 | 2.4582 (ss) | 2.5767 | 2.6995 (ff) | GHz | extracted (Magic's flat netlist) | A | met |
 | pfd_blind_zone (pfd.blind_zone_ns) | at most 0.6 | 0.341 (ff) | 0.427 | 0.533 (ss) | ns | schematic | A | met |
 | pfd_mismatch (pfd.mismatch_ps) | -20 to 20 | 5.2 (ff) | 7.5 | 10.5 (ss) | ps | schematic | A | met |
@@ -348,10 +327,10 @@ reach on their own.
 | divider_edge (divider.div_edge_ps) | at most 80 | 37.6 (ff) | 45.7 | 60.0 (ss) | ps | schematic | A | met |
 | divider_tap_edge (divider.div8_edge_ps) | at most 100 | 48.0 (ff) | 57.8 | 74.5 (ss) | ps | schematic | A | met |
 | divider_current (divider.chain_ua) | at most 800 | 165.2 (ss) | 167.7 | 171.9 (ff) | uA | schematic | A | met |
-| output_swing (outbuf.swing_mv), differential peak-to-peak | at least 400 | 443 (ff) | 538 | 638 (ss) | mV | schematic | L at ss, A on the earlier cells at tt and ff | met |
-| output_crossing (outbuf.crossing_v) | at least 1.2 | 1.584 (ss) | 1.695 | 1.802 (ff) | V | schematic | L at ss, A on the earlier cells at tt and ff | met |
-| loop_preset_hold (loop.preset_hold_mv) | at most 20 | 0.011 (ff) | 0.022 | 0.024 (ss) | mV | settling run (pump, filter and bias on transistors), extracted | L | met |
-| loop_release (loop.release_error_mv) | at most 20 | 1.02 (ff) | 4.87 | 4.87 (tt) | mV | settling run (pump, filter and bias on transistors), extracted | L | met |
+| output_swing (outbuf.swing_mv), differential peak-to-peak | at least 400 | 443 (ff) | 538 | 637 (ss) | mV | schematic | A | met |
+| output_crossing (outbuf.crossing_v) | at least 1.2 | 1.584 (ss) | 1.695 | 1.802 (ff) | V | schematic | A | met |
+| loop_preset_hold (loop.preset_hold_mv) | at most 20 | 0.011 (ff) | 0.022 | 0.024 (ss) | mV | settling run (pump, filter and bias on transistors), extracted | A | met |
+| loop_release (loop.release_error_mv) | at most 20 | 1.02 (ff) | 4.87 | 4.87 (tt) | mV | settling run (pump, filter and bias on transistors), extracted | A | met |
 | preset_voltage (preset.preset_v) | 0.83 to 0.87 | 0.851 (ff) | 0.855 | 0.855 (tt) | V | schematic, preset bench | A | met |
 | preset_mismatch (preset.preset_v), 20 samples at tt | 0.83 to 0.87 | 0.847 | | 0.862 | V | schematic, preset bench | A | met |
 | preset_settling (preset.settle_ns), from 0 V and from vdd | at most 1070 | 417 (ff) | 617 | 935 (ss) | ns | schematic, preset bench | A | met |
@@ -359,26 +338,25 @@ reach on their own.
 ### Rows at the crossings
 
 The specification's ranges allow slow models at -40 C and 1.71 V (slow and cold) and fast models
-at 125 C and 1.71 V (fast and hot). Run A judges these rows there on the earlier cells, and run L
-on the vco, bias and pfdcp benches of this release. Every one is met in both.
+at 125 C and 1.71 V (fast and hot). Run A judges these rows there, and every one is met.
 
 | row | limit | slow and cold | fast and hot | unit | from | run |
 |---|---|---|---|---|---|---|
-| vco_swing_cold, vco_swing_hot | at least 1.2 | 1.257 | 1.322 | V | schematic | L |
-| vco_covers_low_cold, vco_covers_low_hot | at most 4.68 | 4.627 | 4.355 | GHz | schematic | L |
-| vco_covers_high_cold, vco_covers_high_hot | at least 4.92 | 5.618 | 5.032 | GHz | schematic | L |
-| vco_band_overlap_cold, vco_band_overlap_hot | at least 25 | 37.5 | 60.9 | % | schematic | L |
-| vco_reach_below_cold, vco_reach_below_hot | at least 60 | 74.1 | 67.1 | MHz | schematic | L |
-| vco_reach_above_cold, vco_reach_above_hot | at least 60 | 80.1 | 90.2 | MHz | schematic | L |
-| bias_iref_cold (least sink), bias_iref_hot (largest sink) | at least 20, at most 30 | 21.1 | 28.7 | uA | schematic | L |
-| static_phase_error_slow_cold, static_phase_error_fast_hot | at most 50 | 3.9 | 7.9 | ps | schematic | L |
+| vco_swing_cold, vco_swing_hot | at least 1.2 | 1.254 | 1.320 | V | schematic | A |
+| vco_covers_low_cold, vco_covers_low_hot | at most 4.68 | 4.624 | 4.348 | GHz | schematic | A |
+| vco_covers_high_cold, vco_covers_high_hot | at least 4.92 | 5.609 | 5.023 | GHz | schematic | A |
+| vco_band_overlap_cold, vco_band_overlap_hot | at least 25 | 36.7 | 61.0 | % | schematic | A |
+| vco_reach_below_cold, vco_reach_below_hot | at least 60 | 76.3 | 66.7 | MHz | schematic | A |
+| vco_reach_above_cold, vco_reach_above_hot | at least 60 | 73.1 | 89.1 | MHz | schematic | A |
+| bias_iref_cold (least sink), bias_iref_hot (largest sink) | at least 20, at most 30 | 21.1 | 28.7 | uA | schematic | A |
+| static_phase_error_slow_cold, static_phase_error_fast_hot | at most 50 | 3.8 | 8.0 | ps | schematic | A |
 
 ## Output path
 
 The outbuf bench runs the VCO core, its buffer and the CML buffer into 100 fF per side at a lock
 point that it finds by emulating the band search on the settled tank, keeping the band by whole
 counts as the sequencer does (Output path, outbuf bench). It keeps the bands that calibration keeps
-on pll_core. Figures from run A on the earlier cells, schematic:
+on pll_core. Figures from run A, schematic:
 
 | figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
@@ -415,13 +393,6 @@ after start, and the vco bench in band 3 at 0.85 V from 3 to 6 ns, so the two di
 gain at ff reads 284 MHz/V against the model bench's 266 MHz/V, so its fc of 3.91 MHz at ff is not
 the bandwidth row's figure (3.68 MHz, model bench).
 
-Run L ran the outbuf bench at ss_125C_1v71 on the cells of this release. It kept band 4 at a lock
-point of 0.609 V and read 49.93 % duty cycle, 638 mV of swing, a crossing point of 1.584 V and
-38.8 ps of buffer delay. The ripple jitter rose to 139.2 ps peak-to-peak (49.2 ps rms). The
-pushing at the lock point is about the same (-246.7 MHz/V), but the loop gain there is lower (fc of
-G 2.45 MHz), so the loop takes off less of it (-7.4 dB of error transfer at 1 MHz). The outbuf figures
-at tt and ff and the ten mismatch samples at ss come from the CI run of f622730.
-
 ## Logic flow
 
 howvane_logic goes through the stock OpenROAD flow on sky130hd, from synthesis to the routed GDS
@@ -450,40 +421,36 @@ their sum is not the loop's figure.
 
 | block | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | unit | from | run |
 |---|---|---|---|---|---|---|
-| VCO core, preset band at 0.85 V | 5.75 | 5.66 | 5.64 | mA | schematic, vco bench core_ma | L |
+| VCO core, preset band at 0.85 V | 5.75 | 5.66 | 5.67 | mA | schematic, vco bench core_ma | A |
 | VCO buffer | 1.36 to 1.61 over the corners | | | mA | schematic, the failure note on the VCO buffer's sinks (no run named) | |
-| ILFD core and buffer, in lock at 4.8 GHz | 2.50 | 2.19 | 2.90 | mA | extracted, ilfd bench current_ma | A on the earlier cells |
+| ILFD core and buffer, in lock at 4.8 GHz | 2.50 | 2.19 | 2.90 | mA | extracted, ilfd bench current_ma | A |
 | TSPC chain and its output buffers at 2.4 GHz | 167.7 | 165.2 | 171.9 | uA | schematic, divider bench chain_ua | A |
 | PFD in lock, without the pump's drivers | 85.2 | 83.8 | 88.3 | uA | schematic, pfd bench pfd_ua | A |
 | pump, enabled, ideal 31 uA reference | 0.72 at every corner | | | mA | schematic, Charge pump, Design notes (no run named) | |
-| bias cell with its bandgap, enabled | 239.0 | 214.1 | 267.1 | uA | schematic, bias bench bias_ua | L |
+| bias cell, enabled | 137.1 | 129.7 | 145.1 | uA | schematic, bias bench bias_ua | F |
 | CML output buffer | about 3.0 | | | mA | schematic, VCO, output buffer and bias, Results (no run named) | |
 | preset reference, while preset is high | 189 | 155 | 232 | uA | schematic, preset bench preset_ua | A |
 | preset reference, preset low (in lock) | 0.013 | 0.22 | 0.011 | nA | schematic, preset bench off_na | A |
 | logic | not run | not run | not run | mW | | |
-| whole loop, locked, output loaded | 25.73 | 23.38 | 27.78 | mW | extracted, loop bench power_mw | L |
+| whole loop, locked, output loaded | 25.58 | 23.21 | 27.69 | mW | extracted, loop bench power_mw | A |
 
-The bias cell's own bandgap draws about 0.1 mA, and it stays on in lock because it sets the pump
-current. At the crossings the bias bench gave 203.5 and 263.2 uA for the bias cell and 155 and
-200 uA for the preset reference while preset is high (slow and cold, fast and hot, run L). The
-preset reference replaces the preset divider of the previous release, which drew 64 to 100 uA while
-preset was high.
+At the crossings the bias bench gave 114.8 and 151.7 uA for the bias cell and 155 and 200 uA for
+the preset reference while preset is high (slow and cold, fast and hot, run A). The preset reference
+replaces the preset divider of the previous release, which drew 64 to 100 uA while preset was high.
 
 ## Plots
 
 The plots come from `signoff sim` runs at tt_27C_1v80 with PLOT_DIR set (the commands of `make
 plots`), made on the tree of the previous release after its run J, where they gave the same figures
-as run J. They have not been drawn again for this release. The ilfd bench and the layout have not
-changed since, so the ILFD lock plot and the layout still stand. The tuning curves show the VCO
-before its coupled varactor slices, and the lock transient and the phase noise come from the loop
-and model benches before the band search on the settled tank, the bandgap preset and the bandgap
-pump reference, so they show the earlier cells' gain, lock point and fit.
+as run J. They have not been drawn again for this release. The vco and ilfd benches and the layout
+have not changed since, so the tuning curves, the ILFD lock plot and the layout still stand. The
+lock transient and the phase noise come from the loop and model benches before the band search on
+the settled tank and the bandgap preset, so they show the previous lock point and fit.
 
 ![VCO tuning at tt_27C_1v80, every band over the control window](plots/tuning_curves.png)
 
-The tuning curves are the vco bench at tt_27C_1v80 on the schematic of the earlier VCO, read from
-the settled tank. The bands reach 4.463 to 5.261 GHz there, against 4.469 to 5.269 GHz in run L,
-and the gain at the preset is 236 MHz/V against 222 MHz/V in run L.
+The tuning curves are the vco bench at tt_27C_1v80 on the schematic, read from the settled tank.
+The bands reach 4.463 to 5.261 GHz.
 
 ![Lock after a 1 ns phase step at tt_27C_1v80](plots/lock_transient.png)
 
@@ -491,12 +458,12 @@ The lock transient is the loop bench at tt_27C_1v80 with the ILFD core's extract
 run from preset with a 1 ns phase error, and the two transistor runs started in lock and stepped
 1 ns each way. It was drawn with the preset divider and the band search read from a plain start,
 which locked in band 3 at 1.016 V with model_agrees at 10.7 %. This release locks in band 3 at
-0.974 V with model_agrees at 11.2 % (run L).
+0.983 V with model_agrees at 9.3 % (run A).
 
 ![Phase noise by source at tt_27C_1v80, estimate](plots/phase_noise.png)
 
 The phase noise is an estimate from .noise and the impulse sensitivity function, from the model
-fitted at tt before the settled starts (0.49 ps rms, against 0.473 ps in run L). The pump dominates
+fitted at tt before the settled starts (0.49 ps rms, against 0.480 ps in run A). The pump dominates
 below fc, through its flicker and in-band white noise, and the VCO above it.
 
 ![ILFD tank phase against the injection at tt_27C_1v80, trim code 7](plots/ilfd_lock.png)
@@ -512,8 +479,7 @@ um2, run A). The coils stay outside it as pi models, and the other blocks are no
 ## Mismatch
 
 Run A simulates fixed-seed mismatch on the ILFD (10 samples at tt, extracted core), on the output
-path (10 samples at ss, schematic) and on the preset reference (20 samples at tt, schematic). Its
-output samples are of the earlier VCO and pump reference.
+path (10 samples at ss, schematic) and on the preset reference (20 samples at tt, schematic).
 `make mismatch` runs the ILFD rows over 100 samples at tt (run K).
 
 | figure | samples | min | max | unit | from | run |
@@ -534,108 +500,94 @@ band 4, as the nominal run at ss does, and five kept band 3. Their lock points s
 1.04 V. In the 100-sample sweep every sample met ilfd_lock_low and ilfd_lock_high, with a
 mean of 4.518 and 5.031 GHz and a sigma of 29 and 17 MHz. The preset's 20 samples have a mean of
 0.8536 V and a sigma of 3.9 mV, mostly the match of the reference's output mirror to its mirror on
-the PTAT side (the failure note on the preset bandgap, Attempt 3). The static phase error and
-icp_r1 rows are specified without mismatch. In 20 fixed-seed operating points of the bias cell alone
-at tt, the DC Icp x R1 has a sigma of 3.0 % (2.63 to 2.92 V), mostly from the NMOS pair that copies
-the reference to icp_ref (the failure note on the pump reference's supply).
+the PTAT side (the failure note on the preset bandgap, Attempt 3). The static phase error row is
+specified without mismatch.
 
 ## Crossings
 
 Run A runs the vco, bias and pfdcp benches at both crossings, where rows of the project read them
-(Rows at the crossings, above), and run L runs them on the cells of this release. The other benches
-were run there outside CI. The figures are from the schematic unless the row says otherwise.
+(Rows at the crossings, above). The other benches were run there outside CI. The figures are from
+the schematic unless the row says otherwise.
 
 | figure | slow and cold | fast and hot | run |
 |---|---|---|---|
-| VCO switch stress (V) | 1.606 | 1.629 | L |
-| VCO gain at the preset (MHz/V) | 216 | 240 | L |
-| VCO pushing (MHz/V) | -174 | -183 | L |
-| VCO core current (mA) | 4.70 | 6.31 | L |
-| bias icp_r1_v, DC (V) | 2.776 | 2.802 | L |
-| preset reference (V), settling from 0 V and from vdd (ns) | 0.850, 938 | 0.856, 716 | L |
-| pfdcp icp_r1_v (V), limit 2.739 to 3.027 | 2.999 | 2.753 | L |
-| reference spur (dBc) | -81.3 | -73.7 | A on the earlier cells, L |
+| VCO switch stress (V) | 1.606 | 1.630 | A |
+| VCO gain at the preset (MHz/V) | 208 | 279 | A |
+| VCO pushing (MHz/V) | -181 | -186 | A |
+| VCO core current (mA) | 4.70 | 6.31 | A |
+| bias icp_r1_v (V), limit 2.739 to 3.027 at the corners | 2.729 | 2.742 | A |
+| preset reference (V), settling from 0 V and from vdd (ns) | 0.850, 938 | 0.856, 715 | A |
+| pfdcp icp_r1_v (V) | 2.954 | 2.691 | A |
+| reference spur (dBc) | -81.3 | -72.5 | A |
 | PFD blind zone (ns) | 0.533 | 0.427 | B |
 | PFD mismatch, switch mismatch (ps) | 9.0, -15.9 | 9.2, -7.0 | B |
 | PFD slip at 1 ns, at 0.2 ns | 1, 0 | 1, 0 | B |
 | div and div8 edges (ps) | 48.2, 62.7 | 49.9, 62.2 | C |
 | TSPC toggle limit (GHz) | 5.59 | 7.08 | C |
 | ILFD lock range, extracted core (GHz) | 4.55 to 5.05 (trim 2) | 4.55 to 5.03 (trim 11) | D |
-| loop lock_error_ps (ps) | 22.6 | no lock (6667) | M on the earlier cells |
+| loop lock_error_ps | 20.3 | none | E |
 
-The loop has run at the crossings only on the earlier cells. In run M, with the TSPC stages started
-by initial condition so that the operating point converges at the slow and cold crossing (the
-failure note on the loop's crossing operating point), the loop met every row of its bench there
-(trim 2, band 1, lock point 0.780 V, 19.6 mW, model_agrees 9.8 %). At the fast and hot crossing
-(trim 11, band 6) it printed no lock. The ILFD slips one cycle after the 1 ns step up, where the
-pump's first pulse lifts vctrl from 0.745 to 0.899 V. That lies well inside the ILFD's lock range,
-so it is the speed of the change that the ILFD does not follow (Loop, Results). More injection at
-trim 11 or a larger C2 against Icp x Kvco would slow it, and neither has been made.
-
-Run M also covers the crossings of passives against transistors, on the earlier cells. At slow
-models with low R and C (125 C, 1.71 V) and at fast models with high R and C (-40 C, 1.89 V) the
-loop met every row of its bench (5.4 and 5.8 ps, trim 11 and 3, band 3 both), although its fit at
-fast models with high R and C gave an fc of 3.82 MHz, above the bandwidth row's 3.75 MHz. The model
-bench, which judges that row, was not part of the sweep. These rows were missed there:
-
-- ilfd: the lowest lock edge was 4.68 GHz against at most 4.62 at fast models with high R and C.
-- vco: at fast models with high R and C the run at -40 C stopped in the operating point of its
-  start run at 1.86 V ("out of range for cosh" on the kit's varactor during gmin stepping), and its run
-  at 125 C and 1.71 V swung 1.008 V against at least 1.2. At slow models with low R and C the run at
-  -40 C reached down only to 4.684 GHz against at most 4.68.
-- bias: bias_iref read 34.6 uA at slow models with low R and C and 125 C, and 18.6 uA at fast models
-  with high R and C and -40 C, against 20 to 30 uA, since the constant-gm current goes as 1/R^2.
-- pfdcp: Icp x R1 read 2.691 V at the fast and hot crossing and 3.091 V at fast models with high R
-  and C, against 2.739 to 3.027 V, both with the earlier pump reference that followed vdd.
-
-A sweep on the cells of this release is running and has left no record yet.
+On this release the loop bench stopped at the slow and cold crossing in the operating point of the
+band trials' 6 ns start run, on the kit's varactor model, and its run at the fast and hot crossing
+was stopped unfinished for time. The vco deck met the same failure with the 66-unit tail and was
+mended by nodesets on the bias nodes, so the loop's deck needs them too (the failure note on the VCO
+bank and tail). No figure of the loop at the crossings comes from this release. In run E, with the
+band search and the VCO runs started from the settled tank but with the preset divider, it showed
+lock at the slow and cold crossing (trim 2, band 1, lock point 0.779 V), although its step up was
+taken back only 2 ps beyond the drift. At the fast and hot crossing (trim 11, band 6) the tank kept
+slowing through the transistor run, so the step up was taken back by less than the drift. A
+transistor run made there afterwards with its own start took both steps back well beyond the drift,
+but the ILFD slipped one cycle after the step up, where the pump's first pulse moved the VCO by
+about 45 MHz within a reference cycle. That lies well inside the ILFD's lock range, so it is the
+speed of the change that the ILFD does not follow (Loop, Results). The crossings of passives against
+transistors (slow models with low R and C, fast models with high R and C) have not been run.
 
 ## Limitations
 
 These stand open in this release.
 
-- The VCO's smallest swing at ss_125C_1v71 is 1.187 V differential peak (band 0 at 0.40 V, run L),
-  against at least 1.2 V (vco_swing). Three attempts are recorded against the row as out of reach
-  (the failure note on the VCO bank and tail), and run A read the row as unmet and out of reach
-  with 1.185 V on the earlier cells (Runs). The larger band bank with 62 tail units is the release. A wider band switch with 64 tail units
+- The VCO's smallest swing at ss_125C_1v71 is 1.185 V differential peak (band 0 at 0.40 V), against
+  at least 1.2 V (vco_swing). Three attempts are recorded against the row as out of reach (the
+  failure note on the VCO bank and tail), and run A reads the row as unmet and out of reach (Runs).
+  The larger band bank with 62 tail units is the release. A wider band switch with 64 tail units
   stopped ngspice in the operating point. A tail of 66 units at half the current density met the row
   with 1.253 V at ss, but it moved the bands 20 to 40 MHz down, so at ff_n40C_1v89 the loop locked
-  at 0.76 V, where the gain is 282 MHz/V, and fc read 3.85 MHz against 3.75 MHz. That attempt was
-  made before the coupled varactor slices, which now hold the gain at the preset within 208 to
-  240 MHz/V. The 66-unit tail has not been run with them.
-- Calibration at ss_125C_1v71 keeps band 4 and the loop locks at 0.656 V, 0.19 V below the preset
-  (run L). Bands 3 and 4 are about 97 MHz apart there, and the band that calibration keeps turns on
-  a few counts of the band window, so a few tens of millivolts of preset decide it. In the ten
-  output samples at ss (run A, earlier cells) five kept band 4 and five band 3, with lock points
-  from 0.61 to 1.04 V (the failure note on the preset bandgap, Landing at ss).
+  at 0.76 V, where the gain is 282 MHz/V, and fc read 3.85 MHz against 3.75 MHz. More swing at ss
+  needs a gain at the lock point that does not rise at ff.
+- Calibration at ss_125C_1v71 keeps band 4 and the loop locks at 0.653 V, 0.20 V below the preset.
+  Bands 3 and 4 are about 97 MHz apart there, and the band that calibration keeps turns on a few
+  counts of the band window, so a few tens of millivolts of preset decide it. In the ten output
+  samples at ss (run A) five kept band 4 and five band 3, with lock points from 0.61 to 1.04 V. A
+  VCO gain nearer the planned 220 MHz/V at ss would give more margin (the failure note on the preset
+  bandgap, Landing at ss).
 - The tank's frequency rises for 50 to 150 ns after a plain start as vctrl, the tail gate and the
   varactor gates settle. The vco and outbuf benches, calibration's band windows and oscillator fit,
   and the VCO runs of the model and loop benches now start against that jump (the failure notes on
   the VCO's start drift and on calibration's window start). The fit's copies, which are kicked with
   1.2 pC, still read 70 and 107 MHz above the band trials at the two crossings.
-- 20 mV of 1 MHz supply ripple gives 77.2 and 59.8 ps peak-to-peak at the output at tt and ff
-  (ripple_jitter, reported, run A on the earlier cells) and 139.2 ps at ss (run L). The VCO's
-  pushing sets it, since 1 MHz lies inside the loop's bandwidth, where the loop takes off only 7 to
-  13 dB. The tail current carries the pushing, because the tail runs near triode and its reference
-  follows the supply. Three attempts to hold it
+- 20 mV of 1 MHz supply ripple gives 77.2, 126.7 and 59.8 ps peak-to-peak at the output at tt, ss
+  and ff (ripple_jitter, reported, run A). The VCO's pushing sets it, since 1 MHz lies inside the
+  loop's bandwidth, where the loop takes off only 8 to 13 dB. The tail current carries the pushing,
+  because the tail runs near triode and its reference follows the supply. Three attempts to hold it
   (a replica mirror, a tail at half the current density, and a tail held by feedback) are recorded
   in doc/failures/vco-supply-pushing.md, and none was kept.
-- `make crossings` has run only on the earlier cells (run M, Crossings). There the loop showed no
-  lock at the fast and hot crossing, because the ILFD slips after the 1 ns step up. At the passive
-  crossings the ilfd, vco, bias and pfdcp benches missed rows, and the loop's fit at fast models with
-  high R and C gave an fc above 3.75 MHz. The bias and VCO of this release have been run at the two
-  temperature crossings (run L) but not at the passive ones, and the sweep on these cells has left no
-  record yet.
+- `make crossings` (each block's shortest bench and the loop at both crossings) was stopped for
+  time on this release, and its loop run at the slow and cold crossing stopped in the operating
+  point (Crossings). The crossing figures that run A does not give are from earlier runs, and the
+  loop has run at the crossings only before the bandgap preset (run E), with no lock shown at the
+  fast and hot crossing. The crossings of passives against transistors have not been run.
 - At the fast and hot crossing the preset switches leaked 0.4 uA into vctrl in lock with the preset
   divider in place, about 7 ps of static phase offset at that pump current (the failure note on the
   model's filter leak). It has not been measured there with the bandgap reference.
-- icp_r1 holds at the corners and both temperature crossings, with 2.753 to 2.999 V from the pfdcp
-  bench against 2.739 to 3.027 V (run L), but with under 1 % of margin at both crossings. The DC
-  figure spreads only 0.9 %, and the rest is the pump's own ratio of charge slope to DC current,
-  which moves about 9 % over the corners and crossings (the failure note on the pump's gain ratio).
-  A larger margin needs that ratio to hold, or a trimmed reference.
-- The figures that the cells of this release can move and that run L does not give (Runs) are run
-  A's on the earlier cells until the CI run of f622730 gives them.
+- Icp x R1 follows vdd by design. Its ideal value is 2.736 V at 1.71 V and 3.024 V at 1.89 V,
+  against 2.739 to 3.027 V, and the bias bench read 2.729 V at the slow and cold crossing (run A).
+  The row holds at the three corners only. At the fast and hot crossing the pfdcp bench read
+  2.691 V in run A (pump 319.7 uA, R1 8.42 k as in the bias bench), where run J read 2.807 V. The
+  cause of that move has not been looked into. The preset's bandgap is off in lock, so it cannot set
+  the pump current without drawing about 0.19 mA in lock and a change to the bias cell.
+- The VCO gain at the preset is 236, 202 and 257 MHz/V at tt, ss and ff (208 and 279 at the
+  crossings, run A), outside the planned 220 MHz/V within 12 %. The model is fitted to the measured
+  gain at each corner, and fc and phase margin still hold.
 - The logic's routed block has not been through LVS, since the flow's own LVS step fails as
   installed, and its power has not been estimated.
 - In run A the simulation benches printed 229 CPU-minutes (loop 69, ilfd 52, model 38, pfdcp 25,
