@@ -65,50 +65,46 @@ xpull2_n bankn2 open2 vss sky130_fd_pr__res_high_po_0p35 l=20 $ as xpull0_p
 * The taps are a resistor ratio of the clamp's VGS, so they follow neither vdd nor temperature. The clamp's VGS
 * rises about 2 % at ss and falls about 3 % at ff. The offsets stay up while en is low,
 * because through the bias resistors and coupling capacitors they settle with a 70 ns time constant.
-* The nodesets keep Newton's first steps off the varactor gates and wells, where the kit's model overflows.
-.nodeset v(offset4)=1.46 v(offset3)=1.40 v(offset2)=1.06 v(clamp_gate)=0.67 v(offset1)=0.10
-.nodeset v(xvar1_p.p2)=0.85 v(xvar1_n.p2)=0.85 v(xvar2_p.p2)=0.85 v(xvar2_n.p2)=0.85 v(xvar3_p.p2)=0.85 v(xvar3_n.p2)=0.85 v(xvar4_p.p2)=0.85 v(xvar4_n.p2)=0.85
+* The nodeset keeps Newton's first steps off the varactor gates, where the kit's model overflows.
+.nodeset v(offset4)=1.45 v(offset3)=1.33 v(offset2)=1.12 v(offset1)=0.67
 xoffset_source offset4 iref vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ two PMOS units, 50 uA, 0.22 V of headroom at 1.71 V
-xoffset_clamp offset4 clamp_gate vss vss sky130_fd_pr__nfet_01v8_lvt l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ VGS 0.67 V at tt, within 2 % from -40 to 125 C at its 22 uA
+xoffset_clamp offset4 offset1 vss vss sky130_fd_pr__nfet_01v8_lvt l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ VGS 0.67 V at tt, within 2 % from -40 to 125 C at its 22 uA
 xoffset_decap offset4 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, the clamp loop's dominant pole
-xladder4 offset4 offset3 vss sky130_fd_pr__res_high_po_0p35 l=1.53 $ taps 0.10, 1.06, 1.40 and 1.46 V at tt
-xladder3 offset3 offset2 vss sky130_fd_pr__res_high_po_0p35 l=12.86 $ ladder
-xladder2 offset2 clamp_gate vss sky130_fd_pr__res_high_po_0p35 l=15.23 $ ladder
-xladder1 clamp_gate offset1 vss sky130_fd_pr__res_high_po_0p35 l=22.3 $ ladder
-xladder0 offset1 vss vss sky130_fd_pr__res_high_po_0p35 l=3.13 $ 27.4 k below the clamp gate with xladder1, 24 uA in the ladder
+xladder3 offset4 offset3 vss sky130_fd_pr__res_high_po_0p35 l=4.3 $ taps 0.67, 1.12, 1.33 and 1.46 V at tt
+xladder2 offset3 offset2 vss sky130_fd_pr__res_high_po_0p35 l=7.9 $ ladder
+xladder1 offset2 offset1 vss sky130_fd_pr__res_high_po_0p35 l=17.5 $ ladder
+xladder0 offset1 vss vss sky130_fd_pr__res_high_po_0p35 l=26.4 $ 27.2 k, 25 uA in the ladder
 
 * VARACTOR SLICES
 * Fingers of 2 x 0.18 um keep the varactor Q at 5 or above where it accumulates, against 1 to 2 for
 * fingers of 5 x 0.5 um (ss_125C_1v71, 4.8 GHz).
-* The kit's corners scale a finger's capacitance step to 0.84 of tt at ss and 1.18 at ff, mostly through its
-* length. Slices 3 and 4 therefore sit behind coupling capacitors of only 1.5 to 1.7 times their largest
-* capacitance, so their step is divided down more where it is larger, and the MIM's own corner adds to that.
-* Slices 1 and 2 keep about seven times, so they pass their step almost whole. VM is the finger count.
-xcouple1_p outp varp1 sky130_fd_pr__cap_mim_m3_1 w=14.89 l=14.89 $ 0.45 pF
-xcouple1_n outn varn1 sky130_fd_pr__cap_mim_m3_1 w=14.89 l=14.89 $ as xcouple1_p
-xvar1_p varp1 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=16 $ 16 fingers, the bottom of the window
-xvar1_n varn1 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=16 $ as xvar1_p
+* VM is the finger count of the kit's varactor model. Each coupling capacitor is about three times its
+* slice's largest capacitance.
+xcouple1_p outp varp1 sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4 $ 0.69 pF
+xcouple1_n outn varn1 sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4 $ as xcouple1_p
+xvar1_p varp1 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=54 $ 54 fingers, low end of the window
+xvar1_n varn1 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=54 $ as xvar1_p
 xoffset1_p varp1 offset1 vss sky130_fd_pr__res_high_po_0p35 l=15 $ 15.9 k, the eight take about 2 % of the tank loss
 xoffset1_n varn1 offset1 vss sky130_fd_pr__res_high_po_0p35 l=15 $ as xoffset1_p
 
-xcouple2_p outp varp2 sky130_fd_pr__cap_mim_m3_1 w=34.18 l=34.18 $ 2.36 pF
-xcouple2_n outn varn2 sky130_fd_pr__cap_mim_m3_1 w=34.18 l=34.18 $ as xcouple2_p
-xvar2_p varp2 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=78 $ 78 fingers, most of the gain at the preset
-xvar2_n varn2 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=78 $ as xvar2_p
+xcouple2_p outp varp2 sky130_fd_pr__cap_mim_m3_1 w=15.2 l=15.2 $ 0.47 pF
+xcouple2_n outn varn2 sky130_fd_pr__cap_mim_m3_1 w=15.2 l=15.2 $ as xcouple2_p
+xvar2_p varp2 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=37 $ 37 fingers
+xvar2_n varn2 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=37 $ as xvar2_p
 xoffset2_p varp2 offset2 vss sky130_fd_pr__res_high_po_0p35 l=15 $ as xoffset1_p
 xoffset2_n varn2 offset2 vss sky130_fd_pr__res_high_po_0p35 l=15 $ as xoffset1_p
 
-xcouple3_p outp varp3 sky130_fd_pr__cap_mim_m3_1 w=15.86 l=15.86 $ 0.51 pF
-xcouple3_n outn varn3 sky130_fd_pr__cap_mim_m3_1 w=15.86 l=15.86 $ as xcouple3_p
-xvar3_p varp3 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=83 $ 83 fingers, the upper half of the window
-xvar3_n varn3 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=83 $ as xvar3_p
+xcouple3_p outp varp3 sky130_fd_pr__cap_mim_m3_1 w=15.2 l=15.2 $ 0.47 pF
+xcouple3_n outn varn3 sky130_fd_pr__cap_mim_m3_1 w=15.2 l=15.2 $ as xcouple3_p
+xvar3_p varp3 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=37 $ 37 fingers
+xvar3_n varn3 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=37 $ as xvar3_p
 xoffset3_p varp3 offset3 vss sky130_fd_pr__res_high_po_0p35 l=15 $ as xoffset1_p
 xoffset3_n varn3 offset3 vss sky130_fd_pr__res_high_po_0p35 l=15 $ as xoffset1_p
 
-xcouple4_p outp varp4 sky130_fd_pr__cap_mim_m3_1 w=6.34 l=6.34 $ 85 fF
-xcouple4_n outn varn4 sky130_fd_pr__cap_mim_m3_1 w=6.34 l=6.34 $ as xcouple4_p
-xvar4_p varp4 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=12 $ 12 fingers, the top of the window
-xvar4_n varn4 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=12 $ as xvar4_p
+xcouple4_p outp varp4 sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2 $ 0.75 pF
+xcouple4_n outn varn4 sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2 $ as xcouple4_p
+xvar4_p varp4 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=59 $ 59 fingers, high end of the window
+xvar4_n varn4 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=59 $ as xvar4_p
 xoffset4_p varp4 offset4 vss sky130_fd_pr__res_high_po_0p35 l=15 $ as xoffset1_p
 xoffset4_n varn4 offset4 vss sky130_fd_pr__res_high_po_0p35 l=15 $ as xoffset1_p
 

@@ -5,7 +5,7 @@ differential coil (`analog/coil_vco.spice`). The PMOS pair is the kit's low-Vt d
 and 250 um wide, the NMOS pair a regular device at L = 0.3 um and 150 um wide, on an NMOS tail
 mirrored 60 times from a 100 uA copy of iref. The tank is tuned by a 3-bit binary MIM bank with NMOS
 switches and by four MOS varactor slices that are AC coupled through MIM capacitors and biased from
-offsets at 0.10, 1.06, 1.40 and 1.46 V. The varactor wells sit on vctrl. The CML buffer
+offsets at 0.67, 1.12, 1.33 and 1.46 V. The varactor wells sit on vctrl. The CML buffer
 (`analog/cml_buf.spice`) takes the tank through coupling capacitors and drives the 100 fF serializer
 load in two stages. The VCO buffer (`analog/vco_buf.spice`) drives the ILFD tail gate from one tank
 side and an equal dummy load from the other. The constant-gm bias (`analog/bias.spice`) sinks the
@@ -31,7 +31,7 @@ side and an equal dummy load from the other. The constant-gm bias (`analog/bias.
 | cml_buf | outp, outn | out | 0.4 V differential peak-to-peak or more into 100 fF per side |
 | bias | en | in | high runs the cell |
 | bias | iref0 to iref5 | out | 25 uA sinks, each into a consumer's PMOS diode |
-| bias | icp_ref | out | the pump reference, a bandgap's 0.85 V across 24.5 units of the filter resistor's type |
+| bias | icp_ref | out | the pump reference, vdd/2 across 25 units of the filter resistor's type |
 
 ## Design notes
 
@@ -50,16 +50,10 @@ side and an equal dummy load from the other. The constant-gm bias (`analog/bias.
 - The varactor offsets are taps of a resistor ladder across a low-Vt NMOS clamp (a VGS multiplier)
   fed with 50 uA mirrored from iref. They are a resistor ratio of the clamp's VGS, so they follow
   neither the supply nor the temperature. The clamp's VGS rises about 2 % at ss and falls about
-  3 % at ff. The ladder's PMOS feed needs about 0.2 V, which keeps the top tap at 1.46 V. The
-  clamp's gate has a tap of its own (clamp_gate), since the lowest offset sits below its VGS.
+  3 % at ff. The ladder's PMOS feed needs about 0.2 V, which keeps the top tap at 1.46 V.
 - Varactor fingers are 2 x 0.18 um, because longer fingers of the kit's varactor have a Q of 1 to 2
-  where they accumulate. The kit's corners scale a finger's capacitance step to 0.84 of tt at ss
-  and 1.18 at ff, mostly through the finger's length, and that sets the spread of the gain.
-- The slices have 16, 78, 83 and 12 fingers. Slices 1 and 2 sit behind coupling capacitors of about
-  seven times their largest capacitance and pass their step almost whole. Slices 3 and 4 have only
-  1.5 and 1.7 times, so their step is divided down more at ff, where it is larger, than at ss, and
-  the MIM's own corner moves the same way. This holds the gain at the preset within 208 to
-  240 MHz/V over the corners and crossings (doc/failures/vco-gain-corners.md).
+  where they accumulate. The slices have 54, 37, 37 and 59 fingers, the outer ones larger, which
+  flattens the gain over the window.
 - The offsets stay up while en is low. Switched with en, they settled with a 70 ns time constant
   through the bias resistors and coupling capacitors, too slow for the band search.
 - vco_core carries its wire loads from the floorplan note: 30 fF on each tank side, 1 fF on each
@@ -75,9 +69,7 @@ side and an equal dummy load from the other. The constant-gm bias (`analog/bias.
   them the operating point went through gmin stepping in every run, and at ss with a 1.74 V supply
   an iterate overflowed inside the kit's varactor model, which stopped the bench. With them, 360
   trial operating points of the vco bench over the corners and crossings at vdd and vdd plus and
-  minus 30 mV showed no overflow. Each varactor's internal well node (p2 in the kit's model) also
-  starts at 0.85 V. Without it, two trial slice layouts stopped with the same overflow in band 3 at
-  ss and at ff. The 360-point trial has not been repeated with the present slices.
+  minus 30 mV showed no overflow.
 
 ## Results
 
@@ -109,10 +101,7 @@ varactor gates, and these settle back to their operating points over 50 to 150 n
 node's jump from its operating point there, and starts every measured run with those nodes at
 their operating points less 1.45 times the jump (a second .ic line). Against the 250 ns runs this
 held the 3 to 6 ns reading within 2 to 11 MHz of the settled tank over bands 0 to 3 and 0.4 to
-0.95 V, at tt and at the slow and cold crossing. With the present slices, whose largest gate time
-constant is 42 ns, the settled tank lies 0.3 MHz below the reading in band 3 at 0.85 V at tt, 5.9
-and 6.6 MHz below it in band 6 at 0.75 and 0.95 V at the fast and hot crossing, and 11.2 MHz above
-it in band 1 at 0.85 V at the slow and cold crossing. The pushing runs take their own start state at
+0.95 V, at tt and at the slow and cold crossing. The pushing runs take their own start state at
 their supply. On the chip the VCO runs for microseconds before the band search, so the settled
 tank is the one that calibration and the loop see.
 
@@ -123,34 +112,32 @@ vdd=1.71` for the fast and hot one (on ff_n40C_1v89).
 
 | figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | ss, -40 C | ff, 125 C, 1.71 V | row |
 |---|---|---|---|---|---|---|
-| f_low_ghz | 4.469 | 4.419 | 4.503 | 4.627 | 4.355 | at most 4.68 |
-| f_high_ghz | 5.269 | 5.276 | 5.242 | 5.618 | 5.032 | at least 4.92 |
-| overlap_min_pct | 49.2 | 36.6 | 58.5 | 37.5 | 60.9 | at least 25 |
-| swing_min_v | 1.361 | 1.187 (missed) | 1.438 | 1.257 | 1.322 | at least 1.2 (vco_swing) |
-| reach_below_min_mhz | 66.8 | 67.9 | 67.9 | 74.1 | 67.1 | at least 60 (vco_reach_below) |
-| reach_above_min_mhz | 83.0 | 67.6 | 93.6 | 80.1 | 90.2 | at least 60 (vco_reach_above) |
-| switch_stress_v | 1.705 | 1.617 | 1.798 | 1.606 | 1.629 | at most 1.89 |
-| kvco_mhz_per_v | 222 | 208 | 216 | 216 | 240 | |
-| pushing_mhz_per_v | -153 | -254 | -203 | -174 | -183 | reported |
+| f_low_ghz | 4.463 | 4.417 | 4.495 | 4.624 | 4.349 | at most 4.68 |
+| f_high_ghz | 5.261 | 5.268 | 5.232 | 5.609 | 5.023 | at least 4.92 |
+| overlap_min_pct | 49.8 | 36.0 | 59.3 | 36.7 | 61.0 | at least 25 |
+| swing_min_v | 1.359 | 1.185 (missed) | 1.437 | 1.254 | 1.320 | at least 1.2 (vco_swing) |
+| reach_below_min_mhz | 70.8 | 69.3 | 69.5 | 76.3 | 66.7 | at least 60 (vco_reach_below) |
+| reach_above_min_mhz | 77.8 | 62.5 | 92.6 | 73.1 | 89.1 | at least 60 (vco_reach_above) |
+| switch_stress_v | 1.706 | 1.617 | 1.797 | 1.606 | 1.630 | at most 1.89 |
+| kvco_mhz_per_v | 236 | 202 | 257 | 208 | 279 | |
+| pushing_mhz_per_v | -157 | -249 | -208 | -181 | -186 | reported |
 | band_preset | 3 | 3 | 3 | 1 | 6 | |
-| core_ma | 5.75 | 5.66 | 5.64 | 4.70 | 6.31 | |
-| CPU time (s) | 211 | 180 | 232 | 177 | 177 | |
+| core_ma | 5.75 | 5.66 | 5.67 | 4.70 | 6.31 | |
+| CPU time (s) | 237 | 193 | 244 | 191 | 225 | |
 
 Read from the settled tank, the first bank (91 fF steps, 60 tail units) reached down only to 4.760
 GHz at the slow and cold crossing, and its swing at ss_125C_1v71 was 1.196 V. Both were hidden by
 the early reading, which put f_low at 4.632 GHz there and the swing at 1.321 V. The band capacitors
-are now 1.2 times larger, which brings the low end at the slow and cold crossing to 4.627 GHz with
-the top at the fast and hot crossing at 5.032 GHz, and the tail has 62 units. The smallest
-swing, in band 0 at 0.40 V and ss, is 1.187 V, 13 mV short of its row, and stands in
+are now 1.2 times larger, which brings the low end at the slow and cold crossing to 4.624 GHz with
+the top at the fast and hot crossing still at 5.023 GHz, and the tail has 62 units. The smallest
+swing, in band 0 at 0.40 V and ss, is 1.185 V, 15 mV short of its row, and stands in
 signoff/pending (doc/failures/vco-bank-shift.md).
 
-The gain at the preset is 208 to 240 MHz/V over the three corners and both crossings, inside the
-architecture's loop budget of 2 pi x 220 MHz/V within 12 % (194 to 246 MHz/V). With the earlier slices, all behind
-coupling capacitors of three times their largest capacitance, it was 202 to 279 MHz/V, because the
-kit's corners scale the varactor's capacitance step and the clamp's offsets follow its threshold
-by only 2 to 3 %. Slices 3 and 4 now take that scale out through their coupling capacitors
-(doc/failures/vco-gain-corners.md). The phase-domain model still takes the gain that the bench
-measures at each corner.
+The gain at the preset spreads more than the plan's 2 pi x 220 MHz/V within 12 % (209 to
+262 MHz/V over the three corners, against 210 to 221 MHz/V before). The offsets used to fall 5 % at
+ss and rise 5 % at ff with vdd, which held the gain flat against the varactor's own shift there.
+The clamp's VGS now moves 2 to 3 % the other way. The phase-domain model must take the gain that
+the bench measures at each corner.
 
 The pushing is what remains with the offsets off the supply. It comes from the tail current and the
 swing, which follow vdd because the tail runs near triode. With an ideal constant tail in the same
@@ -172,17 +159,15 @@ en rising at 10 ns, and measures a copy of R1 and the loop filter's preset from 
 figures are from the schematics, in the runs `signoff sim signoff/howvane.toml bias --corner
 CORNER`, with the same crossings.
 
-| figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | ss, -40 C | ff, 125 C, 1.71 V |
-|---|---|---|---|---|---|
-| iref_min_ua | 25.30 | 25.66 | 24.59 | 21.09 | 28.68 |
-| icp_ref_ua | 30.04 | 25.11 | 35.75 | 27.04 | 33.28 |
-| icp_r1_v | 2.794 | 2.792 | 2.779 | 2.776 | 2.802 |
-| bias_ua | 239.0 | 214.1 | 267.1 | 203.5 | 263.2 |
-| startup_ns | 32.2 | 36.8 | 29.1 | 38.1 | 31.6 |
+| figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | ss, -40 C | ff, 125 C, 1.71 V | row |
+|---|---|---|---|---|---|---|
+| iref_min_ua | 25.30 | 25.66 | 24.59 | 21.09 | 28.68 | |
+| icp_ref_ua | 30.98 | 24.65 | 38.88 | 26.59 | 32.56 | |
+| icp_r1_v | 2.881 | 2.741 | 3.023 | 2.729 | 2.742 | 2.739 to 3.027 (icp_r1) |
+| bias_ua | 137.1 | 129.7 | 145.1 | 114.8 | 151.7 | |
+| startup_ns | 32.6 | 37.1 | 28.9 | 38.8 | 31.8 | |
 
-The pump reference is the bandgap's 0.85 V across 24.5 units of R1's resistor, so the bench's DC
-Icp x R1 stays within 2.776 and 2.802 V over the corners and crossings. The pfdcp bench's row
-icp_r1 reads the charge that the pump delivers, which runs 2 % below to 8 % above its DC current,
-so the row's figures spread more (doc/cp.md). The bandgap draws about 0.1 mA of bias_ua. Before it,
-the cell forced vdd/2 across Rref and Icp x R1 followed the supply
-(doc/failures/bias-pump-supply.md).
+icp_r1 is the pump reference times ten times R1, and it scales with vdd by design, so at any 1.71 V
+point its ideal value is 2.736 V, below the row's 2.739 V. It meets the row at ss_125C_1v71 by
+0.2 % of offset and misses at the slow and cold crossing by 0.3 %. At 1.89 V the ideal value is
+3.024 V against 3.027 V, so no fixed ratio holds the row at both supply ends with any margin.
