@@ -1,8 +1,7 @@
 .subckt bias vdd vss en iref0 iref1 iref2 iref3 iref4 iref5 icp_ref
 
 * ENABLE
-* en low holds pg and gp at vdd and every NMOS gate line at vss, and closes the bandgap's header, so no
-* branch conducts.
+* en low holds pg at vdd and every NMOS gate line at vss, and opens the divider, so no branch conducts.
 xen_n enb en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
 xen_p enb en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
 xoff_pg pg en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, no current
@@ -10,10 +9,9 @@ xoff_ng ng enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0
 xoff_nb nb enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, no current
 xoff_cb cb enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, no current
 xoff_g g enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, no current
-xoff_gp gp en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, no current
 
 * Starting values for the operating point. Without them gmin stepping in the VCO benches overflowed the varactor model.
-.nodeset v(pg)=0.6 v(ng)=0.78 v(nb)=0.73 v(cb)=1.05 v(g)=0.72 v(ob)=0.73 v(x)=0.85 v(gp)=0.62 v(bandgap)=0.85 v(tail)=0.17 v(rs)=0.08 v(s)=0.03 v(ni)=0.25 v(xs)=0.25 v(os)=0.25
+.nodeset v(pg)=0.6 v(ng)=0.78 v(nb)=0.73 v(cb)=1.05 v(g)=0.72 v(gz)=0.72 v(ob)=0.73 v(x)=0.9 v(div)=0.9 v(tail)=0.17 v(rs)=0.08 v(s)=0.03 v(ni)=0.25 v(xs)=0.25 v(os)=0.25
 
 * CONSTANT-GM CORE
 xcore_n1 ng ng vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 25 uA at 6 uA/um, gm/ID 11 (sizing/gmid_nfet_01v8.csv)
@@ -54,17 +52,15 @@ xsink4_n m4 nb vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=8 nf=2 ad=1.16 as=2.32 pd
 xsink5_c iref5 cb m5 vss sky130_fd_pr__nfet_01v8 l=1 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ cascode unit
 xsink5_n m5 nb vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ sink unit
 
-* PUMP REFERENCE BANDGAP
-* The loop filter's preset reference, behind a header that en opens
-xhead ref_supply enb vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ L of 0.5 keeps the leakage with en low below 1 nA at ff and 125 C
-xbandgap ref_supply vss bandgap bandgap_bias bandgap
+* PUMP REFERENCE DIVIDER
+xdiv_switch dsw enb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ wide, its 0.1 k raises the forced voltage by 0.04 %
+xdiv_top dsw div vss sky130_fd_pr__res_high_po_0p35 l=120 $ 120 k at tt (103 to 141 k over the corners), 7.5 uA
+xdiv_bottom div vss vss sky130_fd_pr__res_high_po_0p35 l=120 $ as xdiv_top
 
 * RREF
-* Rref is 24 and a half units of the loop filter's R1 unit against the 8 of R1. Equal units keep the
-* ratio exact at every resistor corner, where single resistors of two lengths drift through their heads.
-* The half unit centres Icp x R1 in its window, because the pump's charge runs read 2 % below to 8 %
-* above its DC current over the corners and crossings.
-xref_r0 x r1 vss sky130_fd_pr__res_high_po_2p85 l=8.95 $ R1 unit, 1.16 k
+* Rref is 25 units of the loop filter's R1 unit against the 8 of R1. Equal units keep the ratio
+* exact at every resistor corner, where single resistors of two lengths drift through their heads.
+xref_r0 vdd r1 vss sky130_fd_pr__res_high_po_2p85 l=8.95 $ R1 unit, 1.16 k
 xref_r1 r1 r2 vss sky130_fd_pr__res_high_po_2p85 l=8.95 $ R1 unit, 1.16 k
 xref_r2 r2 r3 vss sky130_fd_pr__res_high_po_2p85 l=8.95 $ R1 unit, 1.16 k
 xref_r3 r3 r4 vss sky130_fd_pr__res_high_po_2p85 l=8.95 $ R1 unit, 1.16 k
@@ -88,24 +84,22 @@ xref_r20 r20 r21 vss sky130_fd_pr__res_high_po_2p85 l=8.95 $ R1 unit, 1.16 k
 xref_r21 r21 r22 vss sky130_fd_pr__res_high_po_2p85 l=8.95 $ R1 unit, 1.16 k
 xref_r22 r22 r23 vss sky130_fd_pr__res_high_po_2p85 l=8.95 $ R1 unit, 1.16 k
 xref_r23 r23 r24 vss sky130_fd_pr__res_high_po_2p85 l=8.95 $ R1 unit, 1.16 k
-xref_half0 r24 vss vss sky130_fd_pr__res_high_po_2p85 l=8.95 $ two units in parallel make the half
-xref_half1 r24 vss vss sky130_fd_pr__res_high_po_2p85 l=8.95 $ as xref_half0
+xref_r24 r24 x vss sky130_fd_pr__res_high_po_2p85 l=8.95 $ R1 unit, 1.16 k
 
 * OTA
-* The OTA holds x at the bandgap output, so 0.85 V lies across Rref and xref_p carries 0.85 V/Rref.
+* The OTA holds x at the divider tap, so vdd/2 lies across Rref and xref_n carries vdd/2/Rref.
+* At enable, Cc lifts x above vdd by up to 0.6 V for about 10 ns before xref_n takes over.
 xota_tail tail nb vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=3.2 nf=2 ad=0.464 as=0.928 pd=3.78 ps=7.56 $ 0.4 sink unit, 9 uA
-xota_a gp bandgap tail vss sky130_fd_pr__nfet_01v8 l=2 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ long for gain, near weak inversion
+xota_a g div tail vss sky130_fd_pr__nfet_01v8 l=2 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ long for gain, near weak inversion
 xota_b ob x tail vss sky130_fd_pr__nfet_01v8 l=2 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ as xota_a
-xota_pa gp ob vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ wide, so the systematic offset stays within 2 mV
+xota_pa g ob vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ wide, so ob sits near g and the systematic offset stays within 0.1 %
 xota_pb ob ob vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ as xota_pa
-xota_rz gp gz vss sky130_fd_pr__res_high_po_0p69 l=10 $ 5.2 k, puts the Miller zero in the left half-plane
-xota_cc gz x sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.46 pF, 11 to 13 % overshoot on a current step into x
+xota_rz g gz vss sky130_fd_pr__res_high_po_0p69 l=10 $ 5.2 k, twice 1/gm of xref_n, puts the Miller zero in the left half-plane
+xota_cc gz x sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.46 pF, phase margin near 80 deg at every corner
 
 * PUMP REFERENCE OUTPUT
-xref_p x gp vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ long, so the copy holds with its drain 0.1 to 0.2 V below x
-xcopy_p g gp vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ as xref_p
-xref_c g cb xs vss sky130_fd_pr__nfet_01v8 l=1 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ cascode, as the sink cascode units
-xref_n xs g vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 30 uA at 3 uA/um, as the sink units
+xref_c x cb xs vss sky130_fd_pr__nfet_01v8 l=1 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ cascode, as the sink cascode units
+xref_n xs g vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 31 uA at 3.1 uA/um, as the sink units
 xicp_c icp_ref cb os vss sky130_fd_pr__nfet_01v8 l=1 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ as xref_c
 xicp_n os g vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ as xref_n
 .ends

@@ -21,10 +21,9 @@ the milestone that will bring it where the part is not built yet.
        +30 % at ss_125C_1v71 and -20 % at ff_n40C_1v89, and with Kvco +-20 % the loop reaches
        4.3 MHz at ss and 2.1 MHz with 54.7 deg at ff.
      - blocker
-     - The pump reference forces a bandgap voltage (0.85 V) across a resistor of R1's type, so
-       Icp x R1 is a resistor ratio times that voltage. The first release forced vdd/2, which left
-       the supply's 5 % in Icp x R1 (doc/failures/bias-pump-supply.md). Kvco at the lock point is
-       held to +-12 %. Constant-gm stays for the RF blocks.
+     - The pump reference forces vdd/2 across a resistor of R1's type, so Icp x R1 is a resistor
+       ratio times vdd. Kvco at the lock point is held to +-12 %. Constant-gm stays for the RF
+       blocks.
      - pfdcp bench icp_r1_v at every corner, from the pump current it measures and R1 measured
        in the same runs, held by the project's row icp_r1; model bench fc_mhz and pm_deg at
        every corner

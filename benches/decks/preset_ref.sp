@@ -9,11 +9,6 @@ xheld supply_held vss supply_held vctrl_held lpf
 vsupply_off supply_off vss {vdd}
 xoff supply_off vss vss vctrl_off lpf
 
-* BANDGAP ALONE
-* The reference cell on a supply of its own, as the bias cell's pump reference uses it
-vsupply_bandgap supply_bandgap vss {vdd}
-xbandgap supply_bandgap vss bandgap_out bandgap_bias bandgap
-
 * SETTLING
 * xlow starts at 0 V and xhigh at vdd, and preset rises at 10 ns. Each plate stands in for the
 * varactor and pump load on vctrl.
@@ -34,8 +29,7 @@ op
 let preset_v = v(vctrl_held)
 let preset_ua = -i(vsupply_held) * 1e6
 let off_na = -i(vsupply_off) * 1e9
-let bandgap_v = v(bandgap_out)
-print preset_v preset_ua off_na bandgap_v
+print preset_v preset_ua off_na
 
 * Settling is the last time either node is outside a 10 mV band around its own value at the end of
 * the run. Under mismatch each instance has its own preset voltage.

@@ -19,7 +19,6 @@ tail node at 4.8 GHz. A 4-bit MIM bank trims the divider's free-running frequenc
 | block | cell | file |
 |---|---|---|
 | constant-gm bias and pump reference | bias | analog/bias.spice |
-| bandgap reference, for the pump reference and the filter's preset | bandgap | analog/bandgap.spice |
 | complementary LC VCO, 3-bit band bank, MOS varactor | vco_core, coil_vco | analog/vco_core.spice, analog/coil_vco.spice |
 | VCO buffer and injection | vco_buf | analog/vco_buf.spice |
 | shunt-peaking ILFD with 4-bit trim | ilfd_core, coil_ilfd, coil_shunt | analog/ilfd_core.spice, analog/coil_ilfd.spice, analog/coil_shunt.spice |

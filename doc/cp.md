@@ -1,7 +1,7 @@
 # Charge pump
 
 The pump (`analog/cp.spice`) steers a cascoded PMOS source and a cascoded NMOS sink of 310 uA
-each between vctrl and a dummy node. Both are mirrored ten times from icp_ref, the 30 uA that the
+each between vctrl and a dummy node. Both are mirrored ten times from icp_ref, the 31 uA that the
 bias cell sinks from the pump's reference diode. A folded-cascode follower with NMOS and PMOS
 input pairs holds the dummy node at vctrl, so the steering nodes stay where they are when the
 current changes branch. Each of the four switch gates is driven again inside the cell by two
@@ -13,7 +13,7 @@ inverters.
 |---|---|---|
 | vdd, vss | supply | 1.8 V supply and ground |
 | en | in | high enables the pump; low turns both output cascodes off and leaves vctrl floating |
-| icp_ref | in | about 30 uA sunk by the bias cell from a PMOS diode through a cascode |
+| icp_ref | in | about 31 uA sunk by the bias cell from a PMOS diode through a cascode |
 | up, upb | in | from the PFD; up high sources current into vctrl |
 | dn, dnb | in | from the PFD; dn high sinks current from vctrl |
 | vctrl | out | to the loop filter and the VCO varactors |
@@ -21,9 +21,8 @@ inverters.
 ## Design notes
 
 - The mirror devices work at 0.18 V drain-source voltage. It is set by a high-po resistor drop
-  beside the replica diode of each cascode, and as the reference current is the bias cell's bandgap
-  voltage across the same kind of resistor, the drop moves with neither the supply nor the resistor
-  corner.
+  beside the replica diode of each cascode, and as the reference current is vdd/2 across the same
+  kind of resistor in the bias cell, the drop scales with vdd and not with the resistor corner.
 - All overdrives were sized at ss_125C_1v71. There every device of both stacks is saturated at
   vctrl = 0.40 V and at 1.30 V, and with the switches held the source and sink match within
   1.3 % over the window at all three corners (doc/failures/cp-headroom-ss.md).
@@ -40,15 +39,13 @@ inverters.
   about 0.45 V, and the static phase error reached 41 ps. The local drivers brought it under
   13 ps (doc/failures/cp-switch-drive.md).
 - The gain that the loop sees is the charge per second of offset, and it depends on the offset. At
-  tt the pfdcp bench gives 347 uA between -20 and +20 ps (lock_gain_ua) and 309 uA between -100
-  and +100 ps (icp_ua), against 300 uA in DC. Short pulses carry the charge of the steering nodes
+  tt the pfdcp bench gives 356 uA between -20 and +20 ps (lock_gain_ua) and 315 uA between -100
+  and +100 ps (icp_ua), against 310 uA in DC. Short pulses carry the charge of the steering nodes
   as well. icp_r1_v is taken at +-100 ps, where the ten-unit mirror holds 2.883 V within 5 % at
   every corner (doc/failures/cp-gain-ratio.md).
-- The reference is the bias cell's 0.85 V bandgap across 24.5 units of R1's resistor, so Icp x R1
-  no longer follows the supply and is 2.78 to 2.80 V in DC over the corners and crossings. The
-  charge runs at +-100 ps read 2 % below to 8 % above that (highest with ss models at -40 C), and
-  this ratio, not the reference, now sets how close icp_r1_v comes to the window's ends. A change
-  of the PFD's timing moves it (doc/failures/bias-pump-supply.md).
+- The reference is vdd/2 across a resistor of R1's type, so Icp x R1 follows the supply, whose
+  +-5 % is as wide as the row's window. The pump's own spread over the corners is what keeps the
+  figures inside it, and a change of the reference or of the PFD's timing moves them.
 - With an ideal 31 uA reference the cell draws 0.72 mA from vdd when enabled and 0.41 mA when en
   is low, at every corner. icp_ref then sits at 0.68 V (tt), 0.72 V (ss) and 0.68 V (ff). With en
   low the leakage into vctrl is below 3 nA at ss_125C_1v71.
@@ -109,35 +106,35 @@ core at 0.80 and 0.90 V in the band nearest 4.8 GHz, and the spur is the narrowb
 tail device and the 10 fF route. The bench checks the copy against analog/ilfd_core.spice before
 it runs and stops when the two differ.
 
-Figures from the schematic at each corner's own temperature and supply (`signoff sim
-signoff/howvane.toml pfdcp --corner CORNER`), the last two columns with `--corner ss_125C_1v71
---at temp=-40` and `--corner ff_n40C_1v89 --at temp=125 --at vdd=1.71`.
+Figures from the schematic, each from `signoff sim signoff/howvane.toml pfdcp --corner CORNER`, the
+last two columns with `--corner ss_125C_1v71 --at temp=-40` and `--corner ff_n40C_1v89 --at temp=125
+--at vdd=1.71`.
 
 | figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | ss, -40 C, 1.71 V | ff, 125 C, 1.71 V |
 |---|---|---|---|---|---|
-| spe_0v40_ps | 8.2 | 4.6 | 10.4 | 0.7 | 5.2 |
-| spe_0v55_ps | 7.8 | 5.6 | 9.6 | -0.7 | 7.9 |
-| spe_0v70_ps | 6.3 | 4.4 | 8.8 | -3.1 | 7.0 |
-| spe_0v85_ps | 4.8 | 2.0 | 7.2 | -3.9 | 3.3 |
-| spe_1v00_ps | 4.0 | -0.1 | 6.4 | -2.7 | 0.6 |
-| spe_1v15_ps | 2.2 | -1.7 | 5.6 | -1.5 | -2.2 |
-| spe_1v30_ps | 0.3 | -0.8 | 3.1 | -0.7 | -5.1 |
-| spe_max_ps | 8.2 | 5.6 | 10.4 | 3.9 | 7.9 |
-| icp_ua | 309.2 | 259.2 | 356.4 | 292.1 | 327.0 |
-| r1_kohm | 9.301 | 11.120 | 7.774 | 10.265 | 8.420 |
-| icp_r1_v | 2.876 | 2.882 | 2.771 | 2.999 | 2.753 |
-| lock_gain_ua | 346.9 | 281.1 | 406.2 | 318.1 | 363.8 |
+| spe_0v40_ps | 8.0 | 4.9 | 9.9 | 0.8 | 6.0 |
+| spe_0v55_ps | 7.5 | 6.0 | 9.2 | -0.7 | 8.3 |
+| spe_0v70_ps | 6.1 | 4.6 | 8.3 | -3.1 | 7.1 |
+| spe_0v85_ps | 4.7 | 2.2 | 7.1 | -3.7 | 3.3 |
+| spe_1v00_ps | 3.9 | 0.1 | 6.1 | -2.7 | 0.5 |
+| spe_1v15_ps | 2.1 | -1.9 | 5.5 | -1.3 | -2.2 |
+| spe_1v30_ps | 0.2 | -1.1 | 3.3 | -0.6 | -5.2 |
+| spe_max_ps | 8.0 | 6.0 | 9.9 | 3.7 | 8.3 |
+| icp_ua | 318.6 | 255.6 | 387.7 | 288.4 | 320.7 |
+| r1_kohm | 9.302 | 11.136 | 7.775 | 10.265 | 8.774 |
+| icp_r1_v | 2.963 | 2.846 | 3.014 | 2.961 | 2.814 |
+| lock_gain_ua | 358.7 | 281.2 | 445.2 | 317.1 | 360.7 |
 | stage_delay_ps | 213 | 275 | 173 | 269 | 204 |
-| kvco_mhz_per_v | 230.6 | 216.4 | 234.7 | 192.1 | 252.3 |
-| band_lock | 4 | 4 | 5 | 2 | 6 |
-| ripple_150m_mv | 0.137 | 0.226 | 0.105 | 0.137 | 0.285 |
-| spur_dbc | -79.5 | -75.7 | -81.7 | -81.1 | -72.4 |
-| CPU time (s) | 273 | 288 | 307 | 317 | 292 |
+| kvco_mhz_per_v | 245.8 | 215.1 | 233.1 | 205.3 | 257.0 |
+| band_lock | 4 | 3 | 4 | 2 | 6 |
+| ripple_150m_mv | 0.143 | 0.219 | 0.107 | 0.132 | 0.281 |
+| spur_dbc | -78.6 | -76.1 | -81.6 | -80.9 | -72.4 |
+| CPU time (s) | 289 | 276 | 308 | 305 | 285 |
 
 The pump deck loads vctrl with the filter, a kit capacitor of the VCO's measured load (1.07 pF) and
 the 20 fF route (doc/failures/pfdcp-vctrl-load.md). icp_r1_v holds 2.883 V within 5 % (2.739 to
-3.027 V) at the three corners and at both crossings, with the least margin at the fast and hot
-crossing (0.5 %) and the slow and cold one (0.9 %).
+3.027 V) at the three corners, with 0.4 % of margin at ff_n40C_1v89, where it follows the 1.89 V
+supply. At the fast and hot crossing, where the supply is 1.71 V, it reads 2.814 V.
 
 ## Fault
 

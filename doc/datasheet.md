@@ -76,7 +76,7 @@ pi model.
 
 | block | cell | function |
 |---|---|---|
-| bias | bias | constant-gm bias, six 25 uA sinks for the RF blocks, pump reference of a bandgap's 0.85 V across 24.5 units of R1's resistor |
+| bias | bias | constant-gm bias, six 25 uA sinks for the RF blocks, pump reference of vdd/2 across 25 units of R1's resistor |
 | VCO | vco_core, coil_vco | NMOS and low-Vt PMOS cross-coupled pairs on a tail of 62 units, 0.93 nH coil, 3-bit MIM band bank, four varactor slices on fixed offsets |
 | VCO buffer | vco_buf | source followers from both tank sides, one onto the ILFD tail gate, one onto an equal dummy |
 | ILFD | ilfd_core, coil_ilfd, coil_shunt | NMOS pair on a 3.0 nH centre-tapped coil, tail gate injected, 4-bit MIM trim bank, 3.2 pF DC block to a 3.0 nH shunt coil |
