@@ -130,11 +130,20 @@ Rows of the project's own, for cases of the design reviews (doc/design_review.rs
 
 At the crossings (slow models at -40 C, and fast models at 125 C and 1.71 V) every row that CI
 keeps was met: vco swing 1.254 and 1.320 V with coverage 4.624 to 5.609 and 4.348 to 5.023 GHz,
-bias irefs 21.1 and 28.7 uA, static phase error 3.8 and 8.0 ps. With the settled starts, before the
-bandgap preset went in, the loop locked at the slow and cold crossing and showed an ILFD slip after
-its 1 ns step at the fast and hot one. On this release `make crossings` was stopped for time, and
-its loop run at the slow and cold crossing stopped in the operating point, so the loop has no
-figure there yet. Both stand in signoff/pending.
+bias irefs 21.1 and 28.7 uA, static phase error 3.8 and 8.0 ps.
+
+`make crossings` ran on this release's cells in 30 runs, and 8 of them failed. It covers every
+block's shortest bench and the loop at both crossings, and the bias, preset, vco, ilfd, pfdcp and
+loop benches at the passive crossings (slow models with low R and C, fast models with high R and C).
+The pll_core decks now start the TSPC stages by initial condition, so the loop's operating point
+converges at the slow and cold crossing, where the loop locked and met every row. At the fast and
+hot crossing the loop showed no lock, because the ILFD slips one cycle after the 1 ns step up, and
+icp_r1 read 2.691 V. The loop locked at both passive crossings. There the RF sinks missed
+bias_iref (34.6 and 18.6 uA), and with fast models and high R and C the ILFD's lowest lock edge was
+4.68 GHz, the vco swing at 125 C and 1.71 V was 1.008 V, the vco bench stopped in the operating
+point at -40 C, and icp_r1 read 3.091 V. With slow models and low R and C the lowest band at -40 C
+reached only 4.684 GHz. The Howvane datasheet (Crossings) gives every figure with its run, and the
+misses stand in signoff/pending.
 
 Four faults are planted by signoff in copies of the project: the pump fault
 (tests/faults/cp_dummy_unfollowed.patch) on static_phase_error, the logic fault
@@ -173,7 +182,8 @@ through `signoff extract`, and that extraction with its parallel fingers folded 
 layout/merge_fingers.py, which every bench of signoff/howvane.toml simulates), `make sizing` (gm/ID and delay tables), `make plots` (tuning curves and lock
 transient into doc/plots), `make logic` and `make model` (the logic's bench and the model bench at
 tt), `make flow` (the logic through the OpenROAD flow), `make crossings` (each block's shortest bench
-and the loop at slow models and -40 C, and at fast models, 125 C and 1.71 V) and `make mismatch` (the
+and the loop at slow models and -40 C, and at fast models, 125 C and 1.71 V, and the blocks that
+passives set at slow models with low R and C and fast models with high R and C) and `make mismatch` (the
 ILFD rows over 100 fixed-seed samples), which both record their runs in doc/sweeps/, and `make
 behavioural-loop` (the loop on behavioural stand-ins, not a product figure).
 

@@ -195,9 +195,10 @@ Note that preset must be held from reset. The preset reference draws current onl
 high. From 0 V and from vdd it brings vctrl and the C1 node within 10 mV of its voltage in 617, 935
 and 417 ns at tt, ss and ff (preset_settling of the preset bench, schematic, run A), and vctrl in
 938 and 715 ns at the slow and cold and the fast and hot crossings (preset_ns of the bias bench,
-schematic, run A). The band search, which first reads the VCO at the preset voltage, starts 1.93 us
-after reset release, and the 1.07 us that the sequencer waits after it raises preset for a retry
-covers the settling from either rail.
+schematic, run A). The preset bench settled in 696 and 572 ns at the passive crossings (run M).
+The band search, which first reads the VCO at the preset voltage, starts 1.93 us after reset
+release, and the 1.07 us that the sequencer waits after it raises preset for a retry covers the
+settling from either rail.
 
 Timing in logic cycles of 13.3 ns, from the RTL (Calibration and lock logic, Timing):
 
@@ -235,13 +236,10 @@ there.
 | run | command and tree | where it is recorded |
 |---|---|---|
 | A | the clean-clone run of `.ci/run` on this release (commit 683cab9): `signoff run signoff/ilfd.toml` and `signoff run signoff/howvane.toml`, faults included; extracted ILFD core in the ilfd, model and loop benches, schematic elsewhere | README, Results |
-| B | `signoff sim signoff/howvane.toml pfd -j 1 --samples 0` at the two crossings, schematic, on the cell with its preset input | Phase-frequency detector, Results |
-| C | `signoff sim signoff/howvane.toml divider` at the two crossings, schematic | TSPC divider chain, Results |
-| D | `signoff sim signoff/howvane.toml ilfd --samples 0` at the two crossings, extracted, this release's bench | ILFD and its buffers, Run time |
-| E | `signoff sim signoff/howvane.toml loop -j 1 --samples 0` at the two crossings, schematic, with the band search and the VCO runs started from the settled tank but before the bandgap preset | Loop, Results |
 | F | `signoff sim signoff/howvane.toml bias --corner CORNER` at the three corners, schematic, on the bias cell of this release (run A runs the bias bench at the crossings only) | VCO, output buffer and bias, Bias |
 | J | the clean-clone run of `.ci/run` on the previous release (commit dad4c10) | README of that release, Results |
 | K | `make mismatch`: `signoff sim signoff/howvane.toml ilfd --corner tt_27C_1v80 --samples 100` on the tree at d9c636c, whose ilfd bench and cells are those of this release, extracted | Sweep: mismatch |
+| M | `make crossings` on the cells of commit 683cab9, with the pll_core decks' TSPC stages started by initial condition: `signoff sim signoff/howvane.toml BENCH --samples 0` for every block's shortest bench and the loop at the two crossings, and the bias, preset, vco, ilfd, pfdcp and loop benches at slow models with low R and C (ss_125C_1v71_rc_low) and fast models with high R and C (ff_n40C_1v89_rc_high), corners that the sweep adds to signoff/howvane.toml in a configuration of its own; extracted ILFD core in the ilfd and loop benches, schematic elsewhere | Sweep: crossings |
 
 Run A ended with SIGNOFF PASS for signoff/ilfd.toml and SIGNOFF OPEN for signoff/howvane.toml,
 and `.ci/run` exited 0. The spec stage passed 61 of its 62 rows in 3852 s of wall time. The one
@@ -252,9 +250,9 @@ whole run took 89 minutes of wall time on eight cores, with other work on the ma
 
 The crossing runs add `--corner ss_125C_1v71 --at temp=-40` (slow and cold) or `--corner
 ff_n40C_1v89 --at temp=125 --at vdd=1.71` (fast and hot at low supply) to the command. Run A makes
-the crossings of the vco, bias and pfdcp benches, which rows of the project read. `make crossings`
-was started on this release and stopped for time before its loop and ilfd runs finished, so it
-left no record.
+the crossings of the vco, bias and pfdcp benches, which rows of the project read. Run M adds the
+other benches there and the passive crossings, which pair slow models with the low resistor and
+capacitor corner and fast models with the high one (Crossings).
 
 ## Electrical characteristics
 
@@ -495,9 +493,11 @@ path (10 samples at ss, schematic) and on the preset reference (20 samples at tt
 | outbuf crossing_v at ss | 10 | 1.580 | 1.603 | V | schematic | A |
 | preset preset_v at tt | 20 | 0.847 | 0.862 | V | schematic | A |
 
-Every ILFD sample had no direction error and a switch stress of 1.80 V. Five output samples kept
-band 4, as the nominal run at ss does, and five kept band 3. Their lock points spread from 0.61 to
-1.04 V. In the 100-sample sweep every sample met ilfd_lock_low and ilfd_lock_high, with a
+Every ILFD sample of run A had no direction error and a switch stress of 1.80 V. The bench of
+this release measures the lock edges alone on a mismatch sample, so a sample prints neither
+direction_errors nor switch_stress_v, which are judged at the corners (ILFD and its buffers, Run
+time). Five output samples kept band 4, as the nominal run at ss does, and five kept band 3. Their
+lock points spread from 0.61 to 1.04 V. In the 100-sample sweep every sample met ilfd_lock_low and ilfd_lock_high, with a
 mean of 4.518 and 5.031 GHz and a sigma of 29 and 17 MHz. The preset's 20 samples have a mean of
 0.8536 V and a sigma of 3.9 mV, mostly the match of the reference's output mirror to its mirror on
 the PTAT side (the failure note on the preset bandgap, Attempt 3). The static phase error row is
@@ -505,9 +505,22 @@ specified without mismatch.
 
 ## Crossings
 
-Run A runs the vco, bias and pfdcp benches at both crossings, where rows of the project read them
-(Rows at the crossings, above). The other benches were run there outside CI. The figures are from
-the schematic unless the row says otherwise.
+The specification's ranges allow two crossings of the operating window, slow models at -40 C and
+1.71 V (slow and cold) and fast models at 125 C and 1.71 V (fast and hot). Run A runs the vco, bias
+and pfdcp benches there, where rows of the project read them (Rows at the crossings, above). Run M
+runs every block's shortest bench and the loop at both crossings. It also runs the bias, preset,
+vco, ilfd, pfdcp and loop benches at the passive crossings, slow models with low R and C (125 C,
+1.71 V) and fast models with high R and C (-40 C, 1.89 V), where a bench whose rows name a
+temperature is run at that temperature too. Its 30 runs took 11214 CPU-s, and 8 of them failed.
+For every figure of run A below, run M printed the same value. The ILFD core is extracted in the
+ilfd and loop benches, and every other figure is from the schematic.
+
+The pll_core decks start the TSPC stages by initial condition, so the loop's operating point now
+converges at the slow and cold crossing (the failure note on the loop's operating point at the
+crossing). At tt only the figures of the stepped transistor runs moved, within their numerics
+(drift_up_ps by 0.0007 ps).
+
+### Slow and cold, fast and hot
 
 | figure | slow and cold | fast and hot | run |
 |---|---|---|---|
@@ -517,30 +530,88 @@ the schematic unless the row says otherwise.
 | VCO core current (mA) | 4.70 | 6.31 | A |
 | bias icp_r1_v (V), limit 2.739 to 3.027 at the corners | 2.729 | 2.742 | A |
 | preset reference (V), settling from 0 V and from vdd (ns) | 0.850, 938 | 0.856, 715 | A |
-| pfdcp icp_r1_v (V) | 2.954 | 2.691 | A |
+| pfdcp icp_r1_v (V), limit 2.739 to 3.027 | 2.954 | 2.691 (missed) | A |
 | reference spur (dBc) | -81.3 | -72.5 | A |
-| PFD blind zone (ns) | 0.533 | 0.427 | B |
-| PFD mismatch, switch mismatch (ps) | 9.0, -15.9 | 9.2, -7.0 | B |
-| PFD slip at 1 ns, at 0.2 ns | 1, 0 | 1, 0 | B |
-| div and div8 edges (ps) | 48.2, 62.7 | 49.9, 62.2 | C |
-| TSPC toggle limit (GHz) | 5.59 | 7.08 | C |
-| ILFD lock range, extracted core (GHz) | 4.55 to 5.05 (trim 2) | 4.55 to 5.03 (trim 11) | D |
-| loop lock_error_ps | 20.3 | none | E |
+| PFD blind zone (ns) | 0.533 | 0.427 | M |
+| PFD mismatch, switch mismatch (ps) | 9.0, -15.9 | 9.2, -7.0 | M |
+| PFD slip at 1 ns, at 0.2 ns | 1, 0 | 1, 0 | M |
+| offset with 200 ps reference edges (ps) | -32.9 | -21.4 | M |
+| div and div8 edges (ps) | 48.2, 62.7 | 49.9, 62.2 | M |
+| TSPC toggle limit (GHz) | 5.59 | 7.08 | M |
+| TSPC chain current (uA) | 153.7 | 171.9 | M |
+| ILFD lock range (GHz), trim code | 4.55 to 5.05, 2 | 4.55 to 5.03, 11 | M |
+| ILFD core and buffer current (mA) | 2.10 | 2.68 | M |
+| output band, lock point (V) | 1, 0.870 | 6, 0.743 | M |
+| output swing (mV), crossing point (V) | 496, 1.612 | 515, 1.602 | M |
+| output duty cycle (%) | 49.95 | 49.98 | M |
+| ripple_jitter_ps, peak-to-peak (ps) | 115.0 | 76.7 | M |
+| loop trim, band, lock point (V) | 2, 1, 0.780 | 11, 6, 0.784 | M |
+| loop fit fc (MHz), phase margin (deg) | 2.86, 62.9 | 3.47, 57.3 | M |
+| loop lock_error_ps, limit 100 | 22.6 | 6667, no lock (missed) | M |
+| model_agrees (%), limit 20 | 9.8 | 18.6 | M |
+| loop release_error_mv, preset_hold_mv | 0.12, 0.031 | 6.40, 0.014 | M |
+| loop power (mW) | 19.65 | 26.66 | M |
 
-On this release the loop bench stopped at the slow and cold crossing in the operating point of the
-band trials' 6 ns start run, on the kit's varactor model, and its run at the fast and hot crossing
-was stopped unfinished for time. The vco deck met the same failure with the 66-unit tail and was
-mended by nodesets on the bias nodes, so the loop's deck needs them too (the failure note on the VCO
-bank and tail). No figure of the loop at the crossings comes from this release. In run E, with the
-band search and the VCO runs started from the settled tank but with the preset divider, it showed
-lock at the slow and cold crossing (trim 2, band 1, lock point 0.779 V), although its step up was
-taken back only 2 ps beyond the drift. At the fast and hot crossing (trim 11, band 6) the tank kept
-slowing through the transistor run, so the step up was taken back by less than the drift. A
-transistor run made there afterwards with its own start took both steps back well beyond the drift,
-but the ILFD slipped one cycle after the step up, where the pump's first pulse moved the VCO by
-about 45 MHz within a reference cycle. That lies well inside the ILFD's lock range, so it is the
-speed of the change that the ILFD does not follow (Loop, Results). The crossings of passives against
-transistors (slow models with low R and C, fast models with high R and C) have not been run.
+At the slow and cold crossing every row of run M was met. The loop locked, and its step up was
+taken back by 140 ps against 9 ps of drift. At the fast and hot crossing the loop and pfdcp
+benches missed rows:
+
+- The loop showed no lock. One divider cycle after the 1 ns step up held 33 tank cycles, so the
+  ILFD slipped once. The first pump pulse after the step lifts vctrl from 0.745 to 0.899 V. The
+  tank stays inside the ILFD's lock range at trim 11 (4.55 to 5.03 GHz), so it is the speed of the
+  change that the ILFD does not follow, as in the transistor run made there by hand before (Loop,
+  Results). More injection at trim 11, or a larger C2 against Icp x Kvco at that crossing, would
+  address it, and neither was made. Every other row of the loop bench was met there.
+- icp_r1 read 2.691 V in the pfdcp bench, as in run A (Limitations).
+
+### Passive crossings
+
+Figures are at the passive corner's own point unless the row or a parenthesis names another
+temperature. All are from run M.
+
+| figure | limit | slow, low R and C (125 C, 1.71 V) | fast, high R and C (-40 C, 1.89 V) |
+|---|---|---|---|
+| bias_iref_cold, least RF sink at -40 C (uA) | at least 20 | 28.1 | 18.6 (missed) |
+| bias_iref_hot, largest RF sink at 125 C and 1.71 V (uA) | at most 30 | 34.6 (missed) | 21.6 |
+| preset reference (V), settling (ns) | 0.83 to 0.87, at most 1070 | 0.853, 696 | 0.851, 572 |
+| VCO coverage (GHz) | at most 4.68, at least 4.92 | 4.525 to 5.224 (4.684, missed, to 5.460 at -40 C) | not measured (4.271 to 5.123 at 125 C, 1.71 V) |
+| VCO swing (V) | at least 1.2 | 1.389 (1.496 at -40 C) | not measured (1.008, missed, at 125 C, 1.71 V) |
+| VCO band overlap (%) | at least 25 | 49.95 (49.7 at -40 C) | not measured (52.2 at 125 C, 1.71 V) |
+| VCO reach below and above the preset (MHz) | at least 60 | 69.9, 65.5 (74.9, 71.4 at -40 C) | not measured (73.6, 89.3 at 125 C, 1.71 V) |
+| VCO switch stress (V) | at most 1.89 | 1.599 | not measured (1.658 at 125 C, 1.71 V) |
+| VCO gain at the preset (MHz/V) | | 205 (199 at -40 C) | not measured (290 at 125 C, 1.71 V) |
+| VCO pushing (MHz/V) | | -437 (-476 at -40 C) | not measured (-102 at 125 C, 1.71 V) |
+| ILFD lock range (GHz), trim code | at most 4.62, at least 4.98 | 4.54 to 5.02, 11 | 4.68 (missed) to 5.01, 3 |
+| ILFD switch stress (V) | at most 1.89 | 1.71 | 1.89 |
+| pfdcp icp_r1_v (V) | 2.739 to 3.027 | 2.766 | 3.091 (missed) |
+| static phase error (ps) | at most 50 | 2.8 (4.3 at -40 C) | 10.8 (10.0 at 125 C, 1.71 V) |
+| reference spur (dBc) | at most -42 | -71.5 | -83.9 |
+| loop trim, band, lock point (V) | | 11, 3, 0.845 | 3, 3, 0.891 |
+| loop fit fc (MHz), phase margin (deg) | | 2.47, 59.8 | 3.82, 57.3 |
+| loop lock_error_ps | at most 100 | 5.4 | 5.8 |
+| model_agrees (%) | at most 20 | 9.5 | 14.0 |
+| loop release_error_mv, preset_hold_mv | at most 20 | 2.80, 0.022 | 1.44, 0.007 |
+| loop power (mW) | at most 36 | 28.24 | 21.47 |
+
+The loop locked at both passive crossings and met every row of its bench there. The misses are
+these:
+
+- The RF sinks follow the resistor corner, because the constant-gm current goes as 1/R^2.
+  bias_iref read 34.6 uA with low R and C at 125 C and 18.6 uA with high R and C at -40 C, against
+  20 to 30 uA.
+- With fast models and high R and C both vco runs at -40 C and 1.89 V stopped in the operating
+  point of the 1.86 V start run. ngspice reported "out of range for cosh" on the kit's varactor
+  during gmin stepping, so no figure was measured there. The run at 125 C and 1.71 V swung 1.008 V
+  against at least 1.2 V.
+- With slow models and low R and C the lowest band at -40 C reached down only to 4.684 GHz, against
+  at most 4.68 GHz.
+- With fast models and high R and C the ILFD's lowest lock edge was 4.68 GHz at trim 3, against at
+  most 4.62 GHz.
+- icp_r1 read 3.091 V with fast models and high R and C (Limitations).
+
+The loop's own fit read fc 3.82 MHz with fast models and high R and C, above the 3.75 MHz of the
+bandwidth row. That row is judged by the model bench, which run M does not include, so the
+bandwidth there has not been judged.
 
 ## Limitations
 
@@ -570,24 +641,46 @@ These stand open in this release.
   loop's bandwidth, where the loop takes off only 8 to 13 dB. The tail current carries the pushing,
   because the tail runs near triode and its reference follows the supply. Three attempts to hold it
   (a replica mirror, a tail at half the current density, and a tail held by feedback) are recorded
-  in doc/failures/vco-supply-pushing.md, and none was kept.
-- `make crossings` (each block's shortest bench and the loop at both crossings) was stopped for
-  time on this release, and its loop run at the slow and cold crossing stopped in the operating
-  point (Crossings). The crossing figures that run A does not give are from earlier runs, and the
-  loop has run at the crossings only before the bandgap preset (run E), with no lock shown at the
-  fast and hot crossing. The crossings of passives against transistors have not been run.
+  in the failure note on the VCO's supply pushing, and none was kept. The third lowered the settled
+  pushing to -96, -161 and -129 MHz/V, but its loop settles 25 to 30 ns after the tank starts, so
+  the vco bench read it unsettled (-455 MHz/V at ss) and vco_reach_above was missed. Settled, its
+  tail still follows iref, which rises about 25 %/V with the supply at ss. With slow models and low
+  R and C the vco bench read -437 MHz/V at 125 C and -476 MHz/V at -40 C (run M), and the outbuf
+  bench has not run there.
+- At the fast and hot crossing the loop showed no lock in run M, because the ILFD slips one cycle
+  after the 1 ns step up (Crossings). More injection at trim 11 or a larger C2 against Icp x Kvco
+  has not been tried.
+- At the passive crossings run M missed bias_iref at both, since the RF sinks go as 1/R^2. With
+  fast models and high R and C it also missed ilfd_lock_low (4.68 GHz) and the vco swing at 125 C
+  and 1.71 V (1.008 V), and the vco bench stopped in the operating point at -40 C. With slow models
+  and low R and C the lowest band at -40 C reached only 4.684 GHz. The loop locked at both passive
+  crossings, but the bandwidth row has not been judged there (Crossings).
 - At the fast and hot crossing the preset switches leaked 0.4 uA into vctrl in lock with the preset
   divider in place, about 7 ps of static phase offset at that pump current (the failure note on the
   model's filter leak). It has not been measured there with the bandgap reference.
-- Icp x R1 follows vdd by design. Its ideal value is 2.736 V at 1.71 V and 3.024 V at 1.89 V,
+- Icp x R1 follows vdd by design, because the pump reference is half of the bias cell's supply
+  across 25 units of R1's resistor. Its ideal value is 2.736 V at 1.71 V and 3.024 V at 1.89 V,
   against 2.739 to 3.027 V, and the bias bench read 2.729 V at the slow and cold crossing (run A).
-  The row holds at the three corners only. At the fast and hot crossing the pfdcp bench read
-  2.691 V in run A (pump 319.7 uA, R1 8.42 k as in the bias bench), where run J read 2.807 V. The
-  cause of that move has not been looked into. The preset's bandgap is off in lock, so it cannot set
-  the pump current without drawing about 0.19 mA in lock and a change to the bias cell.
+  The row holds at the three corners only. The pfdcp bench read 2.691 V at the fast and hot
+  crossing (run A, pump 319.7 uA, R1 8.42 k), where run J read 2.807 V, and 3.091 V with fast
+  models and high R and C (run M). The pump adds a spread of its own, since the ratio of its charge
+  slope to its DC current moves by 10 % over the corners and crossings (0.981 at the fast and hot
+  crossing). A pump reference from a bandgap of the bias cell's own, 0.85 V across 24.5 units of
+  R1's resistor, met every pfdcp row at the corners and both crossings (2.753 to 2.999 V), and with
+  the coupled varactor slices below every row of the loop bench at the three corners. The model
+  bench's divider chain noise deck then lost its operating point at ff_n40C_1v89, so the cell was
+  taken back before the release's CI run (the failure note on the pump reference's supply). It can
+  return once the model bench has run with it at every corner, and even then both crossings keep
+  under 1 % of margin.
 - The VCO gain at the preset is 236, 202 and 257 MHz/V at tt, ss and ff (208 and 279 at the
-  crossings, run A), outside the planned 220 MHz/V within 12 %. The model is fitted to the measured
-  gain at each corner, and fc and phase margin still hold.
+  crossings, run A), outside the planned 220 MHz/V within 12 %, because the kit scales the
+  varactor's capacitance step by 0.84 at ss and 1.18 at ff. The model is fitted to the measured
+  gain at each corner, and fc and phase margin still hold there. Varactor slices 3 and 4 behind
+  coupling capacitors of 1.5 and 1.7 times their largest capacitance gave 222, 208 and 216 MHz/V
+  (216 and 240 at the crossings) with every vco row held. With the bandgap pump reference the loop
+  bench met every row at the three corners on them, but the model bench has not run at ff with
+  them and the release's bias cell, so they were taken back before the release's CI run (the
+  failure note on the VCO gain at the corners).
 - The logic's routed block has not been through LVS, since the flow's own LVS step fails as
   installed, and its power has not been estimated.
 - In run A the simulation benches printed 229 CPU-minutes (loop 69, ilfd 52, model 38, pfdcp 25,
@@ -595,7 +688,9 @@ These stand open in this release.
   stage 55, against the 160 core-minutes that the plan allows for the whole run. The spec stage
   took 64 minutes of wall time (3852 s) and the faults stage 23 (1403 s) on eight cores, with other
   work on the machine alongside. Cheaper ilfd benches (a shorter settle, runs started from a
-  neighbouring run's state) were tried and changed the lock edges, so none is in this release.
+  neighbouring run's state) were tried and changed the lock edges, so none is in this release. The
+  mismatch samples now leave out the direction check's pulled runs, which took 18 and 19 % of a
+  sample's ngspice time in CI.
 - The whole transistor loop takes 21 to 43 minutes a corner to settle, so lock is shown by a
   settling run with the oscillator and dividers as stand-ins fitted at the corner, and by two
   transistor runs started in lock and stepped 1 ns each way.
