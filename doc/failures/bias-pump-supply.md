@@ -74,10 +74,15 @@ chain noise deck holds the bias cell, the VCO buffer, the ILFD and the TSPC chai
 from an operating point. With the bandgap in the bias cell that operating point fails at ff and
 -40 C: dynamic and true gmin stepping and source stepping all fail, and the run went on past the
 bench's 30-minute limit. Nodesets on the TSPC stages (master low, precharge high) did not help.
-With `.option rshunt=1e10` in the deck the operating point converged by source stepping (one plain
-run of the deck's operating point, bandgap at 0.851 V), but the noise run itself was not repeated.
-The release keeps the vdd/2 reference, and icp_r1 stands in signoff/pending (icp-r1-supply) until
-the model bench runs at every corner with this cell.
+With `.option rshunt=1e10` (10 G from every node to ground) in the model bench's three noise decks
+that hold the bias cell (divider chain, pump and PFD), the operating point converged, and the model
+bench at ff_n40C_1v89 met every row with this cell and the coupled slices: fc 3.40 MHz, 58.1 deg,
+jitter 0.429 ps and lock time 5.64 us (`signoff sim signoff/howvane.toml model --corner
+ff_n40C_1v89 -j 1 --samples 0`, 749 CPU-s). The model bench has not run at tt and ss with the
+rshunt lines, and no CI run has held the three changes together, because this was found after the
+release's CI run had started. The release keeps the vdd/2 reference, and icp_r1 stands in
+signoff/pending (icp-r1-supply) until a CI run holds the bandgap cell. The cells, the deck lines and
+these runs are kept together on the branch bandgap-bias-and-slices.
 
 ## Still open
 
