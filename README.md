@@ -53,7 +53,10 @@ a slower edge late, and with 200 ps edges the loop settles 21 to 28 ps off at th
 ## Results
 
 Figures come from the clean-clone run of `.ci/run` on commit 683cab9, which runs
-`signoff run signoff/ilfd.toml` and `signoff run signoff/howvane.toml`, the same benches as
+`signoff run signoff/ilfd.toml` and `signoff run signoff/howvane.toml`. The clean-clone run of this
+release (commit 8b8229f, the same cells, with the TSPC stages started in the pll_core decks) gave
+every figure below to the digits shown (model_agrees 9.30, 12.64 and 13.91 %), SIGNOFF PASS for the
+ILFD, SIGNOFF OPEN with only vco_swing open, and the four faults caught. The benches are the same as
 `signoff sim signoff/howvane.toml BENCH --corner CORNER`. The ilfd, model and loop benches simulate
 the ILFD core from its drawn layout's extraction (folded fingers, see ILFD and its buffers, Layout),
 and every other block runs from its schematic with estimated wire loads. The model rows (jitter,
@@ -149,7 +152,7 @@ Four faults are planted by signoff in copies of the project: the pump fault
 (tests/faults/cp_dummy_unfollowed.patch) on static_phase_error, the logic fault
 (tests/faults/sar_keeps_bit.patch) on logic_bench, the filter fault (tests/faults/lpf_r1_decade.patch)
 on bandwidth, and the layout fault (tests/faults/ilfd_trim_wrong_cap.patch, in signoff/ilfd.toml),
-which LVS catches. The clean-clone run of 683cab9 caught all four. The pump fault took the static
+which LVS catches. The clean-clone runs of 683cab9 and 8b8229f caught all four. The pump fault took the static
 phase error to between 336 and 1667 ps over the three corners, the logic fault gave 44 failed
 checks, and the filter fault took fc to between 5.56 and 7.11 MHz. LVS reported the capacitors of
 trim bits 0 and 1 swapped in the layout fault.
@@ -204,23 +207,23 @@ reason and its best figure, and CI prints that list on every run.
 ## CPU time
 
 CPU seconds of each bench run (cpu_s in each run's log, the bench script with its ngspice and
-Icarus runs), from the clean-clone run of `.ci/run` on commit 683cab9, on eight cores:
+Icarus runs), from the clean-clone run of `.ci/run` on commit 8b8229f, on eight cores with nothing
+else running:
 
 | bench | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | other runs |
 |---|---|---|---|---|
-| vco | 219 | 187 | 240 | 193 and 221 at the slow and cold and the fast and hot crossings |
-| ilfd (extracted core) | 227 | 222 | 287 | 228 to 257 for each of ten mismatch samples at tt |
-| pfdcp | 306 | 290 | 336 | 299 and 276 at the crossings, and the pump fault reran it in 408, 352 and 422 |
-| pfd, divider | 118, 20 | 114, 23 | 155, 24 | |
-| bias | | | | 18 and 13 at the crossings |
-| logic | 43 | | | the logic fault reran it in 148 |
-| model | 717 | 652 | 903 | the filter fault reran it in 635, 607 and 751 |
-| outbuf | 214 | 176 | 220 | 35 to 53 for each of ten mismatch samples at ss |
-| loop | 1381 | 1334 | 1432 | |
-| flow | about 2010 | | | from the flow's step logs, on two threads; the bench prints no cpu_s |
+| vco | 221 | 171 | 205 | 180 and 198 at the slow and cold and the fast and hot crossings |
+| ilfd (extracted core) | 216 | 176 | 233 | 148 to 213 for each of ten mismatch samples at tt |
+| pfdcp | 223 | 204 | 238 | 241 and 219 at the crossings, and the pump fault reran it in 330 to 470 |
+| pfd, divider | 109, 22 | 106, 18 | 131, 20 | |
+| bias | | | | 14 at each crossing |
+| logic | 37 | | | the logic fault reran it in 146 |
+| model | 543 | 491 | 633 | the filter fault reran it in 534 to 662 |
+| outbuf | 182 | 147 | 191 | 30 to 43 for each of ten mismatch samples at ss |
+| loop | 1091 | 1032 | 1134 | |
 
-The simulation benches came to 229 core-minutes, the flow to about 34 and the faults to 55, 318 in
-all, about twice the 160 core-minutes that the plan allows. signoff/ilfd.toml takes about one. The
-spec stage took 64 minutes of wall time (3852 s) and the faults stage 23 (1403 s), with other work
-running beside them. The loop and model benches, the ten ILFD mismatch samples and the flow are the
-largest shares. This stands in signoff/pending (ci-time).
+The simulation benches printed 182 CPU-minutes and the fault reruns 52. The whole of `.ci/run`,
+with the flow, the layout and the tests, took 16304 CPU-s (272 core-minutes) and 54 minutes of wall
+time by /usr/bin/time, against the 160 core-minutes that the plan allows. The spec stage took 33
+minutes (1980 s) and the faults stage 20 (1205 s). The loop and model benches, the ten ILFD mismatch
+samples and the flow are the largest shares. This stands in signoff/pending (ci-time).

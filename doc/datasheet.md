@@ -236,6 +236,7 @@ there.
 | run | command and tree | where it is recorded |
 |---|---|---|
 | A | the clean-clone run of `.ci/run` on this release (commit 683cab9): `signoff run signoff/ilfd.toml` and `signoff run signoff/howvane.toml`, faults included; extracted ILFD core in the ilfd, model and loop benches, schematic elsewhere | README, Results |
+| N | the clean-clone run of `.ci/run` on commit 8b8229f, the release's tree with the same cells as run A and the pll_core decks' TSPC start: the same commands, run with nothing else on the machine | README, Results and CPU time |
 | F | `signoff sim signoff/howvane.toml bias --corner CORNER` at the three corners, schematic, on the bias cell of this release (run A runs the bias bench at the crossings only) | VCO, output buffer and bias, Bias |
 | J | the clean-clone run of `.ci/run` on the previous release (commit dad4c10) | README of that release, Results |
 | K | `make mismatch`: `signoff sim signoff/howvane.toml ilfd --corner tt_27C_1v80 --samples 100` on the tree at d9c636c, whose ilfd bench and cells are those of this release, extracted | Sweep: mismatch |
@@ -247,6 +248,12 @@ row left is vco_swing at ss_125C_1v71 (1.18452 V), which signoff reads as unmet 
 of reach, with its three attempts as files of their own (doc/failures/vco-swing/). The faults stage
 caught its three faults in 1403 s, and the layout fault of signoff/ilfd.toml was caught by LVS. The
 whole run took 89 minutes of wall time on eight cores, with other work on the machine alongside.
+
+Run N, on this release's tree, gave every row the same figure as run A to the digits given in this
+datasheet (the largest change is model_agrees, 13.906 against 13.907 % at ff), with the same
+verdicts: SIGNOFF PASS for signoff/ilfd.toml, SIGNOFF OPEN for signoff/howvane.toml with only
+vco_swing open, the four faults caught, and `.ci/run` exiting 0. It took 54 minutes of wall time
+and 16304 CPU-s (272 core-minutes) by /usr/bin/time.
 
 The crossing runs add `--corner ss_125C_1v71 --at temp=-40` (slow and cold) or `--corner
 ff_n40C_1v89 --at temp=125 --at vdd=1.71` (fast and hot at low supply) to the command. Run A makes
@@ -690,7 +697,8 @@ These stand open in this release.
   work on the machine alongside. Cheaper ilfd benches (a shorter settle, runs started from a
   neighbouring run's state) were tried and changed the lock edges, so none is in this release. The
   mismatch samples now leave out the direction check's pulled runs, which took 18 and 19 % of a
-  sample's ngspice time in CI.
+  sample's ngspice time in CI. In run N, with that change and nothing else on the machine, the benches
+  printed 182 CPU-minutes and the fault reruns 52, and the whole run took 272 core-minutes.
 - The whole transistor loop takes 21 to 43 minutes a corner to settle, so lock is shown by a
   settling run with the oscillator and dividers as stand-ins fitted at the corner, and by two
   transistor runs started in lock and stepped 1 ns each way.
