@@ -676,9 +676,11 @@ These stand open in this release.
   R1's resistor, met every pfdcp row at the corners and both crossings (2.753 to 2.999 V), and with
   the coupled varactor slices below every row of the loop bench at the three corners. The model
   bench's divider chain noise deck then lost its operating point at ff_n40C_1v89, so the cell was
-  taken back before the release's CI run (the failure note on the pump reference's supply). It can
-  return once the model bench has run with it at every corner, and even then both crossings keep
-  under 1 % of margin.
+  taken back before the release's CI run (the failure note on the pump reference's supply). With a
+  10 G rshunt in the model's three noise decks that hold the bias cell, the model bench at ff then
+  met every row with both changes (fc 3.40 MHz, 58.1 deg, jitter 0.429 ps), after run N had
+  started. The changes wait together on the branch bandgap-bias-and-slices for a CI run, and even
+  then both crossings keep under 1 % of margin.
 - The VCO gain at the preset is 236, 202 and 257 MHz/V at tt, ss and ff (208 and 279 at the
   crossings, run A), outside the planned 220 MHz/V within 12 %, because the kit scales the
   varactor's capacitance step by 0.84 at ss and 1.18 at ff. The model is fitted to the measured
@@ -687,7 +689,8 @@ These stand open in this release.
   (216 and 240 at the crossings) with every vco row held. With the bandgap pump reference the loop
   bench met every row at the three corners on them, but the model bench has not run at ff with
   them and the release's bias cell, so they were taken back before the release's CI run (the
-  failure note on the VCO gain at the corners).
+  failure note on the VCO gain at the corners). They wait with the bandgap pump reference on the
+  branch bandgap-bias-and-slices.
 - The logic's routed block has not been through LVS, since the flow's own LVS step fails as
   installed, and its power has not been estimated.
 - In run A the simulation benches printed 229 CPU-minutes (loop 69, ilfd 52, model 38, pfdcp 25,
