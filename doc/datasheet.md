@@ -183,6 +183,10 @@ lock), each edge with its own counter and window synchroniser, so a 16-cycle tri
 5. Locked. A window four or more edges off 256, or slips in two successive windows, clears lock,
    sets lol and returns to the lock windows of step 4. preset stays low and the pump on.
 
+Band and trim are found once, after reset release, and are not tracked. A large temperature change
+after calibration can move 4.8 GHz out of the kept band, which sets lol and interrupts the clock
+until the time-out's band step relocks. A reset recalibrates.
+
 If lock is not reached 4 us after release, the band steps once toward the target with preset raised
 and cp_en lowered for the RETRY wait, and then the trim steps through +1, -1, +2 and -2 with a new
 band search each. Every release after a retry again has cp_en four cycles ahead. When no candidate

@@ -120,7 +120,9 @@ cycles, the window counts zero, so a stopped divider cannot leave the last count
    declared after two successive windows within two edges of 256 that hold no slip.
 5. Locked. A window four or more edges off 256, or slips in two successive windows, clears lock,
    sets lol and returns to the lock windows of step 4 with the time-out restarted. preset stays
-   low and the pump on.
+   low and the pump on. Band and trim are found once, after reset release, and are not tracked.
+   A large temperature change after calibration can move 4.8 GHz out of the kept band, which sets
+   lol and interrupts the clock until the time-out's band step relocks. A reset recalibrates.
 
 The time-out counts logic cycles from release. It acts only at the end of a window that is not
 good, so a loop that settles just before the time-out is still confirmed by its next window. When
