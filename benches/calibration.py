@@ -210,22 +210,99 @@ def band_search(trim, trials):
     return kept, abs(count(found) - count(neighbour)) >= MOVE_MIN
 
 
+# KEPT BANDS
+# The emulated count is a floor, where the gated counter in silicon reads n or n + 1 with the window's
+# phase. These follow the sequencer's own band search, not band_search above, and find every band that
+# it can keep at one trim.
+
+class Unread(Exception):
+    def __init__(self, band):
+        super().__init__(band)
+        self.band = band
+
+
+def sequencer_band_search(count, target=BAND_TARGET):
+    """The band search as the sequencer steps it: trials from band 4 that keep their bit while the count reads
+    low, ending on an odd band, then the neighbour of that last trial toward the target (band 6 after a low
+    band 7). The nearer whole count is kept, and the last trial on a tie. Returns the kept band, the last
+    trial, its neighbour and whether their counts moved by MOVE_MIN."""
+    band = 1 << (BAND_BITS - 1)
+    for bit in reversed(range(1, BAND_BITS)):
+        if count(band) >= target:
+            band &= ~(1 << bit)
+        band |= 1 << (bit - 1)
+    last = count(band)
+    neighbour = band + 1 if last < target and band != (1 << BAND_BITS) - 1 else band - 1
+    other = count(neighbour)
+    kept = neighbour if abs(other - target) < abs(last - target) else band
+    return kept, band, neighbour, abs(other - last) >= MOVE_MIN
+
+
+def band_paths(floor, target=BAND_TARGET):
+    """Every path of the sequencer's band search when each band's window reads floor(band) or one more. A band
+    reads one value within a path. Yields the reads of each path and what the search does with them."""
+    pending = [{}]
+    while pending:
+        reads = pending.pop()
+
+        def count(band):
+            if band not in reads:
+                raise Unread(band)
+            return reads[band]
+
+        try:
+            outcome = sequencer_band_search(count, target)
+        except Unread as unread:
+            low = floor(unread.band)
+            if isinstance(low, bool) or not isinstance(low, (int, numpy.integer)) or low < 0:
+                raise sim.SimulationError(f"band {unread.band} has no count to read ({low!r})")
+            pending += [reads | {unread.band: int(low) + 1}, reads | {unread.band: int(low)}]
+            continue
+        yield reads, outcome
+
+
+def kept_bands(trim, trials):
+    """The bands that the sequencer can keep at trim, each with the reads that keep it. A band that only a read
+    of one more edge visits costs one more band trial. A path whose last two counts do not move would take
+    the logic on to the next trim candidate, so it keeps no band here."""
+
+    def floor(band):
+        if (band, trim) not in trials:
+            print(f"kept bands: band {band} is visited only with a count one edge up, so it gets a band trial",
+                  file=sys.stderr)
+            trials[band, trim] = band_trial(band, trim)
+        return trials[band, trim]["count"]
+
+    kept = {}
+    for reads, (band, last, neighbour, moved) in band_paths(floor):
+        shown = ", ".join(f"{code}: {value}" for code, value in reads.items())
+        if not moved:
+            print(f"kept bands, trim {trim}: counts {shown} do not move between bands {last} and {neighbour}, so "
+                  f"the logic goes on to the next trim candidate and this path keeps no band here", file=sys.stderr)
+            continue
+        print(f"kept bands, trim {trim}: counts {shown} keep band {band}", file=sys.stderr)
+        kept.setdefault(band, []).append(reads)
+    if not kept:
+        raise sim.SimulationError(f"no path of the band search at trim {trim} moves the count")
+    return kept
+
+
 # OSCILLATOR FIT
 
-def fit_oscillator(band):
+def fit_oscillator(band, points=FIT_POINTS, name="fit"):
     """Frequency against vctrl of the transistor VCO in band, with its buffers and the ILFD gate load, from one
-    run of a copy at each of FIT_POINTS. A quadratic through the points, about the middle one."""
-    parameters = bits("band", band, BAND_BITS) | {f"volts{copy}": volts for copy, volts in enumerate(FIT_POINTS)}
+    run of a copy at each of three points. A quadratic through the points, about the middle one."""
+    parameters = bits("band", band, BAND_BITS) | {f"volts{copy}": volts for copy, volts in enumerate(points)}
     start = start_state()
-    lines = [start_line(start, volts, f"xvco{copy}", f"vctrl{copy}") for copy, volts in enumerate(FIT_POINTS)]
-    sim.run_deck("fit", "calibration_fit", parameters | {"stop": FIT_RUN[1]}, lines, minutes=RUN_MINUTES)
-    table = sim.read_table(sim.work_folder() / "fit.txt")
-    missing = [f"tank{copy}" for copy in range(len(FIT_POINTS)) if f"tank{copy}" not in table]
+    lines = [start_line(start, volts, f"xvco{copy}", f"vctrl{copy}") for copy, volts in enumerate(points)]
+    sim.run_deck(name, "calibration_fit", parameters | {"stop": FIT_RUN[1]}, lines, minutes=RUN_MINUTES)
+    table = sim.read_table(sim.work_folder() / f"{name}.txt")
+    missing = [f"tank{copy}" for copy in range(len(points)) if f"tank{copy}" not in table]
     if missing:
         raise sim.SimulationError(f"the oscillator fit wrote no {', '.join(missing)}")
     frequencies = [measure.frequency(table["time"], table[f"tank{copy}"], 0.0, start=FIT_RUN[0])
-                   for copy in range(len(FIT_POINTS))]
-    return fit(FIT_POINTS, frequencies)
+                   for copy in range(len(points))]
+    return fit(points, frequencies)
 
 
 def fit(points, frequencies):
@@ -273,7 +350,7 @@ def codes(vdd):
     trim_counts = {code: window_count(hz / 8, TRIM_WINDOW) for code, hz in trim_hz.items()}
     result = {"band": band, "trim": trim, "trim_search": base, "trim_counts": trim_counts, "trim_hz": trim_hz,
               "band_counts": {key: value["count"] for key, value in trials.items()},
-              "preset_v": anchor["preset_v"], "fit_shift_hz": shift, **oscillator}
+              "preset_v": anchor["preset_v"], "fit_shift_hz": shift, "trials": trials, **oscillator}
     print(f"calibration: trim {trim} (counts {trim_counts}), band {band} (counts {result['band_counts']}); fit "
           f"{oscillator['f_centre'] / 1e9:.4f} GHz at {oscillator['v_centre']:g} V, {oscillator['kvco'] / 1e6:.1f} "
           f"MHz/V, moved {shift / 1e6:.1f} MHz to pll_core", file=sys.stderr)
