@@ -222,8 +222,8 @@ def fit_filter(frequency, current):
     return r1, c1, c2
 
 
-def filter_values(vctrl):
-    frequency, current = admittance("filter", "model_filter", {"vctrl": round(vctrl, 4)})
+def filter_values(vctrl, name="filter"):
+    frequency, current = admittance(name, "model_filter", {"vctrl": round(vctrl, 4)})
     keep = frequency <= FILTER_TOP
     r1, c1, c2 = fit_filter(frequency[keep], current[keep])
     print(f"filter: R1 {r1 / 1e3:.3f} k, C1 {c1 * 1e12:.3f} pF, C2 plate {c2 * 1e12:.3f} pF")
@@ -238,16 +238,112 @@ def load_capacitance(name, parameters):
     return numpy.mean(current.imag[inside] / (2 * math.pi * frequency[inside]))
 
 
-def vctrl_load(band, vctrl):
+def vctrl_load(band, vctrl, name="load"):
     """Capacitance on vctrl from the varactor, the pump's output and the route at the lock point, and the VCO's
     share alone, which the loop bench's stand-in oscillator carries."""
     parameters = band_bits(band) | {"vctrl": round(vctrl, 4)}
-    capacitance = load_capacitance("load", parameters | {"pump_link": 1e-3, "pump_hold": 1e12})
-    vco = load_capacitance("load_vco", parameters | {"pump_link": 1e12, "pump_hold": 1e-3})
+    capacitance = load_capacitance(name, parameters | {"pump_link": 1e-3, "pump_hold": 1e12})
+    vco = load_capacitance(f"{name}_vco", parameters | {"pump_link": 1e12, "pump_hold": 1e-3})
     route = wire_load("vctrl")
     print(f"load on vctrl at {vctrl:.3f} V: {capacitance * 1e15:.1f} fF ({vco * 1e15:.1f} fF of it the VCO's), "
           f"and {route * 1e15:.0f} fF of route")
     return capacitance + route, vco
+
+
+# BANDS THE LOGIC CAN KEEP
+# Calibration reads each band window as the floor of its mean count, and the counter in silicon
+# reads one edge more with some window phases, so the logic can keep a band beside calibration's.
+# Each of them is fitted and judged at its own lock point.
+CONTROL_WINDOW = (0.40, 1.30)
+KEPT_SPAN = 0.25  # either side of the middle point, as calibration's own fit
+KEPT_FITS = 3
+
+
+def lock_points(oscillator, low, high):
+    """Control voltages between low and high where a fit rises through 4.8 GHz."""
+    offset = numpy.roots([oscillator["kvco2"], oscillator["kvco"], oscillator["f_centre"] - TARGET_HZ])
+    return sorted(oscillator["v_centre"] + root.real for root in offset
+                  if abs(root.imag) < 1e-9 and low <= oscillator["v_centre"] + root.real <= high
+                  and fitted_gain(oscillator, oscillator["v_centre"] + root.real) > 0)
+
+
+def fitted_gain(oscillator, volts):
+    return oscillator["kvco"] + 2 * oscillator["kvco2"] * (volts - oscillator["v_centre"])
+
+
+def band_lock(band, codes):
+    """Lock point and gain in band from a fit of the transistor VCO whose points bracket the lock point inside
+    CONTROL_WINDOW, moved onto the band's own trial on pll_core as calibration moves its fit. The first fit
+    is centred where the trial's frequency and calibration's gain put the lock point, and the next on what
+    the last fit gives. None where the band does not reach 4.8 GHz inside the window."""
+    anchor = codes["trials"][band, codes["trim"]]
+    estimate = anchor["preset_v"] + (TARGET_HZ - anchor["tank_hz"]) / codes["kvco"]
+    tried = []
+    while len(tried) < KEPT_FITS:
+        centre = min(max(estimate, CONTROL_WINDOW[0] + KEPT_SPAN), CONTROL_WINDOW[1] - KEPT_SPAN)
+        points = tuple(round(centre + step * KEPT_SPAN, 3) for step in (-1, 0, 1))
+        if points in tried:
+            break
+        tried.append(points)
+        oscillator = calibration.fit_oscillator(band, points, f"fit_band{band}_{len(tried)}")
+        oscillator["f_centre"] += anchor["tank_hz"] - calibration.frequency(oscillator, anchor["preset_v"])
+        inside = lock_points(oscillator, points[0], points[-1])
+        if inside:
+            return inside[0], fitted_gain(oscillator, inside[0]), points
+        reached = lock_points(oscillator, *CONTROL_WINDOW)
+        if reached:
+            estimate = reached[0]
+        elif calibration.frequency(oscillator, points[-1]) < TARGET_HZ:
+            estimate = CONTROL_WINDOW[1]
+        else:
+            estimate = CONTROL_WINDOW[0]
+    fits = "; ".join(", ".join(f"{volts:g}" for volts in points) for points in tried)
+    print(f"kept band {band}: no lock point, the band does not reach {TARGET_HZ / 1e9:g} GHz between "
+          f"{CONTROL_WINDOW[0]:.2f} and {CONTROL_WINDOW[1]:.2f} V (fits at {fits} V)")
+    return None
+
+
+def kept_figures(parameters, extra, figures):
+    """The bands that the logic can keep, and the lowest and highest fc and the lowest phase margin over them,
+    each band at its own lock point with the filter and load measured there. The band that calibration keeps
+    takes the bench's own figures. Where a band has no lock point the fc and margin figures go unprinted."""
+    spent = sim.cpu_seconds()
+    codes = extra["codes"]
+    kept = calibration.kept_bands(codes["trim"], codes["trials"])
+    if extra["band"] not in kept:
+        print(f"kept bands: calibration's band {extra['band']} is on no path of the sequencer's band search")
+    found, missing = {}, []
+    for band in sorted(kept):
+        if band == extra["band"]:
+            point, gain = extra["lock_point_v"], parameters["kvco_hz_per_v"][band]
+            fc, margin = figures["fc_mhz"] * 1e6, figures["pm_deg"]
+            source = "calibration's fit, the bench's own figures"
+        else:
+            lock = band_lock(band, codes)
+            if lock is None:
+                missing.append(band)
+                continue
+            point, gain, points = lock
+            r1, c1, c2_plate = filter_values(point, f"filter_band{band}")
+            load, _ = vctrl_load(band, point, f"load_band{band}")
+            loop = {"icp_a": parameters["icp_a"], "kvco_hz_per_v": gain, "r1_ohm": r1, "c1_f": c1,
+                    "c2_f": c2_plate + load, "n": N, "f_ref_hz": F_REF}
+            fc, margin = linear_loop.unity_gain_hz(loop), linear_loop.phase_margin_deg(loop)
+            source = f"fit at {', '.join(f'{volts:g}' for volts in points)} V"
+        found[band] = (fc, margin)
+        print(f"kept band {band}: lock point {point:.3f} V, {gain / 1e6:.1f} MHz/V, fc {fc / 1e6:.3f} MHz, "
+              f"{margin:.2f} deg ({source}; {len(kept[band])} paths of the band search)")
+
+    result = {"kept_band_low": min(kept), "kept_band_high": max(kept)}
+    if missing:
+        print(f"fc_kept_min_mhz, fc_kept_max_mhz and pm_kept_min_deg are not printed: band "
+              f"{', '.join(map(str, missing))} has no lock point")
+    else:
+        result |= {"fc_kept_min_mhz": min(fc for fc, _ in found.values()) / 1e6,
+                   "fc_kept_max_mhz": max(fc for fc, _ in found.values()) / 1e6,
+                   "pm_kept_min_deg": min(margin for _, margin in found.values())}
+    print(f"kept bands {', '.join(map(str, sorted(kept)))}: {sim.cpu_seconds() - spent:.1f} CPU-s")
+    return result
 
 
 # ILFD
@@ -623,6 +719,9 @@ def main():
         if os.environ.get("PLOT_DIR"):
             transistor_loop.plot(os.environ["PLOT_DIR"], responses)
         return
+
+    # BANDS THE LOGIC CAN KEEP
+    figures |= kept_figures(parameters, extra, figures)
 
     # JITTER ESTIMATE
     isf = isf_run(band, extra["lock_point_v"])
