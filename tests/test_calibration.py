@@ -90,3 +90,77 @@ def test_a_band_trial_starts_from_that_state(corner, monkeypatch):
     start = calibration.band_start_state(7)
     assert name == "band_4_trim_7" and parameters["vctrl_offset"] == pytest.approx(start["v(vctrl)"])
     assert lines == [calibration.start_line(start, 0.85, "xpll.xvco", None)]
+
+
+# KEPT BANDS
+
+def reading(counts):
+    return lambda band: counts[band]
+
+
+def test_the_sequencer_search_keeps_the_nearer_whole_count():
+    assert calibration.sequencer_band_search(reading({4: 258, 2: 240, 3: 253})) == (4, 3, 4, True)
+    assert calibration.sequencer_band_search(reading({4: 259, 2: 240, 3: 254})) == (3, 3, 4, True)
+
+
+def test_a_tie_above_a_low_last_trial_keeps_the_last_trial():
+    assert calibration.sequencer_band_search(reading({4: 258, 2: 240, 3: 254})) == (3, 3, 4, True)
+
+
+def test_a_tie_below_a_high_last_trial_keeps_the_last_trial():
+    assert calibration.sequencer_band_search(reading({4: 270, 2: 254, 3: 258})) == (3, 3, 2, True)
+
+
+def test_a_low_band_7_is_compared_with_band_6():
+    assert calibration.sequencer_band_search(reading({4: 200, 6: 230, 7: 240})) == (7, 7, 6, True)
+
+
+def trial_table(counts, trim=2):
+    return {(band, trim): {"count": count} for band, count in counts.items()}
+
+
+def test_kept_bands_at_the_slow_corner(capsys):
+    kept = calibration.kept_bands(2, trial_table({4: 258, 2: 244, 3: 253}))
+    assert sorted(kept) == [3, 4]
+    assert kept[4] == [{4: 258, 2: 244, 3: 253}, {4: 258, 2: 245, 3: 253}]
+    assert len(kept[3]) == 6
+    assert capsys.readouterr().err.count("keep band") == 8
+
+
+def test_kept_bands_where_one_edge_changes_nothing():
+    kept = calibration.kept_bands(2, trial_table({4: 266, 2: 246, 3: 257}))
+    assert list(kept) == [3] and len(kept[3]) == 8
+
+
+def test_a_band_that_only_a_count_one_up_visits_gets_a_trial(monkeypatch):
+    counts = {4: 255, 6: 270, 5: 262, 2: 240, 3: 250}
+    runs = []
+
+    def band_trial(band, trim):
+        runs.append((band, trim))
+        return {"count": counts[band]}
+
+    monkeypatch.setattr(calibration, "band_trial", band_trial)
+    trials = trial_table({band: counts[band] for band in (4, 6, 5)})
+    kept = calibration.kept_bands(2, trials)
+    assert sorted(runs) == [(2, 2), (3, 2)]
+    assert list(kept) == [4] and trials[3, 2] == {"count": 250}
+
+
+def test_a_path_that_does_not_move_is_left_out(capsys):
+    kept = calibration.kept_bands(2, trial_table({4: 262, 2: 254, 3: 255}))
+    paths = [reads for found in kept.values() for reads in found]
+    assert list(kept) == [3] and len(paths) == 6
+    assert {4: 262, 2: 255, 3: 256} not in paths
+    assert "counts 4: 262, 2: 255, 3: 256 do not move between bands 3 and 2" in capsys.readouterr().err
+
+
+def test_an_unlocked_divider_keeps_no_band():
+    with pytest.raises(sim.SimulationError, match="moves"):
+        calibration.kept_bands(2, trial_table({band: 200 for band in range(8)}))
+
+
+@pytest.mark.parametrize("count", [None, -1, 256.5, True])
+def test_a_garbled_count_fails(count):
+    with pytest.raises(sim.SimulationError, match="no count"):
+        calibration.kept_bands(2, trial_table({4: count, 2: 244, 3: 253}))

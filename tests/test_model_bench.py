@@ -214,14 +214,14 @@ def run_main(monkeypatch, capsys, *arguments):
 
 def test_the_loop_bench_makes_no_jitter_estimate_or_lock_time(fitted, monkeypatch, capsys):
     import loop
-    for name in ("isf_run", "jitter_estimate", "lock_time"):
+    for name in ("isf_run", "jitter_estimate", "lock_time", "kept_figures"):
         monkeypatch.setattr(bench, name, unwanted)
     monkeypatch.setattr(loop, "loop_runs", lambda codes, vco_load_f: ({"lock_error_ps": 3.7, "power_mw": 25.75, "band": 2}, {}))
     monkeypatch.setattr(bench, "compare", lambda parameters, responses: {"settling": 15.2, "transistor_up": 5.9})
     printed = run_main(monkeypatch, capsys, "--loop")
     assert float(printed["step_error_pct"]) == pytest.approx(15.2)
     assert float(printed["lock_error_ps"]) == pytest.approx(3.7)
-    assert "rj_ps" not in printed and "lock_time_us" not in printed
+    assert "rj_ps" not in printed and "lock_time_us" not in printed and "fc_kept_min_mhz" not in printed
     assert float(printed["fc_mhz"]) > 2
     assert json.loads((fitted / "model_parameters.json").read_text())["icp_a"] > 0
     assert bench.searched == [False]
@@ -262,8 +262,114 @@ def test_the_model_bench_makes_both_and_no_loop_run(fitted, monkeypatch, capsys)
     monkeypatch.setattr(bench, "jitter_estimate", lambda vdd, parameters, extra, isf:
                         (grid, {"VCO": numpy.full(11, 1e-14)}, numpy.full(11, 1e-14), 0.5e-12))
     monkeypatch.setattr(bench, "lock_time", lambda parameters: 5.59)
+    monkeypatch.setattr(bench, "kept_figures", lambda parameters, extra, figures: {"fc_kept_min_mhz": 1.8})
     printed = run_main(monkeypatch, capsys)
     assert bench.searched == [True]
+    assert float(printed["fc_kept_min_mhz"]) == pytest.approx(1.8)
     assert float(printed["rj_ps"]) == pytest.approx(0.5)
     assert float(printed["lock_time_us"]) == pytest.approx(5.59)
     assert "step_error_pct" not in printed
+
+
+# BANDS THE LOGIC CAN KEEP
+
+def curve(volts):
+    """A band that reaches 4.8 GHz at 0.85 + 1 - sqrt(0.5) V with 141.4 MHz/V there, its gain falling."""
+    offset = volts - 0.85
+    return 4.75e9 + 200e6 * offset - 100e6 * offset ** 2
+
+
+LOCK_V, LOCK_GAIN = 0.85 + 1 - 0.5 ** 0.5, 200e6 * 0.5 ** 0.5
+
+
+def test_lock_points_take_the_rising_crossing_inside_the_span():
+    oscillator = bench.calibration.fit((0.6, 0.85, 1.1), [curve(volts) for volts in (0.6, 0.85, 1.1)])
+    assert bench.lock_points(oscillator, 0.4, 1.3) == [pytest.approx(LOCK_V, abs=1e-9)]
+    assert bench.lock_points(oscillator, 0.4, 1.1) == []
+    assert bench.fitted_gain(oscillator, LOCK_V) == pytest.approx(LOCK_GAIN, rel=1e-9)
+
+
+def fitting(monkeypatch, band_curve, kvco):
+    """Band 3's fit copies 30 MHz above its trial on pll_core, which read band_curve at 0.85 V."""
+    fits = []
+
+    def fit_oscillator(band, points, name):
+        fits.append((band, points))
+        return bench.calibration.fit(points, [band_curve(volts) + 30e6 for volts in points])
+
+    monkeypatch.setattr(bench.calibration, "fit_oscillator", fit_oscillator)
+    codes = {"trim": 2, "kvco": kvco, "trials": {(3, 2): {"tank_hz": band_curve(0.85), "preset_v": 0.85}}}
+    return fits, codes
+
+
+def test_a_band_locking_high_is_fitted_about_its_own_lock_point(monkeypatch):
+    fits, codes = fitting(monkeypatch, curve, 240e6)
+    point, gain, points = bench.band_lock(3, codes)
+    assert point == pytest.approx(LOCK_V, abs=1e-6) and gain == pytest.approx(LOCK_GAIN, rel=1e-6)
+    assert fits == [(3, (0.8, 1.05, 1.3))] and points == (0.8, 1.05, 1.3)
+
+
+def test_a_fit_that_misses_the_lock_point_is_run_again_about_it(monkeypatch):
+    fits, codes = fitting(monkeypatch, curve, 2e9)
+    point, gain, points = bench.band_lock(3, codes)
+    assert point == pytest.approx(LOCK_V, abs=1e-6)
+    assert [points for _, points in fits] == [(0.625, 0.875, 1.125), (0.8, 1.05, 1.3)]
+
+
+def test_a_band_locking_low_is_fitted_about_its_own_lock_point(monkeypatch):
+    fits, codes = fitting(monkeypatch, lambda volts: curve(volts + 0.6), 240e6)
+    point, gain, points = bench.band_lock(3, codes)
+    assert point == pytest.approx(LOCK_V - 0.6, abs=1e-6) and gain == pytest.approx(LOCK_GAIN, rel=1e-6)
+    assert 0.4 <= points[0] < point < points[-1] and len(fits) == 1
+
+
+def test_a_fit_is_never_placed_below_the_window(monkeypatch):
+    fits, codes = fitting(monkeypatch, lambda volts: curve(volts + 0.69), 100e6)
+    point, gain, points = bench.band_lock(3, codes)
+    assert point == pytest.approx(LOCK_V - 0.69, abs=1e-6)
+    assert [points for _, points in fits] == [(0.4, 0.65, 0.9)]
+
+
+def test_a_band_below_4g8_at_the_top_of_the_window_has_no_lock_point(monkeypatch, capsys):
+    fits, codes = fitting(monkeypatch, lambda volts: 4.6e9 + 100e6 * (volts - 0.85), 240e6)
+    assert bench.band_lock(3, codes) is None
+    assert len(fits) == 1 and "band 3: no lock point" in capsys.readouterr().out
+
+
+@pytest.fixture
+def kept(monkeypatch):
+    """Band 4 as calibration keeps it at 2.95 MHz and 61.7 deg, and band 3 beside it."""
+    parameters = bench.parameter_set.load(CASES / "corner_ss.json")
+    extra = {"band": 4, "lock_point_v": 0.653, "codes": {"trim": 2, "trials": {}}}
+    figures = {"fc_mhz": 2.95, "pm_deg": 61.7}
+    monkeypatch.setattr(bench.calibration, "kept_bands", lambda trim, trials: {3: [{}], 4: [{}, {}]})
+    monkeypatch.setattr(bench, "filter_values", lambda vctrl, name: (11.1e3, 28.8e-12, 0.24e-12))
+    monkeypatch.setattr(bench, "vctrl_load", lambda band, vctrl, name: (1.1e-12, 1.0e-12))
+    return parameters, extra, figures
+
+
+def band_3(parameters, gain):
+    loop = {"icp_a": parameters["icp_a"], "kvco_hz_per_v": gain, "r1_ohm": 11.1e3, "c1_f": 28.8e-12,
+            "c2_f": 1.34e-12, "n": 32, "f_ref_hz": 150e6}
+    return bench.linear_loop.unity_gain_hz(loop) / 1e6, bench.linear_loop.phase_margin_deg(loop)
+
+
+@pytest.mark.parametrize("gain", [127e6, 400e6])
+def test_kept_figures_take_the_worst_of_both_bands(kept, monkeypatch, gain):
+    parameters, extra, figures = kept
+    monkeypatch.setattr(bench, "band_lock", lambda band, codes: (1.106, gain, (0.8, 1.05, 1.3)))
+    found = bench.kept_figures(parameters, extra, figures)
+    fc, margin = band_3(parameters, gain)
+    assert (fc < 2.95) == (gain < 200e6)
+    assert found["fc_kept_min_mhz"] == pytest.approx(min(fc, 2.95))
+    assert found["fc_kept_max_mhz"] == pytest.approx(max(fc, 2.95))
+    assert found["pm_kept_min_deg"] == pytest.approx(min(margin, 61.7))
+    assert found["kept_band_low"] == 3 and found["kept_band_high"] == 4
+
+
+def test_a_kept_band_without_a_lock_point_leaves_the_figures_unprinted(kept, monkeypatch, capsys):
+    parameters, extra, figures = kept
+    monkeypatch.setattr(bench, "band_lock", lambda band, codes: None)
+    found = bench.kept_figures(parameters, extra, figures)
+    assert found == {"kept_band_low": 3, "kept_band_high": 4}
+    assert "not printed: band 3 has no lock point" in capsys.readouterr().out
