@@ -107,10 +107,28 @@ starting offset and the stop time as .param values), `calibration_fit.sp` (the t
 The RTL (rtl/sequencer.sv) follows the same rules by a shorter route. Its successive approximation
 always ends on an odd code and folds the decision on bit 0 into the neighbour window, while the
 emulation decides bit 0 in a window of its own and reuses the counts it has taken. Where the count
-moves monotonically with the code, both compare the same pair of codes and keep the same one, and
-the emulation takes one window more only where every trial clears its bit (it then counts code 0).
-Where a band trial falls outside the ILFD's locking range the count is pulled toward the
-free-running ILFD and need not be monotonic, and there the two can visit different codes.
+moves monotonically with the code, both compare the same pair of codes and keep the same one, but
+on a tie of whole counts after a last trial that reads high the band search of the emulation keeps
+the band below and the sequencer keeps its last trial. The emulation takes one window more only
+where every trial clears its bit (it then counts code 0). Where a band trial falls outside the
+ILFD's locking range the count is pulled toward the free-running ILFD and need not be monotonic,
+and there the two can visit different codes.
+
+The model bench also judges every band that the logic can keep at calibration's trim (rows
+bandwidth_kept_low, bandwidth_kept_high and phase_margin_kept, which read fc_kept_min_mhz,
+fc_kept_max_mhz and pm_kept_min_deg). `calibration.kept_bands` steps the sequencer's own band
+search with each window reading its floor count or one more, one read a band in a path, over every
+combination of the bands that the paths visit. It reuses the band trials, and a band that only a
+read one edge up visits costs one more trial. A path whose last two counts differ by fewer than two
+edges would take the logic on to the next trim candidate, so it is logged and keeps no band. Each
+kept band other than calibration's own gets a fit of three points 0.25 V apart that bracket its
+lock point inside 0.40 to 1.30 V, moved onto its own band trial, and the filter and the load on
+vctrl are measured at that lock point. A band that does not reach 4.8 GHz inside that window
+leaves the three figures unprinted. In `signoff sim signoff/howvane.toml model --corner CORNER -j 1
+--samples 0` (commit d530d31, schematic blocks, model figures) every path keeps band 3 at tt and
+ff. At ss band 4 reads 258 and band 3 253, six of the eight paths keep band 3, and band 3 locks at
+1.226 V with 91.2 MHz/V, so fc reads 1.27 MHz there (62.3 deg) against 3.06 MHz in band 4. The
+kept-band runs took 14 CPU-s at ss and none at tt and ff.
 
 ## Loop bench
 
