@@ -55,7 +55,8 @@ STEPS_PER_CYCLE = 50
 
 SWITCHES = [(f"v(xilfd.trimp{bit})", f"v(xilfd.trimn{bit})") for bit in range(TRIM_BITS)]
 
-phases = {}  # injection GHz: tank edge times and their phase against half the injection, for the plot
+phases = {}  # (trim code, injection GHz): tank edge times and their phase against half the injection, for the plot
+frequencies = {}  # trim code: free-running output (Hz)
 runs = {}  # (trim code, injection GHz): the lock run's verdict, counted frequency and table
 stresses = {}  # run name: largest voltage across two terminals of a trim switch
 
@@ -108,28 +109,102 @@ def free_running(code, vdd):
     return frequency
 
 
-def calibrate(vdd):
-    """Trim code as the sequencer picks it, and the free-running output frequency (Hz) there."""
-    frequencies = {}
+def window_counts(frequency_hz):
+    """The two counts that a trim window can read at a free-running output frequency (Hz). The window's phase
+    against the divider decides between floor(f / COUNT_HZ) and one more."""
+    if not numpy.isfinite(frequency_hz) or frequency_hz <= 0:
+        raise measure.MeasurementError(f"a trim window has no count for a free-running output of {frequency_hz} Hz")
+    count = int(frequency_hz // COUNT_HZ)
+    return count, count + 1
 
-    def count(code):
-        if code not in frequencies:
-            frequencies[code] = free_running(code, vdd)
-        return int(frequencies[code] // COUNT_HZ)
 
-    # A set trim bit adds capacitance, so it stays set while the count is still at or above the target.
+def distance(count, target):
+    """Twice the distance of a count's middle (n + 0.5) from the target."""
+    return abs(2 * count + 1 - 2 * target)
+
+
+def trim_search(read):
+    """Trim code that the sequencer keeps, with read(code) giving the count of each window it opens."""
     target = TARGET_COUNT + OFFSET_COUNTS
-    code = 0
-    for bit in reversed(range(TRIM_BITS)):
-        if count(code | 1 << bit) >= target:
-            code |= 1 << bit
 
-    # A count of n stands for n to n + 1 counts of output frequency, so codes are compared by their middles.
-    found = count(code)
-    neighbour = code + 1 if found >= target else code - 1
-    if 0 <= neighbour < 1 << TRIM_BITS and abs(count(neighbour) + 0.5 - target) < abs(found + 0.5 - target):
-        code = neighbour
+    # A set trim bit adds capacitance, so it stays set while the count is still at or above the target. The last
+    # trial keeps bit 0 set and is weighed against its neighbour toward the target.
+    code = 1 << (TRIM_BITS - 1)
+    for bit in reversed(range(1, TRIM_BITS)):
+        if read(code) < target:
+            code &= ~(1 << bit)
+        code |= 1 << (bit - 1)
+
+    last = read(code)
+    neighbour = code + 1 if last >= target else code - 1
+    if not 0 <= neighbour < 1 << TRIM_BITS:
+        return code
+    count = read(neighbour)
+    if distance(count, target) < distance(last, target):
+        return neighbour
+
+    # Counts of t and t - 1 tie by their middles, and the neighbour is kept when it reads t. Any other tie keeps
+    # the last trial.
+    return neighbour if distance(count, target) == distance(last, target) and count == target else code
+
+
+class Unread(Exception):
+    def __init__(self, code):
+        super().__init__(code)
+        self.code = code
+
+
+def kept_codes(counts):
+    """Every code that the trim search can keep, counts(code) giving the counts that a window on the code can
+    read. A code reads one of them for the whole search. Returns each kept code with the counts of one search
+    that keeps it."""
+    kept = {}
+
+    def explore(fixed):
+        def read(code):
+            if code not in fixed:
+                raise Unread(code)
+            return fixed[code]
+
+        try:
+            kept.setdefault(trim_search(read), dict(fixed))
+        except Unread as unread:
+            for count in counts(unread.code):
+                explore({**fixed, unread.code: count})
+
+    explore({})
+    return kept
+
+
+def free_frequency(code, vdd):
+    if code not in frequencies:
+        frequencies[code] = free_running(code, vdd)
+    return frequencies[code]
+
+
+def calibrate(vdd):
+    """Trim code as the bench emulates the sequencer, each window reading floor(f / COUNT_HZ), and the
+    free-running output frequency (Hz) there."""
+    code = trim_search(lambda code: window_counts(free_frequency(code, vdd))[0])
     return code, frequencies[code]
+
+
+def trim_spread(vdd):
+    """Every code that the trim search can keep, from free-running windows."""
+    kept = kept_codes(lambda code: window_counts(free_frequency(code, vdd)))
+    for code, counts in sorted(kept.items()):
+        read = ", ".join(f"code {trial} {count}" for trial, count in counts.items())
+        print(f"trim search: code {code} can be kept ({read})", file=sys.stderr)
+    return sorted(kept)
+
+
+def worst_edges(edges):
+    """The highest low edge and the lowest high edge of {code: (low, high)}, each with its code."""
+    if not edges:
+        raise measure.MeasurementError("no trim code has lock edges")
+    low_code = max(edges, key=lambda code: edges[code][0])
+    high_code = min(edges, key=lambda code: edges[code][1])
+    return edges[low_code][0], low_code, edges[high_code][1], high_code
 
 
 # LOCK CRITERION
@@ -198,7 +273,7 @@ def lock_run(code, inject_ghz, vdd):
     time, start = table["time"], SETTLE_NS * 1e-9
     tank = measure.crossings(time, table["v(ilfdp)"] - table["v(ilfdn)"], 0.0, "rise")
     output = measure.crossings(time, table["v(clk2g4)"], vdd / 2, "rise")
-    phases[inject_ghz] = (tank, cycles(tank, output_hz))
+    phases[code, inject_ghz] = (tank, cycles(tank, output_hz))
     late_tank, late_output = tank[tank >= start], output[output >= start]
     if late_output.size < 3 or abs(late_output.size - late_tank.size) > 1:
         raise measure.MeasurementError(f"at {inject_ghz:.4f} GHz the ILFD buffer gives {late_output.size} edges for "
@@ -348,11 +423,21 @@ def main():
     figures = {"lock_low_ghz": low, "lock_high_ghz": high, "trim_code": code, "f_free_ghz": free_hz / 1e9,
                "current_ma": supply * 1e3}
 
-    # Only the lock edges are judged on mismatch samples, so a sample skips the pulled runs of the
-    # direction check, and with them the switch stress over every run.
+    # Only the lock edges at the emulated code are judged on mismatch samples, so a sample skips the other codes
+    # that the trim search can keep and the pulled runs of the direction check, and with them the switch stress
+    # over every run.
     if sample:
-        print("mismatch sample: the lock edges alone, no direction check", file=sys.stderr)
+        print("mismatch sample: the lock edges at the emulated code alone, no direction check", file=sys.stderr)
     else:
+        edges = {code: (low, high)}
+        for other in trim_spread(vdd):
+            if other not in edges:
+                edges[other] = lock_edges(other, vdd)
+        for other, (other_low, other_high) in sorted(edges.items()):
+            print(f"lock edges at trim code {other}: {other_low:.2f} to {other_high:.2f} GHz", file=sys.stderr)
+        worst = worst_edges(edges)
+        figures |= {"lock_low_kept_ghz": worst[0], "lock_low_kept_code": worst[1],
+                    "lock_high_kept_ghz": worst[2], "lock_high_kept_code": worst[3]}
         figures["direction_errors"] = direction_errors(code, vdd, low, high)
         figures["switch_stress_v"] = max(stresses.values())
     sim.write_figures(figures)
@@ -368,12 +453,13 @@ def plot(folder, code, edges):
 
     corner = os.environ.get("SIGNOFF_CORNER", "")
     # the centre, both edges and the nearest unlocked run beyond each
-    below = [ghz for ghz in phases if ghz < edges[0]]
-    above = [ghz for ghz in phases if ghz > edges[1]]
+    run = [ghz for trim, ghz in phases if trim == code]
+    below = [ghz for ghz in run if ghz < edges[0]]
+    above = [ghz for ghz in run if ghz > edges[1]]
     shown = sorted({CENTRE_GHZ, *edges, *([max(below)] if below else []), *([min(above)] if above else [])})
     figure, axes = pyplot.subplots(figsize=(5, 3.4), dpi=100)
     for ghz in shown:
-        edges_s, phase = phases[ghz]
+        edges_s, phase = phases[code, ghz]
         if edges_s.size == 0:
             continue
         start = numpy.searchsorted(edges_s, SETTLE_NS * 1e-9)

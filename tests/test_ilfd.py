@@ -220,14 +220,110 @@ def test_search_fails_where_the_range_has_no_end(monkeypatch):
 
 @pytest.mark.parametrize("ghz, expected", [
     ({8: 2.3563, 4: 2.4572, 6: 2.4057, 7: 2.3812}, 7),  # tt_27C_1v80
-    ({8: 2.2395, 4: 2.3364, 2: 2.3902, 3: 2.3624, 1: 2.4187}, 2),  # ss_125C_1v71, where codes 1 and 2 tie at 128
-    ({8: 2.4840, 12: 2.3927, 14: 2.3510, 13: 2.3718}, 12),  # ff_n40C_1v89
+    ({8: 2.2395, 4: 2.3364, 2: 2.3902, 3: 2.3624}, 2),  # ss_125C_1v71
+    ({8: 2.4840, 12: 2.3927, 14: 2.3510, 13: 2.3718}, 12),  # ff_n40C_1v89, where 12 reads 127 and 13 126
 ])
 def test_calibration_lands_one_count_low(monkeypatch, ghz, expected):
+    monkeypatch.setattr(ilfd, "frequencies", {})
     monkeypatch.setattr(ilfd, "free_running", lambda code, vdd: ghz[code] * 1e9)
     code, frequency = ilfd.calibrate(1.8)
     assert code == expected
     assert frequency == pytest.approx(ghz[expected] * 1e9)
+
+
+def search_counts(counts):
+    return ilfd.trim_search(lambda code: counts[code])
+
+
+def test_search_keeps_the_nearer_middle():
+    # 3 reads 125 against 127, its neighbour 2 reads 127
+    assert search_counts({8: 119, 4: 124, 2: 127, 3: 125}) == 2
+    # 7 reads 128, its neighbour 8 reads 125
+    assert search_counts({8: 125, 4: 131, 6: 129, 7: 128}) == 7
+
+
+@pytest.mark.parametrize("counts, expected", [
+    ({8: 120, 4: 126, 2: 129, 3: 127}, 3),  # last trial reads t, its neighbour t - 1
+    ({8: 120, 4: 124, 2: 127, 3: 126}, 2),  # last trial reads t - 1, its neighbour t
+])
+def test_a_tie_of_t_and_t_minus_one_keeps_the_code_that_reads_t(counts, expected):
+    assert search_counts(counts) == expected
+
+
+@pytest.mark.parametrize("counts", [
+    {8: 120, 4: 125, 2: 130, 3: 128},  # t + 1 against t - 2 on the neighbour
+    {8: 120, 4: 124, 2: 128, 3: 125},  # t - 2 against t + 1 on the neighbour
+])
+def test_any_other_tie_keeps_the_last_trial(counts):
+    assert search_counts(counts) == 3
+
+
+def test_search_ends_at_the_codes_ends():
+    assert search_counts({8: 130, 12: 130, 14: 130, 15: 130}) == 15
+    assert search_counts({8: 110, 4: 112, 2: 114, 1: 120, 0: 126}) == 0
+
+
+def test_a_window_reads_its_floor_or_one_more():
+    assert ilfd.window_counts(127.5 * ilfd.COUNT_HZ) == (127, 128)
+    assert ilfd.window_counts(2.390e9) == (127, 128)
+    assert ilfd.window_counts(2.371e9) == (126, 127)
+
+
+@pytest.mark.parametrize("frequency", [0.0, -2.39e9, float("nan"), float("inf")])
+def test_a_garbled_count_fails(monkeypatch, frequency):
+    with pytest.raises(MeasurementError):
+        ilfd.window_counts(frequency)
+    ghz = {8: 2.2395, 4: 2.3364, 2: frequency / 1e9, 3: 2.371}
+    monkeypatch.setattr(ilfd, "frequencies", {})
+    monkeypatch.setattr(ilfd, "free_running", lambda code, vdd: ghz[code] * 1e9)
+    with pytest.raises(MeasurementError):
+        ilfd.trim_spread(1.8)
+    with pytest.raises(MeasurementError):
+        ilfd.calibrate(1.8)
+
+
+@pytest.mark.parametrize("ghz, expected", [
+    # ss_125C_1v71 on the extracted core: 2 reads 127 or 128 and 3 126 or 127, either can be kept
+    ({8: 2.2395, 4: 2.3364, 2: 2.397, 3: 2.371}, [2, 3]),
+    ({8: 2.2395, 4: 2.3364, 2: 2.390, 3: 2.371}, [2, 3]),
+    # every window far from a boundary of the target
+    ({8: 2.3563, 4: 2.4572, 6: 2.4157, 7: 2.3800}, [7]),
+    # 8 reads 126 or 127, which sends the search either way
+    ({8: 2.3800, 4: 2.4800, 6: 2.4300, 7: 2.3925, 12: 2.2800, 10: 2.3300, 9: 2.3550}, [7, 8]),
+])
+def test_kept_codes_over_every_count(monkeypatch, ghz, expected):
+    monkeypatch.setattr(ilfd, "frequencies", {})
+    monkeypatch.setattr(ilfd, "free_running", lambda code, vdd: ghz[code] * 1e9)
+    assert ilfd.trim_spread(1.8) == expected
+    assert set(ilfd.frequencies) == set(ghz)
+
+
+def test_each_code_reads_one_count_in_a_search():
+    # 2 can read 127 or 128 and 3 126 or 127; a search that reads 2 twice sees the same count
+    seen = []
+
+    def counts(code):
+        seen.append(code)
+        return {8: (119, 120), 4: (124, 125), 2: (127, 128), 3: (126, 127)}[code]
+
+    kept = ilfd.kept_codes(counts)
+    assert sorted(kept) == [2, 3]
+    assert ilfd.trim_search(lambda code: kept[2][code]) == 2
+    assert ilfd.trim_search(lambda code: kept[3][code]) == 3
+
+
+@pytest.mark.parametrize("edges, expected", [
+    ({2: (4.58, 4.99), 3: (4.57, 4.94)}, (4.58, 2, 4.94, 3)),
+    ({2: (4.57, 4.94), 3: (4.58, 4.99)}, (4.58, 3, 4.94, 2)),
+    ({7: (4.50, 5.02)}, (4.50, 7, 5.02, 7)),
+])
+def test_worst_edges_over_the_kept_codes(edges, expected):
+    assert ilfd.worst_edges(edges) == expected
+
+
+def test_worst_edges_need_a_code():
+    with pytest.raises(MeasurementError):
+        ilfd.worst_edges({})
 
 
 # DECK
@@ -258,7 +354,8 @@ def bench(monkeypatch):
     monkeypatch.setattr(ilfd, "calibrate", lambda vdd: (7, 2.3775e9))
     monkeypatch.setattr(ilfd, "lock_run", lambda code, ghz, vdd: {"locked": True, "table": None})
     monkeypatch.setattr(ilfd, "operating_point", lambda table, vdd: (2.5e-3, 0.501))
-    monkeypatch.setattr(ilfd, "lock_edges", lambda code, vdd: (4.5, 5.02))
+    monkeypatch.setattr(ilfd, "lock_edges", lambda code, vdd: {7: (4.5, 5.02), 8: (4.47, 4.96)}[code])
+    monkeypatch.setattr(ilfd, "trim_spread", lambda vdd: [7, 8])
     monkeypatch.setattr(ilfd, "direction_errors", direction_errors)
     monkeypatch.setattr(ilfd.sim, "write_figures", lambda figures: found["figures"].update(figures))
     return found
@@ -271,6 +368,8 @@ def test_a_corner_run_checks_the_search_direction(bench, monkeypatch):
     assert bench["figures"]["direction_errors"] == 0
     assert bench["figures"]["switch_stress_v"] == 1.8
     assert (bench["figures"]["lock_low_ghz"], bench["figures"]["lock_high_ghz"]) == (4.5, 5.02)
+    assert (bench["figures"]["lock_low_kept_ghz"], bench["figures"]["lock_low_kept_code"]) == (4.5, 7)
+    assert (bench["figures"]["lock_high_kept_ghz"], bench["figures"]["lock_high_kept_code"]) == (4.96, 8)
 
 
 def test_a_mismatch_sample_measures_the_lock_edges_alone(bench, monkeypatch):
@@ -280,3 +379,4 @@ def test_a_mismatch_sample_measures_the_lock_edges_alone(bench, monkeypatch):
     assert (bench["figures"]["lock_low_ghz"], bench["figures"]["lock_high_ghz"]) == (4.5, 5.02)
     assert "direction_errors" not in bench["figures"]
     assert "switch_stress_v" not in bench["figures"]
+    assert "lock_high_kept_ghz" not in bench["figures"]

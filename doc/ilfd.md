@@ -79,7 +79,8 @@ carries a capacitor equal to the preamplifier's load on outp.
   so the band search would have stepped the wrong way there. The trim target therefore carries an offset of
   -1 count (127), and the calibrated frequency lands a little below 2.4 GHz.
 - A count of n means an output frequency of n to n + 1 counts (18.75 MHz each). The search
-  compares codes by the middle of their counts and keeps its own code on a tie.
+  compares codes by the middle of their counts. On a tie of t and t - 1 it keeps the code that
+  reads t, and on any other tie the last trial.
 - The VCO buffer is AC coupled at both its inputs and its output, so it works at any tank common
   mode. Its follower gates sit near 1.4 V and their sources near 0.58 V in operation, and the
   sinks are L = 0.3 um so that their copy holds at that drain voltage.
@@ -99,10 +100,11 @@ bias cell supplying iref. inj carries its 10 fF route, and ilfd_buf drives its 5
 TSPC stages as in the chain. A 70 fC current pulse across the ILFD tank starts each run, and the
 time step is 1/50 of the fastest cycle.
 
-The bench first emulates the trim search with the VCO off: free-running windows (8 ns to settle,
-8 ns measured) counted as floor(f / 18.75 MHz) against 127, a 4-bit successive approximation and
-one more window on the neighbouring code. At the chosen code it runs the injection at 4.8 GHz and
-then at each row edge. From an edge that locks it steps outward by 80 MHz to the first injection
+The bench first emulates the trim search with the VCO off, as the sequencer runs it: free-running
+windows (8 ns to settle, 8 ns measured) counted as floor(f / 18.75 MHz) against 127, a 4-bit
+successive approximation whose last trial (bit 0 set) is weighed against its neighbour toward the
+target, and the tie rule of the sequencer (Calibration logic, Sequence). At the chosen code it runs
+the injection at 4.8 GHz and then at each row edge. From an edge that locks it steps outward by 80 MHz to the first injection
 that does not lock and bisects to 10 MHz. From an edge that does not lock it steps inward toward
 4.8 GHz, so the figure shows the miss. lock_low_ghz and lock_high_ghz are the last locked
 injections.
@@ -121,8 +123,16 @@ Points between the searched edges are locked, and the points that the search ran
 Each remaining point gets a 12 ns run whose output is averaged over whole beats after 4 ns (the
 beats there are faster than 100 MHz). direction_errors counts the points whose count lies on the
 wrong side of 256. switch_stress_v is the largest voltage between two terminals (drain, gate,
-source, body) of any trim switch after settling, over every run at the calibrated code, which
-includes the search's outermost injections, and every free-running window of the trim search.
+source, body) of any trim switch after settling, over every injected run, which includes the
+search's outermost injections, and every free-running window of the trim search.
+
+A real trim window reads floor(f / 18.75 MHz) or one count more, depending on its phase against the
+divider, so the search can keep a code that the emulation does not pick. The bench therefore also
+runs the search over every choice of the two counts for each code that it visits (one count per code
+within one search) and collects every code that a search keeps. The lock edges are searched at each
+of them, and lock_low_kept_ghz and lock_high_kept_ghz are the highest lower edge and the lowest upper
+edge, with their codes in lock_low_kept_code and lock_high_kept_code. A mismatch sample searches the
+edges at the emulated code alone.
 
 The figures below come from the schematics, with `signoff sim signoff/howvane.toml ilfd --corner
 CORNER`: at tt the nominal run of the mismatch command below, at ss and ff with `--samples 0`. All
@@ -168,6 +178,26 @@ The plot is from `signoff sim signoff/howvane.toml ilfd -j 1 --samples 0 --corne
 the extracted core, with PLOT_DIR set (lock edges 4.50 and 5.02 GHz). Inside the edges the phase settles within
 a few ns. One step outside, the phase holds almost still for several ns before it slips, the slow
 beat that a single window can mistake for lock.
+
+### Trim codes the search can keep
+
+We ran `signoff sim signoff/howvane.toml ilfd --corner CORNER -j 1 --samples 0` on the extracted core at
+the three corners. A window's two counts are given for each code that a search visits.
+
+| figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| emulated trim_code | 7 | 2 | 12 |
+| codes kept | 7 | 2, 3 | 12 |
+| counts near the target | 6: 128/129, 7: 126/127, 8: 125/126 | 2: 127/128, 3: 126/127, 4: 124/125 | 10: 129/130, 11: 128/129, 12: 126/127 |
+| lock edges (GHz) | 7: 4.50 to 5.02 | 2: 4.58 to 4.99, 3: 4.53 to 4.94 | 12: 4.47 to 5.05 |
+| lock_low_kept_ghz | 4.50 | 4.58 | 4.47 |
+| lock_high_kept_ghz | 5.02 | 4.94 | 5.05 |
+| CPU time (s) | 93 | 167 | 137 |
+
+At ss_125C_1v71, code 2 runs free at 2.3932 GHz (127.64 counts) and code 3 at 2.3665 GHz (126.21
+counts). When code 3 reads 127 it is kept, and its upper edge of 4.94 GHz misses the row by 40 MHz. The
+other two corners keep the emulated code alone and run the same simulations as before. The lock search at
+code 3 added 80 s of CPU at ss, where the bench without it took 87 s on the same machine.
 
 ### Run time
 
