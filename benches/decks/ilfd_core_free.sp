@@ -1,11 +1,11 @@
 ILFD core free-running at trim code 0
 
 * SUPPLY AND TAIL BIAS
-* The tail gate sits on a replica of four tail fingers fed with 100 uA through 9 k, as vco_buf biases it.
+* The tail gate sits on a replica of four tail fingers fed with 100 uA through 4.5 k, as vco_buf biases it.
 vsupply vdd 0 {vdd}
 ibias vdd tail_bias 100u
 xreplica tail_bias tail_bias 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=4 ad=0.725 as=1.087 pd=6.16 ps=9.24
-rfeed inj tail_bias 9k
+rfeed inj tail_bias 4.5k
 cw_inj inj 0 10f
 
 * CORE AND COILS

@@ -12,9 +12,9 @@ runs from lsh to vss. Together they cancel the tail node's capacitance
 at 4.8 GHz, so more of the injected current reaches the pair.
 
 The VCO buffer (`analog/vco_buf.spice`) takes both tank sides through 0.15 pF into matched NMOS
-source followers of 0.65 mA each. One follower drives the tail gate through 0.17 pF, and the other
+source followers of 1.3 mA each. One follower drives the tail gate through 0.33 pF, and the other
 drives an equal dummy load. The tail gate's DC level comes from a replica of four tail fingers fed
-with 100 uA from iref, through 9 k, so the tail idles at 48/4 times that current. The ILFD buffer
+with 100 uA from iref, through 4.5 k, so the tail idles at 48/4 times that current. The ILFD buffer
 (`analog/ilfd_buf.spice`) AC-couples outp into an NMOS preamplifier with a resistor load, then into
 an inverter biased at its own threshold, and two more inverters drive the first TSPC clock. outn
 carries a capacitor equal to the preamplifier's load on outp.
@@ -43,15 +43,18 @@ carries a capacitor equal to the preamplifier's load on outp.
 - The locking range goes as the injected current over the oscillation current and as 1/Q. With
   the coil alone the tank Q was 10 to 12 and the range about 3 % either side of centre. The 1 k
   damping resistor brings the Q near 7, which costs free-running swing: 0.2 to 0.29 V differential
-  peak over the codes at tt, and down to 0.1 V at code 15 at ss and -40 C. In lock the swing is
-  0.55 to 0.74 V. The ILFD buffer switches rail to rail on either.
+  peak over the codes at tt, and down to 0.1 V at code 15 at ss and -40 C. In lock at 4.8 GHz
+  the swing is 0.74 V at tt (code 7). The ILFD buffer switches rail to rail on either.
 - The ILFD buffer opens with an NMOS stage because an inverter biased at its threshold needs
   Vtn + |Vtp|, about 2 V with ss models at -40 C. The preamplifier's gain of about 4 at 2.4 GHz
   lets the self-biased inverter work on its input there. The preamplifier's resistor load slows
   its rising edges, and the second inverter's wider NMOS brings the duty cycle back to 49 to 53 %
   over the corners.
-- In lock the tail gate carries 0.23 V of 4.8 GHz on 0.84 V of bias. The tail current rises from
-  its 1.3 mA idle to about 2.3 mA, and its 4.8 GHz component is about 3 mA.
+- In lock at tt the tail gate carries 0.28 V of 4.8 GHz on 0.84 V of bias, and the ILFD core and
+  buffer draw 3.0 mA. The follower's sink, not the coupling capacitor, limits that amplitude,
+  because the follower's downswing into 0.33 pF in series with the gate needs about 1 mA at
+  4.8 GHz. With 0.65 mA sinks, 0.49 pF of coupling gave the same lock edges at ss as 0.33 pF
+  (see the failure note on the trim neighbour).
 - The tail node holds 0.39 pF at 4.8 GHz at tt (0.45 pF at ss, 0.31 pF at ff), most of it the
   pairs' gate capacitance, beside 31 mS of pair conductance. The 3.2 pF block and the 3.0 nH coil
   resonate 0.41 pF at 4.8 GHz. An AC run of the tail node at the calibrated code, with the coil in
@@ -82,10 +85,17 @@ carries a capacitor equal to the preamplifier's load on outp.
   compares codes by the middle of their counts. On a tie of t and t - 1 it keeps the code that
   reads t, and on any other tie the last trial.
 - The VCO buffer is AC coupled at both its inputs and its output, so it works at any tank common
-  mode. Its follower gates sit near 1.4 V and their sources near 0.58 V in operation, and the
-  sinks are L = 0.3 um so that their copy holds at that drain voltage.
-- The feed resistors (9 k on the tail gate, 13 k on the follower gates, 22 k on the buffer's
-  inverter) are small enough that the bias points settle within 12 ns of the VCO starting.
+  mode. Its follower gates sit near 1.4 V, and the sinks are L = 0.3 um so that their copy holds
+  at the followers' source voltage. At 1.3 mA a follower's source sits 60 to 90 mV lower than it
+  did at 0.65 mA, at 0.38 to 0.46 V at rest with ss, ss at -40 C and ff models (an operating point
+  of vco_buf and the bias cell alone, outside the project's benches). The buffer draws about
+  1.3 mA more than with 0.65 mA sinks, and the loop bench at tt (`signoff sim
+  signoff/howvane.toml loop --corner tt_27C_1v80 -j 1 --samples 0`) reads 28.89 mW against at most
+  36 mW.
+- The feed resistors (4.5 k on the tail gate, 13 k on the follower gates, 22 k on the buffer's
+  inverter) are small enough that the bias points settle within 12 ns of the VCO starting. The tail
+  gate's feed follows its coupling capacitor: with 0.33 pF and 9 k the lock check read a phase drift
+  of 0.0015 cycles even at 4.8 GHz.
 - The tail gate presents about 60 fF to inj (48 fF of gate capacitance at the operating point,
   and its drain capacitance to a node that moves). Benches that stand in for the ILFD should load
   inj with that much.
@@ -134,78 +144,86 @@ of them, and lock_low_kept_ghz and lock_high_kept_ghz are the highest lower edge
 edge, with their codes in lock_low_kept_code and lock_high_kept_code. A mismatch sample searches the
 edges at the emulated code alone.
 
-The figures below come from the schematics, with `signoff sim signoff/howvane.toml ilfd --corner
-CORNER`: at tt the nominal run of the mismatch command below, at ss and ff with `--samples 0`. All
-three ran after the bias cell's Rs became n-diffusion. CPU times were measured with the machine
-loaded by six to eight other simulations.
+The figures below come from the extracted core, with `signoff sim signoff/howvane.toml ilfd --corner
+CORNER -j 1`: at tt the nominal run of the mismatch command below, at ss and ff with `--samples 0`.
+lock_low_kept_ghz and lock_high_kept_ghz are the worst over the codes that the search can keep,
+which are listed under Trim codes the search can keep.
 
 | figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | row |
 |---|---|---|---|---|
-| lock_low_ghz | 4.49 | 4.56 | 4.48 | at most 4.62 |
-| margin below (MHz) | 130 | 60 | 140 | |
-| lock_high_ghz | 5.04 | 5.01 | 5.09 | at least 4.98 |
-| margin above (MHz) | 60 | 30 | 110 | |
+| lock_low_ghz, emulated code | 4.45 | 4.53 | 4.41 | at most 4.62 |
+| lock_high_ghz, emulated code | 5.07 | 5.04 | 5.11 | at least 4.98 |
+| lock_low_kept_ghz | 4.45 | 4.53 | 4.41 | at most 4.62 (project row) |
+| margin below (MHz) | 170 | 90 | 210 | |
+| lock_high_kept_ghz | 5.07 | 4.99 | 5.11 | at least 4.98 (project row) |
+| margin above (MHz) | 90 | 10 | 130 | |
 | switch_stress_v | 1.80 | 1.71 | 1.89 | at most 1.89 (project row) |
 | direction_errors | 0 | 0 | 0 | at most 0 (project row) |
 | trim_code | 7 | 2 | 12 | |
-| f_free_ghz | 2.3814 | 2.3900 | 2.3927 | |
-| current_ma | 2.60 | 2.25 | 3.02 | |
-| CPU time (s) | 424 | 335 | 432 | |
+| f_free_ghz | 2.3778 | 2.3933 | 2.3788 | |
+| current_ma | 3.01 | 2.48 | 3.63 | |
+| CPU time (s) | 111 | 158 | 130 | |
 
-The first injection that did not lock lay 10 MHz beyond each printed edge (4.48 and 5.05 GHz at
-tt, 4.55 and 5.02 GHz at ss, 4.47 and 5.10 GHz at ff). At the ends of the reach the counts
-stayed on their own side of 256, and came nearest to it there: 251 at 4.38 GHz and 258 at
-5.22 GHz at tt, 253 and 258 at ss, and 251 and 260 at ff. Timed alone on a lightly loaded machine, a 30 ns injected run took 17 s and a
-free-running window 5.5 s, which puts this bench's 15 injected runs of 12 to 18.25 ns and four or
-five windows near 190 s a corner. The figures above come from the shared machine, where the same
-decks ran about twice as slowly.
+The first injection that did not lock lay 10 MHz beyond each printed edge. At the ends of the
+reach the counts stayed on their own side of 256, and came nearest to it there: 249 at 4.38 GHz
+and 259 at 5.22 GHz at tt, 253 and 259 at ss, and 247 and 260 at ff. switch_stress_v is a closed
+switch's gate to its body, vdd, at every corner. The largest of the other terminal pairs at ff is
+1.78 V, a closed switch's gate to its drain (bit 3, injected at 4.98 GHz), which dips to 0.11 V.
 
-current_ma is the ILFD core and buffer supply in lock at 4.8 GHz. The budget of 2.7 mA holds at tt
-and ss, and the fast corner draws 3.02 mA. The buffer output has a duty cycle of 50.2, 52.5 and
-49.1 % in lock at 4.8 GHz.
+current_ma is the ILFD core and buffer supply in lock at 4.8 GHz. It is over the plan's 2.7 mA at
+tt and ff, since the larger injection on the tail gate raises the tail's mean current. The buffer
+output has a duty cycle of 50.5, 52.7 and 49.4 % in lock at 4.8 GHz.
 
 Under the 10 fixed-seed mismatch samples at tt (`signoff sim signoff/howvane.toml ilfd --corner
-tt_27C_1v80 --samples 10`), every sample chose trim code 7. lock_low_ghz ran from 4.48 to
-4.52 GHz (100 MHz or more below 4.62) and lock_high_ghz from 5.01 to 5.05 GHz (30 MHz or more
-above 4.98), with the tightest pair in sample 2 (4.52 and 5.01 GHz). Every sample had
-direction_errors 0 and switch_stress_v 1.80 V, and current_ma ran from 2.09 to 2.85 mA. The
-nominal run of the same command gave 4.49 and 5.04 GHz at code 7, as a run before the bias cell's
-change did. Each sample took 336 to 424 s of CPU time on the loaded machine.
+tt_27C_1v80 -j 2 --samples 10`), six samples chose trim code 6 and four code 7. lock_low_ghz ran
+from 4.44 to 4.52 GHz (100 MHz or more below 4.62) and lock_high_ghz from 5.06 to 5.12 GHz
+(80 MHz or more above 4.98). current_ma ran from 2.57 to 3.25 mA, and each sample took 89 to
+102 s of CPU time.
 
 ![Tank phase against the injection at tt_27C_1v80, trim code 7](plots/ilfd_lock.png)
 
 The plot is from `signoff sim signoff/howvane.toml ilfd -j 1 --samples 0 --corner tt_27C_1v80` on
-the extracted core, with PLOT_DIR set (lock edges 4.50 and 5.02 GHz). Inside the edges the phase settles within
+the extracted core, with PLOT_DIR set (lock edges 4.45 and 5.07 GHz). Inside the edges the phase settles within
 a few ns. One step outside, the phase holds almost still for several ns before it slips, the slow
 beat that a single window can mistake for lock.
 
 ### Trim codes the search can keep
 
 We ran `signoff sim signoff/howvane.toml ilfd --corner CORNER -j 1 --samples 0` on the extracted core at
-the three corners. A window's two counts are given for each code that a search visits.
+the three corners and at the two crossings (`--corner ss_125C_1v71 --at temp=-40` and `--corner
+ff_n40C_1v89 --at temp=125 --at vdd=1.71`). A window's two counts are given for each code near the
+target.
 
-| figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
-|---|---|---|---|
-| emulated trim_code | 7 | 2 | 12 |
-| codes kept | 7 | 2, 3 | 12 |
-| counts near the target | 6: 128/129, 7: 126/127, 8: 125/126 | 2: 127/128, 3: 126/127, 4: 124/125 | 10: 129/130, 11: 128/129, 12: 126/127 |
-| lock edges (GHz) | 7: 4.50 to 5.02 | 2: 4.58 to 4.99, 3: 4.53 to 4.94 | 12: 4.47 to 5.05 |
-| lock_low_kept_ghz | 4.50 | 4.58 | 4.47 |
-| lock_high_kept_ghz | 5.02 | 4.94 | 5.05 |
-| CPU time (s) | 93 | 167 | 137 |
+| figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | ss, -40 C, 1.71 V | ff, 125 C, 1.71 V |
+|---|---|---|---|---|---|
+| emulated trim_code | 7 | 2 | 12 | 2 | 11 |
+| codes kept | 7 | 2, 3 | 12 | 2, 3 | 11, 12 |
+| counts near the target | 6: 128/129, 7: 126/127, 8: 125/126 | 2: 127/128, 3: 126/127 | 11: 128/129, 12: 126/127 | 2: 127/128, 3: 126/127 | 11: 127/128, 12: 126/127 |
+| lock edges (GHz) | 7: 4.45 to 5.07 | 2: 4.53 to 5.04, 3: 4.48 to 4.99 | 12: 4.41 to 5.11 | 2: 4.48 to 5.11, 3: 4.43 to 5.06 | 11: 4.51 to 5.08, 12: 4.46 to 5.04 |
+| lock_low_kept_ghz | 4.45 | 4.53 | 4.41 | 4.48 | 4.51 |
+| lock_high_kept_ghz | 5.07 | 4.99 | 5.11 | 5.06 | 5.04 |
+| CPU time (s) | 111 | 158 | 130 | 214 | 211 |
 
-At ss_125C_1v71, code 2 runs free at 2.3932 GHz (127.64 counts) and code 3 at 2.3665 GHz (126.21
-counts). When code 3 reads 127 it is kept, and its upper edge of 4.94 GHz misses the row by 40 MHz. The
-other two corners keep the emulated code alone and run the same simulations as before. The lock search at
-code 3 added 80 s of CPU at ss, where the bench without it took 87 s on the same machine.
+At ss_125C_1v71 code 2 runs free at 2.3933 GHz (127.64 counts) and code 3 at 2.3666 GHz (126.22
+counts), so the sequencer keeps code 3 when code 3 reads 127. Code 3 sets the upper edge there, with
+10 MHz to spare. At the slow and cold crossing the free-running windows read 2.3925 GHz at code 2, and
+at the fast and hot crossing code 11 (2.3946 GHz) sits near a count boundary as well. Both crossings
+ran the direction check at their emulated code with no error (253 and 262 at the ends of the reach
+when slow and cold, 252 and 260 when fast and hot), and switch_stress_v read 1.71 V at both.
+
+Where a second code is kept, its lock search adds 11 or 12 injected runs. At ss on the released VCO
+buffer it took 80 CPU-s of the bench's 167 s, where the bench with the emulated code alone took 87 s on
+the same machine. Where one code is kept the bench runs the same simulations as before, apart from
+free-running windows on codes that only another choice of counts visits (codes 13 and 14 at ff, about
+4 CPU-s each).
 
 ### Run time
 
-A corner costs about 20 ngspice runs: four or five free-running windows of 16 ns, 11 or 12 injected
-runs of 18.25 ns and two to four pulled runs of 12 ns, all at 50 steps a cycle, plus about 1.4 s
+A corner with one code kept costs about 20 ngspice runs: four to six free-running windows of 16 ns,
+11 or 12 injected runs of 18.25 ns and two to four pulled runs of 12 ns, all at 50 steps a cycle, plus about 1.4 s
 of parsing and operating point for each. The injected runs take three quarters of the CPU time.
 
-We ran the bench on the extracted core before and after its move to the plain deck, with `signoff
+We ran the bench on the extracted core, with the earlier VCO buffer, before and after its move to the plain deck, with `signoff
 sim signoff/howvane.toml ilfd --corner CORNER --samples 0` at the three corners and at the two
 crossings (next section), and with `--samples 2` at tt for the first two mismatch samples. Both
 gave the same figures in every run, down to the printed digits of f_free_ghz and current_ma:
@@ -254,28 +272,31 @@ CI, so the load accounts for about half of the difference. In CI the four pulled
 
 ## Crossings
 
-Once, outside CI, we ran the bench at the two crossings of the operating window that signoff
-reaches, on the schematics and after the bias cell's Rs became n-diffusion: slow and cold
-(`signoff sim signoff/howvane.toml ilfd --corner ss_125C_1v71 --at temp=-40 --samples 0`) and
-fast and hot at low supply (`--corner ff_n40C_1v89 --at temp=125 --at vdd=1.71`). The first ILFD
-buffer stopped switching at the first of these (see the failure note on the buffer in the cold).
+Once, outside CI, we ran the bench on the extracted core at the two crossings of the operating
+window that signoff reaches: slow and cold (`signoff sim signoff/howvane.toml ilfd --corner
+ss_125C_1v71 --at temp=-40 -j 1 --samples 0`) and fast and hot at low supply (`--corner
+ff_n40C_1v89 --at temp=125 --at vdd=1.71`). The first ILFD buffer stopped switching at the first of
+these (see the failure note on the buffer in the cold).
 
 | figure | ss, -40 C, 1.71 V | ff, 125 C, 1.71 V |
 |---|---|---|
-| trim_code | 2 | 12 |
-| f_free_ghz | 2.3881 | 2.3884 |
-| lock_low_ghz | 4.51 | 4.52 |
-| lock_high_ghz | 5.06 | 5.04 |
+| trim_code | 2 | 11 |
+| f_free_ghz | 2.3925 | 2.3946 |
+| lock_low_ghz | 4.48 | 4.51 |
+| lock_high_ghz | 5.11 | 5.08 |
+| codes kept | 2, 3 | 11, 12 |
+| lock_low_kept_ghz | 4.48 (code 2) | 4.51 (code 11) |
+| lock_high_kept_ghz | 5.06 (code 3) | 5.04 (code 12) |
 | switch_stress_v | 1.71 | 1.71 |
 | direction_errors | 0 | 0 |
-| current_ma | 2.18 | 2.76 |
-| buffer duty cycle | 49.3 % | 51.6 % |
+| current_ma | 2.64 | 3.10 |
+| buffer duty cycle | 49.9 % | 51.7 % |
 
-At slow and cold the ILFD core idles at 1.01 mA with the VCO off (1.31 mA at ss_125C_1v71 and
-1.34 mA at tt), where an earlier run before the bias cell's change put it at 0.83 mA. The free-running tank
-swings 0.14 to 0.18 V peak over the codes that the search visits, and the buffer switches on it.
-At fast and hot with 1.71 V the range is 4.52 to 5.04 GHz, 100 MHz and 60 MHz beyond the row's
-edges, and every point from 4.38 to 5.22 GHz counts on its own side of 256 (252 and 258 nearest).
+Every point from 4.38 to 5.22 GHz counts on its own side of 256 at both (253 and 262 nearest when
+slow and cold, 252 and 260 when fast and hot). In an earlier run on the schematics, at slow and cold
+the ILFD core idled at 1.01 mA with the VCO off (1.31 mA at ss_125C_1v71 and 1.34 mA at tt), and the
+free-running tank swung 0.14 to 0.18 V peak over the codes that the search visits, on which the
+buffer switches.
 
 The two other crossings of the earlier table (ss transistors with low R and C at 125 C, ff with high
 R and C at -40 C and 1.89 V) need corner headers that signoff does not build, and were not rerun
@@ -334,7 +355,7 @@ Magic's full rules, 40 devices and 10 ports matched, the wiring capacitance extr
 and the layout fault, in which trim switch 0 is wired to bit 1's capacitor, caught by LVS. Its row,
 ilfd_free_top, needs the top of the trim range at or above 2.4 GHz on the free bench
 (benches/decks/ilfd_core_free.sp), which runs the core alone on its coils with every trim bit low and the
-tail biased by a four-finger replica from 100 uA through 9 k. The largest extracted loads, from the first
+tail biased by a four-finger replica from 100 uA through 4.5 k. The largest extracted loads, from the first
 drawing, are:
 
 | between | extracted (fF) | estimated on the schematic (fF) |
@@ -363,6 +384,7 @@ core's extraction. It runs about 3.5 times faster than the flat one.
 
 ## Extracted against schematic
 
+The runs of this section used the earlier VCO buffer (0.17 pF coupling, 8.9 k feed, 0.65 mA sinks).
 The project's benches simulate the drawn core from its folded extraction. For that netlist the fixed
 capacitors are 13.8 um (0.39 pF), and the core carries no estimated wire loads, because the extraction
 holds the wiring. We ran the ilfd bench at each corner on the extraction and on the schematic that the

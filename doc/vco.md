@@ -24,7 +24,7 @@ side and an equal dummy load from the other. The constant-gm bias (`analog/bias.
 | coil_vco | a, b | | the coil ends; its substrate is the global node 0 |
 | vco_buf | inp, inn | in | from the tank, AC coupled inside |
 | vco_buf | iref | in | 25 uA sunk by the bias cell (iref1) |
-| vco_buf | inj | out | 0.23 V of 4.8 GHz on the ILFD tail gate, with its DC bias |
+| vco_buf | inj | out | 0.28 V of 4.8 GHz on the ILFD tail gate at tt, with its DC bias |
 | cml_buf | vdd, vss | supply | 1.8 V supply and ground |
 | cml_buf | inp, inn | in | from the tank, AC coupled inside |
 | cml_buf | iref | in | 25 uA sunk by the bias cell (iref2) |
@@ -106,32 +106,35 @@ their supply. On the chip the VCO runs for microseconds before the band search, 
 tank is the one that calibration and the loop see.
 
 The figures below are from the schematics, in the runs `signoff sim signoff/howvane.toml vco -j 1
---samples 0 --corner CORNER` with the corner's own temperature and supply given by --at, and with
-`--at temp=-40` for the slow and cold crossing (on ss_125C_1v71, 1.71 V) and `--at temp=125 --at
-vdd=1.71` for the fast and hot one (on ff_n40C_1v89).
+--samples 0 --corner CORNER` at the three corners. The same runs take the crossings that the vco rows
+name, the slow and cold one (temp=-40 on ss_125C_1v71, 1.71 V) and the fast and hot one (temp=125
+and vdd=1.71 on ff_n40C_1v89).
 
 | figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | ss, -40 C | ff, 125 C, 1.71 V | row |
 |---|---|---|---|---|---|---|
-| f_low_ghz | 4.463 | 4.417 | 4.495 | 4.624 | 4.349 | at most 4.68 |
-| f_high_ghz | 5.261 | 5.268 | 5.232 | 5.609 | 5.023 | at least 4.92 |
-| overlap_min_pct | 49.8 | 36.0 | 59.3 | 36.7 | 61.0 | at least 25 |
-| swing_min_v | 1.359 | 1.185 (missed) | 1.437 | 1.254 | 1.320 | at least 1.2 (vco_swing) |
-| reach_below_min_mhz | 70.8 | 69.3 | 69.5 | 76.3 | 66.7 | at least 60 (vco_reach_below) |
-| reach_above_min_mhz | 77.8 | 62.5 | 92.6 | 73.1 | 89.1 | at least 60 (vco_reach_above) |
-| switch_stress_v | 1.706 | 1.617 | 1.797 | 1.606 | 1.630 | at most 1.89 |
-| kvco_mhz_per_v | 236 | 202 | 257 | 208 | 279 | |
-| pushing_mhz_per_v | -157 | -249 | -208 | -181 | -186 | reported |
+| f_low_ghz | 4.463 | 4.416 | 4.495 | 4.624 | 4.348 | at most 4.68 |
+| f_high_ghz | 5.260 | 5.267 | 5.231 | 5.606 | 5.023 | at least 4.92 |
+| overlap_min_pct | 49.8 | 36.0 | 59.3 | 36.7 | 60.9 | at least 25 |
+| swing_min_v | 1.3605 | 1.1855 (missed) | 1.4379 | 1.2556 | 1.3208 | at least 1.2 (vco_swing) |
+| reach_below_min_mhz | 70.7 | 69.3 | 69.4 | 76.6 | 66.7 | at least 60 (vco_reach_below) |
+| reach_above_min_mhz | 77.7 | 62.4 | 92.5 | 72.5 | 89.1 | at least 60 (vco_reach_above) |
+| switch_stress_v | 1.705 | 1.617 | 1.797 | 1.606 | 1.630 | at most 1.89 |
+| kvco_mhz_per_v | 235 | 202 | 257 | 207 | 279 | |
+| pushing_mhz_per_v | -156 | -250 | -208 | -179 | -186 | reported |
 | band_preset | 3 | 3 | 3 | 1 | 6 | |
-| core_ma | 5.75 | 5.66 | 5.67 | 4.70 | 6.31 | |
-| CPU time (s) | 237 | 193 | 244 | 191 | 225 | |
+| core_ma | 5.76 | 5.66 | 5.67 | 4.70 | 6.31 | |
+| CPU time (s) | 142 | 119 | 143 | 122 | 96 | |
 
 Read from the settled tank, the first bank (91 fF steps, 60 tail units) reached down only to 4.760
 GHz at the slow and cold crossing, and its swing at ss_125C_1v71 was 1.196 V. Both were hidden by
 the early reading, which put f_low at 4.632 GHz there and the swing at 1.321 V. The band capacitors
 are now 1.2 times larger, which brings the low end at the slow and cold crossing to 4.624 GHz with
 the top at the fast and hot crossing still at 5.023 GHz, and the tail has 62 units. The smallest
-swing, in band 0 at 0.40 V and ss, is 1.185 V, 15 mV short of its row, and stands in
-signoff/pending (doc/failures/vco-bank-shift.md).
+swing, in band 0 at 0.40 V and ss, is 1.1855 V, 15 mV short of its row, and stands in
+signoff/pending (doc/failures/vco-bank-shift.md). The figures in the table come from the VCO buffer
+with 1.3 mA sinks and 0.33 pF of coupling. With the earlier buffer (0.65 mA, 0.17 pF) the
+frequencies were the same within 3 MHz, the reaches within 0.6 MHz, the swings within 2 mV and the
+gain and pushing within 2 MHz/V, and the smallest swing at ss was 1.185 V.
 
 The gain at the preset spreads more than the plan's 2 pi x 220 MHz/V within 12 % (209 to
 262 MHz/V over the three corners, against 210 to 221 MHz/V before). The offsets used to fall 5 % at
