@@ -294,3 +294,14 @@ failure note in doc/failures/.
      - major
      - C2's plate cut from 1.03 to 0.23 pF.
      - model bench pm_deg at every corner
+   * - R20
+     - At ss a band window reading one edge more keeps band 3, which locks near 1.2 V where the
+       VCO gain halves; fc falls to 1.24 MHz.
+     - major
+     - None found within the slices (three attempts); stands unmet, out of reach.
+     - model bench rows bandwidth_kept_low, bandwidth_kept_high, phase_margin_kept
+   * - R21
+     - At ss the trim search can keep code 3, where the ILFD locked only to 4.94 GHz.
+     - minor
+     - VCO buffer sinks doubled to 1.3 mA, 0.33 pF onto the tail gate.
+     - ilfd bench rows ilfd_lock_low_kept, ilfd_lock_high_kept at every corner
