@@ -683,8 +683,9 @@ These stand open in this release.
   taken back before the release's CI run (the failure note on the pump reference's supply). With a
   10 G rshunt in the model's three noise decks that hold the bias cell, the model bench at ff then
   met every row with both changes (fc 3.40 MHz, 58.1 deg, jitter 0.429 ps), after run N had
-  started. The changes wait together on the branch bandgap-bias-and-slices for a CI run, and even
-  then both crossings keep under 1 % of margin.
+  started. The bias cell stands in the history as commit fdba355, taken back by 8b8229f, and the branch
+  that held both changes with the rshunt lines was not kept. Both crossings keep under 1 % of
+  margin with it.
 - The VCO gain at the preset is 236, 202 and 257 MHz/V at tt, ss and ff (208 and 279 at the
   crossings, run A), outside the planned 220 MHz/V within 12 %, because the kit scales the
   varactor's capacitance step by 0.84 at ss and 1.18 at ff. The model is fitted to the measured
@@ -693,8 +694,8 @@ These stand open in this release.
   (216 and 240 at the crossings) with every vco row held. With the bandgap pump reference the loop
   bench met every row at the three corners on them, but the model bench has not run at ff with
   them and the release's bias cell, so they were taken back before the release's CI run (the
-  failure note on the VCO gain at the corners). They wait with the bandgap pump reference on the
-  branch bandgap-bias-and-slices.
+  failure note on the VCO gain at the corners). They stand in the history as commit b62573d, taken
+  back by 31b9d41.
 - The logic's routed block has not been through LVS, since the flow's own LVS step fails as
   installed, and its power has not been estimated.
 - In run A the simulation benches printed 229 CPU-minutes (loop 69, ilfd 52, model 38, pfdcp 25,

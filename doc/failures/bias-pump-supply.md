@@ -81,8 +81,9 @@ jitter 0.429 ps and lock time 5.64 us (`signoff sim signoff/howvane.toml model -
 ff_n40C_1v89 -j 1 --samples 0`, 749 CPU-s). The model bench has not run at tt and ss with the
 rshunt lines, and no CI run has held the three changes together, because this was found after the
 release's CI run had started. The release keeps the vdd/2 reference, and icp_r1 stands in
-signoff/pending (icp-r1-supply) until a CI run holds the bandgap cell. The cells, the deck lines and
-these runs are kept together on the branch bandgap-bias-and-slices.
+signoff/pending (icp-r1-supply) until a CI run holds the bandgap cell. The bias cell is commit fdba355,
+taken back by 8b8229f. The branch that held it with the coupled slices and the rshunt lines was not
+kept.
 
 ## Still open
 

@@ -65,6 +65,6 @@ these slices do not enter, but the model bench has not run at ff with these slic
 bias cell. The slices were therefore taken back before the release's CI run, and the gain spread
 stands in signoff/pending (vco-gain-spread) until a CI run holds them. After that run had started,
 the model bench at ff met every row with the slices, the bandgap bias and rshunt in its noise decks
-(fc 3.40 MHz, 58.1 deg, doc/failures/bias-pump-supply.md). The slices are kept with the bandgap
-cell on the branch bandgap-bias-and-slices.
+(fc 3.40 MHz, 58.1 deg, doc/failures/bias-pump-supply.md). The slices are commit b62573d, taken
+back by 31b9d41.
 
