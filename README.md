@@ -52,47 +52,53 @@ a slower edge late, and with 200 ps edges the loop settles 21 to 28 ps off at th
 
 ## Results
 
-Figures come from the clean-clone run of `.ci/run` on commit 683cab9, which runs
-`signoff run signoff/ilfd.toml` and `signoff run signoff/howvane.toml`. The clean-clone run of this
-release (commit 8b8229f, the same cells, with the TSPC stages started in the pll_core decks) gave
-every figure below to the digits shown (model_agrees 9.30, 12.64 and 13.91 %), SIGNOFF PASS for the
-ILFD, SIGNOFF OPEN with only vco_swing open, and the four faults caught. The benches are the same as
-`signoff sim signoff/howvane.toml BENCH --corner CORNER`. The ilfd, model and loop benches simulate
-the ILFD core from its drawn layout's extraction (folded fingers, see ILFD and its buffers, Layout),
-and every other block runs from its schematic with estimated wire loads. The model rows (jitter,
-bandwidth, phase_margin, lock_time) come from the model fitted at each corner to block runs, and
-the jitter is an estimate from .noise and the impulse sensitivity function. lock_time runs the RTL
-in Icarus around the plant fitted at the corner. The Howvane datasheet, in doc/, gives every row
-with its minimum, typical and maximum and the run that made each figure.
+Figures come from the clean-clone run of `.ci/run` on commit 9d28ff6 with an empty HOME (run P in
+the Runs of the Howvane datasheet), which runs `signoff run signoff/ilfd.toml` and `signoff run
+signoff/howvane.toml`. The benches are the same as `signoff sim signoff/howvane.toml BENCH --corner
+CORNER`. The ilfd, model and loop benches simulate the ILFD core from its drawn layout's extraction
+(folded fingers, see ILFD and its buffers, Layout), and every other block runs from its schematic
+with estimated wire loads. The model rows (jitter, bandwidth, phase_margin, lock_time and the rows
+over the bands the logic can keep) come from the model fitted at each corner to block runs, and the
+jitter is an estimate from .noise and the impulse sensitivity function. lock_time runs the RTL in
+Icarus around the plant fitted at the corner. The Howvane datasheet, in doc/, gives every row with
+its minimum, typical and maximum and the run that made each figure.
 
 | row | limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | bench |
 |---|---|---|---|---|---|
-| vco_covers_low (GHz) | at most 4.68 | 4.463 | 4.417 | 4.495 | vco |
-| vco_covers_high (GHz) | at least 4.92 | 5.261 | 5.268 | 5.232 | vco |
+| vco_covers_low (GHz) | at most 4.68 | 4.463 | 4.416 | 4.494 | vco |
+| vco_covers_high (GHz) | at least 4.92 | 5.260 | 5.267 | 5.231 | vco |
 | vco_band_overlap (%) | at least 25 | 49.8 | 36.0 | 59.3 | vco |
-| ilfd_lock_low (GHz) | at most 4.62 | 4.50 | 4.58 | 4.47 | ilfd, extracted layout (the ILFD core's extraction); 4.49 to 4.58 in 10 mismatch samples at tt, 4.48 to 4.58 in the 100 of `make mismatch` |
-| ilfd_lock_high (GHz) | at least 4.98 | 5.02 | 4.99 | 5.05 | ilfd, extracted layout (the ILFD core's extraction); 5.01 to 5.06 in 10 mismatch samples at tt, 5.00 to 5.06 in the 100 of `make mismatch` |
-| jitter (ps, estimate) | at most 1.5 at tt | 0.480 | 0.624 | 0.391 | model, fitted with the ILFD core's extraction |
-| ref_spur (dBc) | at most -42 at ss | -79.0 | -76.0 | -81.1 | pfdcp |
+| ilfd_lock_low (GHz) | at most 4.62 | 4.45 | 4.53 | 4.41 | ilfd, extracted layout (the ILFD core's extraction), at the emulated trim code; 4.44 to 4.52 in 10 mismatch samples at tt (4.48 to 4.58 in the 100 of `make mismatch`, on the earlier VCO buffer) |
+| ilfd_lock_high (GHz) | at least 4.98 | 5.07 | 5.04 | 5.11 | ilfd, extracted layout (the ILFD core's extraction), at the emulated trim code; 5.06 to 5.12 in 10 mismatch samples at tt (5.00 to 5.06 in the 100 of `make mismatch`, on the earlier VCO buffer) |
+| jitter (ps, estimate) | at most 1.5 at tt | 0.492 | 0.619 | 0.390 | model, fitted with the ILFD core's extraction |
+| ref_spur (dBc) | at most -42 at ss | -79.0 | -76.0 | -81.2 | pfdcp |
 | static_phase_error (ps) | at most 50 | 8.1 | 6.1 | 10.0 | pfdcp |
-| bandwidth (MHz) | 2.25 to 3.75 | 2.93 | 3.06 | 3.68 | model, fitted with the ILFD core's extraction |
-| phase_margin (deg) | at least 55 | 61.7 | 61.4 | 57.9 | model, fitted with the ILFD core's extraction |
+| bandwidth (MHz) | 2.25 to 3.75 | 2.92 | 3.05 | 3.68 | model, fitted with the ILFD core's extraction, in the band that calibration's emulation keeps |
+| phase_margin (deg) | at least 55 | 61.8 | 61.5 | 57.9 | model, as bandwidth |
 | lock_time (us) | at most 8 | 5.64 | 5.64 | 5.64 | model, RTL in Icarus, worst of eight alignments |
-| power (mW) | at most 36 at tt | 25.58 | 23.21 | 27.69 | loop, transistor run on the extracted layout (the ILFD core's extraction) |
-| loop_lock_typical, loop_lock (ps) | at most 100 | 8.8 | 43.2 | 6.6 | loop, extracted layout (the ILFD core's extraction), settling run with the transistor runs' check |
-| model_agrees (%) | at most 20 | 9.3 | 12.6 | 13.9 | loop, extracted layout (the ILFD core's extraction), model against the settling and transistor runs |
+| power (mW) | at most 36 at tt | 28.89 | 25.99 | 31.36 | loop, transistor run on the extracted layout (the ILFD core's extraction) |
+| loop_lock_typical, loop_lock (ps) | at most 100 | 8.8 | 39.6 | 7.6 | loop, extracted layout (the ILFD core's extraction), settling run with the transistor runs' check |
+| model_agrees (%) | at most 20 | 9.2 | 12.6 | 13.8 | loop, extracted layout (the ILFD core's extraction), model against the settling and transistor runs |
 | logic_bench, logic_reset | 0 | 0, 0 | | | logic, 15 cases in Icarus around the plant |
 | duty_cycle_stretch (%, stretch) | 48 to 52 at ss, 10 samples | 49.97 | 49.36 to 50.17 in 10 samples | 49.99 | outbuf, CML buffer into 100 fF a side |
-| ripple_jitter (ps peak-to-peak, reported) | | 77.2 | 126.7 | 59.8 | outbuf, VCO pushing through the model's 1/(1+G), and the buffers' delay |
+| ripple_jitter (ps peak-to-peak, reported) | | 77.5 | 126.3 | 59.7 | outbuf, VCO pushing through the model's 1/(1+G), and the buffers' delay |
 | ilfd_area (um2, reported) | | 11956 | | | signoff/ilfd.toml, the drawn core's bounding box |
 | flow_setup, flow_hold (ns), flow_routed | at least 0, at least 0, 0 | 0.343, 0.114, 0 | | | flow, the routed logic at the slow and fast Liberty corners with a 5 % derate |
 
 Every row of the specification was met in this run. The duty cycle of 49.97 and 49.99 % at tt
-and ff is the nominal run, which the row does not judge. One row of the project was missed,
-vco_swing at ss (1.18452 V, below). signoff reads it as unmet and out of reach, with its three
-attempts (doc/failures/vco-swing/), and it stands in signoff/pending. signoff/howvane.toml
-therefore ends in SIGNOFF OPEN with 61 of its 62 rows passed and its three faults caught,
-signoff/ilfd.toml ends in SIGNOFF PASS, and `.ci/run` passed.
+and ff is the nominal run, which the row does not judge. Two rows of the project were missed, both
+at ss: vco_swing (1.18546 V) and bandwidth_kept_low (1.23871 MHz). signoff reads both as unmet and
+out of reach, each with its three attempts (doc/failures/vco-swing/ and doc/failures/vco-gain-top/),
+and both stand in signoff/pending. signoff/howvane.toml therefore ends in SIGNOFF OPEN with 65 of
+its 67 rows passed and its three faults caught, signoff/ilfd.toml ends in SIGNOFF PASS, and
+`.ci/run` passed.
+
+A band window reads its floor count or one more with its phase, so at ss the logic can keep band 3
+as well as band 4, the band that calibration's emulation keeps (band 4 reads 258 or 259 edges, band
+3 253 or 254). Band 3 meets 4.8 GHz at 1.234 V, where the VCO's gain is 88.8 MHz/V, and fc falls to
+1.24 MHz there against 3.05 MHz in band 4. At tt and ff every combination of counts keeps band 3.
+The ILFD's rows over the trim codes that the search can keep are met at every corner, with 10 MHz to
+spare at ss, where code 3 locks up to 4.99 GHz.
 
 The loop bench makes two runs, because the whole transistor loop needs 21 to 43 minutes a corner to
 settle (doc/loop.md): a settling run with the oscillator and dividers as stand-ins fitted to the
@@ -111,12 +117,13 @@ Rows of the project's own, for cases of the design reviews (doc/design_review.rs
 
 | row | limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | bench |
 |---|---|---|---|---|---|
-| vco_swing (V, differential peak) | at least 1.2 | 1.359 | 1.185 (missed, pending) | 1.437 | vco |
-| vco_reach_below, vco_reach_above (MHz) | at least 60 | 70.8, 77.8 | 69.3, 62.5 | 69.5, 92.6 | vco |
+| vco_swing (V, differential peak) | at least 1.2 | 1.360 | 1.185 (missed, pending) | 1.438 | vco |
+| vco_reach_below, vco_reach_above (MHz) | at least 60 | 70.7, 77.7 | 69.3, 62.4 | 69.4, 92.5 | vco |
 | vco_switch_stress (V) | at most 1.89 | 1.705 | 1.617 | 1.797 | vco |
-| vco pushing (MHz/V, reported) | | -157 | -249 | -208 | vco |
+| vco pushing (MHz/V, reported) | | -156 | -250 | -208 | vco |
 | ilfd_switch_stress (V) | at most 1.89 | 1.80 | 1.71 | 1.89 | ilfd, extracted layout (the ILFD core's extraction) |
 | ilfd_direction (points) | at most 0 | 0 | 0 | 0 | ilfd, extracted layout (the ILFD core's extraction) |
+| ilfd_lock_low_kept, ilfd_lock_high_kept (GHz) | at most 4.62, at least 4.98 | 4.45, 5.07 | 4.53, 4.99 | 4.41, 5.11 | ilfd, extracted layout, worst over the trim codes the search can keep (7; 2 and 3; 12) |
 | icp_r1 (V) | 2.739 to 3.027 | 2.958 | 2.835 | 3.006 | pfdcp |
 | pfd_blind_zone (ns) | at most 0.6 | 0.427 | 0.533 | 0.341 | pfd |
 | pfd_mismatch, pfd_switch_mismatch (ps) | -20 to 20 | 7.5, -7.2 | 10.5, -4.2 | 5.2, -5.8 | pfd |
@@ -124,6 +131,8 @@ Rows of the project's own, for cases of the design reviews (doc/design_review.rs
 | divider_ratio, divider_toggle (GHz) | 15.99 to 16.01, at least 2.6 | 16, 6.98 | 16, 5.04 | 16, 9.25 | divider |
 | divider_edge, divider_tap_edge (ps) | at most 80, 100 | 45.7, 57.8 | 60.0, 74.5 | 37.6, 48.0 | divider |
 | divider_current (uA) | at most 800 | 167.7 | 165.2 | 171.9 | divider |
+| bandwidth_kept_low, bandwidth_kept_high (MHz) | at least 2.25, at most 3.75 | 2.92, 2.92 | 1.24 (missed, pending), 3.05 | 3.68, 3.68 | model, fitted with the ILFD core's extraction, over the bands the logic can keep (3; 3 and 4; 3) |
+| phase_margin_kept (deg) | at least 55 | 61.8 | 61.5 | 57.9 | model, as bandwidth_kept_low |
 | output_swing (mV, differential peak-to-peak) | at least 400 | 538 | 637 | 443 | outbuf |
 | output_crossing (V) | at least 1.2 | 1.695 | 1.584 | 1.802 | outbuf |
 | loop_preset_hold (mV) | at most 20 | 0.022 | 0.024 | 0.011 | loop (with the ILFD core's extraction), settling run |
@@ -132,30 +141,37 @@ Rows of the project's own, for cases of the design reviews (doc/design_review.rs
 | preset_settling (ns) | at most 1070 | 617 | 935 | 417 | preset, from 0 V and from vdd |
 
 At the crossings (slow models at -40 C, and fast models at 125 C and 1.71 V) every row that CI
-keeps was met: vco swing 1.254 and 1.320 V with coverage 4.624 to 5.609 and 4.348 to 5.023 GHz,
-bias irefs 21.1 and 28.7 uA, static phase error 3.8 and 8.0 ps.
+keeps was met in run P: vco swing 1.256 and 1.321 V with coverage 4.624 to 5.606 and 4.348 to
+5.023 GHz, bias irefs 21.1 and 28.7 uA, static phase error 3.8 and 8.0 ps.
 
-`make crossings` ran on this release's cells in 30 runs, and 8 of them failed. It covers every
-block's shortest bench and the loop at both crossings, and the bias, preset, vco, ilfd, pfdcp and
-loop benches at the passive crossings (slow models with low R and C, fast models with high R and C).
-The pll_core decks now start the TSPC stages by initial condition, so the loop's operating point
-converges at the slow and cold crossing, where the loop locked and met every row. At the fast and
-hot crossing the loop showed no lock, because the ILFD slips one cycle after the 1 ns step up, and
-icp_r1 read 2.691 V. The loop locked at both passive crossings. There the RF sinks missed
-bias_iref (34.6 and 18.6 uA), and with fast models and high R and C the ILFD's lowest lock edge was
-4.68 GHz, the vco swing at 125 C and 1.71 V was 1.008 V, the vco bench stopped in the operating
-point at -40 C, and icp_r1 read 3.091 V. With slow models and low R and C the lowest band at -40 C
-reached only 4.684 GHz. The Howvane datasheet (Crossings) gives every figure with its run, and the
-misses stand in signoff/pending.
+`make crossings` ran on the cells of commit 683cab9, before the VCO buffer's change, in 30 runs,
+and 8 of them failed. It covers every block's shortest bench and the loop at both crossings, and
+the bias, preset, vco, ilfd, pfdcp and loop benches at the passive crossings (slow models with low
+R and C, fast models with high R and C). The pll_core decks start the TSPC stages by initial
+condition, so the loop's operating point converges at the slow and cold crossing, where the loop
+locked and met every row. At the fast and hot crossing the loop showed no lock, because the ILFD
+slips one cycle after the 1 ns step up, and icp_r1 read 2.691 V. The loop locked at both passive
+crossings. There the RF sinks missed bias_iref (34.6 and 18.6 uA), and with fast models and high R
+and C the ILFD's lowest lock edge was 4.68 GHz, the vco swing at 125 C and 1.71 V was 1.008 V, the
+vco bench stopped in the operating point at -40 C, and icp_r1 read 3.091 V. With slow models and
+low R and C the lowest band at -40 C reached only 4.684 GHz.
+
+On the cells of run P the ilfd bench ran again at both crossings and with fast models and high R
+and C, by the commands of the failure note on the ILFD's trim neighbour. Every trim code that the
+search can keep locked from 4.51 GHz or lower to 5.04 GHz or higher at the crossings, and trim 3
+locked from 4.48 to 5.07 GHz with fast models and high R and C, where the sweep had read 4.68 GHz.
+The loop bench, run again at the fast and hot crossing, still slipped once after the step up. The
+Howvane datasheet (Crossings) gives every figure with its run, and the misses stand in
+signoff/pending.
 
 Four faults are planted by signoff in copies of the project: the pump fault
 (tests/faults/cp_dummy_unfollowed.patch) on static_phase_error, the logic fault
 (tests/faults/sar_keeps_bit.patch) on logic_bench, the filter fault (tests/faults/lpf_r1_decade.patch)
 on bandwidth, and the layout fault (tests/faults/ilfd_trim_wrong_cap.patch, in signoff/ilfd.toml),
-which LVS catches. The clean-clone runs of 683cab9 and 8b8229f caught all four. The pump fault took the static
-phase error to between 336 and 1667 ps over the three corners, the logic fault gave 44 failed
-checks, and the filter fault took fc to between 5.56 and 7.11 MHz. LVS reported the capacitors of
-trim bits 0 and 1 swapped in the layout fault.
+which LVS catches. Run P caught all four. The pump fault took the static phase error to between
+336 and 1667 ps over the three corners, the logic fault gave 44 failed checks, and the filter fault
+took fc to between 5.55 and 7.11 MHz. LVS reported the capacitors of trim bits 0 and 1 swapped in
+the layout fault.
 
 ## Set-up
 
@@ -197,33 +213,40 @@ own, and every bench that holds it simulates its extraction. The loop calibrates
 on transistors at tt, ss and ff, and the model, fitted at each corner, agrees with the transistor
 loop's step response. The output path has its bench (duty cycle under mismatch, swing, crossing
 point and the jitter from supply ripple), the logic runs through the stock OpenROAD flow and meets
-its timing and routing rows, and doc/datasheet.md gathers the results. The preset now comes from a
+its timing and routing rows, and doc/datasheet.md gathers the results. The preset comes from a
 bandgap reference that holds 0.85 V within 5 mV at the corners and under mismatch, and the band
 search of the calibration benches reads the settled tank and keeps the nearer band by whole counts,
-as the logic does. vco_swing is 15 mV short at ss, and stands as out of reach with three recorded
-attempts. Every row that is not met, and every part not finished, stands in signoff/pending with its
-reason and its best figure, and CI prints that list on every run.
+as the logic does. The ILFD and the loop are now judged at every trim code and band that the logic
+can keep when each window reads its floor count or one more, and the VCO buffer's 1.3 mA follower
+sinks and 0.33 pF onto the ILFD tail gate let every such trim code meet the ILFD rows at ss. Two
+rows stand as out of reach with three recorded attempts each: vco_swing, 15 mV short at ss, and
+bandwidth_kept_low, 1.24 MHz at ss in band 3. Every row that is not met, and every part not
+finished, stands in signoff/pending with its reason and its best figure, and CI prints that list on
+every run.
 
 ## CPU time
 
 CPU seconds of each bench run (cpu_s in each run's log, the bench script with its ngspice and
-Icarus runs), from the clean-clone run of `.ci/run` on commit 8b8229f, on eight cores with nothing
-else running:
+Icarus runs), from run P, on eight cores:
 
 | bench | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | other runs |
 |---|---|---|---|---|
-| vco | 221 | 171 | 205 | 180 and 198 at the slow and cold and the fast and hot crossings |
-| ilfd (extracted core) | 216 | 176 | 233 | 148 to 213 for each of ten mismatch samples at tt |
-| pfdcp | 223 | 204 | 238 | 241 and 219 at the crossings, and the pump fault reran it in 330 to 470 |
-| pfd, divider | 109, 22 | 106, 18 | 131, 20 | |
-| bias | | | | 14 at each crossing |
-| logic | 37 | | | the logic fault reran it in 146 |
-| model | 543 | 491 | 633 | the filter fault reran it in 534 to 662 |
-| outbuf | 182 | 147 | 191 | 30 to 43 for each of ten mismatch samples at ss |
-| loop | 1091 | 1032 | 1134 | |
+| vco | 95 | 78 | 100 | 85 and 97 at the slow and cold and the fast and hot crossings |
+| ilfd (extracted core) | 97 | 150 | 123 | 86 to 95 for each of ten mismatch samples at tt |
+| pfdcp | 94 | 88 | 103 | 108 and 101 at the crossings, and the pump fault reran it in 151 to 183 |
+| pfd, divider | 44, 11 | 42, 11 | 53, 11 | |
+| bias | | | | 6.5 and 5.3 at the crossings |
+| logic | 22 | | | the logic fault reran it in 66 |
+| model | 237 | 226 | 266 | the filter fault reran it in 250 to 285 |
+| outbuf | 86 | 69 | 88 | 17 to 19 for each of ten mismatch samples at ss |
+| loop | 405 | 388 | 425 | |
 
-The simulation benches printed 182 CPU-minutes and the fault reruns 52. The whole of `.ci/run`,
-with the flow, the layout and the tests, took 16304 CPU-s (272 core-minutes) and 54 minutes of wall
-time by /usr/bin/time, against the 160 core-minutes that the plan allows. The spec stage took 33
-minutes (1980 s) and the faults stage 20 (1205 s). The loop and model benches, the ten ILFD mismatch
-samples and the flow are the largest shares. This stands in signoff/pending (ci-time).
+The simulation benches printed 80 CPU-minutes (ilfd 21, loop 20, model 12, pfdcp 8, vco 8, outbuf
+7, the rest 3) and the fault reruns 23. The flow prints no cpu_s, and its steps' own logs give
+about 13 CPU-minutes. The whole of `.ci/run`, with the flow, the layout and the tests, took 7105
+CPU-s (6941 s user and 164 s system, 118 core-minutes) and 23 minutes of wall time by
+/usr/bin/time, against the 160 core-minutes that the plan allows. The spec stage took 14 minutes
+(813 s) and the faults stage 9 (540 s). Run P ran on a faster host than run N, the clean-clone run
+of 8b8229f, and the same benches printed 2.2 to 2.7 times less cpu_s in run P (loop 405 against
+1091 CPU-s at tt, vco 95 against 221). On run N's host the whole run took 16304 CPU-s (272
+core-minutes) and 54 minutes of wall time, so the margin against the plan comes from the host rather than from the benches.

@@ -15,20 +15,22 @@ the stock OpenROAD flow on sky130hd).
 ## Features
 
 - 4.8 GHz from a 150 MHz reference, fixed ratio of 32 (ILFD by two, then four TSPC stages by two)
-- Output range 4.68 to 4.92 GHz at every corner, with the bands reaching 4.495 to 5.232 GHz or
+- Output range 4.68 to 4.92 GHz at every corner, with the bands reaching 4.494 to 5.231 GHz or
   wider at each corner
 - Complementary LC VCO with eight bands (3-bit MIM bank) and a MOS varactor
-- Shunt-peaking ILFD with a 4-bit MIM trim bank, locking from 4.58 GHz or lower to 4.99 GHz or
-  higher at every corner on its extracted layout
+- Shunt-peaking ILFD with a 4-bit MIM trim bank, locking from 4.53 GHz or lower to 4.99 GHz or
+  higher at every corner and every trim code that calibration can keep, on its extracted layout
 - Tri-state PFD with a slip output, held in reset during preset, and a current-steering pump
   (310 uA) with a followed dummy branch, enabled four logic cycles before every release
 - Passive second-order filter on kit resistors and MIM capacitors, preset to 0.85 V by a bandgap
   reference and buffer that hold 0.851 to 0.855 V at the corners (0.850 and 0.856 V at the
   crossings) and draw under 1 nA in lock
-- Loop bandwidth (open-loop unity gain) 2.93 to 3.68 MHz with at least 57.9 deg of phase margin
+- Loop bandwidth (open-loop unity gain) 2.92 to 3.68 MHz with at least 57.9 deg of phase margin
+  in the band that calibration's emulation keeps, and 1.24 MHz at ss_125C_1v71 when the logic
+  keeps the band below it (Limitations)
 - Lock from reset in 5.64 us at every corner, band and trim search included (model with the RTL)
-- Random jitter of 0.480 ps rms, 10 kHz to 75 MHz, at typical (model estimate)
-- 25.58 mW at typical, CML output buffer included
+- Random jitter of 0.492 ps rms, 10 kHz to 75 MHz, at typical (model estimate)
+- 28.89 mW at typical, CML output buffer included
 - CML output buffer into 100 fF per side, with 443 mV differential peak-to-peak or more, a
   crossing point of 1.58 V or higher and a duty cycle within 49.36 to 50.17 % over ten mismatch
   samples at ss
@@ -49,7 +51,7 @@ the stock OpenROAD flow on sky130hd).
 | control voltage window (vctrl) | 0.40 | 0.85 (preset) | 1.30 | V |
 
 A reference with slower edges is read late by the PFD's input buffer. With 200 ps edges the loop
-settles 20.9 to 28.3 ps off at the corners (pfd bench, slow_ref_ps, schematic, run A of Runs
+settles 20.9 to 28.3 ps off at the corners (pfd bench, slow_ref_ps, schematic, run P of Runs
 below).
 
 The figures below are given at three corners. Each sets coil_q, the quality factor of every coil's
@@ -78,7 +80,7 @@ pi model.
 |---|---|---|
 | bias | bias | constant-gm bias, six 25 uA sinks for the RF blocks, pump reference of vdd/2 across 25 units of R1's resistor |
 | VCO | vco_core, coil_vco | NMOS and low-Vt PMOS cross-coupled pairs on a tail of 62 units, 0.93 nH coil, 3-bit MIM band bank, four varactor slices on fixed offsets |
-| VCO buffer | vco_buf | source followers from both tank sides, one onto the ILFD tail gate, one onto an equal dummy |
+| VCO buffer | vco_buf | source followers on 1.3 mA sinks from both tank sides, one onto the ILFD tail gate through 0.33 pF, one onto an equal dummy |
 | ILFD | ilfd_core, coil_ilfd, coil_shunt | NMOS pair on a 3.0 nH centre-tapped coil, tail gate injected, 4-bit MIM trim bank, 3.2 pF DC block to a 3.0 nH shunt coil |
 | ILFD buffer | ilfd_buf | NMOS preamplifier and self-biased inverters, 2.4 GHz sine to CMOS |
 | divider | tspc_div2 (four), div_buf | TSPC divide-by-two chain, div8 and div buffered out |
@@ -197,9 +199,9 @@ leave lock set.
 
 Note that preset must be held from reset. The preset reference draws current only while preset is
 high. From 0 V and from vdd it brings vctrl and the C1 node within 10 mV of its voltage in 617, 935
-and 417 ns at tt, ss and ff (preset_settling of the preset bench, schematic, run A), and vctrl in
+and 417 ns at tt, ss and ff (preset_settling of the preset bench, schematic, run P), and vctrl in
 938 and 715 ns at the slow and cold and the fast and hot crossings (preset_ns of the bias bench,
-schematic, run A). The preset bench settled in 696 and 572 ns at the passive crossings (run M).
+schematic, run P). The preset bench settled in 696 and 572 ns at the passive crossings (run M).
 The band search, which first reads the VCO at the preset voltage, starts 1.93 us after reset
 release, and the 1.07 us that the sequencer waits after it raises preset for a retry covers the
 settling from either rail.
@@ -221,13 +223,13 @@ Timing in logic cycles of 13.3 ns, from the RTL (Calibration and lock logic, Tim
 | figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | from | run |
 |---|---|---|---|---|---|
 | bias start-up (ns) | 32.6 | 37.1 | 28.9 | schematic, bias bench startup_ns | F |
-| preset reference settling from 0 V and from vdd (ns) | 617 | 935 | 417 | schematic, preset bench settle_ns | A |
-| settling after release to within 100 ps (us) | 0.170 | 0.609 | 0.103 | settling run of the loop bench, with the oscillator and dividers fitted at the corner | A |
-| lock from reset release, worst of eight alignments (us) | 5.64 | 5.64 | 5.64 | model with the RTL in Icarus | A |
+| preset reference settling from 0 V and from vdd (ns) | 617 | 935 | 417 | schematic, preset bench settle_ns | P |
+| settling after release to within 100 ps (us) | 0.170 | 0.609 | 0.103 | extracted, settling run of the loop bench, with the oscillator and dividers fitted at the corner | P |
+| lock from reset release, worst of eight alignments (us) | 5.64 | 5.64 | 5.64 | model with the RTL in Icarus | P |
 
 Lock from reset release is the model's figure, the RTL around the plant fitted at the corner. The
 pump's four-cycle lead moves every release 53 ns later. At the crossings the bias started in 38.0
-ns (slow and cold) and 32.0 ns (fast and hot) in run A.
+ns (slow and cold) and 32.0 ns (fast and hot) in run P (schematic).
 
 ## Runs
 
@@ -239,31 +241,32 @@ there.
 
 | run | command and tree | where it is recorded |
 |---|---|---|
-| A | the clean-clone run of `.ci/run` on this release (commit 683cab9): `signoff run signoff/ilfd.toml` and `signoff run signoff/howvane.toml`, faults included; extracted ILFD core in the ilfd, model and loop benches, schematic elsewhere | README, Results |
-| N | the clean-clone run of `.ci/run` on commit 8b8229f, the release's tree with the same cells as run A and the pll_core decks' TSPC start: the same commands, run with nothing else on the machine | README, Results and CPU time |
-| F | `signoff sim signoff/howvane.toml bias --corner CORNER` at the three corners, schematic, on the bias cell of this release (run A runs the bias bench at the crossings only) | VCO, output buffer and bias, Bias |
+| P | the clean-clone run of `.ci/run` on commit 9d28ff6 with an empty HOME: `signoff run signoff/ilfd.toml` and `signoff run signoff/howvane.toml`, faults included; extracted ILFD core in the ilfd, model and loop benches, schematic elsewhere | README, Results and CPU time |
+| N | the clean-clone run of `.ci/run` on commit 8b8229f, before the VCO buffer's 1.3 mA sinks and the rows over the trim codes and bands that the logic can keep: the same commands, run with nothing else on a slower host | README, CPU time |
+| Q | on the cells of run P (tree of commit 40befab), extracted ILFD core: the ilfd bench at the two crossings, `signoff sim signoff/howvane.toml ilfd -j 1 --samples 0 --corner ss_125C_1v71 --at temp=-40` and `--corner ff_n40C_1v89 --at temp=125 --at vdd=1.71`, the ilfd bench at ff_n40C_1v89_rc_high from the configuration that `make crossings` writes, and the loop bench at the fast and hot crossing | ILFD and its buffers, Crossings, and the failure note on the ILFD's trim neighbour |
+| F | `signoff sim signoff/howvane.toml bias --corner CORNER` at the three corners, schematic, on the bias cell of this release (run P runs the bias bench at the crossings only) | VCO, output buffer and bias, Bias |
 | J | the clean-clone run of `.ci/run` on the previous release (commit dad4c10) | README of that release, Results |
-| K | `make mismatch`: `signoff sim signoff/howvane.toml ilfd --corner tt_27C_1v80 --samples 100` on the tree at d9c636c, whose ilfd bench and cells are those of this release, extracted | Sweep: mismatch |
-| M | `make crossings` on the cells of commit 683cab9, with the pll_core decks' TSPC stages started by initial condition: `signoff sim signoff/howvane.toml BENCH --samples 0` for every block's shortest bench and the loop at the two crossings, and the bias, preset, vco, ilfd, pfdcp and loop benches at slow models with low R and C (ss_125C_1v71_rc_low) and fast models with high R and C (ff_n40C_1v89_rc_high), corners that the sweep adds to signoff/howvane.toml in a configuration of its own; extracted ILFD core in the ilfd and loop benches, schematic elsewhere | Sweep: crossings |
+| K | `make mismatch`: `signoff sim signoff/howvane.toml ilfd --corner tt_27C_1v80 --samples 100` on the tree at d9c636c, extracted, with the VCO buffer's earlier 0.65 mA sinks, 0.17 pF coupling and 8.9 k feed | Sweep: mismatch |
+| M | `make crossings` on the cells of commit 683cab9 (the VCO buffer's earlier 0.65 mA sinks and 0.17 pF coupling), with the pll_core decks' TSPC stages started by initial condition: `signoff sim signoff/howvane.toml BENCH --samples 0` for every block's shortest bench and the loop at the two crossings, and the bias, preset, vco, ilfd, pfdcp and loop benches at slow models with low R and C (ss_125C_1v71_rc_low) and fast models with high R and C (ff_n40C_1v89_rc_high), corners that the sweep adds to signoff/howvane.toml in a configuration of its own; extracted ILFD core in the ilfd and loop benches, schematic elsewhere | Sweep: crossings |
 
-Run A ended with SIGNOFF PASS for signoff/ilfd.toml and SIGNOFF OPEN for signoff/howvane.toml,
-and `.ci/run` exited 0. The spec stage passed 61 of its 62 rows in 3852 s of wall time. The one
-row left is vco_swing at ss_125C_1v71 (1.18452 V), which signoff reads as unmet and recorded as out
-of reach, with its three attempts as files of their own (doc/failures/vco-swing/). The faults stage
-caught its three faults in 1403 s, and the layout fault of signoff/ilfd.toml was caught by LVS. The
-whole run took 89 minutes of wall time on eight cores, with other work on the machine alongside.
+Run P ended with SIGNOFF PASS for signoff/ilfd.toml and SIGNOFF OPEN for signoff/howvane.toml,
+and `.ci/run` exited 0. The spec stage passed 65 of its 67 rows in 813 s of wall time. The two rows
+left are vco_swing (1.18546 V) and bandwidth_kept_low (1.23871 MHz), both at ss_125C_1v71, which
+signoff reads as unmet and recorded as out of reach, each with its three attempts as files of their
+own (doc/failures/vco-swing/ and doc/failures/vco-gain-top/). The faults stage caught its three
+faults in 540 s, and the layout fault of signoff/ilfd.toml was caught by LVS. The whole run took
+23 minutes of wall time and 7105 CPU-s (118 core-minutes) by /usr/bin/time on eight cores.
 
-Run N, on this release's tree, gave every row the same figure as run A to the digits given in this
-datasheet (the largest change is model_agrees, 13.906 against 13.907 % at ff), with the same
-verdicts: SIGNOFF PASS for signoff/ilfd.toml, SIGNOFF OPEN for signoff/howvane.toml with only
-vco_swing open, the four faults caught, and `.ci/run` exiting 0. It took 54 minutes of wall time
-and 16304 CPU-s (272 core-minutes) by /usr/bin/time.
+Run N ended with the same verdicts, but with only vco_swing open, because the rows over the kept
+codes and bands came after it. It took 54 minutes of wall time and 16304 CPU-s (272 core-minutes) by
+/usr/bin/time on a slower host, where the same benches printed 2.2 to 2.7 times the cpu_s of run P.
 
 The crossing runs add `--corner ss_125C_1v71 --at temp=-40` (slow and cold) or `--corner
-ff_n40C_1v89 --at temp=125 --at vdd=1.71` (fast and hot at low supply) to the command. Run A makes
+ff_n40C_1v89 --at temp=125 --at vdd=1.71` (fast and hot at low supply) to the command. Run P makes
 the crossings of the vco, bias and pfdcp benches, which rows of the project read. Run M adds the
 other benches there and the passive crossings, which pair slow models with the low resistor and
-capacitor corner and fast models with the high one (Crossings).
+capacitor corner and fast models with the high one (Crossings). Run Q makes the ILFD's crossings
+again with the VCO buffer of run P.
 
 ## Electrical characteristics
 
@@ -276,39 +279,39 @@ but its figures are given at every corner where the bench printed them.
 
 | row (figure) | limit | min | typ | max | unit | from | run | status |
 |---|---|---|---|---|---|---|---|---|
-| vco_covers_low (vco.f_low_ghz) | at most 4.68 | 4.417 (ss) | 4.463 | 4.495 (ff) | GHz | schematic | A | met |
-| vco_covers_high (vco.f_high_ghz) | at least 4.92 | 5.232 (ff) | 5.261 | 5.268 (ss) | GHz | schematic | A | met |
-| vco_band_overlap (vco.overlap_min_pct) | at least 25 | 36.0 (ss) | 49.8 | 59.3 (ff) | % | schematic | A | met |
-| ilfd_lock_low (ilfd.lock_low_ghz) | at most 4.62 | 4.47 (ff) | 4.50 | 4.58 (ss) | GHz | extracted | A | met |
-| ilfd_lock_high (ilfd.lock_high_ghz) | at least 4.98 | 4.99 (ss) | 5.02 | 5.05 (ff) | GHz | extracted | A | met |
-| ilfd_lock_low_mismatch, 10 samples at tt | at most 4.62 | 4.49 | | 4.58 | GHz | extracted | A | met |
-| ilfd_lock_high_mismatch, 10 samples at tt | at least 4.98 | 5.01 | | 5.06 | GHz | extracted | A | met |
-| jitter (model.rj_ps), 10 kHz to 75 MHz | at most 1.5 at tt | 0.391 (ff) | 0.480 | 0.624 (ss) | ps rms | model estimate, extracted | A | met |
-| jitter_stretch (model.rj_ps) | at most 1.2 at tt, stretch | 0.391 (ff) | 0.480 | 0.624 (ss) | ps rms | model estimate, extracted | A | met |
-| ref_spur (pfdcp.spur_dbc) | at most -42 at ss | -81.1 (ff) | -79.0 | -76.0 (ss) | dBc | schematic | A | met |
-| static_phase_error (pfdcp.spe_max_ps), 0.40 to 1.30 V | at most 50 | 6.1 (ss) | 8.1 | 10.0 (ff) | ps | schematic | A | met |
-| bandwidth (model.fc_mhz) | 2.25 to 3.75 | 2.93 (tt) | 2.93 | 3.68 (ff) | MHz | model, extracted | A | met |
-| phase_margin (model.pm_deg) | at least 55 | 57.9 (ff) | 61.7 | 61.7 (tt) | deg | model, extracted | A | met |
-| lock_time (model.lock_time_us) | at most 8 | 5.64 (tt, ss, ff) | 5.64 | 5.64 (tt, ss, ff) | us | model with the RTL in Icarus | A | met |
-| power (loop.power_mw) | at most 36 at tt | 23.21 (ss) | 25.58 | 27.69 (ff) | mW | extracted, transistor run of the loop bench | A | met |
-| loop_lock_typical (loop.lock_error_ps) | at most 100 at tt | 6.6 (ff) | 8.8 | 43.2 (ss) | ps | extracted, settling run with fitted oscillator and dividers, checked by transistor runs | A | met |
-| loop_lock (loop.lock_error_ps) | at most 100 | 6.6 (ff) | 8.8 | 43.2 (ss) | ps | as loop_lock_typical | A | met |
-| model_agrees (loop.step_error_pct) | at most 20 | 9.3 (tt) | 9.3 | 13.9 (ff) | % | model against the settling and transistor runs, extracted | A | met |
-| logic_bench (logic.failures) | 0 | | 0 | | failed checks | RTL in Icarus around the model's plant | A | met |
-| logic_reset (logic.unknown_outputs) | 0 | | 0 | | outputs | RTL in Icarus | A | met |
-| flow_setup (flow.setup_slack_ns) | at least 0 | 0.343 (slow) | | 1.222 (fast) | ns | routed logic, 5 % derate | A | met |
-| flow_hold (flow.hold_slack_ns) | at least 0 | 0.114 (fast) | | 0.319 (slow) | ns | routed logic, 5 % derate | A | met |
-| flow_routed (flow.violations) | 0 | | 0 | | violations | routed logic | A | met |
-| duty_cycle_stretch (outbuf.duty_pct), 10 samples at ss | 48 to 52, stretch | 49.36 | | 50.17 | % | schematic | A | met |
-| ripple_jitter (outbuf.ripple_jitter_ps), 20 mV at 1 MHz | reported | 59.8 (ff) | 77.2 | 126.7 (ss) | ps peak-to-peak | schematic, with the model's loop | A | reported |
-| ilfd_area (ilfd_core.area_um2) | reported | | 11956 | | um2 | drawn layout, bounding box | A | reported |
+| vco_covers_low (vco.f_low_ghz) | at most 4.68 | 4.416 (ss) | 4.463 | 4.494 (ff) | GHz | schematic | P | met |
+| vco_covers_high (vco.f_high_ghz) | at least 4.92 | 5.231 (ff) | 5.260 | 5.267 (ss) | GHz | schematic | P | met |
+| vco_band_overlap (vco.overlap_min_pct) | at least 25 | 36.0 (ss) | 49.8 | 59.3 (ff) | % | schematic | P | met |
+| ilfd_lock_low (ilfd.lock_low_ghz), emulated trim code | at most 4.62 | 4.41 (ff) | 4.45 | 4.53 (ss) | GHz | extracted | P | met |
+| ilfd_lock_high (ilfd.lock_high_ghz), emulated trim code | at least 4.98 | 5.04 (ss) | 5.07 | 5.11 (ff) | GHz | extracted | P | met |
+| ilfd_lock_low_mismatch, 10 samples at tt | at most 4.62 | 4.44 | | 4.52 | GHz | extracted | P | met |
+| ilfd_lock_high_mismatch, 10 samples at tt | at least 4.98 | 5.06 | | 5.12 | GHz | extracted | P | met |
+| jitter (model.rj_ps), 10 kHz to 75 MHz | at most 1.5 at tt | 0.390 (ff) | 0.492 | 0.619 (ss) | ps rms | model estimate, extracted | P | met |
+| jitter_stretch (model.rj_ps) | at most 1.2 at tt, stretch | 0.390 (ff) | 0.492 | 0.619 (ss) | ps rms | model estimate, extracted | P | met |
+| ref_spur (pfdcp.spur_dbc) | at most -42 at ss | -81.2 (ff) | -79.0 | -76.0 (ss) | dBc | schematic | P | met |
+| static_phase_error (pfdcp.spe_max_ps), 0.40 to 1.30 V | at most 50 | 6.1 (ss) | 8.1 | 10.0 (ff) | ps | schematic | P | met |
+| bandwidth (model.fc_mhz), band that calibration's emulation keeps | 2.25 to 3.75 | 2.92 (tt) | 2.92 | 3.68 (ff) | MHz | model, extracted | P | met |
+| phase_margin (model.pm_deg), as bandwidth | at least 55 | 57.9 (ff) | 61.8 | 61.8 (tt) | deg | model, extracted | P | met |
+| lock_time (model.lock_time_us) | at most 8 | 5.64 (tt, ss, ff) | 5.64 | 5.64 (tt, ss, ff) | us | model with the RTL in Icarus | P | met |
+| power (loop.power_mw) | at most 36 at tt | 25.99 (ss) | 28.89 | 31.36 (ff) | mW | extracted, transistor run of the loop bench | P | met |
+| loop_lock_typical (loop.lock_error_ps) | at most 100 at tt | 7.6 (ff) | 8.8 | 39.6 (ss) | ps | extracted, settling run with fitted oscillator and dividers, checked by transistor runs | P | met |
+| loop_lock (loop.lock_error_ps) | at most 100 | 7.6 (ff) | 8.8 | 39.6 (ss) | ps | as loop_lock_typical | P | met |
+| model_agrees (loop.step_error_pct) | at most 20 | 9.2 (tt) | 9.2 | 13.8 (ff) | % | model against the settling and transistor runs, extracted | P | met |
+| logic_bench (logic.failures) | 0 | | 0 | | failed checks | RTL in Icarus around the model's plant | P | met |
+| logic_reset (logic.unknown_outputs) | 0 | | 0 | | outputs | RTL in Icarus | P | met |
+| flow_setup (flow.setup_slack_ns) | at least 0 | 0.343 (slow) | | 1.222 (fast) | ns | routed logic, 5 % derate | P | met |
+| flow_hold (flow.hold_slack_ns) | at least 0 | 0.114 (fast) | | 0.319 (slow) | ns | routed logic, 5 % derate | P | met |
+| flow_routed (flow.violations) | 0 | | 0 | | violations | routed logic | P | met |
+| duty_cycle_stretch (outbuf.duty_pct), 10 samples at ss | 48 to 52, stretch | 49.36 | | 50.17 | % | schematic | P | met |
+| ripple_jitter (outbuf.ripple_jitter_ps), 20 mV at 1 MHz | reported | 59.7 (ff) | 77.5 | 126.3 (ss) | ps peak-to-peak | schematic, with the model's loop | P | reported |
+| ilfd_area (ilfd_core.area_um2) | reported | | 11956 | | um2 | drawn layout, bounding box | P | reported |
 
 The drawn ILFD core's tail node carries about 0.12 pF more than the schematic, so its shunt
 resonance sits 10 to 13 % below 4.8 GHz (ILFD and its buffers, Extracted against schematic). A
 2.4 nH shunt coil, which puts the resonance back near the schematic's, was tried at ss_125C_1v71
-and moved the lock range from 4.58 to 4.99 GHz to 4.57 to 4.99 GHz, because the pair's conductance
-rather than the tail capacitance takes most of the injected current there. The coil stays at
-3.0 nH.
+with the earlier VCO buffer and moved the lock range from 4.58 to 4.99 GHz to 4.57 to 4.99 GHz,
+because the pair's conductance rather than the tail capacitance takes most of the injected current
+there. The coil stays at 3.0 nH.
 
 ### Rows of the project
 
@@ -317,59 +320,70 @@ reach on their own.
 
 | row (figure) | limit | min | typ | max | unit | from | run | status |
 |---|---|---|---|---|---|---|---|---|
-| vco_swing (vco.swing_min_v), differential peak | at least 1.2 | 1.185 (ss) | 1.359 | 1.437 (ff) | V | schematic | A | missed at ss (1.185), out of reach with three recorded attempts, pending |
-| vco_reach_below (vco.reach_below_min_mhz) | at least 60 | 69.3 (ss) | 70.8 | 70.8 (tt) | MHz | schematic | A | met |
-| vco_reach_above (vco.reach_above_min_mhz) | at least 60 | 62.5 (ss) | 77.8 | 92.6 (ff) | MHz | schematic | A | met |
-| vco_switch_stress (vco.switch_stress_v) | at most 1.89 | 1.617 (ss) | 1.705 | 1.797 (ff) | V | schematic | A | met |
-| VCO supply pushing (vco.pushing_mhz_per_v), no row | reported | -249 (ss) | -157 | -157 (tt) | MHz/V | schematic | A | reported |
-| icp_r1 (pfdcp.icp_r1_v) | 2.739 to 3.027 | 2.835 (ss) | 2.958 | 3.006 (ff) | V | schematic | A | met |
-| ilfd_switch_stress (ilfd.switch_stress_v) | at most 1.89 | 1.71 (ss) | 1.80 | 1.89 (ff) | V | extracted | A | met |
-| ilfd_direction (ilfd.direction_errors) | at most 0 | 0 | 0 | 0 | points | extracted | A | met |
-| ilfd_free_top (free.f_free_ghz), every trim bit low | at least 2.4 | 2.4582 (ss) | 2.5767 | 2.6995 (ff) | GHz | extracted (Magic's flat netlist) | A | met |
-| pfd_blind_zone (pfd.blind_zone_ns) | at most 0.6 | 0.341 (ff) | 0.427 | 0.533 (ss) | ns | schematic | A | met |
-| pfd_mismatch (pfd.mismatch_ps) | -20 to 20 | 5.2 (ff) | 7.5 | 10.5 (ss) | ps | schematic | A | met |
-| pfd_switch_mismatch (pfd.switch_mismatch_ps) | -20 to 20 | -7.2 (tt) | -7.2 | -4.2 (ss) | ps | schematic | A | met |
-| pfd_slip_1ns (pfd.slip_1ns) | at least 1 | 1 | 1 | 1 | share of cycles | schematic | A | met |
-| pfd_slip_200ps (pfd.slip_200ps) | at most 0 | 0 | 0 | 0 | share of cycles | schematic | A | met |
-| divider_ratio (divider.div_ratio) | 15.99 to 16.01 | 16 | 16 | 16 | | schematic | A | met |
-| divider_toggle (divider.toggle_max_ghz) | at least 2.6 | 5.04 (ss) | 6.98 | 9.25 (ff) | GHz | schematic | A | met |
-| divider_edge (divider.div_edge_ps) | at most 80 | 37.6 (ff) | 45.7 | 60.0 (ss) | ps | schematic | A | met |
-| divider_tap_edge (divider.div8_edge_ps) | at most 100 | 48.0 (ff) | 57.8 | 74.5 (ss) | ps | schematic | A | met |
-| divider_current (divider.chain_ua) | at most 800 | 165.2 (ss) | 167.7 | 171.9 (ff) | uA | schematic | A | met |
-| output_swing (outbuf.swing_mv), differential peak-to-peak | at least 400 | 443 (ff) | 538 | 637 (ss) | mV | schematic | A | met |
-| output_crossing (outbuf.crossing_v) | at least 1.2 | 1.584 (ss) | 1.695 | 1.802 (ff) | V | schematic | A | met |
-| loop_preset_hold (loop.preset_hold_mv) | at most 20 | 0.011 (ff) | 0.022 | 0.024 (ss) | mV | settling run (pump, filter and bias on transistors), extracted | A | met |
-| loop_release (loop.release_error_mv) | at most 20 | 1.02 (ff) | 4.87 | 4.87 (tt) | mV | settling run (pump, filter and bias on transistors), extracted | A | met |
-| preset_voltage (preset.preset_v) | 0.83 to 0.87 | 0.851 (ff) | 0.855 | 0.855 (tt) | V | schematic, preset bench | A | met |
-| preset_mismatch (preset.preset_v), 20 samples at tt | 0.83 to 0.87 | 0.847 | | 0.862 | V | schematic, preset bench | A | met |
-| preset_settling (preset.settle_ns), from 0 V and from vdd | at most 1070 | 417 (ff) | 617 | 935 (ss) | ns | schematic, preset bench | A | met |
+| vco_swing (vco.swing_min_v), differential peak | at least 1.2 | 1.185 (ss) | 1.360 | 1.438 (ff) | V | schematic | P | missed at ss (1.185), out of reach with three recorded attempts, pending |
+| vco_reach_below (vco.reach_below_min_mhz) | at least 60 | 69.3 (ss) | 70.7 | 70.7 (tt) | MHz | schematic | P | met |
+| vco_reach_above (vco.reach_above_min_mhz) | at least 60 | 62.4 (ss) | 77.7 | 92.5 (ff) | MHz | schematic | P | met |
+| vco_switch_stress (vco.switch_stress_v) | at most 1.89 | 1.617 (ss) | 1.705 | 1.797 (ff) | V | schematic | P | met |
+| VCO supply pushing (vco.pushing_mhz_per_v), no row | reported | -250 (ss) | -156 | -156 (tt) | MHz/V | schematic | P | reported |
+| icp_r1 (pfdcp.icp_r1_v) | 2.739 to 3.027 | 2.835 (ss) | 2.958 | 3.006 (ff) | V | schematic | P | met |
+| ilfd_switch_stress (ilfd.switch_stress_v) | at most 1.89 | 1.71 (ss) | 1.80 | 1.89 (ff) | V | extracted | P | met |
+| ilfd_direction (ilfd.direction_errors) | at most 0 | 0 | 0 | 0 | points | extracted | P | met |
+| ilfd_lock_low_kept (ilfd.lock_low_kept_ghz), every trim code the search can keep | at most 4.62 | 4.41 (ff, code 12) | 4.45 (code 7) | 4.53 (ss, code 2) | GHz | extracted | P | met |
+| ilfd_lock_high_kept (ilfd.lock_high_kept_ghz), every trim code the search can keep | at least 4.98 | 4.99 (ss, code 3) | 5.07 (code 7) | 5.11 (ff, code 12) | GHz | extracted | P | met |
+| ilfd_free_top (free.f_free_ghz), every trim bit low | at least 2.4 | 2.4582 (ss) | 2.5768 | 2.6998 (ff) | GHz | extracted (Magic's flat netlist) | P | met |
+| pfd_blind_zone (pfd.blind_zone_ns) | at most 0.6 | 0.341 (ff) | 0.427 | 0.533 (ss) | ns | schematic | P | met |
+| pfd_mismatch (pfd.mismatch_ps) | -20 to 20 | 5.2 (ff) | 7.5 | 10.5 (ss) | ps | schematic | P | met |
+| pfd_switch_mismatch (pfd.switch_mismatch_ps) | -20 to 20 | -7.2 (tt) | -7.2 | -4.2 (ss) | ps | schematic | P | met |
+| pfd_slip_1ns (pfd.slip_1ns) | at least 1 | 1 | 1 | 1 | share of cycles | schematic | P | met |
+| pfd_slip_200ps (pfd.slip_200ps) | at most 0 | 0 | 0 | 0 | share of cycles | schematic | P | met |
+| divider_ratio (divider.div_ratio) | 15.99 to 16.01 | 16 | 16 | 16 | | schematic | P | met |
+| divider_toggle (divider.toggle_max_ghz) | at least 2.6 | 5.04 (ss) | 6.98 | 9.25 (ff) | GHz | schematic | P | met |
+| divider_edge (divider.div_edge_ps) | at most 80 | 37.6 (ff) | 45.7 | 60.0 (ss) | ps | schematic | P | met |
+| divider_tap_edge (divider.div8_edge_ps) | at most 100 | 48.0 (ff) | 57.8 | 74.5 (ss) | ps | schematic | P | met |
+| divider_current (divider.chain_ua) | at most 800 | 165.2 (ss) | 167.7 | 171.9 (ff) | uA | schematic | P | met |
+| bandwidth_kept_low (model.fc_kept_min_mhz), every band the logic can keep | at least 2.25 | 1.24 (ss, band 3) | 2.92 (band 3) | 3.68 (ff, band 3) | MHz | model, extracted | P | missed at ss (1.24), out of reach with three recorded attempts, pending |
+| bandwidth_kept_high (model.fc_kept_max_mhz), every band the logic can keep | at most 3.75 | 2.92 (tt, band 3) | 2.92 (band 3) | 3.68 (ff, band 3) | MHz | model, extracted | P | met |
+| phase_margin_kept (model.pm_kept_min_deg), every band the logic can keep | at least 55 | 57.9 (ff, band 3) | 61.8 (band 3) | 61.8 (tt, band 3) | deg | model, extracted | P | met |
+| output_swing (outbuf.swing_mv), differential peak-to-peak | at least 400 | 443 (ff) | 538 | 637 (ss) | mV | schematic | P | met |
+| output_crossing (outbuf.crossing_v) | at least 1.2 | 1.584 (ss) | 1.695 | 1.802 (ff) | V | schematic | P | met |
+| loop_preset_hold (loop.preset_hold_mv) | at most 20 | 0.011 (ff) | 0.022 | 0.024 (ss) | mV | settling run (pump, filter and bias on transistors), extracted | P | met |
+| loop_release (loop.release_error_mv) | at most 20 | 1.02 (ff) | 4.87 | 4.87 (tt) | mV | settling run (pump, filter and bias on transistors), extracted | P | met |
+| preset_voltage (preset.preset_v) | 0.83 to 0.87 | 0.851 (ff) | 0.855 | 0.855 (tt) | V | schematic, preset bench | P | met |
+| preset_mismatch (preset.preset_v), 20 samples at tt | 0.83 to 0.87 | 0.847 | | 0.862 | V | schematic, preset bench | P | met |
+| preset_settling (preset.settle_ns), from 0 V and from vdd | at most 1070 | 417 (ff) | 617 | 935 (ss) | ns | schematic, preset bench | P | met |
+
+At ss_125C_1v71 the trim search can keep codes 2 and 3. Code 2 locks from 4.53 to 5.04 GHz and
+code 3 from 4.48 to 4.99 GHz, so the ILFD's kept-code rows hold there with 90 and 10 MHz to spare.
+The logic can keep bands 3 and 4 there. Band 4 locks at 0.656 V with 243.5 MHz/V (fc 3.05 MHz,
+61.5 deg), and band 3 at 1.234 V with 88.8 MHz/V (fc 1.24 MHz, 62.0 deg), so bandwidth_kept_low
+is missed (Limitations). At tt and ff one trim code and one band are kept.
 
 ### Rows at the crossings
 
 The specification's ranges allow slow models at -40 C and 1.71 V (slow and cold) and fast models
-at 125 C and 1.71 V (fast and hot). Run A judges these rows there, and every one is met.
+at 125 C and 1.71 V (fast and hot). Run P judges these rows there, and every one is met.
 
 | row | limit | slow and cold | fast and hot | unit | from | run |
 |---|---|---|---|---|---|---|
-| vco_swing_cold, vco_swing_hot | at least 1.2 | 1.254 | 1.320 | V | schematic | A |
-| vco_covers_low_cold, vco_covers_low_hot | at most 4.68 | 4.624 | 4.348 | GHz | schematic | A |
-| vco_covers_high_cold, vco_covers_high_hot | at least 4.92 | 5.609 | 5.023 | GHz | schematic | A |
-| vco_band_overlap_cold, vco_band_overlap_hot | at least 25 | 36.7 | 61.0 | % | schematic | A |
-| vco_reach_below_cold, vco_reach_below_hot | at least 60 | 76.3 | 66.7 | MHz | schematic | A |
-| vco_reach_above_cold, vco_reach_above_hot | at least 60 | 73.1 | 89.1 | MHz | schematic | A |
-| bias_iref_cold (least sink), bias_iref_hot (largest sink) | at least 20, at most 30 | 21.1 | 28.7 | uA | schematic | A |
-| static_phase_error_slow_cold, static_phase_error_fast_hot | at most 50 | 3.8 | 8.0 | ps | schematic | A |
+| vco_swing_cold, vco_swing_hot | at least 1.2 | 1.256 | 1.321 | V | schematic | P |
+| vco_covers_low_cold, vco_covers_low_hot | at most 4.68 | 4.624 | 4.348 | GHz | schematic | P |
+| vco_covers_high_cold, vco_covers_high_hot | at least 4.92 | 5.606 | 5.023 | GHz | schematic | P |
+| vco_band_overlap_cold, vco_band_overlap_hot | at least 25 | 36.7 | 60.9 | % | schematic | P |
+| vco_reach_below_cold, vco_reach_below_hot | at least 60 | 76.6 | 66.7 | MHz | schematic | P |
+| vco_reach_above_cold, vco_reach_above_hot | at least 60 | 72.5 | 89.1 | MHz | schematic | P |
+| bias_iref_cold (least sink), bias_iref_hot (largest sink) | at least 20, at most 30 | 21.1 | 28.7 | uA | schematic | P |
+| static_phase_error_slow_cold, static_phase_error_fast_hot | at most 50 | 3.8 | 8.0 | ps | schematic | P |
 
 ## Output path
 
 The outbuf bench runs the VCO core, its buffer and the CML buffer into 100 fF per side at a lock
 point that it finds by emulating the band search on the settled tank, keeping the band by whole
 counts as the sequencer does (Output path, outbuf bench). It keeps the bands that calibration keeps
-on pll_core. Figures from run A, schematic:
+on pll_core. Figures from run P, schematic:
 
 | figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| band, lock point (V) | 3, 0.968 | 4, 0.620 | 3, 0.947 |
+| band, lock point (V) | 3, 0.971 | 4, 0.623 | 3, 0.948 |
 | tank in the output run (GHz) | 4.801 | 4.803 | 4.801 |
 | duty_pct (%) | 49.97 | 49.93 | 49.99 |
 | duty_pct, 10 samples (%) | | 49.36 to 50.17, sigma 0.29 | |
@@ -378,28 +392,28 @@ on pll_core. Figures from run A, schematic:
 | crossing_v (V) | 1.695 | 1.584 | 1.802 |
 | crossing_v, 10 samples (V) | | 1.580 to 1.603 | |
 | output buffer delay (ps) | 30.7 | 38.7 | 23.3 |
-| ripple_jitter_ps, peak-to-peak (ps) | 77.2 | 126.7 | 59.8 |
-| ripple_jitter_rms_ps (ps) | 27.3 | 44.8 | 21.1 |
+| ripple_jitter_ps, peak-to-peak (ps) | 77.5 | 126.3 | 59.7 |
+| ripple_jitter_rms_ps (ps) | 27.4 | 44.7 | 21.1 |
 
 The ripple jitter is taken with 20 mV of 1 MHz on every supply. It has three parts, added as
 phasors:
 
 | part | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| VCO pushing, read 25 to 30 ns after start (MHz/V) | -183.9 | -254.3 | -207.2 |
-| loop's error transfer at 1 MHz (dB) | -10.0 | -8.5 | -13.3 |
-| fc of the loop gain G (MHz) | 3.08 | 2.72 | 3.91 |
-| VCO part (ps) | 77.2 | 126.8 | 59.7 |
-| output buffer (ps/mV, ps) | -0.0044, 0.18 | -0.0062, 0.25 | -0.0035, 0.14 |
-| VCO buffer, through G/(1+G) (ps) | 0.20 | 0.18 | 0.24 |
-| total (ps) | 77.2 | 126.7 | 59.8 |
+| VCO pushing, read 25 to 30 ns after start (MHz/V) | -184.0 | -253.9 | -206.9 |
+| loop's error transfer at 1 MHz (dB) | -10.0 | -8.5 | -13.2 |
+| fc of the loop gain G (MHz) | 3.07 | 2.72 | 3.90 |
+| VCO part (ps) | 77.6 | 126.4 | 59.7 |
+| output buffer (ps/mV, ps) | -0.0044, 0.17 | -0.0063, 0.25 | -0.0036, 0.14 |
+| VCO buffer, through G/(1+G) (ps) | 0.18 | 0.17 | 0.21 |
+| total (ps) | 77.5 | 126.3 | 59.7 |
 
 The VCO's pushing sets the figure, and the buffers add a few tenths of a picosecond. The delays of
 the ILFD, the TSPC chain and the PFD with the supply, and the ripple on the pump, the filter and
 the pump's bias, are not in it. The outbuf bench reads pushing at its own lock point, 25 to 30 ns
 after start, and the vco bench in band 3 at 0.85 V from 3 to 6 ns, so the two differ (-184 and
--157 MHz/V at tt). G is built from the outbuf bench's own tank runs at its lock point, where the
-gain at ff reads 284 MHz/V against the model bench's 266 MHz/V, so its fc of 3.91 MHz at ff is not
+-156 MHz/V at tt). G is built from the outbuf bench's own tank runs at its lock point, where the
+gain at ff reads 284 MHz/V against the model bench's 266 MHz/V, so its fc of 3.90 MHz at ff is not
 the bandwidth row's figure (3.68 MHz, model bench).
 
 ## Logic flow
@@ -410,17 +424,17 @@ of its own, with every clock at its period (ref_clk 6.667 ns, div8 3.333 ns on b
 clk_logic 13.333 ns), a derate of 0.95 early and 1.05 late, and the register bus constrained
 against the clk_logic pin. The flow's own stage reports and its IR-drop analysis are left out,
 because the bench times the routed block itself and neither step writes to the layout. Figures
-from run A:
+from run P:
 
 | figure | slow (ss_100C_1v60, max extraction) | fast (ff_n40C_1v95, min extraction) |
 |---|---|---|
 | worst setup slack (ns) | 0.343 | 1.222 |
 | worst hold slack (ns) | 0.319 | 0.114 |
 
-The detailed router, the KLayout DRC and the antenna check each reported 0 violations. In run A the
-bench took about 44 minutes of wall time beside the other benches, and the flow's steps about 34
-CPU-minutes on two threads (user and system time from the steps' own logs, since the bench prints
-no cpu_s), against 42 in run J.
+The detailed router, the KLayout DRC and the antenna check each reported 0 violations. In run P
+the flow's steps took about 13 CPU-minutes (user and system time from the steps' own logs, since
+the bench prints no cpu_s), and about 9 minutes of wall time from the first step's log to the
+timing reports, beside the other benches.
 
 ## Power by block
 
@@ -430,29 +444,38 @@ their sum is not the loop's figure.
 
 | block | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | unit | from | run |
 |---|---|---|---|---|---|---|
-| VCO core, preset band at 0.85 V | 5.75 | 5.66 | 5.67 | mA | schematic, vco bench core_ma | A |
-| VCO buffer | 1.36 to 1.61 over the corners | | | mA | schematic, the failure note on the VCO buffer's sinks (no run named) | |
-| ILFD core and buffer, in lock at 4.8 GHz | 2.50 | 2.19 | 2.90 | mA | extracted, ilfd bench current_ma | A |
-| TSPC chain and its output buffers at 2.4 GHz | 167.7 | 165.2 | 171.9 | uA | schematic, divider bench chain_ua | A |
-| PFD in lock, without the pump's drivers | 85.2 | 83.8 | 88.3 | uA | schematic, pfd bench pfd_ua | A |
+| VCO core, preset band at 0.85 V | 5.76 | 5.66 | 5.67 | mA | schematic, vco bench core_ma | P |
+| VCO buffer, at rest (two 1.3 mA follower sinks and the replicas) | 2.76 | 2.93 | 2.51 | mA | schematic, the operating point that the ilfd bench's 4.8 GHz run prints before the drive starts (vvco_buf) | P |
+| ILFD core and buffer, in lock at 4.8 GHz | 3.01 | 2.48 | 3.63 | mA | extracted, ilfd bench current_ma | P |
+| TSPC chain and its output buffers at 2.4 GHz | 167.7 | 165.2 | 171.9 | uA | schematic, divider bench chain_ua | P |
+| PFD in lock, without the pump's drivers | 85.2 | 83.8 | 88.3 | uA | schematic, pfd bench pfd_ua | P |
 | pump, enabled, ideal 31 uA reference | 0.72 at every corner | | | mA | schematic, Charge pump, Design notes (no run named) | |
 | bias cell, enabled | 137.1 | 129.7 | 145.1 | uA | schematic, bias bench bias_ua | F |
 | CML output buffer | about 3.0 | | | mA | schematic, VCO, output buffer and bias, Results (no run named) | |
-| preset reference, while preset is high | 189 | 155 | 232 | uA | schematic, preset bench preset_ua | A |
-| preset reference, preset low (in lock) | 0.013 | 0.22 | 0.011 | nA | schematic, preset bench off_na | A |
+| preset reference, while preset is high | 189 | 155 | 232 | uA | schematic, preset bench preset_ua | P |
+| preset reference, preset low (in lock) | 0.013 | 0.22 | 0.011 | nA | schematic, preset bench off_na | P |
 | logic | not run | not run | not run | mW | | |
-| whole loop, locked, output loaded | 25.58 | 23.21 | 27.69 | mW | extracted, loop bench power_mw | A |
+| whole loop, locked, output loaded | 28.89 | 25.99 | 31.36 | mW | extracted, loop bench power_mw | P |
+
+The VCO buffer's figure is its quiescent current, the only one that a bench prints for it. Its
+sinks are constant currents and its outputs are AC coupled, so its mean current in lock should lie
+near that figure, but it has not been measured. The 1.3 mA sinks add about 1.3 mA to the buffer
+against the earlier 0.65 mA sinks, and the larger injection raises the ILFD's mean tail current, so
+the whole loop at tt draws 28.89 mW against 25.58 mW with the earlier buffer (the failure note on
+the ILFD's trim neighbour).
 
 At the crossings the bias bench gave 114.8 and 151.7 uA for the bias cell and 155 and 200 uA for
-the preset reference while preset is high (slow and cold, fast and hot, run A). The preset reference
-replaces the preset divider of the previous release, which drew 64 to 100 uA while preset was high.
+the preset reference while preset is high (slow and cold, fast and hot, run P, schematic). The
+preset reference replaces the preset divider of the previous release, which drew 64 to 100 uA while
+preset was high.
 
 ## Plots
 
 The plots come from `signoff sim` runs at tt_27C_1v80 with PLOT_DIR set (the commands of `make
 plots`), made on the tree of the previous release after its run J, where they gave the same figures
-as run J. They have not been drawn again for this release. The vco and ilfd benches and the layout
-have not changed since, so the tuning curves, the ILFD lock plot and the layout still stand. The
+as run J. The ILFD lock plot was drawn again with the VCO buffer of run P, and the others have not
+been drawn again for this release. The VCO buffer's change moved the vco bench's frequencies by
+3 MHz at most, and the layout has not changed, so the tuning curves and the layout still stand. The
 lock transient and the phase noise come from the loop and model benches before the band search on
 the settled tank and the bandgap preset, so they show the previous lock point and fit.
 
@@ -467,64 +490,73 @@ The lock transient is the loop bench at tt_27C_1v80 with the ILFD core's extract
 run from preset with a 1 ns phase error, and the two transistor runs started in lock and stepped
 1 ns each way. It was drawn with the preset divider and the band search read from a plain start,
 which locked in band 3 at 1.016 V with model_agrees at 10.7 %. This release locks in band 3 at
-0.983 V with model_agrees at 9.3 % (run A).
+0.987 V with model_agrees at 9.2 % (run P, extracted).
 
 ![Phase noise by source at tt_27C_1v80, estimate](plots/phase_noise.png)
 
 The phase noise is an estimate from .noise and the impulse sensitivity function, from the model
-fitted at tt before the settled starts (0.49 ps rms, against 0.480 ps in run A). The pump dominates
+fitted at tt before the settled starts (0.49 ps rms, against 0.492 ps in run P). The pump dominates
 below fc, through its flicker and in-band white noise, and the VCO above it.
 
 ![ILFD tank phase against the injection at tt_27C_1v80, trim code 7](plots/ilfd_lock.png)
 
-The ILFD lock plot is the ilfd bench at tt_27C_1v80 on the extracted core, trim code 7, with the
-lock edges of run A (4.50 and 5.02 GHz).
+The ILFD lock plot is the ilfd bench at tt_27C_1v80 on the extracted core, trim code 7, drawn by
+`signoff sim signoff/howvane.toml ilfd -j 1 --samples 0 --corner tt_27C_1v80` with PLOT_DIR set on
+the cells of run P (tree of commit 40befab). Its lock edges, 4.45 and 5.07 GHz, are run P's.
 
 ![ILFD core layout](plots/ilfd_layout.png)
 
 The layout plot is drawn by the layout script. The drawn ILFD core is 82.25 by 145.36 um (11,956
-um2, run A). The coils stay outside it as pi models, and the other blocks are not drawn.
+um2, run P). The coils stay outside it as pi models, and the other blocks are not drawn.
 
 ## Mismatch
 
-Run A simulates fixed-seed mismatch on the ILFD (10 samples at tt, extracted core), on the output
+Run P simulates fixed-seed mismatch on the ILFD (10 samples at tt, extracted core), on the output
 path (10 samples at ss, schematic) and on the preset reference (20 samples at tt, schematic).
-`make mismatch` runs the ILFD rows over 100 samples at tt (run K).
+`make mismatch` runs the ILFD rows over 100 samples at tt (run K). Run K was made with the VCO
+buffer's earlier 0.65 mA sinks and 0.17 pF coupling and has not been run again since the buffer
+changed, so its figures describe the earlier ILFD drive, not this release's.
 
 | figure | samples | min | max | unit | from | run |
 |---|---|---|---|---|---|---|
-| ilfd lock_low_ghz at tt | 10 | 4.49 | 4.58 | GHz | extracted | A |
-| ilfd lock_high_ghz at tt | 10 | 5.01 | 5.06 | GHz | extracted | A |
-| ilfd trim_code at tt | 10 | 6 | 7 | | extracted | A |
-| ilfd current_ma at tt | 10 | 2.10 | 2.76 | mA | extracted | A |
-| ilfd lock_low_ghz at tt | 100 | 4.48 | 4.58 | GHz | extracted | K |
-| ilfd lock_high_ghz at tt | 100 | 5.00 | 5.06 | GHz | extracted | K |
-| outbuf duty_pct at ss | 10 | 49.36 | 50.17 | % | schematic | A |
-| outbuf swing_mv at ss | 10 | 530 | 665 | mV | schematic | A |
-| outbuf crossing_v at ss | 10 | 1.580 | 1.603 | V | schematic | A |
-| preset preset_v at tt | 20 | 0.847 | 0.862 | V | schematic | A |
+| ilfd lock_low_ghz at tt | 10 | 4.44 | 4.52 | GHz | extracted | P |
+| ilfd lock_high_ghz at tt | 10 | 5.06 | 5.12 | GHz | extracted | P |
+| ilfd trim_code at tt | 10 | 6 | 7 | | extracted | P |
+| ilfd current_ma at tt | 10 | 2.57 | 3.25 | mA | extracted | P |
+| ilfd lock_low_ghz at tt, earlier VCO buffer | 100 | 4.48 | 4.58 | GHz | extracted | K |
+| ilfd lock_high_ghz at tt, earlier VCO buffer | 100 | 5.00 | 5.06 | GHz | extracted | K |
+| outbuf duty_pct at ss | 10 | 49.36 | 50.17 | % | schematic | P |
+| outbuf swing_mv at ss | 10 | 530 | 665 | mV | schematic | P |
+| outbuf crossing_v at ss | 10 | 1.580 | 1.603 | V | schematic | P |
+| preset preset_v at tt | 20 | 0.847 | 0.862 | V | schematic | P |
 
-Every ILFD sample of run A had no direction error and a switch stress of 1.80 V. The bench of
-this release measures the lock edges alone on a mismatch sample, so a sample prints neither
-direction_errors nor switch_stress_v, which are judged at the corners (ILFD and its buffers, Run
-time). Five output samples kept band 4, as the nominal run at ss does, and five kept band 3. Their
-lock points spread from 0.61 to 1.04 V. In the 100-sample sweep every sample met ilfd_lock_low and ilfd_lock_high, with a
-mean of 4.518 and 5.031 GHz and a sigma of 29 and 17 MHz. The preset's 20 samples have a mean of
-0.8536 V and a sigma of 3.9 mV, mostly the match of the reference's output mirror to its mirror on
-the PTAT side (the failure note on the preset bandgap, Attempt 3). The static phase error row is
-specified without mismatch.
+Six ILFD samples of run P kept trim code 6 and four code 7, and every sample met ilfd_lock_low and
+ilfd_lock_high by 100 MHz or more, with a mean of 4.482 and 5.090 GHz. A mismatch sample searches
+the lock edges at its emulated trim code alone, so it prints neither the edges at the other codes
+that the search can keep nor direction_errors and switch_stress_v, which are judged at the corners
+(ILFD and its buffers, Run time). Five output samples kept band 4, as the nominal run at ss does,
+and five kept band 3. Their lock points spread from 0.62 to 1.04 V. In the 100-sample sweep of run
+K every sample met ilfd_lock_low and ilfd_lock_high, with a mean of 4.518 and 5.031 GHz and a sigma
+of 29 and 17 MHz. The preset's 20 samples have a mean of 0.8536 V and a sigma of 3.9 mV, mostly
+the match of the reference's output mirror to its mirror on the PTAT side (the failure note on the
+preset bandgap, Attempt 3). The static phase error row is specified without mismatch.
 
 ## Crossings
 
 The specification's ranges allow two crossings of the operating window, slow models at -40 C and
-1.71 V (slow and cold) and fast models at 125 C and 1.71 V (fast and hot). Run A runs the vco, bias
+1.71 V (slow and cold) and fast models at 125 C and 1.71 V (fast and hot). Run P runs the vco, bias
 and pfdcp benches there, where rows of the project read them (Rows at the crossings, above). Run M
 runs every block's shortest bench and the loop at both crossings. It also runs the bias, preset,
 vco, ilfd, pfdcp and loop benches at the passive crossings, slow models with low R and C (125 C,
 1.71 V) and fast models with high R and C (-40 C, 1.89 V), where a bench whose rows name a
 temperature is run at that temperature too. Its 30 runs took 11214 CPU-s, and 8 of them failed.
-For every figure of run A below, run M printed the same value. The ILFD core is extracted in the
-ilfd and loop benches, and every other figure is from the schematic.
+Run M was made on the cells of commit 683cab9, before the VCO buffer's 1.3 mA sinks and 0.33 pF
+coupling, and has not been made again. Its pfd, divider, bias and preset figures come from cells
+that have not changed since. Its ilfd, outbuf and loop figures, and its vco and pfdcp figures at
+the passive crossings, come from the earlier VCO buffer. Run Q makes the ilfd bench's figures at
+both crossings and with fast models and high R and C again on the cells of run P, and runs the loop
+bench at the fast and hot crossing. The ILFD core is extracted in the ilfd and loop benches, and every other
+figure is from the schematic.
 
 The pll_core decks start the TSPC stages by initial condition, so the loop's operating point now
 converges at the slow and cold crossing (the failure note on the loop's operating point at the
@@ -535,14 +567,14 @@ crossing). At tt only the figures of the stepped transistor runs moved, within t
 
 | figure | slow and cold | fast and hot | run |
 |---|---|---|---|
-| VCO switch stress (V) | 1.606 | 1.630 | A |
-| VCO gain at the preset (MHz/V) | 208 | 279 | A |
-| VCO pushing (MHz/V) | -181 | -186 | A |
-| VCO core current (mA) | 4.70 | 6.31 | A |
-| bias icp_r1_v (V), limit 2.739 to 3.027 at the corners | 2.729 | 2.742 | A |
-| preset reference (V), settling from 0 V and from vdd (ns) | 0.850, 938 | 0.856, 715 | A |
-| pfdcp icp_r1_v (V), limit 2.739 to 3.027 | 2.954 | 2.691 (missed) | A |
-| reference spur (dBc) | -81.3 | -72.5 | A |
+| VCO switch stress (V) | 1.606 | 1.630 | P |
+| VCO gain at the preset (MHz/V) | 207 | 279 | P |
+| VCO pushing (MHz/V) | -179 | -186 | P |
+| VCO core current (mA) | 4.70 | 6.31 | P |
+| bias icp_r1_v (V), limit 2.739 to 3.027 at the corners | 2.729 | 2.742 | P |
+| preset reference (V), settling from 0 V and from vdd (ns) | 0.850, 938 | 0.856, 715 | P |
+| pfdcp icp_r1_v (V), limit 2.739 to 3.027 | 2.954 | 2.691 (missed) | P |
+| reference spur (dBc) | -81.2 | -72.5 | P |
 | PFD blind zone (ns) | 0.533 | 0.427 | M |
 | PFD mismatch, switch mismatch (ps) | 9.0, -15.9 | 9.2, -7.0 | M |
 | PFD slip at 1 ns, at 0.2 ns | 1, 0 | 1, 0 | M |
@@ -550,35 +582,43 @@ crossing). At tt only the figures of the stepped transistor runs moved, within t
 | div and div8 edges (ps) | 48.2, 62.7 | 49.9, 62.2 | M |
 | TSPC toggle limit (GHz) | 5.59 | 7.08 | M |
 | TSPC chain current (uA) | 153.7 | 171.9 | M |
-| ILFD lock range (GHz), trim code | 4.55 to 5.05, 2 | 4.55 to 5.03, 11 | M |
-| ILFD core and buffer current (mA) | 2.10 | 2.68 | M |
-| output band, lock point (V) | 1, 0.870 | 6, 0.743 | M |
-| output swing (mV), crossing point (V) | 496, 1.612 | 515, 1.602 | M |
-| output duty cycle (%) | 49.95 | 49.98 | M |
-| ripple_jitter_ps, peak-to-peak (ps) | 115.0 | 76.7 | M |
-| loop trim, band, lock point (V) | 2, 1, 0.780 | 11, 6, 0.784 | M |
-| loop fit fc (MHz), phase margin (deg) | 2.86, 62.9 | 3.47, 57.3 | M |
-| loop lock_error_ps, limit 100 | 22.6 | 6667, no lock (missed) | M |
-| model_agrees (%), limit 20 | 9.8 | 18.6 | M |
-| loop release_error_mv, preset_hold_mv | 0.12, 0.031 | 6.40, 0.014 | M |
-| loop power (mW) | 19.65 | 26.66 | M |
+| ILFD emulated trim code, codes the search can keep | 2; 2 and 3 | 11; 11 and 12 | Q |
+| ILFD lock range at each kept code (GHz) | 4.48 to 5.11 at 2, 4.43 to 5.06 at 3 | 4.51 to 5.08 at 11, 4.46 to 5.04 at 12 | Q |
+| lock_low_kept_ghz, lock_high_kept_ghz (GHz), limits at most 4.62 and at least 4.98 | 4.48, 5.06 | 4.51, 5.04 | Q |
+| ILFD switch stress (V), direction errors | 1.71, 0 | 1.71, 0 | Q |
+| ILFD core and buffer current (mA) | 2.64 | 3.10 | Q |
+| ILFD lock range (GHz), trim code, earlier VCO buffer | 4.55 to 5.05, 2 | 4.55 to 5.03, 11 | M |
+| output band, lock point (V), earlier VCO buffer | 1, 0.870 | 6, 0.743 | M |
+| output swing (mV), crossing point (V), earlier VCO buffer | 496, 1.612 | 515, 1.602 | M |
+| output duty cycle (%), earlier VCO buffer | 49.95 | 49.98 | M |
+| ripple_jitter_ps, peak-to-peak (ps), earlier VCO buffer | 115.0 | 76.7 | M |
+| loop trim, band, lock point (V), earlier VCO buffer | 2, 1, 0.780 | 11, 6, 0.784 | M |
+| loop fit fc (MHz), phase margin (deg), earlier VCO buffer | 2.86, 62.9 | 3.47, 57.3 | M |
+| loop lock_error_ps, limit 100 | 22.6 | 6667, no lock (missed, and again in run Q) | M |
+| model_agrees (%), limit 20, earlier VCO buffer | 9.8 | 18.6 | M |
+| loop release_error_mv, preset_hold_mv, earlier VCO buffer | 0.12, 0.031 | 6.40, 0.014 | M |
+| loop power (mW), earlier VCO buffer | 19.65 | 26.66 | M |
 
-At the slow and cold crossing every row of run M was met. The loop locked, and its step up was
-taken back by 140 ps against 9 ps of drift. At the fast and hot crossing the loop and pfdcp
-benches missed rows:
+At the slow and cold crossing every row of run M was met, and run Q met both of the ILFD's
+kept-code rows at both crossings. The loop of run M locked, and its step up was taken back by 140 ps against 9 ps of
+drift. At the fast and hot crossing the loop and pfdcp benches missed rows:
 
-- The loop showed no lock. One divider cycle after the 1 ns step up held 33 tank cycles, so the
-  ILFD slipped once. The first pump pulse after the step lifts vctrl from 0.745 to 0.899 V. The
-  tank stays inside the ILFD's lock range at trim 11 (4.55 to 5.03 GHz), so it is the speed of the
-  change that the ILFD does not follow, as in the transistor run made there by hand before (Loop,
-  Results). More injection at trim 11, or a larger C2 against Icp x Kvco at that crossing, would
-  address it, and neither was made. Every other row of the loop bench was met there.
-- icp_r1 read 2.691 V in the pfdcp bench, as in run A (Limitations).
+- The loop showed no lock in run M. One divider cycle after the 1 ns step up held 33 tank cycles,
+  so the ILFD slipped once. The first pump pulse after the step lifts vctrl from 0.745 to 0.899 V.
+  The tank stays inside the ILFD's lock range at trim 11 (4.55 to 5.03 GHz), so it is the speed of
+  the change that the ILFD does not follow, as in the transistor run made there by hand before
+  (Loop, Results). Every other row of the loop bench was met there. The VCO buffer of run P puts
+  0.28 V of injection on the ILFD tail gate at tt instead of 0.21 V, and the loop bench of run Q
+  still showed one slip after the step up there, so more injection of that size does not address
+  it. A larger C2 against Icp x Kvco at that crossing has not been tried.
+- icp_r1 read 2.691 V in the pfdcp bench, in run P as in run M (Limitations).
 
 ### Passive crossings
 
 Figures are at the passive corner's own point unless the row or a parenthesis names another
-temperature. All are from run M.
+temperature. All are from run M, with the earlier VCO buffer in the vco, ilfd, pfdcp and loop
+benches, apart from the ILFD's lock range with fast models and high R and C, which run Q made again
+on the cells of run P.
 
 | figure | limit | slow, low R and C (125 C, 1.71 V) | fast, high R and C (-40 C, 1.89 V) |
 |---|---|---|---|
@@ -592,7 +632,7 @@ temperature. All are from run M.
 | VCO switch stress (V) | at most 1.89 | 1.599 | not measured (1.658 at 125 C, 1.71 V) |
 | VCO gain at the preset (MHz/V) | | 205 (199 at -40 C) | not measured (290 at 125 C, 1.71 V) |
 | VCO pushing (MHz/V) | | -437 (-476 at -40 C) | not measured (-102 at 125 C, 1.71 V) |
-| ILFD lock range (GHz), trim code | at most 4.62, at least 4.98 | 4.54 to 5.02, 11 | 4.68 (missed) to 5.01, 3 |
+| ILFD lock range (GHz), trim code | at most 4.62, at least 4.98 | 4.54 to 5.02, 11 | 4.48 to 5.07, 3 (run Q), where run M read 4.68 (missed) to 5.01 |
 | ILFD switch stress (V) | at most 1.89 | 1.71 | 1.89 |
 | pfdcp icp_r1_v (V) | 2.739 to 3.027 | 2.766 | 3.091 (missed) |
 | static phase error (ps) | at most 50 | 2.8 (4.3 at -40 C) | 10.8 (10.0 at 125 C, 1.71 V) |
@@ -617,7 +657,7 @@ these:
 - With slow models and low R and C the lowest band at -40 C reached down only to 4.684 GHz, against
   at most 4.68 GHz.
 - With fast models and high R and C the ILFD's lowest lock edge was 4.68 GHz at trim 3, against at
-  most 4.62 GHz.
+  most 4.62 GHz. With the VCO buffer of run P it reads 4.48 GHz there (run Q).
 - icp_r1 read 3.091 V with fast models and high R and C (Limitations).
 
 The loop's own fit read fc 3.82 MHz with fast models and high R and C, above the 3.75 MHz of the
@@ -630,50 +670,61 @@ These stand open in this release.
 
 - The VCO's smallest swing at ss_125C_1v71 is 1.185 V differential peak (band 0 at 0.40 V), against
   at least 1.2 V (vco_swing). Three attempts are recorded against the row as out of reach (the
-  failure note on the VCO bank and tail), and run A reads the row as unmet and out of reach (Runs).
+  failure note on the VCO bank and tail), and run P reads the row as unmet and out of reach (Runs).
   The larger band bank with 62 tail units is the release. A wider band switch with 64 tail units
   stopped ngspice in the operating point. A tail of 66 units at half the current density met the row
   with 1.253 V at ss, but it moved the bands 20 to 40 MHz down, so at ff_n40C_1v89 the loop locked
   at 0.76 V, where the gain is 282 MHz/V, and fc read 3.85 MHz against 3.75 MHz. More swing at ss
   needs a gain at the lock point that does not rise at ff.
-- Calibration at ss_125C_1v71 keeps band 4 and the loop locks at 0.653 V, 0.20 V below the preset.
-  Bands 3 and 4 are about 97 MHz apart there, and the band that calibration keeps turns on a few
-  counts of the band window, so a few tens of millivolts of preset decide it. In the ten output
-  samples at ss (run A) five kept band 4 and five band 3, with lock points from 0.61 to 1.04 V. A
-  VCO gain nearer the planned 220 MHz/V at ss would give more margin (the failure note on the preset
-  bandgap, Landing at ss).
+- At ss_125C_1v71 the loop's bandwidth falls to 1.24 MHz in one of the two bands that the logic
+  can keep, against at least 2.25 MHz (bandwidth_kept_low, model bench fitted with the ILFD core's
+  extraction, run P). Bands 3 and 4 are about 97 MHz apart there, and a band window reads its floor
+  count or one more with its phase. Band 4 reads 258 or 259 edges and band 3 253 or 254, so the
+  sequencer keeps band 3 in six of the eight combinations. Calibration's emulation reads the floor
+  and keeps band 4, where the loop locks at 0.656 V with 243.5 MHz/V and fc is 3.05 MHz. Band 3
+  meets 4.8 GHz at 1.234 V, where the VCO's gain is 88.8 MHz/V, and fc there is 1.24 MHz with
+  62.0 deg of phase margin. In the ten output samples at ss of run P five kept band 4 and five band
+  3, with lock points from 0.62 to 1.04 V. The VCO's gain peaks near the preset and falls to about
+  half at both ends of the range over which the lock point can spread, a band step and two counts
+  (about 135 MHz at ss). Three attempts on the varactor slices are recorded against the row as out
+  of reach (the failure note on the VCO gain over the lock range). The best read 1.52 MHz at ss and
+  left the bandwidth row at ff only 0.012 MHz inside 3.75 MHz, so it was not kept. Meeting the row
+  needs a loop gain that follows the VCO's, such as a pump current trimmed from counts taken at two
+  control voltages during the band search, a calibration step that the design does not have.
 - The tank's frequency rises for 50 to 150 ns after a plain start as vctrl, the tail gate and the
   varactor gates settle. The vco and outbuf benches, calibration's band windows and oscillator fit,
   and the VCO runs of the model and loop benches now start against that jump (the failure notes on
   the VCO's start drift and on calibration's window start). The fit's copies, which are kicked with
   1.2 pC, still read 70 and 107 MHz above the band trials at the two crossings.
-- 20 mV of 1 MHz supply ripple gives 77.2, 126.7 and 59.8 ps peak-to-peak at the output at tt, ss
-  and ff (ripple_jitter, reported, run A). The VCO's pushing sets it, since 1 MHz lies inside the
-  loop's bandwidth, where the loop takes off only 8 to 13 dB. The tail current carries the pushing,
-  because the tail runs near triode and its reference follows the supply. Three attempts to hold it
-  (a replica mirror, a tail at half the current density, and a tail held by feedback) are recorded
-  in the failure note on the VCO's supply pushing, and none was kept. The third lowered the settled
-  pushing to -96, -161 and -129 MHz/V, but its loop settles 25 to 30 ns after the tank starts, so
-  the vco bench read it unsettled (-455 MHz/V at ss) and vco_reach_above was missed. Settled, its
-  tail still follows iref, which rises about 25 %/V with the supply at ss. With slow models and low
-  R and C the vco bench read -437 MHz/V at 125 C and -476 MHz/V at -40 C (run M), and the outbuf
-  bench has not run there.
+- 20 mV of 1 MHz supply ripple gives 77.5, 126.3 and 59.7 ps peak-to-peak at the output at tt, ss
+  and ff (ripple_jitter, reported, schematic, run P). The VCO's pushing sets it, since 1 MHz lies
+  inside the loop's bandwidth, where the loop takes off only 8 to 13 dB. The tail current carries
+  the pushing, because the tail runs near triode and its reference follows the supply. Three
+  attempts to hold it (a replica mirror, a tail at half the current density, and a tail held by
+  feedback) are recorded in the failure note on the VCO's supply pushing, and none was kept. The
+  third lowered the settled pushing to -96, -161 and -129 MHz/V, but its loop settles 25 to 30 ns
+  after the tank starts, so the vco bench read it unsettled (-455 MHz/V at ss) and vco_reach_above
+  was missed. Settled, its tail still follows iref, which rises about 25 %/V with the supply at ss.
+  With slow models and low R and C the vco bench read -437 MHz/V at 125 C and -476 MHz/V at -40 C
+  (run M), and the outbuf bench has not run there.
 - At the fast and hot crossing the loop showed no lock in run M, because the ILFD slips one cycle
-  after the 1 ns step up (Crossings). More injection at trim 11 or a larger C2 against Icp x Kvco
-  has not been tried.
+  after the 1 ns step up (Crossings). The larger injection of run P's VCO buffer did not change
+  that (run Q). A larger C2 against Icp x Kvco has not been tried.
 - At the passive crossings run M missed bias_iref at both, since the RF sinks go as 1/R^2. With
-  fast models and high R and C it also missed ilfd_lock_low (4.68 GHz) and the vco swing at 125 C
-  and 1.71 V (1.008 V), and the vco bench stopped in the operating point at -40 C. With slow models
-  and low R and C the lowest band at -40 C reached only 4.684 GHz. The loop locked at both passive
-  crossings, but the bandwidth row has not been judged there (Crossings).
+  fast models and high R and C it also missed the vco swing at 125 C and 1.71 V (1.008 V), and the
+  vco bench stopped in the operating point at -40 C. With slow models and low R and C the lowest
+  band at -40 C reached only 4.684 GHz. The loop locked at both passive crossings, but the bandwidth
+  row has not been judged there (Crossings). Run M was made on the earlier VCO buffer, and of its
+  runs at the passive crossings only the ilfd bench with fast models and high R and C has run again
+  on the cells of run P (run Q), where ilfd_lock_low now holds (4.48 GHz).
 - At the fast and hot crossing the preset switches leaked 0.4 uA into vctrl in lock with the preset
   divider in place, about 7 ps of static phase offset at that pump current (the failure note on the
   model's filter leak). It has not been measured there with the bandgap reference.
 - Icp x R1 follows vdd by design, because the pump reference is half of the bias cell's supply
   across 25 units of R1's resistor. Its ideal value is 2.736 V at 1.71 V and 3.024 V at 1.89 V,
-  against 2.739 to 3.027 V, and the bias bench read 2.729 V at the slow and cold crossing (run A).
+  against 2.739 to 3.027 V, and the bias bench read 2.729 V at the slow and cold crossing (run P).
   The row holds at the three corners only. The pfdcp bench read 2.691 V at the fast and hot
-  crossing (run A, pump 319.7 uA, R1 8.42 k), where run J read 2.807 V, and 3.091 V with fast
+  crossing (run P, pump 319.7 uA, R1 8.42 k), where run J read 2.807 V, and 3.091 V with fast
   models and high R and C (run M). The pump adds a spread of its own, since the ratio of its charge
   slope to its DC current moves by 10 % over the corners and crossings (0.981 at the fast and hot
   crossing). A pump reference from a bandgap of the bias cell's own, 0.85 V across 24.5 units of
@@ -686,10 +737,11 @@ These stand open in this release.
   started. The bias cell stands in the history as commit fdba355, taken back by 8b8229f, and the branch
   that held both changes with the rshunt lines was not kept. Both crossings keep under 1 % of
   margin with it.
-- The VCO gain at the preset is 236, 202 and 257 MHz/V at tt, ss and ff (208 and 279 at the
-  crossings, run A), outside the planned 220 MHz/V within 12 %, because the kit scales the
-  varactor's capacitance step by 0.84 at ss and 1.18 at ff. The model is fitted to the measured
-  gain at each corner, and fc and phase margin still hold there. Varactor slices 3 and 4 behind
+- The VCO gain at the preset is 235, 202 and 257 MHz/V at tt, ss and ff (207 and 279 at the
+  crossings, schematic, run P), outside the planned 220 MHz/V within 12 %, because the kit scales
+  the varactor's capacitance step by 0.84 at ss and 1.18 at ff. The model is fitted to the measured
+  gain at each corner, and fc and phase margin hold in the band that calibration's emulation keeps
+  (the band kept at ss, above). Varactor slices 3 and 4 behind
   coupling capacitors of 1.5 and 1.7 times their largest capacitance gave 222, 208 and 216 MHz/V
   (216 and 240 at the crossings) with every vco row held. With the bandgap pump reference the loop
   bench met every row at the three corners on them, but the model bench has not run at ff with
@@ -698,15 +750,15 @@ These stand open in this release.
   back by 31b9d41.
 - The logic's routed block has not been through LVS, since the flow's own LVS step fails as
   installed, and its power has not been estimated.
-- In run A the simulation benches printed 229 CPU-minutes (loop 69, ilfd 52, model 38, pfdcp 25,
-  outbuf 18, vco 18, the rest 9), the flow's steps took about 34 more and the reruns of the faults
-  stage 55, against the 160 core-minutes that the plan allows for the whole run. The spec stage
-  took 64 minutes of wall time (3852 s) and the faults stage 23 (1403 s) on eight cores, with other
-  work on the machine alongside. Cheaper ilfd benches (a shorter settle, runs started from a
-  neighbouring run's state) were tried and changed the lock edges, so none is in this release. The
-  mismatch samples now leave out the direction check's pulled runs, which took 18 and 19 % of a
-  sample's ngspice time in CI. In run N, with that change and nothing else on the machine, the benches
-  printed 182 CPU-minutes and the fault reruns 52, and the whole run took 272 core-minutes.
+- In run P the simulation benches printed 80 CPU-minutes (ilfd 21, loop 20, model 12, pfdcp 8,
+  vco 8, outbuf 7, the rest 3), the flow's steps took about 13 more and the reruns of the faults
+  stage 23. The whole run took 118 core-minutes by /usr/bin/time, against the 160 that the plan
+  allows, and 23 minutes of wall time, with 813 s for the spec stage and 540 s for the faults stage
+  on eight cores. Run P's host is faster than run N's, where the same benches printed 2.2 to 2.7
+  times as much cpu_s (loop 1091 against 405 CPU-s at tt, vco 221 against 95) and the whole run took
+  272 core-minutes. The margin against the plan therefore comes from the host. Cheaper ilfd benches
+  (a shorter settle, runs started from a neighbouring run's state) were tried and changed the lock
+  edges, so none is in this release.
 - The whole transistor loop takes 21 to 43 minutes a corner to settle, so lock is shown by a
   settling run with the oscillator and dividers as stand-ins fitted at the corner, and by two
   transistor runs started in lock and stepped 1 ns each way.
