@@ -124,11 +124,12 @@ edges would take the logic on to the next trim candidate, so it is logged and ke
 kept band other than calibration's own gets a fit of three points 0.25 V apart that bracket its
 lock point inside 0.40 to 1.30 V, moved onto its own band trial, and the filter and the load on
 vctrl are measured at that lock point. A band that does not reach 4.8 GHz inside that window
-leaves the three figures unprinted. In `signoff sim signoff/howvane.toml model --corner CORNER -j 1
---samples 0` (commit d530d31, schematic blocks, model figures) every path keeps band 3 at tt and
-ff. At ss band 4 reads 258 and band 3 253, six of the eight paths keep band 3, and band 3 locks at
-1.226 V with 91.2 MHz/V, so fc reads 1.27 MHz there (62.3 deg) against 3.06 MHz in band 4. The
-kept-band runs took 14 CPU-s at ss and none at tt and ff.
+leaves the three figures unprinted. In the clean-clone run of `.ci/run` on commit 9d28ff6 (its
+model bench is `signoff sim signoff/howvane.toml model --corner CORNER`, schematic blocks with the
+ILFD core's extraction, model figures) every path keeps band 3 at tt and ff. At ss band 4 reads
+258 and band 3 253, six of the eight paths keep band 3, and band 3 locks at 1.234 V with
+88.8 MHz/V, so fc reads 1.24 MHz there (62.0 deg) against 3.05 MHz in band 4. The kept-band runs
+took 13 CPU-s at ss and none at tt and ff.
 
 ## Loop bench
 
@@ -199,27 +200,32 @@ comparison with the model.
 
 ## Results
 
-On the release, with the bandgap preset and the band search on the settled tank, the bench gave
-(`signoff sim signoff/howvane.toml loop model`, schematic blocks with the ILFD core's extraction,
-the same code as the clean-clone run):
+On the release, with the bandgap preset, the band search on the settled tank and the VCO buffer's
+1.3 mA sinks, the bench gave these figures in the clean-clone run of `.ci/run` on commit 9d28ff6
+(its loop bench is `signoff sim signoff/howvane.toml loop --corner CORNER`, schematic blocks with
+the ILFD core's extraction):
 
 | figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
 | trim, band | 7, 3 | 2, 4 | 12, 3 |
-| lock point, gain there | 0.983 V, 215.0 MHz/V | 0.653 V, 244.4 MHz/V | 0.947 V, 266.0 MHz/V |
-| lock_error_ps (limit 100) | 8.8 | 43.2 | 6.6 |
+| lock point, gain there | 0.987 V, 214.0 MHz/V | 0.656 V, 243.5 MHz/V | 0.950 V, 265.7 MHz/V |
+| lock_error_ps (limit 100) | 8.8 | 39.6 | 7.6 |
 | settle_us | 0.170 | 0.609 | 0.103 |
 | preset_v, release_error_mv (limit 20) | 0.8549 V, 4.87 | 0.8534 V, 3.38 | 0.8510 V, 1.02 |
 | preset_hold_mv | 0.022 | 0.024 | 0.011 |
-| drift_up_ps, correction_up_ps, correction_down_ps | 34.8, 184.8, 141.6 | 29.0, 156.0, 112.3 | 19.2, 228.9, 181.7 |
-| vctrl_move_up_mv, vctrl_move_down_mv | 375, -256 | 420, -143 | 356, -300 |
-| power_mw (limit 36 at tt) | 25.58 | 23.21 | 27.69 |
-| step_error_pct (limit 20) | 9.3 | 12.6 | 13.9 |
-| cpu_s | 1460 | 1382 | 1674 |
+| drift_up_ps, correction_up_ps, correction_down_ps | 36.0, 185.4, 141.9 | 29.6, 158.0, 113.0 | 19.2, 228.7, 181.9 |
+| vctrl_move_up_mv, vctrl_move_down_mv | 378, -254 | 419, -144 | 357, -299 |
+| power_mw (limit 36 at tt) | 28.89 | 25.99 | 31.36 |
+| step_error_pct (limit 20) | 9.2 | 12.6 | 13.8 |
+| cpu_s | 405 | 388 | 425 |
 
 At ss the lock point lies 0.20 V below the preset, so the settling run's offset enters +-100 ps
-later than at tt and ff, and lock_error_ps holds the tail of that approach. The earlier runs below
-used the preset divider and band windows read from a plain start.
+later than at tt and ff, and lock_error_ps holds the tail of that approach. The 1.3 mA sinks of the
+VCO buffer and the ILFD's larger tail current account for the rise in power_mw (25.58 mW at tt with
+the earlier buffer, the failure note on the ILFD's trim neighbour). The benches of that run printed
+2.2 to 2.7 times less cpu_s than in the clean-clone run of 8b8229f on another host (loop 405
+against 1091 CPU-s at tt), so its cpu_s does not compare with the CPU figures further down. The
+earlier runs below used the preset divider and band windows read from a plain start.
 
 From `signoff sim signoff/howvane.toml loop --corner CORNER`, on the schematics with estimated wire
 loads. lock_error_ps and settle_us come from the settling run (its VCO, ILFD and dividers are the

@@ -180,8 +180,8 @@ We have taken model_agrees at ss in two attempts:
 2. The lock band's curvature in the plant, as above. The worst response falls from 25.5 to 15.5 % at
    ss, from 15.2 to 12.3 % at tt and from 17.0 to 16.5 % at ff, offline.
 
-These figures are offline. The step_error_pct row of Results stays as the runs printed it with the
-line until the model bench passes kvco2_hz_per_v2 and v_gain and the loop bench is run again.
+These figures are offline. The model bench now passes kvco2_hz_per_v2 and v_gain, and the loop
+bench's own figures with the curvature are those of Results.
 
 ## Random jitter (estimate)
 
@@ -224,38 +224,48 @@ divider path comes far under its share.
 | total | 1.3 (1.14 ps) | 0.294 (0.542 ps) |
 
 The split above and the plot come from the tt fit made before C2's plate was cut to 0.23 pF
-(`--out build/model/tt4`). The final tt fit gives 0.485 ps in all (table below).
+(`--out build/model/tt4`). The tt fit of Results gives 0.492 ps in all.
 
 ## Results
 
-Every figure below comes from the model fitted to schematic block runs, in the model part of the
-loop bench, `signoff sim signoff/howvane.toml loop --corner CORNER` on this release's blocks
-(the model bench makes the same fit). rj_ps is an estimate. lock_time_us runs the RTL in Icarus
-(`tb/lock_time.py`) around the plant fitted at the corner, the worst of eight starting phases and
-window alignments. step_error_pct is the worst of the three responses that the loop bench returns.
-These runs came before the loop bench stopped making rj_ps and lock_time_us, which no loop row
-reads. The model bench makes the same fit and both figures (the runs under CPU time below).
+Every figure below comes from the model fitted to schematic block runs with the ILFD core's
+extraction, in the clean-clone run of `.ci/run` on commit 9d28ff6. The model bench
+(`signoff sim signoff/howvane.toml model --corner CORNER`) printed every figure but the responses,
+which the loop bench (`signoff sim signoff/howvane.toml loop --corner CORNER`) printed from the same
+fit, with the lock band's curvature in the plant. rj_ps is an estimate. lock_time_us runs the RTL
+in Icarus (`tb/lock_time.py`) around the plant fitted at the corner, the worst of eight starting
+phases and window alignments. step_error_pct is the worst of the three responses that the loop
+bench returns. The kept-band figures are taken over every band that the logic can keep (Loop,
+Calibration).
 
 | figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | row |
 |---|---|---|---|---|
-| fc_mhz | 2.85 | 2.95 | 3.53 | 2.25 to 3.75 |
-| pm_deg | 61.5 | 61.7 | 57.8 | at least 55 |
-| bandwidth_mhz | 4.54 | 4.82 | 5.89 | |
-| zero, pole (MHz) | 0.67, 13.5 | 0.50, 10.9 | 0.90, 14.5 | |
-| rj_ps (estimate) | 0.485 | 0.575 | 0.422 | at most 1.5 at tt, stretch 1.2 |
-| lock_time_us | 5.59 | 5.59 | 5.59 | at most 8 |
-| band, trim | 2, 7 | 3, 2 | 2, 12 | |
-| lock point (V) | 0.935 | 0.655 | 0.903 | |
-| Kvco at lock (MHz/V) | 208.6 | 235.3 | 253.3 | |
-| Icp (uA) | 309.6 | 243.0 | 383.0 | |
-| R1 (k), C1 (pF) | 9.30, 25.74 | 11.12, 28.84 | 7.77, 22.80 | |
-| C2 with the load (pF) | 1.34 | 1.38 | 1.51 | |
-| load on vctrl (fF) | 1096 | 1102 | 1296 | |
-| step_error_pct | 15.2 | 25.5 | 17.0 | at most 20 |
+| fc_mhz | 2.92 | 3.05 | 3.68 | 2.25 to 3.75 |
+| pm_deg | 61.8 | 61.5 | 57.9 | at least 55 |
+| bandwidth_mhz | 4.65 | 5.00 | 6.17 | |
+| zero, pole (MHz) | 0.66, 13.9 | 0.50, 10.9 | 0.90, 14.8 | |
+| rj_ps (estimate) | 0.492 | 0.619 | 0.390 | at most 1.5 at tt, stretch 1.2 |
+| lock_time_us | 5.64 | 5.64 | 5.64 | at most 8 |
+| band, trim | 3, 7 | 4, 2 | 3, 12 | |
+| lock point (V) | 0.987 | 0.656 | 0.950 | |
+| Kvco at lock (MHz/V) | 214.0 | 243.5 | 265.7 | |
+| K2 of the lock band (MHz/V^2) | -66.0 | -126.0 | -8.6 | |
+| Icp (uA) | 309.1 | 242.9 | 381.9 | |
+| R1 (k), C1 (pF) | 9.30, 25.76 | 11.12, 28.86 | 7.77, 22.81 | |
+| C2 with the load (pF) | 1.30 | 1.38 | 1.47 | |
+| load on vctrl (fF) | 1056 | 1102 | 1258 | |
+| bands kept | 3 | 3, 4 | 3 | |
+| fc_kept_min_mhz, fc_kept_max_mhz | 2.92, 2.92 | 1.24, 3.05 | 3.68, 3.68 | at least 2.25, at most 3.75 |
+| pm_kept_min_deg | 61.8 | 61.5 | 57.9 | at least 55 |
+| settling run, transistor run up, down (%) | 5.3, 7.4, 9.2 | 2.9, 8.2, 12.6 | 4.5, 11.3, 13.8 | |
+| step_error_pct | 9.2 | 12.6 | 13.8 | at most 20 |
+| cpu_s, model bench | 237 | 226 | 266 | |
 
-At ss the settling run differs from the model by 25.5 % of its peak, while both transistor runs
-differ by 9.3 and 10.9 %. The plant's VCO was a line there. With the lock band's curvature the worst
-falls to 15.5 % at ss (Comparison with the loop runs).
+With the curvature and the pump woken before the release, the settling run follows the model
+within 6 % at every corner, and the step down of the transistor run is the worst response. At ss
+band 3, which the logic keeps in six of eight ways, locks at 1.234 V with 88.8 MHz/V, and fc there
+is 1.24 MHz (62.0 deg), below the 2.25 MHz of bandwidth_kept_low (the failure note on the VCO gain
+over the lock range).
 
 With the settled starts (calibration's band trials and fit, and the bench's VCO runs) the bench at
 tt (`signoff sim signoff/howvane.toml model --corner tt_27C_1v80 -j 1 --samples 0`) kept trim 7
@@ -274,7 +284,7 @@ where they lay 1.36 % below it.
 | lock_time_us | 5.639 | 5.640 |
 | cpu_s | 599 | 658 |
 
-icp_ua, r1_kohm, c1_pf and zero_mhz did not move. ss and ff were not run with the settled starts.
+icp_ua, r1_kohm, c1_pf and zero_mhz did not move. The comparison was made at tt only.
 
 rj_ps carries a numerical spread of about 6 % at tt. Its VCO part rests on the ISF's mean, about
 1 % of its rms, and solver-level changes to the ISF transient move that mean by a factor of two.
@@ -330,9 +340,9 @@ we applied the patch to a copy of this release's tree and ran the model bench at
 
 ## Open items
 
-- step_error_pct misses 20 % at ss_125C_1v71 (25.5 %, against the settling run).
-- The block measurements take 10 to 14 CPU-minutes a corner, and the loop bench repeats all
-  of them but the jitter estimate, the lock time and the ILFD's lock edges, so CI still runs over
-  its 160 core-minutes. The settled starts add a plain band trial of 6 ns and a plain run of the
+- The block measurements take 10 to 14 CPU-minutes a corner on a shared machine, and the loop
+  bench repeats all of them but the jitter estimate, the lock time and the ILFD's lock edges. In
+  the clean-clone run of 9d28ff6 the two benches printed 32 of the benches' 80 CPU-minutes, and
+  on the slower host of the clean-clone run of 8b8229f CI ran over its 160 core-minutes. The settled starts add a plain band trial of 6 ns and a plain run of the
   vco bench's deck (about 60 s at tt). The band trials, the fit and the ISF transient feed figures
   directly, as above, and keep their lengths.
