@@ -68,8 +68,8 @@ its minimum, typical and maximum and the run that made each figure.
 | vco_covers_low (GHz) | at most 4.68 | 4.463 | 4.416 | 4.494 | vco |
 | vco_covers_high (GHz) | at least 4.92 | 5.260 | 5.267 | 5.231 | vco |
 | vco_band_overlap (%) | at least 25 | 49.8 | 36.0 | 59.3 | vco |
-| ilfd_lock_low (GHz) | at most 4.62 | 4.45 | 4.53 | 4.41 | ilfd, extracted layout (the ILFD core's extraction), at the emulated trim code; 4.44 to 4.52 in 10 mismatch samples at tt (4.48 to 4.58 in the 100 of `make mismatch`, on the earlier VCO buffer) |
-| ilfd_lock_high (GHz) | at least 4.98 | 5.07 | 5.04 | 5.11 | ilfd, extracted layout (the ILFD core's extraction), at the emulated trim code; 5.06 to 5.12 in 10 mismatch samples at tt (5.00 to 5.06 in the 100 of `make mismatch`, on the earlier VCO buffer) |
+| ilfd_lock_low (GHz) | at most 4.62 | 4.45 | 4.53 | 4.41 | ilfd, extracted layout (the ILFD core's extraction), at the emulated trim code; 4.44 to 4.52 in 10 mismatch samples at tt (4.43 to 4.52 in the 100 of `make mismatch`) |
+| ilfd_lock_high (GHz) | at least 4.98 | 5.07 | 5.04 | 5.11 | ilfd, extracted layout (the ILFD core's extraction), at the emulated trim code; 5.06 to 5.12 in 10 mismatch samples at tt (5.05 to 5.12 in the 100 of `make mismatch`) |
 | jitter (ps, estimate) | at most 1.5 at tt | 0.492 | 0.619 | 0.390 | model, fitted with the ILFD core's extraction |
 | ref_spur (dBc) | at most -42 at ss | -79.0 | -76.0 | -81.2 | pfdcp |
 | static_phase_error (ps) | at most 50 | 8.1 | 6.1 | 10.0 | pfdcp |

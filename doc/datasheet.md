@@ -246,7 +246,7 @@ there.
 | Q | on the cells of run P (tree of commit 40befab), extracted ILFD core: the ilfd bench at the two crossings, `signoff sim signoff/howvane.toml ilfd -j 1 --samples 0 --corner ss_125C_1v71 --at temp=-40` and `--corner ff_n40C_1v89 --at temp=125 --at vdd=1.71`, the ilfd bench at ff_n40C_1v89_rc_high from the configuration that `make crossings` writes, and the loop bench at the fast and hot crossing | ILFD and its buffers, Crossings, and the failure note on the ILFD's trim neighbour |
 | F | `signoff sim signoff/howvane.toml bias --corner CORNER` at the three corners, schematic, on the bias cell of this release (run P runs the bias bench at the crossings only) | VCO, output buffer and bias, Bias |
 | J | the clean-clone run of `.ci/run` on the previous release (commit dad4c10) | README of that release, Results |
-| K | `make mismatch`: `signoff sim signoff/howvane.toml ilfd --corner tt_27C_1v80 --samples 100` on the tree at d9c636c, extracted, with the VCO buffer's earlier 0.65 mA sinks, 0.17 pF coupling and 8.9 k feed | Sweep: mismatch |
+| K | `make mismatch`: `signoff sim signoff/howvane.toml ilfd --corner tt_27C_1v80 --samples 100` on the tree at 253f8e7, whose cells are run P's, extracted, 10397 CPU-s | Sweep: mismatch |
 | M | `make crossings` on the cells of commit 683cab9 (the VCO buffer's earlier 0.65 mA sinks and 0.17 pF coupling), with the pll_core decks' TSPC stages started by initial condition: `signoff sim signoff/howvane.toml BENCH --samples 0` for every block's shortest bench and the loop at the two crossings, and the bias, preset, vco, ilfd, pfdcp and loop benches at slow models with low R and C (ss_125C_1v71_rc_low) and fast models with high R and C (ff_n40C_1v89_rc_high), corners that the sweep adds to signoff/howvane.toml in a configuration of its own; extracted ILFD core in the ilfd and loop benches, schematic elsewhere | Sweep: crossings |
 
 Run P ended with SIGNOFF PASS for signoff/ilfd.toml and SIGNOFF OPEN for signoff/howvane.toml,
@@ -513,9 +513,8 @@ um2, run P). The coils stay outside it as pi models, and the other blocks are no
 
 Run P simulates fixed-seed mismatch on the ILFD (10 samples at tt, extracted core), on the output
 path (10 samples at ss, schematic) and on the preset reference (20 samples at tt, schematic).
-`make mismatch` runs the ILFD rows over 100 samples at tt (run K). Run K was made with the VCO
-buffer's earlier 0.65 mA sinks and 0.17 pF coupling and has not been run again since the buffer
-changed, so its figures describe the earlier ILFD drive, not this release's.
+`make mismatch` runs the ILFD rows over 100 samples at tt (run K, on this release's cells), and
+every sample met both rows.
 
 | figure | samples | min | max | unit | from | run |
 |---|---|---|---|---|---|---|
@@ -523,8 +522,8 @@ changed, so its figures describe the earlier ILFD drive, not this release's.
 | ilfd lock_high_ghz at tt | 10 | 5.06 | 5.12 | GHz | extracted | P |
 | ilfd trim_code at tt | 10 | 6 | 7 | | extracted | P |
 | ilfd current_ma at tt | 10 | 2.57 | 3.25 | mA | extracted | P |
-| ilfd lock_low_ghz at tt, earlier VCO buffer | 100 | 4.48 | 4.58 | GHz | extracted | K |
-| ilfd lock_high_ghz at tt, earlier VCO buffer | 100 | 5.00 | 5.06 | GHz | extracted | K |
+| ilfd lock_low_ghz at tt | 100 | 4.43 | 4.52 | GHz | extracted | K |
+| ilfd lock_high_ghz at tt | 100 | 5.05 | 5.12 | GHz | extracted | K |
 | outbuf duty_pct at ss | 10 | 49.36 | 50.17 | % | schematic | P |
 | outbuf swing_mv at ss | 10 | 530 | 665 | mV | schematic | P |
 | outbuf crossing_v at ss | 10 | 1.580 | 1.603 | V | schematic | P |

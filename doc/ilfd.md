@@ -435,9 +435,9 @@ folded netlist as the cell's extraction), mostly because Magic counts the tail d
 folding counts it once (see the failure note on the extracted core running slow).
 
 The CPU times come from a machine running five or six simulations at once, where the slowest extracted
-run took 10.4 minutes. In the clean-clone run of `.ci/run` for this release the extracted core gave the
-same edges at the three corners, and 4.49 to 4.58 GHz low and 5.01 to 5.06 GHz high over the ten
-mismatch samples at tt, in 428 to 461 CPU-s each. The loop, model and calibration benches simulate the
-extraction too (README, Results). At the crossings the extraction locked from 4.55 to 5.05 GHz with ss models
-at -40 C (trim 2) and from 4.55 to 5.03 GHz with ff models at 125 C and 1.71 V (trim 11), on the
+run took 10.4 minutes. In the clean-clone run of `.ci/run` on commit 683cab9, with the VCO buffer's
+earlier 0.65 mA sinks, the extracted core gave the same edges at the three corners, and 4.49 to 4.58 GHz
+low and 5.01 to 5.06 GHz high over the ten mismatch samples at tt, in 428 to 461 CPU-s each. The loop, model and calibration benches simulate the
+extraction too (README, Results). With that buffer the extraction locked at the crossings from 4.55 to 5.05 GHz with
+ss models at -40 C (trim 2) and from 4.55 to 5.03 GHz with ff models at 125 C and 1.71 V (trim 11), on the
 bench of Results, Run time.
