@@ -144,23 +144,19 @@ At the crossings (slow models at -40 C, and fast models at 125 C and 1.71 V) eve
 keeps was met in run P: vco swing 1.256 and 1.321 V with coverage 4.624 to 5.606 and 4.348 to
 5.023 GHz, bias irefs 21.1 and 28.7 uA, static phase error 3.8 and 8.0 ps.
 
-`make crossings` ran on the cells of commit 683cab9, before the VCO buffer's change, in 30 runs,
-and 8 of them failed. It covers every block's shortest bench and the loop at both crossings, and
-the bias, preset, vco, ilfd, pfdcp and loop benches at the passive crossings (slow models with low
-R and C, fast models with high R and C). The pll_core decks start the TSPC stages by initial
-condition, so the loop's operating point converges at the slow and cold crossing, where the loop
-locked and met every row. At the fast and hot crossing the loop showed no lock, because the ILFD
-slips one cycle after the 1 ns step up, and icp_r1 read 2.691 V. The loop locked at both passive
-crossings. There the RF sinks missed bias_iref (34.6 and 18.6 uA), and with fast models and high R
-and C the ILFD's lowest lock edge was 4.68 GHz, the vco swing at 125 C and 1.71 V was 1.008 V, the
-vco bench stopped in the operating point at -40 C, and icp_r1 read 3.091 V. With slow models and
-low R and C the lowest band at -40 C reached only 4.684 GHz.
-
-On the cells of run P the ilfd bench ran again at both crossings and with fast models and high R
-and C, by the commands of the failure note on the ILFD's trim neighbour. Every trim code that the
-search can keep locked from 4.51 GHz or lower to 5.04 GHz or higher at the crossings, and trim 3
-locked from 4.48 to 5.07 GHz with fast models and high R and C, where the sweep had read 4.68 GHz.
-The loop bench, run again at the fast and hot crossing, still slipped once after the step up. The
+`make crossings` ran on the tree at 253f8e7, whose cells are run P's, in 30 runs and 4783 CPU-s,
+and 7 of them failed (Sweep: crossings, run M of the Howvane datasheet). It covers every
+block's shortest bench and the loop at both crossings, and the bias, preset, vco, ilfd, pfdcp and
+loop benches at the passive crossings (slow models with low R and C, fast models with high R and
+C), with the ILFD core's extraction in the ilfd and loop benches and the schematic elsewhere. At the
+slow and cold crossing every bench met its rows, and the loop locked. At the fast and hot crossing
+the loop showed no lock, because the ILFD slips once after the 1 ns step up (33 tank cycles in a
+divider cycle at trim 11 and band 6), and icp_r1 read 2.691 V. The loop locked at both passive
+crossings. There the RF sinks missed bias_iref (34.6 and 18.6 uA). With fast models and high R and
+C the vco bench gave no figure at -40 C and 1.89 V, where its 1.86 V start deck failed, its swing at
+125 C and 1.71 V was 1.009 V, and icp_r1 read 3.091 V. With slow models and low R and C the lowest
+band at -40 C reached only 4.683 GHz. The ILFD met every row at all four crossings, and every trim
+code that the search can keep locked from 4.51 GHz or lower to 5.02 GHz or higher there. The
 Howvane datasheet (Crossings) gives every figure with its run, and the misses stand in
 signoff/pending.
 

@@ -201,8 +201,8 @@ Note that preset must be held from reset. The preset reference draws current onl
 high. From 0 V and from vdd it brings vctrl and the C1 node within 10 mV of its voltage in 617, 935
 and 417 ns at tt, ss and ff (preset_settling of the preset bench, schematic, run P), and vctrl in
 938 and 715 ns at the slow and cold and the fast and hot crossings (preset_ns of the bias bench,
-schematic, run P). The preset bench settled in 696 and 572 ns at the passive crossings (run M).
-The band search, which first reads the VCO at the preset voltage, starts 1.93 us after reset
+schematic, run P). The preset bench settled in 696 and 572 ns at the passive crossings (schematic,
+run M). The band search, which first reads the VCO at the preset voltage, starts 1.93 us after reset
 release, and the 1.07 us that the sequencer waits after it raises preset for a retry covers the
 settling from either rail.
 
@@ -243,11 +243,10 @@ there.
 |---|---|---|
 | P | the clean-clone run of `.ci/run` on commit 9d28ff6 with an empty HOME: `signoff run signoff/ilfd.toml` and `signoff run signoff/howvane.toml`, faults included; extracted ILFD core in the ilfd, model and loop benches, schematic elsewhere | README, Results and CPU time |
 | N | the clean-clone run of `.ci/run` on commit 8b8229f, before the VCO buffer's 1.3 mA sinks and the rows over the trim codes and bands that the logic can keep: the same commands, run with nothing else on a slower host | README, CPU time |
-| Q | on the cells of run P (tree of commit 40befab), extracted ILFD core: the ilfd bench at the two crossings, `signoff sim signoff/howvane.toml ilfd -j 1 --samples 0 --corner ss_125C_1v71 --at temp=-40` and `--corner ff_n40C_1v89 --at temp=125 --at vdd=1.71`, the ilfd bench at ff_n40C_1v89_rc_high from the configuration that `make crossings` writes, and the loop bench at the fast and hot crossing | ILFD and its buffers, Crossings, and the failure note on the ILFD's trim neighbour |
 | F | `signoff sim signoff/howvane.toml bias --corner CORNER` at the three corners, schematic, on the bias cell of this release (run P runs the bias bench at the crossings only) | VCO, output buffer and bias, Bias |
 | J | the clean-clone run of `.ci/run` on the previous release (commit dad4c10) | README of that release, Results |
 | K | `make mismatch`: `signoff sim signoff/howvane.toml ilfd --corner tt_27C_1v80 --samples 100` on the tree at 253f8e7, whose cells are run P's, extracted, 10397 CPU-s | Sweep: mismatch |
-| M | `make crossings` on the cells of commit 683cab9 (the VCO buffer's earlier 0.65 mA sinks and 0.17 pF coupling), with the pll_core decks' TSPC stages started by initial condition: `signoff sim signoff/howvane.toml BENCH --samples 0` for every block's shortest bench and the loop at the two crossings, and the bias, preset, vco, ilfd, pfdcp and loop benches at slow models with low R and C (ss_125C_1v71_rc_low) and fast models with high R and C (ff_n40C_1v89_rc_high), corners that the sweep adds to signoff/howvane.toml in a configuration of its own; extracted ILFD core in the ilfd and loop benches, schematic elsewhere | Sweep: crossings |
+| M | `make crossings` on the tree at 253f8e7, whose cells are run P's: `signoff sim signoff/howvane.toml BENCH --samples 0` for every block's shortest bench and the loop at the two crossings, and the bias, preset, vco, ilfd, pfdcp and loop benches at slow models with low R and C (ss_125C_1v71_rc_low) and fast models with high R and C (ff_n40C_1v89_rc_high), run as `signoff sim build/signoff/sweeps/crossings.toml BENCH --corner CORNER --samples 0` from the configuration that the sweep writes to add these corners to signoff/howvane.toml; extracted ILFD core in the ilfd and loop benches, schematic elsewhere; 4783 CPU-s on the host of run P | Sweep: crossings |
 
 Run P ended with SIGNOFF PASS for signoff/ilfd.toml and SIGNOFF OPEN for signoff/howvane.toml,
 and `.ci/run` exited 0. The spec stage passed 65 of its 67 rows in 813 s of wall time. The two rows
@@ -265,8 +264,7 @@ The crossing runs add `--corner ss_125C_1v71 --at temp=-40` (slow and cold) or `
 ff_n40C_1v89 --at temp=125 --at vdd=1.71` (fast and hot at low supply) to the command. Run P makes
 the crossings of the vco, bias and pfdcp benches, which rows of the project read. Run M adds the
 other benches there and the passive crossings, which pair slow models with the low resistor and
-capacitor corner and fast models with the high one (Crossings). Run Q makes the ILFD's crossings
-again with the VCO buffer of run P.
+capacitor corner and fast models with the high one (Crossings).
 
 ## Electrical characteristics
 
@@ -548,14 +546,8 @@ and pfdcp benches there, where rows of the project read them (Rows at the crossi
 runs every block's shortest bench and the loop at both crossings. It also runs the bias, preset,
 vco, ilfd, pfdcp and loop benches at the passive crossings, slow models with low R and C (125 C,
 1.71 V) and fast models with high R and C (-40 C, 1.89 V), where a bench whose rows name a
-temperature is run at that temperature too. Its 30 runs took 11214 CPU-s, and 8 of them failed.
-Run M was made on the cells of commit 683cab9, before the VCO buffer's 1.3 mA sinks and 0.33 pF
-coupling, and has not been made again. Its pfd, divider, bias and preset figures come from cells
-that have not changed since. Its ilfd, outbuf and loop figures, and its vco and pfdcp figures at
-the passive crossings, come from the earlier VCO buffer. Run Q makes the ilfd bench's figures at
-both crossings and with fast models and high R and C again on the cells of run P, and runs the loop
-bench at the fast and hot crossing. The ILFD core is extracted in the ilfd and loop benches, and every other
-figure is from the schematic.
+temperature is run at that temperature too. Its 30 runs took 4783 CPU-s, and 7 of them failed. The
+ILFD core is extracted in the ilfd and loop benches, and every other figure is from the schematic.
 
 The pll_core decks start the TSPC stages by initial condition, so the loop's operating point now
 converges at the slow and cold crossing (the failure note on the loop's operating point at the
@@ -581,85 +573,81 @@ crossing). At tt only the figures of the stepped transistor runs moved, within t
 | div and div8 edges (ps) | 48.2, 62.7 | 49.9, 62.2 | M |
 | TSPC toggle limit (GHz) | 5.59 | 7.08 | M |
 | TSPC chain current (uA) | 153.7 | 171.9 | M |
-| ILFD emulated trim code, codes the search can keep | 2; 2 and 3 | 11; 11 and 12 | Q |
-| ILFD lock range at each kept code (GHz) | 4.48 to 5.11 at 2, 4.43 to 5.06 at 3 | 4.51 to 5.08 at 11, 4.46 to 5.04 at 12 | Q |
-| lock_low_kept_ghz, lock_high_kept_ghz (GHz), limits at most 4.62 and at least 4.98 | 4.48, 5.06 | 4.51, 5.04 | Q |
-| ILFD switch stress (V), direction errors | 1.71, 0 | 1.71, 0 | Q |
-| ILFD core and buffer current (mA) | 2.64 | 3.10 | Q |
-| ILFD lock range (GHz), trim code, earlier VCO buffer | 4.55 to 5.05, 2 | 4.55 to 5.03, 11 | M |
-| output band, lock point (V), earlier VCO buffer | 1, 0.870 | 6, 0.743 | M |
-| output swing (mV), crossing point (V), earlier VCO buffer | 496, 1.612 | 515, 1.602 | M |
-| output duty cycle (%), earlier VCO buffer | 49.95 | 49.98 | M |
-| ripple_jitter_ps, peak-to-peak (ps), earlier VCO buffer | 115.0 | 76.7 | M |
-| loop trim, band, lock point (V), earlier VCO buffer | 2, 1, 0.780 | 11, 6, 0.784 | M |
-| loop fit fc (MHz), phase margin (deg), earlier VCO buffer | 2.86, 62.9 | 3.47, 57.3 | M |
-| loop lock_error_ps, limit 100 | 22.6 | 6667, no lock (missed, and again in run Q) | M |
-| model_agrees (%), limit 20, earlier VCO buffer | 9.8 | 18.6 | M |
-| loop release_error_mv, preset_hold_mv, earlier VCO buffer | 0.12, 0.031 | 6.40, 0.014 | M |
-| loop power (mW), earlier VCO buffer | 19.65 | 26.66 | M |
+| ILFD emulated trim code, lock range there (GHz) | 2, 4.48 to 5.11 | 11, 4.51 to 5.08 | M |
+| lock_low_kept_ghz, lock_high_kept_ghz (GHz) with their codes, limits at most 4.62 and at least 4.98 | 4.48 at 2, 5.06 at 3 | 4.51 at 11, 5.04 at 12 | M |
+| ILFD switch stress (V), direction errors | 1.71, 0 | 1.71, 0 | M |
+| ILFD core and buffer current (mA) | 2.64 | 3.10 | M |
+| output band, lock point (V) | 1, 0.875 | 6, 0.744 | M |
+| output swing (mV), crossing point (V) | 496, 1.612 | 515, 1.602 | M |
+| output duty cycle (%) | 49.95 | 49.98 | M |
+| ripple_jitter_ps, peak-to-peak (ps) | 115.0 | 76.5 | M |
+| loop trim, band, lock point (V) | 2, 1, 0.785 | 11, 6, 0.786 | M |
+| loop fit fc (MHz), phase margin (deg) | 2.85, 62.9 | 3.46, 57.3 | M |
+| loop lock_error_ps, limit 100 | 23.1 | 6667, no lock (missed) | M |
+| model_agrees (%), limit 20 | 9.6 | 18.6 | M |
+| loop release_error_mv, preset_hold_mv | 0.12, 0.030 | 6.40, 0.014 | M |
+| loop power (mW) | 22.45 | 29.74 | M |
 
-At the slow and cold crossing every row of run M was met, and run Q met both of the ILFD's
-kept-code rows at both crossings. The loop of run M locked, and its step up was taken back by 140 ps against 9 ps of
-drift. At the fast and hot crossing the loop and pfdcp benches missed rows:
+The ilfd and loop figures are with the extracted ILFD core, the others from the schematic. At the
+slow and cold crossing every row of run M was met, the ILFD's kept-code rows among them. The loop
+locked, and its step up was taken back by 140 ps against 6.5 ps of drift. At the fast and hot
+crossing the ILFD met every row, and the loop and pfdcp benches missed rows:
 
 - The loop showed no lock in run M. One divider cycle after the 1 ns step up held 33 tank cycles,
-  so the ILFD slipped once. The first pump pulse after the step lifts vctrl from 0.745 to 0.899 V.
-  The tank stays inside the ILFD's lock range at trim 11 (4.55 to 5.03 GHz), so it is the speed of
-  the change that the ILFD does not follow, as in the transistor run made there by hand before
-  (Loop, Results). Every other row of the loop bench was met there. The VCO buffer of run P puts
-  0.28 V of injection on the ILFD tail gate at tt instead of 0.21 V, and the loop bench of run Q
-  still showed one slip after the step up there, so more injection of that size does not address
+  so the ILFD slipped once (trim 11, band 6). The step moved vctrl by 340 mV, about 97 MHz at the
+  fitted 285 MHz/V, which leaves the tank inside the ILFD's lock range at trim 11 (4.51 to 5.08
+  GHz). It is the speed of the change that the ILFD does not follow, as in the transistor run made
+  there by hand before (Loop, Results). Every other row of the loop bench was met there. The VCO
+  buffer of this release puts 0.28 V of injection on the ILFD tail gate at tt against 0.21 V with
+  its earlier 0.65 mA sinks, and the slip remains, so more injection of that size does not address
   it. A larger C2 against Icp x Kvco at that crossing has not been tried.
-- icp_r1 read 2.691 V in the pfdcp bench, in run P as in run M (Limitations).
+- icp_r1 read 2.691 V in the pfdcp bench, in run P and in run M (Limitations).
 
 ### Passive crossings
 
 Figures are at the passive corner's own point unless the row or a parenthesis names another
-temperature. All are from run M, with the earlier VCO buffer in the vco, ilfd, pfdcp and loop
-benches, apart from the ILFD's lock range with fast models and high R and C, which run Q made again
-on the cells of run P.
+temperature. All are from run M, the ilfd and loop benches' with the extracted ILFD core and the
+others from the schematic.
 
 | figure | limit | slow, low R and C (125 C, 1.71 V) | fast, high R and C (-40 C, 1.89 V) |
 |---|---|---|---|
 | bias_iref_cold, least RF sink at -40 C (uA) | at least 20 | 28.1 | 18.6 (missed) |
 | bias_iref_hot, largest RF sink at 125 C and 1.71 V (uA) | at most 30 | 34.6 (missed) | 21.6 |
 | preset reference (V), settling (ns) | 0.83 to 0.87, at most 1070 | 0.853, 696 | 0.851, 572 |
-| VCO coverage (GHz) | at most 4.68, at least 4.92 | 4.525 to 5.224 (4.684, missed, to 5.460 at -40 C) | not measured (4.271 to 5.123 at 125 C, 1.71 V) |
-| VCO swing (V) | at least 1.2 | 1.389 (1.496 at -40 C) | not measured (1.008, missed, at 125 C, 1.71 V) |
-| VCO band overlap (%) | at least 25 | 49.95 (49.7 at -40 C) | not measured (52.2 at 125 C, 1.71 V) |
-| VCO reach below and above the preset (MHz) | at least 60 | 69.9, 65.5 (74.9, 71.4 at -40 C) | not measured (73.6, 89.3 at 125 C, 1.71 V) |
+| VCO coverage (GHz) | at most 4.68, at least 4.92 | 4.525 to 5.223 (4.683, missed, to 5.459 at -40 C) | not measured (4.271 to 5.123 at 125 C, 1.71 V) |
+| VCO swing (V) | at least 1.2 | 1.390 (1.497 at -40 C) | not measured (1.009, missed, at 125 C, 1.71 V) |
+| VCO band overlap (%) | at least 25 | 49.99 (49.69 at -40 C) | not measured (52.13 at 125 C, 1.71 V) |
+| VCO reach below and above the preset (MHz) | at least 60 | 69.8, 65.5 (74.8, 71.3 at -40 C) | not measured (73.6, 89.3 at 125 C, 1.71 V) |
 | VCO switch stress (V) | at most 1.89 | 1.599 | not measured (1.658 at 125 C, 1.71 V) |
-| VCO gain at the preset (MHz/V) | | 205 (199 at -40 C) | not measured (290 at 125 C, 1.71 V) |
-| VCO pushing (MHz/V) | | -437 (-476 at -40 C) | not measured (-102 at 125 C, 1.71 V) |
-| ILFD lock range (GHz), trim code | at most 4.62, at least 4.98 | 4.54 to 5.02, 11 | 4.48 to 5.07, 3 (run Q), where run M read 4.68 (missed) to 5.01 |
-| ILFD switch stress (V) | at most 1.89 | 1.71 | 1.89 |
+| VCO gain at the preset (MHz/V) | | 205 (200 at -40 C) | not measured (290 at 125 C, 1.71 V) |
+| VCO pushing (MHz/V) | | -434 (-476 at -40 C) | not measured (-102 at 125 C, 1.71 V) |
+| ILFD emulated trim code, lock range there (GHz) | at most 4.62, at least 4.98 | 11, 4.50 to 5.06 | 3, 4.48 to 5.07 |
+| lock_low_kept_ghz, lock_high_kept_ghz (GHz) with their codes | at most 4.62, at least 4.98 | 4.50 at 11, 5.02 at 12 | 4.48 at 3, 5.07 at 3 |
+| ILFD switch stress (V), direction errors | at most 1.89, at most 0 | 1.71, 0 | 1.89, 0 |
 | pfdcp icp_r1_v (V) | 2.739 to 3.027 | 2.766 | 3.091 (missed) |
 | static phase error (ps) | at most 50 | 2.8 (4.3 at -40 C) | 10.8 (10.0 at 125 C, 1.71 V) |
 | reference spur (dBc) | at most -42 | -71.5 | -83.9 |
-| loop trim, band, lock point (V) | | 11, 3, 0.845 | 3, 3, 0.891 |
-| loop fit fc (MHz), phase margin (deg) | | 2.47, 59.8 | 3.82, 57.3 |
-| loop lock_error_ps | at most 100 | 5.4 | 5.8 |
-| model_agrees (%) | at most 20 | 9.5 | 14.0 |
+| loop trim, band, lock point (V) | | 11, 3, 0.850 | 3, 3, 0.894 |
+| loop fit fc (MHz), phase margin (deg) | | 2.46, 59.8 | 3.81, 57.4 |
+| loop lock_error_ps | at most 100 | 5.3 | 6.1 |
+| model_agrees (%) | at most 20 | 9.3 | 13.8 |
 | loop release_error_mv, preset_hold_mv | at most 20 | 2.80, 0.022 | 1.44, 0.007 |
-| loop power (mW) | at most 36 | 28.24 | 21.47 |
+| loop power (mW) | at most 36 | 31.34 | 24.58 |
 
-The loop locked at both passive crossings and met every row of its bench there. The misses are
-these:
+The ILFD met every row at both passive crossings, and the loop locked there and met every row of
+its bench. The misses are these:
 
 - The RF sinks follow the resistor corner, because the constant-gm current goes as 1/R^2.
   bias_iref read 34.6 uA with low R and C at 125 C and 18.6 uA with high R and C at -40 C, against
   20 to 30 uA.
-- With fast models and high R and C both vco runs at -40 C and 1.89 V stopped in the operating
-  point of the 1.86 V start run. ngspice reported "out of range for cosh" on the kit's varactor
-  during gmin stepping, so no figure was measured there. The run at 125 C and 1.71 V swung 1.008 V
-  against at least 1.2 V.
-- With slow models and low R and C the lowest band at -40 C reached down only to 4.684 GHz, against
+- With fast models and high R and C the vco bench gave no figure at -40 C and 1.89 V, where its
+  1.86 V start deck failed with an ngspice error. The run at 125 C and 1.71 V swung 1.009 V against
+  at least 1.2 V.
+- With slow models and low R and C the lowest band at -40 C reached down only to 4.683 GHz, against
   at most 4.68 GHz.
-- With fast models and high R and C the ILFD's lowest lock edge was 4.68 GHz at trim 3, against at
-  most 4.62 GHz. With the VCO buffer of run P it reads 4.48 GHz there (run Q).
 - icp_r1 read 3.091 V with fast models and high R and C (Limitations).
 
-The loop's own fit read fc 3.82 MHz with fast models and high R and C, above the 3.75 MHz of the
+The loop's own fit read fc 3.81 MHz with fast models and high R and C, above the 3.75 MHz of the
 bandwidth row. That row is judged by the model bench, which run M does not include, so the
 bandwidth there has not been judged.
 
@@ -704,18 +692,19 @@ These stand open in this release.
   third lowered the settled pushing to -96, -161 and -129 MHz/V, but its loop settles 25 to 30 ns
   after the tank starts, so the vco bench read it unsettled (-455 MHz/V at ss) and vco_reach_above
   was missed. Settled, its tail still follows iref, which rises about 25 %/V with the supply at ss.
-  With slow models and low R and C the vco bench read -437 MHz/V at 125 C and -476 MHz/V at -40 C
-  (run M), and the outbuf bench has not run there.
-- At the fast and hot crossing the loop showed no lock in run M, because the ILFD slips one cycle
-  after the 1 ns step up (Crossings). The larger injection of run P's VCO buffer did not change
-  that (run Q). A larger C2 against Icp x Kvco has not been tried.
-- At the passive crossings run M missed bias_iref at both, since the RF sinks go as 1/R^2. With
-  fast models and high R and C it also missed the vco swing at 125 C and 1.71 V (1.008 V), and the
-  vco bench stopped in the operating point at -40 C. With slow models and low R and C the lowest
-  band at -40 C reached only 4.684 GHz. The loop locked at both passive crossings, but the bandwidth
-  row has not been judged there (Crossings). Run M was made on the earlier VCO buffer, and of its
-  runs at the passive crossings only the ilfd bench with fast models and high R and C has run again
-  on the cells of run P (run Q), where ilfd_lock_low now holds (4.48 GHz).
+  With slow models and low R and C the vco bench read -434 MHz/V at 125 C and -476 MHz/V at -40 C
+  (run M, schematic), and the outbuf bench has not run there.
+- At the fast and hot crossing the loop showed no lock in run M (schematic, with the ILFD core
+  extracted), because the ILFD slips once after the 1 ns step up, where one divider cycle held 33
+  tank cycles at trim 11 and band 6 (Crossings). The VCO buffer's larger injection did not remove
+  the slip, and a larger C2 against Icp x Kvco has not been tried.
+- At the passive crossings run M (schematic) missed bias_iref at both, 34.6 uA with low R and C at
+  125 C and 18.6 uA with high R and C at -40 C, since the RF sinks go as 1/R^2. With fast models
+  and high R and C the vco bench gave no figure at -40 C and 1.89 V, where its 1.86 V start deck
+  failed, and its run at 125 C and 1.71 V swung 1.009 V. With slow models and low R and C the
+  lowest band at -40 C reached only 4.683 GHz. The ILFD met every row at all four crossings (run M,
+  extracted). The loop locked at both passive crossings, but the bandwidth row has not been judged
+  there (Crossings).
 - At the fast and hot crossing the preset switches leaked 0.4 uA into vctrl in lock with the preset
   divider in place, about 7 ps of static phase offset at that pump current (the failure note on the
   model's filter leak). It has not been measured there with the bandgap reference.
@@ -724,9 +713,9 @@ These stand open in this release.
   against 2.739 to 3.027 V, and the bias bench read 2.729 V at the slow and cold crossing (run P).
   The row holds at the three corners only. The pfdcp bench read 2.691 V at the fast and hot
   crossing (run P, pump 319.7 uA, R1 8.42 k), where run J read 2.807 V, and 3.091 V with fast
-  models and high R and C (run M). The pump adds a spread of its own, since the ratio of its charge
-  slope to its DC current moves by 10 % over the corners and crossings (0.981 at the fast and hot
-  crossing). A pump reference from a bandgap of the bias cell's own, 0.85 V across 24.5 units of
+  models and high R and C (run M, schematic). The pump adds a spread of its own, since the ratio of
+  its charge slope to its DC current moves by 10 % over the corners and crossings (0.981 at the
+  fast and hot crossing). A pump reference from a bandgap of the bias cell's own, 0.85 V across 24.5 units of
   R1's resistor, met every pfdcp row at the corners and both crossings (2.753 to 2.999 V), and with
   the coupled varactor slices below every row of the loop bench at the three corners. The model
   bench's divider chain noise deck then lost its operating point at ff_n40C_1v89, so the cell was

@@ -298,9 +298,24 @@ the ILFD core idled at 1.01 mA with the VCO off (1.31 mA at ss_125C_1v71 and 1.3
 free-running tank swung 0.14 to 0.18 V peak over the codes that the search visits, on which the
 buffer switches.
 
-The two other crossings of the earlier table (ss transistors with low R and C at 125 C, ff with high
-R and C at -40 C and 1.89 V) need corner headers that signoff does not build, and were not rerun
-with the present trim bank.
+`make crossings` ran the bench again at both crossings on this release's cells (tree 253f8e7,
+extracted core), and every figure that it prints matched the table (Sweep: crossings). It also runs
+the bench at the passive crossings, ss models with low R and C at 125 C and 1.71 V and ff models
+with high R and C at -40 C and 1.89 V, from a configuration of its own that adds those corners. The
+ILFD met every row at both:
+
+| figure | ss, low R and C, 125 C, 1.71 V | ff, high R and C, -40 C, 1.89 V |
+|---|---|---|
+| trim_code | 11 | 3 |
+| f_free_ghz | 2.3926 | 2.3800 |
+| lock_low_ghz | 4.50 | 4.48 |
+| lock_high_ghz | 5.06 | 5.07 |
+| lock_low_kept_ghz | 4.50 (code 11) | 4.48 (code 3) |
+| lock_high_kept_ghz | 5.02 (code 12) | 5.07 (code 3) |
+| switch_stress_v | 1.71 | 1.89 |
+| direction_errors | 0 | 0 |
+| current_ma | 2.81 | 3.12 |
+| CPU time (s) | 172 | 121 |
 
 ## Layout
 
@@ -438,6 +453,4 @@ The CPU times come from a machine running five or six simulations at once, where
 run took 10.4 minutes. In the clean-clone run of `.ci/run` on commit 683cab9, with the VCO buffer's
 earlier 0.65 mA sinks, the extracted core gave the same edges at the three corners, and 4.49 to 4.58 GHz
 low and 5.01 to 5.06 GHz high over the ten mismatch samples at tt, in 428 to 461 CPU-s each. The loop, model and calibration benches simulate the
-extraction too (README, Results). With that buffer the extraction locked at the crossings from 4.55 to 5.05 GHz with
-ss models at -40 C (trim 2) and from 4.55 to 5.03 GHz with ff models at 125 C and 1.71 V (trim 11), on the
-bench of Results, Run time.
+extraction too (README, Results).

@@ -224,8 +224,35 @@ later than at tt and ff, and lock_error_ps holds the tail of that approach. The 
 VCO buffer and the ILFD's larger tail current account for the rise in power_mw (25.58 mW at tt with
 the earlier buffer, the failure note on the ILFD's trim neighbour). The benches of that run printed
 2.2 to 2.7 times less cpu_s than in the clean-clone run of 8b8229f on another host (loop 405
-against 1091 CPU-s at tt), so its cpu_s does not compare with the CPU figures further down. The
-earlier runs below used the preset divider and band windows read from a plain start.
+against 1091 CPU-s at tt), so its cpu_s does not compare with the CPU figures further down.
+
+`make crossings` ran the whole bench at the two crossings and at the passive crossings on this
+release's cells (tree 253f8e7, schematic blocks with the ILFD core's extraction, Sweep: crossings):
+
+| figure | ss, -40 C, 1.71 V | ff, 125 C, 1.71 V | ss, low R and C, 125 C, 1.71 V | ff, high R and C, -40 C, 1.89 V |
+|---|---|---|---|---|
+| trim, band | 2, 1 | 11, 6 | 11, 3 | 3, 3 |
+| lock point, gain there | 0.785 V, 213.3 MHz/V | 0.786 V, 284.8 MHz/V | 0.850 V, 189.2 MHz/V | 0.894 V, 278.7 MHz/V |
+| fc_mhz, pm_deg | 2.85, 62.9 | 3.46, 57.3 | 2.46, 59.8 | 3.81, 57.4 |
+| lock_error_ps (limit 100) | 23.1 | 6667 (no lock) | 5.3 | 6.1 |
+| settle_us | 0.456 | 0.316 | 0.390 | 0.090 |
+| preset_v, release_error_mv (limit 20) | 0.8501 V, 0.12 | 0.8564 V, 6.40 | 0.8528 V, 2.80 | 0.8514 V, 1.44 |
+| preset_hold_mv | 0.030 | 0.014 | 0.022 | 0.007 |
+| tank cycles a div cycle, both runs | 32 | 32 to 33 | 32 | 32 |
+| drift_up_ps, correction_up_ps, correction_down_ps | 6.5, 139.5, 162.9 | 33.0, 226.9, 108.1 | 30.3, 182.5, 128.5 | 33.4, 227.3, 158.3 |
+| vctrl_move_up_mv, vctrl_move_down_mv | 347, -260 | 340, -233 | 368, -251 | 357, -247 |
+| power_mw | 22.45 | 29.74 | 31.34 | 24.58 |
+| step_error_pct (limit 20) | 9.6 | 18.6 | 9.3 | 13.8 |
+| cpu_s | 467 | 452 | 435 | 475 |
+
+At the fast and hot crossing one div cycle after the step up held 33 tank cycles, so the ILFD
+slipped once and the bench printed no lock. Every other row was met there, and the bench met every
+row at the other three. The ilfd bench locks from 4.51 to 5.08 GHz at trim 11 there, and the step
+moved vctrl by 340 mV, about 97 MHz, so it is the speed of the change that the ILFD does not
+follow, as in the transistor run made there by hand below. fc_mhz is the fit's own figure. The
+bandwidth row is judged by the model bench, which `make crossings` does not run.
+
+The earlier runs below used the preset divider and band windows read from a plain start.
 
 From `signoff sim signoff/howvane.toml loop --corner CORNER`, on the schematics with estimated wire
 loads. lock_error_ps and settle_us come from the settling run (its VCO, ILFD and dividers are the
@@ -466,8 +493,6 @@ settle_us 0.303 and vctrl_final_v 0.8499 V from the plain deck, against 5.19 ps,
   285 MHz/V, C2 with its load 1.58 pF, the highest kick of the corners). Either the ILFD must follow
   such a step there (more injection or a wider locking bandwidth at trim 11), or the kick per pulse
   must be smaller (C2 larger against Icp x Kvco at that crossing).
-- The bench with the transistor run's own start has not run whole at either crossing, only its
-  transistor run at the fast and hot one (Results).
 - The oscillator fit's copies are kicked with 1.2 pC and start from the vco bench's state, and at
   the crossings they read 70 and 107 MHz above the band trials. The anchor removes the offset but
   not any error in the fit's slope.
