@@ -136,6 +136,11 @@ the 20 fF route (doc/failures/pfdcp-vctrl-load.md). icp_r1_v holds 2.883 V withi
 3.027 V) at the three corners, with 0.4 % of margin at ff_n40C_1v89, where it follows the 1.89 V
 supply. At the fast and hot crossing, where the supply is 1.71 V, it reads 2.814 V.
 
+The table above was made on an earlier release's cells. On this release's, the clean-clone CI run
+of commit 9d28ff6 (run P of the Howvane datasheet, schematic) reads icp_r1_v 2.958, 2.835 and
+3.006 V at tt, ss and ff, 2.954 V at the slow and cold crossing and 2.691 V at the fast and hot
+crossing, below the row there (signoff/pending, icp-r1-supply).
+
 ## Fault
 
 `tests/faults/cp_dummy_unfollowed.patch` wires the two dump switches to a net of their own, so the

@@ -641,7 +641,7 @@ its bench. The misses are these:
   bias_iref read 34.6 uA with low R and C at 125 C and 18.6 uA with high R and C at -40 C, against
   20 to 30 uA.
 - With fast models and high R and C the vco bench gave no figure at -40 C and 1.89 V, where its
-  1.86 V start deck failed with an ngspice error. The run at 125 C and 1.71 V swung 1.009 V against
+  1.86 V start deck failed ("out of range for cosh" in the kit's varactor model). The run at 125 C and 1.71 V swung 1.009 V against
   at least 1.2 V.
 - With slow models and low R and C the lowest band at -40 C reached down only to 4.683 GHz, against
   at most 4.68 GHz.
