@@ -109,11 +109,6 @@ def window_count(div8_hz, window):
     return int(numpy.floor(2 * div8_hz * window / LOGIC_HZ))
 
 
-def distance(count, target):
-    """Twice the distance of a count's middle (n + 0.5) from the target."""
-    return abs(2 * count + 1 - 2 * target)
-
-
 def divided(time, fast, slow, start, level_fast=0.0, level_slow=None):
     """Frequency of slow from its rising edges after start, and the rising edges of fast in each of its cycles."""
     edges = measure.crossings(time, slow, level_slow, "rise")
@@ -139,7 +134,7 @@ def successive_approximation(count, width, target, rising, whole=False):
     found = count(code)
     toward = code + 1 if (found >= target) != rising else code - 1
     if 0 <= toward < 1 << width:
-        gap = (lambda value: abs(value - target)) if whole else (lambda value: distance(value, target))
+        gap = (lambda value: abs(value - target)) if whole else (lambda value: ilfd.distance(value, target))
         kept = toward if gap(count(toward)) < gap(found) else code
         return kept, code, toward
     other = code - 1 if toward > code else code + 1
@@ -215,12 +210,6 @@ def band_search(trim, trials):
 # phase. These follow the sequencer's own band search, not band_search above, and find every band that
 # it can keep at one trim.
 
-class Unread(Exception):
-    def __init__(self, band):
-        super().__init__(band)
-        self.band = band
-
-
 def sequencer_band_search(count, target=BAND_TARGET):
     """The band search as the sequencer steps it: trials from band 4 that keep their bit while the count reads
     low, ending on an odd band, then the neighbour of that last trial toward the target (band 6 after a low
@@ -247,16 +236,16 @@ def band_paths(floor, target=BAND_TARGET):
 
         def count(band):
             if band not in reads:
-                raise Unread(band)
+                raise ilfd.Unread(band)
             return reads[band]
 
         try:
             outcome = sequencer_band_search(count, target)
-        except Unread as unread:
-            low = floor(unread.band)
+        except ilfd.Unread as unread:
+            low = floor(unread.code)
             if isinstance(low, bool) or not isinstance(low, (int, numpy.integer)) or low < 0:
-                raise sim.SimulationError(f"band {unread.band} has no count to read ({low!r})")
-            pending += [reads | {unread.band: int(low) + 1}, reads | {unread.band: int(low)}]
+                raise sim.SimulationError(f"band {unread.code} has no count to read ({low!r})")
+            pending += [reads | {unread.code: int(low) + 1}, reads | {unread.code: int(low)}]
             continue
         yield reads, outcome
 

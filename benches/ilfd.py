@@ -149,6 +149,8 @@ def trim_search(read):
 
 
 class Unread(Exception):
+    """A search path opened a window on a code whose count it has not chosen yet."""
+
     def __init__(self, code):
         super().__init__(code)
         self.code = code
